@@ -1,0 +1,38 @@
+# attile-sram flow. Each target is one step a reader can repeat.
+# Tools (ngspice, magic, netgen, klayout) and the PDK come from the machine;
+# $PDK_ROOT defaults to /opt/pdk.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+BUILD ?= build
+BIN := target/release/attile-sram
+CARGO ?= cargo
+
+.PHONY: all compiler views probe test unit fixtures clean
+
+# The main job on its embedded default.
+all: views probe
+
+compiler:
+	$(CARGO) build --release --locked
+
+$(BIN): compiler
+
+views: compiler
+	$(BIN) --build $(BUILD) netlist --cell bitcell --out $(BUILD)/views
+
+# Single-device reference bench against the course currents.
+probe: compiler
+	$(BIN) --build $(BUILD) probe
+
+# Re-take the reference lines from the course seed (committed output in tests/fixtures/).
+fixtures:
+	scripts/fixtures.sh ../shared/seeds
+
+unit: compiler
+	$(CARGO) test --release --locked --workspace
+
+test: unit probe
+
+clean:
+	rm -rf $(BUILD)

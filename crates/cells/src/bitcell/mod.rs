@@ -1,0 +1,37 @@
+//! The 6T bitcell: cross-coupled inverters (pull-up PMOS, pull-down NMOS)
+//! storing `q`/`qb`, and two NMOS access devices to the bitlines `bl`/`br`
+//! gated by the word line `wl`.
+
+pub mod schematic;
+pub mod sizing;
+
+pub use sizing::{BitcellSizing, Fet};
+
+use crate::Cell;
+use netlist::Subckt;
+
+/// Pin order shared by the `.subckt` line and the layout pins.
+pub const PINS: &[&str] = &["bl", "br", "wl", "vdd", "vss"];
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Bitcell {
+    pub sizing: BitcellSizing,
+}
+
+impl Default for Bitcell {
+    fn default() -> Self {
+        Bitcell { sizing: BitcellSizing::DEFAULT }
+    }
+}
+
+impl Cell for Bitcell {
+    fn name(&self) -> &str {
+        "attile_bitcell"
+    }
+    fn pins(&self) -> &'static [&'static str] {
+        PINS
+    }
+    fn schematic(&self) -> Subckt {
+        schematic::schematic(self.name(), &self.sizing)
+    }
+}

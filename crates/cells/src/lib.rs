@@ -1,0 +1,36 @@
+//! Leaf cells. Each cell lives in its own folder with its sizing and
+//! schematic (and later layout) side by side, and declares its pins once:
+//! the `.subckt` line and the layout pins are both generated from that list.
+
+pub mod bitcell;
+
+use netlist::{PinSource, Subckt};
+
+/// What every leaf cell provides.
+pub trait Cell {
+    /// Subcircuit and GDS cell name.
+    fn name(&self) -> &str;
+    /// The one declared pin list, in order.
+    fn pins(&self) -> &'static [&'static str];
+    /// Transistor-level schematic.
+    fn schematic(&self) -> Subckt;
+}
+
+/// Declared pin orders of the compiler's own cells, for the hygiene check.
+pub struct Library(pub Vec<Box<dyn Cell>>);
+
+impl Library {
+    /// Every leaf cell at its default sizing.
+    pub fn standard() -> Library {
+        Library(vec![Box::new(bitcell::Bitcell::default())])
+    }
+}
+
+impl PinSource for Library {
+    fn declared_pins(&self, cell: &str) -> Option<Vec<String>> {
+        self.0
+            .iter()
+            .find(|c| c.name().eq_ignore_ascii_case(cell))
+            .map(|c| c.pins().iter().map(|p| p.to_string()).collect())
+    }
+}
