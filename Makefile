@@ -32,7 +32,11 @@ fixtures:
 unit: compiler
 	$(CARGO) test --release --locked --workspace
 
-test: unit probe
+# Each flow fragment in mk/ adds its own targets and appends its CI stages to TEST_STAGES.
+TEST_STAGES :=
+include $(sort $(wildcard mk/*.mk))
+
+test: unit probe $(TEST_STAGES)
 
 clean:
 	rm -rf $(BUILD)

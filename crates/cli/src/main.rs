@@ -39,9 +39,9 @@ enum Cmd {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.cmd {
-        Cmd::Probe { references } => commands::probe(&cli.build, &references),
-        Cmd::Netlist { cell, out } => commands::netlist(&cell, &out),
-        Cmd::Check { files } => commands::check(&files),
+        Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
+        Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),
+        Cmd::Check { files } => commands::check::check(&files),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,0 +1,27 @@
+use super::{describe, write_atomic};
+use cells::{Cell, Library};
+use std::path::Path;
+
+pub fn netlist(cell: &str, out: &Path) -> Result<(), String> {
+    let lib = Library::standard();
+    let c = lib
+        .0
+        .iter()
+        .find(|c| c.name() == cell || c.name() == format!("attile_{cell}"))
+        .ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: bitcell"))?;
+    let text = checked_spice(c.as_ref(), &lib)?;
+    let path = out.join(format!("{}.spice", c.name()));
+    write_atomic(&path, &text)?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+/// Write a cell's netlist and read it back through the hygiene check.
+fn checked_spice(c: &dyn Cell, lib: &Library) -> Result<String, String> {
+    let mut n = ::netlist::Netlist::default();
+    n.add(c.schematic());
+    let text = format!("* {} (attile-sram)\n{}", c.name(), ::netlist::spice::write(&n));
+    ::netlist::check_text(&text, lib).map_err(|errs| describe(&errs))?;
+    Ok(text)
+}
+
