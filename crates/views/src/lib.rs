@@ -1,6 +1,7 @@
 //! Views of a compiled macro for the digital tools that consume it.
 
 pub mod interface;
+pub mod lef;
 pub mod verilog;
 
 pub use interface::MacroInterface;
