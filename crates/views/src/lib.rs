@@ -2,6 +2,7 @@
 
 pub mod interface;
 pub mod lef;
+pub mod liberty;
 pub mod verilog;
 
 pub use interface::MacroInterface;
