@@ -3,6 +3,10 @@
 //! the `.subckt` line and the layout pins are both generated from that list.
 
 pub mod bitcell;
+pub mod col_mux;
+pub mod precharge;
+pub mod wl_driver;
+pub mod write_driver;
 
 use netlist::{PinSource, Subckt};
 
@@ -22,7 +26,15 @@ pub struct Library(pub Vec<Box<dyn Cell>>);
 impl Library {
     /// Every leaf cell at its default sizing.
     pub fn standard() -> Library {
-        Library(vec![Box::new(bitcell::Bitcell::default())])
+        Library(vec![
+            Box::new(bitcell::Bitcell::default()),
+            Box::new(wl_driver::WlDriver::default()),
+            Box::new(precharge::Precharge::default()),
+            Box::new(write_driver::WriteDriver::default()),
+            Box::new(col_mux::ColMux::new(1).expect("supported")),
+            Box::new(col_mux::ColMux::new(2).expect("supported")),
+            Box::new(col_mux::ColMux::new(4).expect("supported")),
+        ])
     }
 }
 
