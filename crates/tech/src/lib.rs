@@ -6,7 +6,9 @@
 
 pub mod corners;
 pub mod devices;
+pub mod layers;
 pub mod pdk;
+pub mod rules;
 
 pub use corners::{Corner, Process};
 pub use devices::MosModel;
