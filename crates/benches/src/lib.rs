@@ -2,6 +2,7 @@
 //! netlists, runs it, and returns only figures ngspice printed.
 
 pub mod deck;
+pub mod pattern;
 pub mod probe;
 
 pub use deck::Deck;
