@@ -1,0 +1,133 @@
+//! GDS writing and pin read-back through the gds21 crate (1 nm database unit).
+
+use crate::{Library, Orient, Rect};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use tech::layers::{Layer, Purpose, PR_BOUNDARY};
+use std::path::Path;
+
+fn pt(x: units::Length, y: units::Length) -> Result<GdsPoint, String> {
+    let c = |v: i64| i32::try_from(v).map_err(|_| format!("coordinate {v} nm does not fit GDS"));
+    Ok(GdsPoint::new(c(x.as_nm())?, c(y.as_nm())?))
+}
+
+fn boundary(layer: &Layer, p: Purpose, r: &Rect) -> Result<GdsElement, String> {
+    let (l, d) = layer.gds(p).ok_or_else(|| format!("layer {} has no {p:?} purpose", layer.name))?;
+    let xy = vec![pt(r.x0, r.y0)?, pt(r.x1, r.y0)?, pt(r.x1, r.y1)?, pt(r.x0, r.y1)?, pt(r.x0, r.y0)?];
+    Ok(GdsBoundary { layer: l, datatype: d, xy, ..Default::default() }.into())
+}
+
+fn strans(o: Orient) -> Option<GdsStrans> {
+    let (reflected, angle) = match o {
+        Orient::R0 => return None,
+        Orient::MX => (true, None),
+        Orient::MY => (true, Some(180.0)),
+        Orient::R180 => (false, Some(180.0)),
+    };
+    Some(GdsStrans { reflected, angle, ..Default::default() })
+}
+
+/// The library as gds21 data: one structure per cell, pins as pin-purpose
+/// shapes with a label at their centre, the abutment box on prBoundary.
+pub fn to_gds(lib: &Library) -> Result<GdsLibrary, String> {
+    lib.validate()?;
+    let mut g = GdsLibrary::new(lib.top().name.clone());
+    g.units = GdsUnits::new(1e-3, 1e-9);
+    for c in &lib.cells {
+        let mut s = GdsStruct::new(c.name.clone());
+        s.elems.push(boundary(&PR_BOUNDARY, Purpose::Drawing, &c.boundary)?);
+        for sh in &c.shapes {
+            s.elems.push(boundary(&sh.layer, sh.purpose, &sh.rect)?);
+        }
+        for p in &c.pins {
+            s.elems.push(boundary(&p.layer, Purpose::Pin, &p.rect)?);
+            let (l, t) = p.layer.gds(Purpose::Label).expect("checked when the pin was made");
+            let (x, y) = p.rect.center();
+            s.elems.push(GdsTextElem { string: p.name.clone(), layer: l, texttype: t, xy: pt(x, y)?, ..Default::default() }.into());
+        }
+        for i in &c.instances {
+            s.elems.push(
+                GdsStructRef { name: i.cell.clone(), xy: pt(i.at.x, i.at.y)?, strans: strans(i.at.orient), ..Default::default() }
+                    .into(),
+            );
+        }
+        g.structs.push(s);
+    }
+    Ok(g)
+}
+
+/// Write the library to `path` through a temporary file, so a failure leaves nothing half-written.
+pub fn write(lib: &Library, path: &Path) -> Result<(), String> {
+    let g = to_gds(lib)?;
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d).map_err(|e| format!("{}: {e}", d.display()))?;
+    }
+    let tmp = path.with_extension("gds.partial");
+    g.save(&tmp).map_err(|e| format!("{}: {e:?}", tmp.display()))?;
+    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// The ports a GDS file's top cell carries, in file order: text labels on a
+/// label purpose that sit on a pin-purpose shape of the same layer (the pair
+/// Magic turns into a port). Labels with no pin shape under them are refused.
+pub fn read_pins(path: &Path, top: &str) -> Result<Vec<String>, String> {
+    let g = GdsLibrary::open(path).map_err(|e| format!("{}: {e:?}", path.display()))?;
+    let s = g.structs.iter().find(|s| s.name == top).ok_or_else(|| format!("{}: no cell {top}", path.display()))?;
+    let routed: Vec<Layer> = tech::layers::ALL.into_iter().filter(|l| l.pin.is_some()).collect();
+    let mut pin_shapes: Vec<(i16, Rect)> = vec![];
+    for e in &s.elems {
+        if let GdsElement::GdsBoundary(b) = e {
+            if routed.iter().any(|l| l.gds(Purpose::Pin) == Some((b.layer, b.datatype))) {
+                let xs = b.xy.iter().map(|p| p.x as i64);
+                let ys = b.xy.iter().map(|p| p.y as i64);
+                let r = Rect::nm(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
+                pin_shapes.push((b.layer, r));
+            }
+        }
+    }
+    let mut names: Vec<String> = vec![];
+    for e in &s.elems {
+        if let GdsElement::GdsTextElem(t) = e {
+            if !routed.iter().any(|l| l.gds(Purpose::Label) == Some((t.layer, t.texttype))) {
+                continue;
+            }
+            let (x, y) = (units::Length::nm(t.xy.x as i64), units::Length::nm(t.xy.y as i64));
+            if !pin_shapes.iter().any(|(l, r)| *l == t.layer && r.contains(x, y)) {
+                return Err(format!("{}: label '{}' in {top} has no pin shape under it", path.display(), t.string));
+            }
+            if !names.contains(&t.string) {
+                names.push(t.string.clone());
+            }
+        }
+    }
+    Ok(names)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::Cell;
+    use units::Length;
+
+    #[test]
+    fn writes_and_reads_back_pins_and_mirrored_refs() {
+        let mut lib = Library::default();
+        let mut leaf = Cell::new("leaf", Rect::nm(0, 0, 1000, 1000));
+        leaf.rect(tech::layers::MET1, Rect::nm(0, 0, 1000, 200));
+        leaf.pin("vss", tech::layers::MET1, Rect::nm(0, 0, 1000, 200)).unwrap();
+        leaf.pin("bl", tech::layers::MET2, Rect::nm(0, 0, 200, 1000)).unwrap();
+        lib.add(leaf);
+        let mut top = Cell::new("top", Rect::nm(0, 0, 1000, 2000));
+        top.instance("leaf", Length::ZERO, Length::nm(2000), Orient::MX);
+        lib.add(top);
+        let dir = std::env::temp_dir().join(format!("layout-gds-{}", std::process::id()));
+        let path = dir.join("t.gds");
+        write(&lib, &path).unwrap();
+        assert_eq!(read_pins(&path, "leaf").unwrap(), vec!["vss", "bl"]);
+        assert!(read_pins(&path, "top").unwrap().is_empty());
+        let g = GdsLibrary::open(&path).unwrap();
+        let top = g.structs.iter().find(|s| s.name == "top").unwrap();
+        let GdsElement::GdsStructRef(r) = &top.elems[1] else { panic!("no ref") };
+        assert!(r.strans.as_ref().unwrap().reflected);
+        std::fs::remove_dir_all(dir).ok();
+    }
+}
