@@ -37,12 +37,21 @@ pub struct BitcellSizing {
 }
 
 impl BitcellSizing {
-    /// The signed-off sizing.
+    /// The signed-off sizing (docs/bitcell-milestone.md). Every device nf=1.
+    /// Cell ratio 2 for read stability. The pull-up is long (0.35 um): a
+    /// pfet_01v8 at L=0.15 leaks 13 nA off at ff 85 C 1.98 V, at L=0.35 10 pA,
+    /// which the 1 nA per-cell leakage limit needs; the weaker load also eases writing.
     pub const DEFAULT: BitcellSizing = BitcellSizing {
         pull_down: Fet::new(840, 150),
         access: Fet::new(420, 150),
-        pull_up: Fet::new(420, 150),
+        pull_up: Fet::new(420, 350),
     };
+
+    /// The planted fault `cell-ratio-1`: pull-down narrowed to the access device's W/L.
+    pub fn with_cell_ratio_one(&self) -> BitcellSizing {
+        let w_nm = self.access.w.as_nm() * self.pull_down.l.as_nm() / self.access.l.as_nm();
+        BitcellSizing { pull_down: Fet { w: Length::nm(w_nm), l: self.pull_down.l }, ..*self }
+    }
 
     /// Cell ratio beta = (W/L)pull-down / (W/L)access: sets read stability.
     pub fn cell_ratio(&self) -> f64 {
@@ -79,5 +88,9 @@ mod tests {
         narrow.pull_down = s.access;
         assert!((narrow.cell_ratio() - 1.0).abs() < 1e-12);
         s.validate().unwrap();
+        let fault = s.with_cell_ratio_one();
+        assert!((fault.cell_ratio() - 1.0).abs() < 1e-9);
+        assert!(fault.pull_down.w < s.pull_down.w);
+        fault.validate().unwrap();
     }
 }
