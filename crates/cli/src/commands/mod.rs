@@ -1,7 +1,10 @@
 //! The subcommands, one module each. Each returns an error message a designer can act on.
 
 pub mod check;
+pub mod compile;
+pub mod gds;
 pub mod netlist;
+pub mod pattern;
 pub mod probe;
 
 use std::path::Path;
