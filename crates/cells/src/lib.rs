@@ -2,9 +2,11 @@
 //! schematic (and later layout) side by side, and declares its pins once:
 //! the `.subckt` line and the layout pins are both generated from that list.
 
+pub mod array2x2;
 pub mod bitcell;
 pub mod col_mux;
 pub mod precharge;
+pub mod tap;
 pub mod wl_driver;
 pub mod write_driver;
 
@@ -18,6 +20,10 @@ pub trait Cell {
     fn pins(&self) -> &'static [&'static str];
     /// Transistor-level schematic.
     fn schematic(&self) -> Subckt;
+    /// Subcircuits the schematic instantiates, leaves first.
+    fn dependencies(&self) -> Vec<Subckt> {
+        vec![]
+    }
 }
 
 /// Declared pin orders of the compiler's own cells, for the hygiene check.
@@ -28,6 +34,8 @@ impl Library {
     pub fn standard() -> Library {
         Library(vec![
             Box::new(bitcell::Bitcell::default()),
+            Box::new(tap::Tap::default()),
+            Box::new(array2x2::Array2x2::default()),
             Box::new(wl_driver::WlDriver::default()),
             Box::new(precharge::Precharge::default()),
             Box::new(write_driver::WriteDriver::default()),

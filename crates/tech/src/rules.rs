@@ -52,6 +52,7 @@ pub const POLY_ENC_LICON: Rule = rule("licon.8", 50, "min. poly enclosure of lic
 pub const POLY_ENC_LICON_ADJ: Rule = rule("licon.8a", 80, "min. poly enclosure of licon on one of two adjacent sides");
 pub const LICON_GATE_SPACE: Rule = rule("licon.11", 55, "min. diff licon spacing to gate");
 pub const POLY_LICON_DIFF_SPACE: Rule = rule("licon.14", 190, "min. poly licon spacing to diff");
+pub const POLY_LICON_PSDM_SPACE: Rule = rule("licon.9", 110, "min. poly licon spacing to psdm");
 
 // li1 and mcon.
 pub const LI_WIDTH: Rule = rule("li.1", 170, "min. li width");
@@ -85,7 +86,7 @@ pub const ALL: &[Rule] = &[
     NWELL_ENC_NTAP, NWELL_SPACE_PTAP, POLY_WIDTH, POLY_SPACE, DIFF_EXT_POLY, POLY_ENDCAP,
     IMPLANT_WIDTH, IMPLANT_SPACE, IMPLANT_ENC_DIFF, NPC_WIDTH, NPC_ENC_POLY_LICON, NPC_SPACE_GATE,
     LICON_SIZE, LICON_SPACE, LICON_NPC_SPACE, DIFF_ENC_LICON, DIFF_ENC_LICON_ADJ, TAP_ENC_LICON,
-    POLY_ENC_LICON, POLY_ENC_LICON_ADJ, LICON_GATE_SPACE, POLY_LICON_DIFF_SPACE, LI_WIDTH,
+    POLY_ENC_LICON, POLY_ENC_LICON_ADJ, LICON_GATE_SPACE, POLY_LICON_DIFF_SPACE, POLY_LICON_PSDM_SPACE, LI_WIDTH,
     LI_SPACE, LI_ENC_LICON_ADJ, MCON_SIZE, MCON_SPACE, M1_WIDTH, M1_SPACE, M1_ENC_MCON,
     M1_ENC_MCON_ADJ, VIA_SIZE, VIA_SPACE, M1_ENC_VIA, M1_ENC_VIA_ADJ, M2_WIDTH, M2_SPACE,
     M2_ENC_VIA, M2_ENC_VIA_ADJ,

@@ -2,6 +2,7 @@
 //! storing `q`/`qb`, and two NMOS access devices to the bitlines `bl`/`br`
 //! gated by the word line `wl`.
 
+pub mod layout;
 pub mod schematic;
 pub mod sizing;
 
@@ -21,6 +22,17 @@ pub struct Bitcell {
 impl Default for Bitcell {
     fn default() -> Self {
         Bitcell { sizing: BitcellSizing::DEFAULT }
+    }
+}
+
+impl Bitcell {
+    /// The layout view, drawn from the same sizing as the schematic; a fault
+    /// is planted only when asked (fault tests, output under build/).
+    pub fn layout(&self, fault: Option<layout::Fault>) -> Result<::layout::Library, String> {
+        let l = layout::BitcellLayout::new(&self.sizing)?;
+        let mut lib = ::layout::Library::default();
+        lib.add(l.draw(self.name(), fault)?);
+        Ok(lib)
     }
 }
 

@@ -8,7 +8,7 @@ pub fn netlist(cell: &str, out: &Path) -> Result<(), String> {
         .0
         .iter()
         .find(|c| c.name() == cell || c.name() == format!("attile_{cell}"))
-        .ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: bitcell"))?;
+        .ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: {}", known(&lib)))?;
     let text = checked_spice(c.as_ref(), &lib)?;
     let path = out.join(format!("{}.spice", c.name()));
     write_atomic(&path, &text)?;
@@ -16,9 +16,17 @@ pub fn netlist(cell: &str, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+/// Short names of the cells the command knows.
+pub fn known(lib: &Library) -> String {
+    lib.0.iter().map(|c| c.name().trim_start_matches("attile_").to_string()).collect::<Vec<_>>().join(", ")
+}
+
 /// Write a cell's netlist and read it back through the hygiene check.
-fn checked_spice(c: &dyn Cell, lib: &Library) -> Result<String, String> {
+pub fn checked_spice(c: &dyn Cell, lib: &Library) -> Result<String, String> {
     let mut n = ::netlist::Netlist::default();
+    for d in c.dependencies() {
+        n.add(d);
+    }
     n.add(c.schematic());
     let text = format!("* {} (attile-sram)\n{}", c.name(), ::netlist::spice::write(&n));
     ::netlist::check_text(&text, lib).map_err(|errs| describe(&errs))?;

@@ -1,0 +1,67 @@
+//! `attile-sram gds`: write a cell's layout as GDS, check its ports against
+//! the schematic's `.subckt` pin list, and report the bitcell area.
+
+use super::write_atomic;
+use cells::bitcell::layout::Fault;
+use cells::{Cell, Library};
+use std::path::Path;
+
+/// The original specification's bitcell area limit (um^2).
+pub const BITCELL_AREA_LIMIT_UM2: f64 = 10.0;
+
+pub fn gds(cell: &str, out: &Path, fault: Option<&str>, reports: &Path) -> Result<(), String> {
+    let fault = fault.map(|f| Fault::parse("--plant-fault", f)).transpose()?;
+    let bitcell = cells::bitcell::Bitcell::default();
+    let (c, lib): (Box<dyn Cell>, layout::Library) = match cell.trim_start_matches("attile_") {
+        "bitcell" => (Box::new(bitcell.clone()), bitcell.layout(fault)?),
+        "tap" | "array2x2" if fault.is_some() => {
+            return Err(format!("--plant-fault: faults are planted in the bitcell only, not in '{cell}'"))
+        }
+        "tap" => (Box::new(cells::tap::Tap::default()), cells::tap::Tap::default().layout()?),
+        "array2x2" => (Box::new(cells::array2x2::Array2x2::default()), cells::array2x2::Array2x2::default().layout()?),
+        _ => return Err(format!("--cell: no layout for '{cell}'; known: bitcell, tap, array2x2")),
+    };
+    let path = out.join(format!("{}.gds", c.name()));
+    layout::gds::write(&lib, &path)?;
+    check_ports(c.as_ref(), &path).inspect_err(|_| {
+        std::fs::remove_file(&path).ok();
+    })?;
+    let what = fault.map(|f| format!(" with planted fault {}", f.name())).unwrap_or_default();
+    println!("wrote {}{what} (top cell {}, ports match the .subckt)", path.display(), c.name());
+    if c.name() == bitcell.name() && fault.is_none() {
+        let top = lib.top();
+        let a = top.area_um2();
+        let verdict = if a <= BITCELL_AREA_LIMIT_UM2 { "pass" } else { "FAIL" };
+        let line = format!(
+            "{}: {} x {} um = {a:.3} um2 (limit {BITCELL_AREA_LIMIT_UM2} um2, original figure): {verdict}\n",
+            top.name,
+            top.boundary.width().to_um_string(),
+            top.boundary.height().to_um_string()
+        );
+        print!("{line}");
+        write_atomic(&reports.join("area.txt"), &line)?;
+        if a > BITCELL_AREA_LIMIT_UM2 {
+            return Err(format!("bitcell area {a:.3} um2 exceeds the {BITCELL_AREA_LIMIT_UM2} um2 limit"));
+        }
+    }
+    Ok(())
+}
+
+/// The ports found in the written layout must be the `.subckt` pins, in order.
+fn check_ports(c: &dyn Cell, gds: &Path) -> Result<(), String> {
+    let found = layout::gds::read_pins(gds, c.name())?;
+    let sub = c.schematic();
+    if found != sub.ports {
+        return Err(format!(
+            "{}: layout ports {:?} differ from the .subckt pins {:?}",
+            gds.display(),
+            found,
+            sub.ports
+        ));
+    }
+    let lib = Library::standard();
+    match netlist::PinSource::declared_pins(&lib, c.name()) {
+        Some(d) if d == found => Ok(()),
+        d => Err(format!("{}: layout ports {found:?} differ from the declared pins {d:?}", c.name())),
+    }
+}
