@@ -2,7 +2,8 @@
 """Verdict on a netgen LVS report: pass only on a unique match of the top cell,
 pins matched, no property errors and no black box other than kit primitives.
 
-    check.py CELL REPORT.out   (REPORT.json written beside it by `netgen -json`)
+    check.py CELL REPORT.out LAYOUT.spice REFERENCE.spice
+    (REPORT.json is written beside REPORT.out by `netgen -json`)
 
 Prints one line `LVS CELL: PASS` or `LVS CELL: FAIL reasons=a,b` followed by
 the evidence, and exits 0 on pass, 1 on fail, 2 when the report is unusable.
@@ -13,7 +14,10 @@ Reasons (stable tokens the fault tests match on):
   pins        the top cell's pin lists differ, or the layout has no pins
   blackbox    a cell other than a sky130_fd_pr__ primitive was a black box
 netgen prints "Circuits match uniquely." even when W differs, so the property
-sections are read separately.
+sections are read separately. A cell with no devices on either side (the well
+tap: only wires and taps) is not compared by netgen; it passes only when both
+netlists are empty of devices and the pin sets are equal (its connectivity is
+checked where it is tiled, e.g. in the 2x2 block).
 """
 import json
 import re
@@ -26,9 +30,45 @@ def fail_usage(msg):
     sys.exit(2)
 
 
+def subckt(path, cell):
+    """(pins, device count) of .subckt CELL in a SPICE file, '+' lines joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    pins, devices, inside = None, 0, False
+    for line in lines:
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt" and len(f) > 1 and f[1].lower() == cell.lower():
+            pins, inside = [p.lower() for p in f[2:]], True
+        elif inside and f[0].lower() == ".ends":
+            break
+        elif inside and f[0][0].lower() in "xmrcdq":
+            devices += 1
+    if pins is None:
+        fail_usage(f"{path}: no .subckt {cell}")
+    return pins, devices
+
+
+def deviceless(cell, lay_spice, ref_spice):
+    (lay, nl), (ref, nr) = subckt(lay_spice, cell), subckt(ref_spice, cell)
+    if nl or nr:
+        return False
+    if sorted(lay) == sorted(ref) and len(set(lay)) == len(lay):
+        print(f"LVS {cell}: PASS (no devices in layout or reference; {len(lay)} pins matched: {' '.join(lay)})")
+        sys.exit(0)
+    print(f"LVS {cell}: FAIL reasons=pins")
+    print(f"  pins layout={lay} reference={ref} (no devices on either side)")
+    sys.exit(1)
+
+
 def main():
-    if len(sys.argv) != 3:
-        fail_usage("usage: check.py CELL REPORT.out")
+    if len(sys.argv) != 5:
+        fail_usage("usage: check.py CELL REPORT.out LAYOUT.spice REFERENCE.spice")
     cell, report = sys.argv[1], Path(sys.argv[2])
     js = report.with_suffix(".json")
     if not report.is_file() or not js.is_file():
@@ -42,6 +82,8 @@ def main():
     if not finals:
         fail_usage(f"{report}: no 'Final result' line (netgen did not finish)")
     final = finals[-1].strip()
+    if "has no elements" in final:
+        deviceless(cell, sys.argv[3], sys.argv[4])
     if re.search(r"^Netlists do not match", text, re.M) or "do not match" in final:
         reasons.append("nets")
     if "pin matching" in final:

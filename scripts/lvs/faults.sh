@@ -3,9 +3,9 @@
 #   faults.sh BIN BUILD FAULT:REASON...
 # For each fault the compiler writes a faulty bitcell GDS into
 # BUILD/faults/<fault>/ (never into sources); LVS runs against the clean
-# reference netlist. Caught means: LVS failed, the expected check.py reason is
-# among the reasons, and for a property fault the topology matched and the
-# differing property is W. Prints a table; exits 1 unless every fault is caught.
+# reference netlist, after the clean cell has passed. Caught means: LVS
+# failed, the expected check.py reason is among the reasons, and for a
+# property fault the topology matched and the differing property is W. Prints a table; exits 1 unless every fault is caught.
 set -u
 if [ $# -lt 3 ]; then
     echo "usage: faults.sh BIN BUILD FAULT:REASON..." >&2
@@ -18,6 +18,15 @@ cell=attile_bitcell
 ref=$build/faults/reference
 mkdir -p "$ref"
 "$bin" --build "$build" netlist --cell bitcell --out "$ref" >/dev/null || exit 2
+
+# A fault is only caught for its own reason if the clean cell passes.
+echo "lvs-faults: clean $cell first"
+rm -rf "$build/faults/clean"
+"$bin" --build "$build" gds --cell bitcell --out "$build/faults/clean/gds" >/dev/null || exit 2
+if ! "$here/run.sh" $cell "$build/faults/clean/gds/$cell.gds" "$ref/$cell.spice" "$build/faults/clean/lvs"; then
+    echo "lvs-faults: the clean $cell does not pass LVS, so no fault can be caught for its own reason" >&2
+    exit 1
+fi
 
 table=""
 missed=0

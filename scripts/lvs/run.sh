@@ -36,7 +36,7 @@ LVS_CELL=$cell netgen -batch lvs "$cell.spice $cell" "$ref $cell" \
     echo "run.sh: $cell: netgen failed, see $rundir/netgen.log" >&2; tail -5 netgen.log >&2; exit 2; }
 
 status=0
-python3 "$here/check.py" "$cell" lvs.out >verdict.txt || status=$?
+python3 "$here/check.py" "$cell" lvs.out "$cell.spice" "$ref" >verdict.txt || status=$?
 cat verdict.txt
 echo "  ($cell: extract + LVS $(($(date +%s) - start)) s, report $rundir/lvs.out)"
 exit $status
