@@ -8,6 +8,8 @@
 #   make pex                       R+C netlists $(BUILD)/pex/<cell>_pex.spice
 #   make lvs-faults                planted layout faults must fail LVS for the right reason
 #   make lvs-selftest              the flow on a kit standard cell, and a W change it must catch
+#   make lvs-gds LVS_CELL=top LVS_GDS=file.gds LVS_REF=file.spice    any block (e.g. a compiled
+#   make pex-gds LVS_CELL=top LVS_GDS=file.gds LVS_REF=file.spice    16x16) without regenerating it
 
 CELLS ?= attile_bitcell attile_tap attile_array2x2
 PEX_CELLS ?= attile_bitcell attile_array2x2
@@ -16,7 +18,7 @@ REF_DIR := $(BUILD)/views
 # The compiler's --cell name is the cell name without the project prefix.
 short = $(patsubst attile_%,%,$(1))
 
-.PHONY: lvs pex lvs-faults lvs-selftest $(addprefix lvs-,$(CELLS)) $(addprefix pex-,$(PEX_CELLS))
+.PHONY: lvs pex lvs-faults lvs-selftest lvs-gds pex-gds $(addprefix lvs-,$(CELLS)) $(addprefix pex-,$(PEX_CELLS))
 
 lvs: $(addprefix lvs-,$(CELLS))
 
@@ -32,6 +34,12 @@ pex: $(addprefix pex-,$(PEX_CELLS))
 
 $(addprefix pex-,$(PEX_CELLS)): pex-%: lvs-%
 	scripts/pex/run.sh $* $(GDS_DIR)/$*.gds $(REF_DIR)/$*.spice $(BUILD)/pex/run/$* $(BUILD)/pex
+
+lvs-gds:
+	scripts/lvs/run.sh $(LVS_CELL) $(LVS_GDS) $(LVS_REF) $(BUILD)/lvs/$(LVS_CELL)
+
+pex-gds: lvs-gds
+	scripts/pex/run.sh $(LVS_CELL) $(LVS_GDS) $(LVS_REF) $(BUILD)/pex/run/$(LVS_CELL) $(BUILD)/pex
 
 # Each planted fault, written into $(BUILD)/faults only, must fail LVS of the
 # bitcell with the named reason (check.py's tokens).

@@ -91,13 +91,14 @@ def main():
         elif head.startswith("c"):
             n_cap += 1
             a, b, val = f[1], f[2], f[3]
-            m = re.fullmatch(r"([0-9.eE+-]+)f", val)
+            m = re.fullmatch(r"([0-9.eE+-]+)([afpn])", val)
             if not m:
-                die(f"capacitor value not in fF: {line}")
+                die(f"capacitor value without a unit suffix (a/f/p/n): {line}")
+            fF = float(m.group(1)) * {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}[m.group(2)]
             na, nb = (pin_of.setdefault(n, re.sub(r"\.[tn]\d+$", "", n).lower()) for n in (a, b))
             if na != nb:
-                caps[na] += float(m.group(1))
-                caps[nb] += float(m.group(1))
+                caps[na] += fF
+                caps[nb] += fF
         body.append(fold(line))
     if n_dev == 0:
         die(f"{raw}: no devices extracted")
