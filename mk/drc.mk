@@ -1,0 +1,29 @@
+# DRC: the kit's full KLayout deck (feol, beol, offgrid groups) on every leaf
+# cell and the 2x2 tiled block; fails on any violation or on a run that
+# checked zero rule categories. Magic's drc(full) count is reported beside it.
+#
+#   make drc              bitcell, tap, 2x2 block; table in $(BUILD)/reports/drc.txt
+#   make drc-faults       a poly spacing cut below the rule must fail the deck on poly.2,
+#                         and a deck run with its rule groups off must fail the count
+
+DRC_CELLS ?= attile_bitcell attile_tap attile_array2x2
+DRC_DIR := $(BUILD)/drc
+
+.PHONY: drc drc-faults $(addprefix drc-,$(DRC_CELLS))
+
+drc: $(addprefix drc-,$(DRC_CELLS))
+	@mkdir -p $(BUILD)/reports
+	@{ echo "cell klayout_violations magic_drc_full seconds"; \
+	   for c in $(DRC_CELLS); do sed 's/[a-z_]*=//g' $(DRC_DIR)/$$c.summary; done; } | \
+	  awk '{printf "%-18s %-19s %-15s %s\n", $$1, $$2, $$3, $$4}' | tee $(BUILD)/reports/drc.txt
+
+$(addprefix drc-,$(DRC_CELLS)): drc-%: compiler
+	$(BIN) --build $(BUILD) gds --cell $(patsubst attile_%,%,$*) --out $(BUILD)/gds
+	scripts/drc/run.sh $* $(BUILD)/gds/$*.gds $(DRC_DIR)
+
+drc-faults: compiler
+	$(BIN) --build $(BUILD) gds --cell bitcell --plant-fault poly-spacing --out $(BUILD)/faults/poly-spacing
+	scripts/drc/drc.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc poly.2
+	scripts/drc/groups_off.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc-off
+
+TEST_STAGES += drc drc-faults
