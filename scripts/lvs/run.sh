@@ -2,7 +2,8 @@
 # LVS of one cell: Magic extraction of the GDS, netgen against the reference
 # SPICE, verdict by check.py.
 #   run.sh CELL GDS REFERENCE.spice RUNDIR
-# RUNDIR is emptied first; it ends up holding extract.log, CELL.spice (layout),
+# RUNDIR is emptied first; it ends up holding layout.gds (the input without
+# well labels below the top cell), extract.log, CELL.spice (layout),
 # netgen.log, lvs.out / lvs.json (netgen report) and verdict.txt.
 # Exit status: 0 pass, 1 LVS fail, 2 tool or input error.
 set -eu
@@ -25,7 +26,12 @@ mkdir -p "$rundir"
 cd "$rundir"
 start=$(date +%s)
 
-LVS_GDS=$gds LVS_CELL=$cell magic -dnull -noconsole \
+# Only the wells' physical connections count below the top cell.
+klayout -b -r "$here/strip_well_labels.py" -rd input="$gds" -rd output=layout.gds \
+    -rd top="$cell" </dev/null >strip.log 2>&1 || {
+    echo "run.sh: $cell: strip_well_labels.py failed, see $rundir/strip.log" >&2; exit 2; }
+
+LVS_GDS=layout.gds LVS_CELL=$cell magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     "$here/extract.tcl" </dev/null >extract.log 2>&1 || {
     echo "run.sh: $cell: Magic extraction failed, see $rundir/extract.log" >&2; tail -5 extract.log >&2; exit 2; }

@@ -26,7 +26,12 @@ mkdir -p "$rundir"
 cd "$rundir"
 start=$(date +%s)
 
-PEX_GDS=$gds PEX_CELL=$cell magic -dnull -noconsole \
+# Only the wells' physical connections count below the top cell.
+klayout -b -r "$here/../lvs/strip_well_labels.py" -rd input="$gds" -rd output=layout.gds \
+    -rd top="$cell" </dev/null >strip.log 2>&1 || {
+    echo "pex run.sh: $cell: strip_well_labels.py failed, see $rundir/strip.log" >&2; exit 2; }
+
+PEX_GDS=layout.gds PEX_CELL=$cell magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
     "$here/extract.tcl" </dev/null >extract.log 2>&1 || {
     echo "pex run.sh: $cell: Magic extraction failed, see $rundir/extract.log" >&2; tail -5 extract.log >&2; exit 2; }
