@@ -25,6 +25,7 @@ make test     # the tests CI runs
 | `crates/cli` | the `attile-sram` binary |
 | `tests/cases` | hand-written inputs the tests use |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
+| `scripts/lvs`, `scripts/pex`, `mk/lvs.mk` | `make lvs` (Magic extraction, netgen with the kit setup, own cells flattened, pass only on a unique match with pins and no property errors), `make pex` (R+C netlist `build/pex/<cell>_pex.spice`, schematic pin order), `make lvs-faults` |
 
 Everything generated (netlists, simulation decks and logs, reports) goes under `build/`.
 
