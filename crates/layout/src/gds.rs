@@ -73,25 +73,25 @@ pub fn read_pins(path: &Path, top: &str) -> Result<Vec<String>, String> {
     let g = GdsLibrary::open(path).map_err(|e| format!("{}: {e:?}", path.display()))?;
     let s = g.structs.iter().find(|s| s.name == top).ok_or_else(|| format!("{}: no cell {top}", path.display()))?;
     let routed: Vec<Layer> = tech::layers::ALL.into_iter().filter(|l| l.pin.is_some()).collect();
-    let mut pin_shapes: Vec<(i16, Rect)> = vec![];
+    let mut pin_shapes: Vec<((i16, i16), Rect)> = vec![];
     for e in &s.elems {
         if let GdsElement::GdsBoundary(b) = e {
             if routed.iter().any(|l| l.gds(Purpose::Pin) == Some((b.layer, b.datatype))) {
                 let xs = b.xy.iter().map(|p| p.x as i64);
                 let ys = b.xy.iter().map(|p| p.y as i64);
                 let r = Rect::nm(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
-                pin_shapes.push((b.layer, r));
+                pin_shapes.push(((b.layer, b.datatype), r));
             }
         }
     }
     let mut names: Vec<String> = vec![];
     for e in &s.elems {
         if let GdsElement::GdsTextElem(t) = e {
-            if !routed.iter().any(|l| l.gds(Purpose::Label) == Some((t.layer, t.texttype))) {
+            let Some(layer) = routed.iter().find(|l| l.gds(Purpose::Label) == Some((t.layer, t.texttype))) else {
                 continue;
-            }
+            };
             let (x, y) = (units::Length::nm(t.xy.x as i64), units::Length::nm(t.xy.y as i64));
-            if !pin_shapes.iter().any(|(l, r)| *l == t.layer && r.contains(x, y)) {
+            if !pin_shapes.iter().any(|(l, r)| layer.gds(Purpose::Pin) == Some(*l) && r.contains(x, y)) {
                 return Err(format!("{}: label '{}' in {top} has no pin shape under it", path.display(), t.string));
             }
             if !names.contains(&t.string) {

@@ -19,9 +19,9 @@ pub struct Layer {
     pub name: &'static str,
     pub layer: i16,
     pub drawing: i16,
-    /// Datatypes of the pin and label purposes, for layers that carry ports.
-    pub pin: Option<i16>,
-    pub label: Option<i16>,
+    /// GDS (layer, datatype) of the pin and label purposes, for layers that carry ports.
+    pub pin: Option<(i16, i16)>,
+    pub label: Option<(i16, i16)>,
 }
 
 impl Layer {
@@ -29,21 +29,23 @@ impl Layer {
         Layer { name, layer, drawing, pin: None, label: None }
     }
     const fn routed(name: &'static str, layer: i16, drawing: i16, pin: i16, label: i16) -> Layer {
-        Layer { name, layer, drawing, pin: Some(pin), label: Some(label) }
+        Layer { name, layer, drawing, pin: Some((layer, pin)), label: Some((layer, label)) }
     }
 
     /// GDS (layer, datatype) of a purpose, or `None` if the layer has no such purpose.
     pub fn gds(&self, p: Purpose) -> Option<(i16, i16)> {
-        let dt = match p {
-            Purpose::Drawing => Some(self.drawing),
+        match p {
+            Purpose::Drawing => Some((self.layer, self.drawing)),
             Purpose::Pin => self.pin,
             Purpose::Label => self.label,
-        }?;
-        Some((self.layer, dt))
+        }
     }
 }
 
 pub const NWELL: Layer = Layer::routed("nwell", 64, 20, 16, 5);
+/// Only its pin and label purposes are used: they name the substrate under a
+/// cell that gets its substrate taps from a neighbouring tap cell.
+pub const PWELL: Layer = Layer { name: "pwell", layer: 64, drawing: 44, pin: Some((122, 16)), label: Some((64, 59)) };
 pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::routed("poly", 66, 20, 16, 5);
@@ -60,8 +62,8 @@ pub const MET2: Layer = Layer::routed("met2", 69, 20, 16, 5);
 pub const PR_BOUNDARY: Layer = Layer::new("prBoundary", 235, 4);
 
 /// Every layer the compiler draws.
-pub const ALL: [Layer; 14] =
-    [NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, PR_BOUNDARY];
+pub const ALL: [Layer; 15] =
+    [NWELL, PWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, PR_BOUNDARY];
 
 #[cfg(test)]
 mod tests {

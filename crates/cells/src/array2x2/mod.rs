@@ -37,7 +37,7 @@ impl Array2x2 {
 
     pub fn layout(&self) -> Result<layout::Library, String> {
         let mut lib = self.tap().layout()?;
-        lib.merge(self.bitcell().layout(None)?);
+        lib.add(self.bitcell().tile_layout()?);
         let (bit, tap) = (lib.get("attile_bitcell").unwrap().clone(), lib.get("attile_tap").unwrap().clone());
         let (bw, h, tw) = (bit.boundary.width(), bit.boundary.height(), tap.boundary.width());
         let mut top = layout::Cell::new(self.name(), Rect::new(Length::ZERO, Length::ZERO, tw + bw * COLS as i64, h * 2));

@@ -22,7 +22,7 @@
 
 use super::{BitcellSizing, PINS};
 use layout::{Cell, Rect};
-use tech::layers::{DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, VIA};
+use tech::layers::{DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, PWELL, VIA};
 use tech::rules::{self as r, Rule};
 
 /// Layout faults planted on request into generated output only, for the
@@ -210,8 +210,11 @@ impl BitcellLayout {
         self.cols.width
     }
 
-    /// The cell, optionally with one planted fault.
-    pub fn draw(&self, name: &str, fault: Option<Fault>) -> Result<Cell, String> {
+    /// The cell, optionally with one planted fault. With `body_pins` the
+    /// n-well is labelled `vdd` and the substrate `vss`, as a lone cell needs
+    /// for LVS (its wells are tapped by the tap cell beside it); a tiled
+    /// block omits them, so its LVS proves the taps really strap the wells.
+    pub fn draw(&self, name: &str, fault: Option<Fault>, body_pins: bool) -> Result<Cell, String> {
         let f = &self.frame;
         let c = &self.cols;
         let s = &self.s;
@@ -368,6 +371,10 @@ impl BitcellLayout {
                 other => return Err(format!("bitcell layout: no geometry for declared pin '{other}'")),
             };
             cell.pin(p, layer, rect)?;
+        }
+        if body_pins {
+            cell.pin("vdd", NWELL, Rect::nm(0, f.nwell_bottom, w, h))?;
+            cell.pin("vss", PWELL, Rect::nm(0, 0, w, f.ndiff.0))?;
         }
         Ok(cell)
     }

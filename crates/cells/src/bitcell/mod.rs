@@ -26,13 +26,19 @@ impl Default for Bitcell {
 }
 
 impl Bitcell {
-    /// The layout view, drawn from the same sizing as the schematic; a fault
-    /// is planted only when asked (fault tests, output under build/).
+    /// The layout view of the lone cell, drawn from the same sizing as the
+    /// schematic, with its wells named by body pins; a fault is planted only
+    /// when asked (fault tests, output under build/).
     pub fn layout(&self, fault: Option<layout::Fault>) -> Result<::layout::Library, String> {
         let l = layout::BitcellLayout::new(&self.sizing)?;
         let mut lib = ::layout::Library::default();
-        lib.add(l.draw(self.name(), fault)?);
+        lib.add(l.draw(self.name(), fault, true)?);
         Ok(lib)
+    }
+
+    /// The cell as tiled in a block: no body pins, the taps strap the wells.
+    pub fn tile_layout(&self) -> Result<::layout::Cell, String> {
+        layout::BitcellLayout::new(&self.sizing)?.draw(self.name(), None, false)
     }
 }
 
