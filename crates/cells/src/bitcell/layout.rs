@@ -379,3 +379,90 @@ impl BitcellLayout {
         Ok(cell)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bitcell::Fet;
+
+    /// (W, L) in nm of every gate: each poly rectangle cut through by
+    /// diffusion, W the length of its span covered by diffusion.
+    fn gates(cell: &Cell) -> Vec<(i64, i64)> {
+        let on = |l: tech::layers::Layer| -> Vec<Rect> {
+            cell.shapes.iter().filter(|s| s.layer == l).map(|s| s.rect).collect()
+        };
+        let (diff, poly) = (on(DIFF), on(POLY));
+        let mut out = vec![];
+        for p in poly {
+            let mut spans: Vec<(i64, i64)> = diff
+                .iter()
+                .filter(|d| d.x0 < p.x0 && p.x1 < d.x1 && d.y0 < p.y1 && p.y0 < d.y1)
+                .map(|d| (d.y0.max(p.y0).as_nm(), d.y1.min(p.y1).as_nm()))
+                .collect();
+            spans.sort();
+            let (mut w, mut reach) = (0, i64::MIN);
+            for (a, b) in spans {
+                w += (b - a.max(reach)).max(0);
+                reach = reach.max(b);
+            }
+            if w > 0 {
+                out.push((w, p.width().as_nm()));
+            }
+        }
+        out.sort();
+        out
+    }
+
+    fn expected(s: &BitcellSizing) -> Vec<(i64, i64)> {
+        let mut v: Vec<(i64, i64)> = [s.access, s.access, s.pull_down, s.pull_down, s.pull_up, s.pull_up]
+            .iter()
+            .map(|f| (f.w.as_nm(), f.l.as_nm()))
+            .collect();
+        v.sort();
+        v
+    }
+
+    #[test]
+    fn gates_are_drawn_at_the_sizing() {
+        let s = BitcellSizing::DEFAULT;
+        let cell = BitcellLayout::new(&s).unwrap().draw("b", None, false).unwrap();
+        assert_eq!(gates(&cell), expected(&s));
+    }
+
+    #[test]
+    fn a_changed_size_changes_the_layout() {
+        let mut s = BitcellSizing::DEFAULT;
+        s.pull_down = Fet::new(1000, 150);
+        s.pull_up = Fet::new(420, 150);
+        let l = BitcellLayout::new(&s).unwrap();
+        assert_eq!(gates(&l.draw("b", None, false).unwrap()), expected(&s));
+        let d = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap();
+        assert_ne!(l.frame.height, d.frame.height, "a wider pull-down must make the cell taller");
+    }
+
+    #[test]
+    fn missized_fault_narrows_one_pull_down() {
+        let s = BitcellSizing::DEFAULT;
+        let cell = BitcellLayout::new(&s).unwrap().draw("b", Some(Fault::MissizedPulldown), false).unwrap();
+        let g = gates(&cell);
+        let pd = (s.pull_down.w.as_nm(), s.pull_down.l.as_nm());
+        assert_eq!(g.iter().filter(|x| **x == pd).count(), 1, "{g:?}");
+        assert!(g.contains(&(pd.0 - MISSIZE_NM, pd.1)), "{g:?}");
+    }
+
+    #[test]
+    fn pins_follow_the_declared_list() {
+        let l = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap();
+        for body in [false, true] {
+            assert_eq!(l.draw("b", None, body).unwrap().pin_names(), PINS);
+        }
+    }
+
+    #[test]
+    fn faults_parse_by_name() {
+        for f in Fault::ALL {
+            assert_eq!(Fault::parse("--plant-fault", f.name()), Ok(f));
+        }
+        assert!(Fault::parse("--plant-fault", "nope").unwrap_err().starts_with("--plant-fault:"));
+    }
+}
