@@ -3,13 +3,14 @@
 # checked zero rule categories. Magic's drc(full) count is reported beside it.
 #
 #   make drc              bitcell, tap, 2x2 block; table in $(BUILD)/reports/drc.txt
+#   make layout-png       $(BUILD)/png/<cell>.png of each cell, to check the layout by eye
 #   make drc-faults       a poly spacing cut below the rule must fail the deck on poly.2,
 #                         and a deck run with its rule groups off must fail the count
 
 DRC_CELLS ?= attile_bitcell attile_tap attile_array2x2
 DRC_DIR := $(BUILD)/drc
 
-.PHONY: drc drc-faults $(addprefix drc-,$(DRC_CELLS))
+.PHONY: drc drc-faults layout-png $(addprefix drc-,$(DRC_CELLS))
 
 drc: $(addprefix drc-,$(DRC_CELLS))
 	@mkdir -p $(BUILD)/reports
@@ -20,6 +21,9 @@ drc: $(addprefix drc-,$(DRC_CELLS))
 $(addprefix drc-,$(DRC_CELLS)): drc-%: compiler
 	$(BIN) --build $(BUILD) gds --cell $(patsubst attile_%,%,$*) --out $(BUILD)/gds
 	scripts/drc/run.sh $* $(BUILD)/gds/$*.gds $(DRC_DIR)
+
+layout-png: $(addprefix drc-,$(DRC_CELLS))
+	for c in $(DRC_CELLS); do klayout -zz -r scripts/layout/png.py -rd gds=$(BUILD)/gds/$$c.gds -rd png=$(BUILD)/png/$$c.png; done
 
 drc-faults: compiler
 	$(BIN) --build $(BUILD) gds --cell bitcell --plant-fault poly-spacing --out $(BUILD)/faults/poly-spacing

@@ -17,17 +17,39 @@ make test     # the tests CI runs
 | path | what |
 |---|---|
 | `crates/units` | lengths on the 5 nm grid; unitless microns only |
-| `crates/tech` | device models and legal sizes, corners, kit paths |
+| `crates/tech` | device models and legal sizes, corners, kit paths; sky130 layers (`layers.rs`, checked against the kit's `sky130A.lyp`) and the layout rules with their kit names (`rules.rs`, checked against the KLayout deck) |
+| `crates/layout` | layout as code: rectangles on the 5 nm grid, cells with mirrored instances, pins (pin-purpose shape + label), GDS via gds21 |
 | `crates/netlist` | circuit model, SPICE writer (computes ad/as/pd/ps/nrd/nrs), reader, hygiene checks |
 | `crates/ngspice` | batch ngspice runner that turns quiet failures into errors |
-| `crates/cells` | leaf cells, one folder each (`bitcell/{mod,sizing,schematic}.rs`) |
+| `crates/cells` | leaf cells, one folder each (`bitcell/{mod,sizing,schematic,layout}.rs`, `tap/`, `array2x2/` the smallest tiled block) |
 | `crates/benches` | ngspice benches generated from the compiler's netlists |
 | `crates/cli` | the `attile-sram` binary |
 | `tests/cases` | hand-written inputs the tests use |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
+| `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
 | `scripts/lvs`, `scripts/pex`, `mk/lvs.mk` | `make lvs` (Magic extraction, netgen with the kit setup, own cells flattened, pass only on a unique match with pins and no property errors), `make pex` (R+C netlist `build/pex/<cell>_pex.spice`, schematic pin order), `make lvs-faults` |
 
 Everything generated (netlists, simulation decks and logs, reports) goes under `build/`.
+
+## Layout
+
+`attile-sram gds --cell bitcell|tap|array2x2 --out build/gds` writes
+`build/gds/<cell>.gds` (top cell = subckt name); `attile-sram netlist --cell ...
+--out build/views` writes the matching reference netlist. The layouts are drawn
+from the same sizing as the schematics (`cells::bitcell::BitcellSizing`):
+change a W or L and both views change. Every run reads the ports back from the
+written GDS and refuses a file whose ports differ from the `.subckt` pin list.
+The bitcell's area is printed and written to `build/reports/area.txt` (limit
+10 um2). `--plant-fault poly-spacing|bl-br-short|open-net|missized-pulldown`
+plants a layout fault for the fault tests; use it only with an output dir under
+`build/`.
+
+A lone bitcell has no taps: its n-well and substrate are named `vdd`/`vss` by
+body pins so the leaf can be checked by LVS, and Magic reports its latch-up
+tap-distance rules (LU.2, LU.3, nwell.4), which `make drc` lists but does not
+fail on for that cell alone. The 2x2 block tiles the cell without body pins
+beside a tap column, so its LVS match proves the taps strap the wells, and it
+must be clean in both KLayout and Magic.
 
 ## Netlist hygiene
 
