@@ -127,3 +127,50 @@ pub fn build(opts: &Options, circuit: netlist::Netlist, fp: &Floorplan, ops: &[O
     }
     d
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::pattern::{Options, schedule};
+
+    fn opts(fault: Option<Fault>) -> Options {
+        Options {
+            config: Config::new(4, 4, 2, None).unwrap(),
+            corner: tech::Corner::typical(),
+            bounce: true,
+            short: false,
+            fault,
+            netlist: None,
+            max_step_ps: 50,
+        }
+    }
+
+    fn text(o: &Options) -> String {
+        let lib = cells::Library::standard();
+        let fp = Floorplan::new(&o.config, &lib).unwrap();
+        let circuit = netlist::check_text(&tiler::spice(&o.config).unwrap(), &lib).unwrap();
+        let ops = schedule::operations(&o.config, o.short);
+        let t = build(o, circuit, &fp, &ops).text();
+        netlist::check_text(&t, &lib).unwrap();
+        t
+    }
+
+    #[test]
+    fn deck_is_clean_and_probes_every_cell() {
+        let t = text(&opts(None));
+        for r in 0..4 {
+            for c in 0..4 {
+                assert!(t.contains(&format!("qend_{r}_{c}")) && t.contains(&q_node(r, c)));
+            }
+        }
+        assert!(t.contains("Vvdd vdd 0 PWL(0 1.8 2600p 1.8 2700p 1.65"), "bounce missing");
+    }
+
+    #[test]
+    fn faults_change_the_deck() {
+        let clean = text(&opts(None));
+        for f in [Fault::FlipCell, Fault::WrongWrite] {
+            assert_ne!(text(&opts(Some(f))), clean, "{f:?}");
+        }
+    }
+}
