@@ -24,6 +24,8 @@ make test     # the tests CI runs
 | `crates/cells` | leaf cells, one folder each (`bitcell/{mod,sizing,schematic,layout}.rs`, `tap/`, `array2x2/` the smallest tiled block) |
 | `crates/benches` | ngspice benches generated from the compiler's netlists |
 | `crates/cli` | the `attile-sram` binary |
+| `crates/tiler` | array configuration (rows, cols powers of two 2..64; mux 1, 2 or 4; cols divisible by mux), floorplan of named slots, array schematic; every net named (`wl[r]`, `bl[c]`, `br[c]`, `sel[s]`, `dl[g]`, ...) |
+| `crates/benches/src/pattern`, `mk/pattern.mk` | `make compile ROWS= COLS= MUX=`, `make pattern` (corner-word write/read transient, 8x8 and 16x16 at tt/ss/ff, flat and 150 mV bounce), `make pattern-ci`, `make pattern-faults`, `make perf` |
 | `tests/cases` | hand-written inputs the tests use |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
 | `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
