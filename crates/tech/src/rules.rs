@@ -21,6 +21,11 @@ const fn rule(name: &'static str, nm: i64, what: &'static str) -> Rule {
 pub const NWELL_WIDTH: Rule = rule("nwell.1", 840, "min. nwell width");
 pub const NWELL_SPACE: Rule = rule("nwell.2a", 1270, "min. nwell spacing");
 pub const DIFF_WIDTH: Rule = rule("difftap.1", 150, "min. diff width");
+/// The kit's periphery table names the channel-width minimum difftap.2; the
+/// KLayout deck uses that name for its core-area (areaid:ce) diff width, so
+/// this rule is kept out of [`ALL`]'s cross-check. Magic checks it as
+/// "Transistor width < 0.42um (diff/tap.2)".
+pub const GATE_WIDTH: Rule = rule("difftap.2", 420, "min. transistor width (diff across a gate)");
 pub const DIFFTAP_SPACE: Rule = rule("difftap.3", 270, "min. difftap spacing");
 pub const NWELL_ENC_PDIFF: Rule = rule("difftap.8", 180, "min. nwell enclosure of p-diff");
 pub const NWELL_SPACE_NDIFF: Rule = rule("difftap.9", 340, "min. nwell spacing to n-diff");

@@ -138,6 +138,16 @@ impl BitcellLayout {
     /// Place everything from the sizing and the rule table; refuse a sizing the floorplan cannot hold.
     pub fn new(s: &BitcellSizing) -> Result<BitcellLayout, String> {
         s.validate()?;
+        for (role, fet) in [("pull_down", s.pull_down), ("access", s.access), ("pull_up", s.pull_up)] {
+            if fet.w < r::GATE_WIDTH.value {
+                return Err(format!(
+                    "bitcell layout: {role} W={} is below {} ({} um) of the logic rules",
+                    fet.w.to_um_string(),
+                    r::GATE_WIDTH.name,
+                    r::GATE_WIDTH.value.to_um_string()
+                ));
+            }
+        }
         let nm = |l: units::Length| l.as_nm();
         let (wpd, wax, wpu) = (nm(s.pull_down.w), nm(s.access.w), nm(s.pull_up.w));
         let (lpd, lax, lpu) = (nm(s.pull_down.l), nm(s.access.l), nm(s.pull_up.l));
@@ -283,7 +293,9 @@ impl BitcellLayout {
         let li_enc = v(r::LI_ENC_LICON_ADJ);
         let bl_ys = cut_column(yn0, yn0 + wax, m_adj);
         let q_ys = cut_column(yn0, yn0 + wax, m_adj);
-        let vss_ys = cut_column(yn0, yn0 + wpd, m_adj);
+        // The vss strap's top (licon + li.5) must clear C1's li pad by li.3.
+        let vss_hi = (yn0 + wpd).min(self.gap.c1 - 2 * li_enc - v(r::LI_SPACE) + m_adj);
+        let vss_ys = cut_column(yn0, vss_hi, m_adj);
         let pq_ys = cut_column(yp0, yp1, m_adj);
         for x in [c.bl, mx(c.bl + lic)] {
             lic_at(&mut cell, x, &bl_ys);
@@ -323,7 +335,7 @@ impl BitcellLayout {
         // Supplies: vss strap down to the bottom rail, vdd strap up to the top rail.
         let mc = v(r::MCON_SIZE);
         let vss_top = vss_ys[vss_ys.len() - 1] + lic + li_enc;
-        if vss_top + v(r::LI_SPACE) > c1y {
+        if vss_top + v(r::LI_SPACE) > c1y - li_enc {
             return Err("bitcell layout: vss strap too close to the qb track (li.3)".into());
         }
         cell.rect(LI, Rect::nm(c.vss, -mc / 2, c.vss + lic, vss_top));
@@ -338,7 +350,8 @@ impl BitcellLayout {
         // Bitlines: mcon + met1 pad + via on the bitline contact, met2 columns.
         let via = v(r::VIA_SIZE);
         let blc = c.bl + lic / 2;
-        let vy = bl_ys[0] + lic / 2;
+        // The topmost bitline contact carries the via, farthest from the wl rail.
+        let vy = bl_ys[bl_ys.len() - 1] + lic / 2;
         let pad_hx = via / 2 + v(r::M1_ENC_VIA);
         let pad_hy = via / 2 + v(r::M1_ENC_VIA_ADJ) + 10; // +10 nm keeps the pad above m1.6 area
         if vy - pad_hy - f.wl_rail.1 < v(r::M1_SPACE) {
@@ -346,7 +359,7 @@ impl BitcellLayout {
         }
         let m2h = via / 2 + v(r::M2_ENC_VIA);
         for x in [blc, mx(blc)] {
-            cell.rect(MCON, Rect::nm(x - mc / 2, bl_ys[0], x + mc / 2, bl_ys[0] + lic));
+            cell.rect(MCON, Rect::nm(x - mc / 2, vy - mc / 2, x + mc / 2, vy + mc / 2));
             cell.rect(MET1, Rect::nm(x - pad_hx, vy - pad_hy, x + pad_hx, vy + pad_hy));
             cell.rect(VIA, Rect::nm(x - via / 2, vy - via / 2, x + via / 2, vy + via / 2));
             cell.rect(MET2, Rect::nm(x - m2h, 0, x + m2h, h));
