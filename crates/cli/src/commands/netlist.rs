@@ -29,7 +29,8 @@ pub fn checked_spice(c: &dyn Cell, lib: &Library) -> Result<String, String> {
     }
     n.add(c.schematic());
     let text = format!("* {} (attile-sram)\n{}", c.name(), ::netlist::spice::write(&n));
-    ::netlist::check_text(&text, lib).map_err(|errs| describe(&errs))?;
+    // Pin order is checked against the layout view where the cell has one.
+    ::netlist::check_text(&text, &cells::layout_pins::LayoutPins(lib)).map_err(|errs| describe(&errs))?;
     Ok(text)
 }
 
