@@ -5,12 +5,8 @@
 pub mod array2x2;
 pub mod bitcell;
 pub mod col_mux;
-pub mod ctrl;
-pub mod dff;
-pub mod logic;
 pub mod layout_pins;
 pub mod precharge;
-pub mod read_out;
 pub mod tap;
 pub mod wl_driver;
 pub mod write_driver;
