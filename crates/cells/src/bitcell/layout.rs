@@ -202,7 +202,7 @@ impl BitcellLayout {
             .max(c2y + lic + v(r::LI_ENC_LICON_ADJ) + v(r::LI_SPACE) - first_p)
             .max(ndiff_top + v(r::NWELL_SPACE_NDIFF) + v(r::NWELL_ENC_PDIFF));
         let height = pdiff_bottom + wpu + v(r::POLY_ENDCAP) + half_up(ps);
-        let nwell_bottom = (ndiff_top + v(r::NWELL_SPACE_NDIFF) + 60).min(pdiff_bottom - v(r::NWELL_ENC_PDIFF));
+        let nwell_bottom = (ndiff_top + v(r::NWELL_SPACE_NDIFF)).min(pdiff_bottom - v(r::NWELL_ENC_PDIFF));
         let implant_split = pdiff_bottom - v(r::IMPLANT_ENC_DIFF);
         let frame = RowFrame {
             height,
@@ -247,7 +247,9 @@ impl BitcellLayout {
 
         // Diffusion: access part W_ax tall, pull-down part W_pd tall, pmos strip.
         let wpd_left = if fault == Some(Fault::MissizedPulldown) { wpd - MISSIZE_NM } else { wpd };
-        let pd_split = c.gate + lpd + 25;
+        // Where the left pull-down's diffusion may end (mis-sized fault): just
+        // past its gate, short of the vss contact, so only that gate narrows.
+        let pd_split = c.gate + lpd + units::GRID_NM * 5;
         cell.rect(DIFF, Rect::nm(c.ndiff_left, yn0, mx(c.ndiff_left), yn0 + wax));
         cell.rect(DIFF, Rect::nm(c.step, yn0, pd_split, yn0 + wpd_left));
         cell.rect(DIFF, Rect::nm(pd_split, yn0, mx(c.step), yn0 + wpd));
