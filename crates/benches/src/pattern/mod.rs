@@ -64,6 +64,9 @@ impl Options {
         if self.short {
             l.push_str("_short");
         }
+        if let Some(stem) = self.netlist.as_ref().and_then(|p| p.file_stem()) {
+            l.push_str(&format!("_netlist_{}", stem.to_string_lossy()));
+        }
         if let Some(f) = self.fault {
             l.push_str(&format!("_fault_{f:?}").to_ascii_lowercase());
         }
