@@ -1,6 +1,6 @@
-//! A 2x2 block of bitcells with a well-tap column at its left: the smallest
-//! tiled block, to prove the leaf cells abut cleanly (DRC) and connect as
-//! intended (LVS). Row 1 is row 0 mirrored about their shared vdd rail, as a
+//! A 2x2 block of bitcells between two well-tap columns: the smallest tiled
+//! block, to prove the leaf cells abut cleanly on both sides of a tap (DRC)
+//! and connect as intended (LVS). Row 1 is row 0 mirrored about their shared vdd rail, as a
 //! 6T array is tiled; the bitlines run up through both rows.
 
 use crate::bitcell::{Bitcell, BitcellSizing};
@@ -40,7 +40,8 @@ impl Array2x2 {
         lib.add(self.bitcell().tile_layout()?);
         let (bit, tap) = (lib.get("attile_bitcell").unwrap().clone(), lib.get("attile_tap").unwrap().clone());
         let (bw, h, tw) = (bit.boundary.width(), bit.boundary.height(), tap.boundary.width());
-        let mut top = layout::Cell::new(self.name(), Rect::new(Length::ZERO, Length::ZERO, tw + bw * COLS as i64, h * 2));
+        let right_tap = tw + bw * COLS as i64;
+        let mut top = layout::Cell::new(self.name(), Rect::new(Length::ZERO, Length::ZERO, right_tap + tw, h * 2));
         for row in 0..ROWS {
             // Row 1 is flipped onto row 0 about the shared top edge.
             let (y, o) = if row == 0 { (Length::ZERO, Orient::R0) } else { (h * 2, Orient::MX) };
@@ -48,6 +49,7 @@ impl Array2x2 {
             for col in 0..COLS {
                 top.instance(&bit.name, tw + bw * col as i64, y, o);
             }
+            top.instance(&tap.name, right_tap, y, o);
         }
         // Top-level ports over the instances' own pin shapes.
         let placed = |cell: &layout::Cell, pin: &str, x: Length, row: usize| -> Rect {
@@ -95,11 +97,12 @@ impl Cell for Array2x2 {
         let (bit, tap) = (self.bitcell(), self.tap());
         for r in 0..ROWS {
             let wl = format!("wl[{r}]");
-            s.cell(&format!("tap_r{r}"), tap.name(), &[&wl, "vdd", "vss"]);
+            s.cell(&format!("tap_r{r}_left"), tap.name(), &[&wl, "vdd", "vss"]);
             for c in 0..COLS {
                 let (bl, br) = (format!("bl[{c}]"), format!("br[{c}]"));
                 s.cell(&format!("bit_r{r}_c{c}"), bit.name(), &[&bl, &br, &wl, "vdd", "vss"]);
             }
+            s.cell(&format!("tap_r{r}_right"), tap.name(), &[&wl, "vdd", "vss"]);
         }
         s
     }

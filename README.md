@@ -50,7 +50,7 @@ A lone bitcell has no taps: its n-well and substrate are named `vdd`/`vss` by
 body pins so the leaf can be checked by LVS, and Magic reports its latch-up
 tap-distance rules (LU.2, LU.3, nwell.4), which `make drc` lists but does not
 fail on for that cell alone. The 2x2 block tiles the cell without body pins
-beside a tap column, so its LVS match proves the taps strap the wells, and it
+between two tap columns, so its LVS match proves the taps strap the wells, and it
 must be clean in both KLayout and Magic.
 
 ## Netlist hygiene
