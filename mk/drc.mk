@@ -14,9 +14,9 @@ DRC_DIR := $(BUILD)/drc
 
 drc: $(addprefix drc-,$(DRC_CELLS))
 	@mkdir -p $(BUILD)/reports
-	@{ echo "cell klayout_violations magic_drc_full seconds"; \
+	@{ echo "cell klayout_violations magic_drc_full magic_other_than_tap_rules seconds"; \
 	   for c in $(DRC_CELLS); do sed 's/[a-z_]*=//g' $(DRC_DIR)/$$c.summary; done; } | \
-	  awk '{printf "%-18s %-19s %-15s %s\n", $$1, $$2, $$3, $$4}' | tee $(BUILD)/reports/drc.txt
+	  awk '{printf "%-18s %-19s %-15s %-27s %s\n", $$1, $$2, $$3, $$4, $$5}' | tee $(BUILD)/reports/drc.txt
 
 $(addprefix drc-,$(DRC_CELLS)): drc-%: compiler
 	$(BIN) --build $(BUILD) gds --cell $(patsubst attile_%,%,$*) --out $(BUILD)/gds

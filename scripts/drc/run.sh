@@ -24,5 +24,5 @@ magic_other=$(grep -E '^  [0-9]+  ' "$out/$cell.magic.txt" | grep -vE '\((LU\.2|
   awk '{s+=$1} END {print s+0}')
 [ "$cell" = attile_bitcell ] || magic_other=$magic_total
 kl_total=$(sed -n 's/.* \([0-9]*\) violations$/\1/p' "$out/$cell.klayout.txt")
-echo "$cell klayout=${kl_total:-?} magic=$magic_total seconds=$(( $(date +%s) - t0 ))" >"$out/$cell.summary"
+echo "$cell klayout=${kl_total:-?} magic=$magic_total magic_not_tap=$magic_other seconds=$(( $(date +%s) - t0 ))" >"$out/$cell.summary"
 [ $kl_rc -eq 0 ] && [ "$magic_other" -eq 0 ]
