@@ -34,6 +34,49 @@ enum Cmd {
     },
     /// Run the hygiene checks on SPICE netlists; exits non-zero on any finding.
     Check { files: Vec<PathBuf> },
+    /// Bitcell benches (butterfly, N-curve, write trip, leakage, DRV, 16-row bitline, bounce) at the spec's corners, plus the seeded Monte Carlo.
+    Bench {
+        #[arg(long, default_value = "spec/spec.toml")]
+        spec: PathBuf,
+        /// Full form: every section at -40/27/85 C and 1.62/1.8/1.98 V, finer sweeps.
+        #[arg(long)]
+        full: bool,
+        /// Monte Carlo cells per corner, all in one ngspice process.
+        #[arg(long, default_value_t = 40)]
+        mc_runs: usize,
+        #[arg(long, default_value_t = 1)]
+        seed: u64,
+        /// Re-draw a Monte Carlo deck with the same and another seed in separate processes.
+        #[arg(long)]
+        verify_seed: bool,
+        /// Simulate this `.subckt attile_bitcell bl br wl vdd vss` (e.g. extracted) instead of the schematic.
+        #[arg(long)]
+        bitcell_netlist: Option<PathBuf>,
+        /// Bitline wire capacitance per cell, fF (default: estimate from the cell height).
+        #[arg(long)]
+        wire_cap_ff: Option<f64>,
+        /// Simulate a planted fault (cell-ratio-1).
+        #[arg(long)]
+        plant_fault: Option<String>,
+        /// Report name under build/reports (default: schematic, netlist or fault_<name>).
+        #[arg(long)]
+        tag: Option<String>,
+        /// Parallel ngspice processes (default: all cores).
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Check bench figures against the specification table; non-zero exit on any miss.
+    Spec {
+        #[arg(long, default_value = "spec/spec.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value = "build/reports/bitcell_schematic_figures.json")]
+        figures: PathBuf,
+        /// Figures from a post-layout run, printed as an extra column.
+        #[arg(long)]
+        post_layout: Option<PathBuf>,
+        #[arg(long, default_value = "build/reports/spec.json")]
+        out: PathBuf,
+    },
     /// Write a cell's layout as OUT/<cell>.gds, its ports checked against its .subckt.
     Gds {
         /// bitcell, tap or array2x2.
@@ -61,6 +104,47 @@ enum Cmd {
         name: Option<String>,
         #[arg(long)]
         out: PathBuf,
+    },
+    /// The synchronous 1RW macro: OUT/<name>.spice and OUT/<name>.v, with --liberty one .lib per corner.
+    Macro {
+        #[arg(long)]
+        rows: usize,
+        #[arg(long)]
+        cols: usize,
+        #[arg(long, default_value_t = 1)]
+        mux: usize,
+        #[arg(long)]
+        name: Option<String>,
+        #[arg(long)]
+        out: PathBuf,
+        /// Characterize with ngspice at every standard corner and write the Liberty files.
+        #[arg(long)]
+        liberty: bool,
+        /// Full characterization tables (default: the short CI form).
+        #[arg(long)]
+        full: bool,
+        /// Characterize only these corners (tt_025C_1v80, ...); default all four.
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+    },
+    /// Run a vector file (default: a generated pattern) on the transistor-level macro and check dout.
+    MacroVectors {
+        #[arg(long, default_value_t = 8)]
+        rows: usize,
+        #[arg(long, default_value_t = 8)]
+        cols: usize,
+        #[arg(long, default_value_t = 1)]
+        mux: usize,
+        #[arg(long)]
+        vectors: Option<PathBuf>,
+        /// Corners, process[:temp C[:vdd V]], run in parallel.
+        #[arg(long = "corner", default_values_t = ["tt".to_string()])]
+        corners: Vec<String>,
+        #[arg(long, default_value_t = 8000)]
+        period_ps: i64,
+        /// Write dout_<corner>.txt (one word per cycle) here.
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Transistor-level write/read pattern test on the corner words of an array.
     Pattern {
@@ -97,12 +181,25 @@ fn main() -> ExitCode {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),
         Cmd::Check { files } => commands::check::check(&files),
+        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs } => {
+            let a = commands::bench::BenchArgs { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs };
+            commands::bench::bench(&cli.build, a)
+        }
+        Cmd::Spec { spec, figures, post_layout, out } => commands::spec::spec(&spec, &figures, post_layout.as_deref(), &out),
         Cmd::Gds { cell, out, plant_fault } => {
             commands::gds::gds(&cell, &out, plant_fault.as_deref(), &cli.build.join("reports"))
         }
         Cmd::Compile { config, rows, cols, mux, name, out } => {
             commands::compile::compile(&commands::compile::Request { config, rows, cols, mux, name, out })
         }
+        Cmd::Macro { rows, cols, mux, name, out, liberty, full, corners } => commands::macro_block::compile(
+            &cli.build,
+            &commands::macro_block::Request { rows, cols, mux, name, out, liberty, full, corners },
+        ),
+        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out } => commands::macro_block::vectors(
+            &cli.build,
+            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out },
+        ),
         Cmd::Pattern { rows, cols, mux, corners, bounce, short, plant_fault, netlist, max_step_ps } => {
             tiler::Config::new(rows, cols, mux, None).and_then(|config| {
                 let req = commands::pattern::Request {

@@ -1,11 +1,14 @@
 //! The subcommands, one module each. Each returns an error message a designer can act on.
 
+pub mod bench;
 pub mod check;
 pub mod compile;
 pub mod gds;
+pub mod macro_block;
 pub mod netlist;
 pub mod pattern;
 pub mod probe;
+pub mod spec;
 
 use std::path::Path;
 

@@ -1,0 +1,64 @@
+# Bitcell benches and the specification table (issue 3).
+#
+#   make bench          full form: every section at -40/27/85 C x 1.62/1.8/1.98 V, 40-run MC, seed check
+#   make bench-short    the CI form: the table's corners (typical + extremes) and the 40-run seeded MC
+#   make spec           bench-short, then the spec checker: build/reports/spec.json, non-zero on any miss
+#   make yield          1000-run Monte Carlo per corner (one ngspice process per corner), spec checked on it
+#   make spec-fault     the pull-down narrowed to cell ratio 1 must fail `spec` on the read SNM rows
+#   make bench-netlist  the benches on a netlist file (the post-layout hook, fed the schematic netlist now),
+#                       checked beside the schematic run in a post-layout column
+#   make bench-pex      the same on the extracted $(BUILD)/pex/attile_bitcell_pex.spice (from `make pex`)
+#
+# Plots (butterfly, N-curve, bitlines) land in $(BUILD)/reports/*.png.
+
+SPEC_TABLE := spec/spec.toml
+REPORTS := $(BUILD)/reports
+PLOT_FONT := /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+BENCH_SEED ?= 1
+
+.PHONY: fonts bench bench-short spec yield spec-fault bench-netlist bench-pex
+
+# The plots' font (Debian fonts-dejavu-core).
+fonts:
+	@test -f $(PLOT_FONT) || { apt-get update -qq && apt-get install -y -qq fonts-dejavu-core; }
+	@test -f $(PLOT_FONT) || { echo "fonts: $(PLOT_FONT) still missing" >&2; exit 1; }
+
+bench: compiler fonts
+	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --full --mc-runs 40 --seed $(BENCH_SEED) --verify-seed
+
+bench-short: compiler fonts
+	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --verify-seed
+
+spec: bench-short
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json --out $(REPORTS)/spec.json
+
+yield: compiler fonts
+	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 1000 --seed $(BENCH_SEED) --tag yield
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_yield_figures.json --out $(REPORTS)/spec_yield.json
+
+# Passes only if the checker fails, and fails on a read SNM row with a
+# measured figure below its limit (not on a figure that went missing).
+spec-fault: compiler fonts
+	$(BIN) --build $(BUILD)/faults/cell-ratio-1 bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --plant-fault cell-ratio-1
+	@if $(BIN) --build $(BUILD)/faults/cell-ratio-1 spec --spec $(SPEC_TABLE) \
+	    --figures $(BUILD)/faults/cell-ratio-1/reports/bitcell_fault_cell_ratio_1_figures.json \
+	    --out $(BUILD)/faults/cell-ratio-1/reports/spec.json > $(BUILD)/faults/cell-ratio-1/spec.log 2>&1; then \
+	  cat $(BUILD)/faults/cell-ratio-1/spec.log; echo "spec-fault: cell ratio 1 PASSED the spec; the read SNM limit catches nothing" >&2; exit 1; fi
+	@cat $(BUILD)/faults/cell-ratio-1/spec.log
+	@grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log | grep -v 'FAILED TO MEASURE' > /dev/null || \
+	  { echo "spec-fault: the spec failed, but not on a measured read SNM row" >&2; exit 1; }
+	@echo "spec-fault: cell-ratio-1 caught by: $$(grep -oE '^read_snm_[a-z_]+ +[^ ]+' $(BUILD)/faults/cell-ratio-1/spec.log | grep -F -f <(grep -E '^read_snm_.* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log | cut -c1-37) | tr -s ' ' | paste -sd, -)"
+
+bench-netlist: spec
+	$(BIN) --build $(BUILD) netlist --cell bitcell --out $(BUILD)/netlist-hook
+	$(BIN) --build $(BUILD)/netlist-hook bench --spec $(SPEC_TABLE) --mc-runs 10 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/netlist-hook/attile_bitcell.spice
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
+	  --post-layout $(BUILD)/netlist-hook/reports/bitcell_netlist_figures.json --out $(REPORTS)/spec_with_netlist.json
+
+bench-pex: spec
+	@test -f $(BUILD)/pex/attile_bitcell_pex.spice || { echo "bench-pex: run 'make pex' first ($(BUILD)/pex/attile_bitcell_pex.spice)" >&2; exit 1; }
+	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice --tag pex
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
+	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
+
+TEST_STAGES += spec spec-fault bench-netlist
