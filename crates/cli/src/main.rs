@@ -104,6 +104,9 @@ enum Cmd {
         name: Option<String>,
         #[arg(long)]
         out: PathBuf,
+        /// Plant a layout fault for the fault tests (no-taps); output under build/ only.
+        #[arg(long)]
+        plant_fault: Option<String>,
     },
     /// The synchronous 1RW macro: OUT/<name>.spice and OUT/<name>.v, with --liberty one .lib per corner.
     Macro {
@@ -189,8 +192,8 @@ fn main() -> ExitCode {
         Cmd::Gds { cell, out, plant_fault } => {
             commands::gds::gds(&cell, &out, plant_fault.as_deref(), &cli.build.join("reports"))
         }
-        Cmd::Compile { config, rows, cols, mux, name, out } => {
-            commands::compile::compile(&commands::compile::Request { config, rows, cols, mux, name, out })
+        Cmd::Compile { config, rows, cols, mux, name, out, plant_fault } => {
+            commands::compile::compile(&commands::compile::Request { config, rows, cols, mux, name, out, plant_fault })
         }
         Cmd::Macro { rows, cols, mux, name, out, liberty, full, corners } => commands::macro_block::compile(
             &cli.build,

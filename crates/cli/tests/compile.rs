@@ -30,7 +30,10 @@ fn compiles_from_flags_and_from_toml() {
     let out = scratch("compile_ok");
     let s = bin().args(["compile", "--rows", "8", "--cols", "8", "--mux", "4", "--out"]).arg(&out).output().unwrap();
     assert!(s.status.success(), "{}", String::from_utf8_lossy(&s.stderr));
-    assert_eq!(entries(&out), ["attile_sram_8x8_m4.spice"]);
+    let mut got = entries(&out);
+    got.sort();
+    assert_eq!(got, ["attile_sram_8x8_m4.gds", "attile_sram_8x8_m4.spice"]);
+    assert_eq!(layout::gds::read_pins(&out.join("attile_sram_8x8_m4.gds"), "attile_sram_8x8_m4").map(|_| ()), Ok(()));
     let s = bin().args(["compile", "--config"]).arg(case("array_16x16_m2.toml")).arg("--out").arg(&out).output().unwrap();
     assert!(s.status.success(), "{}", String::from_utf8_lossy(&s.stderr));
     let text = std::fs::read_to_string(out.join("attile_sram_16x16_m2.spice")).unwrap();
@@ -61,4 +64,16 @@ fn refused_inputs_name_the_field_and_write_nothing() {
         assert!(err.contains(field), "{args:?}: {err}");
         assert!(entries(&out).is_empty(), "{args:?} left {:?}", entries(&out));
     }
+}
+
+#[test]
+fn removed_taps_fail_the_latch_up_rule_and_write_nothing() {
+    let out = scratch("build/no_taps");
+    let s = bin().args(["compile", "--rows", "16", "--cols", "16", "--mux", "2", "--plant-fault", "no-taps", "--out"]).arg(&out).output().unwrap();
+    let err = String::from_utf8_lossy(&s.stderr);
+    assert!(!s.status.success(), "a block without taps was accepted");
+    assert!(err.contains("latch-up tap distance rule LU.2"), "{err}");
+    assert!(entries(&out).is_empty(), "{:?}", entries(&out));
+    let s = bin().args(["compile", "--rows", "8", "--cols", "8", "--plant-fault", "no-taps", "--out", "/tmp/x"]).output().unwrap();
+    assert!(String::from_utf8_lossy(&s.stderr).contains("--plant-fault"), "fault outside build/ was accepted");
 }

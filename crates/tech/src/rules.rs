@@ -80,6 +80,13 @@ pub const M2_SPACE: Rule = rule("m2.2", 140, "min. m2 spacing");
 pub const M2_ENC_VIA: Rule = rule("m2.4", 55, "min. m2 enclosure of via");
 pub const M2_ENC_VIA_ADJ: Rule = rule("m2.5", 85, "min. m2 enclosure of via of 2 adjacent edges");
 
+// Latch-up: the kit's Magic deck (`libs.tech/magic/sky130A.tech`, drc
+// style, "Latchup rules") states both as "distance ... must be < 15.0um" and
+// checks them by growing every tap by 15 um. Kept out of [`ALL`]: the KLayout
+// deck does not state them; a test reads them from the Magic tech file.
+pub const LATCHUP_NDIFF_PTAP: Rule = rule("LU.2", 15000, "max. distance from any n-diff to a p-tap");
+pub const LATCHUP_PDIFF_NTAP: Rule = rule("LU.3", 15000, "max. distance from any p-diff to an n-tap (in its n-well)");
+
 /// Minimum areas (um^2), with their rule names.
 pub const LI_MIN_AREA: (&str, f64) = ("li.6", 0.0561);
 pub const M1_MIN_AREA: (&str, f64) = ("m1.6", 0.083);
@@ -129,5 +136,18 @@ mod tests {
         }
         // Most rules are stated by the deck; the rest come from the kit's periphery rule table.
         assert!(checked >= 20, "only {checked} rules found in the deck");
+    }
+
+    #[test]
+    fn latchup_values_agree_with_the_magic_deck() {
+        let path = crate::pdk::pdk_dir().join("libs.tech/magic/sky130A.tech");
+        let tech = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+        for r in [LATCHUP_NDIFF_PTAP, LATCHUP_PDIFF_NTAP] {
+            let key = format!("um ({})\"", r.name);
+            let at = tech.find(&key).unwrap_or_else(|| panic!("{} not in the Magic tech file", r.name));
+            let line = &tech[tech[..at].rfind('"').unwrap()..at];
+            let kit: f64 = line.rsplit('<').next().unwrap().trim().parse().unwrap();
+            assert!((kit - r.value.as_um()).abs() < 1e-9, "{}: ours {} um, kit {kit} um", r.name, r.value.as_um());
+        }
     }
 }

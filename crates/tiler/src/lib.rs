@@ -7,8 +7,10 @@
 
 pub mod config;
 pub mod floorplan;
+pub mod layout;
 pub mod nets;
 pub mod schematic;
+pub mod taprule;
 
 pub use config::Config;
 pub use floorplan::{Floorplan, Role, Slot};

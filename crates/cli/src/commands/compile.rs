@@ -10,6 +10,8 @@ pub struct Request {
     pub mux: Option<usize>,
     pub name: Option<String>,
     pub out: PathBuf,
+    /// A layout fault to plant (`no-taps`); the output must lie under build/.
+    pub plant_fault: Option<String>,
 }
 
 /// The configuration from a TOML file or from the flags, not both.
@@ -35,18 +37,26 @@ pub fn config(req: &Request) -> Result<Config, String> {
 
 pub fn compile(req: &Request) -> Result<(), String> {
     let cfg = config(req)?;
-    // Every view is built and checked before anything touches DIR.
+    let fault = req.plant_fault.as_deref().map(|f| tiler::layout::BlockFault::parse("--plant-fault", f)).transpose()?;
+    if fault.is_some() && !req.out.components().any(|c| c.as_os_str() == "build") {
+        return Err(format!("--plant-fault: write planted faults under build/ only, not {}", req.out.display()));
+    }
+    // Every view is built and checked before anything touches DIR; the
+    // layout passes the latch-up tap rule or nothing is written.
     let views = vec![(format!("{}.spice", cfg.name()), tiler::spice(&cfg)?)];
-    commit(&req.out, &views)?;
+    let block = tiler::layout::block(&cfg, fault)?;
+    let gds = format!("{}.gds", cfg.name());
+    commit(&req.out, &views, Some((&gds, &block)))?;
     for (f, _) in &views {
         println!("wrote {}", req.out.join(f).display());
     }
+    println!("wrote {} (latch-up tap rule LU.2/LU.3 checked)", req.out.join(&gds).display());
     Ok(())
 }
 
 /// Write every view into a hidden staging directory inside `dir`, then move
 /// each into place; on any error the staging directory is removed.
-fn commit(dir: &Path, views: &[(String, String)]) -> Result<(), String> {
+fn commit(dir: &Path, views: &[(String, String)], gds: Option<(&str, &layout::Library)>) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("out: {}: {e}", dir.display()))?;
     let stage = dir.join(format!(".staging-{}", std::process::id()));
     let result = (|| {
@@ -54,7 +64,10 @@ fn commit(dir: &Path, views: &[(String, String)]) -> Result<(), String> {
         for (f, text) in views {
             std::fs::write(stage.join(f), text).map_err(|e| format!("out: {}: {e}", stage.join(f).display()))?;
         }
-        for (f, _) in views {
+        if let Some((f, lib)) = gds {
+            layout::gds::write(lib, &stage.join(f)).map_err(|e| format!("out: {e}"))?;
+        }
+        for f in views.iter().map(|(f, _)| f.as_str()).chain(gds.map(|(f, _)| f)) {
             std::fs::rename(stage.join(f), dir.join(f)).map_err(|e| format!("out: {}: {e}", dir.join(f).display()))?;
         }
         Ok(())
