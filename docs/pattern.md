@@ -1,0 +1,56 @@
+# Periphery, tiler and the pattern test
+
+## Leaf cells (schematic; sizes in `crates/cells/src/<cell>/sizing.rs`, L = 0.15 um throughout)
+
+| cell | pins | devices |
+|---|---|---|
+| `attile_wl_driver` | a wl vdd vss | two-stage buffer: P 0.84 / N 0.42, then P 2.52 / N 1.26 (nf = 2) |
+| `attile_precharge` | bl br pchb vdd | P 0.84 bl->vdd, P 0.84 br->vdd, P 0.42 equalize bl-br, gate pchb (active low) |
+| `attile_write_driver` | din wen dl dlb vdd vss | inverter P 0.84 / N 0.42 for dinb; two-high N 1.68 stacks: (dinb, wen) pull dl, (din, wen) pull dlb |
+| `attile_col_mux{1,2,4}` | bl0 br0 .. sel0 .. dl dlb vss | per way N 1.26 pass gates bl<i>->dl, br<i>->dlb on sel<i> |
+
+## Array (crates/tiler)
+
+Supported: rows and cols powers of two from 2 to 64, mux 1, 2 or 4, cols divisible
+by mux; anything else is refused naming the field. One word line driver per row,
+one precharge per column, one mux and one write driver per column group
+(data bit). Ports: `wlin[r] pchb wen sel[s] din[g] dl[g] dlb[g] vdd vss`;
+internal nets `wl[r] bl[c] br[c]`. Column `c = g*mux + s`.
+
+## Pattern test (crates/benches/src/pattern)
+
+Per corner word (row 0 and the last row, crossed with mux select 0 and the last;
+the short form keeps the two diagonal words): write data, read, write its
+inverse, read. Word k carries an alternating pattern shifted by k. Cells start
+in a checkerboard set by `.ic` on every `q`/`qb`. Cycle 4 ns: precharge 1.5 ns,
+word line 2 ns; sense 1 ns after the word-line input rises.
+
+Pass: every read bit's `v(bl)-v(br)` at sense time has the stored bit's sign
+and at least 100 mV; every cell never written keeps its value over the whole run
+(`q` never crosses mid-supply); every written cell ends with its last write.
+Bounce variant: vdd droops 150 mV and vss rises 150 mV for 1 ns (100 ps edges)
+from the word-line rise of every read and write; the drivers stay on the quiet ground.
+
+Measured (`make pattern`; smallest bitline differential in the stored direction at sense time):
+
+| array | corner | flat | bounce | upsets |
+|---|---|---|---|---|
+| 8x8 mux 2 | tt 27 C 1.8 V | 1969 mV | 1884 mV | 0 |
+| 8x8 mux 2 | ss -40 C 1.62 V | 1743 mV | 1668 mV | 0 |
+| 8x8 mux 2 | ff 125 C 1.98 V | 2061 mV | 1904 mV | 0 |
+| 16x16 mux 4 | tt | 1916 mV | 1871 mV | 0 |
+| 16x16 mux 4 | ss -40 C 1.62 V | 1700 mV | 1488 mV | 0 |
+| 16x16 mux 4 | ff 125 C 1.98 V | 2063 mV | 1935 mV | 0 |
+
+The bitlines of these short arrays swing fully within 1 ns, so the differential
+is near the supply; the floating bitline rises above vdd by the word-line and
+precharge-gate coupling (up to about 2.03 V at tt), which is why it can exceed 1.8 V.
+
+Run times (one ngspice process each, ~15 s of it loading the models): 8x8 full
+pattern 23-25 s, 16x16 short 36-45 s on an unloaded core; `make pattern-ci`
+runs 10 processes side by side.
+
+Planted faults (`make pattern-faults`, 4x4 array): `flip-cell` (a cell outside
+the tested words stored inverted) is reported as `cell row 2 col 1: ends at ...`;
+`wrong-write` (first write drives bit 0 inverted) as `read (op 1) row 0 col 0:
+expected 0, bitline differential +1969 mV`.
