@@ -53,4 +53,4 @@ runs 10 processes side by side.
 Planted faults (`make pattern-faults`, 4x4 array): `flip-cell` (a cell outside
 the tested words stored inverted) is reported as `cell row 2 col 1: ends at ...`;
 `wrong-write` (first write drives bit 0 inverted) as `read (op 1) row 0 col 0:
-expected 0, bitline differential +1969 mV`.
+expected 0, bitline differential <positive> mV`.
