@@ -5,6 +5,7 @@
 pub mod array2x2;
 pub mod bitcell;
 pub mod col_mux;
+pub mod draw;
 pub mod layout_pins;
 pub mod precharge;
 pub mod tap;
@@ -55,3 +56,27 @@ impl PinSource for Library {
             .map(|c| c.pins().iter().map(|p| p.to_string()).collect())
     }
 }
+
+/// Periphery cells with a layout, by `--cell` name (without the `attile_` prefix).
+pub const PERIPHERY_LAYOUTS: &[&str] = &["precharge", "col_mux1", "col_mux2", "col_mux4", "write_driver", "wl_driver"];
+
+/// A periphery cell and its layout at the default bitcell's pitch, or `None` for an unknown name.
+pub fn periphery_layout(name: &str) -> Result<Option<(Box<dyn Cell>, layout::Library)>, String> {
+    let bit = bitcell::BitcellSizing::DEFAULT;
+    let col = draw::ColumnFrame::of(&bit)?;
+    Ok(Some(match name.trim_start_matches("attile_") {
+        "precharge" => {
+            let p = precharge::Precharge::default();
+            let l = p.layout(&col)?;
+            (Box::new(p), l)
+        }
+        "col_mux1" | "col_mux2" | "col_mux4" => {
+            let ways: usize = name.trim_start_matches("attile_").trim_start_matches("col_mux").parse().expect("matched");
+            let m = col_mux::ColMux::new(ways)?;
+            let l = m.layout(&col)?;
+            (Box::new(m), l)
+        }
+        _ => return Ok(None),
+    }))
+}
+

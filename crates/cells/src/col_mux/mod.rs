@@ -2,6 +2,7 @@
 //! through NMOS pass gates, one select per way. One way is a plain column
 //! isolation gate, so every supported array has the same periphery stack.
 
+pub mod layout;
 pub mod schematic;
 pub mod sizing;
 

@@ -1,6 +1,7 @@
 //! Bitline precharge and equalize: two PMOS pull `bl` and `br` to `vdd` and a
 //! third shorts them together while `pchb` is low.
 
+pub mod layout;
 pub mod schematic;
 pub mod sizing;
 

@@ -19,7 +19,16 @@ pub fn gds(cell: &str, out: &Path, fault: Option<&str>, reports: &Path) -> Resul
         }
         "tap" => (Box::new(cells::tap::Tap::default()), cells::tap::Tap::default().layout()?),
         "array2x2" => (Box::new(cells::array2x2::Array2x2::default()), cells::array2x2::Array2x2::default().layout()?),
-        _ => return Err(format!("--cell: no layout for '{cell}'; known: bitcell, tap, array2x2")),
+        other => match cells::periphery_layout(other)? {
+            Some(pair) if fault.is_none() => pair,
+            Some(_) => return Err(format!("--plant-fault: faults are planted in the bitcell only, not in '{cell}'")),
+            None => {
+                return Err(format!(
+                    "--cell: no layout for '{cell}'; known: bitcell, tap, array2x2, {}",
+                    cells::PERIPHERY_LAYOUTS.join(", ")
+                ))
+            }
+        },
     };
     let path = out.join(format!("{}.gds", c.name()));
     layout::gds::write(&lib, &path)?;
