@@ -1,0 +1,99 @@
+//! `macro`: the synchronous 1RW macro. Writes `<name>.spice` and `<name>.v`
+//! (and with `--liberty`, `<name>__<corner>.lib` per corner from ngspice),
+//! all checked before anything lands in DIR. `macro-vectors` runs a vector
+//! file on the transistor-level macro at each corner and checks dout.
+
+use super::write_atomic;
+use sram::bench::SimCorner;
+use sram::Macro;
+use std::path::{Path, PathBuf};
+
+pub struct Request {
+    pub rows: usize,
+    pub cols: usize,
+    pub mux: usize,
+    pub name: Option<String>,
+    pub out: PathBuf,
+    pub liberty: bool,
+    pub full: bool,
+    pub corners: Vec<String>,
+}
+
+pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
+    let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
+    let m = Macro::new(&cfg)?;
+    let name = m.interface.name.clone();
+    let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
+    if req.liberty {
+        let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
+        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners)? {
+            views.push((format!("{}.lib", views::liberty::lib_name(&m.interface, &corner)), text));
+        }
+    }
+    for (f, text) in &views {
+        write_atomic(&req.out.join(f), text)?;
+        println!("wrote {}", req.out.join(f).display());
+    }
+    Ok(())
+}
+
+pub struct VectorRequest {
+    pub rows: usize,
+    pub cols: usize,
+    pub mux: usize,
+    pub vectors: Option<PathBuf>,
+    pub corners: Vec<String>,
+    pub period_ps: i64,
+    pub out: Option<PathBuf>,
+}
+
+/// Run the vectors at each corner in parallel; fail on any dout that differs from the reference model.
+pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
+    let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
+    let m = Macro::new(&cfg)?;
+    let (words, bits) = (m.interface.words, m.interface.word_bits);
+    let ops = match &req.vectors {
+        Some(p) => {
+            let text = std::fs::read_to_string(p).map_err(|e| format!("vectors: {}: {e}", p.display()))?;
+            sram::vectors::parse(&text, words, bits).map_err(|e| format!("{}: {e}", p.display()))?
+        }
+        None => sram::vectors::generate(words, bits),
+    };
+    let corners: Vec<SimCorner> = req.corners.iter().map(|c| SimCorner::parse(c)).collect::<Result<_, _>>()?;
+    let want = sram::vectors::expected(&ops, words);
+    let n = corners.len();
+    let results: Vec<Result<Vec<Option<u64>>, String>> = std::thread::scope(|s| {
+        let hs: Vec<_> = corners
+            .iter()
+            .enumerate()
+            .map(|(i, c)| {
+                let (cfg, ops) = (&cfg, &ops);
+                eprintln!("macro-vectors: {} {} of {n}: {} cycles at {}", m.interface.name, i + 1, ops.len(), c.label());
+                // Each thread builds its own macro (cell libraries are not shared across threads).
+                s.spawn(move || sram::bench::run_vectors(build, &Macro::new(cfg)?, c, ops, req.period_ps))
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()
+    });
+    let mut failed = vec![];
+    for (c, r) in corners.iter().zip(results) {
+        match r {
+            Err(e) => failed.push(format!("{}: {e}", c.label())),
+            Ok(got) => {
+                let bad = sram::vectors::mismatches(&want, &got);
+                eprintln!("macro-vectors: {} done, {} cycles, {} mismatches", c.label(), got.len(), bad.len());
+                if let Some(out) = &req.out {
+                    write_atomic(&out.join(format!("dout_{}.txt", c.label())), &sram::vectors::format_dout(&got))?;
+                }
+                if !bad.is_empty() {
+                    failed.push(format!("{}: {}", c.label(), bad.join("; ")));
+                }
+            }
+        }
+    }
+    if failed.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("macro vectors failed:\n  {}", failed.join("\n  ")))
+    }
+}

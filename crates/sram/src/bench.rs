@@ -1,0 +1,180 @@
+//! Transistor-level benches of the macro: pin stimulus cycle by cycle,
+//! the deck (macro netlist, sources, loads, initial state) and dout sampling.
+//!
+//! Cycle `i` spans `[i*T, (i+1)*T)`: the clock is low for the first half and
+//! rises at `i*T + T/2`; inputs change at `i*T` (half a period of setup and
+//! hold); `dout` is sampled a quarter period after the falling edge.
+
+use crate::{bus, Macro, ARRAY};
+use benches::Deck;
+use views::interface as pins;
+
+/// A simulation corner: library section, temperature, supply.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SimCorner {
+    pub section: String,
+    pub temp_c: f64,
+    pub vdd: f64,
+}
+
+impl SimCorner {
+    pub fn from_lib(c: &views::liberty::LibCorner) -> SimCorner {
+        SimCorner { section: c.process.clone(), temp_c: c.temp_c, vdd: c.vdd }
+    }
+    /// `tt`, `ss:-40:1.62`, ...
+    pub fn parse(s: &str) -> Result<SimCorner, String> {
+        let c = tech::Corner::parse("corner", s)?;
+        Ok(SimCorner { section: c.process.section().into(), temp_c: c.temp_c, vdd: c.vdd })
+    }
+    pub fn label(&self) -> String {
+        format!("{}_{}C_{}V", self.section, self.temp_c, self.vdd)
+    }
+}
+
+/// One input level per cycle for one pin.
+#[derive(Clone, Debug)]
+pub struct Wave {
+    pub pin: String,
+    pub levels: Vec<bool>,
+}
+
+/// A PWL source text for `levels` changing at the cycle starts (+`shift_ps`) with `slew_ps` edges.
+pub fn pwl(levels: &[bool], period_ps: i64, shift_ps: i64, slew_ps: i64, vdd: f64) -> String {
+    let v = |b: bool| if b { vdd } else { 0.0 };
+    let mut pts = vec![format!("0 {}", v(levels[0]))];
+    for i in 1..levels.len() {
+        if levels[i] != levels[i - 1] {
+            let t = i as i64 * period_ps + shift_ps;
+            pts.push(format!("{}p {}", t, v(levels[i - 1])));
+            pts.push(format!("{}p {}", t + slew_ps, v(levels[i])));
+        }
+    }
+    format!("PWL({})", pts.join(" "))
+}
+
+/// The deck's circuit: the macro's subcircuits and one instance `xdut` on
+/// top-level nets named as its pins.
+pub fn circuit(m: &Macro) -> netlist::Netlist {
+    let mut n = m.netlist.clone();
+    n.top.push(netlist::Instance {
+        name: "dut".into(),
+        device: netlist::Device::Cell(m.interface.name.clone()),
+        conns: Macro::ports(&m.interface),
+    });
+    n
+}
+
+/// Hierarchical node of bitcell (r, c) storage node `q` or `qb`.
+pub fn cell_node(r: usize, c: usize, side: &str) -> String {
+    format!("xdut.x{ARRAY}.x{}.{side}", tiler::nets::bit_instance(r, c))
+}
+
+/// `.ic` lines storing `word_bit(word, bit)` in every cell (word = row*mux + way).
+pub fn initial_state(m: &Macro, vdd: f64, value: impl Fn(usize, usize) -> bool) -> Vec<String> {
+    let cfg = &m.config;
+    let mut ic = vec![];
+    for r in 0..cfg.rows {
+        for g in 0..cfg.groups() {
+            for s in 0..cfg.mux {
+                let one = value(r * cfg.mux + s, g);
+                let c = cfg.column(g, s);
+                let (q, qb) = if one { (vdd, 0.0) } else { (0.0, vdd) };
+                ic.push(format!("v({})={q} v({})={qb}", cell_node(r, c, "q"), cell_node(r, c, "qb")));
+            }
+        }
+    }
+    ic.chunks(8).map(|c| format!(".ic {}", c.join(" "))).collect()
+}
+
+/// Supply sources and clock for `cycles` cycles.
+pub fn supplies_and_clock(vdd: f64, period_ps: i64, cycles: usize, slew_ps: i64) -> Vec<String> {
+    let half = period_ps / 2;
+    vec![
+        format!("Vvdd {} 0 {vdd}", pins::VDD),
+        format!("Vvss {} 0 0", pins::VSS),
+        format!(
+            "Vclk {} 0 PULSE(0 {vdd} {}p {slew_ps}p {slew_ps}p {}p {period_ps}p {})",
+            pins::CLK,
+            half - slew_ps / 2,
+            half - slew_ps,
+            cycles
+        ),
+    ]
+}
+
+/// Per-cycle pin levels from operations: (ce, we, addr, din).
+pub fn waves(m: &Macro, ops: &[crate::vectors::Op]) -> Vec<Wave> {
+    let a = m.interface.addr_bits();
+    let w = m.interface.word_bits;
+    let mut out = vec![
+        Wave { pin: pins::CE.into(), levels: ops.iter().map(|o| o.ce).collect() },
+        Wave { pin: pins::WE.into(), levels: ops.iter().map(|o| o.we).collect() },
+    ];
+    for i in 0..a {
+        out.push(Wave { pin: bus(pins::ADDR, i), levels: ops.iter().map(|o| o.addr >> i & 1 == 1).collect() });
+    }
+    for j in 0..w {
+        out.push(Wave { pin: bus(pins::DIN, j), levels: ops.iter().map(|o| o.din >> j & 1 == 1).collect() });
+    }
+    out
+}
+
+/// A deck running `ops` at `period_ps`, printing `RESULT dout_<cycle>_<bit>`
+/// (volts at the sample time) for every cycle.
+pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], period_ps: i64, load_ff: f64) -> Deck {
+    let mut d = Deck::new(&format!("{} vectors at {}", m.interface.name, corner.label()), &corner.section, corner.temp_c);
+    d.circuit = circuit(m);
+    let slew = 50;
+    d.bench.extend(supplies_and_clock(corner.vdd, period_ps, ops.len(), slew));
+    for wv in waves(m, ops) {
+        let src = pwl(&wv.levels, period_ps, 0, slew, corner.vdd);
+        d.bench.push(format!("V{} {} 0 {src}", wv.pin.replace(['[', ']'], "_"), wv.pin));
+    }
+    for j in 0..m.interface.word_bits {
+        d.bench.push(format!("Cload{j} {} 0 {load_ff}f", bus(pins::DOUT, j)));
+    }
+    d.bench.extend(initial_state(m, corner.vdd, |_, _| false));
+    let stop = ops.len() as i64 * period_ps;
+    d.control.push(format!("tran 10p {stop}p"));
+    for i in 0..ops.len() {
+        let t = i as i64 * period_ps + period_ps * 5 / 4;
+        let t = t.min(stop - 10);
+        for j in 0..m.interface.word_bits {
+            d.control.push(format!("meas tran dout_{i}_{j} find v({}) at={t}p", bus(pins::DOUT, j)));
+            d.control.push(format!("echo RESULT dout_{i}_{j} $&dout_{i}_{j}"));
+        }
+    }
+    d
+}
+
+/// Digitize sampled dout voltages: `Some(word)` when every bit is a clean
+/// level (below 20 % or above 80 % of the supply), else `None`.
+pub fn dout_words(run: &ngspice::Run, cycles: usize, bits: usize, vdd: f64) -> Result<Vec<Option<u64>>, String> {
+    let mut out = vec![];
+    for i in 0..cycles {
+        let mut word = Some(0u64);
+        for j in 0..bits {
+            let v = run.get(&format!("dout_{i}_{j}")).map_err(|e| e.to_string())?;
+            word = match word {
+                Some(w) if v > 0.8 * vdd => Some(w | 1 << j),
+                Some(w) if v < 0.2 * vdd => Some(w),
+                _ => None,
+            };
+        }
+        out.push(word);
+    }
+    Ok(out)
+}
+
+/// Run `ops` at one corner and return the dout word seen after each cycle.
+pub fn run_vectors(
+    build: &std::path::Path,
+    m: &Macro,
+    corner: &SimCorner,
+    ops: &[crate::vectors::Op],
+    period_ps: i64,
+) -> Result<Vec<Option<u64>>, String> {
+    let d = vector_deck(m, corner, ops, period_ps, 10.0);
+    let run = d.run(build, &format!("macro/{}/vectors_{}", m.interface.name, corner.label()), &m.library)?;
+    dout_words(&run, ops.len(), m.interface.word_bits, corner.vdd)
+}

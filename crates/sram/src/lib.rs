@@ -1,0 +1,188 @@
+//! The synchronous 1RW macro at transistor level.
+//!
+//! Around the tiler's array ([`tiler::Floorplan`]) it places, from leaf cells
+//! only: a positive-edge flip-flop on every input (`ce`, `we`, `addr`, `din`),
+//! a row decoder (2-bit predecoders and one AND gate per row, gated by the
+//! word-line enable), the column select (an AND of the column address bits and
+//! `ce`), the control and timing cell, and one read-path cell per data bit.
+//! Address bits `0..log2(mux)` select the column way, the rest the row.
+//!
+//! Every net is named here; the netlist is read back through the hygiene
+//! check with every cell's declared pins before it is returned.
+
+pub mod bench;
+pub mod liberty;
+pub mod vectors;
+
+use cells::ctrl::Ctrl;
+use cells::dff::Dff;
+use cells::logic::Gate;
+use cells::read_out::ReadOut;
+use cells::Cell;
+use netlist::{Netlist, Subckt};
+use tiler::Config;
+use views::interface as pins;
+use views::MacroInterface;
+
+/// A compiled macro: its interface, netlist and the cell library it uses.
+pub struct Macro {
+    pub config: Config,
+    pub interface: MacroInterface,
+    pub netlist: Netlist,
+    /// The SPICE text written to `<name>.spice` (checked).
+    pub text: String,
+    pub library: cells::Library,
+}
+
+pub fn bus(name: &str, i: usize) -> String {
+    format!("{name}[{i}]")
+}
+
+/// Instance name of the array inside the macro (the `x` prefix is SPICE's).
+pub const ARRAY: &str = "array";
+
+impl Macro {
+    /// Subcircuit name of the array inside the macro.
+    pub fn array_name(cfg: &Config) -> String {
+        format!("{}_array", cfg.name())
+    }
+
+    pub fn col_bits(&self) -> usize {
+        self.config.mux.trailing_zeros() as usize
+    }
+
+    /// The macro's pins in order: the MacroInterface ports, buses bit 0 first.
+    pub fn ports(m: &MacroInterface) -> Vec<String> {
+        let mut p = vec![pins::CLK.to_string(), pins::CE.to_string(), pins::WE.to_string()];
+        p.extend((0..m.addr_bits()).map(|i| bus(pins::ADDR, i)));
+        p.extend((0..m.word_bits).map(|i| bus(pins::DIN, i)));
+        p.extend((0..m.word_bits).map(|i| bus(pins::DOUT, i)));
+        p.extend([pins::VDD.to_string(), pins::VSS.to_string()]);
+        p
+    }
+
+    pub fn new(cfg: &Config) -> Result<Macro, String> {
+        cfg.validate()?;
+        let name = cfg.name();
+        let interface = MacroInterface::new(&name, cfg.rows, cfg.cols, cfg.mux)?;
+        let array_cfg = Config::new(cfg.rows, cfg.cols, cfg.mux, Some(Self::array_name(cfg)))?;
+        let mut library = cells::Library::standard();
+        let fp = tiler::Floorplan::new(&array_cfg, &library)?;
+
+        let (col_bits, row_bits) = (cfg.mux.trailing_zeros() as usize, cfg.rows.trailing_zeros() as usize);
+        let a = interface.addr_bits();
+        let w = interface.word_bits;
+        assert_eq!(a, col_bits + row_bits, "address bits split into column and row bits");
+
+        let mut used: Vec<Box<dyn Cell>> = vec![Box::new(Dff::default()), Box::new(Ctrl::default()), Box::new(ReadOut::default())];
+        let mut top = Subckt::new(&name, &Self::ports(&interface).iter().map(String::as_str).collect::<Vec<_>>());
+        let gate = |top: &mut Subckt, used: &mut Vec<Box<dyn Cell>>, inst: &str, g: Gate, conns: &[String]| {
+            let mut c: Vec<&str> = conns.iter().map(String::as_str).collect();
+            c.extend(["vdd", "vss"]);
+            top.cell(inst, g.name(), &c);
+            if !used.iter().any(|u| u.name() == g.name()) {
+                used.push(Box::new(g));
+            }
+        };
+
+        // Input registers, clocked by the control cell's buffered clock.
+        let dff = Dff::default();
+        let reg = |top: &mut Subckt, inst: String, d: &str, q: &str| {
+            top.cell(&inst, dff.name(), &[d, "clkq", q, "vdd", "vss"]);
+        };
+        reg(&mut top, "reg_ce".into(), pins::CE, "ce_q");
+        reg(&mut top, "reg_we".into(), pins::WE, "we_q");
+        for i in 0..a {
+            reg(&mut top, format!("reg_addr{i}"), &bus(pins::ADDR, i), &bus("addr_q", i));
+        }
+        for j in 0..w {
+            reg(&mut top, format!("reg_din{j}"), &bus(pins::DIN, j), &bus("din_q", j));
+        }
+        for i in 0..a {
+            gate(&mut top, &mut used, &format!("inv_addr{i}"), Gate::inv(2), &[bus("addr_q", i), bus("addr_qb", i)]);
+        }
+        let lit = |bit: usize, one: bool| bus(if one { "addr_q" } else { "addr_qb" }, bit);
+
+        let ctrl = Ctrl::default();
+        top.cell(
+            "ctrl",
+            ctrl.name(),
+            &[pins::CLK, "ce_q", "we_q", "clkq", "wlen", "wen", "pchb", "rden", "vdd", "vss"],
+        );
+
+        // Column select: sel[s] = (column bits == s) & ce_q.
+        for s in 0..cfg.mux {
+            let mut ins: Vec<String> = (0..col_bits).map(|b| lit(b, s >> b & 1 == 1)).collect();
+            ins.push("ce_q".into());
+            ins.push(tiler::nets::sel(s));
+            gate(&mut top, &mut used, &format!("colsel{s}"), Gate::and(col_bits + 1, 4)?, &ins);
+        }
+
+        // Row decoder: row bits in groups of two, each predecoded to one-hot lines.
+        let groups: Vec<Vec<usize>> =
+            (0..row_bits).collect::<Vec<_>>().chunks(2).map(|c| c.iter().map(|b| col_bits + b).collect()).collect();
+        let line = |gi: usize, v: usize, bits: &[usize]| -> String {
+            if bits.len() == 1 {
+                lit(bits[0], v == 1)
+            } else {
+                bus(&format!("pre{gi}"), v)
+            }
+        };
+        for (gi, bits) in groups.iter().enumerate() {
+            if bits.len() == 2 {
+                for v in 0..4 {
+                    let ins = vec![lit(bits[0], v & 1 == 1), lit(bits[1], v & 2 == 2), line(gi, v, bits)];
+                    gate(&mut top, &mut used, &format!("pre{gi}_{v}"), Gate::and(2, 2)?, &ins);
+                }
+            }
+        }
+        for r in 0..cfg.rows {
+            let mut ins: Vec<String> =
+                groups.iter().enumerate().map(|(gi, bits)| line(gi, (r >> (2 * gi)) & ((1 << bits.len()) - 1), bits)).collect();
+            ins.push("wlen".into());
+            ins.push(tiler::nets::wlin(r));
+            gate(&mut top, &mut used, &format!("rowdec{r}"), Gate::and(groups.len() + 1, 1)?, &ins);
+        }
+
+        // The array, its write data from the registers.
+        let mut conns = vec![];
+        for p in &fp.ports {
+            conns.push(match p.strip_prefix("din[") {
+                Some(rest) => format!("din_q[{rest}"),
+                None => p.clone(),
+            });
+        }
+        top.cell(ARRAY, &Self::array_name(cfg), &conns.iter().map(String::as_str).collect::<Vec<_>>());
+
+        let ro = ReadOut::default();
+        for j in 0..w {
+            let (dl, dlb, dout) = (tiler::nets::dl(j), tiler::nets::dlb(j), bus(pins::DOUT, j));
+            top.cell(&format!("rd{j}"), ro.name(), &[&dl, &dlb, "pchb", "rden", &dout, "vdd", "vss"]);
+        }
+
+        let mut n = tiler::schematic::netlist(&fp, &library)?;
+        for c in &used {
+            n.add(c.schematic());
+        }
+        n.add(top);
+        library.0.extend(used);
+        let text = format!(
+            "* {name} - synchronous 1RW macro, {} words x {w} bits ({} rows x {} columns, {}-way mux) (attile-sram)\n{}",
+            interface.words,
+            cfg.rows,
+            cfg.cols,
+            cfg.mux,
+            netlist::spice::write(&n)
+        );
+        netlist::check_text(&text, &library).map_err(|errs| {
+            let msgs: Vec<String> = errs.iter().map(|e| e.to_string()).collect();
+            format!("macro {name}: netlist hygiene failed:\n  {}", msgs.join("\n  "))
+        })?;
+        Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library })
+    }
+
+    /// Behavioural Verilog with the same ports.
+    pub fn verilog(&self) -> String {
+        views::verilog::behavioural(&self.interface)
+    }
+}
