@@ -80,6 +80,11 @@ pub fn periphery_layout(name: &str) -> Result<Option<(Box<dyn Cell>, layout::Lib
             let l = m.layout(&col)?;
             (Box::new(m), l)
         }
+        "write_driver" => {
+            let w = write_driver::WriteDriver::default();
+            let l = w.layout(&col)?;
+            (Box::new(w), l)
+        }
         _ => return Ok(None),
     }))
 }

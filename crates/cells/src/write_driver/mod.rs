@@ -2,6 +2,7 @@
 //! 0 or its complement `dlb` low to write a 1 (`din`); the other side is left
 //! at its precharged level. Two-high NMOS stacks, gated by data and enable.
 
+pub mod layout;
 pub mod schematic;
 pub mod sizing;
 
