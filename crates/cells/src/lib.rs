@@ -85,6 +85,11 @@ pub fn periphery_layout(name: &str) -> Result<Option<(Box<dyn Cell>, layout::Lib
             let l = w.layout(&col)?;
             (Box::new(w), l)
         }
+        "wl_driver" => {
+            let w = wl_driver::WlDriver::default();
+            let l = w.layout(&bitcell::layout::BitcellLayout::new(&bit)?.frame)?;
+            (Box::new(w), l)
+        }
         _ => return Ok(None),
     }))
 }

@@ -2,6 +2,7 @@
 //! line `wl`. The first stage keeps the load on the (later) decoder small; the
 //! second drives the access gates of a full row.
 
+pub mod layout;
 pub mod schematic;
 pub mod sizing;
 
