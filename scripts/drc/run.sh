@@ -3,7 +3,8 @@
 # and Magic's drc(full) count beside it.
 # usage: scripts/drc/run.sh CELL GDS OUTDIR
 # Magic's latch-up tap rules (LU.2, LU.3, nwell.4) can only be met by a
-# tiled block with its taps; on a lone bitcell they are reported, not failed,
+# tiled block with its taps; on a lone bitcell or word-line driver (tapped by
+# the row's tap column) they are reported, not failed,
 # and the tiled block (attile_array2x2) must be clean of them too.
 set -u
 cell=$1; gds=$2; out=$3
@@ -22,7 +23,7 @@ magic_total=$(sed -n 's/^magic drc(full) .*: \([0-9]*\) errors$/\1/p' "$out/$cel
 # Magic errors other than the tap-distance rules a lone leaf cell cannot meet.
 magic_other=$(grep -E '^  [0-9]+  ' "$out/$cell.magic.txt" | grep -vE '\((LU\.2|LU\.3|nwell\.4)\)$' |
   awk '{s+=$1} END {print s+0}')
-[ "$cell" = attile_bitcell ] || magic_other=$magic_total
+case $cell in attile_bitcell | attile_wl_driver) ;; *) magic_other=$magic_total ;; esac
 kl_total=$(sed -n 's/.* \([0-9]*\) violations$/\1/p' "$out/$cell.klayout.txt")
 echo "$cell klayout=${kl_total:-?} magic=$magic_total magic_not_tap=$magic_other seconds=$(( $(date +%s) - t0 ))" >"$out/$cell.summary"
 [ $kl_rc -eq 0 ] && [ "$magic_other" -eq 0 ]

@@ -175,3 +175,9 @@ pub fn tap_to_track(c: &mut Cell, x0: i64, x1: i64, y: i64) {
         mcon(c, x, y);
     }
 }
+
+/// Poly licon to p-diffusion: licon.9 to the psdm that encloses the diffusion
+/// by nsd.5a (Magic checks the sum), at least licon.14.
+pub fn poly_licon_to_pdiff() -> i64 {
+    (v(r::POLY_LICON_PSDM_SPACE) + v(r::IMPLANT_ENC_DIFF)).max(v(r::POLY_LICON_DIFF_SPACE))
+}

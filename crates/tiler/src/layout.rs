@@ -13,11 +13,17 @@
 //! and joins the rows' rails with met2. Every block is checked against the
 //! latch-up tap rule ([`crate::taprule`]) before it is returned.
 
-use crate::Config;
+use crate::{nets, Config, Role};
 use cells::bitcell::Bitcell;
+use cells::col_mux::ColMux;
+use cells::draw::ColumnFrame;
+use cells::precharge::Precharge;
 use cells::tap::Tap;
+use cells::wl_driver::WlDriver;
+use cells::write_driver::WriteDriver;
 use cells::Cell as _;
 use layout::{Library, Orient, Rect};
+use tech::layers::{MET1, MET2, NSDM, NWELL, PSDM, VIA};
 use units::Length;
 
 /// Bitcell columns between two tap columns.
@@ -77,39 +83,138 @@ impl Columns {
 /// against the latch-up tap rule.
 pub fn block(cfg: &Config, fault: Option<BlockFault>) -> Result<Library, String> {
     cfg.validate()?;
+    let lib_cells = cells::Library::standard();
+    let fp = crate::Floorplan::new(cfg, &lib_cells)?;
     let bitcell = Bitcell::default();
-    let tap = Tap { sizing: bitcell.sizing };
+    let sizing = bitcell.sizing;
+    let frame = cells::bitcell::layout::BitcellLayout::new(&sizing)?.frame;
+    let colf = ColumnFrame::of(&sizing)?;
+    let tap = Tap { sizing };
+    let wld = WlDriver::default();
+    let pch = Precharge::default();
+    let mux = ColMux::new(cfg.mux)?;
+    let wrd = WriteDriver::default();
+
     let mut lib = tap.layout()?;
     lib.add(bitcell.tile_layout()?);
-    let (bit, tapc) = (lib.get(bitcell.name()).unwrap().clone(), lib.get(tap.name()).unwrap().clone());
+    lib.add(cells::wl_driver::layout::draw(&wld, &frame, false)?);
+    lib.merge(pch.layout(&colf)?);
+    lib.merge(mux.layout(&colf)?);
+    lib.merge(wrd.layout(&colf)?);
+    let get = |n: &str| lib.get(n).cloned().ok_or_else(|| format!("layout: no cell {n}"));
+    let (bit, tapc, wl_c, pch_c, mux_c, wd_c) =
+        (get(bitcell.name())?, get(tap.name())?, get(wld.name())?, get(pch.name())?, get(mux.name())?, get(wrd.name())?);
     let h = bit.boundary.height().as_nm();
     let cols = Columns { bit_w: bit.boundary.width().as_nm(), tap_w: tapc.boundary.width().as_nm(), cols: cfg.cols };
+    let ht = |c: &layout::Cell| c.boundary.height().as_nm();
+    // x: word-line drivers, then the array; y: write drivers, column muxes, precharge, then the rows.
+    let x0 = wl_c.boundary.width().as_nm();
+    let (y_wd, y_mux) = (0, ht(&wd_c));
+    let y_pch = y_mux + ht(&mux_c);
+    let y0 = y_pch + ht(&pch_c);
+    let right = x0 + cols.width();
     let name = cfg.name();
-    let mut top = layout::Cell::new(&name, Rect::nm(0, 0, cols.width(), h * cfg.rows as i64));
-    let at = |x: i64, row: usize| -> (Length, Length, Orient) {
+    let mut top = layout::Cell::new(&name, Rect::nm(0, 0, right, y0 + h * cfg.rows as i64));
+    let nm = Length::nm;
+    let row_at = |row: usize| -> (Length, Orient) {
         // Odd rows are flipped onto the row below about their shared edge.
         if row % 2 == 0 {
-            (Length::nm(x), Length::nm(h * row as i64), Orient::R0)
+            (nm(y0 + h * row as i64), Orient::R0)
         } else {
-            (Length::nm(x), Length::nm(h * (row as i64 + 1)), Orient::MX)
+            (nm(y0 + h * (row as i64 + 1)), Orient::MX)
         }
     };
-    for row in 0..cfg.rows {
-        if fault != Some(BlockFault::NoTaps) {
-            for k in 0..tap_columns(cfg.cols) {
-                let (x, y, o) = at(cols.tap_x(k), row);
-                top.instance(&tapc.name, x, y, o);
+    let mut pins: Vec<(String, layout::Pin)> = vec![];
+    for slot in &fp.slots {
+        let (cell, x, y, o): (&layout::Cell, Length, Length, Orient) = match slot.role {
+            Role::Bitcell { row, col } => {
+                let (y, o) = row_at(row);
+                (&bit, nm(x0 + cols.bit_x(col)), y, o)
+            }
+            Role::WlDriver { row } => {
+                let (y, o) = row_at(row);
+                (&wl_c, Length::ZERO, y, o)
+            }
+            Role::Precharge { col } => (&pch_c, nm(x0 + cols.bit_x(col)), nm(y_pch), Orient::R0),
+            Role::ColMux { group } => (&mux_c, nm(x0 + cols.bit_x(cfg.column(group, 0))), nm(y_mux), Orient::R0),
+            Role::WriteDriver { group } => (&wd_c, nm(x0 + cols.bit_x(cfg.column(group, 0))), nm(y_wd), Orient::R0),
+        };
+        top.instance(&cell.name, x, y, o);
+        let at = layout::Placement { x, y, orient: o };
+        // Block ports sit on the leaf pins they name.
+        for (pin, net) in cells_pins(&lib_cells, &slot.cell)?.iter().zip(&slot.conns) {
+            if fp.ports.contains(net) && !pins.iter().any(|(n, _)| n == net) && *net != nets::VDD && *net != nets::VSS {
+                let p = cell.pins.iter().find(|p| p.name == *pin).ok_or_else(|| format!("layout: {} has no pin {pin}", cell.name))?;
+                pins.push((net.clone(), layout::Pin { name: net.clone(), layer: p.layer, rect: p.rect.place(&at) }));
             }
         }
-        for c in 0..cfg.cols {
-            let (x, y, o) = at(cols.bit_x(c), row);
-            top.instance(&bit.name, x, y, o);
+    }
+    if fault != Some(BlockFault::NoTaps) {
+        for row in 0..cfg.rows {
+            let (y, o) = row_at(row);
+            for k in 0..tap_columns(cfg.cols) {
+                top.instance(&tapc.name, nm(x0 + cols.tap_x(k)), y, o);
+            }
         }
+    }
+
+    // Periphery rows: their full-width rails and wells run on across the tap
+    // columns (and between write drivers); the tap columns' met2 straps run
+    // down through them, with vias onto the vdd and vss rails.
+    let mut vias: Vec<(&str, i64)> = vec![];
+    for (cell, y) in [(&pch_c, y_pch), (&mux_c, y_mux), (&wd_c, y_wd)] {
+        let w = cell.boundary.width();
+        for sh in &cell.shapes {
+            if sh.rect.x0 == Length::ZERO && sh.rect.x1 == w && [MET1, NWELL, NSDM, PSDM].contains(&sh.layer) {
+                top.rect(sh.layer, Rect::new(nm(x0), sh.rect.y0 + nm(y), nm(right), sh.rect.y1 + nm(y)));
+            }
+        }
+        for p in &cell.pins {
+            if (p.name == nets::VDD || p.name == nets::VSS) && p.layer == MET1 {
+                let (_, cy) = p.rect.center();
+                vias.push((if p.name == nets::VDD { nets::VDD } else { nets::VSS }, cy.as_nm() + y));
+            }
+        }
+    }
+    let strap = |net: &str| -> Result<Rect, String> {
+        // The tap's vss strap is the left met2 shape, its vdd strap the right one.
+        let mut m2: Vec<Rect> = tapc.shapes.iter().filter(|s| s.layer == MET2).map(|s| s.rect).collect();
+        m2.sort_by_key(|r| r.x0);
+        let r = if net == nets::VSS { m2.first() } else { m2.last() };
+        r.copied().ok_or_else(|| "layout: tap cell has no met2 straps".to_string())
+    };
+    if fault != Some(BlockFault::NoTaps) {
+        for k in 0..tap_columns(cfg.cols) {
+            let tx = x0 + cols.tap_x(k);
+            for net in [nets::VDD, nets::VSS] {
+                let s = strap(net)?;
+                top.rect(MET2, Rect::nm(tx + s.x0.as_nm(), 0, tx + s.x1.as_nm(), y0));
+                let cx = tx + (s.x0.as_nm() + s.x1.as_nm()) / 2;
+                for &(_, cy) in vias.iter().filter(|(n, _)| *n == net) {
+                    let hv = tech::rules::VIA_SIZE.value.as_nm() / 2;
+                    top.rect(VIA, Rect::nm(cx - hv, cy - hv, cx + hv, cy + hv));
+                }
+            }
+        }
+    }
+    // Supply ports on the precharge row's vdd rail and the column muxes' vss rail.
+    for (net, cell, y) in [(nets::VDD, &pch_c, y_pch), (nets::VSS, &mux_c, y_mux)] {
+        let p = cell.pins.iter().find(|p| p.name == net && p.layer == MET1).ok_or_else(|| format!("layout: {} has no {net} rail", cell.name))?;
+        pins.push((net.to_string(), layout::Pin { name: net.into(), layer: MET1, rect: Rect::new(nm(x0), p.rect.y0 + nm(y), nm(right), p.rect.y1 + nm(y)) }));
+    }
+    for port in &fp.ports {
+        let (_, p) = pins.iter().find(|(n, _)| n == port).ok_or_else(|| format!("layout: no geometry for block port '{port}'"))?;
+        top.pin(&p.name, p.layer, p.rect)?;
     }
     lib.add(top);
     let flat = lib.flatten(&name)?;
     crate::taprule::check(&name, &flat)?;
     Ok(lib)
+}
+
+/// Declared pins of a leaf cell, by name.
+fn cells_pins(lib: &cells::Library, cell: &str) -> Result<Vec<String>, String> {
+    netlist::PinSource::declared_pins(lib, cell).ok_or_else(|| format!("library: no leaf cell '{cell}'"))
 }
 
 #[cfg(test)]

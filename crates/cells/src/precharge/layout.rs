@@ -64,7 +64,7 @@ fn draw(name: &str, p: &Precharge, col: &ColumnFrame) -> Result<Cell, String> {
     // Poly bar above strip A joining every gate; contact at the right, on the pchb track.
     let bar0 = ya + wa + v(r::POLY_ENDCAP);
     let bar1 = bar0 + v(r::POLY_WIDTH);
-    let pcx = a.x1 + v(r::POLY_LICON_DIFF_SPACE);
+    let pcx = a.x1 + d::poly_licon_to_pdiff();
     let pcy = bar0 + v(r::POLY_WIDTH) / 2 - lic / 2;
     d::poly_contact(&mut c, pcx, pcy);
     d::mcon(&mut c, pcx, pcy);

@@ -59,7 +59,7 @@ pub fn draw(wd: &WlDriver, f: &RowFrame, body_pins: bool) -> Result<Cell, String
         cuts[cuts.len() - 1] + lic
     };
     let gy = (yn + w2n.max(w1n) + gap_d).max(yn + top_cut(w2n.max(w1n)) + 2 * li_e + v(r::LI_SPACE));
-    if gy + lic + gap_d > yp0 || yn + w2n.max(w1n) + v(r::NWELL_SPACE_NDIFF) > nwell_bottom {
+    if gy + lic + d::poly_licon_to_pdiff() > yp0 || yn + w2n.max(w1n) + v(r::NWELL_SPACE_NDIFF) > nwell_bottom {
         return Err(format!("wl driver layout: devices do not fit the row height {h} nm"));
     }
 

@@ -71,7 +71,7 @@ fn draw(wd: &WriteDriver, col: &ColumnFrame) -> Result<Cell, String> {
     let nwell_top = yp + wp + v(r::NWELL_ENC_PDIFF);
 
     // Gap: din contact right of the din gate, dinb contact on the stack's dinb gate.
-    let gy = yp + wp + gap_d;
+    let gy = yp + wp + d::poly_licon_to_pdiff();
     let gcy = gy + lic / 2;
     // The nmos contacts' li keeps li.3 from the din contact's li pad.
     let li_e = v(r::LI_ENC_LICON_ADJ);
