@@ -1,0 +1,51 @@
+# Layout sign-off of the periphery leaf cells and of whole compiled blocks.
+#
+#   make periphery-check   each periphery leaf (word-line driver, precharge, write driver,
+#                          column mux 1/2/4): KLayout full deck + Magic drc(full), LVS
+#   make block-check SIGNOFF_SIZES="16:16:4"
+#                          compile each ROWS:COLS:MUX into $(BUILD)/signoff/<name>, then DRC
+#                          and LVS of the whole block (GDS and SPICE from the same compile)
+#   make signoff           periphery-check, DRC + LVS + PEX of 8x8 (mux 2) and 16x16 (mux 4),
+#                          the pattern tests (mk/pattern.mk) and the no-taps fault
+#   make signoff-ci        the CI stage: periphery-check, 16x16 DRC + LVS, the no-taps fault
+#   make fault-no-taps     a block compiled with its taps removed must be refused by the
+#                          compiler's latch-up rule (LU.2/LU.3), with nothing written
+# Run times per step land in $(BUILD)/reports/signoff_times.txt.
+
+PERIPHERY_CELLS := wl_driver precharge write_driver col_mux1 col_mux2 col_mux4
+SIGNOFF_SIZES ?= 8:8:2 16:16:4
+SIGNOFF_DIR := $(BUILD)/signoff
+SIGNOFF_TIMES := $(BUILD)/reports/signoff_times.txt
+
+.PHONY: signoff signoff-ci periphery-check block-check block-pex fault-no-taps $(addprefix periphery-,$(PERIPHERY_CELLS))
+
+periphery-check: $(addprefix periphery-,$(PERIPHERY_CELLS))
+
+$(addprefix periphery-,$(PERIPHERY_CELLS)): periphery-%: compiler
+	@mkdir -p $(BUILD)/reports
+	$(BIN) --build $(BUILD) gds --cell $* --out $(GDS_DIR)
+	$(BIN) --build $(BUILD) netlist --cell $* --out $(REF_DIR)
+	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "drc attile_$*" scripts/drc/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(DRC_DIR)
+	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "lvs attile_$*" scripts/lvs/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(REF_DIR)/attile_$*.spice $(BUILD)/lvs/attile_$*
+
+block-check: compiler
+	@mkdir -p $(BUILD)/reports
+	scripts/signoff/blocks.sh $(BIN) $(SIGNOFF_DIR) $(SIGNOFF_TIMES) check $(SIGNOFF_SIZES)
+
+block-pex: compiler
+	@mkdir -p $(BUILD)/reports
+	scripts/signoff/blocks.sh $(BIN) $(SIGNOFF_DIR) $(SIGNOFF_TIMES) pex $(SIGNOFF_SIZES)
+
+fault-no-taps: compiler
+	scripts/signoff/no_taps.sh $(BIN) $(BUILD)/faults/no-taps
+
+signoff: periphery-check fault-no-taps
+	$(MAKE) block-check block-pex SIGNOFF_SIZES="8:8:2 16:16:4"
+	$(MAKE) pattern
+	@cat $(SIGNOFF_TIMES)
+
+signoff-ci: periphery-check fault-no-taps
+	$(MAKE) block-check SIGNOFF_SIZES="16:16:4"
+	@cat $(SIGNOFF_TIMES)
+
+TEST_STAGES += signoff-ci
