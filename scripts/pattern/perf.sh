@@ -1,12 +1,13 @@
 #!/bin/sh
-# Time `compile` per size (wall clock to the microsecond, peak RSS from
+# Time `compile` per size, every view (netlist + GDS with its latch-up check;
+# wall clock to the microsecond, peak RSS from
 # /usr/bin/time) and fail if the cost grows faster than the number of cells:
 # from 16x16 to 64x64 (16x the cells) the time may grow at most 24x.
 # Usage: perf.sh BIN OUTDIR
 set -eu
 bin=$1 out=$2
 mkdir -p "$out"
-printf '%-8s %8s %12s %14s\n' size cells "time ms" "peak RSS KB"
+printf '%-8s %8s %12s %14s  (compile: netlist + GDS)\n' size cells "time ms" "peak RSS KB"
 for n in 8 16 32 64; do
   t0=$(date +%s%N)
   /usr/bin/time -f '%M' -o "$out/rss_$n" "$bin" compile --rows $n --cols $n --mux 2 --out "$out/$n" >/dev/null

@@ -14,7 +14,11 @@ pub fn layout_pins(name: &str) -> Option<Result<Vec<String>, String>> {
         "attile_bitcell" => crate::bitcell::Bitcell::default().layout(None),
         "attile_tap" => crate::tap::Tap::default().layout(),
         "attile_array2x2" => crate::array2x2::Array2x2::default().layout(),
-        _ => return None,
+        other => match crate::periphery_layout(other) {
+            Ok(Some((_, lib))) => Ok(lib),
+            Ok(None) => return None,
+            Err(e) => Err(e),
+        },
     };
     Some(lib.map(|l| l.top().pin_names()))
 }
@@ -45,6 +49,9 @@ mod tests {
             }
         }
         assert!(layout_pins("attile_bitcell").is_some());
+        for p in crate::PERIPHERY_LAYOUTS {
+            assert!(layout_pins(&format!("attile_{p}")).is_some(), "{p} has no layout pins");
+        }
         let src = LayoutPins(&lib);
         assert_eq!(src.declared_pins("attile_tap").unwrap(), crate::tap::PINS);
     }

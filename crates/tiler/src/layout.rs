@@ -206,6 +206,9 @@ pub fn block(cfg: &Config, fault: Option<BlockFault>) -> Result<Library, String>
         let (_, p) = pins.iter().find(|(n, _)| n == port).ok_or_else(|| format!("layout: no geometry for block port '{port}'"))?;
         top.pin(&p.name, p.layer, p.rect)?;
     }
+    if top.pin_names() != fp.ports {
+        return Err(format!("layout: block ports {:?} differ from the schematic's {:?}", top.pin_names(), fp.ports));
+    }
     lib.add(top);
     let flat = lib.flatten(&name)?;
     crate::taprule::check(&name, &flat)?;

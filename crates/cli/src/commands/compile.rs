@@ -66,6 +66,12 @@ fn commit(dir: &Path, views: &[(String, String)], gds: Option<(&str, &layout::Li
         }
         if let Some((f, lib)) = gds {
             layout::gds::write(lib, &stage.join(f)).map_err(|e| format!("out: {e}"))?;
+            // The written file's ports, read back, must be the block's.
+            let top = lib.top();
+            let found = layout::gds::read_pins(&stage.join(f), &top.name)?;
+            if found != top.pin_names() {
+                return Err(format!("{f}: ports read back {found:?} differ from the block's {:?}", top.pin_names()));
+            }
         }
         for f in views.iter().map(|(f, _)| f.as_str()).chain(gds.map(|(f, _)| f)) {
             std::fs::rename(stage.join(f), dir.join(f)).map_err(|e| format!("out: {}: {e}", dir.join(f).display()))?;
