@@ -91,6 +91,8 @@ def main():
         elif head.startswith("c"):
             n_cap += 1
             a, b, val = f[1], f[2], f[3]
+            if val == "0":
+                continue  # Magic writes an exactly zero coupling cap with no unit; it carries nothing
             m = re.fullmatch(r"([0-9.eE+-]+)([afpn])", val)
             if not m:
                 die(f"capacitor value without a unit suffix (a/f/p/n): {line}")
