@@ -29,6 +29,7 @@ make test     # the tests CI runs
 | `tests/cases` | hand-written inputs the tests use |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
 | `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
+| `crates/tiler/src/{layout,taprule}.rs`, `scripts/signoff`, `mk/signoff.mk` | the block's layout and its latch-up tap rule; `make signoff`, `make signoff-ci`, `make fault-no-taps` |
 | `scripts/lvs`, `scripts/pex`, `mk/lvs.mk` | `make lvs` (Magic extraction, netgen with the kit setup, own cells flattened, pass only on a unique match with pins and no property errors), `make pex` (R+C netlist `build/pex/<cell>_pex.spice`, schematic pin order), `make lvs-faults` |
 
 Everything generated (netlists, simulation decks and logs, reports) goes under `build/`.
@@ -52,6 +53,39 @@ tap-distance rules (LU.2, LU.3, nwell.4), which `make drc` lists but does not
 fail on for that cell alone. The 2x2 block tiles the cell without body pins
 between two tap columns, so its LVS match proves the taps strap the wells, and it
 must be clean in both KLayout and Magic.
+
+### Periphery and whole blocks
+
+The periphery leaf cells are drawn from their own sizing (`crates/cells/src/<cell>/layout.rs`,
+shared primitives in `crates/cells/src/draw.rs`), with pins from the cell's one
+declared list (checked against the layout by a unit test and on every `gds` run),
+pitch-matched to the bitcell (2.69 x 3.17 um):
+
+| cell | size (um) | pitch | taps |
+|---|---|---|---|
+| `attile_wl_driver` | 2.845 x 3.17 | bitcell row, mirrored with it | the row's tap column (body pins on the lone cell) |
+| `attile_precharge` | 2.69 x 2.975 | one column | own n-tap |
+| `attile_col_mux1/2/4` | 2.69 / 5.38 / 10.76 x 4.10 / 4.56 / 5.48 | 1/2/4 columns | own p-tap |
+| `attile_write_driver` | 2.69 x 6.025 | one column, one per group | own n- and p-tap |
+
+`attile-sram compile` writes `DIR/<name>.gds` beside `DIR/<name>.spice`
+(`crates/tiler/src/layout.rs`): word-line drivers left of the rows, a tap column
+before every 8 bitcell columns and after the last, and under the columns the
+precharge, column-mux and write-driver rows, whose rails and wells run on across
+the tap columns and whose supplies the taps' met2 straps join. Before anything
+is written the block passes the compiler's latch-up rule
+(`crates/tiler/src/taprule.rs`): every diffusion within 15 um of a tap of its
+type, sky130 LU.2 (n-diff to p-tap) and LU.3 (p-diff to n-tap), the value read
+from the kit's Magic deck by a test (`tech::rules::LATCHUP_*`). `--plant-fault
+no-taps` (output under `build/` only) drops the tap columns; the compile must
+then fail naming LU.2/LU.3 and write nothing (`make fault-no-taps`).
+
+`mk/signoff.mk`: `make periphery-check` (each periphery leaf: KLayout full deck,
+Magic drc(full), LVS), `make block-check SIGNOFF_SIZES="16:16:4 ..."` (compile,
+then DRC and LVS of the whole block, own cells flattened), `make block-pex`,
+`make signoff` (leaves, 8x8 mux 2 and 16x16 mux 4 DRC+LVS+PEX, the pattern
+tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves, 16x16, the
+fault; about 80 s here). Step times go to `build/reports/signoff_times.txt`.
 
 ## Netlist hygiene
 
