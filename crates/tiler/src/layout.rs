@@ -238,6 +238,29 @@ mod tests {
     }
 
     #[test]
+    fn block_places_every_slot_and_a_tap_column_every_eight_columns() {
+        let cfg = Config::new(16, 16, 4, None).unwrap();
+        let lib = block(&cfg, None).unwrap();
+        let top = lib.top();
+        let count = |cell: &str| top.instances.iter().filter(|i| i.cell == cell).count();
+        assert_eq!(count("attile_bitcell"), 256);
+        assert_eq!(count("attile_tap"), 16 * 3);
+        assert_eq!(count("attile_wl_driver"), 16);
+        assert_eq!(count("attile_precharge"), 16);
+        assert_eq!((count("attile_col_mux4"), count("attile_write_driver")), (4, 4));
+        assert_eq!(top.pin_names(), crate::Floorplan::new(&cfg, &cells::Library::standard()).unwrap().ports);
+        // Three tap columns, eight bitcell columns apart.
+        let mut cols: Vec<i64> = top.instances.iter().filter(|i| i.cell == "attile_tap").map(|i| i.at.x.as_nm()).collect();
+        cols.sort();
+        cols.dedup();
+        assert_eq!(cols.len(), 3, "{cols:?}");
+        assert_eq!(cols[1] - cols[0], cols[2] - cols[1], "tap columns evenly spaced: {cols:?}");
+        let tap_w = lib.get("attile_tap").unwrap().boundary.width().as_nm();
+        let bit_w = lib.get("attile_bitcell").unwrap().boundary.width().as_nm();
+        assert_eq!(cols[1] - cols[0], tap_w + 8 * bit_w);
+    }
+
+    #[test]
     fn every_size_passes_the_tap_rule_and_no_taps_fails_it() {
         for (r, c, m) in [(2, 2, 1), (8, 8, 2), (16, 16, 4), (4, 64, 4)] {
             let cfg = Config::new(r, c, m, None).unwrap();
