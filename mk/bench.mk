@@ -47,7 +47,7 @@ spec-fault: compiler fonts
 	@cat $(BUILD)/faults/cell-ratio-1/spec.log
 	@grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log | grep -v 'FAILED TO MEASURE' > /dev/null || \
 	  { echo "spec-fault: the spec failed, but not on a measured read SNM row" >&2; exit 1; }
-	@echo "spec-fault: cell-ratio-1 caught by: $$(grep -oE '^read_snm_[a-z_]+ +[^ ]+' $(BUILD)/faults/cell-ratio-1/spec.log | grep -F -f <(grep -E '^read_snm_.* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log | cut -c1-37) | tr -s ' ' | paste -sd, -)"
+	@echo "spec-fault: cell-ratio-1 caught on:"; grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log
 
 bench-netlist: spec
 	$(BIN) --build $(BUILD) netlist --cell bitcell --out $(BUILD)/netlist-hook

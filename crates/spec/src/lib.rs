@@ -61,8 +61,25 @@ impl Stats {
         self.mean - k * self.sigma
     }
 
-    pub fn mean_plus(&self, k: f64) -> f64 {
-        self.mean + k * self.sigma
+    /// One-sided 95 % upper confidence bound on sigma from n samples:
+    /// sigma sqrt((n-1) / chi2_0.05(n-1)), the chi-square quantile by
+    /// Wilson-Hilferty. 40 samples know sigma only to about +-11 %; a limit
+    /// applied at mean - k sigma uses this bound, not the point estimate.
+    pub fn sigma_upper95(&self) -> f64 {
+        let nu = (self.n - 1) as f64;
+        let z = -1.6448536; // 5 % lower tail of the standard normal
+        let a = 2.0 / (9.0 * nu);
+        let chi2 = nu * (1.0 - a + z * a.sqrt()).powi(3);
+        self.sigma * (nu / chi2).sqrt()
+    }
+
+    /// mean - k sigma95: the reduced figure of a lower-bounded Monte Carlo row.
+    pub fn guard_low(&self, k: f64) -> f64 {
+        self.mean - k * self.sigma_upper95()
+    }
+
+    pub fn guard_high(&self, k: f64) -> f64 {
+        self.mean + k * self.sigma_upper95()
     }
 }
 
@@ -240,11 +257,11 @@ fn reduce(row: &Row, f: &Figure) -> Result<(f64, String), String> {
         Some(k) => {
             let s = f.stats.ok_or_else(|| "figure has no Monte Carlo statistics".to_string())?;
             let v = match row.bound {
-                Bound::Max => s.mean_plus(k),
-                _ => s.mean_minus(k),
+                Bound::Max => s.guard_high(k),
+                _ => s.guard_low(k),
             };
             let sign = if row.bound == Bound::Max { "+" } else { "-" };
-            Ok((v, format!("mean{sign}{k}sigma of {}", s.n)))
+            Ok((v, format!("mean{sign}{k}*sigma95 of {} (mean {:.1}, sigma {:.2}, min {:.1})", s.n, s.mean, s.sigma, s.min)))
         }
     }
 }
@@ -430,6 +447,11 @@ limit = 1.98
         assert_eq!((s.min, s.max), (1.0, 4.0));
         assert!((s.mean_minus(3.0) - (2.5 - 3.0 * 1.2909944487)).abs() < 1e-9);
         assert!(Stats::of(&[1.0]).is_err());
+        // chi2_0.05(39) = 25.695 (tables): bound factor sqrt(39/25.695) = 1.2320.
+        let s40 = Stats { n: 40, mean: 0.0, sigma: 1.0, min: 0.0, max: 0.0 };
+        assert!((s40.sigma_upper95() - 1.2320).abs() < 2e-3, "{}", s40.sigma_upper95());
+        let s1000 = Stats { n: 1000, ..s40 };
+        assert!((s1000.sigma_upper95() - 1.0383).abs() < 2e-3, "{}", s1000.sigma_upper95());
         assert!(Stats::of(&[1.0, f64::NAN]).is_err());
     }
 
@@ -464,8 +486,9 @@ limit = 1.98
         let o = check(&t, &good(), None);
         let read = &o[0];
         assert!(read.pass);
-        assert!((read.measured.unwrap() - 270.0).abs() < 1e-9);
-        assert!((read.margin.unwrap() - 70.0).abs() < 1e-9);
+        let want = 300.0 - 3.0 * 10.0 * stats(300.0, 10.0).sigma_upper95() / 10.0;
+        assert!((read.measured.unwrap() - want).abs() < 1e-9);
+        assert!((read.margin.unwrap() - (want - 200.0)).abs() < 1e-9);
         // every_corner picks up the extra ss corner.
         assert_eq!(o.iter().filter(|o| o.row == "leakage").count(), 3);
         let leak = o.iter().find(|o| o.row == "leakage" && o.corner == "ff:85:1.98").unwrap();
@@ -477,7 +500,7 @@ limit = 1.98
     fn statistics_not_nominal_decide_the_row() {
         let t = Table::parse(TABLE).unwrap();
         let mut f = good();
-        // Nominal 300 mV would pass 200, but mean - 3 sigma = 180 does not.
+        // Nominal 300 mV would pass 200, but mean - 3 sigma95 = 152 does not.
         f.figures[0].stats = Some(stats(300.0, 40.0));
         let o = check(&t, &f, None);
         assert!(!o[0].pass);

@@ -119,10 +119,18 @@ fn zeros(c: &Curve) -> Vec<f64> {
 
 pub fn ncurve(i_into_q: &Curve) -> Result<NCurve, String> {
     let z = zeros(i_into_q);
-    if z.len() != 3 {
-        return Err(format!("N-curve: {} zero crossings (want 3: stable 0, trip, stable 1): {z:?}", z.len()));
+    if z.len() < 3 {
+        return Err(format!("N-curve: {} zero crossings (want the stable 0, the trip point and the stable 1): {z:?}", z.len()));
     }
-    let (a, b, c) = (z[0], z[1], z[2]);
+    // A: the stable 0 (first crossing); C: the stable 1 (last); B: the first
+    // crossing after A where the current turns negative (the cell starts to
+    // pull q up). Extra wiggles of a skewed corner lie between A and C.
+    let (a, c) = (z[0], z[z.len() - 1]);
+    let b = z[1..z.len() - 1]
+        .iter()
+        .cloned()
+        .find(|&x| i_into_q.at(x + 1e-3) < 0.0)
+        .ok_or_else(|| format!("N-curve: no falling crossing between the stable points: {z:?}"))?;
     let within = |lo: f64, hi: f64| {
         i_into_q.x.iter().zip(&i_into_q.y).filter(move |(x, _)| **x >= lo && **x <= hi).map(|(_, y)| *y)
     };

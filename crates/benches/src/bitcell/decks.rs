@@ -18,7 +18,7 @@ pub struct Point {
 }
 
 /// Supplies for the retention sweep (V), falling; the DRV lies between two of them.
-pub const DRV_SUPPLIES: [f64; 9] = [0.5, 0.4, 0.3, 0.25, 0.2, 0.15, 0.12, 0.1, 0.08];
+pub const DRV_SUPPLIES: [f64; 8] = [0.3, 0.2, 0.15, 0.12, 0.1, 0.08, 0.06, 0.05];
 /// Supply droop and ground bounce at the cell (V), from the specification.
 pub const BOUNCE_V: f64 = 0.15;
 /// Rows on the bitline pair in the differential bench.
@@ -83,7 +83,7 @@ fn fit_devices(s: &BitcellSizing) -> Vec<String> {
 }
 
 /// Every bench circuit of a corner deck, sharing the supply node `vdd`.
-fn corner_circuits(wire_cap_ff: f64) -> Vec<String> {
+fn corner_circuits() -> Vec<String> {
     let mut l: Vec<String> = vec![
         "Vdd vdd 0 dc 1.8".into(),
         "Vsw fsw 0 dc 0".into(),
@@ -112,6 +112,12 @@ fn corner_circuits(wire_cap_ff: f64) -> Vec<String> {
         l.push(format!("Vlk{s}br vdd brlk{s} dc 0"));
     }
     l.push(".nodeset v(xlk1.q)=1.8 v(xlk1.qb)=0 v(xlk0.q)=0 v(xlk0.qb)=1.8".into());
+    l
+}
+
+/// The transient benches, in a deck of their own so the DC sweeps above solve small circuits.
+fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
+    let mut l: Vec<String> = vec!["Vdd vdd 0 dc 1.8".into()];
     // Write trip: write a 1 (0-2 ns), both bitlines high, then bl ramps to 0.
     let (r0, r1) = WRITE_RAMP_S;
     l.extend([
@@ -159,10 +165,31 @@ pub const SWEEP_HOLD: &str = "v(xbfr.qb) v(xbfl.q) v(xbdr.qb) v(xbdl.q) i(vnc)";
 pub const SWEEP_READ: &str = "v(xbfr.qb) v(xbfl.q)";
 pub const TRAN_VECS: &str = "v(bl16) v(br16) v(wlsel) v(blwt) v(xwt.q) v(xbt.q) v(vddbt)";
 
-pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], wire_cap_ff: f64, fine: bool) -> Result<String, String> {
+pub fn tran_deck(source: &CellSource, section: &str, points: &[Point], wire_cap_ff: f64) -> Result<String, String> {
+    let mut t = head(&format!("attile-sram bitcell transient benches, section {section}"), section, None);
+    t.push_str(&source.text()?);
+    for l in tran_circuits(wire_cap_ff) {
+        t.push_str(&l);
+        t.push('\n');
+    }
+    t.push_str(".control\nset wr_singlescale\nset wr_vecnames\n");
+    for (i, p) in points.iter().enumerate() {
+        t.push_str(&format!(
+            "echo PROGRESS point {} of {}\noption temp={}\nalter vdd dc={}\ntran 10p {TRAN_STOP_S} 0 25p\nwrdata p{i}_tran.txt {TRAN_VECS}\necho RESULT p{i}_tran_done 1\n",
+            i + 1,
+            points.len(),
+            p.temp_c,
+            p.vdd
+        ));
+    }
+    t.push_str(".endc\n.end\n");
+    Ok(t)
+}
+
+pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], fine: bool) -> Result<String, String> {
     let mut t = head(&format!("attile-sram bitcell benches, section {section}"), section, None);
     t.push_str(&source.text()?);
-    for l in corner_circuits(wire_cap_ff).into_iter().chain(fit_devices(&source.sizing_for_hand())) {
+    for l in corner_circuits().into_iter().chain(fit_devices(&source.sizing_for_hand())) {
         t.push_str(&l);
         t.push('\n');
     }
@@ -192,12 +219,10 @@ pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], wire_ca
                 c.push(format!("echo RESULT p{i}_fit_{role}{j} $&ifit"));
             }
         }
-        c.push(format!("tran 5p {TRAN_STOP_S} 0 20p"));
-        c.push(format!("wrdata p{i}_tran.txt {TRAN_VECS}"));
         for (j, vd) in DRV_SUPPLIES.iter().enumerate() {
             c.push(format!("alter vdd dc={vd}"));
             c.push("alter vwlbf dc=0".into());
-            c.push(format!("dc vsw 0 {vd} {}", vd / 200.0));
+            c.push(format!("dc vsw 0 {vd} {}", vd / 100.0));
             c.push(format!("wrdata p{i}_drv{j}.txt {SWEEP_READ}"));
         }
         c.push(format!("echo RESULT p{i}_done 1"));

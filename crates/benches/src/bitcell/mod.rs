@@ -225,13 +225,14 @@ pub struct PointResult {
 /// Hold SNM at which the cell is said to retain data: kT/q at 27 C, the thermal-noise floor.
 pub const DRV_SNM_FLOOR_V: f64 = 0.025;
 
-fn parse_corner_point(run: &ngspice::Run, i: usize, corner: Corner) -> Result<PointResult, String> {
+fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner: Corner) -> Result<PointResult, String> {
     run.get(&format!("p{i}_done")).map_err(|e| e.to_string())?;
+    trun.get(&format!("p{i}_tran_done")).map_err(|e| e.to_string())?;
     let dir = &run.dir;
     let vdd = corner.vdd;
     let hold = read_wrdata(&dir.join(format!("p{i}_hold.txt")))?;
     let read = read_wrdata(&dir.join(format!("p{i}_read.txt")))?;
-    let tran = read_wrdata(&dir.join(format!("p{i}_tran.txt")))?;
+    let tran = read_wrdata(&trun.dir.join(format!("p{i}_tran.txt")))?;
     let mut r = PointResult {
         corner,
         hold: (curve(&hold, 1)?, curve(&hold, 2)?),
@@ -415,13 +416,20 @@ fn run_job(build: &Path, src: &CellSource, opt: &Options, job: &Job) -> Result<J
     let name = job.name();
     match job {
         Job::Corner { section, points } => {
-            let text = decks::corner_deck(src, section.section(), points, opt.wire_cap_ff, opt.full)?;
-            let run = run_deck(build, &name, &text)?;
+            let text = decks::corner_deck(src, section.section(), points, opt.full)?;
+            let ttext = decks::tran_deck(src, section.section(), points, opt.wire_cap_ff)?;
+            // The transient deck runs beside the static one: two processes, one job.
+            let (run, trun) = std::thread::scope(|s| {
+                let t = s.spawn(|| run_deck(build, &format!("{name}_tran"), &ttext));
+                let r = run_deck(build, &name, &text);
+                (r, t.join().expect("transient deck thread"))
+            });
+            let (run, trun) = (run?, trun?);
             Ok(JobOut::Corner(
                 points
                     .iter()
                     .enumerate()
-                    .map(|(i, p)| parse_corner_point(&run, i, Corner::new(*section, p.temp_c, p.vdd)))
+                    .map(|(i, p)| parse_corner_point(&run, &trun, i, Corner::new(*section, p.temp_c, p.vdd)))
                     .collect(),
             ))
         }
