@@ -134,8 +134,28 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
         d.bench.push(format!("Cload{j} {} 0 {load_ff}f", bus(pins::DOUT, j)));
     }
     d.bench.extend(initial_state(m, corner.vdd, |_, _| false));
+    // A lone read-path cell with dl swept (dlb high, no precharge, latch
+    // disabled): its sense inverter's trip point.
+    let ro = cells::read_out::ReadOut::default();
+    d.bench.push(format!("Xtrip trip_dl {vdd} {vdd} {vss} trip_dout {vdd} {vss} {}", cells::Cell::name(&ro), vdd = pins::VDD, vss = pins::VSS));
+    d.bench.push("Vtrip trip_dl 0 0".into());
+    d.bench.push("Ctrip trip_dout 0 1f".into());
     let stop = ops.len() as i64 * period_ps;
-    d.control.push(format!("tran 10p {stop}p"));
+    d.control.push(format!("tran 10p {stop}p 0 100p"));
+    // Data-line minima over each read's clock-high phase.
+    for (i, o) in ops.iter().enumerate() {
+        if !(o.ce && !o.we) {
+            continue;
+        }
+        let (from, to) = (i as i64 * period_ps + period_ps / 2, (i + 1) as i64 * period_ps);
+        for j in 0..m.interface.word_bits {
+            for (side, net) in [("dl", tiler::nets::dl(j)), ("dlb", tiler::nets::dlb(j))] {
+                let k = format!("{side}min_{i}_{j}");
+                d.control.push(format!("meas tran {k} min v(xdut.{net}) from={from}p to={to}p"));
+                d.control.push(format!("echo RESULT {k} $&{k}"));
+            }
+        }
+    }
     for i in 0..ops.len() {
         let t = i as i64 * period_ps + period_ps * 5 / 4;
         let t = t.min(stop - 10);
@@ -144,7 +164,48 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
             d.control.push(format!("echo RESULT dout_{i}_{j} $&dout_{i}_{j}"));
         }
     }
+    d.control.push(format!("dc vtrip 0 {} 0.002", corner.vdd));
+    d.control.push(format!("meas dc vtrip when v(xtrip.sf)={} rise=1", corner.vdd / 2.0));
+    d.control.push("echo RESULT vtrip $&vtrip".into());
     d
+}
+
+/// Read-path margin over every read of a vector run: the sense trip point,
+/// the lowest level the data line that must stay high reached (it must stay
+/// above the trip point) and the highest minimum of the line that must fall
+/// (it must go below the trip point).
+#[derive(Clone, Debug)]
+pub struct ReadMargin {
+    pub vtrip: f64,
+    pub stay_high_min: f64,
+    pub fall_min_worst: f64,
+}
+
+impl ReadMargin {
+    pub fn hold_margin(&self) -> f64 {
+        self.stay_high_min - self.vtrip
+    }
+    pub fn swing_margin(&self) -> f64 {
+        self.vtrip - self.fall_min_worst
+    }
+}
+
+pub fn read_margin(run: &ngspice::Run, ops: &[crate::vectors::Op], bits: usize) -> Result<Option<ReadMargin>, String> {
+    let g = |k: String| run.get(&k).map_err(|e| e.to_string());
+    let mut m = ReadMargin { vtrip: g("vtrip".into())?, stay_high_min: f64::INFINITY, fall_min_worst: f64::NEG_INFINITY };
+    let mut any = false;
+    for (i, o) in ops.iter().enumerate() {
+        if !(o.ce && !o.we) {
+            continue;
+        }
+        any = true;
+        for j in 0..bits {
+            let (a, b) = (g(format!("dlmin_{i}_{j}"))?, g(format!("dlbmin_{i}_{j}"))?);
+            m.stay_high_min = m.stay_high_min.min(a.max(b));
+            m.fall_min_worst = m.fall_min_worst.max(a.min(b));
+        }
+    }
+    Ok(any.then_some(m))
 }
 
 /// Digitize sampled dout voltages: `Some(word)` when every bit is a clean
@@ -173,8 +234,9 @@ pub fn run_vectors(
     corner: &SimCorner,
     ops: &[crate::vectors::Op],
     period_ps: i64,
-) -> Result<Vec<Option<u64>>, String> {
+) -> Result<(Vec<Option<u64>>, Option<ReadMargin>), String> {
     let d = vector_deck(m, corner, ops, period_ps, 10.0);
     let run = d.run(build, &format!("macro/{}/vectors_{}", m.interface.name, corner.label()), &m.library)?;
-    dout_words(&run, ops.len(), m.interface.word_bits, corner.vdd)
+    let words = dout_words(&run, ops.len(), m.interface.word_bits, corner.vdd)?;
+    Ok((words, read_margin(&run, ops, m.interface.word_bits)?))
 }

@@ -12,6 +12,7 @@
 
 pub mod bench;
 pub mod liberty;
+pub mod sta;
 pub mod vectors;
 
 use cells::ctrl::Ctrl;

@@ -125,3 +125,67 @@ pub fn mismatches(want: &[Option<u64>], got: &[Option<u64>]) -> Vec<String> {
 pub fn format_dout(d: &[Option<u64>]) -> String {
     d.iter().map(|w| w.map_or("x\n".to_string(), |w| format!("{w:x}\n"))).collect()
 }
+
+/// An Icarus testbench applying `ops` to the behavioural model with the
+/// same cycle timing as the transistor bench (inputs at the cycle start,
+/// rising clock at mid-cycle, dout printed just before the next cycle).
+pub fn testbench(m: &views::MacroInterface, ops: &[Op]) -> String {
+    use views::interface::*;
+    let (a, w) = (m.addr_bits(), m.word_bits);
+    let mut s = format!(
+        "`timescale 1ns/1ps\nmodule tb;\n  reg {CLK} = 0, {CE} = 0, {WE} = 0;\n  reg [{}:0] {ADDR} = 0;\n  reg [{}:0] {DIN} = 0;\n  wire [{}:0] {DOUT};\n  \
+         {} dut(.{CLK}({CLK}), .{CE}({CE}), .{WE}({WE}), .{ADDR}({ADDR}), .{DIN}({DIN}), .{DOUT}({DOUT}));\n  initial begin\n",
+        a - 1,
+        w - 1,
+        w - 1,
+        m.name
+    );
+    for o in ops {
+        s.push_str(&format!(
+            "    {CE} = {}; {WE} = {}; {ADDR} = {a}'h{:x}; {DIN} = {w}'h{:x}; #5 {CLK} = 1; #4 $display(\"DOUT %h\", {DOUT}); #1 {CLK} = 0;\n",
+            o.ce as u8, o.we as u8, o.addr, o.din
+        ));
+    }
+    s.push_str("    $finish;\n  end\nendmodule\n");
+    s
+}
+
+/// Run the behavioural Verilog under Icarus on `ops`; dout after each cycle (`None` where any bit is x/z).
+pub fn icarus(dir: &std::path::Path, m: &views::MacroInterface, verilog: &str, ops: &[Op]) -> Result<Vec<Option<u64>>, String> {
+    use std::process::Command;
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    std::fs::write(dir.join("macro.v"), verilog).map_err(|e| e.to_string())?;
+    std::fs::write(dir.join("tb.v"), testbench(m, ops)).map_err(|e| e.to_string())?;
+    let c = Command::new("iverilog")
+        .args(["-g2005", "-o", "sim", "tb.v", "macro.v"])
+        .current_dir(dir)
+        .output()
+        .map_err(|e| format!("iverilog: {e}"))?;
+    if !c.status.success() {
+        return Err(format!("iverilog failed:\n{}", String::from_utf8_lossy(&c.stderr)));
+    }
+    let r = Command::new("vvp").args(["-n", "sim"]).current_dir(dir).output().map_err(|e| format!("vvp: {e}"))?;
+    let out = String::from_utf8_lossy(&r.stdout).to_string();
+    if !r.status.success() {
+        return Err(format!("vvp failed:\n{out}{}", String::from_utf8_lossy(&r.stderr)));
+    }
+    let words: Vec<Option<u64>> =
+        out.lines().filter_map(|l| l.strip_prefix("DOUT ")).map(|h| u64::from_str_radix(h.trim(), 16).ok()).collect();
+    if words.len() != ops.len() {
+        return Err(format!("vvp printed {} dout words for {} cycles:\n{out}", words.len(), ops.len()));
+    }
+    Ok(words)
+}
+
+/// Cycles where both sequences are known and differ, or where only one is known.
+pub fn compare(a: &[Option<u64>], b: &[Option<u64>]) -> Vec<String> {
+    a.iter()
+        .zip(b)
+        .enumerate()
+        .filter(|(_, (x, y))| x != y)
+        .map(|(i, (x, y))| {
+            let f = |v: &Option<u64>| v.map_or("x".to_string(), |v| format!("{v:x}"));
+            format!("cycle {i}: {} vs {}", f(x), f(y))
+        })
+        .collect()
+}

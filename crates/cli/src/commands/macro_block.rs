@@ -20,6 +20,8 @@ pub struct Request {
 }
 
 pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
+    // Many ngspice processes run side by side: one thread each.
+    std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
     let m = Macro::new(&cfg)?;
     let name = m.interface.name.clone();
@@ -27,7 +29,13 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     if req.liberty {
         let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
         for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners)? {
-            views.push((format!("{}.lib", views::liberty::lib_name(&m.interface, &corner)), text));
+            let lib = views::liberty::lib_name(&m.interface, &corner);
+            // The consumer reads it before it lands.
+            let dir = build.join("sta").join(&lib);
+            let (light, heavy) = (form.loads_pf[0], *form.loads_pf.last().expect("loads"));
+            let arrival = sram::sta::check(&dir, &m.interface, &text, light, heavy)?;
+            eprintln!("liberty: OpenSTA read {lib}.lib and timed clk -> u_mem/dout[0] ({arrival:.3} ns with 1 ns input delay at {light} pF)");
+            views.push((format!("{lib}.lib"), text));
         }
     }
     for (f, text) in &views {
@@ -49,6 +57,7 @@ pub struct VectorRequest {
 
 /// Run the vectors at each corner in parallel; fail on any dout that differs from the reference model.
 pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
+    std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
     let m = Macro::new(&cfg)?;
     let (words, bits) = (m.interface.words, m.interface.word_bits);
@@ -61,8 +70,21 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
     };
     let corners: Vec<SimCorner> = req.corners.iter().map(|c| SimCorner::parse(c)).collect::<Result<_, _>>()?;
     let want = sram::vectors::expected(&ops, words);
+    // The behavioural Verilog under Icarus must give the reference sequence,
+    // and then every corner must give the Verilog's sequence.
+    let icarus_dir = build.join("sim/macro").join(&m.interface.name).join("icarus");
+    let verilog = sram::vectors::icarus(&icarus_dir, &m.interface, &m.verilog(), &ops)?;
+    let diff = sram::vectors::compare(&want, &verilog);
+    if !diff.is_empty() {
+        return Err(format!("Icarus dout differs from the reference model: {}", diff.join("; ")));
+    }
+    eprintln!(
+        "macro-vectors: Icarus ran {} cycles of the behavioural Verilog, {} known dout words, equal to the reference model",
+        ops.len(),
+        verilog.iter().flatten().count()
+    );
     let n = corners.len();
-    let results: Vec<Result<Vec<Option<u64>>, String>> = std::thread::scope(|s| {
+    let results: Vec<Result<(Vec<Option<u64>>, Option<sram::bench::ReadMargin>), String>> = std::thread::scope(|s| {
         let hs: Vec<_> = corners
             .iter()
             .enumerate()
@@ -79,9 +101,24 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
     for (c, r) in corners.iter().zip(results) {
         match r {
             Err(e) => failed.push(format!("{}: {e}", c.label())),
-            Ok(got) => {
-                let bad = sram::vectors::mismatches(&want, &got);
-                eprintln!("macro-vectors: {} done, {} cycles, {} mismatches", c.label(), got.len(), bad.len());
+            Ok((got, margin)) => {
+                if let Some(mg) = &margin {
+                    eprintln!(
+                        "macro-vectors: {} read path: trip {:.3} V; line that must stay high fell to {:.3} V (margin {:.3} V); \
+                         line that must fall reached {:.3} V (margin {:.3} V)",
+                        c.label(),
+                        mg.vtrip,
+                        mg.stay_high_min,
+                        mg.hold_margin(),
+                        mg.fall_min_worst,
+                        mg.swing_margin()
+                    );
+                    if mg.hold_margin() <= 0.0 || mg.swing_margin() <= 0.0 {
+                        failed.push(format!("{}: read path has no margin ({mg:?})", c.label()));
+                    }
+                }
+                let bad = sram::vectors::mismatches(&verilog, &got);
+                eprintln!("macro-vectors: {} done, {} cycles, {} mismatches against Icarus", c.label(), got.len(), bad.len());
                 if let Some(out) = &req.out {
                     write_atomic(&out.join(format!("dout_{}.txt", c.label())), &sram::vectors::format_dout(&got))?;
                 }

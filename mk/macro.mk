@@ -1,0 +1,38 @@
+# The synchronous 1RW macro: netlist, behavioural Verilog, Liberty per corner,
+# and the vector test (transistor level at each corner against Icarus).
+#
+#   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice and .v into $(BUILD)/macro
+#   make liberty                    + Liberty at the four standard corners, full tables (slow)
+#   make liberty-ci                 8x8, 2x2 tables, four corners in parallel; OpenSTA reads each file
+#   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
+#   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
+
+MACRO_ROWS ?= 16
+MACRO_COLS ?= 16
+MACRO_MUX ?= 2
+MACRO := $(BIN) --build $(BUILD) macro
+MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
+
+.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-ci
+
+macro: compiler
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
+
+liberty: compiler
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --full
+
+liberty-ci: compiler
+	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty
+
+macro-vectors: compiler
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8_m2
+	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/16x16
+
+macro-vectors-ci: compiler
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec $(MACRO_CORNERS)
+	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 --vectors tests/cases/macro/short_16x16_m2.vec
+
+macro-ci: liberty-ci macro-vectors-ci
+
+TEST_STAGES += macro-ci
