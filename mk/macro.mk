@@ -13,7 +13,7 @@ MACRO_MUX ?= 2
 MACRO := $(BIN) --build $(BUILD) macro
 MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 
-.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-ci
+.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
@@ -33,6 +33,14 @@ macro-vectors-ci: compiler
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec $(MACRO_CORNERS)
 	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 --vectors tests/cases/macro/short_16x16_m2.vec
 
-macro-ci: liberty-ci macro-vectors-ci
+macro-ci: liberty-ci macro-vectors-ci macro-vectors-fault
 
 TEST_STAGES += macro-ci
+
+# The vector test must catch a read path wired the wrong way round.
+macro-vectors-fault: compiler
+	@if $(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec \
+	    --plant-fault swapped-sense > $(BUILD)/macro_fault.log 2>&1; then \
+	  echo "macro-vectors-fault: the swapped-sense fault was NOT caught"; exit 1; \
+	else grep -q "mismatches against Icarus" $(BUILD)/macro_fault.log && grep "dout" $(BUILD)/macro_fault.log | tail -3; \
+	  echo "macro-vectors-fault: caught"; fi

@@ -148,6 +148,9 @@ enum Cmd {
         /// Write dout_<corner>.txt (one word per cycle) here.
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Plant a fault the test must catch: swapped-sense.
+        #[arg(long)]
+        plant_fault: Option<String>,
     },
     /// Transistor-level write/read pattern test on the corner words of an array.
     Pattern {
@@ -199,9 +202,9 @@ fn main() -> ExitCode {
             &cli.build,
             &commands::macro_block::Request { rows, cols, mux, name, out, liberty, full, corners },
         ),
-        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out } => commands::macro_block::vectors(
+        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault } => commands::macro_block::vectors(
             &cli.build,
-            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out },
+            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault },
         ),
         Cmd::Pattern { rows, cols, mux, corners, bounce, short, plant_fault, netlist, max_step_ps } => {
             tiler::Config::new(rows, cols, mux, None).and_then(|config| {

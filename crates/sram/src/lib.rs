@@ -39,6 +39,22 @@ pub fn bus(name: &str, i: usize) -> String {
     format!("{name}[{i}]")
 }
 
+/// Planted faults.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Fault {
+    /// Bit 0's read path watches its data lines the wrong way round: dout[0] reads inverted.
+    SwappedSense,
+}
+
+impl Fault {
+    pub fn parse(field: &str, s: &str) -> Result<Fault, String> {
+        match s {
+            "swapped-sense" => Ok(Fault::SwappedSense),
+            _ => Err(format!("{field}: unknown fault '{s}'; known: swapped-sense")),
+        }
+    }
+}
+
 /// Instance name of the array inside the macro (the `x` prefix is SPICE's).
 pub const ARRAY: &str = "array";
 
@@ -63,6 +79,11 @@ impl Macro {
     }
 
     pub fn new(cfg: &Config) -> Result<Macro, String> {
+        Self::with_fault(cfg, None)
+    }
+
+    /// The macro with a planted fault that a test must catch.
+    pub fn with_fault(cfg: &Config, fault: Option<Fault>) -> Result<Macro, String> {
         cfg.validate()?;
         let name = cfg.name();
         let interface = MacroInterface::new(&name, cfg.rows, cfg.cols, cfg.mux)?;
@@ -157,7 +178,10 @@ impl Macro {
 
         let ro = ReadOut::default();
         for j in 0..w {
-            let (dl, dlb, dout) = (tiler::nets::dl(j), tiler::nets::dlb(j), bus(pins::DOUT, j));
+            let (mut dl, mut dlb, dout) = (tiler::nets::dl(j), tiler::nets::dlb(j), bus(pins::DOUT, j));
+            if j == 0 && fault == Some(Fault::SwappedSense) {
+                std::mem::swap(&mut dl, &mut dlb);
+            }
             top.cell(&format!("rd{j}"), ro.name(), &[&dl, &dlb, "pchb", "rden", &dout, "vdd", "vss"]);
         }
 

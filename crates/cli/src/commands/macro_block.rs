@@ -53,13 +53,15 @@ pub struct VectorRequest {
     pub corners: Vec<String>,
     pub period_ps: i64,
     pub out: Option<PathBuf>,
+    pub fault: Option<String>,
 }
 
 /// Run the vectors at each corner in parallel; fail on any dout that differs from the reference model.
 pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
     std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
-    let m = Macro::new(&cfg)?;
+    let fault = req.fault.as_deref().map(|f| sram::Fault::parse("plant-fault", f)).transpose()?;
+    let m = Macro::with_fault(&cfg, fault)?;
     let (words, bits) = (m.interface.words, m.interface.word_bits);
     let ops = match &req.vectors {
         Some(p) => {
@@ -92,7 +94,7 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
                 let (cfg, ops) = (&cfg, &ops);
                 eprintln!("macro-vectors: {} {} of {n}: {} cycles at {}", m.interface.name, i + 1, ops.len(), c.label());
                 // Each thread builds its own macro (cell libraries are not shared across threads).
-                s.spawn(move || sram::bench::run_vectors(build, &Macro::new(cfg)?, c, ops, req.period_ps))
+                s.spawn(move || sram::bench::run_vectors(build, &Macro::with_fault(cfg, fault)?, c, ops, req.period_ps))
             })
             .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()

@@ -1,0 +1,96 @@
+# The synchronous 1RW macro (issue 6, items 1, 3 and the Liberty/Verilog consumer tests)
+
+`attile-sram macro --rows R --cols C --mux M --out DIR` writes `DIR/<name>.spice`
+(the macro at transistor level, read back through the hygiene check with every
+cell's declared pins) and `DIR/<name>.v` (behavioural Verilog, same ports);
+with `--liberty` also `DIR/<name>__<corner>.lib` for the four standard corners,
+each measured by ngspice on that netlist and read by OpenSTA before it lands.
+Code: `crates/sram` (assembly, benches, characterization, OpenSTA check),
+leaf cells `crates/cells/src/{dff,logic,ctrl,read_out}`, the array from the
+tiler unchanged. Make targets in `mk/macro.mk`.
+
+## Pins
+
+`clk ce we addr[0..A-1] din[0..W-1] dout[0..W-1] vdd vss` in that order
+(`views::MacroInterface`: words = rows x mux, W = cols / mux). Address bits
+`0..log2(mux)-1` pick the column way, the rest the row.
+
+## Architecture and timing
+
+All timing comes from the clock's two edges; the only delay is an inverter
+chain in the control cell (transistors, tracks the logic it guards).
+
+| block | cell | what it does |
+|---|---|---|
+| input registers | `attile_dff` (one per `ce`, `we`, `addr[i]`, `din[j]`) | positive-edge TG master-slave flip-flop with C2MOS feedback and its own clock inverters |
+| clock buffer, timing | `attile_ctrl` | `clkq` = buffered clock to the registers; `clkd` = `clkq` through 4 long-channel inverters; `wlen = clkq & clkd & ce_q` (word lines open after the registers and predecoders have settled, close at the falling edge); `wen = wlen & we_q`; `pchb = !(clkq OR clkd)` (bitline and data-line precharge starts at the delayed falling edge, after the word line closed); `rden = ce_q & !we_q` |
+| row decoder | `attile_and2_x2` predecoders (2-bit groups, a lone odd bit uses the register's true/complement), `attile_and<k>_x1` per row (k = groups + `wlen`) | drives the tiler's `wlin[r]` into its word-line drivers |
+| column select | `attile_and<k>_x4`: `sel[s] = (column bits == s) & ce_q` | the tiler's column mux |
+| write | tiler's write drivers on `din_q[j]`, enabled by `wen` | |
+| read path | `attile_read_out` per data bit | data-line precharge/equalize (the NMOS mux cannot pass a full high), two skewed inverters (1.68/0.42 um, trip point measured) on `dl` and `dlb`; whichever data line falls sets or resets a keeper latch through stacks gated by `rden`; two-stage output buffer to `dout`. Dual rail: `dout` changes once per read and holds through writes, idle cycles and precharge. No sense amplifier. |
+
+Behaviour as the Verilog model: a write does not change `dout`; an idle cycle
+(`ce=0`) holds it; a read shows the word after clk->dout.
+
+## Read-path margin (no sense amplifier)
+
+Every read of a vector run measures, on each data bit, the lowest level of the
+data line that must stay high and the lowest level of the line that must fall,
+over the clock-high phase; a lone read-path cell in the same deck has its
+sense inverter's trip point swept (DC). The run fails if either margin is not
+positive. Figures: see "Measured".
+
+## Tests
+
+- `make macro-vectors-ci` (CI): `tests/cases/macro/smoke_8x8.vec` on 8x8 at
+  tt 25 C 1.8 V, ss -40 C 1.62 V, ff -40 C 1.98 V (in parallel), and
+  `tests/cases/macro/short_16x16_m2.vec` on 16x16 mux 2 at tt. The same vector
+  file runs on the behavioural Verilog under Icarus; Icarus must match the
+  reference model, and each corner's transistor-level dout (sampled a quarter
+  period after the falling edge, each bit below 20 % or above 80 % of VDD)
+  must equal Icarus on every cycle where Icarus's dout is known.
+- `make macro-vectors-fault`: bit 0's read path wired to its data lines the
+  wrong way round; the vector test must fail.
+- `make macro-vectors`: a generated pattern (every word written and read back,
+  idle cycles with ignored writes, inverse data at the corner words) on 8x8
+  mux 1 and 2 and 16x16 mux 2 at the three corners.
+- `make liberty-ci` (CI): 8x8, 2 slews x 2 loads, four corners in parallel
+  (four ngspice processes per corner: delay, read constraints, write
+  constraints, period). `check_monotonic` must pass and OpenSTA must read each
+  file, link it in a wrapper, report clk -> `u_mem/dout[0]` with the arrival
+  growing with load, and a setup check at `u_mem/din[0]`.
+- `make liberty`: the full form (4 x 4 tables, finer bisection) on the default macro.
+
+## How each Liberty figure is measured
+
+Memory is preset by `.ic` (word = all ones on odd address parity, else
+zeros; the dout latches start at 0), so flipping one address bit flips the
+read data.
+
+- clk->dout rise/fall and dout 20-80 % transition: one 2-cycle transient per
+  (clock slew, dout load): read a word of ones, then a word of zeros.
+- setup / hold of `addr` (top bit) and `ce`: bisection on the pin's edge time
+  relative to the clock (range -0.6..1.0 ns) per pin slew; pass = dout[0]
+  reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
+- setup / hold of `din[0]` and `we`: pass = the addressed cell has flipped
+  within 110 % of the nominal clock-to-cell write time.
+- minimum clock high: the larger of the bisected high times at which a read
+  still reaches dout and a write still flips the cell.
+- minimum clock low: read ones, write ones into word 0 (full swing on `br`),
+  read a zero word of the same column after a low phase of x; dout must fall
+  and that word must stay 0.
+- minimum period = minimum high + minimum low.
+- pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
+- leakage: VDD x supply current at DC, clock low, chip disabled.
+- area: no periphery layout yet, so `area : 0` (no figure is claimed).
+
+## Measured
+
+(filled from the runs below)
+
+## Left to do
+
+- Layout of the new cells (dff, logic gates, ctrl, read_out) and of the
+  macro; LEF from that layout; post-layout characterization.
+- A sense amplifier with offset benches (the read path here is full-swing).
+- Datasheet.
