@@ -236,7 +236,8 @@ pub fn run_vectors(
     period_ps: i64,
 ) -> Result<(Vec<Option<u64>>, Option<ReadMargin>), String> {
     let d = vector_deck(m, corner, ops, period_ps, 10.0);
-    let run = d.run(build, &format!("macro/{}/vectors_{}", m.interface.name, corner.label()), &m.library)?;
+    let tag = m.fault.map_or(String::new(), |f| format!("_{f:?}"));
+    let run = d.run(build, &format!("macro/{}/vectors_{}{tag}", m.interface.name, corner.label()), &m.library)?;
     let words = dout_words(&run, ops.len(), m.interface.word_bits, corner.vdd)?;
     Ok((words, read_margin(&run, ops, m.interface.word_bits)?))
 }

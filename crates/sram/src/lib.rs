@@ -33,6 +33,7 @@ pub struct Macro {
     /// The SPICE text written to `<name>.spice` (checked).
     pub text: String,
     pub library: cells::Library,
+    pub fault: Option<Fault>,
 }
 
 pub fn bus(name: &str, i: usize) -> String {
@@ -203,7 +204,7 @@ impl Macro {
             let msgs: Vec<String> = errs.iter().map(|e| e.to_string()).collect();
             format!("macro {name}: netlist hygiene failed:\n  {}", msgs.join("\n  "))
         })?;
-        Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library })
+        Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library, fault })
     }
 
     /// Behavioural Verilog with the same ports.
