@@ -2,12 +2,13 @@
 #
 #   make periphery-check   each periphery leaf (word-line driver, precharge, write driver,
 #                          column mux 1/2/4): KLayout full deck + Magic drc(full), LVS
+#   make periphery-pex     their R+C netlists (after LVS)
 #   make block-check SIGNOFF_SIZES="16:16:4"
 #                          compile each ROWS:COLS:MUX into $(BUILD)/signoff/<name>, then DRC
 #                          and LVS of the whole block (GDS and SPICE from the same compile)
-#   make signoff           periphery-check, DRC + LVS + PEX of 8x8 (mux 2) and 16x16 (mux 4),
+#   make signoff           periphery leaves DRC + LVS + PEX, DRC + LVS + PEX of 8x8 (mux 2) and 16x16 (mux 4),
 #                          the pattern tests (mk/pattern.mk) and the no-taps fault
-#   make signoff-ci        the CI stage: periphery-check, 16x16 DRC + LVS, the no-taps fault
+#   make signoff-ci        the CI stage: periphery leaves and 16x16 DRC + LVS + PEX, the no-taps fault
 #   make fault-no-taps     a block compiled with its taps removed must be refused by the
 #                          compiler's latch-up rule (LU.2/LU.3), with nothing written
 # Run times per step land in $(BUILD)/reports/signoff_times.txt.
@@ -17,7 +18,8 @@ SIGNOFF_SIZES ?= 8:8:2 16:16:4
 SIGNOFF_DIR := $(BUILD)/signoff
 SIGNOFF_TIMES := $(BUILD)/reports/signoff_times.txt
 
-.PHONY: signoff signoff-ci periphery-check block-check block-pex fault-no-taps $(addprefix periphery-,$(PERIPHERY_CELLS))
+.PHONY: signoff signoff-ci periphery-check periphery-pex block-check block-pex fault-no-taps \
+  $(addprefix periphery-,$(PERIPHERY_CELLS)) $(addprefix periphery-pex-,$(PERIPHERY_CELLS))
 
 periphery-check: $(addprefix periphery-,$(PERIPHERY_CELLS))
 
@@ -27,6 +29,12 @@ $(addprefix periphery-,$(PERIPHERY_CELLS)): periphery-%: compiler
 	$(BIN) --build $(BUILD) netlist --cell $* --out $(REF_DIR)
 	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "drc attile_$*" scripts/drc/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(DRC_DIR)
 	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "lvs attile_$*" scripts/lvs/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(REF_DIR)/attile_$*.spice $(BUILD)/lvs/attile_$*
+
+# R+C netlists of the leaves, after their LVS: $(BUILD)/pex/attile_<cell>_pex.spice.
+periphery-pex: $(addprefix periphery-pex-,$(PERIPHERY_CELLS))
+
+$(addprefix periphery-pex-,$(PERIPHERY_CELLS)): periphery-pex-%: periphery-%
+	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "pex attile_$*" scripts/pex/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(REF_DIR)/attile_$*.spice $(BUILD)/pex/run/attile_$* $(BUILD)/pex
 
 block-check: compiler
 	@mkdir -p $(BUILD)/reports
@@ -39,13 +47,13 @@ block-pex: compiler
 fault-no-taps: compiler
 	scripts/signoff/no_taps.sh $(BIN) $(BUILD)/faults/no-taps
 
-signoff: periphery-check fault-no-taps
+signoff: periphery-check periphery-pex fault-no-taps
 	$(MAKE) block-check block-pex SIGNOFF_SIZES="8:8:2 16:16:4"
 	$(MAKE) pattern
 	@cat $(SIGNOFF_TIMES)
 
-signoff-ci: periphery-check fault-no-taps
-	$(MAKE) block-check SIGNOFF_SIZES="16:16:4"
+signoff-ci: periphery-check periphery-pex fault-no-taps
+	$(MAKE) block-check block-pex SIGNOFF_SIZES="16:16:4"
 	@cat $(SIGNOFF_TIMES)
 
 TEST_STAGES += signoff-ci

@@ -44,6 +44,12 @@ pub fn to_gds(lib: &Library) -> Result<GdsLibrary, String> {
             let (x, y) = p.rect.center();
             s.elems.push(GdsTextElem { string: p.name.clone(), layer: l, texttype: t, xy: pt(x, y)?, ..Default::default() }.into());
         }
+        for l in &c.labels {
+            s.elems.push(
+                GdsTextElem { string: l.name.clone(), layer: l.layer.layer, texttype: l.layer.drawing, xy: pt(l.x, l.y)?, ..Default::default() }
+                    .into(),
+            );
+        }
         for i in &c.instances {
             s.elems.push(
                 GdsStructRef { name: i.cell.clone(), xy: pt(i.at.x, i.at.y)?, strans: strans(i.at.orient), ..Default::default() }
@@ -128,6 +134,28 @@ mod tests {
         let top = g.structs.iter().find(|s| s.name == "top").unwrap();
         let GdsElement::GdsStructRef(r) = &top.elems[1] else { panic!("no ref") };
         assert!(r.strans.as_ref().unwrap().reflected);
+        std::fs::remove_dir_all(dir).ok();
+    }
+
+    #[test]
+    fn net_labels_are_drawing_text_and_not_ports() {
+        let mut lib = Library::default();
+        let mut c = Cell::new("c", Rect::nm(0, 0, 1000, 1000));
+        c.rect(tech::layers::LI, Rect::nm(0, 0, 1000, 200));
+        c.label("xbit.q", tech::layers::LI, Length::nm(500), Length::nm(100));
+        c.pin("a", tech::layers::MET1, Rect::nm(0, 0, 200, 200)).unwrap();
+        lib.add(c);
+        let dir = std::env::temp_dir().join(format!("layout-label-{}", std::process::id()));
+        let path = dir.join("l.gds");
+        write(&lib, &path).unwrap();
+        assert_eq!(read_pins(&path, "c").unwrap(), vec!["a"]);
+        let g = GdsLibrary::open(&path).unwrap();
+        let texts: Vec<(String, i16, i16)> = g.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some((t.string.clone(), t.layer, t.texttype)) } else { None })
+            .collect();
+        assert!(texts.contains(&("xbit.q".to_string(), 67, 20)), "{texts:?}");
         std::fs::remove_dir_all(dir).ok();
     }
 }

@@ -107,6 +107,16 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A net name that is not a port: text on a layer's drawing purpose, which
+/// Magic takes as a plain label (it names the net under it in extraction).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Label {
+    pub name: String,
+    pub layer: Layer,
+    pub x: Length,
+    pub y: Length,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub cell: String,
@@ -120,12 +130,14 @@ pub struct Cell {
     pub boundary: Rect,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// Net names that are not ports.
+    pub labels: Vec<Label>,
     pub instances: Vec<Instance>,
 }
 
 impl Cell {
     pub fn new(name: &str, boundary: Rect) -> Cell {
-        Cell { name: name.into(), boundary, shapes: vec![], pins: vec![], instances: vec![] }
+        Cell { name: name.into(), boundary, shapes: vec![], pins: vec![], labels: vec![], instances: vec![] }
     }
 
     pub fn rect(&mut self, layer: Layer, r: Rect) -> &mut Self {
@@ -140,6 +152,12 @@ impl Cell {
         }
         self.pins.push(Pin { name: name.into(), layer, rect: r });
         Ok(self)
+    }
+
+    /// Name the net under (x, y) on `layer` without making it a port.
+    pub fn label(&mut self, name: &str, layer: Layer, x: Length, y: Length) -> &mut Self {
+        self.labels.push(Label { name: name.into(), layer, x, y });
+        self
     }
 
     pub fn instance(&mut self, cell: &str, x: Length, y: Length, orient: Orient) -> &mut Self {

@@ -23,7 +23,7 @@ use cells::wl_driver::WlDriver;
 use cells::write_driver::WriteDriver;
 use cells::Cell as _;
 use layout::{Library, Orient, Rect};
-use tech::layers::{MET1, MET2, NSDM, NWELL, PSDM, VIA};
+use tech::layers::{LI, MET1, MET2, NSDM, NWELL, PSDM, VIA};
 use units::Length;
 
 /// Bitcell columns between two tap columns.
@@ -87,7 +87,8 @@ pub fn block(cfg: &Config, fault: Option<BlockFault>) -> Result<Library, String>
     let fp = crate::Floorplan::new(cfg, &lib_cells)?;
     let bitcell = Bitcell::default();
     let sizing = bitcell.sizing;
-    let frame = cells::bitcell::layout::BitcellLayout::new(&sizing)?.frame;
+    let bit_layout = cells::bitcell::layout::BitcellLayout::new(&sizing)?;
+    let (frame, q_point) = (bit_layout.frame, bit_layout.q_point());
     let colf = ColumnFrame::of(&sizing)?;
     let tap = Tap { sizing };
     let wld = WlDriver::default();
@@ -141,6 +142,27 @@ pub fn block(cfg: &Config, fault: Option<BlockFault>) -> Result<Library, String>
         };
         top.instance(&cell.name, x, y, o);
         let at = layout::Placement { x, y, orient: o };
+        if let Role::Bitcell { row, col } = slot.role {
+            // Name the nets a bench probes as the schematic's hierarchy does
+            // (`x<instance>.q`, `bl[c]`, ...), so the same probes find them in
+            // the extracted netlist: storage nodes, and bit and word lines once.
+            let bw = bit.boundary.width().as_nm();
+            for (node, px) in [("q", q_point.0), ("qb", bw - q_point.0)] {
+                let (x, y) = at.apply(nm(px), nm(q_point.1));
+                top.label(&format!("x{}.{node}", nets::bit_instance(row, col)), LI, x, y);
+            }
+            let mid = |p: &str| cell.pins.iter().find(|q| q.name == p).map(|q| q.rect.place(&at).center());
+            if row == 0 {
+                for (p, net) in [("bl", nets::bl(col)), ("br", nets::br(col))] {
+                    let (x, y) = mid(p).ok_or("layout: bitcell has no bitline pin")?;
+                    top.label(&net, MET2, x, y);
+                }
+            }
+            if col == 0 {
+                let (x, y) = mid("wl").ok_or("layout: bitcell has no wl pin")?;
+                top.label(&nets::wl(row), MET1, x, y);
+            }
+        }
         // Block ports sit on the leaf pins they name.
         for (pin, net) in cells_pins(&lib_cells, &slot.cell)?.iter().zip(&slot.conns) {
             if fp.ports.contains(net) && !pins.iter().any(|(n, _)| n == net) && *net != nets::VDD && *net != nets::VSS {

@@ -220,6 +220,13 @@ impl BitcellLayout {
         self.cols.width
     }
 
+    /// A point on the li strap of the storage node `q` (the bl side), for a
+    /// block to name that net in extraction.
+    pub fn q_point(&self) -> (i64, i64) {
+        let lic = v(r::LICON_SIZE);
+        (self.cols.q + lic / 2, snap((self.frame.ndiff.1 + self.frame.pdiff_bottom) / 2))
+    }
+
     /// The cell, optionally with one planted fault. With `body_pins` the
     /// n-well is labelled `vdd` and the substrate `vss`, as a lone cell needs
     /// for LVS (its wells are tapped by the tap cell beside it); a tiled
