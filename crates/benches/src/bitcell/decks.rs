@@ -18,7 +18,7 @@ pub struct Point {
 }
 
 /// Supplies for the retention sweep (V), falling; the DRV lies between two of them.
-pub const DRV_SUPPLIES: [f64; 8] = [0.3, 0.2, 0.15, 0.12, 0.1, 0.08, 0.06, 0.05];
+pub const DRV_SUPPLIES: [f64; 7] = [0.3, 0.2, 0.15, 0.1, 0.08, 0.06, 0.045];
 /// Supply droop and ground bounce at the cell (V), from the specification.
 pub const BOUNCE_V: f64 = 0.15;
 /// Rows on the bitline pair in the differential bench.
@@ -35,7 +35,7 @@ pub const TRAN_STOP_S: f64 = 50e-9;
 
 /// Sweep step of the forced storage node (V).
 pub fn sweep_step(vdd: f64, fine: bool) -> f64 {
-    vdd / if fine { 360.0 } else { 180.0 }
+    vdd / if fine { 360.0 } else { 120.0 }
 }
 
 fn head(title: &str, section: &str, seed: Option<u64>) -> String {
@@ -219,10 +219,11 @@ pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], fine: b
                 c.push(format!("echo RESULT p{i}_fit_{role}{j} $&ifit"));
             }
         }
-        for (j, vd) in DRV_SUPPLIES.iter().enumerate() {
+        // Retention once per deck (its first point's temperature): low-supply sweeps converge slowly.
+        for (j, vd) in DRV_SUPPLIES.iter().enumerate().filter(|_| i == 0) {
             c.push(format!("alter vdd dc={vd}"));
             c.push("alter vwlbf dc=0".into());
-            c.push(format!("dc vsw 0 {vd} {}", vd / 100.0));
+            c.push(format!("dc vsw 0 {vd} {}", vd / 60.0));
             c.push(format!("wrdata p{i}_drv{j}.txt {SWEEP_READ}"));
         }
         c.push(format!("echo RESULT p{i}_done 1"));

@@ -339,7 +339,9 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         }
         Err(format!("hold SNM still above {DRV_SNM_FLOOR_V} V at the lowest supply swept"))
     })();
-    ok(&mut r, "drv_mv", drv);
+    if i == 0 {
+        ok(&mut r, "drv_mv", drv);
+    }
     // Alpha-power fits and hand figures.
     let fit = |role: &str| -> Result<AlphaFet, String> {
         let g = |j: usize| run.get(&format!("p{i}_fit_{role}{j}")).map_err(|e| e.to_string());
@@ -698,6 +700,7 @@ fn report(
             match p.figures.iter().find(|(f, _)| *f == k) {
                 Some((_, v)) if k == "leakage_na" => s.push_str(&format!("{v:>9.4}")),
                 Some((_, v)) => s.push_str(&format!("{v:>9.1}")),
+                None if k == "drv_mv" => s.push_str(&format!("{:>9}", "-")),
                 None => s.push_str(&format!("{:>9}", "FAIL")),
             }
         }

@@ -1,0 +1,135 @@
+# Bitcell milestone (issue 3)
+
+The first release is one 6T bitcell whose margins are measured at corners and
+under seeded mismatch, and held by `make spec` against `spec/spec.toml` (the
+one source of every specification row and its original figure).
+
+Reproduce: `make spec` (short form, 40-run Monte Carlo, CI), `make bench`
+(full corner grid), `make yield` (1000 runs), `make spec-fault` (the planted
+cell-ratio-1 fault must fail the read SNM row). Reports:
+`build/reports/bitcell_*.txt`, `spec.json`, plots `build/reports/*.png`.
+
+## Sizing (`crates/cells/src/bitcell/sizing.rs`)
+
+| device | W/L (um) | why |
+|---|---|---|
+| pull-down nfet_01v8 | 0.84 / 0.15 | cell ratio 2: read stability |
+| access nfet_01v8 | 0.42 / 0.15 | near-minimum: read current and writability |
+| pull-up pfet_01v8 | 0.42 / 0.35 | long channel: leakage (below) and a weak load eases writing |
+
+Every device nf=1; cell ratio 2.0 and pull-up ratio 0.43 are computed from the
+sizes. The layout drawn from the same struct is 2.69 x 3.17 um = 8.53 um2
+(limit 10 um2, ordinary logic rules).
+
+Why L = 0.35 for the pull-up: measured off-current at ff 85 C 1.98 V, W=0.42:
+pfet 13.2 nA at L=0.15, 3.2 nA at 0.18, 91 pA at 0.25, 9.5 pA at 0.35 (the
+short pfet's threshold rolls off); nfet 27 pA at L=0.15. A minimum pull-up
+alone would break the 1 nA per-cell leakage limit 13 times over.
+
+## Hand analysis: the model
+
+An alpha-power law (Sakurai-Newton) fitted to the cell's own devices,
+measured in every corner deck (`crates/benches/src/bitcell/hand.rs`):
+Id,sat = K (Vgs - VT)^alpha from Id at Vgs = VDD, 0.75 VDD, 0.5 VDD
+(Vds = VDD) gives VT, alpha, K; one linear point (Vds = 0.1 V) gives Vdsat.
+Body effect and channel-length modulation are left out. The half-cell
+transfer curves are solved from Kirchhoff's law at each input voltage and
+reduced by the same largest-square code as the simulated curves; the write
+trip is the bitline voltage at which the access device sinks the pull-up's
+current with q at the other half's trip point. The tool prints these beside
+the simulated figures (columns `hand:`). At tt 27 C 1.8 V:
+
+| figure | hand | simulated |
+|---|---|---|
+| hold SNM | 772 mV | 679 mV |
+| read SNM | 511 mV | 388 mV |
+| write trip | 707 mV | 721 mV |
+
+The hand read SNM is high by ~120 mV: with q at 0.1-0.3 V in a read, the
+access device's source rises and the body effect (left out) weakens it less
+than the pull-down's drain-induced barrier lowering strengthens the
+pull-down's competitor; the square-law-like Vdsat also overstates the
+pull-down's linear-region conductance. The hand model ranks sizings and
+corners correctly (it is used for that, not for sign-off).
+
+## What each row means, and where it is worst (measured)
+
+Which section is which is measured, not read from its name: at 27 C 1.8 V the
+access nfet and pull-up pfet saturation currents against tt are
+`sf`: nfet 1.27x, pfet 0.67x, i.e. **`sf` is fast-n/slow-p**; `fs`: nfet
+0.74x, pfet 1.31x, **slow-n/fast-p**; ss 0.76x/0.70x; ff 1.25x/1.29x. The tool
+prints this table on every run.
+
+- **VDD 1.62-1.98 V**: every row runs at 1.62, 1.8 and 1.98 V; the checker
+  fails if any of the three supplies is missing.
+- **Hold SNM >= 300 mV**: the noise a standby cell tolerates. Worst hot and
+  at low supply on fast-n/slow-p (`sf` 85 C 1.62 V: 532 mV).
+- **Read SNM** (>= 150 mV at tt, >= 80 mV at ss cold): the cell's stability
+  while its word line is high and both bitlines sit at VDD. Worst on the
+  fast-n/slow-p section cold at low supply (a strong access device against a
+  weak pfet holding the high node). The cold row therefore holds at
+  `ss`, `sf` and `fs` -40 C 1.62 V.
+- **Write trip >= 300 mV**: bitline voltage at which a cell holding 1 flips
+  with its word line high (bitline ramped over 40 ns, quasi-static). Worst
+  with a slow nfet access and fast pfet (`fs`, cold, 1.62 V).
+- **Bitline differential >= 100 mV within 2 ns, 16 rows**: one selected row
+  reading a 0, 15 rows holding the opposite value (their leakage pulls the
+  other bitline). Bitline capacitance is the 16 access devices' own drain
+  junctions plus a wire estimate of 0.1 fF/um x cell height (0.32 fF per
+  cell; `--wire-cap-ff` replaces it). With no periphery on the bitlines the
+  differential is near full swing at 2 ns; time to 100 mV is also reported.
+- **Leakage <= 1 nA per cell at ff 85 C**: supply plus both precharged
+  bitlines, word line low, both stored values (the larger is reported).
+  Worst at ff / sf 85 C 1.98 V.
+- **Area <= 10 um2**: the layout generated from the sizing.
+- **Read SNM fall <= 30 % under droop and bounce**: the read butterfly with
+  the cell's own supply 150 mV low and its ground 150 mV high while the word
+  line and bitlines stay at the clean VDD. The event lasts 1 ns; the storage
+  nodes settle in tens of ps (1-2 fF against tens of uA), so the cell tracks
+  the event quasi-statically and the DC butterfly at the bottom of the droop
+  is its worst point. A transient bench also applies the 1 ns pulse during a
+  read and checks the cell keeps its value (`bounce_peak_mv`, `bounce_held`).
+  Worst at low supply, where 300 mV is the largest fraction of the rail.
+- **Data retention voltage** (reported, no row): the supply at which the hold
+  SNM falls to 25 mV (about kT/q), from hold butterflies at 0.3 down to 0.05 V.
+
+## How the read SNM limit is applied to a memory
+
+A memory fails if its weakest cell fails, so the limit applies to the tail of
+the cell population, not to the nominal cell. The kit's `*_mm` sections draw
+per-device mismatch (VT, tox, voff scaled by 1/sqrt(WL)); measured sigma of
+the read SNM is 10-16 mV. The compiler targets arrays up to the Mbit class:
+a 1 Mbit array at 99.9 % yield needs a per-cell failure rate near 1e-9, a
+one-sided 6 sigma. So the read rows check **mean - 6 sigma95**, where
+sigma95 is the 95 % upper confidence bound on sigma from the n seeded runs
+(chi-square, Wilson-Hilferty: x1.23 for 40 runs, x1.04 for 1000): 40 runs
+know sigma only to about +-11 %, and the check must not pass on a lucky draw.
+
+Measured (40 runs, seed 1): the signed-off cell at `sf` -40 C 1.62 V has
+mean 301.9 mV, sigma 11.3 mV; its mean - 6 sigma95 = 218 mV passes 80 mV.
+The planted fault (pull-down narrowed to the access device's W/L, cell ratio
+1, built from the sizing struct) has there mean 175.3 mV, sigma 16.0 mV:
+nominally it passes both the 80 mV and even the 150 mV figure, but its
+mean - 6 sigma95 = 57 mV fails the read SNM row. The nominal read SNM cannot
+catch a ratio-1 cell in this kit (VT is high against 1.8 V, so even ratio 1
+keeps ~300 mV at tt); its mismatch tail can. No limit was revised.
+
+## Open findings
+
+- The bounce row (read SNM fall <= 30 %) fails at the low-supply extremes:
+  tt 27 C 1.62 V 34.5 %, ss -40 C 1.62 V 37 %, sf -40 C 1.62 V 42 %
+  (tt 1.8 V 26.9 % passes). The word line at the clean VDD overdrives the
+  access device of a cell whose rails have collapsed by 300 mV. The limit is
+  not revised; the fix is a design choice for the periphery (word-line driver
+  on the same local supply as the cells) or a larger cell ratio.
+
+## Post-layout hook
+
+Every bench takes the cell from a file: `attile-sram bench --bitcell-netlist
+FILE` where FILE defines `.subckt attile_bitcell bl br wl vdd vss` (parasitic
+R/C elements and extracted device names allowed) and keeps the storage nodes
+named `q` and `qb` (the benches force and read them by hierarchical name).
+`make bench-pex` runs on `build/pex/attile_bitcell_pex.spice` and
+`attile-sram spec --post-layout FIGS.json` prints the post-layout column.
+`make bench-netlist` exercises the hook now with the schematic written to a
+file.
