@@ -744,3 +744,48 @@ fn report(
     }
     s
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn file(name: &str, text: &str) -> CellSource {
+        let dir = std::env::temp_dir().join(format!("attile-bench-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let p = dir.join("cell.spice");
+        std::fs::write(&p, text).unwrap();
+        CellSource::File(p)
+    }
+
+    #[test]
+    fn netlist_file_is_the_schematic_when_written_out() {
+        let sch = CellSource::Schematic(BitcellSizing::DEFAULT).text().unwrap();
+        // An extracted-style file with a parasitic capacitor is accepted as is.
+        let with_c = sch.replace(".ends", "C0 q qb 0.05f\n.ends");
+        assert_eq!(file("ok", &with_c).text().unwrap(), with_c);
+    }
+
+    #[test]
+    fn netlist_file_errors_name_the_problem() {
+        let sch = CellSource::Schematic(BitcellSizing::DEFAULT).text().unwrap();
+        let e = file("pins", &sch.replace("bl br wl vdd vss", "br bl wl vdd vss")).text().unwrap_err();
+        assert!(e.contains("pins are 'br bl"), "{e}");
+        let e = file("q", &sch.replace(" q ", " n_q ")).text().unwrap_err();
+        assert!(e.contains("'q'"), "{e}");
+        let e = file("none", "* nothing\n").text().unwrap_err();
+        assert!(e.contains("no .subckt attile_bitcell"), "{e}");
+    }
+
+    #[test]
+    fn plan_runs_every_section_at_typical_and_the_tables_corners() {
+        let t = Table::parse(
+            "[[row]]\nname='r'\nwhat='w'\nfigure='read_snm_mc_mv'\nunit='mV'\nbound='min'\noriginal=1\nlimit=1\nk_sigma=6\ncorners=['ss:-40:1.62','tt']\n",
+        )
+        .unwrap();
+        let p = plan(&t, false);
+        assert_eq!(p.corners.len(), 5);
+        assert_eq!(p.corners["ss"].1, vec![Point { temp_c: 27.0, vdd: 1.8 }, Point { temp_c: -40.0, vdd: 1.62 }]);
+        assert_eq!(p.mc.keys().cloned().collect::<Vec<_>>(), vec!["ss", "tt"]);
+        assert_eq!(plan(&t, true).corners["ff"].1.len(), 9);
+    }
+}
