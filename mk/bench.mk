@@ -5,8 +5,8 @@
 #   make spec           bench-short, then the spec checker: build/reports/spec.json, non-zero on any miss
 #   make yield          1000-run Monte Carlo per corner (one ngspice process per corner), spec checked on it
 #   make spec-fault     the pull-down narrowed to cell ratio 1 must fail `spec` on the read SNM rows
-#   make bench-netlist  the benches on a netlist file (the post-layout hook, fed the schematic netlist now),
-#                       checked beside the schematic run in a post-layout column
+#   make bench-netlist  the corner benches on a netlist file (the post-layout hook, fed the schematic
+#                       netlist now), printed beside the schematic run in the post-layout column
 #   make bench-pex      the same on the extracted $(BUILD)/pex/attile_bitcell_pex.spice (from `make pex`)
 #
 # Plots (butterfly, N-curve, bitlines) land in $(BUILD)/reports/*.png.
@@ -36,11 +36,12 @@ yield: compiler fonts
 	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 1000 --seed $(BENCH_SEED) --tag yield
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_yield_figures.json --out $(REPORTS)/spec_yield.json
 
-# Passes only if the checker fails, and fails on a read SNM row with a
-# measured figure below its limit (not on a figure that went missing).
+# Passes only if the checker fails on a read SNM row with a measured figure
+# below its limit (not on a figure that went missing). Only the Monte Carlo
+# decks run: the read rows are decided there.
 spec-fault: compiler fonts
-	$(BIN) --build $(BUILD)/faults/cell-ratio-1 bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --plant-fault cell-ratio-1
-	@if $(BIN) --build $(BUILD)/faults/cell-ratio-1 spec --spec $(SPEC_TABLE) \
+	$(BIN) --build $(BUILD)/faults/cell-ratio-1 bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --plant-fault cell-ratio-1 --mc-only
+	@if $(BIN) --build $(BUILD)/faults/cell-ratio-1 spec --spec $(SPEC_TABLE) --rows read_snm_tt,read_snm_ss_cold \
 	    --figures $(BUILD)/faults/cell-ratio-1/reports/bitcell_fault_cell_ratio_1_figures.json \
 	    --out $(BUILD)/faults/cell-ratio-1/reports/spec.json > $(BUILD)/faults/cell-ratio-1/spec.log 2>&1; then \
 	  cat $(BUILD)/faults/cell-ratio-1/spec.log; echo "spec-fault: cell ratio 1 PASSED the spec; the read SNM limit catches nothing" >&2; exit 1; fi
@@ -49,11 +50,15 @@ spec-fault: compiler fonts
 	  { echo "spec-fault: the spec failed, but not on a measured read SNM row" >&2; exit 1; }
 	@echo "spec-fault: cell-ratio-1 caught on:"; grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log
 
-bench-netlist: spec
+# The hook test: every corner row the schematic meets, the same cell read
+# from a file must meet too, in the post-layout column.
+NETLIST_ROWS := hold_snm,write_trip,bitline_diff,leakage
+bench-netlist: bench-short
 	$(BIN) --build $(BUILD) netlist --cell bitcell --out $(BUILD)/netlist-hook
-	$(BIN) --build $(BUILD)/netlist-hook bench --spec $(SPEC_TABLE) --mc-runs 10 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/netlist-hook/attile_bitcell.spice
+	$(BIN) --build $(BUILD)/netlist-hook bench --spec $(SPEC_TABLE) --no-mc --bitcell-netlist $(BUILD)/netlist-hook/attile_bitcell.spice
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
-	  --post-layout $(BUILD)/netlist-hook/reports/bitcell_netlist_figures.json --out $(REPORTS)/spec_with_netlist.json
+	  --post-layout $(BUILD)/netlist-hook/reports/bitcell_netlist_figures.json --rows $(NETLIST_ROWS) \
+	  --post-layout-must-pass --out $(REPORTS)/spec_with_netlist.json
 
 bench-pex: spec
 	@test -f $(BUILD)/pex/attile_bitcell_pex.spice || { echo "bench-pex: run 'make pex' first ($(BUILD)/pex/attile_bitcell_pex.spice)" >&2; exit 1; }

@@ -64,6 +64,12 @@ enum Cmd {
         /// Parallel ngspice processes (default: all cores).
         #[arg(long)]
         jobs: Option<usize>,
+        /// Only the Monte Carlo decks.
+        #[arg(long)]
+        mc_only: bool,
+        /// Only the corner decks.
+        #[arg(long)]
+        no_mc: bool,
     },
     /// Check bench figures against the specification table; non-zero exit on any miss.
     Spec {
@@ -76,6 +82,12 @@ enum Cmd {
         post_layout: Option<PathBuf>,
         #[arg(long, default_value = "build/reports/spec.json")]
         out: PathBuf,
+        /// Check only these rows (comma-separated names).
+        #[arg(long, value_delimiter = ',')]
+        rows: Vec<String>,
+        /// The post-layout figures must meet every limit too.
+        #[arg(long)]
+        post_layout_must_pass: bool,
     },
     /// Write a cell's layout as OUT/<cell>.gds, its ports checked against its .subckt.
     Gds {
@@ -187,11 +199,15 @@ fn main() -> ExitCode {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),
         Cmd::Check { files } => commands::check::check(&files),
-        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs } => {
-            let a = commands::bench::BenchArgs { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs };
+        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc } => {
+            let a = commands::bench::BenchArgs {
+                spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc,
+            };
             commands::bench::bench(&cli.build, a)
         }
-        Cmd::Spec { spec, figures, post_layout, out } => commands::spec::spec(&spec, &figures, post_layout.as_deref(), &out),
+        Cmd::Spec { spec, figures, post_layout, out, rows, post_layout_must_pass } => {
+            commands::spec::spec(&spec, &figures, post_layout.as_deref(), &out, &rows, post_layout_must_pass)
+        }
         Cmd::Gds { cell, out, plant_fault } => {
             commands::gds::gds(&cell, &out, plant_fault.as_deref(), &cli.build.join("reports"))
         }

@@ -94,6 +94,10 @@ pub struct Options {
     /// Re-run the first Monte Carlo deck with the same and with another seed.
     pub verify_seed: bool,
     pub jobs: usize,
+    /// Run only the Monte Carlo decks (the planted-fault check needs no more).
+    pub mc_only: bool,
+    /// Run only the corner decks (the netlist-file hook test).
+    pub no_mc: bool,
 }
 
 /// Which library sections run which points.
@@ -473,11 +477,11 @@ pub fn run(build: &Path, src: &CellSource, table: &Table, opt: &Options) -> Resu
     let plan = plan(table, opt.full);
     let mut jobs: Vec<Job> = vec![];
     // Monte Carlo decks are the longest: start them first.
-    for (_, (p, pts)) in &plan.mc {
+    for (_, (p, pts)) in plan.mc.iter().filter(|_| !opt.no_mc) {
         jobs.push(Job::Mc { section: *p, points: pts.clone(), n: opt.mc_runs, seed: opt.seed, tag: String::new() });
     }
     let first_mc = plan.mc.values().next().cloned();
-    if opt.verify_seed {
+    if opt.verify_seed && !opt.no_mc {
         if let Some((p, pts)) = &first_mc {
             // The same deck again must draw the same cells; another seed must not.
             let n = opt.mc_runs;
@@ -485,7 +489,7 @@ pub fn run(build: &Path, src: &CellSource, table: &Table, opt: &Options) -> Resu
             jobs.push(Job::Mc { section: *p, points: vec![pts[0]], n, seed: opt.seed + 1, tag: "_seed_other".into() });
         }
     }
-    for (_, (p, pts)) in &plan.corners {
+    for (_, (p, pts)) in plan.corners.iter().filter(|_| !opt.mc_only) {
         jobs.push(Job::Corner { section: *p, points: pts.clone() });
     }
     let total = jobs.len();

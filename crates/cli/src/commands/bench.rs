@@ -24,6 +24,8 @@ pub struct BenchArgs {
     pub plant_fault: Option<String>,
     pub tag: Option<String>,
     pub jobs: Option<usize>,
+    pub mc_only: bool,
+    pub no_mc: bool,
 }
 
 pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
@@ -58,7 +60,10 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
         return Err(format!("--wire-cap-ff {wire_cap_ff}: must be a capacitance >= 0 fF"));
     }
     let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
-    let opt = Options { full: a.full, wire_cap_ff, mc_runs: a.mc_runs, seed: a.seed, verify_seed: a.verify_seed, jobs };
+    let opt = Options { full: a.full, wire_cap_ff, mc_runs: a.mc_runs, seed: a.seed, verify_seed: a.verify_seed, jobs, mc_only: a.mc_only, no_mc: a.no_mc };
+    if a.mc_only && a.no_mc {
+        return Err("--mc-only and --no-mc: give one or neither".into());
+    }
     println!(
         "[bench] {} form on the {}, {} Monte Carlo runs per corner (seed {}), bitline wire estimate {:.3} fF per cell, {} parallel ngspice",
         if a.full { "full" } else { "short" },

@@ -11,11 +11,38 @@ fn load(p: &Path) -> Result<Figures, String> {
     serde_json::from_str(&text).map_err(|e| format!("figures {}: {e}", p.display()))
 }
 
-pub fn spec(spec: &Path, figures: &Path, post_layout: Option<&Path>, out: &Path) -> Result<(), String> {
-    let table = Table::load(spec)?;
+pub fn spec(
+    spec: &Path,
+    figures: &Path,
+    post_layout: Option<&Path>,
+    out: &Path,
+    rows: &[String],
+    post_must_pass: bool,
+) -> Result<(), String> {
+    let mut table = Table::load(spec)?;
+    if !rows.is_empty() {
+        for r in rows {
+            if !table.row.iter().any(|x| &x.name == r) {
+                return Err(format!("--rows: no row '{r}' in {}", spec.display()));
+            }
+        }
+        table.row.retain(|x| rows.contains(&x.name));
+    }
     let figs = load(figures)?;
     let post = post_layout.map(load).transpose()?;
-    let outcomes = check(&table, &figs, post.as_ref());
+    let mut outcomes = check(&table, &figs, post.as_ref());
+    if post_must_pass {
+        if post.is_none() {
+            return Err("--post-layout-must-pass needs --post-layout".into());
+        }
+        for o in outcomes.iter_mut().filter(|o| o.bound != spec::Bound::Covers) {
+            let ok = o.post_layout.is_some_and(|v| if o.bound == spec::Bound::Max { v <= o.limit } else { v >= o.limit });
+            if !ok {
+                o.pass = false;
+                o.note = format!("post-layout figure {}", o.post_layout.map(|v| format!("{v:.3} misses the limit")).unwrap_or("missing".into()));
+            }
+        }
+    }
     println!("specification {} against {} ({})", spec.display(), figures.display(), figs.source);
     if let Some(p) = &post {
         println!("post-layout column: {}", p.source);
