@@ -24,6 +24,8 @@ make test     # the tests CI runs
 | `crates/cells` | leaf cells, one folder each (`bitcell/{mod,sizing,schematic,layout}.rs`, `tap/`, `array2x2/` the smallest tiled block) |
 | `crates/benches` | ngspice benches generated from the compiler's netlists |
 | `crates/cli` | the `attile-sram` binary |
+| `crates/spec`, `spec/spec.toml` | the specification table (every row with its original figure) and its checker |
+| `crates/benches/src/bitcell`, `mk/bench.mk` | bitcell benches at corners and seeded Monte Carlo: `make spec`, `make bench`, `make yield`, `make spec-fault`, `make bench-pex`; see `docs/bitcell-milestone.md` |
 | `crates/tiler` | array configuration (rows, cols powers of two 2..64; mux 1, 2 or 4; cols divisible by mux), floorplan of named slots, array schematic; every net named (`wl[r]`, `bl[c]`, `br[c]`, `sel[s]`, `dl[g]`, ...) |
 | `crates/benches/src/pattern`, `mk/pattern.mk` | `make compile ROWS= COLS= MUX=`, `make pattern` (corner-word write/read transient, 8x8 and 16x16 at tt/ss/ff, flat and 150 mV bounce), `make pattern-ci`, `make pattern-faults`, `make perf` |
 | `tests/cases` | hand-written inputs the tests use |
