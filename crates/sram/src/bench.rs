@@ -135,12 +135,14 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
     }
     d.bench.extend(initial_state(m, corner.vdd, |_, _| false));
     // A lone read-path cell with dl swept (dlb high, no precharge, latch
-    // disabled): its sense inverter's trip point.
+    // disabled): the trip point of its sense inverter.
     let ro = cells::read_out::ReadOut::default();
     d.bench.push(format!("Xtrip trip_dl {vdd} {vdd} {vss} trip_dout {vdd} {vss} {}", cells::Cell::name(&ro), vdd = pins::VDD, vss = pins::VSS));
-    d.bench.push("Vtrip trip_dl 0 0".into());
-    d.bench.push("Ctrip trip_dout 0 1f".into());
     let stop = ops.len() as i64 * period_ps;
+    // A ramp over the whole run is quasi-static for the inverter (a DC sweep
+    // of the full deck would re-solve every bitcell at each point).
+    d.bench.push(format!("Vtrip trip_dl 0 PWL(0 0 {stop}p {})", corner.vdd));
+    d.bench.push("Ctrip trip_dout 0 1f".into());
     d.control.push(format!("tran 10p {stop}p 0 100p"));
     // Data-line minima over each read's clock-high phase.
     for (i, o) in ops.iter().enumerate() {
@@ -164,8 +166,7 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
             d.control.push(format!("echo RESULT dout_{i}_{j} $&dout_{i}_{j}"));
         }
     }
-    d.control.push(format!("dc vtrip 0 {} 0.002", corner.vdd));
-    d.control.push(format!("meas dc vtrip when v(xtrip.sf)={} rise=1", corner.vdd / 2.0));
+    d.control.push(format!("meas tran vtrip find v(trip_dl) when v(xtrip.sf)={} fall=1", corner.vdd / 2.0));
     d.control.push("echo RESULT vtrip $&vtrip".into());
     d
 }

@@ -7,7 +7,7 @@
 //! - `delay`: clk->dout rise/fall delay and dout 20-80 % transition over clock
 //!   slew x dout load (a read of a 1-word then a 0-word), input pin
 //!   capacitances (charge drawn from each pin's source over a full swing),
-//!   leakage (supply current x VDD with the clock low).
+//!   leakage (supply current x VDD, clock low, chip disabled, from a transient).
 //! - `read`: setup and hold of `addr` and `ce`, bisected per pin slew; pass =
 //!   dout reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
 //! - `write`: setup and hold of `din` and `we`; pass = the addressed cell has
@@ -386,10 +386,15 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
         d.control.push(format!("let c_{key} = abs(q_{key})/{vdd}"));
         d.control.push(format!("echo RESULT cap_{key} $&c_{key}"));
     }
-    // Leakage: clock low, chip disabled, inputs at rest.
+    // Leakage: chip disabled, one clock pulse so every register holds a
+    // driven state, then the supply current averaged with the clock low. (A
+    // bare operating point would leave the preset cells at their metastable
+    // point, drawing crowbar current.)
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
-    d.control.push("op".into());
-    d.control.push(format!("let leak = abs(i(vvdd))*{vdd}"));
+    d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} 1n 0.1n 0.1n 1n 1000n ]"));
+    d.control.push(tran("5n"));
+    d.control.push("meas tran ileak avg i(vvdd) from=4n to=5n".into());
+    d.control.push(format!("let leak = abs(ileak)*{vdd}"));
     d.control.push("echo RESULT leak $&leak".into());
     Ok(d)
 }
