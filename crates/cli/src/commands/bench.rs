@@ -75,6 +75,9 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     );
     let run = bitcell::run(build, &src, &table, &opt)?;
     let mut figs: Figures = run.figures;
+    if let Some(f) = &a.plant_fault {
+        figs.source = format!("{} with planted fault {f}", figs.source);
+    }
     figs.push("area_um2", LAYOUT, w_um * h_um);
     let reports = build.join("reports");
     let mut text = run.report.clone();

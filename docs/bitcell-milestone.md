@@ -108,9 +108,11 @@ know sigma only to about +-11 %, and the check must not pass on a lucky draw.
 Measured (40 runs, seed 1): the signed-off cell at `sf` -40 C 1.62 V has
 mean 301.9 mV, sigma 11.3 mV; its mean - 6 sigma95 = 218 mV passes 80 mV.
 The planted fault (pull-down narrowed to the access device's W/L, cell ratio
-1, built from the sizing struct) has there mean 175.3 mV, sigma 16.0 mV:
-nominally it passes both the 80 mV and even the 150 mV figure, but its
-mean - 6 sigma95 = 57 mV fails the read SNM row. The nominal read SNM cannot
+1, built from the sizing struct; `make spec-fault`) has there mean 174.9 mV,
+sigma 15.9 mV: its mean passes both the 80 mV and the 150 mV figure, but its
+mean - 6 sigma95 = 57 mV fails `read_snm_ss_cold`; at tt 27 C 1.8 V its mean
+261.4 mV, sigma 15.5 mV give 147 mV and fail `read_snm_tt` (also at 1.62 and
+1.98 V: 143 mV). The signed-off cell at tt: mean 378 mV, sigma 11.5 mV. The nominal read SNM cannot
 catch a ratio-1 cell in this kit (VT is high against 1.8 V, so even ratio 1
 keeps ~300 mV at tt); its mismatch tail can. No limit was revised.
 
