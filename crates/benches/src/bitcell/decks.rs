@@ -18,7 +18,7 @@ pub struct Point {
 }
 
 /// Supplies for the retention sweep (V), falling; the DRV lies between two of them.
-pub const DRV_SUPPLIES: [f64; 7] = [0.3, 0.2, 0.15, 0.1, 0.08, 0.06, 0.045];
+pub const DRV_SUPPLIES: [f64; 9] = [0.6, 0.45, 0.3, 0.2, 0.15, 0.1, 0.08, 0.06, 0.045];
 /// Supply droop and ground bounce at the cell (V), from the specification.
 pub const BOUNCE_V: f64 = 0.15;
 /// Rows on the bitline pair in the differential bench.
