@@ -66,9 +66,10 @@ prints this table on every run.
   at low supply on fast-n/slow-p (`sf` 85 C 1.62 V: 532 mV).
 - **Read SNM** (>= 150 mV at tt, >= 80 mV at ss cold): the cell's stability
   while its word line is high and both bitlines sit at VDD. Worst on the
-  fast-n/slow-p section cold at low supply (a strong access device against a
-  weak pfet holding the high node). The cold row therefore holds at
-  `ss`, `sf` and `fs` -40 C 1.62 V.
+  fast-n/slow-p section at low supply (a strong access device against a
+  weak pfet holding the high node), hot more than cold (`sf` 85 C 1.62 V:
+  255 mV nominal; -40 C: 311 mV). The tt row holds at tt 1.62/1.8/1.98 V; the
+  80 mV row holds at `ss`, `sf`, `fs` -40 C 1.62 V and at `sf` 85 C 1.62 V.
 - **Write trip >= 300 mV**: bitline voltage at which a cell holding 1 flips
   with its word line high (bitline ramped over 40 ns, quasi-static). Worst
   with a slow nfet access and fast pfet (`fs`, cold, 1.62 V).
@@ -116,11 +117,46 @@ mean - 6 sigma95 = 57 mV fails `read_snm_ss_cold`; at tt 27 C 1.8 V its mean
 catch a ratio-1 cell in this kit (VT is high against 1.8 V, so even ratio 1
 keeps ~300 mV at tt); its mismatch tail can. No limit was revised.
 
+## Measured (short form, `make spec`, schematic, seed 1)
+
+```
+
+```
+
+(DRV is measured once per section deck, at its first point; after the
+retention sweep was extended to 0.6 V the fast-n/slow-p section reads
+351 mV at 27 C, where the table above still shows the earlier sweep's gap.)
+
+```
+Monte Carlo (per-device mismatch, *_mm sections), mV:
+corner            seed figure     mean   sigma      min mean-3sigma mean-6sigma
+ss:-40:1.62          1   hold    643.5   12.55    611.9       605.8       568.2   (n = 40)
+ss:-40:1.62          1   read    393.4   10.54    367.5       361.8       330.2   (n = 40)
+fs:-40:1.62          1   hold    701.3   10.98    674.2       668.3       635.4   (n = 40)
+fs:-40:1.62          1   read    425.6    9.64    401.8       396.7       367.8   (n = 40)
+sf:-40:1.62          1   hold    546.0   12.61    516.0       508.2       470.3   (n = 40)
+sf:-40:1.62          1   read    301.5   11.29    273.9       267.6       233.7   (n = 40)
+tt:27:1.8            1   hold    670.0   11.44    644.0       635.7       601.3   (n = 40)
+tt:27:1.8            1   read    378.0   11.56    349.2       343.3       308.6   (n = 40)
+tt:27:1.62           1   hold    620.2   11.82    593.2       584.7       549.3   (n = 40)
+tt:27:1.62           1   read    349.0   11.47    320.7       314.6       280.2   (n = 40)
+tt:27:1.98           1   hold    709.0   10.37    685.6       677.9       646.7   (n = 40)
+tt:27:1.98           1   read    399.8   11.48    370.9       365.3       330.9   (n = 40)
+```
+
+The same seed reproduces every cell exactly in a second process, seed 2 draws
+different cells, and the cells of one run differ (sigma ~10 mV): the `_mm`
+mismatch is drawn per instance. The short stage (5 corner decks + 5
+transient decks + 6 Monte Carlo decks) took 6 min wall, 11.7 min CPU on this
+8-core machine while other helpers' simulations loaded it (load ~50).
+
 ## Open findings
 
 - The bounce row (read SNM fall <= 30 %) fails at the low-supply extremes:
-  tt 27 C 1.62 V 34.5 %, ss -40 C 1.62 V 37 %, sf -40 C 1.62 V 42 %
-  (tt 1.8 V 26.9 % passes). The word line at the clean VDD overdrives the
+  tt 27 C 1.62 V 34.5 %, ss -40 C 1.62 V 36.8 %, sf -40 C 1.62 V 42.1 %,
+  sf 85 C 1.62 V 36.5 %, fs -40 C 1.62 V 34.2 %, ff 85 C 1.62 V 32.2 %
+  (at 1.8 and 1.98 V every section passes: tt 1.8 V 26.9 %). `make spec`
+  therefore exits non-zero on `bounce_read_snm`. The word line at the clean VDD overdrives the
   access device of a cell whose rails have collapsed by 300 mV. The limit is
   not revised; the fix is a design choice for the periphery (word-line driver
   on the same local supply as the cells) or a larger cell ratio.
