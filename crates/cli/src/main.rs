@@ -52,6 +52,9 @@ enum Cmd {
         /// Simulate this `.subckt attile_bitcell bl br wl vdd vss` (e.g. extracted) instead of the schematic.
         #[arg(long)]
         bitcell_netlist: Option<PathBuf>,
+        /// The netlist file's names for the storage nodes q,qb when they are not q and qb.
+        #[arg(long, value_delimiter = ',')]
+        storage_nodes: Vec<String>,
         /// Bitline wire capacitance per cell, fF (default: estimate from the cell height).
         #[arg(long)]
         wire_cap_ff: Option<f64>,
@@ -199,9 +202,9 @@ fn main() -> ExitCode {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),
         Cmd::Check { files } => commands::check::check(&files),
-        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc } => {
+        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc } => {
             let a = commands::bench::BenchArgs {
-                spec, full, mc_runs, seed, verify_seed, bitcell_netlist, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc,
+                spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc,
             };
             commands::bench::bench(&cli.build, a)
         }

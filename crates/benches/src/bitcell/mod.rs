@@ -26,15 +26,17 @@ use tech::{Corner, Process};
 pub enum CellSource {
     Schematic(BitcellSizing),
     /// A file defining `.subckt attile_bitcell bl br wl vdd vss` (extra
-    /// parasitic elements allowed) whose storage nodes are named `q` and `qb`.
-    File(PathBuf),
+    /// parasitic elements allowed). `storage` names its storage nodes when an
+    /// extractor gave them other names than `q` and `qb` (e.g. `a_110_132`);
+    /// they are renamed to `q`/`qb` token by token.
+    File { path: PathBuf, storage: Option<(String, String)> },
 }
 
 impl CellSource {
     pub fn label(&self) -> String {
         match self {
             CellSource::Schematic(_) => "schematic".into(),
-            CellSource::File(p) => format!("netlist {}", p.display()),
+            CellSource::File { path, .. } => format!("netlist {}", path.display()),
         }
     }
 
@@ -47,8 +49,11 @@ impl CellSource {
                 n.add(cell.schematic());
                 Ok(netlist::spice::write(&n))
             }
-            CellSource::File(p) => {
-                let text = std::fs::read_to_string(p).map_err(|e| format!("--bitcell-netlist {}: {e}", p.display()))?;
+            CellSource::File { path: p, storage } => {
+                let mut text = std::fs::read_to_string(p).map_err(|e| format!("--bitcell-netlist {}: {e}", p.display()))?;
+                if let Some((q, qb)) = storage {
+                    text = rename_nodes(&text, &[(q.as_str(), "q"), (qb.as_str(), "qb")]);
+                }
                 let parsed = netlist::reader::parse(&text);
                 let sub = parsed.netlist.subckt("attile_bitcell").ok_or_else(|| {
                     format!("--bitcell-netlist {}: defines no .subckt attile_bitcell", p.display())
@@ -78,9 +83,23 @@ impl CellSource {
     pub fn sizing_for_hand(&self) -> BitcellSizing {
         match self {
             CellSource::Schematic(s) => *s,
-            CellSource::File(_) => BitcellSizing::DEFAULT,
+            CellSource::File { .. } => BitcellSizing::DEFAULT,
         }
     }
+}
+
+/// Rename whole whitespace-separated tokens (node names) in SPICE text.
+fn rename_nodes(text: &str, map: &[(&str, &str)]) -> String {
+    text.lines()
+        .map(|l| {
+            l.split(' ')
+                .map(|t| map.iter().find(|(from, _)| *from == t).map(|(_, to)| *to).unwrap_or(t))
+                .collect::<Vec<_>>()
+                .join(" ")
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n"
 }
 
 #[derive(Clone, Debug)]
@@ -758,7 +777,7 @@ mod tests {
         std::fs::create_dir_all(&dir).unwrap();
         let p = dir.join("cell.spice");
         std::fs::write(&p, text).unwrap();
-        CellSource::File(p)
+        CellSource::File { path: p, storage: None }
     }
 
     #[test]
@@ -778,6 +797,10 @@ mod tests {
         assert!(e.contains("'q'"), "{e}");
         let e = file("none", "* nothing\n").text().unwrap_err();
         assert!(e.contains("no .subckt attile_bitcell"), "{e}");
+        // Extracted names mapped onto q/qb are accepted.
+        let CellSource::File { path, .. } = file("map", &sch.replace(" q ", " a_1_2 ").replace(" qb ", " a_3_4 ")) else { unreachable!() };
+        let mapped = CellSource::File { path, storage: Some(("a_1_2".into(), "a_3_4".into())) };
+        assert!(mapped.text().unwrap().contains(" q "));
     }
 
     #[test]

@@ -20,6 +20,7 @@ pub struct BenchArgs {
     pub seed: u64,
     pub verify_seed: bool,
     pub bitcell_netlist: Option<PathBuf>,
+    pub storage_nodes: Vec<String>,
     pub wire_cap_ff: Option<f64>,
     pub plant_fault: Option<String>,
     pub tag: Option<String>,
@@ -45,7 +46,12 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
                 return Err("--plant-fault and --bitcell-netlist: give one or the other".into());
             }
             tag = "netlist".into();
-            CellSource::File(p.clone())
+            let storage = match a.storage_nodes.as_slice() {
+                [] => None,
+                [q, qb] => Some((q.clone(), qb.clone())),
+                other => return Err(format!("--storage-nodes: give two names (q,qb), got {}", other.len())),
+            };
+            CellSource::File { path: p.clone(), storage }
         }
         None => CellSource::Schematic(sizing),
     };

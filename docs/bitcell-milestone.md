@@ -170,4 +170,10 @@ named `q` and `qb` (the benches force and read them by hierarchical name).
 `make bench-pex` runs on `build/pex/attile_bitcell_pex.spice` and
 `attile-sram spec --post-layout FIGS.json` prints the post-layout column.
 `make bench-netlist` exercises the hook now with the schematic written to a
-file.
+file (identical figures). An extractor that names the storage nodes
+otherwise is mapped with `--storage-nodes NAME_Q,NAME_QB`; on the Magic R+C
+extraction of 02:41 (`a_110_132.n0,a_171_430.n0`, 4 min for the corner decks)
+every corner row moved by a few percent (tt 1.8 V: hold 716 vs 678 mV, read
+404 vs 388 mV, write trip 725 vs 721 mV, bounce fall 28.5 vs 26.9 %; note that
+run still added the wire estimate on top of the extracted bitline C, which
+`make bench-pex` no longer does).
