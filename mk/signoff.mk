@@ -7,7 +7,12 @@
 #                          compile each ROWS:COLS:MUX into $(BUILD)/signoff/<name>, then DRC
 #                          and LVS of the whole block (GDS and SPICE from the same compile)
 #   make signoff           periphery leaves DRC + LVS + PEX, DRC + LVS + PEX of 8x8 (mux 2) and 16x16 (mux 4),
-#                          the pattern tests (mk/pattern.mk) and the no-taps fault
+#                          the pattern tests (mk/pattern.mk) on the schematic and extracted
+#                          netlists, and the no-taps fault
+#   make pattern-pex       the pattern test on the extracted (R+C) block netlists: 8x8 mux 2 at
+#                          tt/ss/ff flat and bounce, 16x16 mux 4 short at tt (run block-pex first);
+#                          the block names its probed nets (x<bit>.q/qb, bl[c], br[c], wl[r]) so the
+#                          extracted netlist is probed exactly as the schematic
 #   make signoff-ci        the CI stage: periphery leaves and 16x16 DRC + LVS + PEX, the no-taps fault
 #   make fault-no-taps     a block compiled with its taps removed must be refused by the
 #                          compiler's latch-up rule (LU.2/LU.3), with nothing written
@@ -18,7 +23,7 @@ SIGNOFF_SIZES ?= 8:8:2 16:16:4
 SIGNOFF_DIR := $(BUILD)/signoff
 SIGNOFF_TIMES := $(BUILD)/reports/signoff_times.txt
 
-.PHONY: signoff signoff-ci periphery-check periphery-pex block-check block-pex fault-no-taps \
+.PHONY: pattern-pex signoff signoff-ci periphery-check periphery-pex block-check block-pex fault-no-taps \
   $(addprefix periphery-,$(PERIPHERY_CELLS)) $(addprefix periphery-pex-,$(PERIPHERY_CELLS))
 
 periphery-check: $(addprefix periphery-,$(PERIPHERY_CELLS))
@@ -44,12 +49,19 @@ block-pex: compiler
 	@mkdir -p $(BUILD)/reports
 	scripts/signoff/blocks.sh $(BIN) $(SIGNOFF_DIR) $(SIGNOFF_TIMES) pex $(SIGNOFF_SIZES)
 
+PEX_NETLIST = $(SIGNOFF_DIR)/attile_sram_$(1)/pex/attile_sram_$(1)_pex.spice
+pattern-pex: compiler
+	$(BIN) --build $(BUILD)/pattern-pex pattern --rows 8 --cols 8 --mux 2 $(PATTERN_CORNERS) --bounce \
+	  --netlist $(call PEX_NETLIST,8x8_m2)
+	$(BIN) --build $(BUILD)/pattern-pex pattern --rows 16 --cols 16 --mux 4 --short --corner tt \
+	  --netlist $(call PEX_NETLIST,16x16_m4)
+
 fault-no-taps: compiler
 	scripts/signoff/no_taps.sh $(BIN) $(BUILD)/faults/no-taps
 
 signoff: periphery-check periphery-pex fault-no-taps
 	$(MAKE) block-check block-pex SIGNOFF_SIZES="8:8:2 16:16:4"
-	$(MAKE) pattern
+	$(MAKE) pattern pattern-pex
 	@cat $(SIGNOFF_TIMES)
 
 signoff-ci: periphery-check periphery-pex fault-no-taps
