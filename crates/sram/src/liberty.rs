@@ -119,7 +119,7 @@ fn base_deck(m: &Macro, c: &SimCorner, what: &str, load_pf: f64) -> Deck {
     }
     // Vectors made after an analysis live in its plot and vanish with the
     // next one; declared first, they live in the const plot for the whole run.
-    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk"] {
+    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk", "tend"] {
         d.control.push(format!("let {v} = 0"));
     }
     d
@@ -172,7 +172,10 @@ fn tran(stop_ns: &str) -> String {
 fn nominal(m: &Macro, c: &SimCorner, p: &Plan, f: &Form) -> Vec<String> {
     let vdd = c.vdd;
     let h = vdd / 2.0;
-    let mut l = reset_sources(m, vdd, &levels_for(p.a1, true, false, false));
+    // The read changes the address (word 0 -> a1) well before the edge, as
+    // the setup and hold tests do, so the registers and decoder switch at the edge.
+    let mut l = reset_sources(m, vdd, &levels_for(0, true, false, false));
+    l.push(pulse_alter(&bus(pins::ADDR, p.top), 0.0, vdd, &format!("{}n", TE - 2.5), 0.1, 100.0));
     l.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
     l.push(tran(&format!("{}n", TE + HIGH)));
     l.push(format!("meas tran tdn when v({})={h} rise=1", bus(pins::DOUT, 0)));
@@ -188,16 +191,18 @@ fn nominal(m: &Macro, c: &SimCorner, p: &Plan, f: &Form) -> Vec<String> {
 }
 
 /// A bisection on `x` (ns) in [lo, hi]: `setup` lines run before each
-/// transient (they may use `$&tdx`, set from `td_expr` in seconds), pass when
+/// transient (which stops just past the probe time `at`) (they may use `$&tdx`, set from `td_expr` in seconds), pass when
 /// `cond` holds on the probed value `chk`. Prints the smallest passing x (ns)
 /// under `key`, and `key_ok` = 1 when the upper bound passed.
 #[allow(clippy::too_many_arguments)]
-fn bisect(key: &str, lo: f64, hi: f64, steps: usize, td_expr: &str, setup: &[String], stop: &str, probe: &str, at: &str, cond: &str) -> Vec<String> {
+fn bisect(key: &str, lo: f64, hi: f64, steps: usize, td_expr: &str, setup: &[String], probe: &str, at: &str, cond: &str) -> Vec<String> {
     let mut l = vec![format!("let lo = {lo}"), format!("let hi = {hi}"), "let x = hi".into()];
     let body = |l: &mut Vec<String>| {
         l.push(format!("let tdx = {td_expr}"));
         l.extend(setup.iter().cloned());
-        l.push(tran(stop));
+        // Run a little past the probe time: a probe at the very last time point can miss.
+        l.push(format!("let tend = {} + 0.1n", at.replace("$&", "")));
+        l.push(tran("$&tend"));
         // Several probes (separated by '+') are summed.
         let parts: Vec<&str> = probe.split('+').collect();
         for (n, pr) in parts.iter().enumerate() {
@@ -250,7 +255,6 @@ fn constraint_tests(
             f.steps,
             &format!("{TE}n - x*1n - {}n", r / 2.0),
             &su,
-            deadline,
             probe,
             deadline,
             cond,
@@ -265,7 +269,6 @@ fn constraint_tests(
             f.steps,
             &format!("{TE}n + x*1n - {}n", r / 2.0),
             &ho,
-            deadline,
             probe,
             deadline,
             cond,
@@ -312,11 +315,11 @@ fn deck_period(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     // Minimum high, read: a1's ones must reach dout.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, false, false));
     s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - ramp(f.slews_ns[0]) / 2.0, r = ramp(f.slews_ns[0])));
-    d.control.extend(bisect("high_read", 0.05, HIGH, f.steps + 1, "x*1n", &s, &settle, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
+    d.control.extend(bisect("high_read", 0.05, HIGH, f.steps + 1, "x*1n", &s, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
     // Minimum high, write: 0 over a1's stored 1.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, true, false));
     s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - ramp(f.slews_ns[0]) / 2.0, r = ramp(f.slews_ns[0])));
-    d.control.extend(bisect("high_write", 0.05, HIGH, f.steps + 1, "x*1n", &s, &settle, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
+    d.control.extend(bisect("high_write", 0.05, HIGH, f.steps + 1, "x*1n", &s, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
     // Minimum low: cycle 0 reads a1 (ones), cycle 1 writes ones into word 0
     // (full swing on br), cycle 2 reads a2 = a1|next (zeros, same column)
     // after a low phase of x ns; dout must fall and a2 must stay 0.
@@ -334,7 +337,7 @@ fn deck_period(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     s.push(format!("alter @{}[pulse] = [ 0 {vdd} $&mid0 0.05n 0.05n $&per 1000n ]", src(pins::WE)));
     s.push(pulse_alter(&bus(pins::ADDR, p.next), 0.0, vdd, "$&mid1", 0.05, 100.0));
     let probe = format!("v({}) + v({})", bus(pins::DOUT, 0), p.q_a2);
-    d.control.extend(bisect("low", 0.05, 3.0, f.steps, "0", &s, "$&tstop", &probe, "$&tchk", &format!("< {h}")));
+    d.control.extend(bisect("low", 0.05, 3.0, f.steps, "0", &s, &probe, "$&tchk", &format!("< {h}")));
     Ok(d)
 }
 
