@@ -86,7 +86,23 @@ read data.
 
 ## Measured
 
-(filled from the runs below)
+Vector test (`make macro-vectors-ci`; 8 ns period, inputs change half a period
+before the rising edge, 10 fF on every dout), 0 mismatches against Icarus at
+every corner:
+
+| run | corner | read-path trip point | line that must stay high, lowest | margin | line that must fall, lowest | margin | wall time |
+|---|---|---|---|---|---|---|---|
+| 8x8 mux 1, smoke_8x8.vec (8 cycles) | tt 25 C 1.8 V | 0.917 V | 1.374 V | 0.458 V | 0.000 V | 0.917 V | 5 min 19 s for the three corners side by side on a loaded machine (load 20-60) |
+| | ss -40 C 1.62 V | 0.851 V | 1.389 V | 0.538 V | -0.001 V | 0.853 V | |
+| | ff -40 C 1.98 V | 0.958 V | 1.608 V | 0.650 V | 0.000 V | 0.958 V | |
+| 16x16 mux 2, short_16x16_m2.vec (8 cycles) | tt 27 C 1.8 V | 0.918 V | 1.566 V | 0.648 V | -0.001 V | 0.919 V | 1 min 50 s |
+
+The planted `swapped-sense` fault fails the same test with 6 mismatches
+(`dout a4 want a5`, `3d want 3c`, ...: bit 0 inverted), `make macro-vectors-fault`.
+
+The line that must stay high droops by up to 0.43 V at tt (8x8); the trip
+point is still 0.46 V below it. Where that droop comes from (coupling through
+the equalizer at the clock edge is the first suspect) is not yet analysed.
 
 ## Left to do
 
