@@ -395,8 +395,9 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     // point, drawing crowbar current.)
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
     d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} 1n 0.1n 0.1n 1n 1000n ]"));
-    d.control.push(tran("5n"));
-    d.control.push("meas tran ileak avg i(vvdd) from=4n to=5n".into());
+    // Settled by 9 ns at every corner (ss -40 C still draws 4x its leakage at 4 ns).
+    d.control.push(tran("10n"));
+    d.control.push("meas tran ileak avg i(vvdd) from=9n to=10n".into());
     d.control.push(format!("let leak = abs(ileak)*{vdd}"));
     d.control.push("echo RESULT leak $&leak".into());
     Ok(d)
