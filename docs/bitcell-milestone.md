@@ -144,6 +144,13 @@ tt:27:1.98           1   hold    709.0   10.37    685.6       677.9       646.7 
 tt:27:1.98           1   read    399.8   11.48    370.9       365.3       330.9   (n = 40)
 ```
 
+1000 runs per corner (`make yield` form, one ngspice process per corner,
+8.7 min for a one-point deck and 16 min for the three-point tt deck on the
+loaded machine), read SNM: tt 27 C 1.8 V mean 379.1, sigma 10.01, min
+336.8, mean - 6 sigma95 316.7 mV; sf -40 C 1.62 V mean 302.8, sigma 9.88,
+min 262.3, mean - 6 sigma95 241.2 mV; ss -40 C 1.62 V 394.2 / 9.44 / 358.5;
+fs -40 C 1.62 V 426.2 / 9.11 / 395.4. The 40-run sigmas agree within 15 %.
+
 The same seed reproduces every cell exactly in a second process, seed 2 draws
 different cells, and the cells of one run differ (sigma ~10 mV): the `_mm`
 mismatch is drawn per instance. The short stage (5 corner decks + 5
