@@ -36,7 +36,9 @@ unit: compiler
 TEST_STAGES :=
 include $(sort $(wildcard mk/*.mk))
 
-test: unit probe $(TEST_STAGES)
+# Stages run in order with a timing line each (scripts/ci/stages.sh).
+test:
+	@scripts/ci/stages.sh "$(MAKE)" unit probe $(TEST_STAGES)
 
 clean:
 	rm -rf $(BUILD)

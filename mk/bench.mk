@@ -60,16 +60,14 @@ bench-netlist: bench-short
 	  --post-layout $(BUILD)/netlist-hook/reports/bitcell_netlist_figures.json --rows $(NETLIST_ROWS) \
 	  --post-layout-must-pass --out $(REPORTS)/spec_with_netlist.json
 
-# The extracted cell's storage nodes, until the layout labels them q and qb
-# (Magic names an unlabelled net after a corner point; the .n0 node sits at
-# the access and pull-down drains). Extracted C already holds the cell's own
-# bitline wire, so the wire estimate is 0 here.
-PEX_STORAGE_NODES ?= a_110_132.n0,a_171_430.n0
-bench-pex: bench-short
-	@test -f $(BUILD)/pex/attile_bitcell_pex.spice || { echo "bench-pex: run 'make pex' first ($(BUILD)/pex/attile_bitcell_pex.spice)" >&2; exit 1; }
+# The extracted lone cell names its storage nodes q and qb (labels in the
+# bitcell layout); the extracted C already holds the cell's own bitline wire,
+# so the wire estimate is 0 here.
+PEX_STORAGE_NODES ?= q,qb
+bench-pex: bench-short pex-attile_bitcell
 	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice \
 	  --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
-TEST_STAGES += spec spec-fault bench-netlist
+TEST_STAGES += spec bench-pex

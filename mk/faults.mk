@@ -5,3 +5,6 @@
 .PHONY: faults
 faults: compiler
 	scripts/faults/run.sh $(BUILD)
+
+# The fault targets run here once, not also as stages of their own fragments.
+TEST_STAGES += faults

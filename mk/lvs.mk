@@ -52,4 +52,4 @@ lvs-faults: compiler
 lvs-selftest:
 	scripts/lvs/selftest.sh $(BUILD)/lvs/selftest
 
-TEST_STAGES += lvs-selftest lvs pex lvs-faults
+TEST_STAGES += lvs-selftest lvs pex

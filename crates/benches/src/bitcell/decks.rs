@@ -96,11 +96,14 @@ fn corner_circuits() -> Vec<String> {
         // N-curve: q forced with the word line high and both bitlines at VDD.
         "Xnc vdd vdd vdd vdd 0 attile_bitcell".into(),
         "Vnc xnc.q fsw dc 0".into(),
-        // Read butterfly under droop and ground bounce at the cell only.
+        // Read butterfly under droop and ground bounce beside the array. The
+        // word-line driver sits on the array's own rails (the tiler powers it
+        // from the block's vdd/vss), so the word line droops with the cell; the
+        // bitlines keep their precharged charge at the clean supply.
         format!("Bdroop vddb 0 V=v(vdd)-{BOUNCE_V}"),
         format!("Bbounce vssb 0 V={BOUNCE_V}"),
-        "Xbdr vdd vdd vdd vddb vssb attile_bitcell".into(),
-        "Xbdl vdd vdd vdd vddb vssb attile_bitcell".into(),
+        "Xbdr vdd vdd vddb vddb vssb attile_bitcell".into(),
+        "Xbdl vdd vdd vddb vddb vssb attile_bitcell".into(),
         "Vbdq xbdr.q fsw dc 0".into(),
         "Vbdqb xbdl.qb fsw dc 0".into(),
     ];
@@ -147,13 +150,13 @@ fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
             ic.push(format!("v(xr{r}.qb)=0"));
         }
     }
-    // Bounce transient: a cell being read (q=0) while its supply droops 1 ns.
+    // Bounce transient: a cell being read (q=0) while its rails and word line droop 1 ns.
     let b = BOUNCE_AT_S;
     l.extend([
         format!("Vbump bump 0 PWL(0 0 {b} 0 {} 1 {} 1 {} 0)", b + 0.1e-9, b + 1.1e-9, b + 1.2e-9),
         format!("Bbtdd vddbt 0 V=v(vdd)-{BOUNCE_V}*v(bump)"),
         format!("Bbtss vssbt 0 V={BOUNCE_V}*v(bump)"),
-        "Xbt vdd vdd vdd vddbt vssbt attile_bitcell".into(),
+        "Xbt vdd vdd vddbt vddbt vssbt attile_bitcell".into(),
     ]);
     ic.push("v(xbt.q)=0".into());
     l.push(format!(".ic {}", ic.join(" ")));

@@ -397,6 +397,11 @@ impl BitcellLayout {
         if body_pins {
             cell.pin("vdd", NWELL, Rect::nm(0, f.nwell_bottom, w, h))?;
             cell.pin("vss", PWELL, Rect::nm(0, 0, w, f.ndiff.0))?;
+            // Name the storage nodes (non-port labels) so the extracted lone
+            // cell keeps the node names the benches probe.
+            let (qx, qy) = self.q_point();
+            cell.label("q", LI, units::Length::nm(qx), units::Length::nm(qy));
+            cell.label("qb", LI, units::Length::nm(mx(qx)), units::Length::nm(qy));
         }
         Ok(cell)
     }

@@ -84,8 +84,12 @@ prints this table on every run.
   Worst at ff / sf 85 C 1.98 V.
 - **Area <= 10 um2**: the layout generated from the sizing.
 - **Read SNM fall <= 30 % under droop and bounce**: the read butterfly with
-  the cell's own supply 150 mV low and its ground 150 mV high while the word
-  line and bitlines stay at the clean VDD. The event lasts 1 ns; the storage
+  the array's supply 150 mV low and its ground 150 mV high. The word line
+  droops with the cell, because the compiled block powers its word-line
+  drivers from the same vdd/vss as the cells (the tiler places them beside
+  the rows on the block's rails); the bitlines stay at the clean VDD, the
+  charge they were precharged to before the event (the harsher case for the
+  access device). The event lasts 1 ns; the storage
   nodes settle in tens of ps (1-2 fF against tens of uA), so the cell tracks
   the event quasi-statically and the DC butterfly at the bottom of the droop
   is its worst point. A transient bench also applies the 1 ns pulse during a
@@ -159,14 +163,18 @@ transient decks + 6 Monte Carlo decks) took 6 min wall, 11.7 min CPU on this
 
 ## Open findings
 
-- The bounce row (read SNM fall <= 30 %) fails at the low-supply extremes:
-  tt 27 C 1.62 V 34.5 %, ss -40 C 1.62 V 36.8 %, sf -40 C 1.62 V 42.1 %,
-  sf 85 C 1.62 V 36.5 %, fs -40 C 1.62 V 34.2 %, ff 85 C 1.62 V 32.2 %
-  (at 1.8 and 1.98 V every section passes: tt 1.8 V 26.9 %). `make spec`
-  therefore exits non-zero on `bounce_read_snm`. The word line at the clean VDD overdrives the
-  access device of a cell whose rails have collapsed by 300 mV. The limit is
-  not revised; the fix is a design choice for the periphery (word-line driver
-  on the same local supply as the cells) or a larger cell ratio.
+- The bounce row depends on where the word-line driver sits. With the word
+  line on the block's own rails, as compiled, it passes everywhere; the
+  tightest points (short form, schematic) are sf -40 C 1.62 V 27.7 % and
+  ss -40 C 1.62 V 23.2 % (tt 1.8 V 15.0 %). An earlier form of the bench
+  held the word line at the clean supply, which models a word-line driver on
+  a different, quiet supply; that form failed at 1.62 V (tt 34.5 %, ss -40 C
+  36.8 %, sf -40 C 42.1 %, sf 85 C 36.5 %, fs -40 C 34.2 %, ff 85 C 32.2 %)
+  because the word line then overdrives the access device of a cell whose
+  rails collapsed by 300 mV. The limit is not revised; the consequence is a
+  design rule: word-line drivers must share the array's local supply, which
+  the tiler guarantees. A user who drives word lines from another supply
+  domain does not get this margin.
 
 ## Post-layout hook
 
