@@ -104,6 +104,36 @@ The line that must stay high droops by up to 0.43 V at tt (8x8); the trip
 point is still 0.46 V below it. Where that droop comes from (coupling through
 the equalizer at the clock edge is the first suspect) is not yet analysed.
 
+Liberty, `make liberty-ci` (8x8 mux 1, clock slew 0.05 ns, dout load 5 fF for
+the headline delay; 2 x 2 tables in the files), 22 min wall on a machine
+shared with other jobs (load 20-30; 16 ngspice processes), all four files read
+by OpenSTA with a path clk -> u_mem/dout[0], arrival growing with load, and a
+setup check at u_mem/din[0]:
+
+| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low / period | leakage | pin cap clk / addr / din |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.697 / 1.287 ns | -0.125 / -0.100 / -0.125 / -0.125 ns | 0.125 / 0.150 / 0.125 / 0.125 ns | 0.667 / 0.787 / 1.455 ns | 60.9 nW * | 1.6 / 0.6 / 0.6 fF |
+| ss_n40C_1v62 | 3.069 / 2.202 ns | -0.225 / -0.200 / -0.225 / -0.225 ns | 0.225 / 0.250 / 0.225 / 0.225 ns | 1.161 / 1.295 / 2.455 ns | 18.1 nW * | 1.5 / 0.6 / 0.6 fF |
+| ss_125C_1v62 | 3.012 / 2.284 ns | -0.250 / -0.200 / -0.250 / -0.250 ns | 0.225 / 0.275 / 0.225 / 0.225 ns | 1.254 / 1.341 / 2.594 ns | 390 nW * | 1.6 / 0.6 / 0.6 fF |
+| ff_n40C_1v98 | 1.038 / 0.803 ns | -0.075 / -0.050 / -0.075 / -0.075 ns | 0.075 / 0.100 / 0.075 / 0.075 ns | 0.389 / 0.511 / 0.900 ns | 306 nW * | 1.5 / 0.5 / 0.5 fF |
+
+Bisection resolution of the short form: 25 ps (1.6 ns / 2^6). Delay grows
+with load and slew at every corner (tt: 1.697 -> 1.756 ns from 5 to 50 fF,
+1.797 ns at 0.4 ns clock slew). dout 20-80 % transition 50-160 ps.
+
+\* Leakage in these files was averaged 2-3 ns after a clock pulse, before the
+cold corners had settled: a 20 ns run at ss -40 C gives 11.4 nA at 4-5 ns and
+2.8 nA (4.5 nW) from 9 ns on. The code now averages from 9 to 10 ns; the table
+above has not been re-run with it.
+
+Caveats: the minimum clock high is limited by the word-line delay chain (below
+it the word line never opens); with it, the read completes after the falling
+edge (dout is checked 2 ns later), so clk->dout exceeds the minimum high.
+The minimum period is the sum of two separately bisected limits and has not
+been confirmed by a back-to-back run at that period (the vector tests run at 8 ns).
+Setup is negative and hold positive because the registers see the clock
+through the control cell's buffer and their own clock inverters.
+
 ## Left to do
 
 - Layout of the new cells (dff, logic gates, ctrl, read_out) and of the
