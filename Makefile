@@ -10,8 +10,11 @@ CARGO ?= cargo
 
 .PHONY: all compiler views probe test unit fixtures clean
 
-# The main job on its embedded default.
-all: views probe
+# The main job on its embedded default: the 16x16 (mux 2) array block as
+# SPICE and GDS (mk/pattern.mk `compile`), the synchronous macro's netlist and
+# behavioural Verilog (mk/macro.mk `macro`), the leaf bitcell's netlist and the
+# single-device reference report.
+all: compile macro views probe
 
 compiler:
 	$(CARGO) build --release --locked

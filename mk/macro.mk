@@ -3,7 +3,7 @@
 #
 #   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice and .v into $(BUILD)/macro
 #   make liberty                    + Liberty at the four standard corners, full tables (slow)
-#   make liberty-ci                 8x8, 2x2 tables, four corners in parallel; OpenSTA reads each file
+#   make liberty-ci                 8x8, 2x2 tables, tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
 #   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
 
@@ -21,17 +21,19 @@ macro: compiler
 liberty: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --full
 
+# CI keeps one corner (tt) so the stage stays within the CI budget on 2 cores;
+# `make liberty` characterizes all four.
 liberty-ci: compiler
-	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty
+	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty --corner tt_025C_1v80
 
 macro-vectors: compiler
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8_m2
 	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/16x16
 
+# CI form at tt (the array's corners are covered by pattern-ci); `make macro-vectors` runs tt/ss/ff.
 macro-vectors-ci: compiler
-	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec $(MACRO_CORNERS)
-	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 --vectors tests/cases/macro/short_16x16_m2.vec
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec --corner tt:25:1.8
 
 macro-ci: liberty-ci macro-vectors-ci macro-vectors-fault
 

@@ -8,9 +8,18 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout, cargo and the
 PDK at `$PDK_ROOT`):
 
 ```sh
-make          # main job: build the compiler, write the default views and reports into build/
-make test     # the tests CI runs
+make          # main job: the default 16x16 array (SPICE + GDS) and macro (SPICE + Verilog) into build/
+make test     # the tests CI runs (stages timed one by one; about N min on 8 cores)
 ```
+
+Further flow targets: `make spec` (bitcell benches and the specification
+table), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
+Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
+LVS, PEX and pattern tests), `make pattern`, `make liberty`, `make faults`
+(the planted faults of the specification, one table), `make perf`.
+
+The lef21 crate (3.0.0-pre.2) writes `MACRO <name> ;`, which its own reader
+rejects; `views::lef::write` drops that semicolon where the text is produced.
 
 ## Layout of the repository
 
