@@ -58,12 +58,16 @@ pub const MCON: Layer = Layer::new("mcon", 67, 44);
 pub const MET1: Layer = Layer::routed("met1", 68, 20, 16, 5);
 pub const VIA: Layer = Layer::new("via", 68, 44);
 pub const MET2: Layer = Layer::routed("met2", 69, 20, 16, 5);
+pub const VIA2: Layer = Layer::new("via2", 69, 44);
+pub const MET3: Layer = Layer::routed("met3", 70, 20, 16, 5);
+pub const VIA3: Layer = Layer::new("via3", 70, 44);
+pub const MET4: Layer = Layer::routed("met4", 71, 20, 16, 5);
 /// Cell outline (abutment box); the kit calls its purpose `boundary`.
 pub const PR_BOUNDARY: Layer = Layer::new("prBoundary", 235, 4);
 
 /// Every layer the compiler draws.
-pub const ALL: [Layer; 15] =
-    [NWELL, PWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, PR_BOUNDARY];
+pub const ALL: [Layer; 19] =
+    [NWELL, PWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA, MET2, VIA2, MET3, VIA3, MET4, PR_BOUNDARY];
 
 #[cfg(test)]
 mod tests {

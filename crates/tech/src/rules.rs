@@ -80,6 +80,22 @@ pub const M2_SPACE: Rule = rule("m2.2", 140, "min. m2 spacing");
 pub const M2_ENC_VIA: Rule = rule("m2.4", 55, "min. m2 enclosure of via");
 pub const M2_ENC_VIA_ADJ: Rule = rule("m2.5", 85, "min. m2 enclosure of via of 2 adjacent edges");
 
+// via2, met3, via3, met4 (the macro's routing layers).
+pub const VIA2_SIZE: Rule = rule("via2.1a_a", 200, "via2 width and length");
+pub const VIA2_SPACE: Rule = rule("via2.2", 200, "min. via2 spacing");
+pub const M2_ENC_VIA2: Rule = rule("via2.4", 40, "min. m2 enclosure of via2");
+pub const M2_ENC_VIA2_ADJ: Rule = rule("via2.5", 85, "min. enclosure of via2 of 2 adjacent edges");
+pub const M3_WIDTH: Rule = rule("m3.1", 300, "min. m3 width");
+pub const M3_SPACE: Rule = rule("m3.2", 300, "min. m3 spacing");
+pub const M3_ENC_VIA2: Rule = rule("m3.4", 65, "min. m3 enclosure of via2");
+pub const VIA3_SIZE: Rule = rule("via3.1_a", 200, "via3 width and length");
+pub const VIA3_SPACE: Rule = rule("via3.2", 200, "min. via3 spacing");
+pub const M3_ENC_VIA3: Rule = rule("via3.4", 60, "min. m3 enclosure of via3");
+pub const M3_ENC_VIA3_ADJ: Rule = rule("via3.5", 90, "min. m3 enclosure of via3 of 2 adjacent edges");
+pub const M4_WIDTH: Rule = rule("m4.1", 300, "min. m4 width");
+pub const M4_SPACE: Rule = rule("m4.2", 300, "min. m4 spacing");
+pub const M4_ENC_VIA3: Rule = rule("m4.3", 65, "min. m4 enclosure of via3");
+
 // Latch-up: the kit's Magic deck (`libs.tech/magic/sky130A.tech`, drc
 // style, "Latchup rules") states both as "distance ... must be < 15.0um" and
 // checks them by growing every tap by 15 um. Kept out of [`ALL`]: the KLayout
@@ -91,6 +107,8 @@ pub const LATCHUP_PDIFF_NTAP: Rule = rule("LU.3", 15000, "max. distance from any
 pub const LI_MIN_AREA: (&str, f64) = ("li.6", 0.0561);
 pub const M1_MIN_AREA: (&str, f64) = ("m1.6", 0.083);
 pub const M2_MIN_AREA: (&str, f64) = ("m2.6", 0.0676);
+pub const M3_MIN_AREA: (&str, f64) = ("m3.6", 0.240);
+pub const M4_MIN_AREA: (&str, f64) = ("m4.4a", 0.240);
 
 /// Every length rule above, for the cross-check against the kit's deck.
 pub const ALL: &[Rule] = &[
@@ -101,7 +119,8 @@ pub const ALL: &[Rule] = &[
     POLY_ENC_LICON, POLY_ENC_LICON_ADJ, LICON_GATE_SPACE, POLY_LICON_DIFF_SPACE, POLY_LICON_PSDM_SPACE, LI_WIDTH,
     LI_SPACE, LI_ENC_LICON_ADJ, MCON_SIZE, MCON_SPACE, M1_WIDTH, M1_SPACE, M1_ENC_MCON,
     M1_ENC_MCON_ADJ, VIA_SIZE, VIA_SPACE, M1_ENC_VIA, M1_ENC_VIA_ADJ, M2_WIDTH, M2_SPACE,
-    M2_ENC_VIA, M2_ENC_VIA_ADJ,
+    M2_ENC_VIA, M2_ENC_VIA_ADJ, VIA2_SIZE, VIA2_SPACE, M2_ENC_VIA2, M2_ENC_VIA2_ADJ, M3_WIDTH, M3_SPACE,
+    M3_ENC_VIA2, VIA3_SIZE, VIA3_SPACE, M3_ENC_VIA3, M3_ENC_VIA3_ADJ, M4_WIDTH, M4_SPACE, M4_ENC_VIA3,
 ];
 
 #[cfg(test)]
@@ -128,11 +147,13 @@ mod tests {
                 checked += 1;
             }
         }
-        for (name, area) in [LI_MIN_AREA, M1_MIN_AREA, M2_MIN_AREA] {
+        for (name, area) in [LI_MIN_AREA, M1_MIN_AREA, M2_MIN_AREA, M3_MIN_AREA, M4_MIN_AREA] {
             let key = format!(".output(\"{name}\"");
             let at = deck.find(&key).unwrap_or_else(|| panic!("{name} not in deck"));
             let line = &deck[at..at + deck[at..].find('\n').unwrap()];
-            assert!(line.contains(&format!("{area}um")), "{name}: ours {area}, deck line {line}");
+            let stated: f64 = line.split(':').nth(2).and_then(|v| v.trim().split("um").next()).and_then(|v| v.trim().parse().ok())
+                .unwrap_or_else(|| panic!("{name}: no area in deck line {line}"));
+            assert!((stated - area).abs() < 1e-9, "{name}: ours {area}, deck line {line}");
         }
         // Most rules are stated by the deck; the rest come from the kit's periphery rule table.
         assert!(checked >= 20, "only {checked} rules found in the deck");
