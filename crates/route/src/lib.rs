@@ -4,12 +4,13 @@
 //! Tracks are a regular pitch plus one track through every terminal, so each
 //! pin is a grid node; a regular track too close to a terminal track is
 //! dropped. Every occupied node remembers its net and the half extent of the
-//! metal drawn there (wire, via pad or pin pad); a node may be taken only if
-//! the spacing rule holds against every other net's metal around it, so the
-//! wires are DRC-correct by construction rather than checked afterwards.
+//! metal drawn there (wire, via pad or pin pad), so the spacing rule is
+//! checked against every other net's metal around a node as it is taken; the
+//! result is spacing-correct by construction (and checked again afterwards).
 //! Nets are routed one at a time (a growing tree, Dijkstra from the tree to
-//! the next terminal); a net that finds no path is moved to the front and
-//! all nets are routed again, a bounded number of times.
+//! the next terminal) and negotiate for room as PathFinder does: metal too
+//! close to another net's is allowed but costs more each round, and nodes
+//! fought over grow dearer, until no two nets crowd each other.
 
 use layout::{Rect, Shape};
 use std::cmp::Reverse;
@@ -110,18 +111,23 @@ fn tracks(lo: i64, hi: i64, fixed: &[i64]) -> Vec<i64> {
     t
 }
 
+/// Metal of one net at a node: the half extents drawn there.
 #[derive(Clone, Copy, Debug)]
 struct Occ {
     net: usize,
     hx: i64,
     hy: i64,
+    /// A pin pad: fixed, never ripped up.
+    pad: bool,
 }
 
 struct Grid {
     xs: Vec<i64>,
     ys: Vec<i64>,
-    occ: [Vec<Option<Occ>>; 2],
+    occ: [Vec<Vec<Occ>>; 2],
     blocked: [Vec<bool>; 2],
+    /// Congestion history (negotiated routing): how often a node was fought over.
+    history: [Vec<f64>; 2],
 }
 
 type Node = (usize, usize, usize);
@@ -130,36 +136,49 @@ impl Grid {
     fn idx(&self, i: usize, j: usize) -> usize {
         j * self.xs.len() + i
     }
-    /// Can `net` put metal of half extents (hx, hy) at this node?
-    fn fits(&self, net: usize, (l, i, j): Node, hx: i64, hy: i64) -> bool {
+    /// Other nets whose metal would be too close to metal of half extents
+    /// (hx, hy) that `net` puts at this node (`None` if the node is blocked).
+    fn conflicts(&self, net: usize, (l, i, j): Node, hx: i64, hy: i64) -> Option<usize> {
         if self.blocked[l][self.idx(i, j)] {
-            return false;
+            return None;
         }
         let (x, y) = (self.xs[i], self.ys[j]);
         let reach = 2 * via_half(0).max(PITCH) + space(l);
         let (i0, i1) = range(&self.xs, x - reach, x + reach);
         let (j0, j1) = range(&self.ys, y - reach, y + reach);
+        let mut seen: Vec<usize> = vec![];
         for jj in j0..j1 {
             for ii in i0..i1 {
-                if let Some(o) = self.occ[l][self.idx(ii, jj)] {
-                    if o.net == net {
+                for o in &self.occ[l][self.idx(ii, jj)] {
+                    if o.net == net || seen.contains(&o.net) {
                         continue;
                     }
                     let gx = (self.xs[ii] - x).abs() - o.hx - hx;
                     let gy = (self.ys[jj] - y).abs() - o.hy - hy;
                     if gx.max(gy) < space(l) {
-                        return false;
+                        seen.push(o.net);
                     }
                 }
             }
         }
-        true
+        Some(seen.len())
     }
-    fn take(&mut self, net: usize, (l, i, j): Node, hx: i64, hy: i64) {
+    fn take(&mut self, net: usize, (l, i, j): Node, hx: i64, hy: i64, pad: bool) {
         let k = self.idx(i, j);
-        let o = self.occ[l][k].get_or_insert(Occ { net, hx, hy });
-        o.hx = o.hx.max(hx);
-        o.hy = o.hy.max(hy);
+        match self.occ[l][k].iter_mut().find(|o| o.net == net) {
+            Some(o) => {
+                o.hx = o.hx.max(hx);
+                o.hy = o.hy.max(hy);
+            }
+            None => self.occ[l][k].push(Occ { net, hx, hy, pad }),
+        }
+    }
+    fn rip_up(&mut self, net: usize) {
+        for l in 0..2 {
+            for cell in self.occ[l].iter_mut() {
+                cell.retain(|o| o.net != net || o.pad);
+            }
+        }
     }
 }
 
@@ -173,6 +192,9 @@ struct Net {
     terms: Vec<Node>,
 }
 
+/// Rounds of negotiated routing before the router gives up.
+const ROUNDS: usize = 40;
+
 pub fn route(p: &Problem) -> Result<Routed, String> {
     let (ax0, ay0, ax1, ay1) = p.area;
     let xs = tracks(ax0, ax1, &p.terminals.iter().map(|t| t.x).collect::<Vec<_>>());
@@ -185,7 +207,30 @@ pub fn route(p: &Problem) -> Result<Routed, String> {
             None => nets.push(Net { name: t.net.clone(), terms: vec![node] }),
         }
     }
-    let mut order: Vec<usize> = (0..nets.len()).collect();
+    let n = xs.len() * ys.len();
+    let mut g = Grid {
+        xs: xs.clone(),
+        ys: ys.clone(),
+        occ: [vec![vec![]; n], vec![vec![]; n]],
+        blocked: [vec![false; n], vec![false; n]],
+        history: [vec![0.0; n], vec![0.0; n]],
+    };
+    for o in &p.obstacles {
+        let m = space(o.layer) + via_half(o.layer);
+        let (i0, i1) = range(&xs, o.rect.x0.as_nm() - m + 1, o.rect.x1.as_nm() + m - 1);
+        let (j0, j1) = range(&ys, o.rect.y0.as_nm() - m + 1, o.rect.y1.as_nm() + m - 1);
+        for j in j0..j1 {
+            for i in i0..i1 {
+                let k = g.idx(i, j);
+                g.blocked[o.layer][k] = true;
+            }
+        }
+    }
+    for t in &p.terminals {
+        let k = nets.iter().position(|n| n.name == t.net).expect("net");
+        let node = (0, xs.binary_search(&t.x).expect("track"), ys.binary_search(&t.y).expect("track"));
+        g.take(k, node, t.hx, t.hy, true);
+    }
     // Short nets first: they have the fewest ways round an obstacle.
     let span = |n: &Net| {
         let (mut lo, mut hi) = ((usize::MAX, usize::MAX), (0, 0));
@@ -195,92 +240,105 @@ pub fn route(p: &Problem) -> Result<Routed, String> {
         }
         (hi.0 - lo.0) + (hi.1 - lo.1)
     };
+    let mut order: Vec<usize> = (0..nets.len()).collect();
     order.sort_by_key(|&k| span(&nets[k]));
-    let mut last_err = String::new();
-    for _attempt in 0..12 {
-        match route_in_order(p, &xs, &ys, &nets, &order) {
-            Ok(r) => return Ok(r),
-            Err((k, e)) => {
-                last_err = e;
-                order.retain(|&o| o != k);
-                order.insert(0, k);
-            }
-        }
-    }
-    Err(format!("router: {last_err}"))
-}
-
-fn route_in_order(p: &Problem, xs: &[i64], ys: &[i64], nets: &[Net], order: &[usize]) -> Result<Routed, (usize, String)> {
-    let n = xs.len() * ys.len();
-    let mut g = Grid { xs: xs.to_vec(), ys: ys.to_vec(), occ: [vec![None; n], vec![None; n]], blocked: [vec![false; n], vec![false; n]] };
-    for o in &p.obstacles {
-        let m = space(o.layer) + via_half(o.layer);
-        let (i0, i1) = range(xs, o.rect.x0.as_nm() - m + 1, o.rect.x1.as_nm() + m - 1);
-        let (j0, j1) = range(ys, o.rect.y0.as_nm() - m + 1, o.rect.y1.as_nm() + m - 1);
-        for j in j0..j1 {
-            for i in i0..i1 {
-                let k = g.idx(i, j);
-                g.blocked[o.layer][k] = true;
-            }
-        }
-    }
-    // Every pin pad is there before any wire.
-    for (k, net) in nets.iter().enumerate() {
-        for (t, &node) in p.terminals.iter().filter(|t| t.net == net.name).zip(&net.terms) {
-            g.take(k, node, t.hx, t.hy);
-        }
-    }
     let mut edges: Vec<Vec<(Node, Node)>> = vec![vec![]; nets.len()];
-    for &k in order {
-        let net = &nets[k];
-        let mut tree: Vec<Node> = vec![net.terms[0]];
-        let mut rest: Vec<Node> = net.terms[1..].to_vec();
-        while !rest.is_empty() {
-            // Nearest remaining terminal to the tree next.
-            let d = |a: &Node, b: &Node| (xs[a.1] - xs[b.1]).abs() + (ys[a.2] - ys[b.2]).abs();
-            rest.sort_by_key(|t| tree.iter().map(|n| d(n, t)).min().unwrap_or(0));
-            let target = rest.remove(0);
-            if tree.contains(&target) {
-                continue;
-            }
-            let path = search(&g, k, &tree, target, &net.terms)
-                .ok_or_else(|| (k, format!("no path for net {} to ({}, {}) nm", net.name, xs[target.1], ys[target.2])))?;
-            for w in path.windows(2) {
-                let (a, b) = (w[0], w[1]);
-                if a.0 != b.0 {
-                    for node in [a, b] {
-                        let h = via_half(node.0);
-                        g.take(k, node, h, h);
-                    }
-                } else {
-                    for node in [a, b] {
-                        g.take(k, node, wire_half(), wire_half());
+    let mut todo: Vec<usize> = order.clone();
+    let mut pressure = 0.5;
+    for _round in 0..ROUNDS {
+        for &k in &todo {
+            g.rip_up(k);
+            edges[k] = connect(&mut g, k, &nets[k], pressure).map_err(|e| format!("router: {e}"))?;
+        }
+        // Nets whose metal is too close to another net's: rip up and route again, dearer.
+        let mut fought: Vec<usize> = vec![];
+        for l in 0..2 {
+            for j in 0..ys.len() {
+                for i in 0..xs.len() {
+                    let k = g.idx(i, j);
+                    let here: Vec<Occ> = g.occ[l][k].clone();
+                    for o in here {
+                        if g.conflicts(o.net, (l, i, j), o.hx, o.hy).unwrap_or(1) > 0 {
+                            g.history[l][k] += 1.0;
+                            if !o.pad && !fought.contains(&o.net) {
+                                fought.push(o.net);
+                            }
+                        }
                     }
                 }
-                edges[k].push((a, b));
             }
-            tree.extend(path);
         }
+        if fought.is_empty() {
+            return Ok(draw(&g, &nets, &edges));
+        }
+        todo = order.iter().copied().filter(|k| fought.contains(k)).collect();
+        pressure *= 1.8;
     }
-    Ok(draw(&g, nets, &edges))
+    let names: Vec<String> = todo
+        .iter()
+        .map(|&k| {
+            let at = edges[k].iter().find(|(a, _)| g.conflicts(k, *a, wire_half(), wire_half()).unwrap_or(1) > 0);
+            match at {
+                Some((a, _)) => format!("{} near ({}, {}) nm", nets[k].name, xs[a.1], ys[a.2]),
+                None => nets[k].name.clone(),
+            }
+        })
+        .collect();
+    Err(format!("router: after {ROUNDS} rounds these nets still crowd each other: {}", names.join(", ")))
 }
 
-/// Cheapest path from any node of `tree` to `target` for net `k`.
-fn search(g: &Grid, k: usize, tree: &[Node], target: Node, own_terms: &[Node]) -> Option<Vec<Node>> {
-    let (nx, ny) = (g.xs.len(), g.ys.len());
-    let id = |(l, i, j): Node| (l * ny + j) * nx + i;
-    let mut dist = vec![i64::MAX; 2 * nx * ny];
-    let mut prev: Vec<Option<Node>> = vec![None; 2 * nx * ny];
-    let mut heap = BinaryHeap::new();
-    for &t in tree {
-        dist[id(t)] = 0;
-        heap.push(Reverse((0i64, t)));
-    }
-    let via_cost = 3 * PITCH;
-    while let Some(Reverse((d, u))) = heap.pop() {
-        if d > dist[id(u)] {
+/// Route one net as a tree: from the growing tree to its nearest remaining terminal.
+fn connect(g: &mut Grid, k: usize, net: &Net, pressure: f64) -> Result<Vec<(Node, Node)>, String> {
+    let (xs, ys) = (g.xs.clone(), g.ys.clone());
+    let mut tree: Vec<Node> = vec![net.terms[0]];
+    let mut rest: Vec<Node> = net.terms[1..].to_vec();
+    let mut edges = vec![];
+    while !rest.is_empty() {
+        let d = |a: &Node, b: &Node| (xs[a.1] - xs[b.1]).abs() + (ys[a.2] - ys[b.2]).abs();
+        rest.sort_by_key(|t| tree.iter().map(|n| d(n, t)).min().unwrap_or(0));
+        let target = rest.remove(0);
+        if tree.contains(&target) {
             continue;
         }
+        let path = search(g, k, &tree, target, &net.terms, pressure)
+            .ok_or_else(|| format!("no path for net {} to ({}, {}) nm", net.name, xs[target.1], ys[target.2]))?;
+        for w in path.windows(2) {
+            let (a, b) = (w[0], w[1]);
+            for node in [a, b] {
+                let h = if a.0 != b.0 { via_half(node.0) } else { wire_half() };
+                g.take(k, node, h, h, false);
+            }
+            edges.push((a, b));
+        }
+        tree.extend(path);
+    }
+    Ok(edges)
+}
+
+/// Cheapest path from any node of `tree` to `target` for net `k`; metal near
+/// other nets costs more the higher the pressure, blocked nodes are never used.
+fn search(g: &Grid, k: usize, tree: &[Node], target: Node, own_terms: &[Node], pressure: f64) -> Option<Vec<Node>> {
+    let (nx, ny) = (g.xs.len(), g.ys.len());
+    let id = |(l, i, j): Node| (l * ny + j) * nx + i;
+    let mut dist = vec![f64::MAX; 2 * nx * ny];
+    let mut prev: Vec<Option<Node>> = vec![None; 2 * nx * ny];
+    let mut heap = BinaryHeap::new();
+    // Costs in f64 ordered through their bits (all non-negative).
+    let key = |c: f64| Reverse(c.to_bits());
+    // A*: the Manhattan distance to the target never overestimates what is left.
+    let rest = |(_, i, j): Node| ((g.xs[i] - g.xs[target.1]).abs() + (g.ys[j] - g.ys[target.2]).abs()) as f64;
+    for &t in tree {
+        dist[id(t)] = 0.0;
+        heap.push((key(rest(t)), t));
+    }
+    let via_cost = 3.0 * PITCH as f64;
+    let mut done = vec![false; 2 * nx * ny];
+    while let Some((_, u)) = heap.pop() {
+        if done[id(u)] {
+            continue;
+        }
+        done[id(u)] = true;
+        let d = dist[id(u)];
         if u == target {
             let mut path = vec![u];
             let mut c = u;
@@ -292,8 +350,8 @@ fn search(g: &Grid, k: usize, tree: &[Node], target: Node, own_terms: &[Node]) -
             return Some(path);
         }
         let (l, i, j) = u;
-        let mut next: Vec<(Node, i64)> = vec![];
-        let step = |a: i64, b: i64, preferred: bool| (a - b).abs() * if preferred { 1 } else { 4 };
+        let mut next: Vec<(Node, f64)> = vec![];
+        let step = |a: i64, b: i64, preferred: bool| ((a - b).abs() * if preferred { 1 } else { 4 }) as f64;
         if i > 0 {
             next.push(((l, i - 1, j), step(g.xs[i], g.xs[i - 1], l == 1)));
         }
@@ -313,15 +371,17 @@ fn search(g: &Grid, k: usize, tree: &[Node], target: Node, own_terms: &[Node]) -
         for (w, c) in next {
             let via = w.0 != l;
             let h = if via { via_half(w.0) } else { wire_half() };
-            if !g.fits(k, w, h, h) || (via && !g.fits(k, u, via_half(l), via_half(l))) {
-                continue;
+            let Some(mut crowd) = g.conflicts(k, w, h, h) else { continue };
+            if via {
+                let Some(c2) = g.conflicts(k, u, via_half(l), via_half(l)) else { continue };
+                crowd += c2;
             }
-            // Terminal pads of this net are entered only as the target or from the tree.
-            let nd = d + c;
+            let hist = g.history[w.0][g.idx(w.1, w.2)];
+            let nd = d + c * (1.0 + hist) * (1.0 + pressure * crowd as f64);
             if nd < dist[id(w)] {
                 dist[id(w)] = nd;
                 prev[id(w)] = Some(u);
-                heap.push(Reverse((nd, w)));
+                heap.push((key(nd + rest(w)), w));
             }
         }
     }

@@ -11,6 +11,7 @@
 //! check with every cell's declared pins before it is returned.
 
 pub mod bench;
+pub mod layout;
 pub mod liberty;
 pub mod sta;
 pub mod vectors;
