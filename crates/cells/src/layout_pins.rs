@@ -16,7 +16,11 @@ pub fn layout_pins(name: &str) -> Option<Result<Vec<String>, String>> {
         "attile_array2x2" => crate::array2x2::Array2x2::default().layout(),
         other => match crate::periphery_layout(other) {
             Ok(Some((_, lib))) => Ok(lib),
-            Ok(None) => return None,
+            Ok(None) => match crate::macro_cell(other) {
+                Ok(Some(c)) => crate::macro_cell_layout(c.as_ref()),
+                Ok(None) => return None,
+                Err(e) => Err(e),
+            },
             Err(e) => Err(e),
         },
     };

@@ -12,6 +12,7 @@ pub mod logic;
 pub mod layout_pins;
 pub mod precharge;
 pub mod read_out;
+pub mod stick;
 pub mod tap;
 pub mod wl_driver;
 pub mod write_driver;
@@ -94,3 +95,56 @@ pub fn periphery_layout(name: &str) -> Result<Option<(Box<dyn Cell>, layout::Lib
     }))
 }
 
+
+/// The macro's logic cells drawn by the [`stick`] generator, by `--cell` name
+/// (without the `attile_` prefix): the flip-flop, control, read path, and
+/// every gate the macro instantiates for 8x8 to 64x64 at mux 1 to 4.
+pub const MACRO_CELL_LAYOUTS: &[&str] = &[
+    "dff", "ctrl", "read_out", "inv_x1", "inv_x2", "buf_x4", "nand2_x1", "and2_x2", "and2_x4", "and3_x1", "and3_x4",
+    "and4_x1", "and4_x4",
+];
+
+/// A logic cell by name: `dff`, `ctrl`, `read_out`, or a gate `inv_x<d>`,
+/// `buf_x<d>`, `nand<k>_x<d>`, `and<k>_x<d>` (with or without `attile_`).
+/// `Ok(None)` for a name of another kind; an error for a malformed gate.
+pub fn macro_cell(name: &str) -> Result<Option<Box<dyn Cell>>, String> {
+    let short = name.trim_start_matches("attile_");
+    Ok(Some(match short {
+        "dff" => Box::new(dff::Dff::default()),
+        "ctrl" => Box::new(ctrl::Ctrl::default()),
+        "read_out" => Box::new(read_out::ReadOut::default()),
+        _ => {
+            let Some((kind, drive)) = short.rsplit_once("_x") else { return Ok(None) };
+            let kind = match kind {
+                "inv" => logic::GateKind::Inv,
+                "buf" => logic::GateKind::And(1),
+                k => {
+                    let (family, n) = k.split_at(k.find(|ch: char| ch.is_ascii_digit()).unwrap_or(k.len()));
+                    let n: usize = match (family, n.parse()) {
+                        ("nand" | "and", Ok(n)) => n,
+                        _ => return Ok(None),
+                    };
+                    if family == "nand" { logic::GateKind::Nand(n) } else { logic::GateKind::And(n) }
+                }
+            };
+            let drive: u32 = drive.parse().map_err(|_| format!("--cell {name}: drive '{drive}' is not a number"))?;
+            Box::new(logic::Gate::new(kind, drive)?)
+        }
+    }))
+}
+
+/// The layout of a logic cell, from its schematic by the one generator.
+pub fn macro_cell_layout(cell: &dyn Cell) -> Result<layout::Library, String> {
+    let mut lib = layout::Library::default();
+    lib.add(stick::layout(&cell.schematic())?);
+    Ok(lib)
+}
+
+/// The default library plus every cell in [`MACRO_CELL_LAYOUTS`].
+pub fn library_with_macro_cells() -> Library {
+    let mut lib = Library::standard();
+    for n in MACRO_CELL_LAYOUTS {
+        lib.0.push(macro_cell(n).expect("listed names parse").expect("listed names are logic cells"));
+    }
+    lib
+}

@@ -3,7 +3,7 @@
 
 use super::write_atomic;
 use cells::bitcell::layout::Fault;
-use cells::{Cell, Library};
+use cells::Cell;
 use std::path::Path;
 
 /// The original specification's bitcell area limit (um^2).
@@ -19,13 +19,20 @@ pub fn gds(cell: &str, out: &Path, fault: Option<&str>, reports: &Path) -> Resul
         }
         "tap" => (Box::new(cells::tap::Tap::default()), cells::tap::Tap::default().layout()?),
         "array2x2" => (Box::new(cells::array2x2::Array2x2::default()), cells::array2x2::Array2x2::default().layout()?),
-        other => match cells::periphery_layout(other)? {
-            Some(pair) if fault.is_none() => pair,
-            Some(_) => return Err(format!("--plant-fault: faults are planted in the bitcell only, not in '{cell}'")),
-            None => {
+        other => match (cells::periphery_layout(other)?, cells::macro_cell(other)?) {
+            (_, _) if fault.is_some() => {
+                return Err(format!("--plant-fault: faults are planted in the bitcell only, not in '{cell}'"))
+            }
+            (Some(pair), _) => pair,
+            (None, Some(c)) => {
+                let l = cells::macro_cell_layout(c.as_ref())?;
+                (c, l)
+            }
+            (None, None) => {
                 return Err(format!(
-                    "--cell: no layout for '{cell}'; known: bitcell, tap, array2x2, {}",
-                    cells::PERIPHERY_LAYOUTS.join(", ")
+                    "--cell: no layout for '{cell}'; known: bitcell, tap, array2x2, {}, {} (and any gate inv_x<d>, buf_x<d>, nand<k>_x<d>, and<k>_x<d>)",
+                    cells::PERIPHERY_LAYOUTS.join(", "),
+                    cells::MACRO_CELL_LAYOUTS.join(", ")
                 ))
             }
         },
@@ -68,7 +75,7 @@ fn check_ports(c: &dyn Cell, gds: &Path) -> Result<(), String> {
             sub.ports
         ));
     }
-    let lib = Library::standard();
+    let lib = cells::library_with_macro_cells();
     match netlist::PinSource::declared_pins(&lib, c.name()) {
         Some(d) if d == found => Ok(()),
         d => Err(format!("{}: layout ports {found:?} differ from the declared pins {d:?}", c.name())),

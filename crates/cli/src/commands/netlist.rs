@@ -3,12 +3,14 @@ use cells::{Cell, Library};
 use std::path::Path;
 
 pub fn netlist(cell: &str, out: &Path) -> Result<(), String> {
-    let lib = Library::standard();
-    let c = lib
-        .0
-        .iter()
-        .find(|c| c.name() == cell || c.name() == format!("attile_{cell}"))
-        .ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: {}", known(&lib)))?;
+    let mut lib = cells::library_with_macro_cells();
+    let find = |lib: &Library| lib.0.iter().position(|c| c.name() == cell || c.name() == format!("attile_{cell}"));
+    if find(&lib).is_none() {
+        // Any gate size, not only the listed ones.
+        lib.0.extend(cells::macro_cell(cell)?);
+    }
+    let k = find(&lib).ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: {}", known(&lib)))?;
+    let c = &lib.0[k];
     let text = checked_spice(c.as_ref(), &lib)?;
     let path = out.join(format!("{}.spice", c.name()));
     write_atomic(&path, &text)?;
