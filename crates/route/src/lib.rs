@@ -13,6 +13,7 @@
 //! fought over grow dearer, until no two nets crowd each other.
 
 use layout::{Rect, Shape};
+use units::Length;
 use std::cmp::Reverse;
 use std::collections::BinaryHeap;
 use tech::layers::{Purpose, MET3, MET4, VIA3};
@@ -128,6 +129,8 @@ struct Grid {
     blocked: [Vec<bool>; 2],
     /// Congestion history (negotiated routing): how often a node was fought over.
     history: [Vec<f64>; 2],
+    /// Farthest centre distance at which two pieces of metal can still be too close.
+    reach: i64,
 }
 
 type Node = (usize, usize, usize);
@@ -143,9 +146,8 @@ impl Grid {
             return None;
         }
         let (x, y) = (self.xs[i], self.ys[j]);
-        let reach = 2 * via_half(0).max(PITCH) + space(l);
-        let (i0, i1) = range(&self.xs, x - reach, x + reach);
-        let (j0, j1) = range(&self.ys, y - reach, y + reach);
+        let (i0, i1) = range(&self.xs, x - self.reach, x + self.reach);
+        let (j0, j1) = range(&self.ys, y - self.reach, y + self.reach);
         let mut seen: Vec<usize> = vec![];
         for jj in j0..j1 {
             for ii in i0..i1 {
@@ -214,6 +216,10 @@ pub fn route(p: &Problem) -> Result<Routed, String> {
         occ: [vec![vec![]; n], vec![vec![]; n]],
         blocked: [vec![false; n], vec![false; n]],
         history: [vec![0.0; n], vec![0.0; n]],
+        reach: {
+            let widest = p.terminals.iter().map(|t| t.hx.max(t.hy)).max().unwrap_or(0).max(via_half(0));
+            widest + via_half(0) + space(0).max(space(1))
+        },
     };
     for o in &p.obstacles {
         let m = space(o.layer) + via_half(o.layer);
@@ -416,6 +422,44 @@ fn draw(g: &Grid, nets: &[Net], edges: &[Vec<(Node, Node)>]) -> Routed {
     Routed { wires, length_nm }
 }
 
+/// Fill the gaps narrower than the spacing rule between two shapes of one
+/// net that face each other (a via pad beside a pin pad, a wire beside its
+/// own pad): the kit's spacing check sees such a notch as a violation even
+/// on one net. The filler spans the gap over the extent the two share, or
+/// joins two corners.
+pub fn fill_notches(shapes: &[(String, Shape)]) -> Vec<(String, Shape)> {
+    let mut s: Vec<&(String, Shape)> = shapes.iter().filter(|(_, sh)| sh.layer == MET3 || sh.layer == MET4).collect();
+    s.sort_by_key(|(_, sh)| sh.rect.x0);
+    let mut fill = vec![];
+    for (a, (na, sa)) in s.iter().enumerate() {
+        let sp = Length::nm(if sa.layer == MET3 { v(r::M3_SPACE) } else { v(r::M4_SPACE) });
+        for (nb, sb) in &s[a + 1..] {
+            if sb.rect.x0 - sa.rect.x1 >= sp {
+                break;
+            }
+            if sa.layer != sb.layer || na != nb {
+                continue;
+            }
+            let (ra, rb) = (sa.rect, sb.rect);
+            let (ox0, ox1) = (ra.x0.max(rb.x0), ra.x1.min(rb.x1));
+            let (oy0, oy1) = (ra.y0.max(rb.y0), ra.y1.min(rb.y1));
+            let rect = if ox0 < ox1 && oy1 < oy0 && oy0 - oy1 < sp {
+                Rect::new(ox0, oy1, ox1, oy0)
+            } else if oy0 < oy1 && ox1 < ox0 && ox0 - ox1 < sp {
+                Rect::new(ox1, oy0, ox0, oy1)
+            } else if ox1 <= ox0 && oy1 <= oy0 && (ox0 - ox1).max(oy0 - oy1) < sp {
+                // Corner to corner: a block over the corners, a wire's width into each shape.
+                let w = Length::nm(wire_half());
+                Rect::new(ox1 - w, oy1 - w, ox0 + w, oy0 + w)
+            } else {
+                continue;
+            };
+            fill.push((na.clone(), Shape { layer: sa.layer, purpose: Purpose::Drawing, rect }));
+        }
+    }
+    fill
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -465,6 +509,19 @@ mod tests {
         let p = Problem { area: (0, 0, 12_000, 10_000), terminals, obstacles: vec![] };
         let r = route(&p).unwrap();
         assert_eq!(spacing_violations(&all_metal(&p, &r)), Vec::<String>::new());
+    }
+
+    #[test]
+    fn notches_of_one_net_are_filled_and_other_nets_left_alone() {
+        let sh = |x0, y0, x1, y1| Shape { layer: MET3, purpose: Purpose::Drawing, rect: Rect::nm(x0, y0, x1, y1) };
+        let pad = ("a".to_string(), sh(0, 0, 380, 380));
+        let pin = ("a".to_string(), sh(25, 655, 355, 2000));
+        let f = fill_notches(&[pad.clone(), pin]);
+        assert_eq!(f.len(), 1);
+        assert_eq!(f[0].1.rect, Rect::nm(25, 380, 355, 655));
+        assert!(fill_notches(&[pad.clone(), ("b".to_string(), sh(25, 655, 355, 2000))]).is_empty());
+        let corner = fill_notches(&[pad, ("a".to_string(), sh(405, 585, 735, 2000))]);
+        assert_eq!(corner[0].1.rect, Rect::nm(230, 230, 555, 735));
     }
 
     #[test]

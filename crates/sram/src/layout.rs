@@ -189,17 +189,19 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     let aw = array.boundary.width().as_nm();
     let widest = cells_used.iter().map(|c| c.boundary.width().as_nm()).max().unwrap_or(0);
     let row_w = aw.max(widest);
-    let mut rows: Vec<Vec<usize>> = vec![vec![]];
-    let mut used = 0;
+    // First fit: each cell into the first row (nearest the array) with room.
+    let mut rows: Vec<(Vec<usize>, i64)> = vec![];
     for (k, (_, c, _)) in logic.iter().enumerate() {
         let w = get(c).boundary.width().as_nm();
-        if used + w > row_w {
-            rows.push(vec![]);
-            used = 0;
+        match rows.iter_mut().find(|(_, used)| used + w <= row_w) {
+            Some((row, used)) => {
+                row.push(k);
+                *used += w;
+            }
+            None => rows.push((vec![k], w)),
         }
-        rows.last_mut().expect("a row").push(k);
-        used += w;
     }
+    let rows: Vec<Vec<usize>> = rows.into_iter().map(|(r, _)| r).collect();
     let n_rows = rows.len() as i64;
     let x_l = GAP;
     let mut placed: Vec<Placed> = vec![];
@@ -366,7 +368,9 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     if !bad.is_empty() {
         return Err(format!("macro layout: met3/met4 spacing violated:\n  {}", bad.join("\n  ")));
     }
-    for (_, s) in metal.iter().chain(&routed.wires) {
+    let mut drawn: Vec<(String, Shape)> = metal.iter().chain(&routed.wires).cloned().collect();
+    drawn.extend(check.iter().filter(|(_, s)| s.layer == MET3).cloned());
+    for (_, s) in metal.iter().chain(&routed.wires).chain(&route::fill_notches(&drawn)) {
         top.rect(s.layer, s.rect);
     }
 
@@ -421,6 +425,15 @@ mod tests {
             let logic = m.netlist.subckt(&m.interface.name).unwrap().instances.len() - 1;
             assert_eq!(top.instances.len(), logic + 1, "every logic cell and the array placed");
         }
+    }
+
+    #[test]
+    fn generated_cells_route() {
+        let cfg = tiler::Config::new(8, 8, 1, None).unwrap();
+        let m = Macro::new(&cfg).unwrap();
+        let t = std::time::Instant::now();
+        let lib = layout(&m, &|c: &dyn cells::Cell| cells::stick::layout(&c.schematic())).unwrap();
+        eprintln!("8x8: {:?} {:?}", t.elapsed(), lib.top().boundary);
     }
 
     #[test]

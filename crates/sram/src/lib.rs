@@ -208,6 +208,11 @@ impl Macro {
         Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library, fault })
     }
 
+    /// The layout: the array, the logic cells from the one cell generator, routed.
+    pub fn layout(&self) -> Result<::layout::Library, String> {
+        layout::layout(self, &|c: &dyn Cell| cells::stick::layout(&c.schematic()))
+    }
+
     /// Behavioural Verilog with the same ports.
     pub fn verilog(&self) -> String {
         views::verilog::behavioural(&self.interface)

@@ -26,6 +26,9 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     let m = Macro::new(&cfg)?;
     let name = m.interface.name.clone();
     let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
+    let t = std::time::Instant::now();
+    let lib = m.layout()?;
+    eprintln!("macro: {name} laid out and routed in {:.1} s, {:.1} x {:.1} um", t.elapsed().as_secs_f64(), lib.top().boundary.width().as_um(), lib.top().boundary.height().as_um());
     if req.liberty {
         let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
         for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners)? {
@@ -42,7 +45,22 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
         write_atomic(&req.out.join(f), text)?;
         println!("wrote {}", req.out.join(f).display());
     }
+    write_gds(&req.out.join(format!("{name}.gds")), &lib)?;
+    println!("wrote {}", req.out.join(format!("{name}.gds")).display());
     Ok(())
+}
+
+/// The GDS lands only if its ports, read back from the file, are the macro's.
+fn write_gds(path: &Path, lib: &layout::Library) -> Result<(), String> {
+    let tmp = path.with_extension("gds.partial");
+    layout::gds::write(lib, &tmp)?;
+    let top = lib.top();
+    let found = layout::gds::read_pins(&tmp, &top.name)?;
+    if found != top.pin_names() {
+        let _ = std::fs::remove_file(&tmp);
+        return Err(format!("{}: ports read back {found:?} differ from the macro's {:?}", path.display(), top.pin_names()));
+    }
+    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
 }
 
 pub struct VectorRequest {
