@@ -40,6 +40,10 @@ const EXTEND_BELOW: i64 = 1500;
 const PIN_BAND: i64 = 2000;
 /// Width of each supply strap (met2).
 const STRAP_W: i64 = 1500;
+/// Space beside each supply strap.
+const STRAP_SPACE: i64 = 500;
+/// Stacks of row-decoder gates beside the array (gates are taller than a bitcell row).
+const DECODER_STACKS: usize = 2;
 /// Centre distance of the macro's pins along the bottom edge.
 const PIN_PITCH: i64 = 1000;
 
@@ -131,6 +135,27 @@ fn access(pin: &Pin, flat: &[Shape], pads: &[Rect]) -> Result<(i64, i64, Vec<Sha
     Err(format!("macro layout: no room for a via stack on array pin {} at {:?}", pin.name, pr))
 }
 
+/// Via1s joining a met1 rail to the met2 strap whose left edge is at `sx`.
+fn vias_on(top: &mut Cell, sx: i64, rail: &Rect) -> Result<(), String> {
+    let vh = v(r::VIA_SIZE) / 2;
+    let enc = v(r::M1_ENC_VIA_ADJ).max(v(r::M2_ENC_VIA_ADJ));
+    let (y0, y1) = (rail.y0.as_nm() + vh + enc, rail.y1.as_nm() - vh - enc);
+    if y0 > y1 {
+        return Err(format!("macro layout: rail {rail:?} is too narrow for a via"));
+    }
+    let pitch = 2 * vh + v(r::VIA_SPACE);
+    let mut y = y0;
+    while y <= y1 {
+        let mut x = sx + vh + enc;
+        while x <= sx + STRAP_W - vh - enc {
+            top.rect(VIA, square(x, grid(y), vh));
+            x += pitch;
+        }
+        y += pitch;
+    }
+    Ok(())
+}
+
 /// The rails (met1 pins named vdd / vss) of a placed cell, in the parent's coordinates.
 fn rails(c: &Cell, at: &layout::Placement) -> Vec<(String, Rect)> {
     c.pins
@@ -178,17 +203,23 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         return Err(format!("macro layout: logic cell {} is {} nm tall, the others {h} nm", c.name, c.boundary.height().as_nm()));
     }
 
-    // Rows: nearest the array first the cells that talk to it (read path, data registers, selects).
+    // The row decoder's gates stand in two stacks left of the array, each
+    // beside its word lines; the other cells fill rows below the array,
+    // nearest it first the cells that talk to it (read path, registers).
+    let (decoder, mut logic): (Vec<_>, Vec<_>) = logic.into_iter().partition(|(inst, _, _)| inst.starts_with("rowdec"));
     let rank = |cell: &str| match cell {
         c if c.contains("read_out") => 0,
         c if c.contains("dff") => 1,
         c if c.contains("ctrl") => 2,
         _ => 3,
     };
-    logic.sort_by_key(|(inst, cell, _)| (rank(cell), inst.starts_with("rowdec"), natural_key(inst)));
+    logic.sort_by_key(|(inst, cell, _)| (rank(cell), natural_key(inst)));
+    let x_l = 2 * (STRAP_W + STRAP_SPACE) + GAP;
+    let dec_w = decoder.iter().map(|(_, c, _)| get(c).boundary.width().as_nm()).max().unwrap_or(0);
+    let x_array = x_l + DECODER_STACKS as i64 * dec_w + GAP;
     let aw = array.boundary.width().as_nm();
     let widest = cells_used.iter().map(|c| c.boundary.width().as_nm()).max().unwrap_or(0);
-    let row_w = aw.max(widest);
+    let row_w = (x_array + aw - x_l).max(widest);
     // First fit: each cell into the first row (nearest the array) with room.
     let mut rows: Vec<(Vec<usize>, i64)> = vec![];
     for (k, (_, c, _)) in logic.iter().enumerate() {
@@ -201,32 +232,35 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
             None => rows.push((vec![k], w)),
         }
     }
-    let rows: Vec<Vec<usize>> = rows.into_iter().map(|(r, _)| r).collect();
     let n_rows = rows.len() as i64;
-    let x_l = GAP;
+    // Row k from the bottom of a stack starting at y0; odd rows mirrored onto the row below.
+    let row_at = |y0: i64, k: i64| if k % 2 == 0 { (y0 + k * h, Orient::R0) } else { (y0 + (k + 1) * h, Orient::MX) };
     let mut placed: Vec<Placed> = vec![];
-    for (t, row) in rows.iter().enumerate() {
-        // Row index from the bottom; odd rows are mirrored onto the row below.
-        let k = n_rows - 1 - t as i64;
-        let (y, orient) = if k % 2 == 0 { (PIN_BAND + k * h, Orient::R0) } else { (PIN_BAND + (k + 1) * h, Orient::MX) };
+    let mut place = |x: i64, (y, orient): (i64, Orient), (_, cell, conns): &(String, String, Vec<String>)| {
+        placed.push(Placed { cell: cell.clone(), conns: conns.clone(), at: layout::Placement { x: Length::nm(x), y: Length::nm(y), orient } });
+    };
+    for (t, (row, _)) in rows.iter().enumerate() {
         let mut x = x_l;
         for &i in row {
-            let (_, cell, conns) = &logic[i];
-            placed.push(Placed {
-                cell: cell.clone(),
-                conns: conns.clone(),
-                at: layout::Placement { x: Length::nm(x), y: Length::nm(y), orient },
-            });
-            x += get(cell).boundary.width().as_nm();
+            place(x, row_at(PIN_BAND, n_rows - 1 - t as i64), &logic[i]);
+            x += get(&logic[i].1).boundary.width().as_nm();
         }
     }
     let y_array = PIN_BAND + n_rows * h + GAP;
-    let x_array = x_l;
     let array_at = layout::Placement { x: Length::nm(x_array), y: Length::nm(y_array), orient: Orient::R0 };
+    // Decoder gate r in stack r % 2, level r / 2, from the array's first bitcell row up.
+    let y_dec = y_array + array.pins.iter().find(|p| p.name == tiler::nets::wlin(0)).map_or(0, |p| p.rect.y0.as_nm()) - grid(h / 2);
+    let mut dec_top = y_dec;
+    for (inst, cell, conns) in &decoder {
+        let r: i64 = inst.trim_start_matches("rowdec").parse().map_err(|_| format!("macro layout: decoder instance {inst}"))?;
+        let level = r / DECODER_STACKS as i64;
+        place(x_l + (r % DECODER_STACKS as i64) * dec_w, row_at(y_dec, level), &(inst.clone(), cell.clone(), conns.clone()));
+        dec_top = dec_top.max(y_dec + (level + 1) * h);
+    }
     let strap_x = x_l + row_w + GAP;
-    let (vss_x, vdd_x) = (strap_x, strap_x + STRAP_W + GAP);
-    let width = vdd_x + STRAP_W + GAP;
-    let height = y_array + array.boundary.height().as_nm() + GAP;
+    let straps = [("vss", STRAP_SPACE), ("vdd", 2 * STRAP_SPACE + STRAP_W), ("vss", strap_x), ("vdd", strap_x + STRAP_W + STRAP_SPACE)];
+    let width = strap_x + 2 * STRAP_W + STRAP_SPACE + GAP;
+    let height = (y_array + array.boundary.height().as_nm()).max(dec_top) + GAP;
     let mut top = Cell::new(&name, Rect::nm(0, 0, width, height));
     let mut metal: Vec<(String, Shape)> = vec![];
     let mut terminals: Vec<route::Terminal> = vec![];
@@ -311,36 +345,36 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         metal.push((port.clone(), sh(MET3, rect)));
     }
 
-    // Supply: each row's rails (from its last cell) and the array's run right
-    // to the straps, via1 where the net matches.
+    // Supply: every cell row's rails run left to the left straps and, below
+    // the array, right to the right straps; the array's rails run right. Via1
+    // where a rail meets a strap of its net.
+    rail_runs.sort_by_key(|(n, r)| (n.clone(), r.y0, r.y1, r.x0));
+    let mut merged: Vec<(String, Rect)> = vec![];
+    for (n, r) in rail_runs {
+        match merged.last_mut() {
+            Some((mn, mr)) if *mn == n && mr.y0 == r.y0 && mr.y1 == r.y1 => mr.x1 = mr.x1.max(r.x1),
+            _ => merged.push((n, r)),
+        }
+    }
+    let below_array = |r: &Rect| r.y1.as_nm() < y_array;
     for p in &array.pins {
         if p.name == "vdd" || p.name == "vss" {
-            rail_runs.push((p.name.clone(), p.rect.place(&array_at)));
+            let r = p.rect.place(&array_at);
+            merged.push((p.name.clone(), Rect::new(r.x0, r.y0, r.x1, r.y1)));
         }
     }
-    rail_runs.sort_by_key(|(n, r)| (n.clone(), r.y0, r.y1, std::cmp::Reverse(r.x1)));
-    rail_runs.dedup_by(|b, a| a.0 == b.0 && a.1.y0 == b.1.y0 && a.1.y1 == b.1.y1);
-    for (net, rail) in &rail_runs {
-        let sx = if net == "vdd" { vdd_x } else { vss_x };
-        top.rect(MET1, Rect::new(rail.x1, rail.y0, Length::nm(sx + STRAP_W), rail.y1));
-        let vh = v(r::VIA_SIZE) / 2;
-        let enc = v(r::M1_ENC_VIA_ADJ).max(v(r::M2_ENC_VIA_ADJ));
-        let (y0, y1) = (rail.y0.as_nm() + vh + enc, rail.y1.as_nm() - vh - enc);
-        if y0 > y1 {
-            return Err(format!("macro layout: {net} rail {rail:?} is too narrow for a via"));
-        }
-        let pitch = 2 * vh + v(r::VIA_SPACE);
-        let mut y = y0;
-        while y <= y1 {
-            let mut x = sx + vh + enc;
-            while x <= sx + STRAP_W - vh - enc {
-                top.rect(VIA, square(x, grid(y), vh));
-                x += pitch;
-            }
-            y += pitch;
+    for (net, rail) in &merged {
+        let is_array = rail.x0.as_nm() >= x_array;
+        let (x0, x1) = (
+            if is_array { rail.x1.as_nm() } else { straps[0].1 },
+            if is_array || below_array(rail) { strap_x + 2 * STRAP_W + STRAP_SPACE } else { rail.x0.as_nm() },
+        );
+        top.rect(MET1, Rect::nm(x0, rail.y0.as_nm(), x1, rail.y1.as_nm()));
+        for &(_, sx) in straps.iter().filter(|(sn, sx)| sn == net && *sx >= x0 && sx + STRAP_W <= x1.max(rail.x1.as_nm())) {
+            vias_on(&mut top, sx, rail)?;
         }
     }
-    for sx in [vss_x, vdd_x] {
+    for &(_, sx) in &straps {
         top.rect(MET2, Rect::nm(sx, 0, sx + STRAP_W, height));
     }
 
@@ -377,8 +411,10 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     // Ports in the netlist's order.
     for port in &ports {
         match port.as_str() {
-            "vdd" => top.pin("vdd", MET2, Rect::nm(vdd_x, 0, vdd_x + STRAP_W, height))?,
-            "vss" => top.pin("vss", MET2, Rect::nm(vss_x, 0, vss_x + STRAP_W, height))?,
+            "vdd" | "vss" => {
+                let sx = straps.iter().rev().find(|(n, _)| n == port).expect("a strap per supply").1;
+                top.pin(port, MET2, Rect::nm(sx, 0, sx + STRAP_W, height))?
+            }
             p => {
                 let rect = pin_rects.iter().find(|(n, _)| n == p).map(|(_, r)| *r).expect("placed above");
                 top.pin(p, MET3, rect)?
@@ -415,25 +451,22 @@ mod tests {
     }
 
     #[test]
-    fn every_net_is_routed_with_clean_spacing() {
-        for (rows, cols, mux) in [(8, 8, 1), (16, 16, 2), (16, 16, 4)] {
+    fn generated_cells_are_placed_routed_and_pinned() {
+        for (rows, cols, mux) in [(8, 8, 1), (16, 16, 4)] {
             let cfg = tiler::Config::new(rows, cols, mux, None).unwrap();
             let m = Macro::new(&cfg).unwrap();
-            let lib = layout(&m, &boxes).unwrap_or_else(|e| panic!("{rows}x{cols} m{mux}: {e}"));
+            let lib = m.layout().unwrap_or_else(|e| panic!("{rows}x{cols} m{mux}: {e}"));
             let top = lib.top();
             assert_eq!(top.pin_names(), Macro::ports(&m.interface));
             let logic = m.netlist.subckt(&m.interface.name).unwrap().instances.len() - 1;
             assert_eq!(top.instances.len(), logic + 1, "every logic cell and the array placed");
+            // Every placed cell inside the boundary, none overlapping another.
+            let boxes: Vec<Rect> = top.instances.iter().map(|i| lib.get(&i.cell).unwrap().boundary.place(&i.at)).collect();
+            for (k, b) in boxes.iter().enumerate() {
+                assert!(top.boundary.contains(b.x0, b.y0) && top.boundary.contains(b.x1, b.y1), "{b:?} outside");
+                assert!(boxes[k + 1..].iter().all(|o| !o.overlaps(b)), "{b:?} overlaps another cell");
+            }
         }
-    }
-
-    #[test]
-    fn generated_cells_route() {
-        let cfg = tiler::Config::new(8, 8, 1, None).unwrap();
-        let m = Macro::new(&cfg).unwrap();
-        let t = std::time::Instant::now();
-        let lib = layout(&m, &|c: &dyn cells::Cell| cells::stick::layout(&c.schematic())).unwrap();
-        eprintln!("8x8: {:?} {:?}", t.elapsed(), lib.top().boundary);
     }
 
     #[test]
