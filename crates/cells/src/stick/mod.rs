@@ -149,15 +149,24 @@ struct Column {
     mcon_y: i64,
 }
 
-/// A device as drawn: `fingers` gates of `finger_w` each, S/D alternating source/drain.
+/// A device as drawn: `fingers` gates of `finger_w` each; its source/drain
+/// columns carry `first` and `other` alternately from the left (a MOS is
+/// symmetric, so either of drain and source may come first).
+#[derive(Clone)]
 struct Drawn {
     nmos: bool,
     finger_w: i64,
     fingers: i64,
     l: i64,
-    d: String,
+    first: String,
     g: String,
-    s: String,
+    other: String,
+}
+
+impl Drawn {
+    fn last(&self) -> &str {
+        if self.fingers % 2 == 0 { &self.first } else { &self.other }
+    }
 }
 
 fn devices(s: &Subckt) -> Result<Vec<Drawn>, String> {
@@ -201,9 +210,9 @@ fn devices(s: &Subckt) -> Result<Vec<Drawn>, String> {
             finger_w: wf / k,
             fingers: m.nf as i64 * k,
             l: m.l.as_nm(),
-            d: d.clone(),
+            first: src.clone(),
             g: g.clone(),
-            s: src.clone(),
+            other: d.clone(),
         });
     }
     if out.is_empty() {
@@ -221,8 +230,44 @@ fn cuts(y0: i64, y1: i64) -> Vec<i64> {
     crate::draw::cut_column(y0, y1, v(r::DIFF_ENC_LICON_ADJ))
 }
 
-/// Draw one device with its first source/drain column at `x`; returns its columns and the x after its diffusion.
-fn draw_device(c: &mut Cell, dev: &Drawn, x: i64) -> (Vec<Column>, i64) {
+/// Placement order. With `share`, after each device comes the first remaining
+/// one of its band and finger width that has a source/drain on the net of the
+/// previous device's last column, turned to put it first: the two then share
+/// that column and one diffusion (`true` beside it). Otherwise schematic order.
+fn order(mut rest: Vec<Drawn>, share: bool) -> Vec<(Drawn, bool)> {
+    let mut out: Vec<(Drawn, bool)> = vec![];
+    while !rest.is_empty() {
+        let next = out.last().filter(|_| share).and_then(|(p, _)| {
+            let k = rest.iter().position(|d| {
+                d.nmos == p.nmos && d.finger_w == p.finger_w && (d.first == p.last() || d.other == p.last())
+            })?;
+            let mut d = rest.remove(k);
+            if d.first != p.last() {
+                std::mem::swap(&mut d.first, &mut d.other);
+            }
+            Some(d)
+        });
+        match next {
+            Some(d) => out.push((d, true)),
+            None => {
+                // A new island: turn it so its last column can start a shared one.
+                let mut d = rest.remove(0);
+                let continues = |net: &str| {
+                    rest.iter().any(|e| e.nmos == d.nmos && e.finger_w == d.finger_w && (e.first == net || e.other == net))
+                };
+                if share && !continues(d.last()) && d.fingers % 2 == 1 && continues(&d.first) {
+                    std::mem::swap(&mut d.first, &mut d.other);
+                }
+                out.push((d, false))
+            }
+        }
+    }
+    out
+}
+
+/// Draw one device with its first source/drain column at `x` (already drawn
+/// by the previous device when `shared`); returns its columns and its last column's x.
+fn draw_device(c: &mut Cell, dev: &Drawn, x: i64, shared: bool) -> (Vec<Column>, i64) {
     let f = FRAME;
     let step = max(COLUMN_PITCH, grid(LIC / 2 + v(r::LICON_GATE_SPACE) + dev.l / 2));
     let (dy0, dy1) = if dev.nmos { (f.yn1 - dev.finger_w, f.yn1) } else { (f.yp0, f.yp0 + dev.finger_w) };
@@ -232,9 +277,9 @@ fn draw_device(c: &mut Cell, dev: &Drawn, x: i64) -> (Vec<Column>, i64) {
     let mut cols = vec![];
     let ys = cuts(dy0, dy1);
     let li_e = v(r::LI_ENC_LICON_ADJ);
-    for k in 0..=n {
+    for k in (shared as i64)..=n {
         let cx = x + 2 * k * step;
-        let net = if k % 2 == 0 { &dev.s } else { &dev.d };
+        let net = if k % 2 == 0 { &dev.first } else { &dev.other };
         for &y in &ys {
             rect(c, LICON, cx - LIC / 2, y, cx + LIC / 2, y + LIC);
         }
@@ -286,9 +331,15 @@ fn left_edge(intervals: &[(i64, i64)]) -> Vec<usize> {
     track
 }
 
-/// Lay out a flat nfet/pfet subcircuit with body terminals on vss/vdd.
+/// Lay out a flat nfet/pfet subcircuit with body terminals on vss/vdd:
+/// sharing source/drain columns where it can, in schematic order if the
+/// shared placement needs more tracks than the frame holds.
 pub fn layout(s: &Subckt) -> Result<Cell, String> {
     let devs = devices(s)?;
+    place_and_route(s, order(devs.clone(), true)).or_else(|_| place_and_route(s, order(devs, false)))
+}
+
+fn place_and_route(s: &Subckt, devs: Vec<(Drawn, bool)>) -> Result<Cell, String> {
     let f = FRAME;
     let mut c = Cell::new(&s.name, Rect::nm(0, 0, 0, f.height));
 
@@ -296,14 +347,14 @@ pub fn layout(s: &Subckt) -> Result<Cell, String> {
     let mut cols: Vec<Column> = vec![];
     let mut x = EDGE + DIFF_END;
     let mut last_band: Option<(bool, i64)> = None;
-    for d in &devs {
+    for (d, shared) in &devs {
         if let Some((nmos, end)) = last_band {
-            x = end + COLUMN_PITCH;
-            if nmos == d.nmos {
+            x = if *shared { end } else { end + COLUMN_PITCH };
+            if nmos == d.nmos && !shared {
                 x = x.max(end + 2 * DIFF_END + v(r::DIFFTAP_SPACE));
             }
         }
-        let (cs, end) = draw_device(&mut c, d, x);
+        let (cs, end) = draw_device(&mut c, d, x, *shared);
         cols.extend(cs);
         last_band = Some((d.nmos, end));
     }

@@ -71,3 +71,21 @@ fn left_edge_packs_disjoint_intervals_on_one_track() {
     assert_eq!(left_edge(&[(0, 100), (240, 400)]), vec![0, 0]);
     assert_eq!(left_edge(&[(0, 100), (150, 400)]), vec![0, 1], "m2.2 between intervals on one track");
 }
+
+#[test]
+fn shared_columns_narrow_stacks_and_schematic_order_is_the_fallback() {
+    let width = |s: &Subckt, share: bool| place_and_route(s, order(devices(s).unwrap(), share)).map(|c| c.boundary.width().as_nm());
+    for cell in [crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic(), crate::dff::Dff::default().schematic()] {
+        let (shared, plain) = (width(&cell, true).unwrap(), width(&cell, false).unwrap());
+        assert!(shared < plain, "{}: shared {shared} nm, plain {plain} nm", cell.name);
+        assert_eq!(layout(&cell).unwrap().boundary.width().as_nm(), shared, "{}", cell.name);
+    }
+    // nand2: both pmos share y, both nmos share the stack node; one island per band.
+    let nand = crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic();
+    let placed = order(devices(&nand).unwrap(), true);
+    assert_eq!(placed.iter().filter(|(_, shared)| *shared).count(), 2);
+    // The control cell's shared placement needs more tracks than the frame has.
+    let ctrl = crate::ctrl::Ctrl::default().schematic();
+    assert!(width(&ctrl, true).unwrap_err().contains("met2 tracks"));
+    assert_eq!(layout(&ctrl).unwrap().boundary.width().as_nm(), width(&ctrl, false).unwrap());
+}
