@@ -37,7 +37,7 @@ and4_x4).
   cell), so any two generated cells abut R0 or MY.
 - Ports: vdd/vss are met1 pins on the rails. Every other port is a met3 pad,
   0.33 um wide, spanning all track positions (so all pads of all cells share
-  one y range, 0.665 to 4.195 um), on a via2 to its net's track. Pads sit at
+  one y range, 0.665 to 4.355 um), on a via2 to its net's track. Pads sit at
   their own x ranges at least m3.2 (0.30 um) apart. No other met3, no met4.
 - Refused with a named error: a non-MOS instance, a body terminal not on
   vss (nmos) / vdd (pmos), a cell without vdd/vss ports, `mult` > 1, a port on
