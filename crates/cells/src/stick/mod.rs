@@ -230,37 +230,91 @@ fn cuts(y0: i64, y1: i64) -> Vec<i64> {
     crate::draw::cut_column(y0, y1, v(r::DIFF_ENC_LICON_ADJ))
 }
 
-/// Placement order. With `share`, after each device comes the first remaining
-/// one of its band and finger width that has a source/drain on the net of the
-/// previous device's last column, turned to put it first: the two then share
-/// that column and one diffusion (`true` beside it). Otherwise schematic order.
-fn order(mut rest: Vec<Drawn>, share: bool) -> Vec<(Drawn, bool)> {
-    let mut out: Vec<(Drawn, bool)> = vec![];
-    while !rest.is_empty() {
-        let next = out.last().filter(|_| share).and_then(|(p, _)| {
-            let k = rest.iter().position(|d| {
-                d.nmos == p.nmos && d.finger_w == p.finger_w && (d.first == p.last() || d.other == p.last())
-            })?;
-            let mut d = rest.remove(k);
+/// How a device sits relative to the one placed before it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Place {
+    /// Its own diffusion island, right of everything placed so far.
+    Own,
+    /// Continues the previous device's diffusion (same band), sharing its last column.
+    Shared,
+    /// Over or under the previous device (the other band), on the same columns.
+    Stacked,
+}
+
+/// An nmos and a pmos that can be stacked on the same columns: one gate net,
+/// the same fingers and gate length, one source/drain on the band's supply
+/// and the other on the same signal net. Each column is then either that
+/// signal (one vertical joins both) or vss below and vdd above (verticals
+/// to opposite rails). Returns them turned supply-first, nmos first.
+fn complementary(a: &Drawn, b: &Drawn) -> Option<(Drawn, Drawn)> {
+    let (n, p) = if a.nmos { (a, b) } else { (b, a) };
+    if n.nmos == p.nmos || n.g != p.g || n.fingers != p.fingers || n.l != p.l {
+        return None;
+    }
+    let supply_first = |d: &Drawn, supply: &str| {
+        let mut d = d.clone();
+        if d.other == supply {
+            std::mem::swap(&mut d.first, &mut d.other);
+        }
+        (d.first == supply && !SUPPLIES.contains(&d.other.as_str())).then_some(d)
+    };
+    let (n, p) = (supply_first(n, "vss")?, supply_first(p, "vdd")?);
+    (n.other == p.other).then_some((n, p))
+}
+
+/// Placement order. With `stack`, complementary pairs (inverters) go on the
+/// same columns. With `share`, after each lone device comes the first
+/// remaining lone one of its band and finger width that has a source/drain on
+/// the net of the previous device's last column, turned to put it first: the
+/// two then share that column and one diffusion. Otherwise schematic order.
+fn order(devs: Vec<Drawn>, stack: bool, share: bool) -> Vec<(Drawn, Place)> {
+    let mut units: Vec<Vec<Drawn>> = vec![];
+    let mut taken = vec![false; devs.len()];
+    for i in 0..devs.len() {
+        if taken[i] {
+            continue;
+        }
+        taken[i] = true;
+        let pair = (i + 1..devs.len()).filter(|_| stack).find_map(|j| Some((j, complementary(&devs[i], &devs[j]).filter(|_| !taken[j])?)));
+        match pair {
+            Some((j, (n, p))) => {
+                taken[j] = true;
+                units.push(vec![n, p]);
+            }
+            None => units.push(vec![devs[i].clone()]),
+        }
+    }
+    let lone = |u: &Vec<Drawn>| u.len() == 1;
+    let fits = |d: &Drawn, e: &Drawn, net: &str| e.nmos == d.nmos && e.finger_w == d.finger_w && (e.first == net || e.other == net);
+    let mut out: Vec<(Drawn, Place)> = vec![];
+    while !units.is_empty() {
+        let prev = out.last().filter(|(_, p)| share && *p != Place::Stacked).map(|(d, _)| d.clone());
+        let next = prev.and_then(|p| {
+            let k = units.iter().position(|u| lone(u) && fits(&p, &u[0], p.last()))?;
+            let mut d = units.remove(k).remove(0);
             if d.first != p.last() {
                 std::mem::swap(&mut d.first, &mut d.other);
             }
             Some(d)
         });
-        match next {
-            Some(d) => out.push((d, true)),
-            None => {
-                // A new island: turn it so its last column can start a shared one.
-                let mut d = rest.remove(0);
-                let continues = |net: &str| {
-                    rest.iter().any(|e| e.nmos == d.nmos && e.finger_w == d.finger_w && (e.first == net || e.other == net))
-                };
-                if share && !continues(d.last()) && d.fingers % 2 == 1 && continues(&d.first) {
-                    std::mem::swap(&mut d.first, &mut d.other);
-                }
-                out.push((d, false))
-            }
+        if let Some(d) = next {
+            out.push((d, Place::Shared));
+            continue;
         }
+        let mut u = units.remove(0);
+        if u.len() == 2 {
+            let p = u.pop().expect("pair");
+            out.push((u.pop().expect("pair"), Place::Own));
+            out.push((p, Place::Stacked));
+            continue;
+        }
+        // A new island: turn it so its last column can start a shared one.
+        let mut d = u.remove(0);
+        let continues = |net: &str| units.iter().any(|e| lone(e) && fits(&d, &e[0], net));
+        if share && !continues(d.last()) && d.fingers % 2 == 1 && continues(&d.first) {
+            std::mem::swap(&mut d.first, &mut d.other);
+        }
+        out.push((d, Place::Own));
     }
     out
 }
@@ -331,34 +385,48 @@ fn left_edge(intervals: &[(i64, i64)]) -> Vec<usize> {
     track
 }
 
-/// Lay out a flat nfet/pfet subcircuit with body terminals on vss/vdd:
-/// sharing source/drain columns where it can, in schematic order if the
-/// shared placement needs more tracks than the frame holds.
+/// Lay out a flat nfet/pfet subcircuit with body terminals on vss/vdd. The
+/// placements are tried densest first (stacked pairs and shared columns,
+/// then each alone, then schematic order); the first whose nets fit the
+/// frame's tracks is drawn.
 pub fn layout(s: &Subckt) -> Result<Cell, String> {
     let devs = devices(s)?;
-    place_and_route(s, order(devs.clone(), true)).or_else(|_| place_and_route(s, order(devs, false)))
+    let mut err = String::new();
+    for (stack, share) in [(true, true), (true, false), (false, true), (false, false)] {
+        match place_and_route(s, order(devs.clone(), stack, share)) {
+            Ok(c) => return Ok(c),
+            Err(e) => err = e,
+        }
+    }
+    Err(err)
 }
 
-fn place_and_route(s: &Subckt, devs: Vec<(Drawn, bool)>) -> Result<Cell, String> {
+fn place_and_route(s: &Subckt, devs: Vec<(Drawn, Place)>) -> Result<Cell, String> {
     let f = FRAME;
     let mut c = Cell::new(&s.name, Rect::nm(0, 0, 0, f.height));
 
     // Devices left to right; a diffusion gap only between islands of one band.
     let mut cols: Vec<Column> = vec![];
-    let mut x = EDGE + DIFF_END;
-    let mut last_band: Option<(bool, i64)> = None;
-    for (d, shared) in &devs {
-        if let Some((nmos, end)) = last_band {
-            x = if *shared { end } else { end + COLUMN_PITCH };
-            if nmos == d.nmos && !shared {
-                x = x.max(end + 2 * DIFF_END + v(r::DIFFTAP_SPACE));
-            }
-        }
-        let (cs, end) = draw_device(&mut c, d, x, *shared);
+    // The previous device's first and last column, the last column of each band's diffusion, the rightmost column.
+    let mut prev: Option<(i64, i64)> = None;
+    let (mut n_end, mut p_end): (Option<i64>, Option<i64>) = (None, None);
+    let mut right = EDGE + DIFF_END - COLUMN_PITCH;
+    for (k, (d, place)) in devs.iter().enumerate() {
+        // An island keeps difftap.3 from its band's last diffusion, and from the other band's if a device stacks on it.
+        let stacked_next = devs.get(k + 1).is_some_and(|(_, p)| *p == Place::Stacked);
+        let ends = [if d.nmos || stacked_next { n_end } else { None }, if !d.nmos || stacked_next { p_end } else { None }];
+        let x = match (place, prev) {
+            (Place::Shared, Some((_, end))) => end,
+            (Place::Stacked, Some((start, _))) => start,
+            _ => ends.into_iter().flatten().fold(right + COLUMN_PITCH, |x, e| x.max(e + 2 * DIFF_END + v(r::DIFFTAP_SPACE))),
+        };
+        let (cs, end) = draw_device(&mut c, d, x, *place == Place::Shared);
         cols.extend(cs);
-        last_band = Some((d.nmos, end));
+        prev = Some((x, end));
+        if d.nmos { n_end = Some(end) } else { p_end = Some(end) }
+        right = right.max(end);
     }
-    let dev_right = last_band.expect("at least one device").1 + DIFF_END + EDGE;
+    let dev_right = right + DIFF_END + EDGE;
 
     // Port pads: at their net's mean column x, pushed right to keep m3.2 between them.
     let mut nets: BTreeMap<&str, Vec<i64>> = BTreeMap::new();

@@ -73,19 +73,35 @@ fn left_edge_packs_disjoint_intervals_on_one_track() {
 }
 
 #[test]
-fn shared_columns_narrow_stacks_and_schematic_order_is_the_fallback() {
-    let width = |s: &Subckt, share: bool| place_and_route(s, order(devices(s).unwrap(), share)).map(|c| c.boundary.width().as_nm());
-    for cell in [crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic(), crate::dff::Dff::default().schematic()] {
-        let (shared, plain) = (width(&cell, true).unwrap(), width(&cell, false).unwrap());
-        assert!(shared < plain, "{}: shared {shared} nm, plain {plain} nm", cell.name);
-        assert_eq!(layout(&cell).unwrap().boundary.width().as_nm(), shared, "{}", cell.name);
-    }
-    // nand2: both pmos share y, both nmos share the stack node; one island per band.
+fn stacking_and_sharing_narrow_cells() {
+    let width = |s: &Subckt, stack: bool, share: bool| {
+        place_and_route(s, order(devices(s).unwrap(), stack, share)).map(|c| c.boundary.width().as_nm())
+    };
     let nand = crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic();
-    let placed = order(devices(&nand).unwrap(), true);
-    assert_eq!(placed.iter().filter(|(_, shared)| *shared).count(), 2);
-    // The control cell's shared placement needs more tracks than the frame has.
+    let inv = crate::logic::Gate::inv(1).schematic();
+    let dff = crate::dff::Dff::default().schematic();
+    for cell in [&nand, &inv, &dff] {
+        let (dense, plain) = (width(cell, true, true).unwrap(), width(cell, false, false).unwrap());
+        assert!(dense < plain, "{}: dense {dense} nm, plain {plain} nm", cell.name);
+        assert_eq!(layout(cell).unwrap().boundary.width().as_nm(), dense, "{}", cell.name);
+    }
+    // nand2: both pmos share y, both nmos the stack node; the inverter's pair stacks.
+    let places = |s: &Subckt| order(devices(s).unwrap(), true, true).into_iter().map(|(_, p)| p).collect::<Vec<_>>();
+    assert_eq!(places(&nand).iter().filter(|p| **p == Place::Shared).count(), 2);
+    assert_eq!(places(&inv), vec![Place::Own, Place::Stacked]);
+    // A placement whose nets overflow the tracks is refused by name (the next one is then tried).
     let ctrl = crate::ctrl::Ctrl::default().schematic();
-    assert!(width(&ctrl, true).unwrap_err().contains("met2 tracks"));
-    assert_eq!(layout(&ctrl).unwrap().boundary.width().as_nm(), width(&ctrl, false).unwrap());
+    assert!(width(&ctrl, false, true).unwrap_err().contains("met2 tracks"));
+}
+
+#[test]
+fn only_true_complements_stack() {
+    let inv = devices(&crate::logic::Gate::inv(1).schematic()).unwrap();
+    let (n, p) = complementary(&inv[1], &inv[0]).expect("inverter pair");
+    assert!(n.nmos && !p.nmos && n.first == "vss" && p.first == "vdd" && n.other == "y");
+    let nand = devices(&crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic()).unwrap();
+    // P0 (y, a0, vdd) and N0 (y, a0, s1): the nmos has no supply side.
+    assert!(complementary(&nand[0], &nand[1]).is_none());
+    // Different gate nets never stack.
+    assert!(complementary(&nand[0], &nand[3]).is_none());
 }

@@ -14,12 +14,17 @@ and4_x4).
 
 - Every transistor is a horizontal diffusion with vertical gates: nmos in a
   bottom band (top-aligned at the band's top), pmos in a top band
-  (bottom-aligned). Devices follow one another along x; n and p devices never
-  overlap in x, and no two terminals share an x column. Consecutive devices of
-  one band with the same finger width share a source/drain column and one
-  diffusion where a net allows it (series stacks, parallel pull-ups); if that
-  placement needs more tracks than the frame holds, the cell is placed in
-  schematic order without sharing (only `attile_ctrl` today).
+  (bottom-aligned). Devices follow one another along x, and no two terminals
+  of different nets share an x column. Two exceptions make cells narrower:
+  a complementary pair (an inverter: same gate net, fingers and L, one side
+  on its supply, the other on one signal) is stacked on the same columns, so
+  each column is either that signal (one vertical joins both) or vss below and
+  vdd above (verticals to opposite rails); and consecutive devices of one band
+  with the same finger width share a source/drain column and one diffusion
+  where a net allows it (series stacks, parallel pull-ups). The placements
+  are tried densest first (both, stacking only, sharing only, schematic
+  order); the first whose nets fit the tracks is drawn (all cells below take
+  the densest).
 - A device wider than its band (nmos 0.84 um, pmos 1.68 um) is split into equal
   fingers, on the 5 nm grid, a multiple of its schematic `nf`; netgen merges
   the parallel fingers and LVS sees no property error.
@@ -53,22 +58,23 @@ Height `stick::HEIGHT` = 5.375 um for every cell.
 
 | cell | W x H (um) |
 |---|---|
-| attile_inv_x1 | 2.65 x 5.375 |
-| attile_inv_x2 | 2.65 x 5.375 |
-| attile_buf_x4 | 6.65 x 5.375 |
+| attile_inv_x1 | 1.70 x 5.375 |
+| attile_inv_x2 | 1.70 x 5.375 |
+| attile_buf_x4 | 3.61 x 5.375 |
 | attile_nand2_x1 | 4.25 x 5.375 |
-| attile_and2_x2 | 6.25 x 5.375 |
-| attile_and2_x4 | 7.85 x 5.375 |
-| attile_and3_x1 | 11.21 x 5.375 |
-| attile_and3_x4 | 12.81 x 5.375 |
-| attile_and4_x1 | 13.37 x 5.375 |
-| attile_and4_x4 | 15.21 x 5.375 |
-| attile_dff | 19.53 x 5.375 |
-| attile_read_out | 28.89 x 5.375 |
-| attile_ctrl | 57.37 x 5.375 |
+| attile_and2_x2 | 5.63 x 5.375 |
+| attile_and2_x4 | 6.41 x 5.375 |
+| attile_and3_x1 | 10.19 x 5.375 |
+| attile_and3_x4 | 10.97 x 5.375 |
+| attile_and4_x1 | 12.59 x 5.375 |
+| attile_and4_x4 | 13.37 x 5.375 |
+| attile_dff | 16.09 x 5.375 |
+| attile_read_out | 21.69 x 5.375 |
+| attile_ctrl | 38.51 x 5.375 |
 
-The style trades width for robustness: n and p devices side by side rather
-than stacked, so a cell is about the sum of its n and p device widths.
+The style trades width for robustness: apart from stacked inverter pairs, n
+and p devices sit side by side rather than over each other, so a NAND stage
+is about the sum of its n and p device widths.
 
 ## What was checked
 
@@ -79,14 +85,15 @@ than stacked, so a cell is about the sum of its n and p device widths.
   (tap rules included); LVS (Magic extraction, netgen with the kit setup,
   `scripts/lvs/check.py`): unique match, all pins matched, no property errors.
 - abutment (`make logic-row`, `scripts/logic/row.py`): all 13 cells twice in
-  one row, every other one mirrored MY (377.38 x 5.375 um): 0 KLayout
+  one row, every other one mirrored MY (293.42 x 5.375 um): 0 KLayout
   violations.
 - unit tests: `cargo test -p cells stick` (pins equal the declared list in
   order, one height, pads m3.2 apart at one y, nothing but full-width layers
   near the edges, met3 only in pads, no met4; refusals; finger split keeps W;
-  left-edge packing; sharing narrows nand2 and the dff, ctrl falls back);
+  left-edge packing; stacking and sharing narrow the inverter, nand2 and dff;
+  only true complements stack; a placement that overflows the tracks is refused);
   `cargo test -p tiler --test logic_taps` (the compiler's LU.2/LU.3 check on
   every cell, and failing once its taps are removed).
 
-`make logic-check` took 3 min 41 s with `-j6` here (about 4 min of CPU), so it
+`make logic-check` took 3 min 4 s with `-j6` here (3.5 min of CPU), so it
 is not a CI stage.
