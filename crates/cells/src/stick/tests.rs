@@ -71,3 +71,37 @@ fn left_edge_packs_disjoint_intervals_on_one_track() {
     assert_eq!(left_edge(&[(0, 100), (240, 400)]), vec![0, 0]);
     assert_eq!(left_edge(&[(0, 100), (150, 400)]), vec![0, 1], "m2.2 between intervals on one track");
 }
+
+#[test]
+fn stacking_and_sharing_narrow_cells() {
+    let width = |s: &Subckt, stack: bool, share: bool| {
+        place_and_route(s, order(devices(s).unwrap(), stack, share)).map(|c| c.boundary.width().as_nm())
+    };
+    let nand = crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic();
+    let inv = crate::logic::Gate::inv(1).schematic();
+    let dff = crate::dff::Dff::default().schematic();
+    for cell in [&nand, &inv, &dff] {
+        let (dense, plain) = (width(cell, true, true).unwrap(), width(cell, false, false).unwrap());
+        assert!(dense < plain, "{}: dense {dense} nm, plain {plain} nm", cell.name);
+        assert_eq!(layout(cell).unwrap().boundary.width().as_nm(), dense, "{}", cell.name);
+    }
+    // nand2: both pmos share y, both nmos the stack node; the inverter's pair stacks.
+    let places = |s: &Subckt| order(devices(s).unwrap(), true, true).into_iter().map(|(_, p)| p).collect::<Vec<_>>();
+    assert_eq!(places(&nand).iter().filter(|p| **p == Place::Shared).count(), 2);
+    assert_eq!(places(&inv), vec![Place::Own, Place::Stacked]);
+    // A placement whose nets overflow the tracks is refused by name (the next one is then tried).
+    let ctrl = crate::ctrl::Ctrl::default().schematic();
+    assert!(width(&ctrl, false, true).unwrap_err().contains("met2 tracks"));
+}
+
+#[test]
+fn only_true_complements_stack() {
+    let inv = devices(&crate::logic::Gate::inv(1).schematic()).unwrap();
+    let (n, p) = complementary(&inv[1], &inv[0]).expect("inverter pair");
+    assert!(n.nmos && !p.nmos && n.first == "vss" && p.first == "vdd" && n.other == "y");
+    let nand = devices(&crate::logic::Gate::new(crate::logic::GateKind::Nand(2), 1).unwrap().schematic()).unwrap();
+    // P0 (y, a0, vdd) and N0 (y, a0, s1): the nmos has no supply side.
+    assert!(complementary(&nand[0], &nand[1]).is_none());
+    // Different gate nets never stack.
+    assert!(complementary(&nand[0], &nand[3]).is_none());
+}
