@@ -6,6 +6,9 @@
 #   make liberty-ci                 8x8, 2x2 tables, tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
 #   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
+#   make macro-check                the macro's layout (MACRO_CHECK sizes, ROWS:COLS:MUX): KLayout full
+#                                   deck + Magic drc(full), LVS of the whole macro against its netlist
+#   make macro-pex                  + R+C netlist of each (after its LVS)
 
 MACRO_ROWS ?= 16
 MACRO_COLS ?= 16
@@ -13,7 +16,10 @@ MACRO_MUX ?= 2
 MACRO := $(BIN) --build $(BUILD) macro
 MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 
-.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
+MACRO_CHECK ?= 8:8:1 16:16:2
+MACRO_CHECK_DIR := $(BUILD)/macro_check
+
+.PHONY: macro-check macro-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
@@ -46,3 +52,12 @@ macro-vectors-fault: compiler
 	  echo "macro-vectors-fault: the swapped-sense fault was NOT caught"; exit 1; \
 	else grep -q "mismatches against Icarus" $(BUILD)/macro_fault.log && grep "dout" $(BUILD)/macro_fault.log | tail -3; \
 	  echo "macro-vectors-fault: caught"; fi
+
+# Layout sign-off of whole macros: each size compiled into its own folder,
+# then DRC (zero KLayout and Magic errors) and LVS (unique match, pins, no
+# property errors); step times in $(BUILD)/reports/signoff_times.txt.
+macro-check: compiler
+	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt check $(MACRO_CHECK)
+
+macro-pex: compiler
+	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt pex $(MACRO_CHECK)

@@ -4,8 +4,10 @@
 #   check: KLayout full deck + Magic drc(full) (scripts/drc/run.sh), then LVS
 #          (scripts/lvs/run.sh) of DIR/<name>/<name>.gds against <name>.spice
 #   pex:   R+C extraction of the same block into DIR/<name>/pex
+# BLOCK=macro signs off whole macros (attile-sram macro) instead of arrays.
 # Every size runs even if one fails; the exit status is non-zero if any failed.
 set -u
+block=${BLOCK:-compile}
 bin=$1 dir=$2 times=$3 what=$4
 shift 4
 here=$(cd "$(dirname "$0")" && pwd)
@@ -21,7 +23,7 @@ EOF
   out=$dir/$name
   echo "== $what $name ($n of $#)"
   if [ "$what" = check ]; then
-    "$here/timed.sh" "$times" "compile $name" "$bin" compile --rows "$rows" --cols "$cols" --mux "$mux" --out "$out" || { status=1; continue; }
+    "$here/timed.sh" "$times" "compile $name" "$bin" "$block" --rows "$rows" --cols "$cols" --mux "$mux" --out "$out" || { status=1; continue; }
     "$here/timed.sh" "$times" "drc $name" "$root/scripts/drc/run.sh" "$name" "$out/$name.gds" "$out/drc" || status=1
     "$here/timed.sh" "$times" "lvs $name" "$root/scripts/lvs/run.sh" "$name" "$out/$name.gds" "$out/$name.spice" "$out/lvs" || status=1
   else
