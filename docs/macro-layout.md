@@ -1,0 +1,66 @@
+# The macro's layout
+
+`attile-sram macro --rows R --cols C --mux M --out DIR` writes `DIR/<name>.gds`
+beside the netlist and the Verilog: the whole synchronous macro, drawn from the
+same leaf cells for every size. Code: `crates/sram/src/layout.rs` (floorplan,
+pin access, supply), `crates/route` (the router), `crates/cells/src/stick` (the
+logic cells, see `docs/logic-cells.md`).
+
+## Floorplan
+
+```text
+  vss vdd                                                       vss vdd
+  |  |   [decoder stack 0][decoder stack 1]   [ array (tiler block) ]   |  |
+  |  |    one AND gate per row, beside its word line                    |  |
+  |  |   [ logic rows: read path, registers, control, selects, ... ]    |  |
+  |  |   [ pins along the bottom edge: clk ce we addr din dout (met3) ] |  |
+```
+
+- **Array**: the tiler's block unchanged (`crates/tiler/src/layout.rs`).
+- **Row decoder**: gate `rowdec<r>` sits in stack `r % 2`, level `r / 2`,
+  starting level with word line 0; a logic cell is 5.375 um tall and a bitcell
+  row 3.17 um, so two stacks keep pace with the rows.
+- **Logic rows** under the array, mirrored in pairs so neighbours share a
+  rail and a well; first fit, nearest the array first the cells that talk to
+  it (read path, then the registers, then control and the rest).
+- **Supply**: every cell row's met1 rails run on to two met2 straps (vss,
+  vdd) on the left and, below the array, to two on the right, with via1 where
+  a rail meets its own strap; the array's vdd/vss rails run to the right
+  straps. The macro's `vdd`/`vss` pins are the right-hand straps.
+- **Pins**: every signal port is a met3 pin on the bottom edge, placed under
+  the x of its net's nearest cell pin, 1 um apart.
+
+## Pin access and routing
+
+Every array port (`wlin[r]`, `pchb`, `wen`, `sel[s]`, `din[g]`, `dl[g]`,
+`dlb[g]`) gets a via stack up to a 0.5 um met3 pad: the first point along the
+pin where the met1/met2 pads keep their spacing from the array's own metal and
+the met3 pad from the pads placed before (pins with the least room go first;
+a vertical met2 pin may be reached below its end through a stub). The logic
+cells' pins are already met3 pads.
+
+All signal nets are then routed by `route::route` on met3 (vertical) and met4
+(horizontal): a grid with one track through every pin plus regular tracks at
+0.7 um; every occupied node remembers its net and the half extent of its metal
+(wire, via pad or pin pad), so the spacing rule is checked against other nets
+as nodes are taken; nets negotiate for room (PathFinder: crowding costs more
+every round, contested nodes get dearer) until no two nets are too close.
+Before anything is written the assembly checks every pair of met3/met4 shapes
+of different nets against m3.2/m4.2 (`route::spacing_violations`), fills the
+notches between shapes of one net that the kit's spacing check would flag
+(`route::fill_notches`), and compares the top cell's pins with the netlist's
+ports in order; the GDS lands only if its ports, read back from the file, are
+the macro's.
+
+## Measured
+
+`make macro-check` (KLayout full deck with feol/beol/offgrid, Magic
+drc(full), Magic extraction + netgen with our cells flattened):
+
+| macro | size (um) | area per bit | route time | KLayout | Magic DRC | LVS |
+|---|---|---|---|---|---|---|
+| 8x8 mux 1 | 65.9 x 100.2 | 103 um2 | 3.2 s | 0 | 0 | unique match, 24 pins, no property errors |
+| 16x16 mux 2 | 88.3 x 115.3 | 39.8 um2 | 2.3 s | 0 | 0 | unique match, 26 pins, no property errors |
+
+64x64 mux 4 routes in 19 s (227.2 x 252.2 um); it has not been through DRC
+and LVS.
