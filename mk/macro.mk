@@ -9,6 +9,7 @@
 #   make macro-check                the macro's layout (MACRO_CHECK sizes, ROWS:COLS:MUX): KLayout full
 #                                   deck + Magic drc(full), LVS of the whole macro against its netlist
 #   make macro-pex                  + R+C netlist of each (after its LVS)
+#   make macro-vectors-pex          the smoke vectors on the extracted 8x8 (mux 1) macro at tt, against Icarus
 
 MACRO_ROWS ?= 16
 MACRO_COLS ?= 16
@@ -19,7 +20,7 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-check macro-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
+.PHONY: macro-check macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
@@ -61,3 +62,11 @@ macro-check: compiler
 
 macro-pex: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt pex $(MACRO_CHECK)
+
+# Post-layout: the same vector test on the R+C netlist (the layout labels the
+# nets the bench probes, so the deck is the schematic's with the netlist swapped).
+MACRO_PEX_8 := $(MACRO_CHECK_DIR)/attile_sram_8x8_m1/pex/attile_sram_8x8_m1_pex.spice
+macro-vectors-pex: compiler
+	$(MAKE) macro-check macro-pex MACRO_CHECK=8:8:1
+	$(BIN) --build $(BUILD)/macro-pex macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec \
+	  --corner tt:25:1.8 --netlist $(MACRO_PEX_8)

@@ -166,6 +166,9 @@ enum Cmd {
         /// Plant a fault the test must catch: swapped-sense.
         #[arg(long)]
         plant_fault: Option<String>,
+        /// Run on this netlist of the macro instead (the R+C extraction from `make macro-pex`).
+        #[arg(long)]
+        netlist: Option<PathBuf>,
     },
     /// Transistor-level write/read pattern test on the corner words of an array.
     Pattern {
@@ -221,9 +224,9 @@ fn main() -> ExitCode {
             &cli.build,
             &commands::macro_block::Request { rows, cols, mux, name, out, liberty, full, corners },
         ),
-        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault } => commands::macro_block::vectors(
+        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault, netlist } => commands::macro_block::vectors(
             &cli.build,
-            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault },
+            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault, netlist },
         ),
         Cmd::Pattern { rows, cols, mux, corners, bounce, short, plant_fault, netlist, max_step_ps } => {
             tiler::Config::new(rows, cols, mux, None).and_then(|config| {

@@ -22,7 +22,7 @@
 use crate::{Macro, ARRAY};
 use layout::{Cell, Library, Orient, Pin, Rect, Shape};
 use netlist::Device;
-use tech::layers::{Purpose, MET1, MET2, MET3, VIA, VIA2};
+use tech::layers::{Purpose, LI, MET1, MET2, MET3, VIA, VIA2};
 use tech::rules::{self as r, Rule};
 use units::Length;
 
@@ -284,6 +284,8 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     for (pin, net) in by_room {
         let placed_pin = Pin { rect: pin.rect.place(&array_at), ..pin.clone() };
         let (cx, cy, shapes) = access(&placed_pin, &flat, &pads)?;
+        // The macro-level net name, so an extracted netlist carries it (benches probe `dl[g]`).
+        top.label(net, MET3, Length::nm(cx), Length::nm(cy));
         pads.push(square(cx, cy, PAD_HALF));
         terminals.push(route::Terminal { net: net.clone(), x: cx, y: cy, hx: PAD_HALF, hy: PAD_HALF });
         metal.extend(shapes.into_iter().map(|s| (net.clone(), s)));
@@ -313,6 +315,12 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         top.instance(&c.name, p.at.x, p.at.y, p.at.orient);
     }
     top.instance(&array.name, array_at.x, array_at.y, Orient::R0);
+    // Storage nodes named as the schematic's hierarchy has them (`xarray.xbit_r0_c0.q`),
+    // so benches set and probe them by the same name in an extracted netlist.
+    for l in array.labels.iter().filter(|l| l.layer == LI) {
+        let (x, y) = array_at.apply(l.x, l.y);
+        top.label(&format!("x{ARRAY}.{}", l.name), LI, x, y);
+    }
 
     // Macro signal pins along the bottom edge, each under the net's nearest terminal.
     let ports = Macro::ports(&m.interface);

@@ -208,6 +208,26 @@ impl Macro {
         Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library, fault })
     }
 
+    /// The same macro simulated from another netlist of it (its R+C
+    /// extraction): the text must pass the hygiene check and define the
+    /// macro's subcircuit with the same ports in order; it replaces the
+    /// schematic's in every deck. The layout labels the nets benches probe
+    /// (`xarray.<bit>.q`, `dl[g]`, ...) so the same probes find them.
+    pub fn with_netlist(mut self, text: &str) -> Result<Macro, String> {
+        let name = self.interface.name.clone();
+        let n = netlist::check_text(text, &self.library).map_err(|errs| {
+            let m: Vec<String> = errs.iter().map(|e| e.to_string()).collect();
+            format!("netlist for {name} fails hygiene:\n  {}", m.join("\n  "))
+        })?;
+        let sub = n.subckt(&name).ok_or_else(|| format!("netlist defines no subcircuit '{name}'"))?.clone();
+        if sub.ports != Self::ports(&self.interface) {
+            return Err(format!("netlist: ports of {name} ({}) differ from the macro's", sub.ports.join(" ")));
+        }
+        let at = self.netlist.subckts.iter().position(|s| s.name == name).expect("the macro's own subckt");
+        self.netlist.subckts[at] = sub;
+        Ok(self)
+    }
+
     /// The layout: the array, the logic cells from the one cell generator, routed.
     pub fn layout(&self) -> Result<::layout::Library, String> {
         layout::layout(self, &|c: &dyn Cell| cells::stick::layout(&c.schematic()))

@@ -72,6 +72,8 @@ pub struct VectorRequest {
     pub period_ps: i64,
     pub out: Option<PathBuf>,
     pub fault: Option<String>,
+    /// The macro's extracted netlist, simulated in place of the schematic.
+    pub netlist: Option<PathBuf>,
 }
 
 /// Run the vectors at each corner in parallel; fail on any dout that differs from the reference model.
@@ -79,7 +81,21 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
     std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
     let fault = req.fault.as_deref().map(|f| sram::Fault::parse("plant-fault", f)).transpose()?;
-    let m = Macro::with_fault(&cfg, fault)?;
+    let post_layout = match &req.netlist {
+        Some(p) => Some(std::fs::read_to_string(p).map_err(|e| format!("netlist: {}: {e}", p.display()))?),
+        None => None,
+    };
+    if post_layout.is_some() && fault.is_some() {
+        return Err("--netlist and --plant-fault: the fault is planted in the schematic; use one".into());
+    }
+    let build_macro = || -> Result<Macro, String> {
+        let m = Macro::with_fault(&cfg, fault)?;
+        match &post_layout {
+            Some(text) => m.with_netlist(text),
+            None => Ok(m),
+        }
+    };
+    let m = build_macro()?;
     let (words, bits) = (m.interface.words, m.interface.word_bits);
     let ops = match &req.vectors {
         Some(p) => {
@@ -109,10 +125,11 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
             .iter()
             .enumerate()
             .map(|(i, c)| {
-                let (cfg, ops) = (&cfg, &ops);
+                let ops = &ops;
                 eprintln!("macro-vectors: {} {} of {n}: {} cycles at {}", m.interface.name, i + 1, ops.len(), c.label());
                 // Each thread builds its own macro (cell libraries are not shared across threads).
-                s.spawn(move || sram::bench::run_vectors(build, &Macro::with_fault(cfg, fault)?, c, ops, req.period_ps))
+                let build_macro = &build_macro;
+                s.spawn(move || sram::bench::run_vectors(build, &build_macro()?, c, ops, req.period_ps))
             })
             .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()

@@ -64,3 +64,21 @@ drc(full), Magic extraction + netgen with our cells flattened):
 
 64x64 mux 4 routes in 19 s (227.2 x 252.2 um); it has not been through DRC
 and LVS.
+
+## Post-layout vector test
+
+The layout labels the nets the vector bench probes with their schematic
+names: each array pin's met3 pad carries the macro-level net (`dl[g]`,
+`dlb[g]`, `wlin[r]`, ...), and each storage node the schematic's hierarchical
+name (`xarray.xbit_r<r>_c<c>.q`/`.qb`). The extracted netlist therefore
+answers to the same `.ic` lines and probes, and `attile-sram macro-vectors
+--netlist FILE` swaps the macro's subcircuit for it (same name, same ports in
+order, through the hygiene check).
+
+`make macro-vectors-pex` (8x8 mux 1, `tests/cases/macro/smoke_8x8.vec`, tt
+25 C 1.8 V, on the R+C netlist from `make macro-pex`: 12,935 capacitors and
+24,796 resistors): 0 mismatches against Icarus; read-path trip point 0.917 V,
+the line that must stay high fell to 1.418 V (margin 0.502 V), the line that
+must fall reached 0.004 V (margin 0.912 V). The schematic run at the same
+corner: 1.374 V and 0.000 V. It took 18.7 CPU-minutes (61 min wall on a
+machine loaded 30-80), so it is a sign-off target, not a CI stage.
