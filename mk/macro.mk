@@ -5,6 +5,7 @@
 #   make liberty                    + Liberty at the four standard corners, full tables (slow)
 #   make liberty-ci                 8x8, 2x2 tables, tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
+#   make macro-period-fault         the back-to-back minimum-period check must refuse a far too short clock
 #   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
 
 MACRO_ROWS ?= 16
@@ -13,7 +14,7 @@ MACRO_MUX ?= 2
 MACRO := $(BIN) --build $(BUILD) macro
 MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 
-.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-ci
+.PHONY: macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault macro-period-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
@@ -46,3 +47,12 @@ macro-vectors-fault: compiler
 	  echo "macro-vectors-fault: the swapped-sense fault was NOT caught"; exit 1; \
 	else grep -q "mismatches against Icarus" $(BUILD)/macro_fault.log && grep "dout" $(BUILD)/macro_fault.log | tail -3; \
 	  echo "macro-vectors-fault: caught"; fi
+
+# The back-to-back run that confirms the Liberty's minimum period must fail
+# at a clock of 0.2 + 0.2 ns (about a quarter of tt's min high + min low) on 8x8.
+macro-period-fault: compiler
+	@if $(BIN) --build $(BUILD) macro-period --rows 8 --cols 8 --mux 1 --corner tt:25:1.8 \
+	    --high-ns 0.2 --low-ns 0.2 --sample-ns 1.9 > $(BUILD)/macro_period_fault.log 2>&1; then \
+	  echo "macro-period-fault: a 0.4 ns clock was NOT refused"; exit 1; \
+	elif grep -A3 "fails back to back" $(BUILD)/macro_period_fault.log; then echo "macro-period-fault: refused"; \
+	else cat $(BUILD)/macro_period_fault.log; echo "macro-period-fault: failed for another reason"; exit 1; fi

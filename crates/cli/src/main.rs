@@ -167,6 +167,27 @@ enum Cmd {
         #[arg(long)]
         plant_fault: Option<String>,
     },
+    /// One back-to-back run of the macro at a given clock (the minimum-period
+    /// check of the Liberty characterization, without growing the period): fails on any wrong read or cell.
+    MacroPeriod {
+        #[arg(long, default_value_t = 8)]
+        rows: usize,
+        #[arg(long, default_value_t = 8)]
+        cols: usize,
+        #[arg(long, default_value_t = 1)]
+        mux: usize,
+        /// One corner, process[:temp C[:vdd V]].
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Clock high and low phases, ns.
+        #[arg(long)]
+        high_ns: f64,
+        #[arg(long)]
+        low_ns: f64,
+        /// dout is sampled this long after each read's rising edge, ns.
+        #[arg(long)]
+        sample_ns: f64,
+    },
     /// Transistor-level write/read pattern test on the corner words of an array.
     Pattern {
         #[arg(long, default_value_t = 8)]
@@ -224,6 +245,10 @@ fn main() -> ExitCode {
         Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault } => commands::macro_block::vectors(
             &cli.build,
             &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault },
+        ),
+        Cmd::MacroPeriod { rows, cols, mux, corner, high_ns, low_ns, sample_ns } => commands::macro_block::period(
+            &cli.build,
+            &commands::macro_block::PeriodRequest { rows, cols, mux, corner, timing: sram::liberty::BackToBack { high_ns, low_ns, sample_ns } },
         ),
         Cmd::Pattern { rows, cols, mux, corners, bounce, short, plant_fault, netlist, max_step_ps } => {
             tiler::Config::new(rows, cols, mux, None).and_then(|config| {

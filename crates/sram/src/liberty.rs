@@ -22,6 +22,7 @@
 //! The dout latches start at 0.
 
 use crate::bench::{cell_node, circuit, SimCorner};
+use crate::vectors::Op;
 use crate::{bus, Macro};
 use benches::Deck;
 use views::interface as pins;
@@ -100,12 +101,23 @@ fn pulse_alter(pin: &str, v1: f64, v2: f64, td: &str, tr_ns: f64, pw_ns: f64) ->
 
 /// The deck every test starts from: macro, supplies, a source per pin, loads, preset memory.
 fn base_deck(m: &Macro, c: &SimCorner, what: &str, load_pf: f64) -> Deck {
+    let mut d = frame(m, c, what, load_pf, &|_| "PULSE(0 0 0 0.1n 0.1n 100n 1000n)".into());
+    // Vectors made after an analysis live in its plot and vanish with the
+    // next one; declared first, they live in the const plot for the whole run.
+    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk", "tend", "lend", "lsettled", "ldrift", "lstop", "lmid", "lfrom"] {
+        d.control.push(format!("let {v} = 0"));
+    }
+    d
+}
+
+/// Macro, supplies, one source per input pin (`source` gives its value), loads, preset memory.
+fn frame(m: &Macro, c: &SimCorner, what: &str, load_pf: f64, source: &dyn Fn(&str) -> String) -> Deck {
     let mut d = Deck::new(&format!("{} liberty {what} at {}", m.interface.name, c.label()), &c.section, c.temp_c);
     d.circuit = circuit(m);
     d.bench.push(format!("Vvdd {} 0 {}", pins::VDD, c.vdd));
     d.bench.push(format!("Vvss {} 0 0", pins::VSS));
     for p in input_pins(m) {
-        d.bench.push(format!("{} {p} 0 PULSE(0 0 0 0.1n 0.1n 100n 1000n)", src(&p)));
+        d.bench.push(format!("{} {p} 0 {}", src(&p), source(&p)));
     }
     for j in 0..m.interface.word_bits {
         d.bench.push(format!("cload{j} {} 0 {load_pf}p", bus(pins::DOUT, j)));
@@ -116,11 +128,6 @@ fn base_deck(m: &Macro, c: &SimCorner, what: &str, load_pf: f64) -> Deck {
         .collect();
     for ch in latches.chunks(8) {
         d.bench.push(format!(".ic {}", ch.join(" ")));
-    }
-    // Vectors made after an analysis live in its plot and vanish with the
-    // next one; declared first, they live in the const plot for the whole run.
-    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk", "tend"] {
-        d.control.push(format!("let {v} = 0"));
     }
     d
 }
@@ -312,18 +319,21 @@ fn deck_period(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     let h = vdd / 2.0;
     let mut d = base_deck(m, c, "period", f.loads_pf[0]);
     let settle = format!("{}n", TE + HIGH + 2.0);
+    // Clock high x ns between the 50 % points: the pulse's flat top is x less one ramp.
+    let r = ramp(f.slews_ns[0]);
+    let high_clock = format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - r / 2.0);
+    let high_td = format!("x*1n - {r}n");
     // Minimum high, read: a1's ones must reach dout.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, false, false));
-    s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - ramp(f.slews_ns[0]) / 2.0, r = ramp(f.slews_ns[0])));
-    d.control.extend(bisect("high_read", 0.05, HIGH, f.steps + 1, "x*1n", &s, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
+    s.push(high_clock.clone());
+    d.control.extend(bisect("high_read", r, HIGH, f.steps + 1, &high_td, &s, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
     // Minimum high, write: 0 over a1's stored 1.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, true, false));
-    s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - ramp(f.slews_ns[0]) / 2.0, r = ramp(f.slews_ns[0])));
-    d.control.extend(bisect("high_write", 0.05, HIGH, f.steps + 1, "x*1n", &s, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
+    s.push(high_clock);
+    d.control.extend(bisect("high_write", r, HIGH, f.steps + 1, &high_td, &s, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
     // Minimum low: cycle 0 reads a1 (ones), cycle 1 writes ones into word 0
     // (full swing on br), cycle 2 reads a2 = a1|next (zeros, same column)
     // after a low phase of x ns; dout must fall and a2 must stay 0.
-    let r = ramp(f.slews_ns[0]);
     let mut s = vec![
         format!("let per = ({HIGH} + x)*1n"),
         format!("let mid0 = {TE}n + {HIGH}n + x*0.5n"),
@@ -395,22 +405,254 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     // point, drawing crowbar current.)
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
     d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} 1n 0.1n 0.1n 1n 1000n ]"));
-    // Settled by 9 ns at every corner (ss -40 C still draws 4x its leakage at 4 ns).
-    d.control.push(tran("10n"));
-    d.control.push("meas tran ileak avg i(vvdd) from=9n to=10n".into());
+    // The cold corners take several ns to settle (ss -40 C still draws 4x
+    // its leakage at 4 ns): the current is averaged over the last ns of the
+    // run only once it moved by at most LEAK_DRIFT from the ns before;
+    // otherwise the run is doubled, up to LEAK_LAST_NS.
+    d.control.push(format!("let lend = {LEAK_FIRST_NS}"));
+    d.control.push("let lsettled = 0".into());
+    d.control.push("let ldrift = 0".into());
+    d.control.push(format!("while lend <= {LEAK_LAST_NS}"));
+    d.control.push("let lstop = lend*1n".into());
+    d.control.push("let lmid = (lend - 1)*1n".into());
+    d.control.push("let lfrom = (lend - 2)*1n".into());
+    d.control.push(tran("$&lstop"));
+    d.control.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
+    d.control.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
+    d.control.push("let ldrift = abs(ileak - iprev)/abs(ileak)".into());
+    d.control.push(format!("if ldrift <= {LEAK_DRIFT}\n  let lsettled = 1\n  break\nend"));
+    d.control.push("let lend = 2*lend".into());
+    d.control.push("end".into());
     d.control.push(format!("let leak = abs(ileak)*{vdd}"));
     d.control.push("echo RESULT leak $&leak".into());
+    d.control.push("echo RESULT leak_settled $&lsettled".into());
+    d.control.push("echo RESULT leak_drift $&ldrift".into());
+    d.control.push("echo RESULT leak_end_ns $&lend".into());
     Ok(d)
 }
 
-/// Characterize one corner (four ngspice processes in parallel).
-pub fn characterize(build: &std::path::Path, cfg: &tiler::Config, corner: &LibCorner, f: &Form) -> Result<Characterization, String> {
+/// Leakage: first run length, longest run, ns, and the largest relative
+/// change of the supply current from one ns to the next that counts as settled.
+const LEAK_FIRST_NS: f64 = 10.0;
+const LEAK_LAST_NS: f64 = 80.0;
+const LEAK_DRIFT: f64 = 0.03;
+
+/// Growth of the clock period per failed back-to-back run, and the most
+/// growth tried before the characterization gives up.
+const PERIOD_GROWTH: f64 = 0.05;
+const PERIOD_GROWTH_STEPS: usize = 20;
+
+/// The back-to-back sequence on two words of the same columns: A = word 0
+/// (preset zeros), B = a1 (preset ones). Every read of A or B follows a
+/// write of the opposite data into the same columns, so the bitlines and
+/// data lines recover from a full swing within one low phase; two pairs of
+/// reads run back to back with opposite data; the last cycle is idle.
+fn back_to_back_ops(m: &Macro, p: &Plan) -> Vec<Op> {
+    let w = m.interface.word_bits;
+    let mask = if w >= 64 { u64::MAX } else { (1u64 << w) - 1 };
+    let (pat, inv) = (0x5555_5555_5555_5555 & mask, 0xaaaa_aaaa_aaaa_aaaa & mask);
+    let (a, b) = (0, p.a1 as u64);
+    let wr = |addr, din| Op { ce: true, we: true, addr, din };
+    let rd = |addr| Op { ce: true, we: false, addr, din: 0 };
+    vec![wr(a, pat), rd(b), wr(b, inv), rd(a), rd(b), wr(a, inv), wr(b, pat), rd(a), rd(b), Op { ce: false, we: false, addr: 0, din: 0 }]
+}
+
+/// Memory after `ops` from the preset state, and the word each read must show.
+fn back_to_back_expected(m: &Macro, ops: &[Op]) -> (Vec<u64>, Vec<(usize, u64)>) {
+    let w = m.interface.word_bits;
+    let ones = if w >= 64 { u64::MAX } else { (1u64 << w) - 1 };
+    let mut mem: Vec<u64> = (0..m.interface.words).map(|a| if word_is_ones(a) { ones } else { 0 }).collect();
+    let mut reads = vec![];
+    for (i, o) in ops.iter().enumerate() {
+        match (o.ce, o.we) {
+            (true, true) => mem[o.addr as usize] = o.din,
+            (true, false) => reads.push((i, mem[o.addr as usize])),
+            _ => {}
+        }
+    }
+    (mem, reads)
+}
+
+/// A clean logic level (below 20 % or above 80 % of the supply), else `None`.
+fn logic_level(v: f64, vdd: f64) -> Option<bool> {
+    if v > 0.8 * vdd {
+        Some(true)
+    } else if v < 0.2 * vdd {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// Everything wrong in a back-to-back run: `reads` = (cycle, expected word,
+/// dout volts by bit), `cells` = (word, bit, expected, volts of `q`).
+fn back_to_back_failures(reads: &[(usize, u64, Vec<f64>)], cells: &[(usize, usize, bool, f64)], vdd: f64) -> Vec<String> {
+    let mut bad = vec![];
+    for (cycle, want, volts) in reads {
+        for (j, &v) in volts.iter().enumerate() {
+            let want_bit = want >> j & 1 == 1;
+            if logic_level(v, vdd) != Some(want_bit) {
+                bad.push(format!("read in cycle {cycle}: dout[{j}] = {v:.3} V, want {}", want_bit as u8));
+            }
+        }
+    }
+    for &(word, bit, want, v) in cells {
+        if logic_level(v, vdd) != Some(want) {
+            bad.push(format!("word {word} bit {bit}: cell q = {v:.3} V at the end, want {}", want as u8));
+        }
+    }
+    bad
+}
+
+/// Timing of one back-to-back run, ns: clock high and low phases (period =
+/// their sum) and when, after each read's rising edge, dout is sampled.
+#[derive(Clone, Copy, Debug)]
+pub struct BackToBack {
+    pub high_ns: f64,
+    pub low_ns: f64,
+    pub sample_ns: f64,
+}
+
+/// Run the back-to-back sequence once; returns what went wrong (empty = pass).
+pub fn back_to_back(build: &std::path::Path, m: &Macro, c: &SimCorner, f: &Form, t: BackToBack, run_name: &str) -> Result<Vec<String>, String> {
+    let p = Plan::new(m)?;
+    let ps = |ns: f64| (ns * 1000.0).round() as i64;
+    let (high, low, per, r) = (ps(t.high_ns), ps(t.low_ns), ps(t.high_ns + t.low_ns), ps(ramp(f.slews_ns[0])));
+    if high <= r || low <= r {
+        return Err(format!("back-to-back: clock high {} ns / low {} ns must exceed the clock ramp {} ns", t.high_ns, t.low_ns, r as f64 / 1000.0));
+    }
+    if !(t.sample_ns > 0.0) {
+        return Err(format!("back-to-back: sample time {} ns must be positive", t.sample_ns));
+    }
+    let ops = back_to_back_ops(m, &p);
+    let (mem, reads) = back_to_back_expected(m, &ops);
+    let vdd = c.vdd;
+    // Rising edge i at te + i*per; inputs change half a low phase before it.
+    let te = ps(TE);
+    let waves = crate::bench::waves(m, &ops);
+    let source = |pin: &str| -> String {
+        if pin == pins::CLK {
+            return format!("PULSE(0 {vdd} {}p {r}p {r}p {}p {per}p)", te - r / 2, high - r);
+        }
+        let wave = waves.iter().find(|w| w.pin == pin).expect("a wave per input pin");
+        crate::bench::pwl(&wave.levels, per, te - low / 2, r, vdd)
+    };
+    let mut d = frame(m, c, "back-to-back period", f.loads_pf[0], &source);
+    let sample = ps(t.sample_ns);
+    let n = ops.len() as i64;
+    let stop = (te + (n - 1) * per + sample).max(te + n * per) + 200;
+    d.control.push(tran(&format!("{stop}p")));
+    let dout_key = |i: usize, j: usize| format!("b2b_dout_{i}_{j}");
+    for &(i, _) in &reads {
+        for j in 0..m.interface.word_bits {
+            let k = dout_key(i, j);
+            d.control.push(format!("meas tran {k} find v({}) at={}p", bus(pins::DOUT, j), te + i as i64 * per + sample));
+            d.control.push(format!("echo RESULT {k} $&{k}"));
+        }
+    }
+    let cfg = &m.config;
+    let cell_key = |w: usize, g: usize| format!("b2b_q_{w}_{g}");
+    for w in 0..m.interface.words {
+        for g in 0..m.interface.word_bits {
+            let k = cell_key(w, g);
+            let node = cell_node(w / cfg.mux, cfg.column(g, w % cfg.mux), "q");
+            d.control.push(format!("meas tran {k} find v({node}) at={}p", stop - 50));
+            d.control.push(format!("echo RESULT {k} $&{k}"));
+        }
+    }
+    let run = d.run(build, run_name, &m.library)?;
+    let g = |k: String| run.get(&k).map_err(|e| e.to_string());
+    let mut read_volts = vec![];
+    for &(i, want) in &reads {
+        let volts = (0..m.interface.word_bits).map(|j| g(dout_key(i, j))).collect::<Result<Vec<f64>, String>>()?;
+        read_volts.push((i, want, volts));
+    }
+    let mut cells = vec![];
+    for (w, &word) in mem.iter().enumerate() {
+        for b in 0..m.interface.word_bits {
+            cells.push((w, b, word >> b & 1 == 1, g(cell_key(w, b))?));
+        }
+    }
+    Ok(back_to_back_failures(&read_volts, &cells, vdd))
+}
+
+/// The confirmed minimum period, ns, and how many growth steps it took.
+#[derive(Clone, Copy, Debug)]
+pub struct ConfirmedPeriod {
+    pub period_ns: f64,
+    pub grown_steps: usize,
+}
+
+/// Run back to back at `high` + `low`; while it fails, grow both phases by
+/// [`PERIOD_GROWTH`] and run again.
+pub fn confirm_period(build: &std::path::Path, m: &Macro, c: &SimCorner, f: &Form, first: BackToBack, tag: &str) -> Result<ConfirmedPeriod, String> {
+    let sum = first.high_ns + first.low_ns;
+    let mut last = vec![];
+    for k in 0..=PERIOD_GROWTH_STEPS {
+        let scale = (1.0 + PERIOD_GROWTH).powi(k as i32);
+        let t = BackToBack { high_ns: first.high_ns * scale, low_ns: first.low_ns * scale, ..first };
+        let name = format!("macro/{}/liberty_{tag}_back_to_back_{k}", m.interface.name);
+        let bad = back_to_back(build, m, c, f, t, &name)?;
+        let period = t.high_ns + t.low_ns;
+        if bad.is_empty() {
+            eprintln!(
+                "liberty: {tag} back-to-back run passes at {period:.3} ns; min high + min low = {sum:.3} ns ({:+.1} %)",
+                100.0 * (period / sum - 1.0)
+            );
+            return Ok(ConfirmedPeriod { period_ns: period, grown_steps: k });
+        }
+        eprintln!("liberty: {tag} back-to-back run fails at {period:.3} ns ({} errors, first: {}); growing the period {:.0} %", bad.len(), bad[0], 100.0 * PERIOD_GROWTH);
+        last = bad;
+    }
+    Err(format!(
+        "liberty {tag}: the back-to-back run still fails at {:.3} ns ({}x min high + min low): {}",
+        sum * (1.0 + PERIOD_GROWTH).powi(PERIOD_GROWTH_STEPS as i32),
+        ((1.0 + PERIOD_GROWTH).powi(PERIOD_GROWTH_STEPS as i32) * 100.0).round() / 100.0,
+        last.join("; ")
+    ))
+}
+
+/// A bisection's answer, ns; one whose upper bound failed has none.
+fn bisected(r: &ngspice::Run, k: &str, tag: &str) -> Result<f64, String> {
+    let g = |k: &str| r.get(k).map_err(|e| e.to_string());
+    if g(&format!("{k}_ok"))? != 1.0 {
+        return Err(format!("liberty {tag}: {k} fails even at the bisection's upper bound (see {})", r.dir.display()));
+    }
+    g(k)
+}
+
+/// Minimum clock high (read and write) and low, ns.
+fn clock_phases(period: &ngspice::Run, tag: &str) -> Result<(f64, f64), String> {
+    let high = bisected(period, "high_read", tag)?.max(bisected(period, "high_write", tag)?);
+    Ok((high, bisected(period, "low", tag)?))
+}
+
+/// The first back-to-back run: min high + min low, dout sampled at 110 % of
+/// the slower clk->dout at the first slew and load (the constraints' push-out).
+fn back_to_back_timing(delay: &ngspice::Run, period: &ngspice::Run, tag: &str) -> Result<BackToBack, String> {
+    let (high_ns, low_ns) = clock_phases(period, tag)?;
+    let g = |k: &str| delay.get(k).map(|v| v * 1e9).map_err(|e| e.to_string());
+    Ok(BackToBack { high_ns, low_ns, sample_ns: 1.1 * g("dr_0_0")?.max(g("df_0_0")?) })
+}
+
+/// Characterize one corner (four ngspice processes in parallel, then the
+/// back-to-back run at the minimum period beside the slower two). `area_um2`
+/// comes from the macro's layout; `None` when there is none.
+pub fn characterize(
+    build: &std::path::Path,
+    cfg: &tiler::Config,
+    corner: &LibCorner,
+    f: &Form,
+    area_um2: Option<f64>,
+) -> Result<Characterization, String> {
     let c = SimCorner::from_lib(corner);
     let tag = corner.suffix();
     type Builder = fn(&Macro, &SimCorner, &Form) -> Result<Deck, String>;
     let parts: [(&str, Builder); 4] = [("delay", deck_delay), ("read", deck_read), ("write", deck_write), ("period", deck_period)];
-    let runs: Vec<Result<ngspice::Run, String>> = std::thread::scope(|s| {
-        let hs: Vec<_> = parts
+    type Joined = Result<ngspice::Run, String>;
+    let join = |h: std::thread::ScopedJoinHandle<'_, Joined>| h.join().unwrap_or_else(|_| Err("panicked".into()));
+    let (runs, confirmed): (Vec<Joined>, Result<ConfirmedPeriod, String>) = std::thread::scope(|s| {
+        let mut hs: Vec<_> = parts
             .iter()
             .map(|(what, build_deck)| {
                 let c = &c;
@@ -425,22 +667,33 @@ pub fn characterize(build: &std::path::Path, cfg: &tiler::Config, corner: &LibCo
                 })
             })
             .collect();
-        hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()
+        // The back-to-back run needs the delay and the clock phases only:
+        // it runs while the read and write constraints are still bisecting.
+        let period = join(hs.pop().expect("period"));
+        let delay = join(hs.remove(0));
+        let confirmed = match (&delay, &period) {
+            (Ok(d), Ok(p)) => {
+                let t = std::time::Instant::now();
+                let r = Macro::new(cfg).and_then(|m| confirm_period(build, &m, &c, f, back_to_back_timing(d, p, &tag)?, &tag));
+                eprintln!("liberty: {tag} back-to-back done in {:.0} s", t.elapsed().as_secs_f64());
+                r
+            }
+            _ => Err("not run (delay or period failed)".into()),
+        };
+        let mut runs = vec![delay];
+        runs.extend(hs.into_iter().map(join));
+        runs.push(period);
+        (runs, confirmed)
     });
     let mut rs = vec![];
     for (r, (what, _)) in runs.into_iter().zip(parts) {
         rs.push(r.map_err(|e| format!("liberty {tag} {what}: {e}"))?);
     }
+    let confirmed = confirmed.map_err(|e| format!("liberty {tag} minimum period: {e}"))?;
     let (delay, read, write, period) = (&rs[0], &rs[1], &rs[2], &rs[3]);
     let g = |r: &ngspice::Run, k: &str| r.get(k).map_err(|e| e.to_string());
     let ns = |r: &ngspice::Run, k: &str| g(r, k).map(|v| v * 1e9);
-    // A bisection whose upper bound failed has no answer.
-    let bound = |r: &ngspice::Run, k: &str| -> Result<f64, String> {
-        if g(r, &format!("{k}_ok"))? != 1.0 {
-            return Err(format!("liberty {tag}: {k} fails even at the bisection's upper bound (see {})", r.dir.display()));
-        }
-        g(r, k)
-    };
+    let bound = |r: &ngspice::Run, k: &str| bisected(r, k, &tag);
     let table = |q: &str| -> Result<Table2, String> {
         let mut values = vec![];
         for i in 0..f.slews_ns.len() {
@@ -460,8 +713,16 @@ pub fn characterize(build: &std::path::Path, cfg: &tiler::Config, corner: &LibCo
         }
         Ok(c)
     };
-    let high = bound(period, "high_read")?.max(bound(period, "high_write")?);
-    let low = bound(period, "low")?;
+    let (high, low) = clock_phases(period, &tag)?;
+    if g(delay, "leak_settled")? != 1.0 {
+        return Err(format!(
+            "liberty {tag}: leakage still moving {:.1} % per ns at {LEAK_LAST_NS} ns (limit {:.0} %; see {})",
+            100.0 * g(delay, "leak_drift")?,
+            100.0 * LEAK_DRIFT,
+            delay.dir.display()
+        ));
+    }
+    let leak_end = g(delay, "leak_end_ns")?;
     let pf = |k: &str| g(delay, k).map(|v| v * 1e12);
     let ch = Characterization {
         corner: corner.clone(),
@@ -480,12 +741,13 @@ pub fn characterize(build: &std::path::Path, cfg: &tiler::Config, corner: &LibCo
         cap_din_pf: pf("cap_din")?,
         cap_ce_pf: pf("cap_ce")?,
         cap_we_pf: pf("cap_we")?,
-        min_period_ns: high + low,
+        min_period_ns: confirmed.period_ns,
         min_pulse_high_ns: high,
         min_pulse_low_ns: low,
         leakage_nw: g(delay, "leak")? * 1e9,
-        // No layout of the periphery yet: no area is claimed.
-        area_um2: 0.0,
+        leakage_window_ns: (leak_end - 1.0, leak_end),
+        leakage_drift: g(delay, "leak_drift")?,
+        area_um2,
     };
     ch.check_monotonic()?;
     Ok(ch)
@@ -493,7 +755,14 @@ pub fn characterize(build: &std::path::Path, cfg: &tiler::Config, corner: &LibCo
 
 /// Every standard corner in parallel; returns (corner, Liberty text).
 /// `only` names a subset by suffix (`tt_025C_1v80`, ...); empty means all.
-pub fn characterize_all(build: &std::path::Path, m: &Macro, f: &Form, only: &[String]) -> Result<Vec<(LibCorner, String)>, String> {
+/// `area_um2`: the macro's layout area, `None` (written as 0) when there is no layout.
+pub fn characterize_all(
+    build: &std::path::Path,
+    m: &Macro,
+    f: &Form,
+    only: &[String],
+    area_um2: Option<f64>,
+) -> Result<Vec<(LibCorner, String)>, String> {
     let all = LibCorner::standard();
     for o in only {
         if !all.iter().any(|c| &c.suffix() == o) {
@@ -510,7 +779,7 @@ pub fn characterize_all(build: &std::path::Path, m: &Macro, f: &Form, only: &[St
             .enumerate()
             .map(|(i, c)| {
                 eprintln!("liberty: {} corner {} of {n}: {} ({} slews x {} loads)", m.interface.name, i + 1, c.suffix(), f.slews_ns.len(), f.loads_pf.len());
-                s.spawn(move || characterize(build, cfg, c, f))
+                s.spawn(move || characterize(build, cfg, c, f, area_um2))
             })
             .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()
@@ -547,4 +816,53 @@ pub fn summary(ch: &Characterization) -> String {
         ch.cap_addr_pf,
         ch.cap_din_pf
     )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn macro_8x8() -> Macro {
+        Macro::new(&tiler::Config::new(8, 8, 2, None).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn back_to_back_reads_follow_opposite_writes_in_the_same_columns() {
+        let m = macro_8x8();
+        let p = Plan::new(&m).unwrap();
+        let ops = back_to_back_ops(&m, &p);
+        let (_, reads) = back_to_back_expected(&m, &ops);
+        let mask = (1u64 << m.interface.word_bits) - 1;
+        let mut after_opposite_write = 0;
+        let mut back_to_back_flips = 0;
+        for &(i, want) in &reads {
+            let prev = ops[i - 1];
+            let same_way = prev.addr as usize % m.config.mux == ops[i].addr as usize % m.config.mux;
+            if prev.ce && prev.we && prev.addr != ops[i].addr && same_way && prev.din == !want & mask {
+                after_opposite_write += 1;
+            }
+            if let Some(&(_, before)) = reads.iter().find(|(j, _)| *j == i - 1) {
+                if before == !want & mask {
+                    back_to_back_flips += 1;
+                }
+            }
+        }
+        assert_eq!(after_opposite_write, 2, "{ops:?}");
+        assert_eq!(back_to_back_flips, 2, "{ops:?}");
+    }
+
+    #[test]
+    fn back_to_back_judge_refuses_a_wrong_or_unclean_level() {
+        let vdd = 1.8;
+        let good_reads = vec![(1, 0b01, vec![1.79, 0.01]), (3, 0b10, vec![0.0, 1.8])];
+        let good_cells = vec![(0, 0, true, 1.8), (0, 1, false, 0.0)];
+        assert!(back_to_back_failures(&good_reads, &good_cells, vdd).is_empty());
+        let slow = vec![(1, 0b01, vec![0.9, 0.01])];
+        let bad = back_to_back_failures(&slow, &good_cells, vdd);
+        assert_eq!(bad.len(), 1);
+        assert!(bad[0].contains("cycle 1: dout[0]"), "{bad:?}");
+        let flipped = vec![(2, 1, true, 0.1)];
+        let bad = back_to_back_failures(&good_reads, &flipped, vdd);
+        assert!(bad.len() == 1 && bad[0].contains("word 2 bit 1"), "{bad:?}");
+    }
 }

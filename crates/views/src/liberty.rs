@@ -74,11 +74,17 @@ pub struct Characterization {
     pub cap_din_pf: f64,
     pub cap_ce_pf: f64,
     pub cap_we_pf: f64,
+    /// Confirmed by a back-to-back run at this period (>= high + low).
     pub min_period_ns: f64,
     pub min_pulse_high_ns: f64,
     pub min_pulse_low_ns: f64,
     pub leakage_nw: f64,
-    pub area_um2: f64,
+    /// Averaging window of the leakage (ns after the start of the run) and
+    /// the relative change of the current from the ns before it.
+    pub leakage_window_ns: (f64, f64),
+    pub leakage_drift: f64,
+    /// From the macro's layout; `None` (written as `area : 0`) when the caller has no layout.
+    pub area_um2: Option<f64>,
 }
 
 impl Characterization {
@@ -132,6 +138,21 @@ pub fn lib_name(m: &MacroInterface, c: &LibCorner) -> String {
     format!("{}__{}", m.name, c.suffix())
 }
 
+/// Where the minimum period came from: the bisected high + low, and the
+/// back-to-back run that confirmed it.
+fn period_note(ch: &Characterization) -> String {
+    let sum = ch.min_pulse_high_ns + ch.min_pulse_low_ns;
+    if ch.min_period_ns > sum * (1.0 + 1e-6) {
+        format!(
+            "{:.3} ns, confirmed by back-to-back reads and writes; min high + min low ({sum:.3} ns) failed that run (+{:.1} %).",
+            ch.min_period_ns,
+            100.0 * (ch.min_period_ns / sum - 1.0)
+        )
+    } else {
+        format!("{:.3} ns = min high + min low, confirmed by back-to-back reads and writes at that period.", ch.min_period_ns)
+    }
+}
+
 pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
     let lib = lib_name(m, &ch.corner);
     let a = m.addr_bits();
@@ -141,7 +162,11 @@ pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
     let mut o = String::new();
     let _ = write!(
         o,
-        r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled netlist. */
+        r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled netlist.
+   minimum_period: {period_note}
+   cell_leakage_power: supply current averaged {lw0}-{lw1} ns into the run (clock low, chip disabled),
+     {drift:.1} % change from the ns before.
+   area: {area_note} */
 library ({lib}) {{
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -189,7 +214,15 @@ library ({lib}) {{
         am1 = a - 1,
         wm1 = w - 1,
         name = m.name,
-        area = ch.area_um2,
+        area = ch.area_um2.unwrap_or(0.0),
+        area_note = match ch.area_um2 {
+            Some(_) => "from the macro's layout (um^2).",
+            None => "no layout given, so 0 (no figure claimed).",
+        },
+        period_note = period_note(ch),
+        lw0 = ch.leakage_window_ns.0,
+        lw1 = ch.leakage_window_ns.1,
+        drift = 100.0 * ch.leakage_drift,
         leak = ch.leakage_nw,
         cclk = ch.cap_clk_pf,
         phigh = list(&vec![ch.min_pulse_high_ns; ch.slews_ns.len()]),

@@ -34,7 +34,9 @@ fn sample(m: &MacroInterface) -> (String, Characterization) {
         min_pulse_high_ns: 1.5,
         min_pulse_low_ns: 1.5,
         leakage_nw: 120.0,
-        area_um2: 2500.0,
+        leakage_window_ns: (9.0, 10.0),
+        leakage_drift: 0.01,
+        area_um2: Some(2500.0),
     };
     (write(m, &ch), ch)
 }
@@ -77,4 +79,20 @@ fn opensta_times_a_path_through_the_macro() {
     assert!(arrival(&heavy) > arrival(&light), "light:\n{light}\nheavy:\n{heavy}");
     let setup = sta(&dir, &format!("{base}report_checks -to [get_pins u_mem/din[3]] -format end\n"));
     assert!(setup.contains("u_mem/din[3]"), "{setup}");
+}
+
+#[test]
+fn header_states_where_area_period_and_leakage_come_from() {
+    let m = MacroInterface::new("attile_sram_8x8_m1", 8, 8, 1).unwrap();
+    let (lib, mut ch) = sample(&m);
+    assert!(lib.contains("area : 2500.000;"), "{lib}");
+    assert!(lib.contains("area: from the macro's layout"), "{lib}");
+    assert!(lib.contains("averaged 9-10 ns"), "{lib}");
+    // high + low = 3.0 ns, the period 4.0 ns: the sum failed back to back.
+    assert!(lib.contains("(3.000 ns) failed that run (+33.3 %)"), "{lib}");
+    ch.area_um2 = None;
+    ch.min_period_ns = 3.0;
+    let lib = write(&m, &ch);
+    assert!(lib.contains("area : 0.000;") && lib.contains("no layout given"), "{lib}");
+    assert!(lib.contains("3.000 ns = min high + min low, confirmed"), "{lib}");
 }

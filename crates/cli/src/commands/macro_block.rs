@@ -8,6 +8,9 @@ use sram::bench::SimCorner;
 use sram::Macro;
 use std::path::{Path, PathBuf};
 
+/// The macro has no layout yet: the Liberty claims no area until one is passed here.
+const MACRO_AREA_UM2: Option<f64> = None;
+
 pub struct Request {
     pub rows: usize,
     pub cols: usize,
@@ -28,7 +31,7 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
     if req.liberty {
         let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
-        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners)? {
+        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners, MACRO_AREA_UM2)? {
             let lib = views::liberty::lib_name(&m.interface, &corner);
             // The consumer reads it before it lands.
             let dir = build.join("sta").join(&lib);
@@ -134,5 +137,30 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
         Ok(())
     } else {
         Err(format!("macro vectors failed:\n  {}", failed.join("\n  ")))
+    }
+}
+
+pub struct PeriodRequest {
+    pub rows: usize,
+    pub cols: usize,
+    pub mux: usize,
+    pub corner: String,
+    pub timing: sram::liberty::BackToBack,
+}
+
+/// One back-to-back run at the requested clock; an error lists every wrong read and cell.
+pub fn period(build: &Path, req: &PeriodRequest) -> Result<(), String> {
+    let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
+    let m = Macro::new(&cfg)?;
+    let c = SimCorner::parse(&req.corner)?;
+    let t = req.timing;
+    let name = format!("macro/{}/period_{}_{:.0}ps", m.interface.name, c.label(), 1000.0 * (t.high_ns + t.low_ns));
+    let bad = sram::liberty::back_to_back(build, &m, &c, &sram::liberty::Form::short(), t, &name)?;
+    let period = t.high_ns + t.low_ns;
+    if bad.is_empty() {
+        eprintln!("macro-period: {} at {}: every read and cell right back to back at {period:.3} ns", m.interface.name, c.label());
+        Ok(())
+    } else {
+        Err(format!("macro-period: {} at {} fails back to back at {period:.3} ns:\n  {}", m.interface.name, c.label(), bad.join("\n  ")))
     }
 }
