@@ -7,15 +7,20 @@
 //! - `delay`: clk->dout rise/fall delay and dout 20-80 % transition over clock
 //!   slew x dout load (a read of a 1-word then a 0-word), input pin
 //!   capacitances (charge drawn from each pin's source over a full swing),
-//!   leakage (supply current x VDD, clock low, chip disabled, from a transient).
+//!   leakage (supply current x VDD, clock low, chip disabled, from a transient
+//!   long enough that the current has settled).
 //! - `read`: setup and hold of `addr` and `ce`, bisected per pin slew; pass =
 //!   dout reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
 //! - `write`: setup and hold of `din` and `we`; pass = the addressed cell has
 //!   flipped within 110 % of its nominal write time.
 //! - `period`: minimum clock high (a read and a write must both complete),
 //!   minimum clock low (precharge after a full-swing write, then a read of
-//!   the opposite data must be right and disturb nothing); the minimum period
-//!   is their sum.
+//!   the opposite data must be right and disturb nothing).
+//!
+//! Then, beside `read` and `write`, a back-to-back run at min high + min low
+//! (reads right after writes of the opposite data in the same columns) must
+//! read every word right and leave every cell right; the period grows until it
+//! does, and the Liberty carries the period that passed.
 //!
 //! Memory is preset by `.ic`: a word holds all ones when its address has odd
 //! parity, else all zeros, so flipping one address bit flips the data read.
