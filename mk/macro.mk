@@ -51,7 +51,7 @@ macro-vectors-fault: compiler
 # The back-to-back run that confirms the Liberty's minimum period must fail
 # at a clock of 0.2 + 0.2 ns (about a quarter of tt's min high + min low) on 8x8.
 macro-period-fault: compiler
-	@if $(BIN) --build $(BUILD) macro-period --rows 8 --cols 8 --mux 1 --corner tt:25:1.8 \
+	@mkdir -p $(BUILD); if $(BIN) --build $(BUILD) macro-period --rows 8 --cols 8 --mux 1 --corner tt:25:1.8 \
 	    --high-ns 0.2 --low-ns 0.2 --sample-ns 1.9 > $(BUILD)/macro_period_fault.log 2>&1; then \
 	  echo "macro-period-fault: a 0.4 ns clock was NOT refused"; exit 1; \
 	elif grep -A3 "fails back to back" $(BUILD)/macro_period_fault.log; then echo "macro-period-fault: refused"; \

@@ -38,7 +38,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `crates/tiler` | array configuration (rows, cols powers of two 2..64; mux 1, 2 or 4; cols divisible by mux), floorplan of named slots, array schematic; every net named (`wl[r]`, `bl[c]`, `br[c]`, `sel[s]`, `dl[g]`, ...) |
 | `crates/benches/src/pattern`, `mk/pattern.mk` | `make compile ROWS= COLS= MUX=`, `make pattern` (corner-word write/read transient, 8x8 and 16x16 at tt/ss/ff, flat and 150 mV bounce), `make pattern-ci`, `make pattern-faults`, `make perf` |
 | `tests/cases` | hand-written inputs the tests use |
-| `crates/sram`, `crates/cells/src/{dff,logic,ctrl,read_out}`, `mk/macro.mk` | the synchronous 1RW macro (registers, decoders, clock-edge timing, full-swing read path around the tiler's array): `make macro` (`.spice` + `.v`), `make liberty` / `make liberty-ci` (ngspice per corner, read by OpenSTA), `make macro-vectors` / `macro-vectors-ci` (vector file at transistor level vs Icarus), `make macro-vectors-fault`; see `docs/macro.md` |
+| `crates/sram`, `crates/cells/src/{dff,logic,ctrl,read_out}`, `mk/macro.mk` | the synchronous 1RW macro (registers, decoders, clock-edge timing, full-swing read path around the tiler's array): `make macro` (`.spice` + `.v`), `make liberty` / `make liberty-ci` (ngspice per corner, read by OpenSTA), `make macro-vectors` / `macro-vectors-ci` (vector file at transistor level vs Icarus), `make macro-vectors-fault`, `make macro-period-fault` (the back-to-back minimum-period check must refuse a 0.4 ns clock); see `docs/macro.md` |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
 | `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
 | `crates/tiler/src/{layout,taprule}.rs`, `scripts/signoff`, `mk/signoff.mk` | the block's layout and its latch-up tap rule; `make signoff`, `make signoff-ci`, `make fault-no-taps` |

@@ -54,9 +54,9 @@ positive. Figures: see "Measured".
 - `make macro-vectors`: a generated pattern (every word written and read back,
   idle cycles with ignored writes, inverse data at the corner words) on 8x8
   mux 1 and 2 and 16x16 mux 2 at the three corners.
-- `make liberty-ci` (CI): 8x8, 2 slews x 2 loads, four corners in parallel
-  (four ngspice processes per corner: delay, read constraints, write
-  constraints, period). `check_monotonic` must pass and OpenSTA must read each
+- `make liberty-ci` (CI): 8x8, 2 slews x 2 loads, tt (four ngspice processes:
+  delay, read constraints, write constraints, period; then the back-to-back
+  period run beside read and write). `check_monotonic` must pass and OpenSTA must read each
   file, link it in a wrapper, report clk -> `u_mem/dout[0]` with the arrival
   growing with load, and a setup check at `u_mem/din[0]`.
 - `make liberty`: the full form (4 x 4 tables, finer bisection) on the default macro.
@@ -74,15 +74,43 @@ read data.
   reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
 - setup / hold of `din[0]` and `we`: pass = the addressed cell has flipped
   within 110 % of the nominal clock-to-cell write time.
-- minimum clock high: the larger of the bisected high times at which a read
-  still reaches dout and a write still flips the cell.
+- minimum clock high: the larger of the bisected high times (between the
+  clock's 50 % points) at which a read still reaches dout and a write still
+  flips the cell. (Before this change the bisected figure was the pulse's
+  flat top, one clock ramp, 0.083 ns at 0.05 ns slew, short of the 50 %
+  width; the older figures under "Measured" carry that error.)
 - minimum clock low: read ones, write ones into word 0 (full swing on `br`),
   read a zero word of the same column after a low phase of x; dout must fall
   and that word must stay 0.
-- minimum period = minimum high + minimum low.
+- minimum period: confirmed by a back-to-back run (`back_to_back` in
+  `crates/sram/src/liberty.rs`) with the clock high for the minimum high and
+  low for the minimum low, inputs changing half a low phase before each edge,
+  ten cycles on word 0 (A) and word `1 << (addr bits - 1)` (B), same columns:
+  write A 55.., read B (preset ones), write B aa.., read A, read B, write A
+  aa.., write B 55.., read A, read B, idle. Reads 3 and 7 follow a write of
+  the opposite data into the same columns (bitline and data-line recovery in
+  one low phase); reads 3-4 and 7-8 are back to back with opposite data.
+  Each read's dout is sampled at 110 % of the slower clk->dout (first slew and
+  load) after its edge, every bit must be a clean level (< 20 % or > 80 % of
+  VDD) and equal to the word; at the end every cell of the array must hold
+  what was written (or its preset). If anything fails, both phases grow 5 %
+  and the run repeats (up to 20 times, then the characterization fails). The
+  Liberty's `minimum_period` is the period that passed; its header comment
+  and the log (`liberty: <corner> back-to-back run passes at ... ns; min high
+  + min low = ... ns (+x %)`) give the difference from high + low. The run
+  starts once the delay and period decks are done, beside the read and write
+  decks.
+  `attile-sram macro-period --high-ns H --low-ns L --sample-ns S` runs it once
+  at a given clock; `make macro-period-fault` runs it at 0.2 + 0.2 ns on 8x8
+  at tt, where it must fail (not part of `macro-ci`).
 - pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
-- leakage: VDD x supply current at DC, clock low, chip disabled.
-- area: no periphery layout yet, so `area : 0` (no figure is claimed).
+- leakage: VDD x supply current, clock low, chip disabled, after one clock
+  pulse, averaged over the last ns of a 10 ns transient, accepted only when it
+  differs by at most 3 % from the average over the ns before; otherwise the
+  run doubles (20, 40, 80 ns) and the characterization fails if the current
+  still moves at 80 ns. The Liberty header states the window and the drift.
+- area: passed in by the caller from the macro's layout; there is none yet,
+  so `area : 0` and the header says no figure is claimed.
 
 ## Measured
 
@@ -104,33 +132,61 @@ The line that must stay high droops by up to 0.43 V at tt (8x8); the trip
 point is still 0.46 V below it. Where that droop comes from (coupling through
 the equalizer at the clock edge is the first suspect) is not yet analysed.
 
-Liberty, `make liberty-ci` (8x8 mux 1, clock slew 0.05 ns, dout load 5 fF for
-the headline delay; 2 x 2 tables in the files), 22 min wall on a machine
-shared with other jobs (load 20-30; 16 ngspice processes), all four files read
-by OpenSTA with a path clk -> u_mem/dout[0], arrival growing with load, and a
-setup check at u_mem/din[0]:
+Liberty, `make liberty-ci` (8x8 mux 1, tt only, clock slew 0.05 ns, dout
+load 5 fF for the headline delay; 2 x 2 tables in the file), after the
+changes above (min high 50-50 %, back-to-back period, settled leakage): 39 min
+wall on a machine shared with other jobs (load 75-95 on 8 cores; 4 ngspice
+processes + the back-to-back run). OpenSTA read the file, timed clk ->
+u_mem/dout[0] (1.683 ns with 1 ns input delay at 5 fF), arrival growing with
+load, and a setup check at u_mem/din[0]:
 
-| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low / period | leakage | pin cap clk / addr / din |
+| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low | min high + low | confirmed period (back to back) | leakage (window, drift) | pin cap clk / addr / din |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.697 / 1.287 ns | -0.125 / -0.100 / -0.125 / -0.125 ns | 0.125 / 0.150 / 0.125 / 0.125 ns | 0.757 / 0.787 ns | 1.544 ns | 1.544 ns (passed at the first run, +0 %) | 59.0 nW (9-10 ns, 1.4 %) | 1.6 / 0.6 / 0.6 fF |
+
+Wall time of each part (same run): delay 598 s, period 1508 s, back-to-back
+321 s (started after period, so it ended near 1830 s), write 2293 s, read
+2363 s: the back-to-back run ends before the read and write decks and adds
+no wall time to `liberty-ci`.
+
+The period before this change, 1.455 ns at tt (0.667 + 0.787; run at
+1.454 ns), fails back to back: `attile-sram macro-period --corner tt:25:1.8 --high-ns 0.667 --low-ns
+0.787 --sample-ns 1.867` reads 0 on every read and writes nothing (every
+written cell keeps its preset). The word line never opens: `clkd`, the
+control cell's delayed clock, rises about 0.75 ns after the clock edge,
+after `clkq` has already fallen. The old min high (0.667 ns) was the pulse's
+flat top; its 50 % width was 0.75 ns, which the new bisection gives (0.757 ns).
+At 0.2 + 0.2 ns the same run fails (`make macro-period-fault`, 3 min 40 s at
+load ~85): e.g. `read in cycle 1: dout[0] = -0.000 V, want 1`.
+
+The ss and ff corners have not been re-run with these changes (a four-corner
+run under `nice` at load 80-95 got about 3 % of a core per ngspice process
+and could not finish in the session). Their last figures, from the code
+before this change (`make liberty-ci` then ran all four corners; 22 min wall
+at load 20-30), with the three flaws fixed since: min high left out one
+clock ramp (0.083 ns at 0.05 ns slew), min period was high + low without a
+back-to-back check (at tt that sum fails, above), leakage was averaged 2-3 ns
+after a clock pulse, before the cold corners had settled (a 20 ns run at
+ss -40 C gives 11.4 nA at 4-5 ns and 2.8 nA, 4.5 nW, from 9 ns on):
+
+| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high (flat top) / low / high + low | leakage (unsettled) | pin cap clk / addr / din |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.697 / 1.287 ns | -0.125 / -0.100 / -0.125 / -0.125 ns | 0.125 / 0.150 / 0.125 / 0.125 ns | 0.667 / 0.787 / 1.455 ns | 60.9 nW * | 1.6 / 0.6 / 0.6 fF |
-| ss_n40C_1v62 | 3.069 / 2.202 ns | -0.225 / -0.200 / -0.225 / -0.225 ns | 0.225 / 0.250 / 0.225 / 0.225 ns | 1.161 / 1.295 / 2.455 ns | 18.1 nW * | 1.5 / 0.6 / 0.6 fF |
-| ss_125C_1v62 | 3.012 / 2.284 ns | -0.250 / -0.200 / -0.250 / -0.250 ns | 0.225 / 0.275 / 0.225 / 0.225 ns | 1.254 / 1.341 / 2.594 ns | 390 nW * | 1.6 / 0.6 / 0.6 fF |
-| ff_n40C_1v98 | 1.038 / 0.803 ns | -0.075 / -0.050 / -0.075 / -0.075 ns | 0.075 / 0.100 / 0.075 / 0.075 ns | 0.389 / 0.511 / 0.900 ns | 306 nW * | 1.5 / 0.5 / 0.5 fF |
+| ss_n40C_1v62 | 3.069 / 2.202 ns | -0.225 / -0.200 / -0.225 / -0.225 ns | 0.225 / 0.250 / 0.225 / 0.225 ns | 1.161 / 1.295 / 2.455 ns | 18.1 nW | 1.5 / 0.6 / 0.6 fF |
+| ss_125C_1v62 | 3.012 / 2.284 ns | -0.250 / -0.200 / -0.250 / -0.250 ns | 0.225 / 0.275 / 0.225 / 0.225 ns | 1.254 / 1.341 / 2.594 ns | 390 nW | 1.6 / 0.6 / 0.6 fF |
+| ff_n40C_1v98 | 1.038 / 0.803 ns | -0.075 / -0.050 / -0.075 / -0.075 ns | 0.075 / 0.100 / 0.075 / 0.075 ns | 0.389 / 0.511 / 0.900 ns | 306 nW | 1.5 / 0.5 / 0.5 fF |
 
-Bisection resolution of the short form: 25 ps (1.6 ns / 2^6). Delay grows
-with load and slew at every corner (tt: 1.697 -> 1.756 ns from 5 to 50 fF,
-1.797 ns at 0.4 ns clock slew). dout 20-80 % transition 50-160 ps.
-
-\* Leakage in these files was averaged 2-3 ns after a clock pulse, before the
-cold corners had settled: a 20 ns run at ss -40 C gives 11.4 nA at 4-5 ns and
-2.8 nA (4.5 nW) from 9 ns on. The code now averages from 9 to 10 ns; the table
-above has not been re-run with it.
+Bisection resolution of the short form: 25 ps (1.6 ns / 2^6) for setup,
+hold and min low; about 30 ps for min high (its range starts at one clock
+ramp). Delay grows with load and slew (tt: 1.697 -> 1.756 ns from 5 to
+50 fF, 1.797 ns at 0.4 ns clock slew). dout 20-80 % transition 29-92 ps at tt.
 
 Caveats: the minimum clock high is limited by the word-line delay chain (below
 it the word line never opens); with it, the read completes after the falling
 edge (dout is checked 2 ns later), so clk->dout exceeds the minimum high.
-The minimum period is the sum of two separately bisected limits and has not
-been confirmed by a back-to-back run at that period (the vector tests run at 8 ns).
+The Liberty's `min_pulse_width` figures stay the separately bisected limits;
+when the back-to-back run needs a longer period it grows both phases, so a
+clock that uses the minimum high with a longer low (or the reverse) at that
+period has not itself been run.
 Setup is negative and hold positive because the registers see the clock
 through the control cell's buffer and their own clock inverters.
 
