@@ -524,10 +524,10 @@ pub fn back_to_back(build: &std::path::Path, m: &Macro, c: &SimCorner, f: &Form,
     let ps = |ns: f64| (ns * 1000.0).round() as i64;
     let (high, low, per, r) = (ps(t.high_ns), ps(t.low_ns), ps(t.high_ns + t.low_ns), ps(ramp(f.slews_ns[0])));
     if high <= r || low <= r {
-        return Err(format!("back-to-back: clock high {} ns / low {} ns must exceed the clock ramp {} ns", t.high_ns, t.low_ns, r as f64 / 1000.0));
+        return Err(format!("back-to-back: high-ns {} and low-ns {} must each exceed the clock ramp, {} ns", t.high_ns, t.low_ns, r as f64 / 1000.0));
     }
-    if !(t.sample_ns > 0.0) {
-        return Err(format!("back-to-back: sample time {} ns must be positive", t.sample_ns));
+    if t.sample_ns.is_nan() || t.sample_ns <= 0.0 {
+        return Err(format!("back-to-back: sample-ns {} must be positive", t.sample_ns));
     }
     let ops = back_to_back_ops(m, &p);
     let (mem, reads) = back_to_back_expected(m, &ops);
