@@ -109,7 +109,7 @@ fn base_deck(m: &Macro, c: &SimCorner, what: &str, load_pf: f64) -> Deck {
     let mut d = frame(m, c, what, load_pf, &|_| "PULSE(0 0 0 0.1n 0.1n 100n 1000n)".into());
     // Vectors made after an analysis live in its plot and vanish with the
     // next one; declared first, they live in the const plot for the whole run.
-    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk", "tend", "lend", "lsettled", "ldrift", "lstop", "lmid", "lfrom"] {
+    for v in ["dnom", "wnom", "dl", "lo", "hi", "x", "tdx", "it", "per", "mid0", "mid1", "tstop", "tchk", "chk", "tend", "lend", "lsettled", "ldrift", "lstop", "lmid", "lfrom", "lmax"] {
         d.control.push(format!("let {v} = 0"));
     }
     d
@@ -410,18 +410,21 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     // point, drawing crowbar current.)
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
     d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} 1n 0.1n 0.1n 1n 1000n ]"));
-    // The cold corners take several ns to settle (ss -40 C still draws 4x
-    // its leakage at 4 ns): the current is averaged over the last ns of the
-    // run only once it moved by at most LEAK_DRIFT from the ns before;
-    // otherwise the run is doubled, up to LEAK_LAST_NS.
+    // The cold corners take long to settle (ss -40 C still draws 4x its
+    // leakage at 4 ns and drifts for hundreds of ns): the current is averaged
+    // over the last tenth of the run, accepted once it differs by at most
+    // LEAK_DRIFT from the tenth before; otherwise the run doubles, up to
+    // LEAK_LAST_NS. Nothing switches after the clock pulse, so the longest
+    // time step grows with the run.
     d.control.push(format!("let lend = {LEAK_FIRST_NS}"));
     d.control.push("let lsettled = 0".into());
     d.control.push("let ldrift = 0".into());
     d.control.push(format!("while lend <= {LEAK_LAST_NS}"));
     d.control.push("let lstop = lend*1n".into());
-    d.control.push("let lmid = (lend - 1)*1n".into());
-    d.control.push("let lfrom = (lend - 2)*1n".into());
-    d.control.push(tran("$&lstop"));
+    d.control.push("let lmid = 0.9*lend*1n".into());
+    d.control.push("let lfrom = 0.8*lend*1n".into());
+    d.control.push("let lmax = lend*4p".into());
+    d.control.push("tran 5p $&lstop 0 $&lmax".into());
     d.control.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
     d.control.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
     d.control.push("let ldrift = abs(ileak - iprev)/abs(ileak)".into());
@@ -437,9 +440,9 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
 }
 
 /// Leakage: first run length, longest run, ns, and the largest relative
-/// change of the supply current from one ns to the next that counts as settled.
+/// change of the supply current from one tenth of the run to the last that counts as settled.
 const LEAK_FIRST_NS: f64 = 10.0;
-const LEAK_LAST_NS: f64 = 80.0;
+const LEAK_LAST_NS: f64 = 640.0;
 const LEAK_DRIFT: f64 = 0.03;
 
 /// Growth of the clock period per failed back-to-back run, and the most
@@ -721,7 +724,7 @@ pub fn characterize(
     let (high, low) = clock_phases(period, &tag)?;
     if g(delay, "leak_settled")? != 1.0 {
         return Err(format!(
-            "liberty {tag}: leakage still moving {:.1} % per ns at {LEAK_LAST_NS} ns (limit {:.0} %; see {})",
+            "liberty {tag}: leakage still moving {:.1} % over the last tenth of a {LEAK_LAST_NS} ns run (limit {:.0} %; see {})",
             100.0 * g(delay, "leak_drift")?,
             100.0 * LEAK_DRIFT,
             delay.dir.display()
@@ -750,7 +753,7 @@ pub fn characterize(
         min_pulse_high_ns: high,
         min_pulse_low_ns: low,
         leakage_nw: g(delay, "leak")? * 1e9,
-        leakage_window_ns: (leak_end - 1.0, leak_end),
+        leakage_window_ns: (0.9 * leak_end, leak_end),
         leakage_drift: g(delay, "leak_drift")?,
         area_um2,
     };

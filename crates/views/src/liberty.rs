@@ -80,7 +80,7 @@ pub struct Characterization {
     pub min_pulse_low_ns: f64,
     pub leakage_nw: f64,
     /// Averaging window of the leakage (ns after the start of the run) and
-    /// the relative change of the current from the ns before it.
+    /// the relative change of the current from the equal window before it.
     pub leakage_window_ns: (f64, f64),
     pub leakage_drift: f64,
     /// From the macro's layout; `None` (written as `area : 0`) when the caller has no layout.
@@ -165,7 +165,7 @@ pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
         r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled netlist.
    minimum_period: {period_note}
    cell_leakage_power: supply current averaged {lw0}-{lw1} ns into the run (clock low, chip disabled),
-     {drift:.1} % change from the ns before.
+     {drift:.1} % change from the equal window before.
    area: {area_note} */
 library ({lib}) {{
     delay_model : table_lookup;
