@@ -105,10 +105,11 @@ read data.
   at tt, where it must fail (not part of `macro-ci`).
 - pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
 - leakage: VDD x supply current, clock low, chip disabled, after one clock
-  pulse, averaged over the last ns of a 10 ns transient, accepted only when it
-  differs by at most 3 % from the average over the ns before; otherwise the
-  run doubles (20, 40, 80 ns) and the characterization fails if the current
-  still moves at 80 ns. The Liberty header states the window and the drift.
+  pulse, averaged over the last tenth of a 10 ns transient, accepted only
+  when it differs by at most 3 % from the tenth before; otherwise the run
+  doubles (20, 40, ... 640 ns, the longest time step growing with the run:
+  nothing switches) and the characterization fails if the current still
+  moves at 640 ns. The Liberty header states the window and the drift.
 - area: passed in by the caller from the macro's layout; there is none yet,
   so `area : 0` and the header says no figure is claimed.
 
@@ -138,7 +139,9 @@ changes above (min high 50-50 %, back-to-back period, settled leakage): 39 min
 wall on a machine shared with other jobs (load 75-95 on 8 cores; 4 ngspice
 processes + the back-to-back run). OpenSTA read the file, timed clk ->
 u_mem/dout[0] (1.683 ns with 1 ns input delay at 5 fF), arrival growing with
-load, and a setup check at u_mem/din[0]:
+load, and a setup check at u_mem/din[0]. (This run compared the last ns with
+the ns before; at 10 ns those are the tenth windows of the present rule, so
+the tt figure stands.)
 
 | corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low | min high + low | confirmed period (back to back) | leakage (window, drift) | pin cap clk / addr / din |
 |---|---|---|---|---|---|---|---|---|
@@ -150,8 +153,8 @@ Wall time of each part (same run): delay 598 s, period 1508 s, back-to-back
 no wall time to `liberty-ci`.
 
 The period before this change, 1.455 ns at tt (0.667 + 0.787; run at
-1.454 ns), fails back to back: `attile-sram macro-period --corner tt:25:1.8 --high-ns 0.667 --low-ns
-0.787 --sample-ns 1.867` reads 0 on every read and writes nothing (every
+1.454 ns), fails back to back: `attile-sram macro-period --corner tt:25:1.8
+--high-ns 0.667 --low-ns 0.787 --sample-ns 1.867` reads 0 on every read and writes nothing (every
 written cell keeps its preset). The word line never opens: `clkd`, the
 control cell's delayed clock, rises about 0.75 ns after the clock edge,
 after `clkq` has already fallen. The old min high (0.667 ns) was the pulse's
@@ -161,13 +164,44 @@ load ~85): e.g. `read in cycle 1: dout[0] = -0.000 V, want 1`.
 
 The ss and ff corners have not been re-run with these changes (a four-corner
 run under `nice` at load 80-95 got about 3 % of a core per ngspice process
-and could not finish in the session). Their last figures, from the code
-before this change (`make liberty-ci` then ran all four corners; 22 min wall
-at load 20-30), with the three flaws fixed since: min high left out one
-clock ramp (0.083 ns at 0.05 ns slew), min period was high + low without a
-back-to-back check (at tt that sum fails, above), leakage was averaged 2-3 ns
-after a clock pulse, before the cold corners had settled (a 20 ns run at
-ss -40 C gives 11.4 nA at 4-5 ns and 2.8 nA, 4.5 nW, from 9 ns on):
+and was stopped after 45 min). Spot checks instead, each one ngspice run:
+
+- Back to back (`attile-sram --build build/b2b_spot macro-period --corner C
+  --high-ns H --low-ns L --sample-ns S`, H = old min high + 0.083 ns ramp,
+  L = old min low, S = 1.1 x old clk->dout rise; not the new bisection):
+
+  | corner | H + L | S | result |
+  |---|---|---|---|
+  | ss -40 C 1.62 V | 1.244 + 1.295 = 2.539 ns | 3.376 ns | fails: reads in cycles 3, 4, 8 show 0 where 1 is due (`read in cycle 3: dout[0] = -0.000 V, want 1`); every cell right |
+  | ss -40 C 1.62 V | same | 4.0 ns | passes: at 2.539 ns the data arrive later than 110 % of the lone read's clk->dout |
+  | ss -40 C 1.62 V | 1.368 + 1.425 = 2.793 ns (+10 %) | 3.376 ns | passes |
+  | ss 125 C 1.62 V | 1.337 + 1.341 = 2.678 ns | 3.313 ns | passes |
+  | ff -40 C 1.98 V | 0.472 + 0.511 = 0.983 ns | 1.142 ns | passes |
+
+  So at ss -40 C the characterization's growth loop would raise the period
+  (the spot checks bound it between 2.539 and 2.793 ns for these phases).
+- Leakage, the leakage part of each corner's delay deck alone
+  (`build/leak_spot*/<corner>/deck.sp`, hand-cut from the generated deck):
+  ss 125 C: 205 nW (9-10 ns, 0.2 % drift; the old table's 390 nW was
+  averaged 2-3 ns after the pulse). ff -40 C: 88.6 nA at 9-10 ns, and the
+  first form of the rule (last ns against the ns before) accepted 63.8 nA at
+  19-20 ns (0.08 % drift) although the current was still falling; the tenth
+  rule settles at 80 ns: 46.26 nA at 72-80 ns against 46.25 nA at 64-72 ns,
+  91.6 nW (old table: 306 nW).
+  ss -40 C: still falling at 80 ns (2.97 nA at 9-10 ns, 1.92 nA at 79-80 ns,
+  40 ps steps), flat from about 150 ns: 1.077 / 1.077 / 1.075 / 1.074 nA at
+  the last tenth of 160 / 320 / 640 / 1280 ns (one 1280 ns run, 0.2 ns steps),
+  and the tenth rule settles at 160 ns with 1.068 nA (1.73 nW, 0.16 % drift).
+  In between (20-80 ns) the cold current depends on the time step (4.1 nA
+  at 18-20 ns with 80 ps steps against 2.8 nA at 19-20 ns with 40 ps), so
+  only the settled figure is worth quoting.
+
+Their last Liberty figures, from the code before this change (`make
+liberty-ci` then ran all four corners; 22 min wall at load 20-30), with the
+three flaws fixed since: min high left out one clock ramp (0.083 ns at
+0.05 ns slew), min period was high + low without a back-to-back check (at tt
+and ss -40 C that sum fails, above), leakage was averaged 2-3 ns after a
+clock pulse, before the cold corners had settled:
 
 | corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high (flat top) / low / high + low | leakage (unsettled) | pin cap clk / addr / din |
 |---|---|---|---|---|---|---|
