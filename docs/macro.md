@@ -141,7 +141,11 @@ processes + the back-to-back run). OpenSTA read the file, timed clk ->
 u_mem/dout[0] (1.683 ns with 1 ns input delay at 5 fF), arrival growing with
 load, and a setup check at u_mem/din[0]. (This run compared the last ns with
 the ns before; at 10 ns those are the tenth windows of the present rule, so
-the tt figure stands.)
+the tt figure stands.) The tt current still creeps down after 10 ns: one
+160 ns run (0.2 ns steps, `build/leak_spot2/tt_long`) gives 33.4 / 32.3 /
+31.7 / 30.6 nA over the last tenth of 20 / 40 / 80 / 160 ns, i.e. 55.1 nW at
+160 ns, 7 % under the Liberty's 59.0 nW; the rule's 3 % per tenth does not
+see a drift that slow.
 
 | corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low | min high + low | confirmed period (back to back) | leakage (window, drift) | pin cap clk / addr / din |
 |---|---|---|---|---|---|---|---|---|
