@@ -8,6 +8,7 @@ use sram::bench::SimCorner;
 use sram::Macro;
 use std::path::{Path, PathBuf};
 
+
 pub struct Request {
     pub rows: usize,
     pub cols: usize,
@@ -31,14 +32,14 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     eprintln!("macro: {name} laid out and routed in {:.1} s, {:.1} x {:.1} um", t.elapsed().as_secs_f64(), lib.top().boundary.width().as_um(), lib.top().boundary.height().as_um());
     if req.liberty {
         let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
-        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners)? {
-            let lib = views::liberty::lib_name(&m.interface, &corner);
+        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners, Some(lib.top().area_um2()))? {
+            let lib_file = views::liberty::lib_name(&m.interface, &corner);
             // The consumer reads it before it lands.
-            let dir = build.join("sta").join(&lib);
+            let dir = build.join("sta").join(&lib_file);
             let (light, heavy) = (form.loads_pf[0], *form.loads_pf.last().expect("loads"));
             let arrival = sram::sta::check(&dir, &m.interface, &text, light, heavy)?;
-            eprintln!("liberty: OpenSTA read {lib}.lib and timed clk -> u_mem/dout[0] ({arrival:.3} ns with 1 ns input delay at {light} pF)");
-            views.push((format!("{lib}.lib"), text));
+            eprintln!("liberty: OpenSTA read {lib_file}.lib and timed clk -> u_mem/dout[0] ({arrival:.3} ns with 1 ns input delay at {light} pF)");
+            views.push((format!("{lib_file}.lib"), text));
         }
     }
     for (f, text) in &views {
@@ -169,5 +170,30 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
         Ok(())
     } else {
         Err(format!("macro vectors failed:\n  {}", failed.join("\n  ")))
+    }
+}
+
+pub struct PeriodRequest {
+    pub rows: usize,
+    pub cols: usize,
+    pub mux: usize,
+    pub corner: String,
+    pub timing: sram::liberty::BackToBack,
+}
+
+/// One back-to-back run at the requested clock; an error lists every wrong read and cell.
+pub fn period(build: &Path, req: &PeriodRequest) -> Result<(), String> {
+    let cfg = tiler::Config::new(req.rows, req.cols, req.mux, None)?;
+    let m = Macro::new(&cfg)?;
+    let c = SimCorner::parse(&req.corner)?;
+    let t = req.timing;
+    let name = format!("macro/{}/period_{}_{:.0}ps", m.interface.name, c.label(), 1000.0 * (t.high_ns + t.low_ns));
+    let bad = sram::liberty::back_to_back(build, &m, &c, &sram::liberty::Form::short(), t, &name)?;
+    let period = t.high_ns + t.low_ns;
+    if bad.is_empty() {
+        eprintln!("macro-period: {} at {}: every read and cell right back to back at {period:.3} ns", m.interface.name, c.label());
+        Ok(())
+    } else {
+        Err(format!("macro-period: {} at {} fails back to back at {period:.3} ns:\n  {}", m.interface.name, c.label(), bad.join("\n  ")))
     }
 }
