@@ -29,17 +29,18 @@ $(addprefix lvs-,$(CELLS)): lvs-%: compiler
 	$(BIN) --build $(BUILD) netlist --cell $(call short,$*) --out $(REF_DIR)
 	scripts/lvs/run.sh $* $(GDS_DIR)/$*.gds $(REF_DIR)/$*.spice $(BUILD)/lvs/$*
 
-# A post-layout netlist only means something for a layout that passes LVS.
+# A post-layout netlist only means something for a layout that passes LVS;
+# it is extracted from the LVS run's prepared layout ($(BUILD)/lvs/<cell>/layout.gds).
 pex: $(addprefix pex-,$(PEX_CELLS))
 
 $(addprefix pex-,$(PEX_CELLS)): pex-%: lvs-%
-	scripts/pex/run.sh $* $(GDS_DIR)/$*.gds $(REF_DIR)/$*.spice $(BUILD)/pex/run/$* $(BUILD)/pex
+	scripts/pex/run.sh $* $(BUILD)/lvs/$* $(REF_DIR)/$*.spice $(BUILD)/pex/run/$* $(BUILD)/pex
 
 lvs-gds:
 	scripts/lvs/run.sh $(LVS_CELL) $(LVS_GDS) $(LVS_REF) $(BUILD)/lvs/$(LVS_CELL)
 
 pex-gds: lvs-gds
-	scripts/pex/run.sh $(LVS_CELL) $(LVS_GDS) $(LVS_REF) $(BUILD)/pex/run/$(LVS_CELL) $(BUILD)/pex
+	scripts/pex/run.sh $(LVS_CELL) $(BUILD)/lvs/$(LVS_CELL) $(LVS_REF) $(BUILD)/pex/run/$(LVS_CELL) $(BUILD)/pex
 
 # Each planted fault, written into $(BUILD)/faults only, must fail LVS of the
 # bitcell with the named reason (check.py's tokens).

@@ -39,7 +39,7 @@ $(addprefix periphery-,$(PERIPHERY_CELLS)): periphery-%: compiler
 periphery-pex: $(addprefix periphery-pex-,$(PERIPHERY_CELLS))
 
 $(addprefix periphery-pex-,$(PERIPHERY_CELLS)): periphery-pex-%: periphery-%
-	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "pex attile_$*" scripts/pex/run.sh attile_$* $(GDS_DIR)/attile_$*.gds $(REF_DIR)/attile_$*.spice $(BUILD)/pex/run/attile_$* $(BUILD)/pex
+	scripts/signoff/timed.sh $(SIGNOFF_TIMES) "pex attile_$*" scripts/pex/run.sh attile_$* $(BUILD)/lvs/attile_$* $(REF_DIR)/attile_$*.spice $(BUILD)/pex/run/attile_$* $(BUILD)/pex
 
 block-check: compiler
 	@mkdir -p $(BUILD)/reports

@@ -3,43 +3,37 @@
 # SPICE, verdict by check.py.
 #   run.sh CELL GDS REFERENCE.spice RUNDIR
 # RUNDIR is emptied first; it ends up holding layout.gds (the input without
-# well labels below the top cell), extract.log, CELL.spice (layout),
-# netgen.log, lvs.out / lvs.json (netgen report) and verdict.txt.
+# well labels below the top cell: the prepared layout scripts/pex/run.sh
+# extracts too), extract.log, CELL.spice (layout), netgen.log, lvs.out /
+# lvs.json (netgen report) and verdict.txt.
 # Exit status: 0 pass, 1 LVS fail, 2 tool or input error.
 set -eu
+tag=run.sh
 if [ $# -ne 4 ]; then
     echo "usage: run.sh CELL GDS REFERENCE.spice RUNDIR" >&2
     exit 2
 fi
 cell=$1
 here=$(cd "$(dirname "$0")" && pwd)
+. "$here/common.sh"
+need_readable "$2" "$3"
 gds=$(realpath "$2")
 ref=$(realpath "$3")
 rundir=$4
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-for f in "$gds" "$ref"; do
-    [ -r "$f" ] || { echo "run.sh: $cell: cannot read $f" >&2; exit 2; }
-done
-
-rm -rf "$rundir"
-mkdir -p "$rundir"
-cd "$rundir"
+fresh_rundir "$rundir"
 start=$(date +%s)
 
 # Only the wells' physical connections count below the top cell.
 klayout -b -r "$here/strip_well_labels.py" -rd input="$gds" -rd output=layout.gds \
     -rd top="$cell" </dev/null >strip.log 2>&1 || {
-    echo "run.sh: $cell: strip_well_labels.py failed, see $rundir/strip.log" >&2; exit 2; }
+    echo "$tag: $cell: strip_well_labels.py failed, see $rundir/strip.log" >&2; exit 2; }
 
-LVS_GDS=layout.gds LVS_CELL=$cell magic -dnull -noconsole \
-    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-    "$here/extract.tcl" </dev/null >extract.log 2>&1 || {
-    echo "run.sh: $cell: Magic extraction failed, see $rundir/extract.log" >&2; tail -5 extract.log >&2; exit 2; }
-[ -s "$cell.spice" ] || { echo "run.sh: $cell: no extracted netlist" >&2; exit 2; }
+magic_batch "$here/extract.tcl" layout.gds
+[ -s "$cell.spice" ] || { echo "$tag: $cell: no extracted netlist" >&2; exit 2; }
 
 LVS_CELL=$cell netgen -batch lvs "$cell.spice $cell" "$ref $cell" \
     "$here/setup.tcl" lvs.out -json </dev/null >netgen.log 2>&1 || {
-    echo "run.sh: $cell: netgen failed, see $rundir/netgen.log" >&2; tail -5 netgen.log >&2; exit 2; }
+    echo "$tag: $cell: netgen failed, see $rundir/netgen.log" >&2; tail -5 netgen.log >&2; exit 2; }
 
 status=0
 python3 "$here/check.py" "$cell" lvs.out "$cell.spice" "$ref" >verdict.txt || status=$?

@@ -1,5 +1,5 @@
 # Magic batch R+C extraction (Magic 8.3.629).
-#   cd <run dir> && PEX_GDS=<file.gds> PEX_CELL=<top cell> \
+#   cd <run dir> && LAYOUT_GDS=<layout.gds of the LVS run> LAYOUT_CELL=<top cell> \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
 # Writes <top cell>_raw.spice into the current directory: the top cell
 # flattened (as <top cell>_flat), devices with their extracted W/L/AD/PD,
@@ -8,19 +8,8 @@
 # nodes NET.tN / NET.nN). pex/finish.py then restores the cell name and the
 # schematic's pin order.
 
-proc fail {msg} { puts stderr "pex extract.tcl: $msg"; exit 1 }
-
-foreach var {PEX_GDS PEX_CELL} {
-    if {![info exists ::env($var)]} { fail "environment variable $var is not set" }
-}
-set gds $::env(PEX_GDS)
-set top $::env(PEX_CELL)
-if {![file readable $gds]} { fail "cannot read GDS $gds" }
-
-gds drccheck false
-gds read $gds
-if {[lsearch [cellname list allcells] $top] < 0} { fail "top cell $top not in $gds" }
-load $top
+set tag "pex extract.tcl"
+source [file join [file dirname [info script]] .. lvs load_layout.tcl]
 # extresist works on one flat cell: flatten every level into a new cell.
 select top cell
 flatten ${top}_flat

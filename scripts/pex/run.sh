@@ -1,40 +1,33 @@
 #!/bin/sh
-# Post-layout (R+C) extraction of one cell.
-#   run.sh CELL GDS REFERENCE.spice RUNDIR OUTDIR
-# RUNDIR (emptied first) holds Magic's files and extract.log; OUTDIR receives
-# CELL_pex.spice (.subckt CELL with the schematic's pin order) and
-# CELL_caps.txt (extracted wire capacitance per pin net, fF).
+# Post-layout (R+C) extraction of one cell that has passed LVS.
+#   run.sh CELL LVSDIR REFERENCE.spice RUNDIR OUTDIR
+# LVSDIR is the cell's scripts/lvs/run.sh run directory: its layout.gds (the
+# prepared layout, well labels stripped) is extracted, and its verdict.txt
+# must say PASS. RUNDIR (emptied first) holds Magic's files and extract.log;
+# OUTDIR receives CELL_pex.spice (.subckt CELL with the schematic's pin
+# order) and CELL_caps.txt (extracted wire capacitance per pin net, fF).
 set -eu
+tag="pex run.sh"
 if [ $# -ne 5 ]; then
-    echo "usage: run.sh CELL GDS REFERENCE.spice RUNDIR OUTDIR" >&2
+    echo "usage: run.sh CELL LVSDIR REFERENCE.spice RUNDIR OUTDIR" >&2
     exit 2
 fi
 cell=$1
 here=$(cd "$(dirname "$0")" && pwd)
-gds=$(realpath "$2")
+. "$here/../lvs/common.sh"
+need_readable "$2/layout.gds" "$2/verdict.txt" "$3"
+grep -q "^LVS $cell: PASS" "$2/verdict.txt" || {
+    echo "$tag: $cell: $2/verdict.txt is not an LVS pass; a post-layout netlist needs one" >&2; exit 2; }
+layout=$(realpath "$2/layout.gds")
 ref=$(realpath "$3")
 rundir=$4
 mkdir -p "$5"
 outdir=$(realpath "$5")
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-for f in "$gds" "$ref"; do
-    [ -r "$f" ] || { echo "pex run.sh: $cell: cannot read $f" >&2; exit 2; }
-done
-
-rm -rf "$rundir" "$outdir/${cell}_pex.spice" "$outdir/${cell}_caps.txt"
-mkdir -p "$rundir"
-cd "$rundir"
+rm -f "$outdir/${cell}_pex.spice" "$outdir/${cell}_caps.txt"
+fresh_rundir "$rundir"
 start=$(date +%s)
 
-# Only the wells' physical connections count below the top cell.
-klayout -b -r "$here/../lvs/strip_well_labels.py" -rd input="$gds" -rd output=layout.gds \
-    -rd top="$cell" </dev/null >strip.log 2>&1 || {
-    echo "pex run.sh: $cell: strip_well_labels.py failed, see $rundir/strip.log" >&2; exit 2; }
-
-PEX_GDS=layout.gds PEX_CELL=$cell magic -dnull -noconsole \
-    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-    "$here/extract.tcl" </dev/null >extract.log 2>&1 || {
-    echo "pex run.sh: $cell: Magic extraction failed, see $rundir/extract.log" >&2; tail -5 extract.log >&2; exit 2; }
+magic_batch "$here/extract.tcl" "$layout"
 
 # Write to temporaries so a failure leaves nothing half-written in OUTDIR.
 python3 "$here/finish.py" "$cell" "${cell}_raw.spice" "$ref" "${cell}_pex.spice" "${cell}_caps.txt"

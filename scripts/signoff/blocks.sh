@@ -3,7 +3,7 @@
 # usage: blocks.sh BIN DIR TIMES check|pex ROWS:COLS:MUX...
 #   check: KLayout full deck + Magic drc(full) (scripts/drc/run.sh), then LVS
 #          (scripts/lvs/run.sh) of DIR/<name>/<name>.gds against <name>.spice
-#   pex:   R+C extraction of the same block into DIR/<name>/pex
+#   pex:   R+C extraction of the same block (its LVS run's prepared layout) into DIR/<name>/pex
 # Every size runs even if one fails; the exit status is non-zero if any failed.
 set -u
 bin=$1 dir=$2 times=$3 what=$4
@@ -25,8 +25,8 @@ EOF
     "$here/timed.sh" "$times" "drc $name" "$root/scripts/drc/run.sh" "$name" "$out/$name.gds" "$out/drc" || status=1
     "$here/timed.sh" "$times" "lvs $name" "$root/scripts/lvs/run.sh" "$name" "$out/$name.gds" "$out/$name.spice" "$out/lvs" || status=1
   else
-    [ -f "$out/$name.gds" ] || { echo "blocks.sh: $out/$name.gds missing: run the check first" >&2; status=1; continue; }
-    "$here/timed.sh" "$times" "pex $name" "$root/scripts/pex/run.sh" "$name" "$out/$name.gds" "$out/$name.spice" "$out/pex-run" "$out/pex" || status=1
+    [ -f "$out/lvs/layout.gds" ] || { echo "blocks.sh: $out/lvs/layout.gds missing: run the check first" >&2; status=1; continue; }
+    "$here/timed.sh" "$times" "pex $name" "$root/scripts/pex/run.sh" "$name" "$out/lvs" "$out/$name.spice" "$out/pex-run" "$out/pex" || status=1
   fi
 done
 exit $status
