@@ -7,7 +7,7 @@
 use super::hand::{FIT_GATES, FIT_VDS_LIN};
 use super::CellSource;
 use cells::bitcell::BitcellSizing;
-use netlist::Mos;
+use netlist::spice::mos_line;
 use tech::MosModel;
 
 /// A (temperature, supply) point inside one section's deck.
@@ -46,11 +46,6 @@ fn head(title: &str, section: &str, seed: Option<u64>) -> String {
     t
 }
 
-fn fet_line(name: &str, model: MosModel, size: cells::bitcell::Fet, d: &str, g: &str, s: &str, b: &str) -> String {
-    let m = Mos::new(model, size.w, size.l);
-    netlist::spice::mos_line(name, &m, &[d.into(), g.into(), s.into(), b.into()])
-}
-
 /// Devices of the cell's sizes at the alpha-power fit's bias points.
 fn fit_devices(s: &BitcellSizing) -> Vec<String> {
     let mut l = vec![
@@ -68,12 +63,12 @@ fn fit_devices(s: &BitcellSizing) -> Vec<String> {
             let (g, d) = (format!("g{role}{j}"), format!("d{role}{j}"));
             if n {
                 l.push(format!("Bg{role}{j} {g} 0 V=v(vdd)*{frac}"));
-                l.push(fet_line(&format!("Mf{role}{j}"), model, size, &d, &g, "0", "0"));
+                l.push(mos_line(&format!("Mf{role}{j}"), &size.mos(model), &[d.clone(), g, "0".into(), "0".into()]));
                 let supply = if j < 3 { "vdd" } else { "lin_n" };
                 l.push(format!("Vm{role}{j} {supply} {d} dc 0"));
             } else {
                 l.push(format!("Bg{role}{j} {g} 0 V=v(vdd)*{}", 1.0 - frac));
-                l.push(fet_line(&format!("Mf{role}{j}"), model, size, &d, &g, "vdd", "vdd"));
+                l.push(mos_line(&format!("Mf{role}{j}"), &size.mos(model), &[d.clone(), g, "vdd".into(), "vdd".into()]));
                 let sink = if j < 3 { "0" } else { "lin_p" };
                 l.push(format!("Vm{role}{j} {d} {sink} dc 0"));
             }
