@@ -26,11 +26,20 @@ fonts:
 bench: compiler fonts
 	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --full --mc-runs 40 --seed $(BENCH_SEED) --verify-seed
 
+BENCH_SHORT = $(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --verify-seed
+SCHEMATIC_FIGURES := $(REPORTS)/bitcell_schematic_figures.json
+
 bench-short: compiler fonts
-	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --verify-seed
+	$(BENCH_SHORT)
+
+# The targets that only read the schematic figures depend on the file: a later
+# CI stage reuses the run `make spec` made, and a lone `make bench-pex` still
+# runs the short bench. (`make spec` always reruns it.)
+$(SCHEMATIC_FIGURES): $(SPEC_TABLE) | compiler fonts
+	$(BENCH_SHORT)
 
 spec: bench-short
-	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json --out $(REPORTS)/spec.json
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) --out $(REPORTS)/spec.json
 
 yield: compiler fonts
 	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 1000 --seed $(BENCH_SEED) --tag yield
@@ -53,10 +62,10 @@ spec-fault: compiler fonts
 # The hook test: every corner row the schematic meets, the same cell read
 # from a file must meet too, in the post-layout column.
 NETLIST_ROWS := hold_snm,write_trip,bitline_diff,leakage
-bench-netlist: bench-short
+bench-netlist: $(SCHEMATIC_FIGURES)
 	$(BIN) --build $(BUILD) netlist --cell bitcell --out $(BUILD)/netlist-hook
 	$(BIN) --build $(BUILD)/netlist-hook bench --spec $(SPEC_TABLE) --no-mc --bitcell-netlist $(BUILD)/netlist-hook/attile_bitcell.spice
-	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) \
 	  --post-layout $(BUILD)/netlist-hook/reports/bitcell_netlist_figures.json --rows $(NETLIST_ROWS) \
 	  --post-layout-must-pass --out $(REPORTS)/spec_with_netlist.json
 
@@ -64,10 +73,10 @@ bench-netlist: bench-short
 # bitcell layout); the extracted C already holds the cell's own bitline wire,
 # so the wire estimate is 0 here.
 PEX_STORAGE_NODES ?= q,qb
-bench-pex: bench-short pex-attile_bitcell
+bench-pex: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice \
 	  --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
-	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_schematic_figures.json \
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
 TEST_STAGES += spec bench-pex
