@@ -181,3 +181,26 @@ pub fn tap_to_track(c: &mut Cell, x0: i64, x1: i64, y: i64) {
 pub fn poly_licon_to_pdiff() -> i64 {
     (v(r::POLY_LICON_PSDM_SPACE) + v(r::IMPLANT_ENC_DIFF)).max(v(r::POLY_LICON_DIFF_SPACE))
 }
+
+/// The supply rail along the bottom of a periphery cell `w` wide: a tap strip
+/// 200 nm in from each side, its contacts strapped to a full-width met1 track
+/// two m1.2 spaces up (clear of the neighbour's rail across the abutment).
+pub struct TapRail {
+    /// The met1 track (the supply pin) and its centre line.
+    pub track: Rect,
+    pub cy: i64,
+    /// The tap diffusion (x0, y0, x1, y1).
+    pub tap: (i64, i64, i64, i64),
+    /// Bottom of the tap's licons.
+    pub licon_y: i64,
+}
+
+pub fn tap_rail(c: &mut Cell, w: i64) -> TapRail {
+    let tap_enc = v(r::TAP_ENC_LICON);
+    let cy = track_half() + 2 * v(r::M1_SPACE);
+    let licon_y = cy - lic() / 2;
+    let tap = (200, licon_y - tap_enc, w - 200, licon_y + lic() + tap_enc);
+    rect(c, tech::layers::TAP, tap.0, tap.1, tap.2, tap.3);
+    tap_to_track(c, tap.0, tap.2, licon_y);
+    TapRail { track: track(c, 0, w, cy), cy, tap, licon_y }
+}

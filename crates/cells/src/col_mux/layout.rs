@@ -12,7 +12,7 @@ use super::ColMux;
 use crate::draw::{self as d, v, ColumnFrame};
 use crate::Cell as _;
 use layout::{Cell, Library, Rect};
-use tech::layers::{DIFF, LI, MET1, MET2, NSDM, POLY, PSDM, TAP};
+use tech::layers::{DIFF, LI, MET1, MET2, NSDM, POLY, PSDM};
 use tech::rules as r;
 
 impl ColMux {
@@ -33,14 +33,9 @@ fn draw(m: &ColMux, col: &ColumnFrame) -> Result<Cell, String> {
     let mut c = Cell::new(m.name(), Rect::nm(0, 0, w, 0));
 
     // vss track over the p-tap.
-    let tap_enc = v(r::TAP_ENC_LICON);
-    let vss_cy = th + 2 * v(r::M1_SPACE);
-    let tap_y = vss_cy - lic / 2;
-    let tap = (200, tap_y - tap_enc, w - 200, tap_y + lic + tap_enc);
-    d::rect(&mut c, TAP, tap.0, tap.1, tap.2, tap.3);
-    d::tap_to_track(&mut c, tap.0, tap.2, tap_y);
-    let vss = d::track(&mut c, 0, w, vss_cy);
-    let psdm_top = tap.3 + v(r::IMPLANT_ENC_DIFF);
+    let rail = d::tap_rail(&mut c, w);
+    let (vss, vss_cy) = (rail.track, rail.cy);
+    let psdm_top = rail.tap.3 + v(r::IMPLANT_ENC_DIFF);
 
     // Tracks: dlb, dl (inside the cell), then one select per way (full width).
     let cy = |k: usize| vss_cy + pitch * (k as i64 + 1);

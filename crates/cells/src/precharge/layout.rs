@@ -15,7 +15,7 @@ use super::{Precharge, PINS};
 use crate::draw::{self as d, v, ColumnFrame};
 use crate::Cell as _;
 use layout::{Cell, Library, Rect};
-use tech::layers::{DIFF, LI, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP};
+use tech::layers::{DIFF, LI, MET1, MET2, NSDM, NWELL, POLY, PSDM};
 use tech::rules as r;
 
 impl Precharge {
@@ -37,13 +37,8 @@ fn draw(name: &str, p: &Precharge, col: &ColumnFrame) -> Result<Cell, String> {
     let mut c = Cell::new(name, Rect::nm(0, 0, w, 0));
 
     // vdd track over the n-tap.
-    let tap_enc = v(r::TAP_ENC_LICON);
-    let vdd_cy = th + 2 * v(r::M1_SPACE);
-    let tap_y = vdd_cy - lic / 2;
-    let tap = (200, tap_y - tap_enc, w - 200, tap_y + lic + tap_enc);
-    d::rect(&mut c, TAP, tap.0, tap.1, tap.2, tap.3);
-    d::tap_to_track(&mut c, tap.0, tap.2, tap_y);
-    let vdd = d::track(&mut c, 0, w, vdd_cy);
+    let rail = d::tap_rail(&mut c, w);
+    let (vdd, tap, tap_y) = (rail.track, rail.tap, rail.licon_y);
     let nsdm_top = tap.3 + v(r::IMPLANT_ENC_DIFF);
 
     // Strip A: bl | pchb | vdd | pchb | br.

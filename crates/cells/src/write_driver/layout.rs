@@ -45,13 +45,8 @@ fn draw(wd: &WriteDriver, col: &ColumnFrame) -> Result<Cell, String> {
     let mut c = Cell::new(wd.name(), Rect::nm(0, 0, w, 0));
 
     // vdd track over the n-tap.
-    let tap_enc = v(r::TAP_ENC_LICON);
-    let vdd_cy = th + 2 * v(r::M1_SPACE);
-    let ntap_y = vdd_cy - lic / 2;
-    let ntap = (200, ntap_y - tap_enc, w - 200, ntap_y + lic + tap_enc);
-    d::rect(&mut c, TAP, ntap.0, ntap.1, ntap.2, ntap.3);
-    d::tap_to_track(&mut c, ntap.0, ntap.2, ntap_y);
-    let vdd = d::track(&mut c, 0, w, vdd_cy);
+    let rail = d::tap_rail(&mut c, w);
+    let (vdd, ntap, ntap_y) = (rail.track, rail.tap, rail.licon_y);
     let nsdm0_top = ntap.3 + enc;
 
     // Stack x: dl | dinb-gate | . | wen | vss | wen | . | din-gate | dlb, centred.
@@ -93,6 +88,7 @@ fn draw(wd: &WriteDriver, col: &ColumnFrame) -> Result<Cell, String> {
 
     // p-tap and vss track between the inverter and the stack, clear of the two long gates.
     let ptap_y0 = (yn + wn + sp).max(yn + wn + 2 * enc);
+    let tap_enc = v(r::TAP_ENC_LICON);
     let ptap_licon = ptap_y0 + tap_enc;
     let vss_cy = ptap_licon + lic / 2;
     let ptap_y1 = ptap_licon + lic + tap_enc;
