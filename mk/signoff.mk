@@ -13,7 +13,8 @@
 #                          tt/ss/ff flat and bounce, 16x16 mux 4 short at tt (run block-pex first);
 #                          the block names its probed nets (x<bit>.q/qb, bl[c], br[c], wl[r]) so the
 #                          extracted netlist is probed exactly as the schematic
-#   make signoff-ci        the CI stage: periphery leaves and 16x16 DRC + LVS + PEX, the no-taps fault
+#   make signoff-ci        the CI stage: periphery leaves and 16x16 DRC + LVS + PEX (the no-taps
+#                          fault runs in the CI stage `faults`, mk/faults.mk)
 #   make fault-no-taps     a block compiled with its taps removed must be refused by the
 #                          compiler's latch-up rule (LU.2/LU.3), with nothing written
 # Run times per step land in $(BUILD)/reports/signoff_times.txt.
@@ -64,7 +65,7 @@ signoff: periphery-check periphery-pex fault-no-taps
 	$(MAKE) pattern pattern-pex
 	@cat $(SIGNOFF_TIMES)
 
-signoff-ci: periphery-check periphery-pex fault-no-taps
+signoff-ci: periphery-check periphery-pex
 	$(MAKE) block-check block-pex SIGNOFF_SIZES="16:16:4"
 	@cat $(SIGNOFF_TIMES)
 

@@ -96,8 +96,8 @@ then fail naming LU.2/LU.3 and write nothing (`make fault-no-taps`).
 Magic drc(full), LVS), `make block-check SIGNOFF_SIZES="16:16:4 ..."` (compile,
 then DRC and LVS of the whole block, own cells flattened), `make block-pex`,
 `make signoff` (leaves, 8x8 mux 2 and 16x16 mux 4 DRC+LVS+PEX, the pattern
-tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves, 16x16, the
-fault; about 85 s here). Step times go to `build/reports/signoff_times.txt`.
+tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves and 16x16; the
+no-taps fault runs in the `faults` stage). Step times go to `build/reports/signoff_times.txt`.
 The block names the nets the benches probe with non-port labels (`x<bit>.q`,
 `x<bit>.qb` on li1, `bl[c]`/`br[c]` on met2, `wl[r]` on met1), so the extracted
 netlist is probed exactly as the schematic: `make pattern-pex` runs the pattern
