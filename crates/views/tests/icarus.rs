@@ -16,6 +16,7 @@ fn simulate(m: &MacroInterface, tb: &str) -> String {
     assert!(c.status.success(), "{}", String::from_utf8_lossy(&c.stderr));
     let r = Command::new("vvp").args(["-n", "sim"]).current_dir(&dir).output().unwrap();
     assert!(r.status.success());
+    std::fs::remove_dir_all(&dir).ok();
     String::from_utf8_lossy(&r.stdout).into_owned()
 }
 

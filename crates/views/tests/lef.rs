@@ -32,6 +32,7 @@ fn lef21_reads_back_what_it_wrote() {
     std::fs::write(&path, &text).unwrap();
     let back = lef21::LefLibrary::open(&path).expect("lef21 reads our LEF");
     assert_eq!(back, views::lef::library(&m));
+    std::fs::remove_file(&path).ok();
 }
 
 #[test]
@@ -55,4 +56,5 @@ fn openroad_reads_it_with_the_kit_tech_lef() {
     assert!(out.status.success(), "{text}");
     assert!(!text.contains("[ERROR"), "{text}");
     assert!(text.contains("SIZE 20000 15000 PINS 4"), "{text}");
+    std::fs::remove_dir_all(&dir).ok();
 }

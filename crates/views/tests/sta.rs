@@ -77,4 +77,5 @@ fn opensta_times_a_path_through_the_macro() {
     assert!(arrival(&heavy) > arrival(&light), "light:\n{light}\nheavy:\n{heavy}");
     let setup = sta(&dir, &format!("{base}report_checks -to [get_pins u_mem/din[3]] -format end\n"));
     assert!(setup.contains("u_mem/din[3]"), "{setup}");
+    std::fs::remove_dir_all(&dir).ok();
 }

@@ -772,8 +772,12 @@ fn report(
 mod tests {
     use super::*;
 
+    fn file_dir(name: &str) -> std::path::PathBuf {
+        std::env::temp_dir().join(format!("attile-bench-{}-{name}", std::process::id()))
+    }
+
     fn file(name: &str, text: &str) -> CellSource {
-        let dir = std::env::temp_dir().join(format!("attile-bench-{}-{name}", std::process::id()));
+        let dir = file_dir(name);
         std::fs::create_dir_all(&dir).unwrap();
         let p = dir.join("cell.spice");
         std::fs::write(&p, text).unwrap();
@@ -786,6 +790,7 @@ mod tests {
         // An extracted-style file with a parasitic capacitor is accepted as is.
         let with_c = sch.replace(".ends", "C0 q qb 0.05f\n.ends");
         assert_eq!(file("ok", &with_c).text().unwrap(), with_c);
+        std::fs::remove_dir_all(file_dir("ok")).ok();
     }
 
     #[test]
@@ -801,6 +806,9 @@ mod tests {
         let CellSource::File { path, .. } = file("map", &sch.replace(" q ", " a_1_2 ").replace(" qb ", " a_3_4 ")) else { unreachable!() };
         let mapped = CellSource::File { path, storage: Some(("a_1_2".into(), "a_3_4".into())) };
         assert!(mapped.text().unwrap().contains(" q "));
+        for name in ["pins", "q", "none", "map"] {
+            std::fs::remove_dir_all(file_dir(name)).ok();
+        }
     }
 
     #[test]
