@@ -9,7 +9,7 @@ PDK at `$PDK_ROOT`):
 
 ```sh
 make          # main job: the default 16x16 array (SPICE + GDS) and macro (SPICE + Verilog) into build/
-make test     # the tests CI runs (stages timed one by one; 13 min on 8 cores, measured)
+make test     # the tests CI runs (stages timed one by one; 13 min on 8 cores, measured; CPU per stage: docs/ci-time.md)
 ```
 
 Further flow targets: `make spec` (bitcell benches and the specification

@@ -1,0 +1,86 @@
+# CI stage CPU time and the 2-core estimate
+
+CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
+60 minutes on a 2-core machine. Each stage was run alone, on the branch
+`wt-review` after the changes listed below, with
+
+```sh
+taskset -c 2-7 /usr/bin/time -v make <stage>            # unit probe spec bench-pex drc faults lvs-selftest lvs pex
+taskset -c 2-7 /usr/bin/time -v make BUILD=build/mX <stage>   # macro-ci pattern-ci signoff-ci (own build dir each, run side by side)
+```
+
+CPU = user + sys of the whole make run (children included). `bench-pex` ran
+after `spec` in the same `build/`, as in CI, so it reuses the schematic
+figures. The compiler was already built for every stage; a clean clone's
+first stage (`unit`) also pays the release build, measured separately with
+`taskset -c 2-7 /usr/bin/time -v cargo build --release --locked` on an empty
+target dir.
+
+Conditions (2026-12-16, 06:00-07:55 UTC): the 8-core machine was shared with
+other engineers' ngspice jobs, load average 50 to 95, and these runs were kept
+off cores 0-1. The wall times below are therefore several times an unloaded
+run's (`spec` got 1.4 of its 6 cores) and are not an estimate of anything;
+the CPU times are the figures to use. No unloaded 8-core per-stage wall time
+was available, so the 2-core column is CPU / 2: a lower bound that holds
+only if every stage keeps both cores busy all the time.
+
+| stage | exit | wall, loaded (s) | CPU user+sys (s) | 2-core estimate, CPU/2 (s) |
+|---|---|---|---|---|
+| clean release build (first stage on a clean clone) | 0 | 1132 | 369 | 185 |
+| unit | 0 | 136 | 56 | 28 |
+| probe | 0 | 214 | 42 | 21 |
+| spec | 0 | 1392 | 1905 | 952 |
+| bench-pex | 0 | 3946 | 2929 | 1464 |
+| drc | 0 | 38 | 30 | 15 |
+| faults | 0 | 1232 | 397 | 198 |
+| lvs-selftest | 0 | 19 | 17 | 8 |
+| lvs | 0 | 14 | 12 | 6 |
+| pex | 0 | 10 | 8 | 4 |
+| macro-ci | 0 | 4097 | 2520 | 1260 |
+| pattern-ci | 0 | 2864 | 1179 | 589 |
+| signoff-ci | 0 | 3108 | 199 | 100 |
+| total | | | 9663 | 4832 |
+
+On two cores the stages need at least 4832 s, 80.5 min, against the
+60 min budget, even with the removals below (before them `bench-pex` also
+re-ran the 1905 s CPU short bench: about 96 min). The budget needs at least
+another 1250 s of 2-core time (2500 s CPU) cut; `bench-pex` (1464 s),
+`macro-ci` (1260 s), `spec` (952 s) and `pattern-ci` (589 s) are 88 % of it.
+
+## What was removed (work done twice)
+
+- `bench-pex` depended on `bench-short`, so the short schematic bench (1905 s
+  CPU with the spec check, measured above as `spec`) ran again in the
+  `bench-pex` stage. It now depends on the figures file
+  `build/reports/bitcell_schematic_figures.json` and reuses the `spec` stage's.
+- `signoff-ci` ran `fault-no-taps`, which the `faults` stage also runs.
+- `scripts/pex/run.sh` stripped the well labels again after LVS had; it now
+  extracts the LVS run's `layout.gds` (and refuses one whose LVS did not pass).
+
+## Where the remaining time goes (measured, not yet changed)
+
+- The bitcell corner decks of `spec` and `bench-pex`: one schematic `tt`
+  section deck alone took 199 s CPU (static sweeps), its transient deck 115 s,
+  a 40-cell Monte Carlo deck 79 s (`/usr/bin/time ngspice -b deck.sp` on the
+  decks `make spec` wrote). In the static deck the nine data-retention
+  sweeps (0.6 V down to 0.045 V) took about half of the run time (file
+  times of `p0_read.txt` to `p0_drv8.txt`, all five sections), yet no
+  specification row checks `drv_mv` (it is reported only), and the parser
+  stops at the first supply whose hold SNM is below 25 mV, so every sweep
+  after that one is run and never read: on the signed-off cell (DRV 78 mV
+  at ss to 351 mV at sf, 27 C) that is the last 1 (ss) to 6 (sf) of the nine
+  per section, the low-supply sweeps that converge slowest.
+- `bench-pex` runs the whole short bench, Monte Carlo included, on the
+  extracted cell (R+C), which is several times slower than the schematic; its
+  spec call has no `--post-layout-must-pass`, so in CI the post-layout
+  figures are printed, not checked against the limits.
+- `pex` and `bench-pex` re-run LVS (and `bench-pex` the R+C extraction) of
+  cells the `lvs` and `pex` stages just did: about 10 s CPU, left as is so a
+  lone `make pex` always sees the compiler's current layout.
+
+## Nothing outside build/
+
+After every stage above `git status --porcelain --ignored` listed only
+`build/` and `target/`. The `unit` stage did leave test files in the system
+temp dir (`attile-bench-*`, `attile_lef_*`, `attile_sta_*`,
+`attile_verilog_*`); the tests now remove them once they pass.
