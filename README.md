@@ -9,7 +9,7 @@ PDK at `$PDK_ROOT`):
 
 ```sh
 make          # main job: the default 16x16 array (SPICE + GDS) and macro (SPICE + Verilog) into build/
-make test     # the tests CI runs (stages timed one by one; 13 min on 8 cores, measured)
+make test     # the tests CI runs (stages timed one by one; 13 min on 8 cores, measured; CPU per stage: docs/ci-time.md)
 ```
 
 Further flow targets: `make spec` (bitcell benches and the specification
@@ -96,8 +96,8 @@ then fail naming LU.2/LU.3 and write nothing (`make fault-no-taps`).
 Magic drc(full), LVS), `make block-check SIGNOFF_SIZES="16:16:4 ..."` (compile,
 then DRC and LVS of the whole block, own cells flattened), `make block-pex`,
 `make signoff` (leaves, 8x8 mux 2 and 16x16 mux 4 DRC+LVS+PEX, the pattern
-tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves, 16x16, the
-fault; about 85 s here). Step times go to `build/reports/signoff_times.txt`.
+tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves and 16x16; the
+no-taps fault runs in the `faults` stage). Step times go to `build/reports/signoff_times.txt`.
 `mk/logic.mk`: `make logic-check` (the macro's logic cells, all drawn by one
 generator: DRC, LVS, and an abutted row; see docs/logic-cells.md).
 The block names the nets the benches probe with non-port labels (`x<bit>.q`,
