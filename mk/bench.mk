@@ -8,6 +8,8 @@
 #   make bench-netlist  the corner benches on a netlist file (the post-layout hook, fed the schematic
 #                       netlist now), printed beside the schematic run in the post-layout column
 #   make bench-pex      the same on the extracted $(BUILD)/pex/attile_bitcell_pex.spice (from `make pex`)
+#   make bench-pex-ci   the CI form: the seeded Monte Carlo on the extracted cell, its read SNM rows
+#                       checked against their limits post-layout (--post-layout-must-pass)
 #
 # Plots (butterfly, N-curve, bitlines) land in $(BUILD)/reports/*.png.
 
@@ -16,7 +18,7 @@ REPORTS := $(BUILD)/reports
 PLOT_FONT := /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
 BENCH_SEED ?= 1
 
-.PHONY: fonts bench bench-short spec yield spec-fault bench-netlist bench-pex
+.PHONY: fonts bench bench-short spec yield spec-fault bench-netlist bench-pex bench-pex-ci
 
 # The plots' font (Debian fonts-dejavu-core).
 fonts:
@@ -79,4 +81,13 @@ bench-pex: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
-TEST_STAGES += spec bench-pex
+# The read SNM rows are the ones a layout moves most (device mismatch and the
+# storage nodes' wiring); the corner rows on the extracted cell stay in bench-pex.
+MC_ROWS := read_snm_tt,read_snm_ss_cold
+bench-pex-ci: $(SCHEMATIC_FIGURES) pex-attile_bitcell
+	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --mc-only \
+	  --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
+	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) --rows $(MC_ROWS) --post-layout-must-pass \
+	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout_mc.json
+
+TEST_STAGES += spec bench-pex-ci

@@ -13,7 +13,9 @@ LOGIC_ROW := attile_logic_row
 
 .PHONY: logic-check logic-row $(addprefix logic-,$(LOGIC_CELLS))
 
-logic-check: logic-row
+# The cells are independent: as many at once as there are cores.
+logic-check:
+	$(MAKE) --no-print-directory -j$(shell nproc) logic-row
 	@{ echo "cell klayout_violations magic_drc_full lvs"; \
 	   for c in $(LOGIC_CELLS); do \
 	     printf '%s %s %s %s\n' attile_$$c $$(sed 's/.*klayout=\([^ ]*\) magic=\([^ ]*\) .*/\1 \2/' $(LOGIC_DIR)/drc/attile_$$c.summary) \
@@ -32,3 +34,5 @@ logic-row: $(addprefix logic-,$(LOGIC_CELLS))
 	  -rd cells="$(foreach c,$(LOGIC_CELLS) $(LOGIC_CELLS),attile_$(c))"
 	scripts/drc/drc.sh $(LOGIC_DIR)/gds/$(LOGIC_ROW).gds $(LOGIC_ROW) $(LOGIC_DIR)/drc >$(LOGIC_DIR)/drc/$(LOGIC_ROW).klayout.txt 2>&1; \
 	  rc=$$?; cat $(LOGIC_DIR)/drc/$(LOGIC_ROW).klayout.txt; exit $$rc
+
+TEST_STAGES += logic-check

@@ -3,13 +3,14 @@
 #
 #   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice and .v into $(BUILD)/macro
 #   make liberty                    + Liberty at the four standard corners, full tables (slow)
-#   make liberty-ci                 8x8, 2x2 tables, tt only; OpenSTA reads the file
+#   make liberty-ci                 8x8, 1x2 tables (one slew, two loads), tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
 #   make macro-period-fault         the back-to-back minimum-period check must refuse a far too short clock
 #   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
 #   make macro-check                the macro's layout (MACRO_CHECK sizes, ROWS:COLS:MUX): KLayout full
 #                                   deck + Magic drc(full), LVS of the whole macro against its netlist
 #   make macro-pex                  + R+C netlist of each (after its LVS)
+#   make macro-check-ci             CI stage: macro-check of the 8x8 (mux 1) macro
 #   make macro-vectors-pex          the smoke vectors on the extracted 8x8 (mux 1) macro at tt, against Icarus
 
 MACRO_ROWS ?= 16
@@ -21,7 +22,7 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-check macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-check macro-check-ci macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
@@ -62,6 +63,11 @@ macro-vectors-fault: compiler
 # property errors); step times in $(BUILD)/reports/signoff_times.txt.
 macro-check: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt check $(MACRO_CHECK)
+
+macro-check-ci:
+	$(MAKE) macro-check MACRO_CHECK=8:8:1
+
+TEST_STAGES += macro-check-ci
 
 macro-pex: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt pex $(MACRO_CHECK)

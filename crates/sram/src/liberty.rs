@@ -42,9 +42,10 @@ pub struct Form {
 }
 
 impl Form {
-    /// CI form: 2 x 2 tables.
+    /// CI form: one input slew, two loads (1 x 2 tables; constraints bisected
+    /// once per pin): enough for the load check and for OpenSTA to time a path.
     pub fn short() -> Form {
-        Form { slews_ns: vec![0.05, 0.4], loads_pf: vec![0.005, 0.05], steps: 6 }
+        Form { slews_ns: vec![0.05], loads_pf: vec![0.005, 0.05], steps: 6 }
     }
     pub fn full() -> Form {
         Form { slews_ns: vec![0.02, 0.08, 0.25, 0.6], loads_pf: vec![0.002, 0.01, 0.04, 0.1], steps: 8 }

@@ -217,8 +217,10 @@ pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], fine: b
                 c.push(format!("echo RESULT p{i}_fit_{role}{j} $&ifit"));
             }
         }
-        // Retention once per deck (its first point's temperature): low-supply sweeps converge slowly.
-        for (j, vd) in DRV_SUPPLIES.iter().enumerate().filter(|_| i == 0) {
+        // Retention once per deck (its first point's temperature), in the full
+        // form only: no specification row checks it, and its low-supply sweeps
+        // converge slowly (about half of a short deck's run time).
+        for (j, vd) in DRV_SUPPLIES.iter().enumerate().filter(|_| i == 0 && fine) {
             c.push(format!("alter vdd dc={vd}"));
             c.push("alter vwlbf dc=0".into());
             c.push(format!("dc vsw 0 {vd} {}", vd / 60.0));

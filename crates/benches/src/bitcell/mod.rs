@@ -248,7 +248,8 @@ pub struct PointResult {
 /// Hold SNM at which the cell is said to retain data: kT/q at 27 C, the thermal-noise floor.
 pub const DRV_SNM_FLOOR_V: f64 = 0.025;
 
-fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner: Corner) -> Result<PointResult, String> {
+/// `full`: the deck swept data retention too (the full form does).
+fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner: Corner, full: bool) -> Result<PointResult, String> {
     run.get(&format!("p{i}_done")).map_err(|e| e.to_string())?;
     trun.get(&format!("p{i}_tran_done")).map_err(|e| e.to_string())?;
     let dir = &run.dir;
@@ -346,23 +347,23 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         }
         Err(e) => r.errors.push(("bounce_peak_mv", e)),
     }
-    // Data retention: hold SNM against supply, falling.
-    let drv = (|| -> Result<f64, String> {
-        let mut prev: Option<(f64, f64)> = None;
-        for (j, vd) in decks::DRV_SUPPLIES.iter().enumerate() {
-            let d = read_wrdata(&dir.join(format!("p{i}_drv{j}.txt")))?;
-            let s = butterfly_snm(&curve(&d, 1)?, &curve(&d, 2)?).value();
-            if s < DRV_SNM_FLOOR_V {
-                return match prev {
-                    None => Err(format!("hold SNM already below {DRV_SNM_FLOOR_V} V at {vd} V")),
-                    Some((pv, ps)) => Ok((vd + (pv - vd) * (DRV_SNM_FLOOR_V - s) / (ps - s)) * 1e3),
-                };
+    // Data retention (full form only): hold SNM against supply, falling.
+    if i == 0 && full {
+        let drv = (|| -> Result<f64, String> {
+            let mut prev: Option<(f64, f64)> = None;
+            for (j, vd) in decks::DRV_SUPPLIES.iter().enumerate() {
+                let d = read_wrdata(&dir.join(format!("p{i}_drv{j}.txt")))?;
+                let s = butterfly_snm(&curve(&d, 1)?, &curve(&d, 2)?).value();
+                if s < DRV_SNM_FLOOR_V {
+                    return match prev {
+                        None => Err(format!("hold SNM already below {DRV_SNM_FLOOR_V} V at {vd} V")),
+                        Some((pv, ps)) => Ok((vd + (pv - vd) * (DRV_SNM_FLOOR_V - s) / (ps - s)) * 1e3),
+                    };
+                }
+                prev = Some((*vd, s));
             }
-            prev = Some((*vd, s));
-        }
-        Err(format!("hold SNM still above {DRV_SNM_FLOOR_V} V at the lowest supply swept"))
-    })();
-    if i == 0 {
+            Err(format!("hold SNM still above {DRV_SNM_FLOOR_V} V at the lowest supply swept"))
+        })();
         ok(&mut r, "drv_mv", drv);
     }
     // Alpha-power fits and hand figures.
@@ -454,7 +455,7 @@ fn run_job(build: &Path, src: &CellSource, opt: &Options, job: &Job) -> Result<J
                 points
                     .iter()
                     .enumerate()
-                    .map(|(i, p)| parse_corner_point(&run, &trun, i, Corner::new(*section, p.temp_c, p.vdd)))
+                    .map(|(i, p)| parse_corner_point(&run, &trun, i, Corner::new(*section, p.temp_c, p.vdd), opt.full))
                     .collect(),
             ))
         }

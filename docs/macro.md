@@ -54,7 +54,7 @@ positive. Figures: see "Measured".
 - `make macro-vectors`: a generated pattern (every word written and read back,
   idle cycles with ignored writes, inverse data at the corner words) on 8x8
   mux 1 and 2 and 16x16 mux 2 at the three corners.
-- `make liberty-ci` (CI): 8x8, 2 slews x 2 loads, tt (four ngspice processes:
+- `make liberty-ci` (CI): 8x8, 1 slew (0.05 ns) x 2 loads, tt (four ngspice processes:
   delay, read constraints, write constraints, period; then the back-to-back
   period run beside read and write). `check_monotonic` must pass and OpenSTA must read each
   file, link it in a wrapper, report clk -> `u_mem/dout[0]` with the arrival
