@@ -32,7 +32,7 @@ fn compiles_from_flags_and_from_toml() {
     assert!(s.status.success(), "{}", String::from_utf8_lossy(&s.stderr));
     let mut got = entries(&out);
     got.sort();
-    assert_eq!(got, ["attile_sram_8x8_m4.gds", "attile_sram_8x8_m4.spice"]);
+    assert_eq!(got, ["attile_sram_8x8_m4.gds", "attile_sram_8x8_m4.lef", "attile_sram_8x8_m4.spice"]);
     assert_eq!(layout::gds::read_pins(&out.join("attile_sram_8x8_m4.gds"), "attile_sram_8x8_m4").map(|_| ()), Ok(()));
     let s = bin().args(["compile", "--config"]).arg(case("array_16x16_m2.toml")).arg("--out").arg(&out).output().unwrap();
     assert!(s.status.success(), "{}", String::from_utf8_lossy(&s.stderr));

@@ -76,36 +76,67 @@ pub fn write(lib: &Library, path: &Path) -> Result<(), String> {
 /// label purpose that sit on a pin-purpose shape of the same layer (the pair
 /// Magic turns into a port). Labels with no pin shape under them are refused.
 pub fn read_pins(path: &Path, top: &str) -> Result<Vec<String>, String> {
+    Ok(read_ports(path, top)?.0)
+}
+
+/// A port shape read back from a GDS file: its name (the label on it), layer and rectangle.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PortShape {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// Every pin-purpose shape of the top cell with the name of the label on it.
+/// A pin shape with no label, or with two different labels, is refused.
+pub fn read_pin_shapes(path: &Path, top: &str) -> Result<Vec<PortShape>, String> {
+    Ok(read_ports(path, top)?.1)
+}
+
+fn read_ports(path: &Path, top: &str) -> Result<(Vec<String>, Vec<PortShape>), String> {
     let g = GdsLibrary::open(path).map_err(|e| format!("{}: {e:?}", path.display()))?;
     let s = g.structs.iter().find(|s| s.name == top).ok_or_else(|| format!("{}: no cell {top}", path.display()))?;
     let routed: Vec<Layer> = tech::layers::ALL.into_iter().filter(|l| l.pin.is_some()).collect();
-    let mut pin_shapes: Vec<((i16, i16), Rect)> = vec![];
+    let mut pin_shapes: Vec<(Layer, Rect)> = vec![];
     for e in &s.elems {
         if let GdsElement::GdsBoundary(b) = e {
-            if routed.iter().any(|l| l.gds(Purpose::Pin) == Some((b.layer, b.datatype))) {
+            if let Some(layer) = routed.iter().find(|l| l.gds(Purpose::Pin) == Some((b.layer, b.datatype))) {
                 let xs = b.xy.iter().map(|p| p.x as i64);
                 let ys = b.xy.iter().map(|p| p.y as i64);
                 let r = Rect::nm(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
-                pin_shapes.push(((b.layer, b.datatype), r));
+                pin_shapes.push((*layer, r));
             }
         }
     }
     let mut names: Vec<String> = vec![];
+    let mut labels: Vec<(Layer, units::Length, units::Length, String)> = vec![];
     for e in &s.elems {
         if let GdsElement::GdsTextElem(t) = e {
             let Some(layer) = routed.iter().find(|l| l.gds(Purpose::Label) == Some((t.layer, t.texttype))) else {
                 continue;
             };
             let (x, y) = (units::Length::nm(t.xy.x as i64), units::Length::nm(t.xy.y as i64));
-            if !pin_shapes.iter().any(|(l, r)| layer.gds(Purpose::Pin) == Some(*l) && r.contains(x, y)) {
+            if !pin_shapes.iter().any(|(l, r)| l == layer && r.contains(x, y)) {
                 return Err(format!("{}: label '{}' in {top} has no pin shape under it", path.display(), t.string));
             }
             if !names.contains(&t.string) {
                 names.push(t.string.clone());
             }
+            labels.push((*layer, x, y, t.string.clone()));
         }
     }
-    Ok(names)
+    let mut shapes = vec![];
+    for (layer, r) in pin_shapes {
+        let mut on: Vec<&str> = labels.iter().filter(|(l, x, y, _)| *l == layer && r.contains(*x, *y)).map(|(.., n)| n.as_str()).collect();
+        on.sort();
+        on.dedup();
+        match on.as_slice() {
+            [name] => shapes.push(PortShape { name: name.to_string(), layer, rect: r }),
+            [] => return Err(format!("{}: {} pin shape {r:?} in {top} has no label", path.display(), layer.name)),
+            many => return Err(format!("{}: {} pin shape {r:?} in {top} carries labels {many:?}", path.display(), layer.name)),
+        }
+    }
+    Ok((names, shapes))
 }
 
 #[cfg(test)]
@@ -129,6 +160,9 @@ mod tests {
         let path = dir.join("t.gds");
         write(&lib, &path).unwrap();
         assert_eq!(read_pins(&path, "leaf").unwrap(), vec!["vss", "bl"]);
+        let shapes = read_pin_shapes(&path, "leaf").unwrap();
+        assert_eq!(shapes.len(), 2);
+        assert_eq!((shapes[1].name.as_str(), shapes[1].layer.name, shapes[1].rect), ("bl", "met2", Rect::nm(0, 0, 200, 1000)));
         assert!(read_pins(&path, "top").unwrap().is_empty());
         let g = GdsLibrary::open(&path).unwrap();
         let top = g.structs.iter().find(|s| s.name == "top").unwrap();

@@ -71,12 +71,7 @@ impl Macro {
 
     /// The macro's pins in order: the MacroInterface ports, buses bit 0 first.
     pub fn ports(m: &MacroInterface) -> Vec<String> {
-        let mut p = vec![pins::CLK.to_string(), pins::CE.to_string(), pins::WE.to_string()];
-        p.extend((0..m.addr_bits()).map(|i| bus(pins::ADDR, i)));
-        p.extend((0..m.word_bits).map(|i| bus(pins::DIN, i)));
-        p.extend((0..m.word_bits).map(|i| bus(pins::DOUT, i)));
-        p.extend([pins::VDD.to_string(), pins::VSS.to_string()]);
-        p
+        m.pins().into_iter().map(|(name, _)| name).collect()
     }
 
     pub fn new(cfg: &Config) -> Result<Macro, String> {
@@ -211,4 +206,28 @@ impl Macro {
     pub fn verilog(&self) -> String {
         views::verilog::behavioural(&self.interface)
     }
+}
+
+/// Direction and use of each port of the tiler's array block, as the macro
+/// drives it: supplies, the data lines the write drivers drive and the read
+/// path senses (both ways), and everything else an input from the macro's logic.
+pub fn array_pin_kinds(ports: &[String]) -> Vec<(String, views::lef::PinKind)> {
+    use views::lef::PinKind;
+    let groups = ports.iter().filter(|p| p.starts_with("din[")).count();
+    let data_lines: Vec<String> = (0..groups).flat_map(|g| [tiler::nets::dl(g), tiler::nets::dlb(g)]).collect();
+    ports
+        .iter()
+        .map(|p| {
+            let kind = if p == tiler::nets::VDD {
+                PinKind::Power
+            } else if p == tiler::nets::VSS {
+                PinKind::Ground
+            } else if data_lines.contains(p) {
+                PinKind::Inout
+            } else {
+                PinKind::Input
+            };
+            (p.clone(), kind)
+        })
+        .collect()
 }

@@ -23,6 +23,8 @@ pub struct LayerRect {
 pub enum PinKind {
     Input,
     Output,
+    /// A signal driven from both sides (the array block's data lines).
+    Inout,
     Power,
     Ground,
 }
@@ -80,6 +82,7 @@ pub fn library(m: &MacroAbstract) -> LefLibrary {
             let (direction, use_) = match p.kind {
                 PinKind::Input => (LefPinDirection::Input, LefPinUse::Signal),
                 PinKind::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+                PinKind::Inout => (LefPinDirection::Inout, LefPinUse::Signal),
                 PinKind::Power => (LefPinDirection::Inout, LefPinUse::Power),
                 PinKind::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
             };

@@ -46,17 +46,33 @@ pub fn compile(req: &Request) -> Result<(), String> {
     let views = vec![(format!("{}.spice", cfg.name()), tiler::spice(&cfg)?)];
     let block = tiler::layout::block(&cfg, fault)?;
     let gds = format!("{}.gds", cfg.name());
-    commit(&req.out, &views, Some((&gds, &block)))?;
+    let top = block.top();
+    let kinds = sram::array_pin_kinds(&top.pin_names());
+    let abs = views::abstraction::from_layout(&block, &top.name, &kinds)?;
+    commit(&req.out, &views, Some(Layout { gds: &gds, lib: &block, abs: &abs }))?;
     for (f, _) in &views {
         println!("wrote {}", req.out.join(f).display());
     }
     println!("wrote {} (latch-up tap rule LU.2/LU.3 checked)", req.out.join(&gds).display());
+    println!(
+        "wrote {} ({} pins, {} obstruction rectangles; read back by lef21, pins equal to the GDS pins)",
+        req.out.join(format!("{}.lef", cfg.name())).display(),
+        abs.pins.len(),
+        abs.obstructions.len()
+    );
     Ok(())
+}
+
+/// A layout view and its LEF abstract, written side by side.
+pub struct Layout<'a> {
+    pub gds: &'a str,
+    pub lib: &'a layout::Library,
+    pub abs: &'a views::lef::MacroAbstract,
 }
 
 /// Write every view into a hidden staging directory inside `dir`, then move
 /// each into place; on any error the staging directory is removed.
-fn commit(dir: &Path, views: &[(String, String)], gds: Option<(&str, &layout::Library)>) -> Result<(), String> {
+fn commit(dir: &Path, views: &[(String, String)], layout_view: Option<Layout>) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("out: {}: {e}", dir.display()))?;
     let stage = dir.join(format!(".staging-{}", std::process::id()));
     let result = (|| {
@@ -64,7 +80,8 @@ fn commit(dir: &Path, views: &[(String, String)], gds: Option<(&str, &layout::Li
         for (f, text) in views {
             std::fs::write(stage.join(f), text).map_err(|e| format!("out: {}: {e}", stage.join(f).display()))?;
         }
-        if let Some((f, lib)) = gds {
+        let mut files: Vec<String> = views.iter().map(|(f, _)| f.clone()).collect();
+        if let Some(Layout { gds: f, lib, abs }) = &layout_view {
             layout::gds::write(lib, &stage.join(f)).map_err(|e| format!("out: {e}"))?;
             // The written file's ports, read back, must be the block's.
             let top = lib.top();
@@ -72,8 +89,13 @@ fn commit(dir: &Path, views: &[(String, String)], gds: Option<(&str, &layout::Li
             if found != top.pin_names() {
                 return Err(format!("{f}: ports read back {found:?} differ from the block's {:?}", top.pin_names()));
             }
+            let lef = format!("{}.lef", abs.name);
+            std::fs::write(stage.join(&lef), views::lef::write(abs)?).map_err(|e| format!("out: {}: {e}", stage.join(&lef).display()))?;
+            views::abstraction::check_written(&stage.join(&lef), &stage.join(f), abs)?;
+            files.push(f.to_string());
+            files.push(lef);
         }
-        for f in views.iter().map(|(f, _)| f.as_str()).chain(gds.map(|(f, _)| f)) {
+        for f in &files {
             std::fs::rename(stage.join(f), dir.join(f)).map_err(|e| format!("out: {}: {e}", dir.join(f).display()))?;
         }
         Ok(())
