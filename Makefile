@@ -12,9 +12,10 @@ CARGO ?= cargo
 
 # The main job on its embedded default: the 16x16 (mux 2) array block as
 # SPICE and GDS (mk/pattern.mk `compile`), the synchronous macro's netlist and
-# behavioural Verilog (mk/macro.mk `macro`), the leaf bitcell's netlist and the
-# single-device reference report.
-all: compile macro views probe
+# behavioural Verilog (mk/macro.mk `macro`), the leaf bitcell's netlist, the
+# single-device reference report, and the datasheet (mk/views.mk) from whatever
+# earlier targets have measured (sections not yet measured say which target to run).
+all: compile macro views probe datasheet
 
 compiler:
 	$(CARGO) build --release --locked

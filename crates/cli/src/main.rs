@@ -145,6 +145,30 @@ enum Cmd {
         #[arg(long = "corner")]
         corners: Vec<String>,
     },
+    /// The macro's datasheet, OUT/<name>_datasheet.md with plots in OUT/plots, from files earlier
+    /// make targets wrote (LEF, spec reports, bench figures, Liberty); a missing one is reported
+    /// as "not measured" with the make target that produces it.
+    Datasheet {
+        #[arg(long, default_value_t = 16)]
+        rows: usize,
+        #[arg(long, default_value_t = 16)]
+        cols: usize,
+        #[arg(long, default_value_t = 2)]
+        mux: usize,
+        #[arg(long)]
+        name: Option<String>,
+        #[arg(long)]
+        out: PathBuf,
+        /// LEF to take the area from (default: BUILD/array/<name>.lef from `make compile`).
+        #[arg(long)]
+        lef: Option<PathBuf>,
+        /// Directory of <name>__<corner>.lib (default: BUILD/macro from `make liberty`).
+        #[arg(long)]
+        liberty_dir: Option<PathBuf>,
+        /// Fail, writing nothing, if any section is not measured.
+        #[arg(long)]
+        require_all: bool,
+    },
     /// Run a vector file (default: a generated pattern) on the transistor-level macro and check dout.
     MacroVectors {
         #[arg(long, default_value_t = 8)]
@@ -220,6 +244,10 @@ fn main() -> ExitCode {
         Cmd::Macro { rows, cols, mux, name, out, liberty, full, corners } => commands::macro_block::compile(
             &cli.build,
             &commands::macro_block::Request { rows, cols, mux, name, out, liberty, full, corners },
+        ),
+        Cmd::Datasheet { rows, cols, mux, name, out, lef, liberty_dir, require_all } => commands::datasheet::datasheet(
+            &cli.build,
+            &commands::datasheet::Request { rows, cols, mux, name, out, lef, liberty_dir, require_all },
         ),
         Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault } => commands::macro_block::vectors(
             &cli.build,

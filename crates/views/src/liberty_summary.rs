@@ -260,3 +260,57 @@ pub fn summarize(text: &str) -> Result<TimingSummary, String> {
     }
     Ok(s)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{write, Characterization, Constraint, LibCorner, Table2};
+
+    /// What the writer puts in, the reader takes out.
+    #[test]
+    fn reads_back_what_the_writer_wrote() {
+        let t = |a: f64| Table2 { values: vec![vec![a, a + 0.1], vec![a + 0.2, a + 0.3]] };
+        let c = |s: f64| Constraint { setup: vec![s, s + 0.05], hold: vec![-s, -s + 0.05] };
+        let ch = Characterization {
+            corner: LibCorner::new("ss", -40.0, 1.62),
+            slews_ns: vec![0.05, 0.4],
+            loads_pf: vec![0.005, 0.05],
+            clk_to_dout_rise: t(3.0),
+            clk_to_dout_fall: t(2.0),
+            dout_rise_transition: t(0.1),
+            dout_fall_transition: t(0.1),
+            addr: c(0.1),
+            din: c(0.2),
+            ce: c(0.3),
+            we: c(0.4),
+            cap_clk_pf: 0.0016,
+            cap_addr_pf: 0.0006,
+            cap_din_pf: 0.0006,
+            cap_ce_pf: 0.0006,
+            cap_we_pf: 0.0006,
+            min_period_ns: 2.455,
+            min_pulse_high_ns: 1.161,
+            min_pulse_low_ns: 1.295,
+            leakage_nw: 18.1,
+            area_um2: 0.0,
+        };
+        let m = crate::MacroInterface::new("m", 8, 8, 1).unwrap();
+        let s = summarize(&write(&m, &ch)).unwrap();
+        assert_eq!(s.corner, "ss_n40C_1v62");
+        assert_eq!((s.slews_ns.clone(), s.loads_pf.clone()), (ch.slews_ns.clone(), ch.loads_pf.clone()));
+        assert_eq!(s.clk_to_dout_rise, ch.clk_to_dout_rise.values);
+        assert_eq!(s.clk_to_dout_fall, ch.clk_to_dout_fall.values);
+        let names: Vec<&str> = s.constraints.iter().map(|c| c.0.as_str()).collect();
+        assert_eq!(names, ["addr", "din", "ce", "we"]);
+        // Worst over the slews: setup s + 0.05, hold -s + 0.05.
+        let (_, setup, hold) = &s.constraints[1];
+        assert!((setup - 0.25).abs() < 1e-9 && (hold + 0.15).abs() < 1e-9, "{setup} {hold}");
+        assert_eq!((s.min_period_ns, s.min_high_ns, s.min_low_ns, s.leakage_nw), (2.455, 1.161, 1.295, 18.1));
+    }
+
+    #[test]
+    fn a_truncated_file_is_an_error() {
+        assert!(summarize("library (x) { cell (y) {").unwrap_err().contains("never closed"));
+        assert!(summarize("library (x) { }").unwrap_err().contains("operating_conditions"));
+    }
+}

@@ -3,6 +3,7 @@
 pub mod bench;
 pub mod check;
 pub mod compile;
+pub mod datasheet;
 pub mod gds;
 pub mod macro_block;
 pub mod netlist;
