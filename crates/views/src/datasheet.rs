@@ -174,7 +174,7 @@ pub fn render(d: &Inputs) -> Rendered {
 
     s.push_str("## Area\n\n");
     match &d.layout {
-        None => not_measured(&mut s, &mut missing, "layout abstract", "compile"),
+        None => not_measured(&mut s, &mut missing, "layout abstract", "datasheet-layout"),
         Some(l) => {
             let area = l.width_um * l.height_um;
             let bits = (m.words * m.word_bits) as f64;
@@ -184,7 +184,7 @@ pub fn render(d: &Inputs) -> Rendered {
                  | {:.3} | {:.3} | {:.1} | {:.2} |\n",
                 l.cell, l.width_um, l.height_um, area, area / bits
             ));
-            reproduce(&mut s, "compile", &d.paths.lef);
+            reproduce(&mut s, "datasheet-layout", &d.paths.lef);
         }
     }
 
