@@ -7,7 +7,9 @@
 //! - a layer with no pin: one rectangle over the whole cell;
 //! - a pin layer: the drawn metal minus the pin rectangles, cut into
 //!   horizontal bands (one rectangle per x-run, bands with the same runs merged
-//!   vertically), so no obstruction overlaps a pin.
+//!   vertically), so no obstruction overlaps a pin. Within a band, gaps
+//!   narrower than the layer's width + 2 x spacing are blocked too: no wire
+//!   fits there, and the LEF stays smaller.
 
 use crate::lef::{LayerRect, MacroAbstract, PinAbstract, PinKind};
 use layout::{Library, Rect};
@@ -60,7 +62,7 @@ pub fn from_layout(lib: &Library, top: &str, kinds: &[(String, PinKind)]) -> Res
         if pin_rects.is_empty() {
             obstructions.push(layer_rect(layer, &b));
         } else {
-            obstructions.extend(bands(&drawn, &pin_rects).iter().map(|r| layer_rect(layer, r)));
+            obstructions.extend(bands(&drawn, &pin_rects, unusable_gap(layer)).iter().map(|r| layer_rect(layer, r)));
         }
     }
     Ok(MacroAbstract { name: top.to_string(), width: b.width(), height: b.height(), pins, obstructions })
@@ -140,17 +142,30 @@ pub fn check_written(lef: &std::path::Path, gds: &std::path::Path, m: &MacroAbst
     Ok(())
 }
 
+/// Below this gap (nm) between two shapes of a layer no wire fits: min. width plus spacing to both sides.
+pub fn unusable_gap(layer: Layer) -> i64 {
+    use tech::rules::*;
+    let (w, s) = match layer.name {
+        "li1" => (LI_WIDTH, LI_SPACE),
+        "met1" => (M1_WIDTH, M1_SPACE),
+        "met2" => (M2_WIDTH, M2_SPACE),
+        "met3" => (M3_WIDTH, M3_SPACE),
+        _ => (M4_WIDTH, M4_SPACE),
+    };
+    w.value.as_nm() + 2 * s.value.as_nm()
+}
+
 fn layer_rect(layer: Layer, r: &Rect) -> LayerRect {
     LayerRect { layer: layer.name.to_string(), x0: r.x0, y0: r.y0, x1: r.x1, y1: r.y1 }
 }
 
-/// Union of `x` intervals, sorted and merged (touching intervals join).
-fn union(mut v: Vec<(i64, i64)>) -> Vec<(i64, i64)> {
+/// Union of `x` intervals, sorted and merged; intervals less than `gap` apart join.
+fn union(mut v: Vec<(i64, i64)>, gap: i64) -> Vec<(i64, i64)> {
     v.sort();
     let mut out: Vec<(i64, i64)> = vec![];
     for (a, b) in v {
         match out.last_mut() {
-            Some(last) if a <= last.1 => last.1 = last.1.max(b),
+            Some(last) if a < last.1 + gap || a == last.1 => last.1 = last.1.max(b),
             _ => out.push((a, b)),
         }
     }
@@ -175,13 +190,14 @@ fn subtract(keep: &[(i64, i64)], cut: &[(i64, i64)]) -> Vec<(i64, i64)> {
     out
 }
 
-/// The area of `drawn` outside `pins`, as rectangles in horizontal bands.
-pub fn bands(drawn: &[Rect], pins: &[Rect]) -> Vec<Rect> {
+/// The area of `drawn` outside `pins`, as rectangles in horizontal bands;
+/// within a band, gaps narrower than `fill_below` nm are filled (before the pins are cut out).
+pub fn bands(drawn: &[Rect], pins: &[Rect], fill_below: i64) -> Vec<Rect> {
     let mut ys: Vec<i64> = drawn.iter().chain(pins).flat_map(|r| [r.y0.as_nm(), r.y1.as_nm()]).collect();
     ys.sort();
     ys.dedup();
-    let spanning = |rs: &[Rect], y0: i64, y1: i64| -> Vec<(i64, i64)> {
-        union(rs.iter().filter(|r| r.y0.as_nm() <= y0 && r.y1.as_nm() >= y1).map(|r| (r.x0.as_nm(), r.x1.as_nm())).collect())
+    let spanning = |rs: &[Rect], y0: i64, y1: i64, gap: i64| -> Vec<(i64, i64)> {
+        union(rs.iter().filter(|r| r.y0.as_nm() <= y0 && r.y1.as_nm() >= y1).map(|r| (r.x0.as_nm(), r.x1.as_nm())).collect(), gap)
     };
     // Rectangles sorted by bottom edge; the active set holds those reaching into the band.
     let mut by_y0: Vec<Rect> = drawn.to_vec();
@@ -203,7 +219,7 @@ pub fn bands(drawn: &[Rect], pins: &[Rect]) -> Vec<Rect> {
             }
             next += 1;
         }
-        let runs = subtract(&spanning(&active, y0, y1), &spanning(pins, y0, y1));
+        let runs = subtract(&spanning(&active, y0, y1, fill_below), &spanning(pins, y0, y1, 0));
         let same = runs.len() == open.len() && runs.iter().zip(&open).all(|(a, b)| a.0 == b.0 && a.1 == b.1);
         if !same {
             close(&mut open, y0, &mut out);
@@ -225,9 +241,9 @@ mod tests {
         // Two stacked rectangles of the same x extent merge into one band; a
         // pin in the middle of the lower one splits that band around it.
         let drawn = [Rect::nm(0, 0, 100, 50), Rect::nm(0, 50, 100, 100)];
-        assert_eq!(bands(&drawn, &[]), vec![Rect::nm(0, 0, 100, 100)]);
+        assert_eq!(bands(&drawn, &[], 0), vec![Rect::nm(0, 0, 100, 100)]);
         let pin = Rect::nm(40, 10, 60, 20);
-        let got = bands(&drawn, &[pin]);
+        let got = bands(&drawn, &[pin], 0);
         assert_eq!(
             got,
             vec![Rect::nm(0, 0, 100, 10), Rect::nm(0, 10, 40, 20), Rect::nm(60, 10, 100, 20), Rect::nm(0, 20, 100, 100)]
@@ -237,8 +253,11 @@ mod tests {
     }
 
     #[test]
-    fn bands_keep_gaps_between_shapes() {
-        let drawn = [Rect::nm(0, 0, 10, 10), Rect::nm(20, 0, 30, 10), Rect::nm(5, 0, 15, 10)];
-        assert_eq!(bands(&drawn, &[]), vec![Rect::nm(0, 0, 15, 10), Rect::nm(20, 0, 30, 10)]);
+    fn bands_keep_usable_gaps_and_fill_narrow_ones_but_never_a_pin() {
+        let drawn = [Rect::nm(0, 0, 100, 100), Rect::nm(200, 0, 300, 100), Rect::nm(50, 0, 150, 100)];
+        assert_eq!(bands(&drawn, &[], 50), vec![Rect::nm(0, 0, 150, 100), Rect::nm(200, 0, 300, 100)]);
+        assert_eq!(bands(&drawn, &[], 55), vec![Rect::nm(0, 0, 300, 100)]);
+        // A pin in the filled gap stays open.
+        assert_eq!(bands(&drawn, &[Rect::nm(160, 0, 190, 100)], 55), vec![Rect::nm(0, 0, 160, 100), Rect::nm(190, 0, 300, 100)]);
     }
 }
