@@ -160,6 +160,9 @@ fn openroad_reads_the_compiled_lef_and_refuses_a_pin_on_an_undefined_layer() {
 
     // The first pin moved to a layer the kit's technology LEF does not define.
     let text = std::fs::read_to_string(&lef).unwrap();
+    for line in ["CLASS BLOCK", &format!("FOREIGN {} 0 0 ;", top.name), "ORIGIN 0 0 ;", "SYMMETRY X Y ;"] {
+        assert!(text.lines().any(|l| l.trim() == line.trim() || l.trim().starts_with(line)), "no '{line}' in the LEF");
+    }
     let pin_at = text.find("    PIN ").unwrap();
     let layer_at = pin_at + text[pin_at..].find("LAYER met").unwrap();
     let bad = format!("{}LAYER met9{}", &text[..layer_at], &text[layer_at + "LAYER met1".len()..]);

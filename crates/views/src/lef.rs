@@ -73,6 +73,12 @@ pub fn library(m: &MacroAbstract) -> LefLibrary {
     let mut mac = LefMacro::new(&m.name);
     mac.class = Some(LefMacroClass::Block { tp: None });
     mac.origin = Some(LefPoint::new(LefDecimal::ZERO, LefDecimal::ZERO));
+    // The GDS cell of the same name, placed at the origin.
+    mac.foreign = Some(lef21::LefForeign {
+        cell_name: m.name.clone(),
+        pt: Some(LefPoint::new(LefDecimal::ZERO, LefDecimal::ZERO)),
+        orient: None,
+    });
     mac.size = Some((dec(m.width), dec(m.height)));
     mac.symmetry = Some(vec![lef21::LefSymmetry::X, lef21::LefSymmetry::Y]);
     mac.pins = m

@@ -8,7 +8,7 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout, cargo and the
 PDK at `$PDK_ROOT`):
 
 ```sh
-make          # main job: the default 16x16 array (SPICE + GDS) and macro (SPICE + Verilog) into build/
+make          # main job: the default 16x16 array (SPICE + GDS + LEF), macro (SPICE + Verilog) and its datasheet into build/
 make test     # the tests CI runs (stages timed one by one; 13 min on 8 cores, measured)
 ```
 
@@ -16,7 +16,8 @@ Further flow targets: `make spec` (bitcell benches and the specification
 table), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
 Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
 LVS, PEX and pattern tests), `make pattern`, `make liberty`, `make faults`
-(the planted faults of the specification, one table), `make perf`.
+(the planted faults of the specification, one table), `make perf`, `make datasheet`,
+`make lef-check`.
 
 The lef21 crate (3.0.0-pre.2) writes `MACRO <name> ;`, which its own reader
 rejects; `views::lef::write` drops that semicolon where the text is produced.
@@ -39,6 +40,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `crates/benches/src/pattern`, `mk/pattern.mk` | `make compile ROWS= COLS= MUX=`, `make pattern` (corner-word write/read transient, 8x8 and 16x16 at tt/ss/ff, flat and 150 mV bounce), `make pattern-ci`, `make pattern-faults`, `make perf` |
 | `tests/cases` | hand-written inputs the tests use |
 | `crates/sram`, `crates/cells/src/{dff,logic,ctrl,read_out}`, `mk/macro.mk` | the synchronous 1RW macro (registers, decoders, clock-edge timing, full-swing read path around the tiler's array): `make macro` (`.spice` + `.v`), `make liberty` / `make liberty-ci` (ngspice per corner, read by OpenSTA), `make macro-vectors` / `macro-vectors-ci` (vector file at transistor level vs Icarus), `make macro-vectors-fault`; see `docs/macro.md` |
+| `crates/views/src/{abstraction,lef,datasheet,liberty_summary}.rs`, `scripts/lef`, `mk/views.mk` | LEF abstract of any layout top cell (written by `compile` beside the GDS, read back by lef21 and checked against the GDS pins; `make lef-check` reads it in OpenROAD with the kit's tech LEF) and `make datasheet` (`build/datasheet/<name>_datasheet.md` from the LEF, spec reports and Liberty files); see `docs/macro.md` |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
 | `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
 | `crates/tiler/src/{layout,taprule}.rs`, `scripts/signoff`, `mk/signoff.mk` | the block's layout and its latch-up tap rule; `make signoff`, `make signoff-ci`, `make fault-no-taps` |
@@ -80,8 +82,8 @@ pitch-matched to the bitcell (2.69 x 3.17 um):
 | `attile_col_mux1/2/4` | 2.69 / 5.38 / 10.76 x 4.10 / 4.56 / 5.48 | 1/2/4 columns | own p-tap |
 | `attile_write_driver` | 2.69 x 6.025 | one column, one per group | own n- and p-tap |
 
-`attile-sram compile` writes `DIR/<name>.gds` beside `DIR/<name>.spice`
-(`crates/tiler/src/layout.rs`): word-line drivers left of the rows, a tap column
+`attile-sram compile` writes `DIR/<name>.gds` and its LEF abstract `DIR/<name>.lef`
+beside `DIR/<name>.spice` (`crates/tiler/src/layout.rs`; LEF in `docs/macro.md`): word-line drivers left of the rows, a tap column
 before every 8 bitcell columns and after the last, and under the columns the
 precharge, column-mux and write-driver rows, whose rails and wells run on across
 the tap columns and whose supplies the taps' met2 straps join. Before anything

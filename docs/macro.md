@@ -134,9 +134,70 @@ been confirmed by a back-to-back run at that period (the vector tests run at 8 n
 Setup is negative and hold positive because the registers see the clock
 through the control cell's buffer and their own clock inverters.
 
+## LEF
+
+`views::abstraction::from_layout(library, top, pin_kinds)` builds the LEF
+abstract of any layout top cell; `views::lef::write` writes it with lef21.
+Today `attile-sram compile` writes `DIR/<name>.lef` for the array block (pin
+directions from `sram::array_pin_kinds`: data lines `dl`/`dlb` inout, supplies
+power/ground, the rest input); the macro command does the same with
+`MacroInterface::pins()` once the macro has a layout.
+
+- CLASS BLOCK, ORIGIN 0 0, FOREIGN, SYMMETRY X Y; SIZE = the top cell's
+  abutment box, which must start at the origin.
+- Pins: the top cell's pin shapes, on li1/met1..met4 only (any other layer is
+  refused); every pin needs a direction/use in the map and every map entry a pin.
+- OBS, per routing layer with drawn metal: a layer with no pin is blocked
+  whole; on a pin layer, the drawn metal minus the pin rectangles, in
+  horizontal bands (bands with the same x-runs merged), gaps narrower than
+  width + 2 x spacing (`tech::rules`) blocked too. No obstruction overlaps a pin.
+  Metal drawn past the abutment box (half rails at the edge) stays in the OBS.
+- Before the file lands, lef21 reads it back equal to what was meant (size,
+  pins, obstructions) and its pin rectangles must equal the pin shapes read back
+  from the GDS written in the same run (`layout::gds::read_pin_shapes`).
+
+Size, `attile-sram compile` (whole command, GDS and LEF included): 8x8 mux 2:
+26 pins, 196 OBS rectangles, 14 kB, 0.11 s; 16x16 mux 2: 46 pins, 515
+rectangles, 33 kB, 0.15 s; 64x64 mux 4: 120 pins, 5345 rectangles, 288 kB,
+0.43 s, 30 MB peak.
+
+`make lef-check` (`crates/cli/tests/lef.rs`, also part of `make unit`; about
+1 s): the abstract of 8x8/16x16/64-column blocks keeps the layout's pins, no
+obstruction overlaps a pin, every drawn routing shape is blocked or a pin; the
+compiled 8x8 LEF read by OpenROAD (`scripts/lef/openroad_read.tcl`) with
+`sky130_fd_sc_hd__nom.tlef` must report our size, pin count, pin rectangles
+and obstruction count with no warning or error. OpenROAD only *warns*
+(`[WARNING ODB-0176] error: undefined layer (met9)`) and drops a shape on a
+layer the tech LEF lacks, so the check fails on any warning and compares the
+pin-rectangle count; the test moves the first pin to `met9` and the check
+must refuse it.
+
+## Datasheet
+
+`make datasheet` (part of `make`) writes `build/datasheet/<name>_datasheet.md`
+and `build/datasheet/plots/` for the MACRO_ROWS x MACRO_COLS (mux MACRO_MUX)
+macro. `attile-sram datasheet --rows R --cols C --mux M --out DIR [--lef F]
+[--liberty-dir D] [--require-all]` reads only files earlier targets wrote:
+
+| section | source | target |
+|---|---|---|
+| configuration, pins | `MacroInterface` of the flags | `make macro` |
+| area, area per bit | SIZE of `build/array/<name>.lef` (the array block until the macro has a layout) | `make datasheet-layout` |
+| specification: limit, original, measured, margin per corner, pre- and post-layout | `build/reports/spec_post_layout.json`, else `spec.json` | `make bench-pex`, `make spec` |
+| Monte Carlo | figures with statistics in `build/reports/bitcell_schematic_figures.json` | `make spec` |
+| timing per corner: clk->dout, worst setup/hold, min high/low/period, leakage | `build/macro/<name>__<corner>.lib` (`views::liberty_summary`) | `make liberty` |
+| plots | the bench's `butterfly/ncurve/bitline_schematic.png` (copied), and clk->dout vs load per corner drawn from the Liberty files | `make spec`, `make liberty` |
+
+A missing source gives `not measured: run make X` in its section (never a
+number); with `--require-all` (`make datasheet DATASHEET_FLAGS=--require-all`)
+the run fails and writes nothing. A source that exists but does not parse, or a
+LEF of another cell, is an error. Tests: `crates/views/tests/datasheet.rs` and
+`crates/cli/tests/datasheet.rs` on `tests/cases/datasheet/`.
+
 ## Left to do
 
 - Layout of the new cells (dff, logic gates, ctrl, read_out) and of the
-  macro; LEF from that layout; post-layout characterization.
+  macro; post-layout characterization. The LEF and datasheet take the macro's
+  layout with a one-line change (`compile`'s `from_layout` call, with
+  `MacroInterface::pins()`).
 - A sense amplifier with offset benches (the read path here is full-swing).
-- Datasheet.
