@@ -189,7 +189,14 @@ pub fn render(d: &Inputs) -> Rendered {
     }
 
     s.push_str("## Specification (bitcell)\n\n");
-    let table = d.spec_post_layout.as_ref().or(d.spec.as_ref());
+    // The post-layout report repeats the schematic figures it was run beside;
+    // if they differ from the latest spec run it is stale and is not shown.
+    let measured = |t: &SpecReport| t.rows.iter().map(|o| (o.row.clone(), o.corner.clone(), o.measured)).collect::<Vec<_>>();
+    let post = match (&d.spec, &d.spec_post_layout) {
+        (Some(pre), Some(post)) if measured(pre) != measured(post) => None,
+        (_, post) => post.as_ref(),
+    };
+    let table = post.or(d.spec.as_ref());
     match table {
         None => not_measured(&mut s, &mut missing, "specification table", "spec"),
         Some(t) => {
@@ -216,10 +223,11 @@ pub fn render(d: &Inputs) -> Rendered {
                     if o.pass { "pass" } else { "FAIL" }
                 ));
             }
-            let from = if d.spec_post_layout.is_some() { &d.paths.spec_post_layout } else { &d.paths.spec };
-            reproduce(&mut s, if d.spec_post_layout.is_some() { "bench-pex" } else { "spec" }, from);
-            if d.spec_post_layout.is_none() {
-                not_measured(&mut s, &mut missing, "post-layout column", "bench-pex");
+            let from = if post.is_some() { &d.paths.spec_post_layout } else { &d.paths.spec };
+            reproduce(&mut s, if post.is_some() { "bench-pex" } else { "spec" }, from);
+            if post.is_none() {
+                let why = if d.spec_post_layout.is_some() { "post-layout column: its report predates the latest spec run" } else { "post-layout column" };
+                not_measured(&mut s, &mut missing, why, "bench-pex");
             }
         }
     }

@@ -82,6 +82,14 @@ fn a_missing_input_says_not_measured_and_gives_no_number() {
     let spec = section(&md, "Specification (bitcell)");
     assert!(spec.contains("| hold_snm | tt:27:1.8 | >= 300 | 300 | 312.500 | 12.500 | - | - |"), "{spec}");
     assert!(spec.contains("not measured: run `make bench-pex`"), "{spec}");
+
+    // A post-layout report beside other schematic figures than the latest spec run is stale.
+    let mut inputs = load(interface(), 2, 2, 1, paths()).unwrap();
+    inputs.spec.as_mut().unwrap().rows[0].measured = Some(320.0);
+    let md = render(&inputs).markdown;
+    let spec = section(&md, "Specification (bitcell)");
+    assert!(spec.contains("| 320.000 |") && !spec.contains("298.000"), "{spec}");
+    assert!(spec.contains("predates the latest spec run"), "{spec}");
 }
 
 #[test]

@@ -183,7 +183,7 @@ macro. `attile-sram datasheet --rows R --cols C --mux M --out DIR [--lef F]
 |---|---|---|
 | configuration, pins | `MacroInterface` of the flags | `make macro` |
 | area, area per bit | SIZE of `build/array/<name>.lef` (the array block until the macro has a layout) | `make datasheet-layout` |
-| specification: limit, original, measured, margin per corner, pre- and post-layout | `build/reports/spec_post_layout.json`, else `spec.json` | `make bench-pex`, `make spec` |
+| specification: limit, original, measured, margin per corner, pre- and post-layout | `build/reports/spec_post_layout.json` when its schematic column equals `spec.json`'s (else it is stale and the post-layout column says so), else `spec.json` | `make bench-pex`, `make spec` |
 | Monte Carlo | figures with statistics in `build/reports/bitcell_schematic_figures.json` | `make spec` |
 | timing per corner: clk->dout, worst setup/hold, min high/low/period, leakage | `build/macro/<name>__<corner>.lib` (`views::liberty_summary`) | `make liberty` |
 | plots | the bench's `butterfly/ncurve/bitline_schematic.png` (copied), and clk->dout vs load per corner drawn from the Liberty files | `make spec`, `make liberty` |
