@@ -10,12 +10,15 @@ CARGO ?= cargo
 
 .PHONY: all compiler views probe test unit fixtures clean
 
-# The main job on its embedded default: the 16x16 (mux 2) array block as
-# SPICE and GDS (mk/pattern.mk `compile`), the synchronous macro's netlist and
-# behavioural Verilog (mk/macro.mk `macro`), the leaf bitcell's netlist, the
-# single-device reference report, and the datasheet (mk/views.mk) from whatever
-# earlier targets have measured (sections not yet measured say which target to run).
-all: compile macro views probe datasheet
+# The main job on its embedded default, the 16x16 (mux 2) macro: its SPICE,
+# GDS, LEF, Verilog and Liberty at the four standard corners (mk/macro.mk
+# `macro-views`), the bitcell benches and specification table before and after
+# extraction (mk/bench.mk `spec`, `bench-pex-ci`), and the datasheet from all of
+# them (mk/views.mk); also the array block alone, the leaf bitcell's netlist and
+# the single-device reference report. Each step runs after the one before.
+all: compiler
+	$(MAKE) compile macro-views views probe spec bench-pex-ci
+	$(MAKE) datasheet DATASHEET_FLAGS=--require-all
 
 compiler:
 	$(CARGO) build --release --locked

@@ -88,6 +88,6 @@ bench-pex-ci: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --mc-only \
 	  --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) --rows $(MC_ROWS) --post-layout-must-pass \
-	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout_mc.json
+	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
 TEST_STAGES += spec bench-pex-ci

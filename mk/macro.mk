@@ -1,8 +1,9 @@
 # The synchronous 1RW macro: netlist, behavioural Verilog, Liberty per corner,
 # and the vector test (transistor level at each corner against Icarus).
 #
-#   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice and .v into $(BUILD)/macro
-#   make liberty                    + Liberty at the four standard corners, full tables (slow)
+#   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice, .v, .gds and .lef into $(BUILD)/macro
+#   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables)
+#   make liberty                    + Liberty at the four standard corners, full tables (4 x 4, slow)
 #   make liberty-ci                 8x8, 1x2 tables (one slew, two loads), tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
 #   make macro-period-fault         the back-to-back minimum-period check must refuse a far too short clock
@@ -22,14 +23,19 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-check macro-check-ci macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-views macro-check macro-check-ci macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
 
 liberty: compiler
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --full
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --form full
+
+# The main job's views: every view of the default macro, Liberty at the four
+# standard corners in the datasheet form (2 slews x 3 loads).
+macro-views: compiler
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --form datasheet
 
 # CI keeps one corner (tt) so the stage stays within the CI budget on 2 cores;
 # `make liberty` characterizes all four.

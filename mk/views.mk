@@ -6,8 +6,9 @@
 #                     and a pin moved to an undefined layer that the same check must refuse
 #   make datasheet    $(BUILD)/datasheet/<name>_datasheet.md and plots/ for the default
 #                     MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) macro, from what earlier targets wrote:
-#                     area from `compile`'s LEF, spec tables from `make spec` / `make bench-pex`,
-#                     timing from `make liberty`; a section with no source says "not measured:
+#                     area from the macro's LEF (`make macro`), spec tables from `make spec` and
+#                     `make bench-pex-ci` (or `make bench-pex`), timing from `make macro-views`
+#                     (or `make liberty`); a section with no source says "not measured:
 #                     run `make X`". DATASHEET_FLAGS=--require-all fails on any such section.
 #
 # The LEF tests also run in `make unit` (cargo test --workspace), so they add no CI stage of their own.
@@ -16,16 +17,11 @@ DATASHEET_DIR := $(BUILD)/datasheet
 DATASHEET_FLAGS ?=
 MACRO_NAME = attile_sram_$(MACRO_ROWS)x$(MACRO_COLS)_m$(MACRO_MUX)
 
-.PHONY: lef-check datasheet datasheet-layout
+.PHONY: lef-check datasheet
 
 lef-check: compiler
 	$(CARGO) test --release --locked -p attile-sram --test lef
 
-# The layout the datasheet's area comes from: the array block of the macro's shape
-# (the macro's own layout replaces it when it exists).
-datasheet-layout: compiler
-	$(BIN) --build $(BUILD) compile --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/array
-
-datasheet: datasheet-layout fonts
+datasheet: compiler fonts
 	$(BIN) --build $(BUILD) datasheet --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) \
-	  --lef $(BUILD)/array/$(MACRO_NAME).lef --liberty-dir $(BUILD)/macro --out $(DATASHEET_DIR) $(DATASHEET_FLAGS)
+	  --lef $(BUILD)/macro/$(MACRO_NAME).lef --liberty-dir $(BUILD)/macro --out $(DATASHEET_DIR) $(DATASHEET_FLAGS)

@@ -138,9 +138,9 @@ enum Cmd {
         /// Characterize with ngspice at every standard corner and write the Liberty files.
         #[arg(long)]
         liberty: bool,
-        /// Full characterization tables (default: the short CI form).
-        #[arg(long)]
-        full: bool,
+        /// Table form: ci (1 slew x 2 loads), datasheet (2 x 3), full (4 x 4).
+        #[arg(long, default_value = "ci")]
+        form: String,
         /// Characterize only these corners (tt_025C_1v80, ...); default all four.
         #[arg(long = "corner")]
         corners: Vec<String>,
@@ -265,9 +265,9 @@ fn main() -> ExitCode {
         Cmd::Compile { config, rows, cols, mux, name, out, plant_fault } => {
             commands::compile::compile(&commands::compile::Request { config, rows, cols, mux, name, out, plant_fault })
         }
-        Cmd::Macro { rows, cols, mux, name, out, liberty, full, corners } => commands::macro_block::compile(
+        Cmd::Macro { rows, cols, mux, name, out, liberty, form, corners } => commands::macro_block::compile(
             &cli.build,
-            &commands::macro_block::Request { rows, cols, mux, name, out, liberty, full, corners },
+            &commands::macro_block::Request { rows, cols, mux, name, out, liberty, form, corners },
         ),
         Cmd::Datasheet { rows, cols, mux, name, out, lef, liberty_dir, require_all } => commands::datasheet::datasheet(
             &cli.build,

@@ -171,3 +171,27 @@ fn openroad_reads_the_compiled_lef_and_refuses_a_pin_on_an_undefined_layer() {
     let e = openroad_check(&bad_lef, &top.name, &want).unwrap_err();
     assert!(e.contains("met9"), "{e}");
 }
+
+#[test]
+fn openroad_reads_the_macro_lef() {
+    let dir = scratch("lef_openroad_macro");
+    let s = Command::new(env!("CARGO_BIN_EXE_attile-sram"))
+        .args(["macro", "--rows", "8", "--cols", "8", "--mux", "1", "--out"])
+        .arg(&dir)
+        .output()
+        .unwrap();
+    assert!(s.status.success(), "{}", String::from_utf8_lossy(&s.stderr));
+    let m = sram::Macro::new(&tiler::Config::new(8, 8, 1, None).unwrap()).unwrap();
+    let lib = m.layout().unwrap();
+    let top = lib.top();
+    let abs = from_layout(&lib, &top.name, &m.pin_kinds()).unwrap();
+    assert!(abs.pins.iter().any(|p| p.name == "dout[0]" && p.kind == PinKind::Output));
+    let want = Expect {
+        width_nm: top.boundary.width().as_nm(),
+        height_nm: top.boundary.height().as_nm(),
+        pins: top.pin_names().len(),
+        pin_boxes: top.pins.len(),
+        obs: abs.obstructions.len(),
+    };
+    openroad_check(&dir.join(format!("{}.lef", top.name)), &top.name, &want).unwrap();
+}

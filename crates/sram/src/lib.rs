@@ -234,6 +234,25 @@ impl Macro {
     }
 }
 
+impl Macro {
+    /// Direction and use of each macro pin, for its LEF.
+    pub fn pin_kinds(&self) -> Vec<(String, views::lef::PinKind)> {
+        use views::lef::PinKind;
+        Self::ports(&self.interface)
+            .into_iter()
+            .map(|p| {
+                let kind = match p.as_str() {
+                    pins::VDD => PinKind::Power,
+                    pins::VSS => PinKind::Ground,
+                    _ if p.starts_with(pins::DOUT) => PinKind::Output,
+                    _ => PinKind::Input,
+                };
+                (p, kind)
+            })
+            .collect()
+    }
+}
+
 /// Direction and use of each port of the tiler's array block, as the macro
 /// drives it: supplies, the data lines the write drivers drive and the read
 /// path senses (both ways), and everything else an input from the macro's logic.

@@ -47,6 +47,18 @@ impl Form {
     pub fn short() -> Form {
         Form { slews_ns: vec![0.05], loads_pf: vec![0.005, 0.05], steps: 6 }
     }
+    /// The main job's form: two slews, three loads.
+    pub fn datasheet() -> Form {
+        Form { slews_ns: vec![0.05, 0.4], loads_pf: vec![0.005, 0.02, 0.05], steps: 6 }
+    }
+    pub fn parse(field: &str, s: &str) -> Result<Form, String> {
+        match s {
+            "ci" => Ok(Form::short()),
+            "datasheet" => Ok(Form::datasheet()),
+            "full" => Ok(Form::full()),
+            _ => Err(format!("{field}: unknown form '{s}'; known: ci, datasheet, full")),
+        }
+    }
     pub fn full() -> Form {
         Form { slews_ns: vec![0.02, 0.08, 0.25, 0.6], loads_pf: vec![0.002, 0.01, 0.04, 0.1], steps: 8 }
     }

@@ -72,7 +72,7 @@ pub struct Layout<'a> {
 
 /// Write every view into a hidden staging directory inside `dir`, then move
 /// each into place; on any error the staging directory is removed.
-fn commit(dir: &Path, views: &[(String, String)], layout_view: Option<Layout>) -> Result<(), String> {
+pub fn commit(dir: &Path, views: &[(String, String)], layout_view: Option<Layout>) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("out: {}: {e}", dir.display()))?;
     let stage = dir.join(format!(".staging-{}", std::process::id()));
     let result = (|| {

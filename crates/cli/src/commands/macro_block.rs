@@ -16,7 +16,7 @@ pub struct Request {
     pub name: Option<String>,
     pub out: PathBuf,
     pub liberty: bool,
-    pub full: bool,
+    pub form: String,
     pub corners: Vec<String>,
 }
 
@@ -24,6 +24,7 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     // Many ngspice processes run side by side: one thread each.
     std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
+    let form = sram::liberty::Form::parse("--form", &req.form)?;
     let m = Macro::new(&cfg)?;
     let name = m.interface.name.clone();
     let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
@@ -31,7 +32,6 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     let lib = m.layout()?;
     eprintln!("macro: {name} laid out and routed in {:.1} s, {:.1} x {:.1} um", t.elapsed().as_secs_f64(), lib.top().boundary.width().as_um(), lib.top().boundary.height().as_um());
     if req.liberty {
-        let form = if req.full { sram::liberty::Form::full() } else { sram::liberty::Form::short() };
         for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners, Some(lib.top().area_um2()))? {
             let lib_file = views::liberty::lib_name(&m.interface, &corner);
             // The consumer reads it before it lands.
@@ -42,26 +42,14 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
             views.push((format!("{lib_file}.lib"), text));
         }
     }
-    for (f, text) in &views {
-        write_atomic(&req.out.join(f), text)?;
+    let top = lib.top();
+    let abs = views::abstraction::from_layout(&lib, &top.name, &m.pin_kinds())?;
+    let gds = format!("{name}.gds");
+    super::compile::commit(&req.out, &views, Some(super::compile::Layout { gds: &gds, lib: &lib, abs: &abs }))?;
+    for f in views.iter().map(|(f, _)| f.clone()).chain([gds, format!("{name}.lef")]) {
         println!("wrote {}", req.out.join(f).display());
     }
-    write_gds(&req.out.join(format!("{name}.gds")), &lib)?;
-    println!("wrote {}", req.out.join(format!("{name}.gds")).display());
     Ok(())
-}
-
-/// The GDS lands only if its ports, read back from the file, are the macro's.
-fn write_gds(path: &Path, lib: &layout::Library) -> Result<(), String> {
-    let tmp = path.with_extension("gds.partial");
-    layout::gds::write(lib, &tmp)?;
-    let top = lib.top();
-    let found = layout::gds::read_pins(&tmp, &top.name)?;
-    if found != top.pin_names() {
-        let _ = std::fs::remove_file(&tmp);
-        return Err(format!("{}: ports read back {found:?} differ from the macro's {:?}", path.display(), top.pin_names()));
-    }
-    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
 }
 
 pub struct VectorRequest {
