@@ -194,6 +194,16 @@ the run fails and writes nothing. A source that exists but does not parse, or a
 LEF of another cell, is an error. Tests: `crates/views/tests/datasheet.rs` and
 `crates/cli/tests/datasheet.rs` on `tests/cases/datasheet/`.
 
+Measured on this shared machine (load 20-90 from other jobs, everything
+under `nice -n 10 taskset -c 2-7`): `make spec` 3427 s wall (all 89 checks
+pass), after which `make datasheet` fills configuration, pins, area (16x16
+mux 2 block: 48.405 x 64.280 um, 3111.5 um2, 12.15 um2 per bit), the
+specification and Monte Carlo tables and the three bench plots, and says "not
+measured" for the post-layout column and timing. `make liberty` (16x16 mux 2,
+full 4 x 4 tables, four corners, 16 ngspice processes) had finished no corner
+after 2 h 11 min (each of the 16 ngspice processes still running) and was
+stopped, so `make` should not run it.
+
 ## Left to do
 
 - Layout of the new cells (dff, logic gates, ctrl, read_out) and of the
