@@ -34,6 +34,8 @@ fn v(rule: Rule) -> i64 {
 const PAD_HALF: i64 = 250;
 /// Space left between the logic rows and the array, and around the block (nm).
 const GAP: i64 = 3000;
+/// Step between the pad positions tried along an array pin (nm).
+const ACCESS_STEP: i64 = 35;
 /// How far below its end a vertical met2 array pin may be reached (inside [`GAP`]).
 const EXTEND_BELOW: i64 = 1500;
 /// Height of the band along the bottom edge that holds the macro's signal pins.
@@ -130,7 +132,7 @@ fn access(pin: &Pin, flat: &[Shape], pads: &[Rect]) -> Result<(i64, i64, Vec<Sha
         if ok {
             return Ok((cx, cy, shapes));
         }
-        t -= 5 * 7;
+        t -= ACCESS_STEP;
     }
     Err(format!("macro layout: no room for a via stack on array pin {} at {:?}", pin.name, pr))
 }
@@ -191,7 +193,10 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         if !cells_used.iter().any(|u| &u.name == c) {
             let leaf = m.library.0.iter().find(|l| l.name() == c).ok_or_else(|| format!("macro layout: no leaf cell {c}"))?;
             let lay = cell_layout(leaf.as_ref())?;
-            if lay.pin_names().iter().filter(|p| *p != "vdd" && *p != "vss").count() + 2 != leaf.pins().len() {
+            let (mut have, mut want) = (lay.pin_names(), leaf.pins().iter().map(|p| p.to_string()).collect::<Vec<_>>());
+            have.sort();
+            want.sort();
+            if have != want {
                 return Err(format!("macro layout: {c}'s layout pins {:?} differ from its declared pins {:?}", lay.pin_names(), leaf.pins()));
             }
             cells_used.push(lay);
