@@ -97,6 +97,19 @@ struct Expect {
     obs: usize,
 }
 
+impl Expect {
+    /// What our layout and abstract say OpenROAD must read.
+    fn of(top: &Cell, abs: &views::lef::MacroAbstract) -> Expect {
+        Expect {
+            width_nm: top.boundary.width().as_nm(),
+            height_nm: top.boundary.height().as_nm(),
+            pins: top.pin_names().len(),
+            pin_boxes: top.pins.len(),
+            obs: abs.obstructions.len(),
+        }
+    }
+}
+
 /// Read `lef` with the kit's nominal technology LEF in OpenROAD; fail on any
 /// warning or error, or on a size or count that differs from `want`.
 fn openroad_check(lef: &Path, macro_name: &str, want: &Expect) -> Result<(), String> {
@@ -148,13 +161,7 @@ fn openroad_reads_the_compiled_lef_and_refuses_a_pin_on_an_undefined_layer() {
     let lib = block(8, 8, 2);
     let top = lib.top();
     let abs = from_layout(&lib, &top.name, &sram::array_pin_kinds(&top.pin_names())).unwrap();
-    let want = Expect {
-        width_nm: top.boundary.width().as_nm(),
-        height_nm: top.boundary.height().as_nm(),
-        pins: top.pin_names().len(),
-        pin_boxes: top.pins.len(),
-        obs: abs.obstructions.len(),
-    };
+    let want = Expect::of(top, &abs);
     let lef = dir.join(format!("{}.lef", top.name));
     openroad_check(&lef, &top.name, &want).unwrap();
 
@@ -186,12 +193,6 @@ fn openroad_reads_the_macro_lef() {
     let top = lib.top();
     let abs = from_layout(&lib, &top.name, &m.pin_kinds()).unwrap();
     assert!(abs.pins.iter().any(|p| p.name == "dout[0]" && p.kind == PinKind::Output));
-    let want = Expect {
-        width_nm: top.boundary.width().as_nm(),
-        height_nm: top.boundary.height().as_nm(),
-        pins: top.pin_names().len(),
-        pin_boxes: top.pins.len(),
-        obs: abs.obstructions.len(),
-    };
+    let want = Expect::of(top, &abs);
     openroad_check(&dir.join(format!("{}.lef", top.name)), &top.name, &want).unwrap();
 }
