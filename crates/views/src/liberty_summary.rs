@@ -292,7 +292,9 @@ mod tests {
             min_pulse_high_ns: 1.161,
             min_pulse_low_ns: 1.295,
             leakage_nw: 18.1,
-            area_um2: 0.0,
+            leakage_window_ns: (90.0, 100.0),
+            leakage_drift: 0.01,
+            area_um2: Some(7606.0),
         };
         let m = crate::MacroInterface::new("m", 8, 8, 1).unwrap();
         let s = summarize(&write(&m, &ch)).unwrap();
