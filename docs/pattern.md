@@ -54,3 +54,17 @@ Planted faults (`make pattern-faults`, 4x4 array): `flip-cell` (a cell outside
 the tested words stored inverted) is reported as `cell row 2 col 1: ends at ...`;
 `wrong-write` (first write drives bit 0 inverted) as `read (op 1) row 0 col 0:
 expected 0, bitline differential <positive> mV`.
+
+## The whole sign-off, one run
+
+`make signoff` on a clean clone of commit f970b5f (2026-12-16, 05:55 to 08:48
+UTC, on 6 cores of a machine loaded 20 to 90 by other jobs) passed every step:
+the six periphery leaves (KLayout 0, LVS unique match) and their PEX; 8x8 mux 2
+and 16x16 mux 4 blocks DRC (KLayout 0, Magic 0), LVS (26 and 36 pins, no
+property errors) and PEX; the no-taps fault; the schematic pattern tests (8x8
+and 16x16 at tt/ss/ff, flat and 150 mV bounce, 0 wrong reads, 0 cells changed,
+smallest differential 1238 mV) and the extracted ones: 8x8 at tt/ss/ff flat and
+bounce (smallest differential 655 mV, ss -40 C bounce) and 16x16 short at tt
+(1318 mV), 0 wrong reads and 0 cells changed in each. Step times:
+`build/reports/signoff_times.txt` of that run (the extracted 16x16 run alone
+took 4650 s).
