@@ -23,7 +23,7 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-views macro-check macro-check-ci macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-views macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
@@ -70,8 +70,20 @@ macro-vectors-fault: compiler
 macro-check: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt check $(MACRO_CHECK)
 
-macro-check-ci:
-	$(MAKE) macro-check MACRO_CHECK=8:8:1
+# DRC and LVS of the one macro side by side (each tool runs on one core).
+MACRO_CI := attile_sram_8x8_m1
+MACRO_CI_DIR := $(MACRO_CHECK_DIR)/$(MACRO_CI)
+macro-check-ci: compiler
+	$(BIN) --build $(BUILD) macro --rows 8 --cols 8 --mux 1 --out $(MACRO_CI_DIR)
+	$(MAKE) --no-print-directory -j2 macro-ci-drc macro-ci-lvs
+
+macro-ci-drc:
+	scripts/signoff/timed.sh $(BUILD)/reports/signoff_times.txt "drc $(MACRO_CI)" \
+	  scripts/drc/run.sh $(MACRO_CI) $(MACRO_CI_DIR)/$(MACRO_CI).gds $(MACRO_CI_DIR)/drc
+
+macro-ci-lvs:
+	scripts/signoff/timed.sh $(BUILD)/reports/signoff_times.txt "lvs $(MACRO_CI)" \
+	  scripts/lvs/run.sh $(MACRO_CI) $(MACRO_CI_DIR)/$(MACRO_CI).gds $(MACRO_CI_DIR)/$(MACRO_CI).spice $(MACRO_CI_DIR)/lvs
 
 TEST_STAGES += macro-check-ci
 
