@@ -1,7 +1,54 @@
-# CI stage CPU time and the 2-core estimate
+# CI stage CPU time and the 2-core run
 
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
-60 minutes on a 2-core machine. Each stage was run alone, on the branch
+60 minutes on a 2-core machine.
+
+## Measured on two cores: 47.7 minutes
+
+A clean clone of main (2026-12-16, commit "views: liberty_summary test ...",
+08:33-09:21 UTC), `CI=true taskset -c 0,1 bash .ci/run`: the whole CI pinned
+to two cores (`nproc` says 2 there, so every stage sizes its parallelism to
+two), while the other six cores ran a Liberty characterization (load about
+17 on the machine). 14 of 14 stages passed:
+
+| stage | 2-core wall (s) |
+|---|---|
+| unit (includes the release build of a clean clone) | 269 |
+| probe | 25 |
+| spec | 574 |
+| bench-pex-ci | 377 |
+| drc | 33 |
+| faults | 138 |
+| logic-check | 115 |
+| lvs-selftest | 21 |
+| lvs | 14 |
+| pex | 11 |
+| macro-ci | 771 |
+| macro-check-ci | 24 |
+| pattern-ci | 376 |
+| signoff-ci | 116 |
+| total | 2864 |
+
+What brought it there from the estimate below (80.5 min of CPU/2 for the
+stages then):
+
+- the short bench form no longer runs the data-retention sweeps (about half
+  of each corner deck; no specification row checks `drv_mv`, the full form
+  `make bench` still reports it): `spec` 574 s;
+- `bench-pex-ci` runs the seeded Monte Carlo on the extracted cell and holds
+  its read SNM rows against their limits post-layout (`--post-layout-must-pass`,
+  which `bench-pex` never did); the corner rows on the extracted cell stay in
+  `make bench-pex`: 377 s instead of 1464 s of CPU/2;
+- the Liberty CI form has one input slew and two loads (1 x 2 tables,
+  constraints bisected once per pin): `macro-ci` 771 s.
+
+Stages added since the estimate: `logic-check` (the macro's 13 logic cells,
+DRC + LVS + an abutted row) and `macro-check-ci` (the 8x8 macro's DRC and
+LVS; since this run it runs the two side by side).
+
+## The estimate before the trims (CPU time per stage)
+
+Each stage was run alone, on the branch
 `wt-review` after the changes listed below, with
 
 ```sh
