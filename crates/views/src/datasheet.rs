@@ -13,7 +13,7 @@ use std::path::{Path, PathBuf};
 /// Where each input lives. Missing files are not errors: they become "not measured" lines.
 #[derive(Clone, Debug)]
 pub struct SourcePaths {
-    /// LEF of the layout the area is taken from (the array block until the macro has a layout).
+    /// LEF of the macro's layout (the area).
     pub lef: PathBuf,
     /// `spec` output on the schematic figures (`make spec`).
     pub spec: PathBuf,
@@ -174,33 +174,38 @@ pub fn render(d: &Inputs) -> Rendered {
 
     s.push_str("## Area\n\n");
     match &d.layout {
-        None => not_measured(&mut s, &mut missing, "layout abstract", "datasheet-layout"),
+        None => not_measured(&mut s, &mut missing, "layout abstract", "macro"),
         Some(l) => {
             let area = l.width_um * l.height_um;
             let bits = (m.words * m.word_bits) as f64;
             s.push_str(&format!(
-                "Layout `{}` (the array block; the macro's periphery has no layout yet).\n\n\
+                "Layout `{}` (the whole macro: array, logic, decoder, supply straps).\n\n\
                  | width (um) | height (um) | area (um2) | area per bit (um2) |\n|---|---|---|---|\n\
                  | {:.3} | {:.3} | {:.1} | {:.2} |\n",
                 l.cell, l.width_um, l.height_um, area, area / bits
             ));
-            reproduce(&mut s, "datasheet-layout", &d.paths.lef);
+            reproduce(&mut s, "macro", &d.paths.lef);
         }
     }
 
     s.push_str("## Specification (bitcell)\n\n");
-    // The post-layout report repeats the schematic figures it was run beside;
-    // if they differ from the latest spec run it is stale and is not shown.
-    let measured = |t: &SpecReport| t.rows.iter().map(|o| (o.row.clone(), o.corner.clone(), o.measured)).collect::<Vec<_>>();
-    let post = match (&d.spec, &d.spec_post_layout) {
-        (Some(pre), Some(post)) if measured(pre) != measured(post) => None,
-        (_, post) => post.as_ref(),
+    // The post-layout report repeats the schematic figures it was run beside
+    // (all rows, or a subset such as the CI's Monte Carlo rows); if any of
+    // them differs from the latest spec run it is stale and is not shown.
+    let key = |o: &Outcome| (o.row.clone(), o.corner.clone());
+    let stale = match (&d.spec, &d.spec_post_layout) {
+        (Some(pre), Some(post)) => {
+            post.rows.iter().any(|q| pre.rows.iter().find(|o| key(o) == key(q)).is_none_or(|o| o.measured != q.measured))
+        }
+        _ => false,
     };
-    let table = post.or(d.spec.as_ref());
-    match table {
+    let post = if stale { None } else { d.spec_post_layout.as_ref() };
+    let post_of = |o: &Outcome| post.and_then(|p| p.rows.iter().find(|q| key(q) == key(o))).and_then(|q| q.post_layout);
+    match d.spec.as_ref().or(post) {
         None => not_measured(&mut s, &mut missing, "specification table", "spec"),
         Some(t) => {
-            s.push_str(&format!("Pre-layout: {}. Post-layout: {}.\n\n", t.source, t.post_layout.as_deref().unwrap_or("not measured")));
+            let post_source = post.and_then(|p| p.post_layout.as_deref()).unwrap_or("not measured");
+            s.push_str(&format!("Pre-layout: {}. Post-layout: {post_source}.\n\n", t.source));
             s.push_str("| row | corner | limit | original | measured (pre-layout) | margin | post-layout | margin | unit | pass (pre) |\n|---|---|---|---|---|---|---|---|---|---|\n");
             for o in &t.rows {
                 let bound = match o.bound {
@@ -208,7 +213,7 @@ pub fn render(d: &Inputs) -> Rendered {
                     Bound::Max => "<=",
                     Bound::Covers => "covers",
                 };
-                let post = if o.bound == Bound::Covers { None } else { o.post_layout };
+                let post = if o.bound == Bound::Covers { None } else { post_of(o) };
                 s.push_str(&format!(
                     "| {} | {} | {bound} {} | {} | {} | {} | {} | {} | {} | {} |\n",
                     o.row,
@@ -223,11 +228,13 @@ pub fn render(d: &Inputs) -> Rendered {
                     if o.pass { "pass" } else { "FAIL" }
                 ));
             }
-            let from = if post.is_some() { &d.paths.spec_post_layout } else { &d.paths.spec };
-            reproduce(&mut s, if post.is_some() { "bench-pex" } else { "spec" }, from);
-            if post.is_none() {
-                let why = if d.spec_post_layout.is_some() { "post-layout column: its report predates the latest spec run" } else { "post-layout column" };
-                not_measured(&mut s, &mut missing, why, "bench-pex");
+            reproduce(&mut s, "spec", &d.paths.spec);
+            match post {
+                Some(_) => reproduce(&mut s, "bench-pex-ci` (read SNM rows) or `make bench-pex", &d.paths.spec_post_layout),
+                None => {
+                    let why = if stale { "post-layout column: its report predates the latest spec run" } else { "post-layout column" };
+                    not_measured(&mut s, &mut missing, why, "bench-pex-ci");
+                }
             }
         }
     }

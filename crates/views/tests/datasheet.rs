@@ -67,13 +67,13 @@ fn a_missing_input_says_not_measured_and_gives_no_number() {
     p.liberty = vec![none];
     let r = render(&load(interface(), 2, 2, 1, p).unwrap());
     let md = &r.markdown;
-    for (title, target) in [("Area", "datasheet-layout"), ("Specification (bitcell)", "spec"), ("Monte Carlo (seeded)", "spec"), ("Timing (Liberty)", "liberty")] {
+    for (title, target) in [("Area", "macro"), ("Specification (bitcell)", "spec"), ("Monte Carlo (seeded)", "spec"), ("Timing (Liberty)", "liberty")] {
         let s = section(md, title);
         assert!(s.contains(&format!("not measured: run `make {target}`")), "{s}");
         let body: String = s.lines().skip(1).filter(|l| !l.starts_with("not measured")).collect();
         assert!(!body.chars().any(|c| c.is_ascii_digit()), "{title}: a number with no source: {s}");
     }
-    assert_eq!(r.missing, vec!["datasheet-layout", "spec", "liberty"]);
+    assert_eq!(r.missing, vec!["macro", "spec", "liberty"]);
 
     // Only the post-layout report missing: the pre-layout table stays, the column says how to fill it.
     let mut p = paths();
@@ -81,7 +81,7 @@ fn a_missing_input_says_not_measured_and_gives_no_number() {
     let md = render(&load(interface(), 2, 2, 1, p).unwrap()).markdown;
     let spec = section(&md, "Specification (bitcell)");
     assert!(spec.contains("| hold_snm | tt:27:1.8 | >= 300 | 300 | 312.500 | 12.500 | - | - |"), "{spec}");
-    assert!(spec.contains("not measured: run `make bench-pex`"), "{spec}");
+    assert!(spec.contains("not measured: run `make bench-pex-ci`"), "{spec}");
 
     // A post-layout report beside other schematic figures than the latest spec run is stale.
     let mut inputs = load(interface(), 2, 2, 1, paths()).unwrap();
