@@ -228,6 +228,17 @@ period has not itself been run.
 Setup is negative and hold positive because the registers see the clock
 through the control cell's buffer and their own clock inverters.
 
+### The main job's Liberty: 16x16 mux 2, four corners, datasheet form
+
+`make macro-views` (2 slews x 3 loads), started 08:02 on cores 2-7 of a
+machine loaded 17-40, 16 ngspice processes on 6 cores: the delay decks
+(with the settled-leakage run) finished after 2760 s (ss 125 C), 2905 s (tt)
+and 3465 s (ss -40 C); the period bisections after 5455-5886 s; at ss 125 C
+the back-to-back run refused the bisected 2.740 ns (reads in the first cycle
+came back 0) and grew the period by 5 % steps, as it should. The main job
+(`make`) therefore takes hours on this machine; most of it is the 16x16
+netlist's transients at a 40 ps maximum step.
+
 ## LEF
 
 `views::abstraction::from_layout(library, top, pin_kinds)` builds the LEF
