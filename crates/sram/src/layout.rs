@@ -1,18 +1,7 @@
-//! The macro's layout: the tiler's array, the logic cells in rows below it,
-//! supply straps on the right, pins along the bottom edge, and every signal
-//! net routed on met3/met4 by [`route`].
-//!
-//! ```text
-//!   +---------------------------------+--+--+
-//!   |        array (tiler block)      |  |  |   array pins reached by via
-//!   |                                 |  |  |   stacks up to met3 pads
-//!   +---------------------------------+  |  |
-//!   |  logic row n-1 (read path, din registers, ...)  vss vdd
-//!   |  logic row ...  (rows mirrored in pairs, rails shared) straps (met2)
-//!   |  logic row 0                       |  |  |
-//!   |  pins: clk ce we addr din dout (met3, bottom edge)
-//!   +---------------------------------------+
-//! ```
+//! The macro's layout: the tiler's array, the logic cells in rows below it
+//! and the row decoder beside it, supply straps on both sides, pins along the
+//! bottom edge, and every signal net routed on met3/met4 by [`route`]
+//! (floorplan drawing: docs/macro-layout.md).
 //!
 //! The logic cells come from one generator with a common height; their
 //! met1 rails run on to the straps. Nothing is written unless the wires and
@@ -373,7 +362,7 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     for p in &array.pins {
         if p.name == "vdd" || p.name == "vss" {
             let r = p.rect.place(&array_at);
-            merged.push((p.name.clone(), Rect::new(r.x0, r.y0, r.x1, r.y1)));
+            merged.push((p.name.clone(), r));
         }
     }
     for (net, rail) in &merged {
@@ -391,33 +380,25 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         top.rect(MET2, Rect::nm(sx, 0, sx + STRAP_W, height));
     }
 
-    // Route every signal net over the cells and the array.
-    let mut obstacles = vec![];
-    let nets_with_two: Vec<&String> = terminals.iter().map(|t| &t.net).filter(|n| terminals.iter().filter(|t| &t.net == *n).count() > 1).collect();
-    let mut single = vec![];
-    for t in &terminals {
-        if !nets_with_two.contains(&&t.net) {
-            single.push(t.clone());
-            obstacles.push(route::Obstacle { layer: 0, rect: Rect::nm(t.x - t.hx, t.y - t.hy, t.x + t.hx, t.y + t.hy) });
-        }
-    }
+    // Route every signal net over the cells and the array; a pin alone on its
+    // net is an obstacle (and an error if the net is a port's or the array's).
+    let pad = |t: &route::Terminal| Rect::nm(t.x - t.hx, t.y - t.hy, t.x + t.hx, t.y + t.hy);
+    let shared = |t: &route::Terminal| terminals.iter().filter(|u| u.net == t.net).count() > 1;
+    let (routable, single): (Vec<route::Terminal>, Vec<route::Terminal>) = terminals.iter().cloned().partition(shared);
     if let Some(t) = single.iter().find(|t| ports.contains(&t.net) || array_conns.contains(&t.net)) {
         return Err(format!("macro layout: net {} has a single pin; nothing drives or reads it", t.net));
     }
-    let routable: Vec<route::Terminal> = terminals.iter().filter(|t| nets_with_two.contains(&&t.net)).cloned().collect();
-    let routed = route::route(&route::Problem { area: (0, 0, strap_x - GAP / 2, height), terminals: routable.clone(), obstacles })?;
-    let mut check = routed.wires.clone();
-    for t in &terminals {
-        check.push((t.net.clone(), sh(MET3, Rect::nm(t.x - t.hx, t.y - t.hy, t.x + t.hx, t.y + t.hy))));
-    }
-    check.extend(metal.iter().filter(|(_, s)| s.layer == MET3).cloned());
-    let bad = route::spacing_violations(&check);
+    let obstacles = single.iter().map(|t| route::Obstacle { layer: 0, rect: pad(t) }).collect();
+    let routed = route::route(&route::Problem { area: (0, 0, strap_x - GAP / 2, height), terminals: routable, obstacles })?;
+    // Wires, pin pads and via-stack pads: checked for spacing, then one net's notches filled.
+    let mut upper = routed.wires.clone();
+    upper.extend(terminals.iter().map(|t| (t.net.clone(), sh(MET3, pad(t)))));
+    upper.extend(metal.iter().filter(|(_, s)| s.layer == MET3).cloned());
+    let bad = route::spacing_violations(&upper);
     if !bad.is_empty() {
         return Err(format!("macro layout: met3/met4 spacing violated:\n  {}", bad.join("\n  ")));
     }
-    let mut drawn: Vec<(String, Shape)> = metal.iter().chain(&routed.wires).cloned().collect();
-    drawn.extend(check.iter().filter(|(_, s)| s.layer == MET3).cloned());
-    for (_, s) in metal.iter().chain(&routed.wires).chain(&route::fill_notches(&drawn)) {
+    for (_, s) in metal.iter().chain(&routed.wires).chain(&route::fill_notches(&upper)) {
         top.rect(s.layer, s.rect);
     }
 
