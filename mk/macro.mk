@@ -2,9 +2,11 @@
 # and the vector test (transistor level at each corner against Icarus).
 #
 #   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice, .v, .gds and .lef into $(BUILD)/macro
-#   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables)
-#   make liberty                    + Liberty at the four standard corners, full tables (4 x 4, slow)
-#   make liberty-ci                 8x8, 1x2 tables (one slew, two loads), tt only; OpenSTA reads the file
+#   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables),
+#                                   characterized on the C-only extraction of the layout (after its LVS)
+#   make liberty                    the same with full tables (4 x 4, slow)
+#   make liberty-ci                 8x8 post-layout (C-only extraction), 1x2 tables (one slew, two loads),
+#                                   tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
 #   make macro-period-fault         the back-to-back minimum-period check must refuse a far too short clock
 #   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
@@ -23,24 +25,37 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-views macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-views macro-extract-c macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR)
 
-liberty: compiler
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --form full
+# Post-layout Liberty: the macro's layout through LVS, then a C-only
+# extraction (one node per net, so about as fast to simulate as the
+# schematic) is the netlist characterized in place of the schematic's.
+MACRO_VIEWS_NAME = attile_sram_$(MACRO_ROWS)x$(MACRO_COLS)_m$(MACRO_MUX)
+MACRO_VIEWS_DIR := $(BUILD)/macro
+MACRO_PEX_C = $(MACRO_VIEWS_DIR)/pex/$(MACRO_VIEWS_NAME)_pex_c.spice
+
+macro-extract-c: macro
+	scripts/lvs/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).gds $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/lvs
+	PEX=c scripts/pex/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/lvs $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/pex-run $(MACRO_VIEWS_DIR)/pex
+
+liberty: macro-extract-c
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form full --netlist $(MACRO_PEX_C)
 
 # The main job's views: every view of the default macro, Liberty at the four
 # standard corners in the datasheet form (2 slews x 3 loads).
-macro-views: compiler
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(BUILD)/macro --liberty --form datasheet
+macro-views: macro-extract-c
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form datasheet --netlist $(MACRO_PEX_C)
 
-# CI keeps one corner (tt) so the stage stays within the CI budget on 2 cores;
-# `make liberty` characterizes all four.
+# CI keeps one corner (tt) of the 8x8 so the stage stays within the CI budget
+# on 2 cores; `make liberty` characterizes all four. Post-layout, as they are.
 liberty-ci: compiler
-	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty --corner tt_025C_1v80
+	$(MAKE) --no-print-directory macro-extract-c MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 MACRO_VIEWS_DIR=$(BUILD)/macro_ci
+	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty --corner tt_025C_1v80 \
+	  --netlist $(BUILD)/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice
 
 macro-vectors: compiler
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8

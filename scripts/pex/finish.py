@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Turn Magic's raw R+C extraction into the cell's post-layout netlist.
+"""Turn Magic's raw R+C (or, with PEX=c, C-only) extraction into the cell's post-layout netlist.
 
     finish.py CELL RAW.spice REFERENCE.spice OUT.spice CAPS.txt
 
@@ -11,6 +11,7 @@
   NET.nN) and the other elsewhere. Device junction capacitance is not in it:
   the transistor models add that from AD/AS/PD/PS.
 """
+import os
 import re
 import sys
 from collections import defaultdict
@@ -91,8 +92,8 @@ def main():
         elif head.startswith("c"):
             n_cap += 1
             a, b, val = f[1], f[2], f[3]
-            if val == "0":
-                continue  # Magic writes an exactly zero coupling cap with no unit; it carries nothing
+            if val in ("0", "-0"):
+                continue  # Magic writes a coupling cap below its print precision as 0 (or -0), no unit; it carries nothing
             m = re.fullmatch(r"([0-9.eE+-]+)([afpn])", val)
             if not m:
                 die(f"capacitor value without a unit suffix (a/f/p/n): {line}")
@@ -105,7 +106,7 @@ def main():
     if n_dev == 0:
         die(f"{raw}: no devices extracted")
 
-    out.write_text(f"* {cell} post-layout (Magic R+C extraction, pins in schematic order)\n"
+    out.write_text(f"* {cell} post-layout (Magic {'C-only' if os.environ.get('PEX') == 'c' else 'R+C'} extraction, pins in schematic order)\n"
                    + "\n".join(body) + "\n")
     with open(caps_out, "w") as fh:
         fh.write(f"# {cell}: extracted wire capacitance per pin net, fF "

@@ -144,6 +144,10 @@ enum Cmd {
         /// Characterize only these corners (tt_025C_1v80, ...); default all four.
         #[arg(long = "corner")]
         corners: Vec<String>,
+        /// With --liberty: characterize this C-only extraction of the macro's layout
+        /// (`make macro-views` makes it) instead of the schematic netlist.
+        #[arg(long)]
+        netlist: Option<PathBuf>,
     },
     /// The macro's datasheet, OUT/<name>_datasheet.md with plots in OUT/plots, from files earlier
     /// make targets wrote (LEF, spec reports, bench figures, Liberty); a missing one is reported
@@ -265,9 +269,9 @@ fn main() -> ExitCode {
         Cmd::Compile { config, rows, cols, mux, name, out, plant_fault } => {
             commands::compile::compile(&commands::compile::Request { config, rows, cols, mux, name, out, plant_fault })
         }
-        Cmd::Macro { rows, cols, mux, name, out, liberty, form, corners } => commands::macro_block::compile(
+        Cmd::Macro { rows, cols, mux, name, out, liberty, form, corners, netlist } => commands::macro_block::compile(
             &cli.build,
-            &commands::macro_block::Request { rows, cols, mux, name, out, liberty, form, corners },
+            &commands::macro_block::Request { rows, cols, mux, name, out, liberty, form, corners, netlist },
         ),
         Cmd::Datasheet { rows, cols, mux, name, out, lef, liberty_dir, require_all } => commands::datasheet::datasheet(
             &cli.build,

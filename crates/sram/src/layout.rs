@@ -43,6 +43,7 @@ pub type CellLayout<'a> = &'a dyn Fn(&dyn cells::Cell) -> Result<Cell, String>;
 
 /// Where each logic instance sits.
 struct Placed {
+    inst: String,
     cell: String,
     conns: Vec<String>,
     at: layout::Placement,
@@ -230,8 +231,8 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
     // Row k from the bottom of a stack starting at y0; odd rows mirrored onto the row below.
     let row_at = |y0: i64, k: i64| if k % 2 == 0 { (y0 + k * h, Orient::R0) } else { (y0 + (k + 1) * h, Orient::MX) };
     let mut placed: Vec<Placed> = vec![];
-    let mut place = |x: i64, (y, orient): (i64, Orient), (_, cell, conns): &(String, String, Vec<String>)| {
-        placed.push(Placed { cell: cell.clone(), conns: conns.clone(), at: layout::Placement { x: Length::nm(x), y: Length::nm(y), orient } });
+    let mut place = |x: i64, (y, orient): (i64, Orient), (inst, cell, conns): &(String, String, Vec<String>)| {
+        placed.push(Placed { inst: inst.clone(), cell: cell.clone(), conns: conns.clone(), at: layout::Placement { x: Length::nm(x), y: Length::nm(y), orient } });
     };
     for (t, (row, _)) in rows.iter().enumerate() {
         let mut x = x_l;
@@ -307,6 +308,11 @@ pub fn layout(m: &Macro, cell_layout: CellLayout) -> Result<Library, String> {
         }
         rail_runs.extend(rails(c, &p.at));
         top.instance(&c.name, p.at.x, p.at.y, p.at.orient);
+        // Internal nets named as the schematic's hierarchy has them (`xrd0.q`).
+        for l in &c.labels {
+            let (x, y) = p.at.apply(l.x, l.y);
+            top.label(&format!("x{}.{}", p.inst, l.name), l.layer, x, y);
+        }
     }
     top.instance(&array.name, array_at.x, array_at.y, Orient::R0);
     // Storage nodes named as the schematic's hierarchy has them (`xarray.xbit_r0_c0.q`),

@@ -66,6 +66,9 @@ impl Form {
 
 /// Clock rising edge of the first characterized cycle, and clock high time, ns.
 const TE: f64 = 3.0;
+/// Crossings count from here on: the nodes not preset start at 0 V under
+/// `uic` and settle within ~0.1 ns, glitching dout on the way.
+const SETTLED: f64 = 1.0;
 const HIGH: f64 = 4.0;
 /// Bisection range of setup and hold, ns (a failing upper bound is an error).
 const SETUP_HOLD_NS: (f64, f64) = (-0.6, 1.0);
@@ -140,6 +143,10 @@ fn frame(m: &Macro, c: &SimCorner, what: &str, load_pf: f64, source: &dyn Fn(&st
     for j in 0..m.interface.word_bits {
         d.bench.push(format!("cload{j} {} 0 {load_pf}p", bus(pins::DOUT, j)));
     }
+    // Under `uic` every node not preset starts at 0 V. The supply node is
+    // preset too: starting at 0 V it would jump to VDD at the first step and
+    // couple ~0.8 V through the junctions into every cell storing 0.
+    d.bench.push(format!(".ic v({})={}", pins::VDD, c.vdd));
     d.bench.extend(crate::bench::initial_state(m, c.vdd, |w, _| word_is_ones(w)));
     let latches: Vec<String> = (0..m.interface.word_bits)
         .map(|j| format!("v(xdut.xrd{j}.q)=0 v(xdut.xrd{j}.qb)={}", c.vdd))
@@ -188,8 +195,12 @@ fn clock(vdd: f64, slew_ns: f64, high: &str, per: &str) -> String {
     format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n {high} {per} ]", TE - r / 2.0)
 }
 
+/// The transients (all but leakage's) start from the `.ic` state (`uic`):
+/// ngspice's operating point with the 16x16's 528 preset nodes took 45 s per
+/// run here (3 s without them), more than the transient after it, and every
+/// bisection step would pay it again. Delays agree within 0.3 % either way.
 fn tran(stop_ns: &str) -> String {
-    format!("tran 5p {stop_ns} 0 40p")
+    format!("tran 5p {stop_ns} 0 40p uic")
 }
 
 /// Measure the nominal read (clk->dout 50 %) and write (clk->cell 50 %) times
@@ -203,12 +214,12 @@ fn nominal(m: &Macro, c: &SimCorner, p: &Plan, f: &Form) -> Vec<String> {
     l.push(pulse_alter(&bus(pins::ADDR, p.top), 0.0, vdd, &format!("{}n", TE - 2.5), 0.1, 100.0));
     l.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
     l.push(tran(&format!("{}n", TE + HIGH)));
-    l.push(format!("meas tran tdn when v({})={h} rise=1", bus(pins::DOUT, 0)));
+    l.push(format!("meas tran tdn when v({})={h} td={SETTLED}n rise=1", bus(pins::DOUT, 0)));
     l.push(format!("let dnom = tdn - {TE}n"));
     l.extend(reset_sources(m, vdd, &levels_for(p.a1, true, true, false)));
     l.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
     l.push(tran(&format!("{}n", TE + HIGH)));
-    l.push(format!("meas tran twn when v({})={h} fall=1", p.q_a1));
+    l.push(format!("meas tran twn when v({})={h} td={SETTLED}n fall=1", p.q_a1));
     l.push(format!("let wnom = twn - {TE}n"));
     l.push("echo RESULT dnom $&dnom".into());
     l.push("echo RESULT wnom $&wnom".into());
@@ -388,10 +399,10 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
             }
             d.control.push(tran(&format!("{}n", TE + per + HIGH)));
             let k = format!("{i}_{j}");
-            d.control.push(format!("meas tran dr_{k} trig v(clk) val={mid} rise=1 targ {dout} val={mid} rise=1"));
-            d.control.push(format!("meas tran df_{k} trig v(clk) val={mid} rise=2 targ {dout} val={mid} fall=1"));
-            d.control.push(format!("meas tran sr_{k} trig {dout} val={lo} rise=1 targ {dout} val={hi} rise=1"));
-            d.control.push(format!("meas tran sf_{k} trig {dout} val={hi} fall=1 targ {dout} val={lo} fall=1"));
+            d.control.push(format!("meas tran dr_{k} trig v(clk) val={mid} rise=1 targ {dout} val={mid} td={SETTLED}n rise=1"));
+            d.control.push(format!("meas tran df_{k} trig v(clk) val={mid} rise=2 targ {dout} val={mid} td={SETTLED}n fall=1"));
+            d.control.push(format!("meas tran sr_{k} trig {dout} val={lo} td={SETTLED}n rise=1 targ {dout} val={hi} td={SETTLED}n rise=1"));
+            d.control.push(format!("meas tran sf_{k} trig {dout} val={hi} td={SETTLED}n fall=1 targ {dout} val={lo} td={SETTLED}n fall=1"));
             for q in ["dr", "df", "sr", "sf"] {
                 d.control.push(format!("echo RESULT {q}_{k} $&{q}_{k}"));
             }
@@ -437,6 +448,10 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     d.control.push("let lmid = 0.9*lend*1n".into());
     d.control.push("let lfrom = 0.8*lend*1n".into());
     d.control.push("let lmax = lend*4p".into());
+    // From the operating point, not `uic`: leakage is a DC quantity, and
+    // nodes that start at 0 V behind off transistors take hundreds of ns to
+    // reach it (tt 16x16: 102 nW at 80 ns from `uic` against 79.5 nW settled
+    // by 10 ns from the operating point).
     d.control.push("tran 5p $&lstop 0 $&lmax".into());
     d.control.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
     d.control.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
@@ -656,12 +671,37 @@ fn back_to_back_timing(delay: &ngspice::Run, period: &ngspice::Run, tag: &str) -
     Ok(BackToBack { high_ns, low_ns, sample_ns: 1.1 * g("dr_0_0")?.max(g("df_0_0")?) })
 }
 
+/// The netlist characterized: the schematic's, or an extracted one in its place.
+#[derive(Clone, Copy, Debug)]
+pub enum Source<'a> {
+    Schematic,
+    /// A C-only extraction of the layout (`.subckt` with the macro's ports).
+    Extracted(&'a str),
+}
+
+impl Source<'_> {
+    fn build(&self, cfg: &tiler::Config) -> Result<Macro, String> {
+        let m = Macro::new(cfg)?;
+        match self {
+            Source::Schematic => Ok(m),
+            Source::Extracted(text) => m.with_netlist(text),
+        }
+    }
+    fn describe(&self) -> &'static str {
+        match self {
+            Source::Schematic => "schematic netlist (no layout parasitics)",
+            Source::Extracted(_) => "C-only extraction of the layout (Magic; wire and coupling capacitance, no wire resistance)",
+        }
+    }
+}
+
 /// Characterize one corner (four ngspice processes in parallel, then the
 /// back-to-back run at the minimum period beside the slower two). `area_um2`
 /// comes from the macro's layout; `None` when there is none.
 pub fn characterize(
     build: &std::path::Path,
     cfg: &tiler::Config,
+    source: Source,
     corner: &LibCorner,
     f: &Form,
     area_um2: Option<f64>,
@@ -680,7 +720,7 @@ pub fn characterize(
                 let tag = &tag;
                 s.spawn(move || {
                     let t = std::time::Instant::now();
-                    let m = Macro::new(cfg)?;
+                    let m = source.build(cfg)?;
                     let d = build_deck(&m, c, f)?;
                     let r = d.run(build, &format!("macro/{}/liberty_{tag}_{what}", m.interface.name), &m.library);
                     eprintln!("liberty: {tag} {what} done in {:.0} s", t.elapsed().as_secs_f64());
@@ -695,7 +735,7 @@ pub fn characterize(
         let confirmed = match (&delay, &period) {
             (Ok(d), Ok(p)) => {
                 let t = std::time::Instant::now();
-                let r = Macro::new(cfg).and_then(|m| confirm_period(build, &m, &c, f, back_to_back_timing(d, p, &tag)?, &tag));
+                let r = source.build(cfg).and_then(|m| confirm_period(build, &m, &c, f, back_to_back_timing(d, p, &tag)?, &tag));
                 eprintln!("liberty: {tag} back-to-back done in {:.0} s", t.elapsed().as_secs_f64());
                 r
             }
@@ -769,6 +809,7 @@ pub fn characterize(
         leakage_window_ns: (0.9 * leak_end, leak_end),
         leakage_drift: g(delay, "leak_drift")?,
         area_um2,
+        netlist: source.describe().into(),
     };
     ch.check_monotonic()?;
     Ok(ch)
@@ -780,6 +821,7 @@ pub fn characterize(
 pub fn characterize_all(
     build: &std::path::Path,
     m: &Macro,
+    source: Source,
     f: &Form,
     only: &[String],
     area_um2: Option<f64>,
@@ -800,7 +842,7 @@ pub fn characterize_all(
             .enumerate()
             .map(|(i, c)| {
                 eprintln!("liberty: {} corner {} of {n}: {} ({} slews x {} loads)", m.interface.name, i + 1, c.suffix(), f.slews_ns.len(), f.loads_pf.len());
-                s.spawn(move || characterize(build, cfg, c, f, area_um2))
+                s.spawn(move || characterize(build, cfg, source, c, f, area_um2))
             })
             .collect();
         hs.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("panicked".into()))).collect()

@@ -85,6 +85,9 @@ pub struct Characterization {
     pub leakage_drift: f64,
     /// From the macro's layout; `None` (written as `area : 0`) when the caller has no layout.
     pub area_um2: Option<f64>,
+    /// What was simulated (`schematic netlist`, `C-only extraction of the layout`):
+    /// the library's `comment`, which the datasheet quotes.
+    pub netlist: String,
 }
 
 impl Characterization {
@@ -162,12 +165,13 @@ pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
     let mut o = String::new();
     let _ = write!(
         o,
-        r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled netlist.
+        r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled macro's {source}.
    minimum_period: {period_note}
    cell_leakage_power: supply current averaged {lw0}-{lw1} ns into the run (clock low, chip disabled),
      {drift:.1} % change from the equal window before.
    area: {area_note} */
 library ({lib}) {{
+    comment : "characterized by ngspice on the {source}";
     delay_model : table_lookup;
     time_unit : "1ns";
     voltage_unit : "1V";
@@ -207,6 +211,7 @@ library ({lib}) {{
                 fall_constraint(constraint_tmpl) {{ values("{period}"); }} }}
         }}
 "#,
+        source = ch.netlist,
         temp = ch.corner.temp_c,
         vdd = ch.corner.vdd,
         corner = ch.corner.suffix(),

@@ -196,6 +196,8 @@ pub struct TimingSummary {
     pub min_high_ns: f64,
     pub min_low_ns: f64,
     pub leakage_nw: f64,
+    /// The library's `comment`: what netlist was characterized.
+    pub netlist: String,
 }
 
 fn num(field: &str, s: Option<&str>) -> Result<f64, String> {
@@ -252,6 +254,7 @@ pub fn summarize(text: &str) -> Result<TimingSummary, String> {
         min_high_ns: first("clk min_pulse_width high", pulse.child("rise_constraint"))?,
         min_low_ns: first("clk min_pulse_width low", pulse.child("fall_constraint"))?,
         leakage_nw: num("cell_leakage_power", cell.attr("cell_leakage_power"))?,
+        netlist: lib.attr("comment").ok_or("library: no comment naming the characterized netlist")?.trim_matches('"').to_string(),
     };
     for (what, t) in [("cell_rise", &s.clk_to_dout_rise), ("cell_fall", &s.clk_to_dout_fall)] {
         if t.len() != s.slews_ns.len() || t.iter().any(|r| r.len() != s.loads_pf.len()) {
@@ -295,6 +298,7 @@ mod tests {
             leakage_window_ns: (90.0, 100.0),
             leakage_drift: 0.01,
             area_um2: Some(7606.0),
+            netlist: "C-only extraction of the layout".into(),
         };
         let m = crate::MacroInterface::new("m", 8, 8, 1).unwrap();
         let s = summarize(&write(&m, &ch)).unwrap();
@@ -308,6 +312,7 @@ mod tests {
         let (_, setup, hold) = &s.constraints[1];
         assert!((setup - 0.25).abs() < 1e-9 && (hold + 0.15).abs() < 1e-9, "{setup} {hold}");
         assert_eq!((s.min_period_ns, s.min_high_ns, s.min_low_ns, s.leakage_nw), (2.455, 1.161, 1.295, 18.1));
+        assert_eq!(s.netlist, "characterized by ngspice on the C-only extraction of the layout");
     }
 
     #[test]

@@ -55,6 +55,11 @@ fn renders_the_figures_of_its_inputs() {
         "{t}"
     );
     assert!(t.contains("| ff_n40C_1v98 | 1.038 / 1.287 |"), "{t}");
+    // The two files name different netlists: each is quoted with its corner.
+    assert!(
+        t.contains("characterized by ngspice on the C-only extraction of the layout (tt_025C_1v80); characterized by ngspice on the schematic netlist (ff_n40C_1v98)"),
+        "{t}"
+    );
     assert!(t.contains("not measured: run `make liberty` (attile_case__ss_n40C_1v62.lib missing)"), "{t}");
     assert_eq!(r.missing, vec!["liberty".to_string()]);
 }

@@ -37,6 +37,7 @@ fn sample(m: &MacroInterface) -> (String, Characterization) {
         leakage_window_ns: (9.0, 10.0),
         leakage_drift: 0.01,
         area_um2: Some(2500.0),
+        netlist: "schematic netlist".into(),
     };
     (write(m, &ch), ch)
 }

@@ -1,5 +1,6 @@
 /* hand-written case: two slews x two loads */
 library (attile_case__ff_n40C_1v98) {
+    comment : "characterized by ngspice on the schematic netlist";
     time_unit : "1ns";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, pf);

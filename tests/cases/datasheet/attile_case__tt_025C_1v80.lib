@@ -1,5 +1,6 @@
 /* hand-written case: two slews x two loads */
 library (attile_case__tt_025C_1v80) {
+    comment : "characterized by ngspice on the C-only extraction of the layout";
     time_unit : "1ns";
     leakage_power_unit : "1nW";
     capacitive_load_unit (1, pf);

@@ -20,6 +20,7 @@
 //! spacing rule from the left/right edges, so any two cells abut in R0 or MY.
 
 use layout::{Cell, Rect};
+use units::Length;
 use netlist::{Device, Subckt};
 use std::collections::BTreeMap;
 use tech::layers::{DIFF, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, VIA2};
@@ -480,6 +481,11 @@ fn place_and_route(s: &Subckt, devs: Vec<(Drawn, Place)>) -> Result<Cell, String
         let y = track_y(tracks[k]);
         net_y.insert(n, y);
         rect(&mut c, MET2, spans[k].0, y - TRACK_W / 2, spans[k].1, y + TRACK_W / 2);
+        // Internal nets carry their schematic name, so a parent can name them
+        // in its hierarchy and benches find them in an extracted netlist.
+        if !s.ports.iter().any(|p| p == n) {
+            c.label(n, MET2, Length::nm((spans[k].0 + spans[k].1) / 2), Length::nm(y));
+        }
     }
 
     // Verticals: mcon to the net's track (via1) or to its rail.

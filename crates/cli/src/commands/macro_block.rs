@@ -18,6 +18,8 @@ pub struct Request {
     pub liberty: bool,
     pub form: String,
     pub corners: Vec<String>,
+    /// Characterize this extracted netlist instead of the schematic.
+    pub netlist: Option<PathBuf>,
 }
 
 pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
@@ -25,6 +27,21 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
     let form = sram::liberty::Form::parse("--form", &req.form)?;
+    if req.netlist.is_some() && !req.liberty {
+        return Err("--netlist: only the Liberty characterization reads it; add --liberty".into());
+    }
+    let extracted = match &req.netlist {
+        Some(p) => Some(std::fs::read_to_string(p).map_err(|e| format!("--netlist: {}: {e}", p.display()))?),
+        None => None,
+    };
+    let source = match &extracted {
+        Some(text) => sram::liberty::Source::Extracted(text),
+        None => sram::liberty::Source::Schematic,
+    };
+    // Refuse a netlist of another macro before hours of simulation.
+    if let Some(text) = &extracted {
+        Macro::new(&cfg)?.with_netlist(text).map_err(|e| format!("--netlist: {e}"))?;
+    }
     let m = Macro::new(&cfg)?;
     let name = m.interface.name.clone();
     let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
@@ -32,7 +49,7 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     let lib = m.layout()?;
     eprintln!("macro: {name} laid out and routed in {:.1} s, {:.1} x {:.1} um", t.elapsed().as_secs_f64(), lib.top().boundary.width().as_um(), lib.top().boundary.height().as_um());
     if req.liberty {
-        for (corner, text) in sram::liberty::characterize_all(build, &m, &form, &req.corners, Some(lib.top().area_um2()))? {
+        for (corner, text) in sram::liberty::characterize_all(build, &m, source, &form, &req.corners, Some(lib.top().area_um2()))? {
             let lib_file = views::liberty::lib_name(&m.interface, &corner);
             // The consumer reads it before it lands.
             let dir = build.join("sta").join(&lib_file);
