@@ -10,6 +10,11 @@
   capacitor with one terminal on the net (the net or its resistor nodes NET.tN,
   NET.nN) and the other elsewhere. Device junction capacitance is not in it:
   the transistor models add that from AD/AS/PD/PS.
+- With PEX=c (no resistors), every capacitor to vss and every coupling
+  capacitor under LUMP_FF between two signal nets goes to vss at both ends,
+  one capacitor per net: each net keeps its total, and the simulator's matrix
+  loses most of its coupling entries (8x8 macro: 6001 capacitors to 2094, a
+  transient 30.5 s to 20.0 s, clk->dout 2.9931 to 2.9965 ns).
 """
 import os
 import re
@@ -55,6 +60,9 @@ def fold(line, width=100):
     return "\n".join(out)
 
 
+LUMP_FF = 0.1
+
+
 def main():
     if len(sys.argv) != 6:
         die("usage: finish.py CELL RAW.spice REFERENCE.spice OUT.spice CAPS.txt")
@@ -71,8 +79,10 @@ def main():
     if sorted(by_lower) != sorted(p.lower() for p in ref_pins) or len(by_lower) != len(lay_pins):
         die(f"pins differ: extracted {lay_pins} vs schematic {ref_pins}")
 
+    lump = os.environ.get("PEX") == "c"
     body, n_dev, n_res, n_cap = [], 0, 0, 0
     caps = defaultdict(float)
+    to_ground = defaultdict(float)  # net -> lumped capacitance to vss, fF
     pin_of = {}  # extracted node -> pin (lower case) it belongs to
     for line in raw_lines:
         f = line.split()
@@ -83,6 +93,7 @@ def main():
             body.append(fold(f".subckt {cell} " + " ".join(by_lower[p.lower()] for p in ref_pins)))
             continue
         if head == ".ends":
+            body.extend(f"Clump{k} {n} vss {c:.6g}f" for k, (n, c) in enumerate(to_ground.items()))
             body.append(f".ends {cell}")
             continue
         if head.startswith("x"):
@@ -102,6 +113,14 @@ def main():
             if na != nb:
                 caps[na] += fF
                 caps[nb] += fF
+            if lump and "vdd" not in (a, b):
+                if "vss" in (a, b):
+                    to_ground[b if a == "vss" else a] += fF
+                    continue
+                if fF < LUMP_FF:
+                    to_ground[a] += fF
+                    to_ground[b] += fF
+                    continue
         body.append(fold(line))
     if n_dev == 0:
         die(f"{raw}: no devices extracted")

@@ -43,9 +43,9 @@ pub struct Form {
 
 impl Form {
     /// CI form: one input slew, two loads (1 x 2 tables; constraints bisected
-    /// once per pin): enough for the load check and for OpenSTA to time a path.
+    /// once per pin to 100 ps): enough for the load check and for OpenSTA to time a path.
     pub fn short() -> Form {
-        Form { slews_ns: vec![0.05], loads_pf: vec![0.005, 0.05], steps: 6 }
+        Form { slews_ns: vec![0.05], loads_pf: vec![0.005, 0.05], steps: 4 }
     }
     /// The main job's form: two slews, three loads.
     pub fn datasheet() -> Form {
@@ -199,9 +199,22 @@ fn clock(vdd: f64, slew_ns: f64, high: &str, per: &str) -> String {
 /// ngspice's operating point with the 16x16's 528 preset nodes took 45 s per
 /// run here (3 s without them), more than the transient after it, and every
 /// bisection step would pay it again. Delays agree within 0.3 % either way.
+///
+/// The longest step is 40 ps where a run only asks pass or fail at a time, and
+/// [`EDGE_STEP_PS`] where it measures delays and transitions.
 fn tran(stop_ns: &str) -> String {
-    format!("tran 5p {stop_ns} 0 40p uic")
+    tran_step(stop_ns, 40)
 }
+
+fn tran_step(stop_ns: &str, max_step_ps: u32) -> String {
+    format!("tran 5p {stop_ns} 0 {max_step_ps}p uic")
+}
+
+/// Longest time step of the delay and transition runs. tt 16x16, first
+/// slew and load, clk->dout fall / dout fall transition: 1.3674 / 0.0174 ns
+/// at 5 ps, 1.3685 / 0.0178 ns at 10 ps, 1.3895 / 0.0455 ns at 40 ps (where
+/// the transition fell with load: a ~20 ps edge spans one step).
+const EDGE_STEP_PS: u32 = 10;
 
 /// Measure the nominal read (clk->dout 50 %) and write (clk->cell 50 %) times
 /// at the first slew and load; leaves `dnom` and `wnom` (s) defined.
@@ -397,7 +410,7 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
             for k in 0..m.interface.word_bits {
                 d.control.push(format!("alter cload{k} = {load}p"));
             }
-            d.control.push(tran(&format!("{}n", TE + per + HIGH)));
+            d.control.push(tran_step(&format!("{}n", TE + per + HIGH), EDGE_STEP_PS));
             let k = format!("{i}_{j}");
             d.control.push(format!("meas tran dr_{k} trig v(clk) val={mid} rise=1 targ {dout} val={mid} td={SETTLED}n rise=1"));
             d.control.push(format!("meas tran df_{k} trig v(clk) val={mid} rise=2 targ {dout} val={mid} td={SETTLED}n fall=1"));

@@ -61,16 +61,21 @@ drc(full), Magic extraction + netgen with our cells flattened):
 |---|---|---|---|---|---|---|
 | 8x8 mux 1 | 65.9 x 100.2 | 103 um2 | 3.2 s | 0 | 0 | unique match, 24 pins, no property errors |
 | 16x16 mux 2 | 88.3 x 115.3 | 39.8 um2 | 2.3 s | 0 | 0 | unique match, 26 pins, no property errors |
+| 64x64 mux 4 | 227.2 x 252.2 | 14.0 um2 | 5.7 s | 0 | 0 | unique match, 45 pins, no property errors |
 
-64x64 mux 4 routes in 19 s (227.2 x 252.2 um); it has not been through DRC
-and LVS.
+The three sizes were re-run after the logic cells gained internal-net labels
+(below): `make macro-check MACRO_CHECK="8:8:1 16:16:2 64:64:4"`, 6 min 10 s
+on two cores; 64x64: KLayout 77 s, extraction + LVS 217 s.
 
 ## Post-layout vector test
 
 The layout labels the nets the vector bench probes with their schematic
 names: each array pin's met3 pad carries the macro-level net (`dl[g]`,
 `dlb[g]`, `wlin[r]`, ...), and each storage node the schematic's hierarchical
-name (`xarray.xbit_r<r>_c<c>.q`/`.qb`). The extracted netlist therefore
+name (`xarray.xbit_r<r>_c<c>.q`/`.qb`). The logic cells from the stick
+generator label each internal net on its met2 track, and the macro repeats
+the label under the instance's schematic name (`xrd0.q`, `xctrl.clkd`), so
+the Liberty decks' `.ic` on the read latches finds them too. The extracted netlist therefore
 answers to the same `.ic` lines and probes, and `attile-sram macro-vectors
 --netlist FILE` swaps the macro's subcircuit for it (same name, same ports in
 order, through the hygiene check).
