@@ -703,7 +703,7 @@ impl Source<'_> {
     fn describe(&self) -> &'static str {
         match self {
             Source::Schematic => "schematic netlist (no layout parasitics)",
-            Source::Extracted(_) => "C-only extraction of the layout (Magic; wire and coupling capacitance, no wire resistance)",
+            Source::Extracted(_) => "C-only extraction of the layout (Magic; wire and coupling capacitance, coupling under 0.1 fF lumped to ground; no wire resistance)",
         }
     }
 }
