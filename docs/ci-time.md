@@ -3,7 +3,41 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
-## Measured on two cores: 47.7 minutes
+## Measured on two cores: 49.4 minutes (post-layout Liberty in CI)
+
+A clean clone of main (2026-12-16, commit "liberty: delay and transition runs
+at a 10 ps longest step ...", 12:24-13:14 UTC), `CI=true taskset -c 0,1 bash
+.ci/run`, while the other six cores ran the main job (`make`, load about 16):
+14 of 14 stages passed in 2966 s.
+
+| stage | 2-core wall (s) |
+|---|---|
+| unit | 233 |
+| probe | 33 |
+| spec | 532 |
+| bench-pex-ci | 408 |
+| drc | 35 |
+| faults | 159 |
+| logic-check | 124 |
+| lvs-selftest | 20 |
+| lvs | 13 |
+| pex | 10 |
+| macro-ci | 849 |
+| macro-check-ci | 17 |
+| pattern-ci | 422 |
+| signoff-ci | 111 |
+| total | 2966 |
+
+`macro-ci`'s `liberty-ci` now characterizes the 8x8's C-only extraction
+(LVS, then `PEX=c` extraction, then ngspice) instead of its schematic. What
+keeps it near its old time: the transients start from the `.ic` state
+(`uic`; the operating point with the preset nodes cost more than most runs),
+small coupling capacitors are lumped to ground (a transient 30.5 -> 20.0 s),
+and the CI form bisects constraints to 100 ps (4 steps, was 6). The tt
+figures of this run: clk->dout 2.988 / 2.366 ns, period 2.770 ns confirmed
+back to back, OpenSTA timed clk -> dout[0].
+
+## Measured on two cores: 47.7 minutes (before)
 
 A clean clone of main (2026-12-16, commit "views: liberty_summary test ...",
 08:33-09:21 UTC), `CI=true taskset -c 0,1 bash .ci/run`: the whole CI pinned

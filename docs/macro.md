@@ -63,9 +63,38 @@ positive. Figures: see "Measured".
 
 ## How each Liberty figure is measured
 
+The netlist is the layout's where there is one: `make macro-views`,
+`make liberty` and `make liberty-ci` run the macro's GDS through LVS
+(`scripts/lvs/run.sh`, unique match required), extract it with capacitance
+only (`PEX=c scripts/pex/run.sh`: Magic, the top cell flattened, every net
+one node with its wire, coupling and substrate capacitance; coupling
+capacitors under 0.1 fF and all capacitors to vss lumped into one to vss per
+net, so each net keeps its total), and characterize that netlist in place of
+the schematic's (`attile-sram macro --liberty --netlist FILE`; the extracted
+`.subckt` must have the macro's name and ports in order). Wire resistance is
+left out: the 8x8's R+C netlist has 24,796 resistors and its 8-cycle vector
+run took 18.7 CPU-min (`docs/macro-layout.md`), too slow for the hundreds of
+bisection runs of a characterization; what R adds on the macro's met3/met4
+routes is not measured.
+The Liberty's `comment` names the netlist, and the datasheet quotes it.
+
 Memory is preset by `.ic` (word = all ones on odd address parity, else
 zeros; the dout latches start at 0), so flipping one address bit flips the
-read data.
+read data. The layout labels the storage nodes and the latch nodes with their
+schematic names (`docs/macro-layout.md`), so the same `.ic` lines reach the
+extracted netlist.
+
+Every transient except leakage's starts from that state with `uic`: the
+operating point with the 16x16's 528 preset nodes took 45 s per run (3 s
+without them), more than most transients after it. Nodes not preset start at
+0 V and settle in about 0.1 ns (the supply node is preset to VDD: from 0 V it
+coupled up to 0.84 V into the cells storing 0; preset, array cells move at
+most 11 mV); crossings are counted from 1 ns on. clk->dout agrees within
+0.3 % with the operating-point start (tt 16x16 schematic: 1.8031 against
+1.8077 ns rise, 1.3895 against 1.3915 ns fall). Delay and transition runs take
+at most 10 ps steps (5 ps gives 1.3674 / 0.0174 ns clk->dout fall / fall
+transition, 10 ps 1.3685 / 0.0178 ns, 40 ps 1.3895 / 0.0455 ns, where the
+transition even fell with load); the pass/fail runs 40 ps.
 
 - clk->dout rise/fall and dout 20-80 % transition: one 2-cycle transient per
   (clock slew, dout load): read a word of ones, then a word of zeros.
@@ -105,7 +134,9 @@ read data.
   at tt, where it must fail (not part of `macro-ci`).
 - pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
 - leakage: VDD x supply current, clock low, chip disabled, after one clock
-  pulse, averaged over the last tenth of a 10 ns transient, accepted only
+  pulse, from the operating point (not `uic`: from 0 V the nodes behind off
+  transistors took hundreds of ns, tt 16x16 gave 102 nW at 80 ns against
+  79.5 nW settled by 10 ns), averaged over the last tenth of a 10 ns transient, accepted only
   when it differs by at most 3 % from the tenth before; otherwise the run
   doubles (20, 40, ... 640 ns, the longest time step growing with the run:
   nothing switches) and the characterization fails if the current still
