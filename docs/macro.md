@@ -54,12 +54,14 @@ positive. Figures: see "Measured".
 - `make macro-vectors`: a generated pattern (every word written and read back,
   idle cycles with ignored writes, inverse data at the corner words) on 8x8
   mux 1 and 2 and 16x16 mux 2 at the three corners.
-- `make liberty-ci` (CI): 8x8, 1 slew (0.05 ns) x 2 loads, tt (four ngspice processes:
+- `make liberty-ci` (CI): 8x8 through LVS and C-only extraction, its extracted
+  netlist characterized at 1 slew (0.05 ns) x 2 loads, tt (four ngspice processes:
   delay, read constraints, write constraints, period; then the back-to-back
   period run beside read and write). `check_monotonic` must pass and OpenSTA must read each
   file, link it in a wrapper, report clk -> `u_mem/dout[0]` with the arrival
   growing with load, and a setup check at `u_mem/din[0]`.
-- `make liberty`: the full form (4 x 4 tables, finer bisection) on the default macro.
+- `make liberty`: the full form (4 x 4 tables, finer bisection) on the default macro's
+  schematic; `make liberty-pex`: the datasheet form on its C-only extraction.
 
 ## How each Liberty figure is measured
 
@@ -164,90 +166,40 @@ The line that must stay high droops by up to 0.43 V at tt (8x8); the trip
 point is still 0.46 V below it. Where that droop comes from (coupling through
 the equalizer at the clock edge is the first suspect) is not yet analysed.
 
-Liberty, `make liberty-ci` (8x8 mux 1, tt only, clock slew 0.05 ns, dout
-load 5 fF for the headline delay; 2 x 2 tables in the file), after the
-changes above (min high 50-50 %, back-to-back period, settled leakage): 39 min
-wall on a machine shared with other jobs (load 75-95 on 8 cores; 4 ngspice
-processes + the back-to-back run). OpenSTA read the file, timed clk ->
-u_mem/dout[0] (1.683 ns with 1 ns input delay at 5 fF), arrival growing with
-load, and a setup check at u_mem/din[0]. (This run compared the last ns with
-the ns before; at 10 ns those are the tenth windows of the present rule, so
-the tt figure stands.) The tt current still creeps down after 10 ns: one
-160 ns run (0.2 ns steps, `build/leak_spot2/tt_long`) gives 33.4 / 32.3 /
-31.7 / 30.6 nA over the last tenth of 20 / 40 / 80 / 160 ns, i.e. 55.1 nW at
-160 ns, 7 % under the Liberty's 59.0 nW; the rule's 3 % per tenth does not
-see a drift that slow.
+### Liberty: schematic against the C-only extraction
 
-| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high / low | min high + low | confirmed period (back to back) | leakage (window, drift) | pin cap clk / addr / din |
+Headline figures at clock slew 0.05 ns and dout load 5 fF; setup and hold the
+worst over the pin's slew index. The earlier figures of this section (the
+8x8 at tt before the uic start, the ss/ff spot checks) are in the history of
+this file.
+
+| macro, netlist, form | corner | clk->dout rise / fall (ns) | setup addr / din / ce / we (ns) | hold addr / din / ce / we (ns) | min high / low (ns) | period, back to back (ns) | leakage (nW) | pin cap clk / addr / din (fF) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.697 / 1.287 ns | -0.125 / -0.100 / -0.125 / -0.125 ns | 0.125 / 0.150 / 0.125 / 0.125 ns | 0.757 / 0.787 ns | 1.544 ns | 1.544 ns (passed at the first run, +0 %) | 59.0 nW (9-10 ns, 1.4 %) | 1.6 / 0.6 / 0.6 fF |
+| 8x8 m1, schematic, CI form (bisected to 25 ps, before the CI form went to 100 ps) | tt | 1.683 / 1.269 | -0.150 / -0.100 / -0.150 / -0.150 | 0.125 / 0.175 / 0.125 / 0.125 | 0.757 / 0.787 | 1.544 (first run) | 58.98 | 1.6 / 0.6 / 0.6 |
+| 8x8 m1, C-only extraction, CI form (`make liberty-ci` in the 2-core CI run) | tt | 2.988 / 2.366 | -0.300 / -0.200 / -0.300 / -0.300 | 0.300 / 0.400 / 0.300 / 0.300 | 1.430 / 1.341 | 2.770 (first run) | 47.14 | 3.3 / 8.9 / 10.1 |
+| 16x16 m2, C-only extraction, datasheet form (`make liberty-pex`, stopped) | tt | 3.175 / 2.618 | -0.200 / -0.125 / -0.200 / -0.200 | 0.250 / 0.350 / 0.250 / 0.250 | 1.460 / 1.341 | 2.801 failed (reads in cycle 3 gave 0), 2.941 passed (+5 %) | 68.4 | 4.4 / 10.1 / 10.0 |
+| | ff -40 C 1.98 V | 1.956 (nominal read) | -0.125 / -0.075 / -0.125 / -0.125 | 0.150 / 0.225 / 0.150 / 0.150 | 0.879 / 0.880 | not reached (stopped) | | |
+| | ss 125 C 1.62 V | 5.707 / not within the run | | | 2.531 / fails at the 3 ns bound | | | |
+| | ss -40 C 1.62 V | 6.242 / not within the run | | | fails at the 4 ns bound / fails at the 3 ns bound | | | |
 
-Wall time of each part (same run): delay 598 s, period 1508 s, back-to-back
-321 s (started after period, so it ended near 1830 s), write 2293 s, read
-2363 s: the back-to-back run ends before the read and write decks and adds
-no wall time to `liberty-ci`.
+The CI form bisects constraints to 100 ps, the datasheet form to 25 ps. On
+two cores the schematic 8x8 row took 10 min 19 s, the extracted one 15 min
+26 s before the small coupling capacitors were lumped (`make liberty-ci`).
 
-The period before this change, 1.455 ns at tt (0.667 + 0.787; run at
-1.454 ns), fails back to back: `attile-sram macro-period --corner tt:25:1.8
---high-ns 0.667 --low-ns 0.787 --sample-ns 1.867` reads 0 on every read and writes nothing (every
-written cell keeps its preset). The word line never opens: `clkd`, the
-control cell's delayed clock, rises about 0.75 ns after the clock edge,
-after `clkq` has already fallen. The old min high (0.667 ns) was the pulse's
-flat top; its 50 % width was 0.75 ns, which the new bisection gives (0.757 ns).
-At 0.2 + 0.2 ns the same run fails (`make macro-period-fault`, 3 min 40 s at
-load ~85): e.g. `read in cycle 1: dout[0] = -0.000 V, want 1`.
-
-The ss and ff corners have not been re-run with these changes (a four-corner
-run under `nice` at load 80-95 got about 3 % of a core per ngspice process
-and was stopped after 45 min). Spot checks instead, each one ngspice run:
-
-- Back to back (`attile-sram --build build/b2b_spot macro-period --corner C
-  --high-ns H --low-ns L --sample-ns S`, H = old min high + 0.083 ns ramp,
-  L = old min low, S = 1.1 x old clk->dout rise; not the new bisection):
-
-  | corner | H + L | S | result |
-  |---|---|---|---|
-  | ss -40 C 1.62 V | 1.244 + 1.295 = 2.539 ns | 3.376 ns | fails: reads in cycles 3, 4, 8 show 0 where 1 is due (`read in cycle 3: dout[0] = -0.000 V, want 1`); every cell right |
-  | ss -40 C 1.62 V | same | 4.0 ns | passes: at 2.539 ns the data arrive later than 110 % of the lone read's clk->dout |
-  | ss -40 C 1.62 V | 1.368 + 1.425 = 2.793 ns (+10 %) | 3.376 ns | passes |
-  | ss 125 C 1.62 V | 1.337 + 1.341 = 2.678 ns | 3.313 ns | passes |
-  | ff -40 C 1.98 V | 0.472 + 0.511 = 0.983 ns | 1.142 ns | passes |
-
-  So at ss -40 C the characterization's growth loop would raise the period
-  (the spot checks bound it between 2.539 and 2.793 ns for these phases).
-- Leakage, the leakage part of each corner's delay deck alone
-  (`build/leak_spot*/<corner>/deck.sp`, hand-cut from the generated deck):
-  ss 125 C: 205 nW (9-10 ns, 0.2 % drift; the old table's 390 nW was
-  averaged 2-3 ns after the pulse). ff -40 C: 88.6 nA at 9-10 ns, and the
-  first form of the rule (last ns against the ns before) accepted 63.8 nA at
-  19-20 ns (0.08 % drift) although the current was still falling; the tenth
-  rule settles at 80 ns: 46.26 nA at 72-80 ns against 46.25 nA at 64-72 ns,
-  91.6 nW (old table: 306 nW).
-  ss -40 C: still falling at 80 ns (2.97 nA at 9-10 ns, 1.92 nA at 79-80 ns,
-  40 ps steps), flat from about 150 ns: 1.077 / 1.077 / 1.075 / 1.074 nA at
-  the last tenth of 160 / 320 / 640 / 1280 ns (one 1280 ns run, 0.2 ns steps),
-  and the tenth rule settles at 160 ns with 1.068 nA (1.73 nW, 0.16 % drift).
-  In between (20-80 ns) the cold current depends on the time step (4.1 nA
-  at 18-20 ns with 80 ps steps against 2.8 nA at 19-20 ns with 40 ps), so
-  only the settled figure is worth quoting.
-
-Their last Liberty figures, from the code before this change (`make
-liberty-ci` then ran all four corners; 22 min wall at load 20-30), with the
-three flaws fixed since: min high left out one clock ramp (0.083 ns at
-0.05 ns slew), min period was high + low without a back-to-back check (at tt
-and ss -40 C that sum fails, above), leakage was averaged 2-3 ns after a
-clock pulse, before the cold corners had settled:
-
-| corner | clk->dout rise / fall | setup addr / din / ce / we | hold addr / din / ce / we | min high (flat top) / low / high + low | leakage (unsettled) | pin cap clk / addr / din |
-|---|---|---|---|---|---|---|
-| ss_n40C_1v62 | 3.069 / 2.202 ns | -0.225 / -0.200 / -0.225 / -0.225 ns | 0.225 / 0.250 / 0.225 / 0.225 ns | 1.161 / 1.295 / 2.455 ns | 18.1 nW | 1.5 / 0.6 / 0.6 fF |
-| ss_125C_1v62 | 3.012 / 2.284 ns | -0.250 / -0.200 / -0.250 / -0.250 ns | 0.225 / 0.275 / 0.225 / 0.225 ns | 1.254 / 1.341 / 2.594 ns | 390 nW | 1.6 / 0.6 / 0.6 fF |
-| ff_n40C_1v98 | 1.038 / 0.803 ns | -0.075 / -0.050 / -0.075 / -0.075 ns | 0.075 / 0.100 / 0.075 / 0.075 ns | 0.389 / 0.511 / 0.900 ns | 306 nW | 1.5 / 0.5 / 0.5 fF |
-
-Bisection resolution of the short form: 25 ps (1.6 ns / 2^6) for setup,
-hold and min low; about 30 ps for min high (its range starts at one clock
-ramp). Delay grows with load and slew (tt: 1.697 -> 1.756 ns from 5 to
-50 fF, 1.797 ns at 0.4 ns clock slew). dout 20-80 % transition 29-92 ps at tt.
+Post-layout the read is slower by 1.3 ns at tt (8x8) and about twice as slow
+at ss, where clk->dout (5.4 ns on 8x8 at 125 C, 5.8 ns at -40 C; 5.7 and 6.2 ns on
+16x16) exceeds the decks' fixed 4 ns clock-high window: the first cycle's
+read lands after the second edge, and the minimum-low test (dout must fall
+before the end of the next high phase) fails at every low time. So
+`make liberty-pex` stops at the ss corners, and the main job characterizes
+the schematic. Two things are left: the decks must take their windows from
+a first measurement at each corner (clock high, the bisection bounds), and
+the read path must be looked at post-layout. Where the extra time goes is not
+measured yet. What the extraction shows (8x8, wire capacitance per net,
+`build/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice`): `pchb` 46.7 fF, `wlen`
+43.3, `rden` 41.3, `clkq` 39.3, data lines 15-20 fF, where the schematic has
+no wire capacitance on any net. The data lines are discharged by a bitcell
+through the column mux in this full-swing read path.
 
 Caveats: the minimum clock high is limited by the word-line delay chain (below
 it the word line never opens); with it, the read completes after the falling
@@ -261,14 +213,7 @@ through the control cell's buffer and their own clock inverters.
 
 ### The main job's Liberty: 16x16 mux 2, four corners, datasheet form
 
-`make macro-views` (2 slews x 3 loads), started 08:02 on cores 2-7 of a
-machine loaded 17-40, 16 ngspice processes on 6 cores: the delay decks
-(with the settled-leakage run) finished after 2760 s (ss 125 C), 2905 s (tt)
-and 3465 s (ss -40 C); the period bisections after 5455-5886 s; at ss 125 C
-the back-to-back run refused the bisected 2.740 ns (reads in the first cycle
-came back 0) and grew the period by 5 % steps, as it should. The main job
-(`make`) therefore takes hours on this machine; most of it is the 16x16
-netlist's transients at a 40 ps maximum step.
+MAINJOB
 
 ## LEF
 
@@ -318,10 +263,10 @@ macro. `attile-sram datasheet --rows R --cols C --mux M --out DIR [--lef F]
 | section | source | target |
 |---|---|---|
 | configuration, pins | `MacroInterface` of the flags | `make macro` |
-| area, area per bit | SIZE of `build/array/<name>.lef` (the array block until the macro has a layout) | `make datasheet-layout` |
+| area, area per bit | SIZE of the macro's LEF (`build/macro/<name>.lef`) | `make macro` |
 | specification: limit, original, measured, margin per corner, pre- and post-layout | `build/reports/spec_post_layout.json` when its schematic column equals `spec.json`'s (else it is stale and the post-layout column says so), else `spec.json` | `make bench-pex`, `make spec` |
 | Monte Carlo | figures with statistics in `build/reports/bitcell_schematic_figures.json` | `make spec` |
-| timing per corner: clk->dout, worst setup/hold, min high/low/period, leakage | `build/macro/<name>__<corner>.lib` (`views::liberty_summary`) | `make liberty` |
+| timing per corner: clk->dout, worst setup/hold, min high/low/period, leakage, and the netlist each file was characterized on (its `comment`) | `build/macro/<name>__<corner>.lib` (`views::liberty_summary`) | `make macro-views` (or `make liberty`, `make liberty-pex`) |
 | plots | the bench's `butterfly/ncurve/bitline_schematic.png` (copied), and clk->dout vs load per corner drawn from the Liberty files | `make spec`, `make liberty` |
 
 A missing source gives `not measured: run make X` in its section (never a
@@ -330,20 +275,11 @@ the run fails and writes nothing. A source that exists but does not parse, or a
 LEF of another cell, is an error. Tests: `crates/views/tests/datasheet.rs` and
 `crates/cli/tests/datasheet.rs` on `tests/cases/datasheet/`.
 
-Measured on this shared machine (load 20-90 from other jobs, everything
-under `nice -n 10 taskset -c 2-7`): `make spec` 3427 s wall (all 89 checks
-pass), after which `make datasheet` fills configuration, pins, area (16x16
-mux 2 block: 48.405 x 64.280 um, 3111.5 um2, 12.15 um2 per bit), the
-specification and Monte Carlo tables and the three bench plots, and says "not
-measured" for the post-layout column and timing. `make liberty` (16x16 mux 2,
-full 4 x 4 tables, four corners, 16 ngspice processes) had finished no corner
-after 2 h 11 min (each of the 16 ngspice processes still running) and was
-stopped, so `make` should not run it.
+The main job's run of it is under "The main job's Liberty" above.
 
 ## Left to do
 
-- Layout of the new cells (dff, logic gates, ctrl, read_out) and of the
-  macro; post-layout characterization. The LEF and datasheet take the macro's
-  layout with a one-line change (`compile`'s `from_layout` call, with
-  `MacroInterface::pins()`).
+- Liberty windows (clock high, bisection bounds) from a first measurement
+  at each corner, so the post-layout ss corners fit; then the main job on
+  the C-only extraction, and an answer to where the post-layout read time goes.
 - A sense amplifier with offset benches (the read path here is full-swing).
