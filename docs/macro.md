@@ -194,12 +194,32 @@ before the end of the next high phase) fails at every low time. So
 `make liberty-pex` stops at the ss corners, and the main job characterizes
 the schematic. Two things are left: the decks must take their windows from
 a first measurement at each corner (clock high, the bisection bounds), and
-the read path must be looked at post-layout. Where the extra time goes is not
-measured yet. What the extraction shows (8x8, wire capacitance per net,
-`build/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice`): `pchb` 46.7 fF, `wlen`
-43.3, `rden` 41.3, `clkq` 39.3, data lines 15-20 fF, where the schematic has
-no wire capacitance on any net. The data lines are discharged by a bitcell
-through the column mux in this full-swing read path.
+the read path must be looked at post-layout.
+
+Where the extra time goes, 8x8 at tt (a one-off diagnostic, not a make
+target: the first transient of each `liberty-ci` delay deck, schematic and
+unlumped C-only extraction, with `meas tran X when v(node)=0.9 td=2.9n`
+added; times after the clock edge at 3 ns, the read of row 4):
+
+| node | schematic (ns) | C-only extraction (ns) | extra (ns) |
+|---|---|---|---|
+| `clkq` (buffered clock) | 0.124 | 0.206 | 0.082 |
+| `clkd` (end of the long-channel delay chain) | 0.724 | 1.212 | 0.488 |
+| `wlen` | 0.868 | 1.548 | 0.680 |
+| `wlin[4]` (decoder out) | 0.944 | 1.706 | 0.762 |
+| `wl[4]` | 1.020 | 1.825 | 0.805 |
+| `br[0]` falls to 0.9 V | 1.064 | 1.926 | 0.862 |
+| `dlb[0]` falls to 0.9 V | 1.115 | 2.052 | 0.937 |
+| `dout[0]` rises to 0.9 V | 1.683 | 2.984 | 1.301 |
+
+So the bitline and data-line discharge adds little (wl to dlb: 0.095 ns
+schematic, 0.227 ns extracted); the delay chain adds 0.41 ns
+(`clkq` to `clkd`: 0.600 -> 1.006 ns), the word-line enable gate 0.19 ns
+(`clkd` to `wlen`: 0.144 -> 0.336 ns), and the read latch to the dout pin
+0.36 ns (`dlb` to `dout`: 0.568 -> 0.932 ns; the dout route carries 10-14 fF
+of wire beside the 5 fF load). Wire capacitance per net in the same
+extraction: `pchb` 46.7 fF, `wlen` 43.3, `rden` 41.3, `clkq` 39.3, data lines
+15-20 fF; the schematic has none on any net.
 
 Caveats: the minimum clock high is limited by the word-line delay chain (below
 it the word line never opens); with it, the read completes after the falling
@@ -281,5 +301,6 @@ The main job's run of it is under "The main job's Liberty" above.
 
 - Liberty windows (clock high, bisection bounds) from a first measurement
   at each corner, so the post-layout ss corners fit; then the main job on
-  the C-only extraction, and an answer to where the post-layout read time goes.
+  the C-only extraction; the delay chain and the read latch's output stage
+  sized for the wire they see post-layout (the table above).
 - A sense amplifier with offset benches (the read path here is full-swing).
