@@ -145,7 +145,7 @@ enum Cmd {
         #[arg(long = "corner")]
         corners: Vec<String>,
         /// With --liberty: characterize this C-only extraction of the macro's layout
-        /// (`make macro-views` makes it) instead of the schematic netlist.
+        /// (`make liberty-pex` makes it) instead of the schematic netlist.
         #[arg(long)]
         netlist: Option<PathBuf>,
     },

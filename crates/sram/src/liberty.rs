@@ -66,10 +66,10 @@ impl Form {
 
 /// Clock rising edge of the first characterized cycle, and clock high time, ns.
 const TE: f64 = 3.0;
+const HIGH: f64 = 4.0;
 /// Crossings count from here on: the nodes not preset start at 0 V under
 /// `uic` and settle within ~0.1 ns, glitching dout on the way.
 const SETTLED: f64 = 1.0;
-const HIGH: f64 = 4.0;
 /// Bisection range of setup and hold, ns (a failing upper bound is an error).
 const SETUP_HOLD_NS: (f64, f64) = (-0.6, 1.0);
 /// 20-80 % slew to a full 0-100 % ramp.
