@@ -8,14 +8,15 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout, cargo and the
 PDK at `$PDK_ROOT`):
 
 ```sh
-make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Liberty per corner) and its datasheet into build/
+make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Liberty per corner) and its datasheet into build/ (66 min on 6 cores)
 make test     # the tests CI runs (stages timed one by one; 49.4 min on 2 cores, measured: docs/ci-time.md)
 ```
 
 Further flow targets: `make spec` (bitcell benches and the specification
 table), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
 Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
-LVS, PEX and pattern tests), `make pattern`, `make liberty`, `make faults`
+LVS, PEX and pattern tests), `make pattern`, `make liberty`, `make liberty-pex`
+(Liberty on the macro's C-only extraction), `make faults`
 (the planted faults of the specification, one table), `make perf`, `make datasheet`,
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
 macros), `make macro-vectors-pex` (the vector test on the extracted macro).

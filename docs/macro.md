@@ -233,7 +233,26 @@ through the control cell's buffer and their own clock inverters.
 
 ### The main job's Liberty: 16x16 mux 2, four corners, datasheet form
 
-MAINJOB
+`make` on a clean clone (commit "make: the main job's Liberty on the schematic
+again ...", 13:55-15:01 UTC, `taskset -c 2-7`, the 2-core CI run on the
+other two cores for the first 45 min): 65 min 44 s wall, 339 CPU-min, exit 0;
+`make datasheet DATASHEET_FLAGS=--require-all` wrote
+`build/datasheet/attile_sram_16x16_m2_datasheet.md` with every section
+measured. The Liberty step (`make macro-views`, 16 ngspice processes on six
+cores) took 61 min; its decks finished after 2098-3459 s, the ff delay deck
+last (its leakage run settles at 80 ns). OpenSTA read each file and timed
+clk -> `u_mem/dout[0]`.
+
+| corner | clk->dout rise / fall (ns) | setup addr / din / ce / we (ns), first slew | hold addr / din / ce / we (ns), first slew | min high / low (ns) | period, back to back (ns) | leakage (nW) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.789 / 1.369 | -0.150 / -0.100 / -0.150 / -0.150 | 0.125 / 0.175 / 0.125 / 0.125 | 0.787 / 0.834 | 1.621 (first run) | 79.55 |
+| ss_n40C_1v62 | 3.253 / 2.403 | -0.275 / -0.200 / -0.275 / -0.275 | 0.225 / 0.300 / 0.225 / 0.225 | 1.338 / 1.341 | 2.679 (first run) | 4.70 |
+| ss_125C_1v62 | 3.181 / 2.454 | -0.275 / -0.225 / -0.275 / -0.275 | 0.250 / 0.300 / 0.250 / 0.250 | 1.399 / 1.341 | 2.740 failed, 2.877 passed (+5 %) | 263.16 |
+| ff_n40C_1v98 | 1.109 / 0.846 | -0.075 / -0.050 / -0.075 / -0.075 | 0.075 / 0.100 / 0.075 / 0.075 | 0.512 / 0.511 | 1.023 failed (reads in cycle 1 gave 0), 1.074 passed (+5 %) | 143.93 |
+
+The datasheet's timing table gives the worst setup and hold over the two
+slews (the 0.4 ns slew's are larger). These are schematic figures: the
+post-layout ones are above, and at tt they are 1.8x slower.
 
 ## LEF
 
