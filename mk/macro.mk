@@ -47,8 +47,9 @@ macro-extract-c: macro
 liberty: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form full
 
+LIBERTY_PEX_FLAGS ?= --form datasheet
 liberty-pex: macro-extract-c
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form datasheet --netlist $(MACRO_PEX_C)
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty $(LIBERTY_PEX_FLAGS) --netlist $(MACRO_PEX_C)
 
 # The main job's views: every view of the default macro, Liberty at the four
 # standard corners in the datasheet form (2 slews x 3 loads), on the
@@ -60,9 +61,8 @@ macro-views: compiler
 # CI keeps one corner (tt) of the 8x8 so the stage stays within the CI budget
 # on 2 cores; `make liberty` characterizes all four. Post-layout, as they are.
 liberty-ci: compiler
-	$(MAKE) --no-print-directory macro-extract-c MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 MACRO_VIEWS_DIR=$(BUILD)/macro_ci
-	$(MACRO) --rows 8 --cols 8 --mux 1 --out $(BUILD)/macro_ci --liberty --corner tt_025C_1v80 \
-	  --netlist $(BUILD)/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice
+	$(MAKE) --no-print-directory liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 MACRO_VIEWS_DIR=$(BUILD)/macro_ci \
+	  LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"
 
 macro-vectors: compiler
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8

@@ -13,7 +13,7 @@
 - With PEX=c (no resistors), every capacitor to vss and every coupling
   capacitor under LUMP_FF between two signal nets goes to vss at both ends,
   one capacitor per net: each net keeps its total, and the simulator's matrix
-  loses most of its coupling entries (8x8 macro: 6001 capacitors to 2094, a
+  loses most of its coupling entries (8x8 macro: 6001 capacitors to 2177, a
   transient 30.5 s to 20.0 s, clk->dout 2.9931 to 2.9965 ns).
 """
 import os

@@ -259,10 +259,11 @@ pub fn render(d: &Inputs) -> Rendered {
     s.push_str("## Timing (Liberty)\n\n");
     let have: Vec<&TimingSummary> = d.liberty.iter().flatten().collect();
     if !have.is_empty() {
-        let mut netlists: Vec<String> = have.iter().map(|t| format!("{} ({})", t.netlist, t.corner)).collect();
-        if have.iter().all(|t| t.netlist == have[0].netlist) {
-            netlists = vec![have[0].netlist.clone()];
-        }
+        let netlists: Vec<String> = if have.iter().all(|t| t.netlist == have[0].netlist) {
+            vec![have[0].netlist.clone()]
+        } else {
+            have.iter().map(|t| format!("{} ({})", t.netlist, t.corner)).collect()
+        };
         s.push_str(&format!("Each Liberty file says what was simulated: {}.\n\n", netlists.join("; ")));
         s.push_str(
             "clk->dout at the first slew and load index; setup and hold the worst over the pin-slew index.\n\n\
