@@ -3,10 +3,10 @@
 #
 #   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice, .v, .gds and .lef into $(BUILD)/macro
 #   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables),
-#                                   on the schematic netlist (the main job)
+#                                   on the C-only extraction of the layout after its LVS (the main job)
 #   make liberty                    the same with full tables (4 x 4, slow)
-#   make liberty-pex                the datasheet form on the C-only extraction of the layout (after its
-#                                   LVS); stops at the ss corners today (docs/macro.md)
+#   make liberty-pex                the extraction and Liberty (LIBERTY_PEX_FLAGS, datasheet form by default)
+#   make liberty-schematic          the datasheet form on the schematic netlist (pre-layout, to compare)
 #   make liberty-ci                 8x8 post-layout (C-only extraction), 1x2 tables (one slew, two loads),
 #                                   tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
@@ -27,7 +27,7 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-views macro-extract-c liberty-pex macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-views macro-extract-c liberty-pex liberty-schematic macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
@@ -44,18 +44,19 @@ macro-extract-c: macro
 	scripts/lvs/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).gds $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/lvs
 	PEX=c scripts/pex/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/lvs $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/pex-run $(MACRO_VIEWS_DIR)/pex
 
-liberty: compiler
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form full
-
 LIBERTY_PEX_FLAGS ?= --form datasheet
 liberty-pex: macro-extract-c
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty $(LIBERTY_PEX_FLAGS) --netlist $(MACRO_PEX_C)
 
 # The main job's views: every view of the default macro, Liberty at the four
-# standard corners in the datasheet form (2 slews x 3 loads), on the
-# schematic: post-layout, the ss corners' clk->dout (5.4-6.2 ns) outgrows the
-# decks' fixed 4 ns clock-high window (docs/macro.md).
-macro-views: compiler
+# standard corners in the datasheet form (2 slews x 3 loads) on the C-only
+# extraction of its layout.
+macro-views: liberty-pex
+
+liberty: compiler
+	$(MAKE) --no-print-directory liberty-pex LIBERTY_PEX_FLAGS="--form full"
+
+liberty-schematic: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty --form datasheet
 
 # CI keeps one corner (tt) of the 8x8 so the stage stays within the CI budget

@@ -166,7 +166,7 @@ enum Cmd {
         /// LEF to take the area from (default: BUILD/array/<name>.lef from `make compile`).
         #[arg(long)]
         lef: Option<PathBuf>,
-        /// Directory of <name>__<corner>.lib (default: BUILD/macro from `make liberty`).
+        /// Directory of <name>__<corner>.lib (default: BUILD/macro from `make macro-views`).
         #[arg(long)]
         liberty_dir: Option<PathBuf>,
         /// Fail, writing nothing, if any section is not measured.

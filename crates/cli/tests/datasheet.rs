@@ -48,7 +48,7 @@ fn writes_the_datasheet_and_its_plot() {
     assert!(md.contains("![clk->dout rise vs dout load per corner, from the Liberty files](plots/attile_case_clk_dout_vs_load.png)"), "{md}");
     let png = std::fs::read(out.join("plots/attile_case_clk_dout_vs_load.png")).unwrap();
     assert_eq!(&png[1..4], b"PNG");
-    assert!(String::from_utf8_lossy(&s.stderr).contains("not measured: run `make liberty`"));
+    assert!(String::from_utf8_lossy(&s.stderr).contains("not measured: run `make macro-views`"));
 }
 
 #[test]
@@ -58,7 +58,7 @@ fn require_all_fails_on_a_missing_corner_and_writes_nothing() {
     let s = run(&b, &out, &["--name", "attile_case", "--require-all"]);
     assert!(!s.status.success());
     let e = String::from_utf8_lossy(&s.stderr);
-    assert!(e.contains("--require-all") && e.contains("make liberty"), "{e}");
+    assert!(e.contains("--require-all") && e.contains("make macro-views"), "{e}");
     assert_eq!(std::fs::read_dir(&out).unwrap().count(), 0, "something was written");
 }
 

@@ -64,14 +64,58 @@ impl Form {
     }
 }
 
-/// Clock rising edge of the first characterized cycle, and clock high time, ns.
+/// Clock rising edge of the first characterized cycle, ns.
 const TE: f64 = 3.0;
-const HIGH: f64 = 4.0;
 /// Crossings count from here on: the nodes not preset start at 0 V under
 /// `uic` and settle within ~0.1 ns, glitching dout on the way.
 const SETTLED: f64 = 1.0;
-/// Bisection range of setup and hold, ns (a failing upper bound is an error).
+
+/// The decks' time windows at one corner. They scale with the read and
+/// write times a first run (the scout) measured: post-layout at ss the read
+/// takes 5.4-6.2 ns, past the 4 ns clock-high window that fits every
+/// schematic corner; so the window is 1.5x the slower of the two, never
+/// under 4 ns, and every other bound scales with it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Windows {
+    /// Clock high of the tests that are not bisecting it, ns.
+    pub high: f64,
+}
+
+/// The smallest clock-high window (every schematic corner of 8x8 and 16x16
+/// fits in it), and the bounds that scale with it, ns: setup and hold
+/// bisection range (a failing upper bound is an error), the minimum-low
+/// bisection's upper bound, and how long after the falling edge a minimum-high
+/// test looks for its result.
+const HIGH_MIN: f64 = 4.0;
 const SETUP_HOLD_NS: (f64, f64) = (-0.6, 1.0);
+const LOW_MAX_NS: f64 = 3.0;
+const AFTER_FALL_NS: f64 = 2.0;
+/// Clock high of the scout: long enough for a read at ss post-layout (6.2 ns
+/// measured on the 16x16).
+const SCOUT_HIGH: f64 = 16.0;
+
+impl Windows {
+    fn from_nominal(read_ns: f64, write_ns: f64) -> Windows {
+        let high = ((1.5 * read_ns.max(write_ns) / 0.5).ceil() * 0.5).max(HIGH_MIN);
+        Windows { high }
+    }
+    fn scale(&self) -> f64 {
+        self.high / HIGH_MIN
+    }
+    fn setup_hold(&self) -> (f64, f64) {
+        (SETUP_HOLD_NS.0 * self.scale(), SETUP_HOLD_NS.1 * self.scale())
+    }
+    fn low_max(&self) -> f64 {
+        LOW_MAX_NS * self.scale()
+    }
+    fn after_fall(&self) -> f64 {
+        AFTER_FALL_NS * self.scale()
+    }
+    /// Bisection steps for a range `scale` times the base one: the same resolution.
+    fn steps(&self, base: usize) -> usize {
+        base + self.scale().log2().ceil() as usize
+    }
+}
 /// 20-80 % slew to a full 0-100 % ramp.
 fn ramp(slew_ns: f64) -> f64 {
     slew_ns / 0.6
@@ -217,21 +261,22 @@ fn tran_step(stop_ns: &str, max_step_ps: u32) -> String {
 const EDGE_STEP_PS: u32 = 10;
 
 /// Measure the nominal read (clk->dout 50 %) and write (clk->cell 50 %) times
-/// at the first slew and load; leaves `dnom` and `wnom` (s) defined.
-fn nominal(m: &Macro, c: &SimCorner, p: &Plan, f: &Form) -> Vec<String> {
+/// at the first slew and load, the clock high for `high` ns; leaves `dnom`
+/// and `wnom` (s) defined.
+fn nominal(m: &Macro, c: &SimCorner, p: &Plan, f: &Form, high: f64) -> Vec<String> {
     let vdd = c.vdd;
     let h = vdd / 2.0;
     // The read changes the address (word 0 -> a1) well before the edge, as
     // the setup and hold tests do, so the registers and decoder switch at the edge.
     let mut l = reset_sources(m, vdd, &levels_for(0, true, false, false));
     l.push(pulse_alter(&bus(pins::ADDR, p.top), 0.0, vdd, &format!("{}n", TE - 2.5), 0.1, 100.0));
-    l.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
-    l.push(tran(&format!("{}n", TE + HIGH)));
+    l.push(clock(vdd, f.slews_ns[0], &format!("{high}n"), "1000n"));
+    l.push(tran(&format!("{}n", TE + high)));
     l.push(format!("meas tran tdn when v({})={h} td={SETTLED}n rise=1", bus(pins::DOUT, 0)));
     l.push(format!("let dnom = tdn - {TE}n"));
     l.extend(reset_sources(m, vdd, &levels_for(p.a1, true, true, false)));
-    l.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
-    l.push(tran(&format!("{}n", TE + HIGH)));
+    l.push(clock(vdd, f.slews_ns[0], &format!("{high}n"), "1000n"));
+    l.push(tran(&format!("{}n", TE + high)));
     l.push(format!("meas tran twn when v({})={h} td={SETTLED}n fall=1", p.q_a1));
     l.push(format!("let wnom = twn - {TE}n"));
     l.push("echo RESULT dnom $&dnom".into());
@@ -278,6 +323,7 @@ fn constraint_tests(
     m: &Macro,
     c: &SimCorner,
     f: &Form,
+    w: &Windows,
     name: &str,
     pin: &str,
     base: &dyn Fn(&str) -> bool,
@@ -289,19 +335,20 @@ fn constraint_tests(
 ) -> Vec<String> {
     let vdd = c.vdd;
     let (g, b) = if good { (vdd, 0.0) } else { (0.0, vdd) };
+    let range = w.setup_hold();
     let mut l = vec![];
     for (i, &s) in f.slews_ns.iter().enumerate() {
         let r = ramp(s);
         let mut setup = reset_sources(m, vdd, base);
-        setup.push(clock(vdd, f.slews_ns[0], &format!("{HIGH}n"), "1000n"));
+        setup.push(clock(vdd, f.slews_ns[0], &format!("{}n", w.high), "1000n"));
         // Setup: the pin arrives (bad -> good) x ns before the edge.
         let mut su = setup.clone();
         su.push(pulse_alter(pin, b, g, "$&tdx", r, 100.0));
         l.extend(bisect(
             &format!("setup_{name}_{i}"),
-            SETUP_HOLD_NS.0,
-            SETUP_HOLD_NS.1,
-            f.steps,
+            range.0,
+            range.1,
+            w.steps(f.steps),
             &format!("{TE}n - x*1n - {}n", r / 2.0),
             &su,
             probe,
@@ -313,9 +360,9 @@ fn constraint_tests(
         ho.push(pulse_alter(pin, g, b, "$&tdx", r, 100.0));
         l.extend(bisect(
             &format!("hold_{name}_{i}"),
-            SETUP_HOLD_NS.0,
-            SETUP_HOLD_NS.1,
-            f.steps,
+            range.0,
+            range.1,
+            w.steps(f.steps),
             &format!("{TE}n + x*1n - {}n", r / 2.0),
             &ho,
             probe,
@@ -326,41 +373,65 @@ fn constraint_tests(
     l
 }
 
-fn deck_read(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
+/// The nominal read and write at a clock high of [`SCOUT_HIGH`].
+fn deck_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
+    let p = Plan::new(m)?;
+    let mut d = base_deck(m, c, "scout", f.loads_pf[0]);
+    d.control.extend(nominal(m, c, &p, f, SCOUT_HIGH));
+    Ok(d)
+}
+
+/// Run the scout and size the windows from what it measured.
+fn scout(build: &std::path::Path, m: &Macro, c: &SimCorner, f: &Form, tag: &str) -> Result<Windows, String> {
+    let r = deck_scout(m, c, f)?.run(build, &format!("macro/{}/liberty_{tag}_scout", m.interface.name), &m.library)?;
+    let ns = |k: &str| r.get(k).map(|v| v * 1e9).map_err(|e| format!("liberty {tag} scout: {e} (no read or write within {SCOUT_HIGH} ns?)"));
+    let (read, write) = (ns("dnom")?, ns("wnom")?);
+    for (what, t) in [("read", read), ("write", write)] {
+        if !(t > 0.0 && t < SCOUT_HIGH) {
+            return Err(format!("liberty {tag} scout: the nominal {what} took {t:.3} ns, outside 0..{SCOUT_HIGH} ns (see {})", r.dir.display()));
+        }
+    }
+    let w = Windows::from_nominal(read, write);
+    eprintln!("liberty: {tag} scout: read {read:.3} ns, write {write:.3} ns; the decks hold the clock high {:.1} ns", w.high);
+    Ok(w)
+}
+
+fn deck_read(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, String> {
     let p = Plan::new(m)?;
     let mut d = base_deck(m, c, "read constraints", f.loads_pf[0]);
-    d.control.extend(nominal(m, c, &p, f));
+    d.control.extend(nominal(m, c, &p, f, w.high));
     d.control.push(format!("let dl = {TE}n + 1.1*dnom"));
     let dout0 = format!("v({})", bus(pins::DOUT, 0));
     let over = format!("> {}", c.vdd / 2.0);
     // addr: the top bit selects the word of ones (a1) over word 0.
     let top = bus(pins::ADDR, p.top);
-    d.control.extend(constraint_tests(m, c, f, "addr", &top, &levels_for(0, true, false, false), true, &dout0, "$&dl", &over));
+    d.control.extend(constraint_tests(m, c, f, w, "addr", &top, &levels_for(0, true, false, false), true, &dout0, "$&dl", &over));
     // ce: a read of a1 happens only when ce is captured high.
-    d.control.extend(constraint_tests(m, c, f, "ce", pins::CE, &levels_for(p.a1, false, false, false), true, &dout0, "$&dl", &over));
+    d.control.extend(constraint_tests(m, c, f, w, "ce", pins::CE, &levels_for(p.a1, false, false, false), true, &dout0, "$&dl", &over));
     Ok(d)
 }
 
-fn deck_write(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
+fn deck_write(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, String> {
     let p = Plan::new(m)?;
     let mut d = base_deck(m, c, "write constraints", f.loads_pf[0]);
-    d.control.extend(nominal(m, c, &p, f));
+    d.control.extend(nominal(m, c, &p, f, w.high));
     d.control.push(format!("let dl = {TE}n + 1.1*wnom"));
     let q = format!("v({})", p.q_a1);
     let under = format!("< {}", c.vdd / 2.0);
     // din[0]: writing 0 over the stored 1 of word a1.
-    d.control.extend(constraint_tests(m, c, f, "din", &bus(pins::DIN, 0), &levels_for(p.a1, true, true, true), false, &q, "$&dl", &under));
+    d.control.extend(constraint_tests(m, c, f, w, "din", &bus(pins::DIN, 0), &levels_for(p.a1, true, true, true), false, &q, "$&dl", &under));
     // we: the write of 0 happens only when we is captured high.
-    d.control.extend(constraint_tests(m, c, f, "we", pins::WE, &levels_for(p.a1, true, false, false), true, &q, "$&dl", &under));
+    d.control.extend(constraint_tests(m, c, f, w, "we", pins::WE, &levels_for(p.a1, true, false, false), true, &q, "$&dl", &under));
     Ok(d)
 }
 
-fn deck_period(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
+fn deck_period(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, String> {
     let p = Plan::new(m)?;
     let vdd = c.vdd;
     let h = vdd / 2.0;
+    let high = w.high;
     let mut d = base_deck(m, c, "period", f.loads_pf[0]);
-    let settle = format!("{}n", TE + HIGH + 2.0);
+    let settle = format!("{}n", TE + high + w.after_fall());
     // Clock high x ns between the 50 % points: the pulse's flat top is x less one ramp.
     let r = ramp(f.slews_ns[0]);
     let high_clock = format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n $&tdx 1000n ]", TE - r / 2.0);
@@ -368,49 +439,49 @@ fn deck_period(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
     // Minimum high, read: a1's ones must reach dout.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, false, false));
     s.push(high_clock.clone());
-    d.control.extend(bisect("high_read", r, HIGH, f.steps + 1, &high_td, &s, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
+    d.control.extend(bisect("high_read", r, high, w.steps(f.steps + 1), &high_td, &s, &format!("v({})", bus(pins::DOUT, 0)), &settle, &format!("> {h}")));
     // Minimum high, write: 0 over a1's stored 1.
     let mut s = reset_sources(m, vdd, &levels_for(p.a1, true, true, false));
     s.push(high_clock);
-    d.control.extend(bisect("high_write", r, HIGH, f.steps + 1, &high_td, &s, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
+    d.control.extend(bisect("high_write", r, high, w.steps(f.steps + 1), &high_td, &s, &format!("v({})", p.q_a1), &settle, &format!("< {h}")));
     // Minimum low: cycle 0 reads a1 (ones), cycle 1 writes ones into word 0
     // (full swing on br), cycle 2 reads a2 = a1|next (zeros, same column)
     // after a low phase of x ns; dout must fall and a2 must stay 0.
     let mut s = vec![
-        format!("let per = ({HIGH} + x)*1n"),
-        format!("let mid0 = {TE}n + {HIGH}n + x*0.5n"),
+        format!("let per = ({high} + x)*1n"),
+        format!("let mid0 = {TE}n + {high}n + x*0.5n"),
         "let mid1 = mid0 + per".into(),
-        format!("let tstop = {TE}n + 2*per + {HIGH}n - 0.1n"),
+        format!("let tstop = {TE}n + 2*per + {high}n - 0.1n"),
         "let tchk = tstop - 0.05n".into(),
     ];
     s.extend(reset_sources(m, vdd, &levels_for(p.a1, true, false, true)));
-    s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n {}n $&per ]", TE - r / 2.0, HIGH - r));
+    s.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n {}n $&per ]", TE - r / 2.0, high - r));
     s.push(format!("alter @{}[pulse] = [ {vdd} 0 $&mid0 0.05n 0.05n $&per 1000n ]", src(&bus(pins::ADDR, p.top))));
     s.push(format!("alter @{}[pulse] = [ 0 {vdd} $&mid0 0.05n 0.05n $&per 1000n ]", src(pins::WE)));
     s.push(pulse_alter(&bus(pins::ADDR, p.next), 0.0, vdd, "$&mid1", 0.05, 100.0));
     let probe = format!("v({}) + v({})", bus(pins::DOUT, 0), p.q_a2);
-    d.control.extend(bisect("low", 0.05, 3.0, f.steps, "0", &s, &probe, "$&tchk", &format!("< {h}")));
+    d.control.extend(bisect("low", 0.05, w.low_max(), w.steps(f.steps), "0", &s, &probe, "$&tchk", &format!("< {h}")));
     Ok(d)
 }
 
-fn deck_delay(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
+fn deck_delay(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, String> {
     let p = Plan::new(m)?;
     let vdd = c.vdd;
     let mut d = base_deck(m, c, "delay", f.loads_pf[0]);
     let (lo, mid, hi) = (0.2 * vdd, 0.5 * vdd, 0.8 * vdd);
     let dout = format!("v({})", bus(pins::DOUT, 0));
-    let per = 2.0 * HIGH;
+    let (high, per) = (w.high, 2.0 * w.high);
     for (i, &s) in f.slews_ns.iter().enumerate() {
         for (j, &load) in f.loads_pf.iter().enumerate() {
             // Cycle 0 reads a1 (dout rises), cycle 1 reads word 0 (dout falls).
             d.control.extend(reset_sources(m, vdd, &levels_for(p.a1, true, false, false)));
             let r = ramp(s);
-            d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n {}n {per}n ]", TE - r / 2.0, HIGH - r));
-            d.control.push(pulse_alter(&bus(pins::ADDR, p.top), vdd, 0.0, &format!("{}n", TE + HIGH + 1.0), 0.05, 100.0));
+            d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} {}n {r}n {r}n {}n {per}n ]", TE - r / 2.0, high - r));
+            d.control.push(pulse_alter(&bus(pins::ADDR, p.top), vdd, 0.0, &format!("{}n", TE + high + 1.0), 0.05, 100.0));
             for k in 0..m.interface.word_bits {
                 d.control.push(format!("alter cload{k} = {load}p"));
             }
-            d.control.push(tran_step(&format!("{}n", TE + per + HIGH), EDGE_STEP_PS));
+            d.control.push(tran_step(&format!("{}n", TE + per + high), EDGE_STEP_PS));
             let k = format!("{i}_{j}");
             d.control.push(format!("meas tran dr_{k} trig v(clk) val={mid} rise=1 targ {dout} val={mid} td={SETTLED}n rise=1"));
             d.control.push(format!("meas tran df_{k} trig v(clk) val={mid} rise=2 targ {dout} val={mid} td={SETTLED}n fall=1"));
@@ -721,7 +792,8 @@ pub fn characterize(
 ) -> Result<Characterization, String> {
     let c = SimCorner::from_lib(corner);
     let tag = corner.suffix();
-    type Builder = fn(&Macro, &SimCorner, &Form) -> Result<Deck, String>;
+    let windows = scout(build, &source.build(cfg)?, &c, f, &tag)?;
+    type Builder = fn(&Macro, &SimCorner, &Form, &Windows) -> Result<Deck, String>;
     let parts: [(&str, Builder); 4] = [("delay", deck_delay), ("read", deck_read), ("write", deck_write), ("period", deck_period)];
     type Joined = Result<ngspice::Run, String>;
     let join = |h: std::thread::ScopedJoinHandle<'_, Joined>| h.join().unwrap_or_else(|_| Err("panicked".into()));
@@ -734,7 +806,7 @@ pub fn characterize(
                 s.spawn(move || {
                     let t = std::time::Instant::now();
                     let m = source.build(cfg)?;
-                    let d = build_deck(&m, c, f)?;
+                    let d = build_deck(&m, c, f, &windows)?;
                     let r = d.run(build, &format!("macro/{}/liberty_{tag}_{what}", m.interface.name), &m.library);
                     eprintln!("liberty: {tag} {what} done in {:.0} s", t.elapsed().as_secs_f64());
                     r
@@ -823,6 +895,7 @@ pub fn characterize(
         leakage_drift: g(delay, "leak_drift")?,
         area_um2,
         netlist: source.describe().into(),
+        clock_high_window_ns: windows.high,
     };
     ch.check_monotonic()?;
     Ok(ch)
@@ -925,6 +998,21 @@ mod tests {
         }
         assert_eq!(after_opposite_write, 2, "{ops:?}");
         assert_eq!(back_to_back_flips, 2, "{ops:?}");
+    }
+
+    #[test]
+    fn windows_grow_with_the_slower_of_read_and_write_and_keep_the_resolution() {
+        // Every schematic corner keeps the 4 ns window.
+        let w = Windows::from_nominal(1.789, 1.2);
+        assert_eq!(w.high, HIGH_MIN);
+        assert_eq!((w.setup_hold(), w.low_max(), w.steps(6)), (SETUP_HOLD_NS, LOW_MAX_NS, 6));
+        // Post-layout ss -40 C, 16x16: 1.5 x 6.245 ns, rounded up to 0.5 ns.
+        let w = Windows::from_nominal(6.245, 4.056);
+        assert_eq!(w.high, 9.5);
+        assert!(w.setup_hold().1 > 2.0 && w.low_max() > 7.0);
+        // A range 2.4x wider takes two more halvings.
+        assert_eq!(w.steps(6), 8);
+        assert_eq!(Windows::from_nominal(1.0, 3.1).high, 5.0);
     }
 
     #[test]

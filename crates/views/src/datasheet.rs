@@ -21,7 +21,7 @@ pub struct SourcePaths {
     pub spec_post_layout: PathBuf,
     /// The bench figures the spec run checked (`make spec`): the seeded Monte Carlo.
     pub figures: PathBuf,
-    /// Liberty files, one per corner (`make liberty`).
+    /// Liberty files, one per corner (`make macro-views`).
     pub liberty: Vec<PathBuf>,
 }
 
@@ -288,12 +288,12 @@ pub fn render(d: &Inputs) -> Rendered {
             ));
         }
         let dir = d.paths.liberty.first().and_then(|p| p.parent()).unwrap_or(Path::new("."));
-        reproduce(&mut s, "liberty", dir);
+        reproduce(&mut s, "macro-views", dir);
     }
     for (p, t) in d.paths.liberty.iter().zip(&d.liberty) {
         if t.is_none() {
             let name = p.file_name().map(|f| f.to_string_lossy().into_owned()).unwrap_or_default();
-            not_measured(&mut s, &mut missing, &format!("{name} missing"), "liberty");
+            not_measured(&mut s, &mut missing, &format!("{name} missing"), "macro-views");
         }
     }
 

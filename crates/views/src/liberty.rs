@@ -88,6 +88,9 @@ pub struct Characterization {
     /// What was simulated (`schematic netlist`, `C-only extraction of the layout`):
     /// the library's `comment`, which the datasheet quotes.
     pub netlist: String,
+    /// How long the tests that do not bisect the clock high held it, ns
+    /// (sized per corner from a first read and write).
+    pub clock_high_window_ns: f64,
 }
 
 impl Characterization {
@@ -169,6 +172,8 @@ pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
    minimum_period: {period_note}
    cell_leakage_power: supply current averaged {lw0}-{lw1} ns into the run (clock low, chip disabled),
      {drift:.1} % change from the equal window before.
+   clock: the tests that do not bisect it hold the clock high {window} ns (1.5x the slower of a first
+     read and write at this corner, at least 4 ns).
    area: {area_note} */
 library ({lib}) {{
     comment : "characterized by ngspice on the {source}";
@@ -228,6 +233,7 @@ library ({lib}) {{
         lw0 = ch.leakage_window_ns.0,
         lw1 = ch.leakage_window_ns.1,
         drift = 100.0 * ch.leakage_drift,
+        window = ch.clock_high_window_ns,
         leak = ch.leakage_nw,
         cclk = ch.cap_clk_pf,
         phigh = list(&vec![ch.min_pulse_high_ns; ch.slews_ns.len()]),

@@ -299,6 +299,7 @@ mod tests {
             leakage_drift: 0.01,
             area_um2: Some(7606.0),
             netlist: "C-only extraction of the layout".into(),
+            clock_high_window_ns: 4.0,
         };
         let m = crate::MacroInterface::new("m", 8, 8, 1).unwrap();
         let s = summarize(&write(&m, &ch)).unwrap();

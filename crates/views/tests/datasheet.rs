@@ -60,8 +60,8 @@ fn renders_the_figures_of_its_inputs() {
         t.contains("characterized by ngspice on the C-only extraction of the layout (tt_025C_1v80); characterized by ngspice on the schematic netlist (ff_n40C_1v98)"),
         "{t}"
     );
-    assert!(t.contains("not measured: run `make liberty` (attile_case__ss_n40C_1v62.lib missing)"), "{t}");
-    assert_eq!(r.missing, vec!["liberty".to_string()]);
+    assert!(t.contains("not measured: run `make macro-views` (attile_case__ss_n40C_1v62.lib missing)"), "{t}");
+    assert_eq!(r.missing, vec!["macro-views".to_string()]);
 }
 
 #[test]
@@ -72,13 +72,13 @@ fn a_missing_input_says_not_measured_and_gives_no_number() {
     p.liberty = vec![none];
     let r = render(&load(interface(), 2, 2, 1, p).unwrap());
     let md = &r.markdown;
-    for (title, target) in [("Area", "macro"), ("Specification (bitcell)", "spec"), ("Monte Carlo (seeded)", "spec"), ("Timing (Liberty)", "liberty")] {
+    for (title, target) in [("Area", "macro"), ("Specification (bitcell)", "spec"), ("Monte Carlo (seeded)", "spec"), ("Timing (Liberty)", "macro-views")] {
         let s = section(md, title);
         assert!(s.contains(&format!("not measured: run `make {target}`")), "{s}");
         let body: String = s.lines().skip(1).filter(|l| !l.starts_with("not measured")).collect();
         assert!(!body.chars().any(|c| c.is_ascii_digit()), "{title}: a number with no source: {s}");
     }
-    assert_eq!(r.missing, vec!["macro", "spec", "liberty"]);
+    assert_eq!(r.missing, vec!["macro", "spec", "macro-views"]);
 
     // Only the post-layout report missing: the pre-layout table stays, the column says how to fill it.
     let mut p = paths();

@@ -38,6 +38,7 @@ fn sample(m: &MacroInterface) -> (String, Characterization) {
         leakage_drift: 0.01,
         area_um2: Some(2500.0),
         netlist: "schematic netlist".into(),
+        clock_high_window_ns: 4.0,
     };
     (write(m, &ch), ch)
 }

@@ -17,7 +17,7 @@ pub struct Request {
     pub out: PathBuf,
     /// LEF the area is read from; default `<build>/array/<name>.lef` (`make compile`).
     pub lef: Option<PathBuf>,
-    /// Directory of the Liberty files; default `<build>/macro` (`make liberty`).
+    /// Directory of the Liberty files; default `<build>/macro` (`make macro-views`).
     pub liberty_dir: Option<PathBuf>,
     pub require_all: bool,
 }
@@ -78,7 +78,7 @@ pub fn datasheet(build: &Path, req: &Request) -> Result<(), String> {
                 .collect();
             let file = format!("{}_clk_dout_vs_load.png", inputs.interface.name);
             lines(&plots.join(&file), "clk -> dout (rise) vs load, per corner", "dout load (fF)", "clk -> dout (ns)", &series)?;
-            inputs.plots.push(("clk->dout rise vs dout load per corner, from the Liberty files".into(), format!("plots/{file}"), "liberty".into()));
+            inputs.plots.push(("clk->dout rise vs dout load per corner, from the Liberty files".into(), format!("plots/{file}"), "macro-views".into()));
             written.push(format!("plots/{file}"));
         }
         let r = render(&inputs);
