@@ -5,7 +5,8 @@
 #   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables),
 #                                   on the C-only extraction of the layout after its LVS (the main job)
 #   make liberty                    the same with full tables (4 x 4, slow)
-#   make liberty-pex                the extraction and Liberty (LIBERTY_PEX_FLAGS, datasheet form by default)
+#   make liberty-pex                the extraction and Liberty (LIBERTY_PEX_FLAGS, datasheet form by default;
+#                                   LIBERTY_PEX=rc simulates the R+C extraction, C-only by default)
 #   make liberty-schematic          the datasheet form on the schematic netlist (pre-layout, to compare)
 #   make liberty-ci                 8x8 post-layout (C-only extraction), 1x2 tables (one slew, two loads),
 #                                   tt only; OpenSTA reads the file
@@ -27,26 +28,28 @@ MACRO_CORNERS := --corner tt:25:1.8 --corner ss:-40:1.62 --corner ff:-40:1.98
 MACRO_CHECK ?= 8:8:1 16:16:2
 MACRO_CHECK_DIR := $(BUILD)/macro_check
 
-.PHONY: macro-views macro-extract-c liberty-pex liberty-schematic macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
+.PHONY: macro-views macro-extract liberty-pex liberty-schematic macro-check macro-check-ci macro-ci-drc macro-ci-lvs macro-pex macro-vectors-pex macro liberty liberty-ci macro-vectors macro-vectors-ci macro-vectors-fault \
   macro-period-fault macro-ci
 
 macro: compiler
 	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR)
 
-# Post-layout Liberty: the macro's layout through LVS, then a C-only
-# extraction (one node per net, no resistor networks) is the netlist
-# characterized in place of the schematic's.
+# Post-layout Liberty: the macro's layout through LVS, then its extraction
+# is the netlist characterized in place of the schematic's. LIBERTY_PEX=c
+# (one node per net, no resistor networks) by default; rc keeps the wire
+# resistance, to measure what it adds (docs/macro.md).
 MACRO_VIEWS_NAME = attile_sram_$(MACRO_ROWS)x$(MACRO_COLS)_m$(MACRO_MUX)
 MACRO_VIEWS_DIR := $(BUILD)/macro
-MACRO_PEX_C = $(MACRO_VIEWS_DIR)/pex/$(MACRO_VIEWS_NAME)_pex_c.spice
+LIBERTY_PEX ?= c
+MACRO_PEX_NETLIST = $(MACRO_VIEWS_DIR)/pex/$(MACRO_VIEWS_NAME)_pex$(if $(filter c,$(LIBERTY_PEX)),_c).spice
 
-macro-extract-c: macro
+macro-extract: macro
 	scripts/lvs/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).gds $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/lvs
-	PEX=c scripts/pex/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/lvs $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/pex-run $(MACRO_VIEWS_DIR)/pex
+	PEX=$(LIBERTY_PEX) scripts/pex/run.sh $(MACRO_VIEWS_NAME) $(MACRO_VIEWS_DIR)/lvs $(MACRO_VIEWS_DIR)/$(MACRO_VIEWS_NAME).spice $(MACRO_VIEWS_DIR)/pex-run $(MACRO_VIEWS_DIR)/pex
 
 LIBERTY_PEX_FLAGS ?= --form datasheet
-liberty-pex: macro-extract-c
-	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty $(LIBERTY_PEX_FLAGS) --netlist $(MACRO_PEX_C)
+liberty-pex: macro-extract
+	$(MACRO) --rows $(MACRO_ROWS) --cols $(MACRO_COLS) --mux $(MACRO_MUX) --out $(MACRO_VIEWS_DIR) --liberty $(LIBERTY_PEX_FLAGS) --netlist $(MACRO_PEX_NETLIST)
 
 # The main job's views: every view of the default macro, Liberty at the four
 # standard corners in the datasheet form (2 slews x 3 loads) on the C-only

@@ -771,9 +771,14 @@ impl Source<'_> {
             Source::Extracted(text) => m.with_netlist(text),
         }
     }
+    /// What the Liberty's `comment` says was simulated; an extraction with
+    /// resistors in it is the R+C one (`PEX=rc`).
     fn describe(&self) -> &'static str {
         match self {
             Source::Schematic => "schematic netlist (no layout parasitics)",
+            Source::Extracted(text) if text.lines().any(|l| l.trim_start().starts_with(['R', 'r'])) => {
+                "R+C extraction of the layout (Magic; wire resistance networks, wire and coupling capacitance)"
+            }
             Source::Extracted(_) => "C-only extraction of the layout (Magic; wire and coupling capacitance, coupling under 0.1 fF lumped to ground; no wire resistance)",
         }
     }
@@ -973,6 +978,15 @@ mod tests {
 
     fn macro_8x8() -> Macro {
         Macro::new(&tiler::Config::new(8, 8, 2, None).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn the_comment_names_the_extraction_by_what_it_holds() {
+        let c_only = ".subckt m a b\nC0 a vss 1f\n.ends\n";
+        let rc = ".subckt m a b\nC0 a vss 1f\nR0 a a.n1 12.5\n.ends\n";
+        assert!(Source::Extracted(c_only).describe().starts_with("C-only extraction"));
+        assert!(Source::Extracted(rc).describe().starts_with("R+C extraction"));
+        assert!(Source::Schematic.describe().starts_with("schematic"));
     }
 
     #[test]
