@@ -57,6 +57,13 @@ impl Fault {
     }
 }
 
+/// An input register: its instance (without SPICE's `x`), the pin it samples, the net it drives.
+pub struct Register {
+    pub inst: String,
+    pub d: String,
+    pub q: String,
+}
+
 /// Instance name of the array inside the macro (the `x` prefix is SPICE's).
 pub const ARRAY: &str = "array";
 
@@ -73,6 +80,15 @@ impl Macro {
     /// The macro's pins in order: the MacroInterface ports, buses bit 0 first.
     pub fn ports(m: &MacroInterface) -> Vec<String> {
         m.pins().into_iter().map(|(name, _)| name).collect()
+    }
+
+    /// The input registers (`attile_dff`), one per control, address and data pin.
+    pub fn registers(m: &MacroInterface) -> Vec<Register> {
+        let reg = |inst: String, d: String, q: String| Register { inst, d, q };
+        let mut r = vec![reg("reg_ce".into(), pins::CE.into(), "ce_q".into()), reg("reg_we".into(), pins::WE.into(), "we_q".into())];
+        r.extend((0..m.addr_bits()).map(|i| reg(format!("reg_addr{i}"), bus(pins::ADDR, i), bus("addr_q", i))));
+        r.extend((0..m.word_bits).map(|j| reg(format!("reg_din{j}"), bus(pins::DIN, j), bus("din_q", j))));
+        r
     }
 
     pub fn new(cfg: &Config) -> Result<Macro, String> {
@@ -106,16 +122,8 @@ impl Macro {
 
         // Input registers, clocked by the control cell's buffered clock.
         let dff = Dff::default();
-        let reg = |top: &mut Subckt, inst: String, d: &str, q: &str| {
-            top.cell(&inst, dff.name(), &[d, "clkq", q, "vdd", "vss"]);
-        };
-        reg(&mut top, "reg_ce".into(), pins::CE, "ce_q");
-        reg(&mut top, "reg_we".into(), pins::WE, "we_q");
-        for i in 0..a {
-            reg(&mut top, format!("reg_addr{i}"), &bus(pins::ADDR, i), &bus("addr_q", i));
-        }
-        for j in 0..w {
-            reg(&mut top, format!("reg_din{j}"), &bus(pins::DIN, j), &bus("din_q", j));
+        for r in Self::registers(&interface) {
+            top.cell(&r.inst, dff.name(), &[&r.d, "clkq", &r.q, "vdd", "vss"]);
         }
         for i in 0..a {
             gate(&mut top, &mut used, &format!("inv_addr{i}"), Gate::inv(2), &[bus("addr_q", i), bus("addr_qb", i)]);

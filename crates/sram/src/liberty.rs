@@ -7,8 +7,8 @@
 //! - `delay`: clk->dout rise/fall delay and dout 20-80 % transition over clock
 //!   slew x dout load (a read of a 1-word then a 0-word), input pin
 //!   capacitances (charge drawn from each pin's source over a full swing),
-//!   leakage (supply current x VDD, clock low, chip disabled, from a transient
-//!   long enough that the current has settled).
+//!   leakage (supply current x VDD, clock low, chip disabled, at the
+//!   operating point of that state, confirmed flat by a transient).
 //! - `read`: setup and hold of `addr` and `ce`, bisected per pin slew; pass =
 //!   dout reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
 //! - `write`: setup and hold of `din` and `we`; pass = the addressed cell has
@@ -512,17 +512,23 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, S
         d.control.push(format!("let c_{key} = abs(q_{key})/{vdd}"));
         d.control.push(format!("echo RESULT cap_{key} $&c_{key}"));
     }
-    // Leakage: chip disabled, one clock pulse so every register holds a
-    // driven state, then the supply current averaged with the clock low. (A
-    // bare operating point would leave the preset cells at their metastable
-    // point, drawing crowbar current.)
+    // Leakage: chip disabled, clock low, every register holding 0 (what it
+    // would capture from these inputs), from the operating point of that
+    // state. The slave latches hold undriven while the clock is low, so a
+    // `.nodeset` steers the operating point to that state, not to their
+    // metastable point (`uic` runs compute no operating point and ignore it).
+    // A clock pulse would set them too, but it kicks the middle nodes of
+    // off transistor stacks (register feedback, decoder NANDs), which then
+    // settle logarithmically: the extracted 8x8 at ss -40 C still drew
+    // 2.7 nA at 640 ns, falling as 1/t toward the 1.17 nA of the operating point.
+    d.bench.push(format!(
+        ".nodeset {}",
+        Macro::registers(&m.interface).iter().map(|r| format!("v(xdut.x{}.{})={vdd}", r.inst, cells::dff::SLAVE)).collect::<Vec<_>>().join(" ")
+    ));
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
-    d.control.push(format!("alter @vclk[pulse] = [ 0 {vdd} 1n 0.1n 0.1n 1n 1000n ]"));
-    // The cold corners take long to settle (ss -40 C still draws 4x its
-    // leakage at 4 ns and drifts for hundreds of ns): the current is averaged
-    // over the last tenth of the run, accepted once it differs by at most
-    // LEAK_DRIFT from the tenth before; otherwise the run doubles, up to
-    // LEAK_LAST_NS. Nothing switches after the clock pulse, so the longest
+    // The current is averaged over the last tenth of the run and accepted
+    // once it differs by at most LEAK_DRIFT from the tenth before; otherwise
+    // the run doubles, up to LEAK_LAST_NS. Nothing switches, so the longest
     // time step grows with the run.
     d.control.push(format!("let lend = {LEAK_FIRST_NS}"));
     d.control.push("let lsettled = 0".into());
@@ -532,10 +538,9 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, S
     d.control.push("let lmid = 0.9*lend*1n".into());
     d.control.push("let lfrom = 0.8*lend*1n".into());
     d.control.push("let lmax = lend*4p".into());
-    // From the operating point, not `uic`: leakage is a DC quantity, and
-    // nodes that start at 0 V behind off transistors take hundreds of ns to
-    // reach it (tt 16x16: 102 nW at 80 ns from `uic` against 79.5 nW settled
-    // by 10 ns from the operating point).
+    // From the operating point, not `uic`: from 0 V the nodes behind off
+    // transistors take hundreds of ns (tt 16x16: 102 nW at 80 ns from `uic`
+    // against 79.5 nW settled by 10 ns from the operating point).
     d.control.push("tran 5p $&lstop 0 $&lmax".into());
     d.control.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
     d.control.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
@@ -552,10 +557,13 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, S
 }
 
 /// Leakage: first run length, longest run, ns, and the largest relative
-/// change of the supply current from one tenth of the run to the last that counts as settled.
+/// change of the supply current from one tenth of the run to the last that
+/// counts as settled. A node settling logarithmically adds a current ~1/t,
+/// which changes 12 % from tenth to tenth: a 0.5 % change bounds such a tail
+/// to about 4 % of the figure (3 % let it be a quarter).
 const LEAK_FIRST_NS: f64 = 10.0;
 const LEAK_LAST_NS: f64 = 640.0;
-const LEAK_DRIFT: f64 = 0.03;
+const LEAK_DRIFT: f64 = 0.005;
 
 /// Growth of the clock period per failed back-to-back run, and the most
 /// growth tried before the characterization gives up.

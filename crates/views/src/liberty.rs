@@ -170,8 +170,8 @@ pub fn write(m: &MacroInterface, ch: &Characterization) -> String {
         o,
         r#"/* {lib}: written by attile-sram from ngspice characterization of the compiled macro's {source}.
    minimum_period: {period_note}
-   cell_leakage_power: supply current averaged {lw0}-{lw1} ns into the run (clock low, chip disabled),
-     {drift:.1} % change from the equal window before.
+   cell_leakage_power: supply current averaged {lw0}-{lw1} ns into a run from the operating point
+     (clock low, chip disabled, registers holding 0), {drift:.2} % change from the equal window before.
    clock: the tests that do not bisect it hold the clock high {window} ns (1.5x the slower of a first
      read and write at this corner, at least 4 ns).
    area: {area_note} */

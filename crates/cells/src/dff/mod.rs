@@ -13,6 +13,8 @@ use tech::MosModel::{Nfet01v8, Pfet01v8};
 
 /// Pin order shared by the `.subckt` line and the layout pins.
 pub const PINS: &[&str] = &["d", "clk", "q", "vdd", "vss"];
+/// The slave latch's input node (`q` inverted), which holds while the clock is low.
+pub const SLAVE: &str = "sn";
 
 #[derive(Clone, Debug, PartialEq, Default)]
 pub struct Dff {
@@ -56,9 +58,9 @@ impl Cell for Dff {
         inv(&mut c, "M", s.inv_n, s.inv_p, "m", "mb");
         clocked_inv(&mut c, "FM", s, "mb", "m", "clkbb", "clkb");
         // Slave: takes the master while clk is high, holds while low.
-        tgate(&mut c, "TS", s, "mb", "sn", "clkbb", "clkb");
-        inv(&mut c, "Q", s.out_n, s.out_p, "sn", "q");
-        clocked_inv(&mut c, "FS", s, "q", "sn", "clkb", "clkbb");
+        tgate(&mut c, "TS", s, "mb", SLAVE, "clkbb", "clkb");
+        inv(&mut c, "Q", s.out_n, s.out_p, SLAVE, "q");
+        clocked_inv(&mut c, "FS", s, "q", SLAVE, "clkb", "clkbb");
         c
     }
 }
