@@ -64,9 +64,36 @@ pub fn circuit(m: &Macro) -> netlist::Netlist {
     n
 }
 
+/// How the deck names a node inside the dut: the instance is `dut` ([`circuit`]).
+pub const DUT_PREFIX: &str = "xdut.";
+
 /// Hierarchical node of bitcell (r, c) storage node `q` or `qb`.
 pub fn cell_node(r: usize, c: usize, side: &str) -> String {
-    format!("xdut.x{ARRAY}.x{}.{side}", tiler::nets::bit_instance(r, c))
+    format!("{DUT_PREFIX}x{ARRAY}.x{}.{side}", tiler::nets::bit_instance(r, c))
+}
+
+/// The deck's nodes of the dut's node `hier` (`xdut.<net>`): the node
+/// itself, or every node an R+C extraction split the net into.
+fn nodes(m: &Macro, hier: &str) -> Vec<String> {
+    let split = hier.strip_prefix(DUT_PREFIX).and_then(|net| m.split_nets.get(&net.to_ascii_lowercase()));
+    match split {
+        Some(nodes) => nodes.iter().map(|n| format!("{DUT_PREFIX}{n}")).collect(),
+        None => vec![hier.to_string()],
+    }
+}
+
+/// The node to probe `hier` at: itself, or one node of its split net (they
+/// are joined by wire resistance only).
+pub fn probe(m: &Macro, hier: &str) -> String {
+    nodes(m, hier).swap_remove(0)
+}
+
+/// `.ic` or `.nodeset` (`card`) lines setting each node, every node of a
+/// split net alike (under `uic` a node left out would start at 0 V and
+/// share its charge with the rest), eight to a line.
+pub fn preset(m: &Macro, card: &str, values: &[(String, f64)]) -> Vec<String> {
+    let set: Vec<String> = values.iter().flat_map(|(hier, v)| nodes(m, hier).into_iter().map(move |n| format!("v({n})={v}"))).collect();
+    set.chunks(8).map(|c| format!("{card} {}", c.join(" "))).collect()
 }
 
 /// `.ic` lines storing `word_bit(word, bit)` in every cell (word = row*mux + way).
@@ -79,11 +106,12 @@ pub fn initial_state(m: &Macro, vdd: f64, value: impl Fn(usize, usize) -> bool) 
                 let one = value(r * cfg.mux + s, g);
                 let c = cfg.column(g, s);
                 let (q, qb) = if one { (vdd, 0.0) } else { (0.0, vdd) };
-                ic.push(format!("v({})={q} v({})={qb}", cell_node(r, c, "q"), cell_node(r, c, "qb")));
+                ic.push((cell_node(r, c, "q"), q));
+                ic.push((cell_node(r, c, "qb"), qb));
             }
         }
     }
-    ic.chunks(8).map(|c| format!(".ic {}", c.join(" "))).collect()
+    preset(m, ".ic", &ic)
 }
 
 /// Supply sources and clock for `cycles` cycles.
@@ -153,7 +181,7 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
         for j in 0..m.interface.word_bits {
             for (side, net) in [("dl", tiler::nets::dl(j)), ("dlb", tiler::nets::dlb(j))] {
                 let k = format!("{side}min_{i}_{j}");
-                d.control.push(format!("meas tran {k} min v(xdut.{net}) from={from}p to={to}p"));
+                d.control.push(format!("meas tran {k} min v({}) from={from}p to={to}p", probe(m, &format!("{DUT_PREFIX}{net}"))));
                 d.control.push(format!("echo RESULT {k} $&{k}"));
             }
         }
@@ -241,4 +269,22 @@ pub fn run_vectors(
     let run = d.run(build, &format!("macro/{}/vectors_{}{tag}", m.interface.name, corner.label()), &m.library)?;
     let words = dout_words(&run, ops.len(), m.interface.word_bits, corner.vdd)?;
     Ok((words, read_margin(&run, ops, m.interface.word_bits)?))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_split_net_is_preset_on_every_node_and_probed_on_one() {
+        let mut m = Macro::new(&tiler::Config::new(8, 8, 1, None).unwrap()).unwrap();
+        let q = cell_node(0, 0, "q");
+        let plain = cell_node(0, 1, "q");
+        let net = q.strip_prefix(DUT_PREFIX).unwrap().to_string();
+        m.split_nets.insert(net.clone(), vec![format!("{net}.n0"), format!("{net}.t0"), format!("{net}.t1")]);
+        let lines = preset(&m, ".ic", &[(q.clone(), 1.8), (plain.clone(), 0.0)]);
+        assert_eq!(lines, vec![format!(".ic v({q}.n0)=1.8 v({q}.t0)=1.8 v({q}.t1)=1.8 v({plain})=0")]);
+        assert_eq!(probe(&m, &q), format!("{q}.n0"));
+        assert_eq!(probe(&m, &plain), plain);
+    }
 }

@@ -22,6 +22,7 @@ use cells::logic::Gate;
 use cells::read_out::ReadOut;
 use cells::Cell;
 use netlist::{Netlist, Subckt};
+use std::collections::BTreeMap;
 use tiler::Config;
 use views::interface as pins;
 use views::MacroInterface;
@@ -35,6 +36,15 @@ pub struct Macro {
     pub text: String,
     pub library: cells::Library,
     pub fault: Option<Fault>,
+    /// Nets an R+C extraction split into resistor nodes (Magic's extresist
+    /// names them `NET.tK`, `NET.nK`; no node keeps the plain name), keyed by
+    /// the net in lower case; empty for the schematic and a C-only extraction.
+    pub split_nets: BTreeMap<String, Vec<String>>,
+}
+
+/// `tK` or `nK`: the suffix extresist gives the nodes of a net it splits.
+fn is_resistor_node_suffix(k: &str) -> bool {
+    k.len() > 1 && (k.starts_with('t') || k.starts_with('n')) && k[1..].bytes().all(|b| b.is_ascii_digit())
 }
 
 pub fn bus(name: &str, i: usize) -> String {
@@ -208,7 +218,7 @@ impl Macro {
             let msgs: Vec<String> = errs.iter().map(|e| e.to_string()).collect();
             format!("macro {name}: netlist hygiene failed:\n  {}", msgs.join("\n  "))
         })?;
-        Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library, fault })
+        Ok(Macro { config: cfg.clone(), interface, netlist: n, text, library, fault, split_nets: BTreeMap::new() })
     }
 
     /// The same macro simulated from another netlist of it (its R+C
@@ -225,6 +235,16 @@ impl Macro {
         let sub = n.subckt(&name).ok_or_else(|| format!("netlist defines no subcircuit '{name}'"))?.clone();
         if sub.ports != Self::ports(&self.interface) {
             return Err(format!("netlist: ports of {name} ({}) differ from the macro's", sub.ports.join(" ")));
+        }
+        self.split_nets.clear();
+        for node in sub.instances.iter().flat_map(|i| &i.conns) {
+            if let Some((net, _)) = node.rsplit_once('.').filter(|(_, k)| is_resistor_node_suffix(k)) {
+                self.split_nets.entry(net.to_ascii_lowercase()).or_default().push(node.clone());
+            }
+        }
+        for nodes in self.split_nets.values_mut() {
+            nodes.sort();
+            nodes.dedup();
         }
         let at = self.netlist.subckts.iter().position(|s| s.name == name).expect("the macro's own subckt");
         self.netlist.subckts[at] = sub;

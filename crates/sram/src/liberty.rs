@@ -26,7 +26,7 @@
 //! parity, else all zeros, so flipping one address bit flips the data read.
 //! The dout latches start at 0.
 
-use crate::bench::{cell_node, circuit, SimCorner};
+use crate::bench::{cell_node, circuit, preset, probe, SimCorner, DUT_PREFIX};
 use crate::vectors::Op;
 use crate::{bus, Macro};
 use benches::Deck;
@@ -133,7 +133,7 @@ struct Plan {
     /// The top row bit and the one below it.
     top: usize,
     next: usize,
-    /// Node `q` of bit 0 of word a1 and of word a1|1<<next (all zeros).
+    /// Node `q` of bit 0 of word a1 and of word a1|1<<next (all zeros), as probed.
     q_a1: String,
     q_a2: String,
 }
@@ -148,7 +148,7 @@ impl Plan {
         let a1 = 1 << top;
         let node = |w: usize| {
             let (row, way) = (w / m.config.mux, w % m.config.mux);
-            cell_node(row, m.config.column(0, way), "q")
+            probe(m, &cell_node(row, m.config.column(0, way), "q"))
         };
         Ok(Plan { a1, top, next, q_a1: node(a1), q_a2: node(a1 | 1 << next) })
     }
@@ -192,12 +192,10 @@ fn frame(m: &Macro, c: &SimCorner, what: &str, load_pf: f64, source: &dyn Fn(&st
     // couple ~0.8 V through the junctions into every cell storing 0.
     d.bench.push(format!(".ic v({})={}", pins::VDD, c.vdd));
     d.bench.extend(crate::bench::initial_state(m, c.vdd, |w, _| word_is_ones(w)));
-    let latches: Vec<String> = (0..m.interface.word_bits)
-        .map(|j| format!("v(xdut.xrd{j}.q)=0 v(xdut.xrd{j}.qb)={}", c.vdd))
+    let latches: Vec<(String, f64)> = (0..m.interface.word_bits)
+        .flat_map(|j| [(format!("{DUT_PREFIX}xrd{j}.q"), 0.0), (format!("{DUT_PREFIX}xrd{j}.qb"), c.vdd)])
         .collect();
-    for ch in latches.chunks(8) {
-        d.bench.push(format!(".ic {}", ch.join(" ")));
-    }
+    d.bench.extend(preset(m, ".ic", &latches));
     d
 }
 
@@ -521,10 +519,8 @@ fn deck_delay(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, S
     // off transistor stacks (register feedback, decoder NANDs), which then
     // settle logarithmically: the extracted 8x8 at ss -40 C still drew
     // 2.7 nA at 640 ns, falling as 1/t toward the 1.17 nA of the operating point.
-    d.bench.push(format!(
-        ".nodeset {}",
-        Macro::registers(&m.interface).iter().map(|r| format!("v(xdut.x{}.{})={vdd}", r.inst, cells::dff::SLAVE)).collect::<Vec<_>>().join(" ")
-    ));
+    let slaves: Vec<(String, f64)> = Macro::registers(&m.interface).iter().map(|r| (format!("{DUT_PREFIX}x{}.{}", r.inst, cells::dff::SLAVE), vdd)).collect();
+    d.bench.extend(preset(m, ".nodeset", &slaves));
     d.control.extend(reset_sources(m, vdd, &levels_for(0, false, false, false)));
     // The current is averaged over the last tenth of the run and accepted
     // once it differs by at most LEAK_DRIFT from the tenth before; otherwise
@@ -683,7 +679,7 @@ pub fn back_to_back(build: &std::path::Path, m: &Macro, c: &SimCorner, f: &Form,
     for w in 0..m.interface.words {
         for g in 0..m.interface.word_bits {
             let k = cell_key(w, g);
-            let node = cell_node(w / cfg.mux, cfg.column(g, w % cfg.mux), "q");
+            let node = probe(m, &cell_node(w / cfg.mux, cfg.column(g, w % cfg.mux), "q"));
             d.control.push(format!("meas tran {k} find v({node}) at={}p", stop - 50));
             d.control.push(format!("echo RESULT {k} $&{k}"));
         }
