@@ -60,8 +60,11 @@ positive. Figures: see "Measured".
   period run beside read and write). `check_monotonic` must pass and OpenSTA must read each
   file, link it in a wrapper, report clk -> `u_mem/dout[0]` with the arrival
   growing with load, and a setup check at `u_mem/din[0]`.
-- `make liberty`: the full form (4 x 4 tables, finer bisection) on the default macro's
-  schematic; `make liberty-pex`: the datasheet form on its C-only extraction.
+- `make macro-views` (the main job's Liberty): the datasheet form (2 slews x 3
+  loads) of the default macro on its C-only extraction, four corners;
+  `make liberty`: the full form (4 x 4 tables, finer bisection), same netlist;
+  `make liberty-pex LIBERTY_PEX=rc`: any form on the R+C extraction instead;
+  `make liberty-schematic`: the datasheet form on the schematic, to compare.
 
 ## How each Liberty figure is measured
 
@@ -74,11 +77,24 @@ capacitors under 0.1 fF and all capacitors to vss lumped into one to vss per
 net, so each net keeps its total), and characterize that netlist in place of
 the schematic's (`attile-sram macro --liberty --netlist FILE`; the extracted
 `.subckt` must have the macro's name and ports in order). Wire resistance is
-left out: the 8x8's R+C netlist has 24,796 resistors and its 8-cycle vector
-run took 18.7 CPU-min (`docs/macro-layout.md`), too slow for the hundreds of
-bisection runs of a characterization; what R adds on the macro's met3/met4
-routes is not measured.
-The Liberty's `comment` names the netlist, and the datasheet quotes it.
+left out by default: the 8x8's R+C netlist has 24,796 resistors and its
+8-cycle vector run took 18.7 CPU-min (`docs/macro-layout.md`), too slow for
+the hundreds of bisection runs of a four-corner characterization.
+`LIBERTY_PEX=rc` characterizes the R+C extraction instead; what R adds is
+under "Measured".
+The Liberty's `comment` names the netlist (an extraction with resistors in it
+is the R+C one), and the datasheet quotes it.
+
+The decks' time windows come from a first run per corner, the scout: one
+read and one write with the clock high for 16 ns, which measures the
+nominal clk->dout and clock-to-cell times. The clock high of every test that
+does not bisect it is 1.5x the slower of the two, rounded up to 0.5 ns and
+never under 4 ns (the fixed window every schematic corner fitted in). The
+setup/hold range, the minimum-low bound and the wait after a minimum-high
+test scale with it, and each bisection takes `ceil(log2(scale))` more steps,
+so its resolution is never coarser than at 4 ns. The log line `liberty:
+<corner> scout: read .. ns, write .. ns; the decks hold the clock high .. ns`
+and the Liberty header give the window.
 
 Memory is preset by `.ic` (word = all ones on odd address parity, else
 zeros; the dout latches start at 0), so flipping one address bit flips the
@@ -135,14 +151,30 @@ transition even fell with load); the pass/fail runs 40 ps.
   at a given clock; `make macro-period-fault` runs it at 0.2 + 0.2 ns on 8x8
   at tt, where it must fail (not part of `macro-ci`).
 - pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
-- leakage: VDD x supply current, clock low, chip disabled, after one clock
-  pulse, from the operating point (not `uic`: from 0 V the nodes behind off
-  transistors took hundreds of ns, tt 16x16 gave 102 nW at 80 ns against
-  79.5 nW settled by 10 ns), averaged over the last tenth of a 10 ns transient, accepted only
-  when it differs by at most 3 % from the tenth before; otherwise the run
-  doubles (20, 40, ... 640 ns, the longest time step growing with the run:
-  nothing switches) and the characterization fails if the current still
-  moves at 640 ns. The Liberty header states the window and the drift.
+- leakage: VDD x supply current, clock low, chip disabled, every register
+  holding 0, from the operating point of that state (not `uic`: from 0 V the
+  nodes behind off transistors took hundreds of ns, tt 16x16 gave 102 nW at
+  80 ns against 79.5 nW settled by 10 ns). The registers' slave latches hold
+  undriven while the clock is low, so a `.nodeset` on each one's `sn` steers
+  the operating point to that state rather than to the latch's metastable
+  point. The current is averaged over the last tenth of a 10 ns transient
+  and accepted only when it differs by at most 0.5 % from the tenth before;
+  otherwise the run doubles (20, 40, ... 640 ns, the longest time step
+  growing with the run: nothing switches) and the characterization fails if
+  the current still moves at 640 ns. The Liberty header states the window
+  and the drift.
+  Until this change the state was set by a clock pulse and the limit was
+  3 %. On the extracted 8x8 at ss -40 C that run never settled: 183 nA at
+  10 ns, then 66, 30, 15, 7.5, 4.3 and 2.7 nA at 640 ns, falling as 1/t. The
+  nodes still moving were the middle nodes of off transistor stacks (each
+  register's `FS_n`, the row-decoder NANDs' `MAs1/MAs2`), rising about
+  17 mV per doubling of time: kicked by the clock pulse, they settle
+  logarithmically through subthreshold current (nVt ln 2 at -40 C), slowed
+  by the wire capacitance the extraction adds. From the operating point the
+  same netlist draws 1.166 nA at 10 ns, 1.169 at 40 and 1.160 at 160 ns, and
+  the pulse run's two last windows, fitted to L + A/t, head for 1.13 nA.
+  A 1/t tail changes 12 % from tenth to tenth, so the old 3 % let such a
+  tail be a quarter of the figure; 0.5 % bounds it to about 4 %.
 - area: the macro layout's boundary (`docs/macro-layout.md`), from the same
   compile that characterizes it.
 
@@ -177,24 +209,25 @@ this file.
 |---|---|---|---|---|---|---|---|---|
 | 8x8 m1, schematic, CI form (bisected to 25 ps, before the CI form went to 100 ps) | tt | 1.683 / 1.269 | -0.150 / -0.100 / -0.150 / -0.150 | 0.125 / 0.175 / 0.125 / 0.125 | 0.757 / 0.787 | 1.544 (first run) | 58.98 | 1.6 / 0.6 / 0.6 |
 | 8x8 m1, C-only extraction, CI form (`make liberty-ci` in the 2-core CI run) | tt | 2.988 / 2.366 | -0.300 / -0.200 / -0.300 / -0.300 | 0.300 / 0.400 / 0.300 / 0.300 | 1.430 / 1.341 | 2.770 (first run) | 47.14 | 3.3 / 8.9 / 10.1 |
-| 16x16 m2, C-only extraction, datasheet form (`make liberty-pex`, stopped) | tt | 3.175 / 2.618 | -0.200 / -0.125 / -0.200 / -0.200 | 0.250 / 0.350 / 0.250 / 0.250 | 1.460 / 1.341 | 2.801 failed (reads in cycle 3 gave 0), 2.941 passed (+5 %) | 68.4 | 4.4 / 10.1 / 10.0 |
-| | ff -40 C 1.98 V | 1.956 (nominal read) | -0.125 / -0.075 / -0.125 / -0.125 | 0.150 / 0.225 / 0.150 / 0.150 | 0.879 / 0.880 | not reached (stopped) | | |
-| | ss 125 C 1.62 V | 5.707 / not within the run | | | 2.531 / fails at the 3 ns bound | | | |
-| | ss -40 C 1.62 V | 6.242 / not within the run | | | fails at the 4 ns bound / fails at the 3 ns bound | | | |
+| 8x8 m1, C-only extraction, CI form, windows from the scout (`make liberty-pex` with the 8x8 and `--form ci`, commit "liberty: leakage from the operating point ...") | ss -40 C 1.62 V | 5.706 / 4.446 | -0.562 / -0.394 / -0.506 / -0.506 | 0.450 / 0.562 / 0.450 / 0.450 | 2.521 / 2.144 | 4.665 (first run) | 1.89 | 3.2 / 8.9 / 10.2 |
+| | ss 125 C 1.62 V | 5.357 / 4.294 | -0.531 / -0.372 / -0.531 / -0.531 | 0.425 / 0.584 / 0.425 / 0.425 | 2.385 / 2.224 | 4.609 (first run) | 131.18 | 3.4 / 8.9 / 10.2 |
+| 16x16 m2, C-only extraction, datasheet form: the main job (table below) | tt | 3.182 / 2.618 | -0.219 / -0.125 / -0.219 / -0.219 | 0.250 / 0.344 / 0.250 / 0.250 | 1.447 / 1.322 | 2.769 failed, 2.907 passed (+5 %) | 67.14 | 4.4 / 10.1 / 10.0 |
 
-The CI form bisects constraints to 100 ps, the datasheet form to 25 ps. On
+The CI form bisects constraints to 100 ps, the datasheet form to 25 ps (at a
+4 ns window; a wider window adds steps to keep that resolution). On
 two cores the schematic 8x8 row took 10 min 19 s, the extracted one 15 min
 26 s before the small coupling capacitors were lumped (`make liberty-ci`).
+The two 8x8 ss rows took 1365 s for both corners side by side, on a machine
+also running the main job.
 
 Post-layout the read is slower by 1.3 ns at tt (8x8) and about twice as slow
-at ss, where clk->dout (5.4 ns on 8x8 at 125 C, 5.8 ns at -40 C; 5.7 and 6.2 ns on
-16x16) exceeds the decks' fixed 4 ns clock-high window: the first cycle's
-read lands after the second edge, and the minimum-low test (dout must fall
-before the end of the next high phase) fails at every low time. So
-`make liberty-pex` stops at the ss corners, and the main job characterizes
-the schematic. Two things are left: the decks must take their windows from
-a first measurement at each corner (clock high, the bisection bounds), and
-the read path must be looked at post-layout.
+at ss, where clk->dout (5.4 ns on 8x8 at 125 C, 5.7 ns at -40 C; 5.7 and 6.2 ns on
+16x16) exceeds the old fixed 4 ns clock-high window: the first cycle's read
+landed after the second edge, and the minimum-low test (dout must fall
+before the end of the next high phase) failed at every low time. The decks
+now take their windows from the scout (above): 8.5 and 9 ns on the 8x8 at
+ss, 9 and 9.5 ns on the 16x16, 5 ns at tt, 4 ns at ff. What is left is the
+read path itself (below).
 
 Where the extra time goes, 8x8 at tt (a one-off diagnostic, not a make
 target: the first transient of each `liberty-ci` delay deck, schematic and
@@ -231,7 +264,37 @@ period has not itself been run.
 Setup is negative and hold positive because the registers see the clock
 through the control cell's buffer and their own clock inverters.
 
-### The main job's Liberty: 16x16 mux 2, four corners, datasheet form
+### The main job's Liberty: 16x16 mux 2, four corners, datasheet form, C-only extraction
+
+`make` on a clean clone of commit "liberty: leakage from the operating point
+..." (17:36-18:30 UTC, 8 cores, beside the 8x8 ss run above for its first
+23 min): 53 min 52 s wall, exit 0. It wrote every view and
+`make datasheet DATASHEET_FLAGS=--require-all` wrote the datasheet with every
+section measured; its timing section quotes each file's comment, the C-only
+extraction. LVS of the 16x16 macro: unique match, 26 pins, no property
+errors; C-only extraction 4 s. The four Liberty files landed 51 min 43 s
+after the start; the slowest deck (ss -40 C read constraints) took 2873 s
+after its corner's scout. OpenSTA read each file and timed clk ->
+`u_mem/dout[0]`: 3.167 / 6.153 / 5.700 / 1.948 ns at 1 ns input delay.
+
+| corner | clock-high window (scout read / write, ns) | clk->dout rise / fall (ns) | setup addr / din / ce / we (ns), first slew | hold addr / din / ce / we (ns), first slew | min high / low (ns) | period, back to back (ns) | leakage (nW) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 5.0 (3.183 / 2.194) | 3.182 / 2.618 | -0.328 / -0.234 / -0.328 / -0.328 | 0.250 / 0.344 / 0.250 / 0.250 | 1.447 / 1.322 | 2.769 failed (21 errors, first: cycle 1 read dout[1] 0), 2.907 passed (+5 %) | 67.14 |
+| ss_n40C_1v62 | 9.5 (6.245 / 4.056) | 6.178 / 4.988 | -0.609 / -0.445 / -0.609 / -0.609 | 0.460 / 0.623 / 0.460 / 0.460 | 2.695 / 2.150 | 4.845 failed, 5.088 passed (+5 %) | 5.06 |
+| ss_125C_1v62 | 9.0 (5.708 / 3.867) | 5.723 / 4.754 | -0.562 / -0.408 / -0.562 / -0.562 | 0.422 / 0.577 / 0.422 / 0.422 | 2.521 / 2.222 | 4.744 and 4.981 failed, 5.230 passed (+10.3 %) | 188.63 |
+| ff_n40C_1v98 | 4.0 (1.956 / 1.359) | 1.955 / 1.603 | -0.200 / -0.125 / -0.200 / -0.200 | 0.150 / 0.225 / 0.150 / 0.150 | 0.879 / 0.880 | 1.759 failed (2 errors, cycle 8 read dout[7] 1), 1.847 passed (+5 %) | 123.75 |
+
+Every leakage run settled in its first 10 ns window (drift 0.00 % at ss
+-40 C), from the operating point. Against the schematic (below), the
+extraction is 1.8x slower at tt and 1.9x at ss -40 C in clk->dout, and its
+minimum period is 1.7-1.9x longer. clk->dout is longer than the minimum
+period at every corner: at the minimum period a read's data is valid only
+after the next rising edge (the back-to-back run samples it at 110 % of
+clk->dout; dout keeps it until the next read's data arrives). Pin capacitance:
+clk 4.3-4.5 fF, addr 10.1-10.2 fF, din 9.9-10.0 fF (the schematic's 1.6 /
+0.6 / 0.6 fF plus the routes to the pins).
+
+### Before: the main job's Liberty on the schematic
 
 `make` on a clean clone (commit "make: the main job's Liberty on the schematic
 again ...", 13:55-15:01 UTC, `taskset -c 2-7`, the 2-core CI run on the
@@ -318,8 +381,8 @@ The main job's run of it is under "The main job's Liberty" above.
 
 ## Left to do
 
-- Liberty windows (clock high, bisection bounds) from a first measurement
-  at each corner, so the post-layout ss corners fit; then the main job on
-  the C-only extraction; the delay chain and the read latch's output stage
-  sized for the wire they see post-layout (the table above).
+- The delay chain, the word-line enable gate and the read latch's output
+  stage sized for the wire they see post-layout: together 1.3 ns of the
+  8x8's tt read (the node table above); clk->dout is 1.8-1.9x the
+  schematic's at every corner.
 - A sense amplifier with offset benches (the read path here is full-swing).
