@@ -985,6 +985,22 @@ mod tests {
     }
 
     #[test]
+    fn leakage_starts_from_the_operating_point_of_the_held_state() {
+        let m = macro_8x8();
+        let c = SimCorner::from_lib(&LibCorner::standard()[1]);
+        let d = deck_delay(&m, &c, &Form::short(), &Windows::from_nominal(1.0, 1.0)).unwrap();
+        let nodeset = d.bench.iter().filter(|l| l.starts_with(".nodeset")).cloned().collect::<Vec<_>>().join(" ");
+        for r in Macro::registers(&m.interface) {
+            assert!(nodeset.contains(&format!("v({DUT_PREFIX}x{}.sn)={}", r.inst, c.vdd)), "{} not held: {nodeset}", r.inst);
+        }
+        // The leakage run is the one transient not from `uic`, and no clock
+        // pulse may come between the last reset and it.
+        let leak = d.control.iter().position(|l| l.starts_with("tran") && !l.ends_with("uic")).expect("the leakage run");
+        let clock = d.control[..leak].iter().rposition(|l| l.starts_with("alter @vclk")).expect("a clock reset");
+        assert!(d.control[clock].starts_with("alter @vclk[pulse] = [ 0 0 "), "{}", d.control[clock]);
+    }
+
+    #[test]
     fn the_comment_names_the_extraction_by_what_it_holds() {
         let c_only = ".subckt m a b\nC0 a vss 1f\n.ends\n";
         let rc = ".subckt m a b\nC0 a vss 1f\nR0 a a.n1 12.5\n.ends\n";
