@@ -3,6 +3,39 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
+## Measured on two cores: 46.8 minutes (Liberty windows from a scout, leakage from the operating point)
+
+A clean clone of main (2026-12-16, commit "R+C netlists in the macro
+benches ...", 18:36-19:23 UTC), `CI=true taskset -c 0,1 bash .ci/run`, while
+cores 2-7 ran an R+C Liberty characterization (four ngspice processes):
+14 of 14 stages passed in 2806 s.
+
+| stage | 2-core wall (s) |
+|---|---|
+| unit | 195 |
+| probe | 17 |
+| spec | 674 |
+| bench-pex-ci | 392 |
+| drc | 23 |
+| faults | 150 |
+| logic-check | 91 |
+| lvs-selftest | 11 |
+| lvs | 9 |
+| pex | 7 |
+| macro-ci | 727 |
+| macro-check-ci | 15 |
+| pattern-ci | 402 |
+| signoff-ci | 93 |
+| total | 2806 |
+
+`macro-ci` now runs a scout first (one read and one write at a 16 ns clock
+high) and holds the clock high 4.5 ns (1.5x the 2.997 ns read) with one
+more bisection step, yet it took 727 s against 849 s: the leakage run now
+settles in its first 10 ns window, where the clock-pulse run doubled. The tt
+figures of this run: clk->dout 2.979 / 2.366 ns, period 2.691 ns confirmed
+back to back at the first try, leakage 47.07 nW (the clock-pulse method
+gave 47.14 nW at tt, where it did settle), OpenSTA timed clk -> dout[0].
+
 ## Measured on two cores: 49.4 minutes (post-layout Liberty in CI)
 
 A clean clone of main (2026-12-16, commit "liberty: delay and transition runs

@@ -229,6 +229,22 @@ now take their windows from the scout (above): 8.5 and 9 ns on the 8x8 at
 ss, 9 and 9.5 ns on the 16x16, 5 ns at tt, 4 ns at ff. What is left is the
 read path itself (below).
 
+What wire resistance adds, 8x8 at tt, first slew and load: the scout of
+`make liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 LIBERTY_PEX=rc
+LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"` (R+C extraction,
+24,796 resistors) against the scout of `make liberty-ci` (C-only, same
+commit's code, same layout):
+
+| netlist | nominal read, clk->dout 50 % (ns) | nominal write, clk->cell 50 % (ns) |
+|---|---|---|
+| C-only extraction | 2.997 | 2.020 |
+| R+C extraction | 3.208 | 2.262 |
+| R adds | 0.211 (+7.0 %) | 0.242 (+12.0 %) |
+
+So the C-only Liberty understates the read by about 7 % and the write by
+about 12 % at tt (8x8). The R+C scout alone took about 8 min (two 19 ns
+transients, one core, the machine loaded).
+
 Where the extra time goes, 8x8 at tt (a one-off diagnostic, not a make
 target: the first transient of each `liberty-ci` delay deck, schematic and
 unlumped C-only extraction, with `meas tran X when v(node)=0.9 td=2.9n`
