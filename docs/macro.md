@@ -229,21 +229,31 @@ now take their windows from the scout (above): 8.5 and 9 ns on the 8x8 at
 ss, 9 and 9.5 ns on the 16x16, 5 ns at tt, 4 ns at ff. What is left is the
 read path itself (below).
 
-What wire resistance adds, 8x8 at tt, first slew and load: the scout of
-`make liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 LIBERTY_PEX=rc
-LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"` (R+C extraction,
-24,796 resistors) against the scout of `make liberty-ci` (C-only, same
-commit's code, same layout):
+What wire resistance adds, 8x8 at tt, CI form (1 slew x 2 loads): `make
+liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 LIBERTY_PEX=rc
+LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"` (the R+C extraction,
+24,796 resistors) against `make liberty-ci` (the C-only extraction), same
+commit's code, same layout:
 
-| netlist | nominal read, clk->dout 50 % (ns) | nominal write, clk->cell 50 % (ns) |
-|---|---|---|
-| C-only extraction | 2.997 | 2.020 |
-| R+C extraction | 3.208 | 2.262 |
-| R adds | 0.211 (+7.0 %) | 0.242 (+12.0 %) |
+| figure | C-only | R+C | R adds |
+|---|---|---|---|
+| scout: nominal read / write (ns) | 2.997 / 2.020 | 3.208 / 2.262 | +7.0 % / +12.0 % |
+| clk->dout rise / fall (ns) | 2.979 / 2.366 | 3.208 / 2.687 | +7.7 % / +13.6 % |
+| setup addr / din / ce / we (ns) | -0.281 / -0.169 / -0.281 / -0.281 | -0.312 / -0.250 / -0.250 / -0.312 | -0.03 to +0.08, one or two bisection steps (about 0.06 ns here) |
+| hold addr / din / ce / we (ns) | 0.225 / 0.338 / 0.225 / 0.225 | 0.312 / 0.375 / 0.312 / 0.312 | +0.04 to +0.09, one or two steps |
+| min high / low (ns) | 1.395 / 1.297 | 1.466 / 1.322 | +5.1 % / +1.9 % |
+| period, back to back (ns) | 2.691 (first run) | 2.788 failed, 2.927 passed | +8.8 % |
+| leakage (nW) | 47.07 | 47.14 | +0.1 % |
+| pin cap clk / addr / din (fF) | 3.3 / 8.9 / 10.1 | 3.3 / 13.5 / 16.3 | addr and din +4.6 / +6.2 fF |
 
-So the C-only Liberty understates the read by about 7 % and the write by
-about 12 % at tt (8x8). The R+C scout alone took about 8 min (two 19 ns
-transients, one core, the machine loaded).
+So the C-only Liberty understates the read by 8-14 % and the period by
+about 9 % at tt (8x8). Why the R+C netlist draws more charge from addr and
+din over their 0.6 ns window is not yet explained (the C-only netlist keeps
+each net's total capacitance, and the wires' RC is picoseconds). The R+C
+run took 5420 s wall for this one corner (four processes, the machine
+shared with the 2-core CI run), against 242 s for `macro-ci` as a whole in
+the final 8-core CI run, which is why the four-corner main job stays on the
+C-only extraction.
 
 Where the extra time goes, 8x8 at tt (a one-off diagnostic, not a make
 target: the first transient of each `liberty-ci` delay deck, schematic and
