@@ -80,8 +80,9 @@ the schematic's (`attile-sram macro --liberty --netlist FILE`; the extracted
 left out by default: the 8x8's R+C netlist has 24,796 resistors and its
 8-cycle vector run took 18.7 CPU-min (`docs/macro-layout.md`), too slow for
 the hundreds of bisection runs of a four-corner characterization.
-`LIBERTY_PEX=rc` characterizes the R+C extraction instead; what R adds is
-under "Measured".
+`LIBERTY_PEX=rc` characterizes the R+C extraction instead; the two are
+compared under "Measured" (Magic's R+C extraction also counts coupling
+capacitance twice, so that comparison bounds what R adds from above).
 The Liberty's `comment` names the netlist (an extraction with resistors in it
 is the R+C one), and the datasheet quotes it.
 
@@ -229,13 +230,13 @@ now take their windows from the scout (above): 8.5 and 9 ns on the 8x8 at
 ss, 9 and 9.5 ns on the 16x16, 5 ns at tt, 4 ns at ff. What is left is the
 read path itself (below).
 
-What wire resistance adds, 8x8 at tt, CI form (1 slew x 2 loads): `make
+The R+C extraction against the C-only one, 8x8 at tt, CI form (1 slew x 2 loads): `make
 liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 LIBERTY_PEX=rc
 LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"` (the R+C extraction,
 24,796 resistors) against `make liberty-ci` (the C-only extraction), same
 commit's code, same layout:
 
-| figure | C-only | R+C | R adds |
+| figure | C-only | R+C | R+C against C-only |
 |---|---|---|---|
 | scout: nominal read / write (ns) | 2.997 / 2.020 | 3.208 / 2.262 | +7.0 % / +12.0 % |
 | clk->dout rise / fall (ns) | 2.979 / 2.366 | 3.208 / 2.687 | +7.7 % / +13.6 % |
@@ -246,10 +247,23 @@ commit's code, same layout:
 | leakage (nW) | 47.07 | 47.14 | +0.1 % |
 | pin cap clk / addr / din (fF) | 3.3 / 8.9 / 10.1 | 3.3 / 13.5 / 16.3 | addr and din +4.6 / +6.2 fF |
 
-So the C-only Liberty understates the read by 8-14 % and the period by
-about 9 % at tt (8x8). Why the R+C netlist draws more charge from addr and
-din over their 0.6 ns window is not yet explained (the C-only netlist keeps
-each net's total capacitance, and the wires' RC is picoseconds). The R+C
+These differences are an upper bound on what resistance adds, not the
+figure itself: Magic's R+C extraction counts coupling capacitance twice.
+The totals per pin net are in the extractions' own reports
+(`build/<dir>/pex/<cell>_caps_c.txt` and `_caps.txt`); split by a one-off sum
+over the raw netlists (`build/<dir>/pex-run/<cell>_raw.spice`), din[0]
+has 0.773 fF to the supplies and 8.806 fF of coupling in the C-only
+extraction (9.579 fF), but 9.931 fF to the supplies and still 5.856 fF of
+coupling in the R+C one (15.787 fF); addr[1] 10.211 against 16.828 fF.
+extresist adds each coupling capacitor to both nodes' substrate capacitance
+and ext2spice keeps part of the original coupling capacitors (Magic issue
+#550, open: "`extresist` converts coupling capacitance to substrate
+capacitance and can double-count preserved coupling caps"). So the R+C
+netlist carries about 60 % more capacitance on the routed nets, which is
+where the larger pin capacitances come from, and part of the +8-14 %
+read. The C-only extraction keeps each net's total as extracted, which is
+one more reason the main job characterizes it; a resistance-only figure
+needs an R+C netlist whose capacitance equals the C-only one. The R+C
 run took 5420 s wall for this one corner (four processes, the machine
 shared with the 2-core CI run), against 242 s for `macro-ci` as a whole in
 the final 8-core CI run, which is why the four-corner main job stays on the
@@ -411,4 +425,6 @@ The main job's run of it is under "The main job's Liberty" above.
   stage sized for the wire they see post-layout: together 1.3 ns of the
   8x8's tt read (the node table above); clk->dout is 1.8-1.9x the
   schematic's at every corner.
+- What wire resistance alone adds: an R+C netlist whose capacitance equals
+  the C-only one (Magic's extresist double-counts coupling, above).
 - A sense amplifier with offset benches (the read path here is full-swing).
