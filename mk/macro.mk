@@ -37,7 +37,8 @@ macro: compiler
 # Post-layout Liberty: the macro's layout through LVS, then its extraction
 # is the netlist characterized in place of the schematic's. LIBERTY_PEX=c
 # (one node per net, no resistor networks) by default; rc keeps the wire
-# resistance, to measure what it adds (docs/macro.md).
+# resistance, but Magic's R+C extraction also counts coupling capacitance
+# about 1.6x, so it bounds what resistance adds from above (docs/macro.md).
 MACRO_VIEWS_NAME = attile_sram_$(MACRO_ROWS)x$(MACRO_COLS)_m$(MACRO_MUX)
 MACRO_VIEWS_DIR := $(BUILD)/macro
 LIBERTY_PEX ?= c
