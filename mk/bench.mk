@@ -20,9 +20,9 @@ BENCH_SEED ?= 1
 
 .PHONY: fonts bench bench-short spec yield spec-fault bench-netlist bench-pex bench-pex-ci
 
-# The plots' font (Debian fonts-dejavu-core).
+# The plots' font (Debian fonts-dejavu-core, installed by scripts/deps.sh).
 fonts:
-	@test -f $(PLOT_FONT) || { apt-get update -qq && apt-get install -y -qq fonts-dejavu-core; }
+	@test -f $(PLOT_FONT) || scripts/deps.sh
 	@test -f $(PLOT_FONT) || { echo "fonts: $(PLOT_FONT) still missing" >&2; exit 1; }
 
 bench: compiler fonts
@@ -90,4 +90,4 @@ bench-pex-ci: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) --rows $(MC_ROWS) --post-layout-must-pass \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
-TEST_STAGES += spec bench-pex-ci
+STAGES_LEAF += spec bench-pex-ci

@@ -30,4 +30,4 @@ drc-faults: compiler
 	scripts/drc/drc.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc poly.2
 	scripts/drc/groups_off.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc-off
 
-TEST_STAGES += drc
+STAGES_LEAF += drc

@@ -1,4 +1,4 @@
-# The planted faults of the original specification, one table.
+# The planted faults (the original specification's and the flow's own), one table: the last CI stage.
 #
 #   make faults    each fault planted into $(BUILD)/faults (never into sources) and run
 #                  through the check that must catch it; table in $(BUILD)/faults/table.txt
@@ -7,4 +7,4 @@ faults: compiler
 	scripts/faults/run.sh $(BUILD)
 
 # The fault targets run here once, not also as stages of their own fragments.
-TEST_STAGES += faults
+STAGES_FAULTS += faults

@@ -35,4 +35,4 @@ logic-row: $(addprefix logic-,$(LOGIC_CELLS))
 	scripts/drc/drc.sh $(LOGIC_DIR)/gds/$(LOGIC_ROW).gds $(LOGIC_ROW) $(LOGIC_DIR)/drc >$(LOGIC_DIR)/drc/$(LOGIC_ROW).klayout.txt 2>&1; \
 	  rc=$$?; cat $(LOGIC_DIR)/drc/$(LOGIC_ROW).klayout.txt; exit $$rc
 
-TEST_STAGES += logic-check
+STAGES_LEAF += logic-check

@@ -53,4 +53,4 @@ lvs-faults: compiler
 lvs-selftest:
 	scripts/lvs/selftest.sh $(BUILD)/lvs/selftest
 
-TEST_STAGES += lvs-selftest lvs pex
+STAGES_LEAF += lvs-selftest lvs pex

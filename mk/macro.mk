@@ -78,9 +78,10 @@ macro-vectors: compiler
 macro-vectors-ci: compiler
 	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec --corner tt:25:1.8
 
-macro-ci: liberty-ci macro-vectors-ci macro-vectors-fault
+# The swapped-sense and short-clock faults run in the CI stage `faults` (scripts/faults/run.sh).
+macro-ci: liberty-ci macro-vectors-ci
 
-TEST_STAGES += macro-ci
+STAGES_MACRO += macro-ci
 
 # The vector test must catch a read path wired the wrong way round.
 macro-vectors-fault: compiler
@@ -112,7 +113,7 @@ macro-ci-lvs:
 	scripts/signoff/timed.sh $(BUILD)/reports/signoff_times.txt "lvs $(MACRO_CI)" \
 	  scripts/lvs/run.sh $(MACRO_CI) $(MACRO_CI_DIR)/$(MACRO_CI).gds $(MACRO_CI_DIR)/$(MACRO_CI).spice $(MACRO_CI_DIR)/lvs
 
-TEST_STAGES += macro-check-ci
+STAGES_MACRO += macro-check-ci
 
 macro-pex: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt pex $(MACRO_CHECK)

@@ -13,8 +13,9 @@
 #                          tt/ss/ff flat and bounce, 16x16 mux 4 short at tt (run block-pex first);
 #                          the block names its probed nets (x<bit>.q/qb, bl[c], br[c], wl[r]) so the
 #                          extracted netlist is probed exactly as the schematic
-#   make signoff-ci        the CI stage: periphery leaves and 16x16 DRC + LVS + PEX (the no-taps
-#                          fault runs in the CI stage `faults`, mk/faults.mk)
+#   make signoff-ci        periphery-ci then block-ci, the two CI stages: the periphery leaves'
+#                          DRC + LVS + PEX (leaf level) and the 16x16 block's (array level); the
+#                          no-taps fault runs in the CI stage `faults`, mk/faults.mk
 #   make fault-no-taps     a block compiled with its taps removed must be refused by the
 #                          compiler's latch-up rule (LU.2/LU.3), with nothing written
 # Run times per step land in $(BUILD)/reports/signoff_times.txt.
@@ -24,7 +25,7 @@ SIGNOFF_SIZES ?= 8:8:2 16:16:4
 SIGNOFF_DIR := $(BUILD)/signoff
 SIGNOFF_TIMES := $(BUILD)/reports/signoff_times.txt
 
-.PHONY: pattern-pex signoff signoff-ci periphery-check periphery-pex block-check block-pex fault-no-taps \
+.PHONY: pattern-pex signoff signoff-ci periphery-ci block-ci periphery-check periphery-pex block-check block-pex fault-no-taps \
   $(addprefix periphery-,$(PERIPHERY_CELLS)) $(addprefix periphery-pex-,$(PERIPHERY_CELLS))
 
 periphery-check: $(addprefix periphery-,$(PERIPHERY_CELLS))
@@ -65,8 +66,13 @@ signoff: periphery-check periphery-pex fault-no-taps
 	$(MAKE) pattern pattern-pex
 	@cat $(SIGNOFF_TIMES)
 
-signoff-ci: periphery-check periphery-pex
+periphery-ci: periphery-check periphery-pex
+
+block-ci: compiler
 	$(MAKE) block-check block-pex SIGNOFF_SIZES="16:16:4"
 	@cat $(SIGNOFF_TIMES)
 
-TEST_STAGES += signoff-ci
+signoff-ci: periphery-ci block-ci
+
+STAGES_LEAF += periphery-ci
+STAGES_ARRAY += block-ci

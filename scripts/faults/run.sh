@@ -1,5 +1,5 @@
 #!/bin/sh
-# The original specification's planted faults, each run through the check
+# The planted faults (the original specification's and the flow's own), each run through the check
 # that must catch it (the fault targets of the flow fragments), with the
 # evidence matched on the rule or row name, not on a non-zero exit alone.
 #   scripts/faults/run.sh BUILD
@@ -18,6 +18,10 @@ open-net|lvs-faults|netgen LVS|nets|^open-net .* yes$
 missized-pulldown|lvs-faults|netgen LVS|properties (W)|^missized-pulldown .* yes$
 poly-spacing|drc-faults|KLayout full deck|poly.2|^expected violation of poly.2 found
 no-taps|fault-no-taps|compiler latch-up rule|LU.2/LU.3|^fault no-taps: caught by the compiler's latch-up rule: rule LU
+flip-cell|pattern-faults|pattern test (transistor level)|cell changed outside the words|^flip-cell +cell row 2 col 1: ends at +yes$
+wrong-write|pattern-faults|pattern test (transistor level)|read data|^wrong-write +read \(op 1\) row 0 col 0: expected 0 +yes$
+swapped-sense|macro-vectors-fault|macro vectors against Icarus|dout mismatch|^macro-vectors-fault: caught$
+short-clock|macro-period-fault|back-to-back minimum period|fails back to back|^macro-period-fault: refused$
 PLAN
 
 n=$(wc -l < "$logs/plan.txt")

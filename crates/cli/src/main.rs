@@ -92,6 +92,15 @@ enum Cmd {
         #[arg(long)]
         post_layout_must_pass: bool,
     },
+    /// Print the unmet list (the committed list and the goal rows this build's checker found
+    /// unmet) under its fixed heading; with --require-empty, fail while it holds a row.
+    Unmet {
+        #[arg(long, default_value = "spec/unmet.toml")]
+        list: PathBuf,
+        /// Refuse (non-zero exit) while any row stands: the release gate.
+        #[arg(long)]
+        require_empty: bool,
+    },
     /// Write a cell's layout as OUT/<cell>.gds, its ports checked against its .subckt.
     Gds {
         /// bitcell, tap or array2x2.
@@ -261,8 +270,9 @@ fn main() -> ExitCode {
             commands::bench::bench(&cli.build, a)
         }
         Cmd::Spec { spec, figures, post_layout, out, rows, post_layout_must_pass } => {
-            commands::spec::spec(&spec, &figures, post_layout.as_deref(), &out, &rows, post_layout_must_pass)
+            commands::spec::spec(&cli.build, &spec, &figures, post_layout.as_deref(), &out, &rows, post_layout_must_pass)
         }
+        Cmd::Unmet { list, require_empty } => commands::unmet::unmet(&cli.build, &list, require_empty),
         Cmd::Gds { cell, out, plant_fault } => {
             commands::gds::gds(&cell, &out, plant_fault.as_deref(), &cli.build.join("reports"))
         }

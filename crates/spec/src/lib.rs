@@ -11,6 +11,8 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 use tech::Corner;
 
+pub mod unmet;
+
 /// `tt:27:1.8`: the key a corner is stored and looked up under.
 pub fn corner_key(c: &Corner) -> String {
     format!("{}:{}:{}", c.process.name(), c.temp_c, c.vdd)
@@ -164,6 +166,14 @@ pub struct Row {
     /// Also check every other corner the figure was measured at (full runs).
     #[serde(default)]
     pub every_corner: bool,
+    /// A goal the project set itself, not a row of the brief: when it fails,
+    /// it goes on the unmet list instead of failing the run.
+    #[serde(default)]
+    pub goal: bool,
+    /// The make target that measures the row (required on a goal row, for its
+    /// unmet entry).
+    #[serde(default)]
+    pub make: Option<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -187,6 +197,9 @@ impl Table {
                     "spec table: row '{}': limit {} differs from the original {} with no written revision",
                     r.name, r.limit, r.original
                 ));
+            }
+            if r.goal && r.make.as_deref().unwrap_or("").trim().is_empty() {
+                return Err(format!("spec table: row '{}': a goal row needs `make`, the target that measures it", r.name));
             }
             if r.bound == Bound::Covers && r.original_low.is_none() {
                 return Err(format!("spec table: row '{}': a covers row needs original_low", r.name));
@@ -245,6 +258,9 @@ pub struct Outcome {
     pub unit: String,
     pub margin: Option<f64>,
     pub pass: bool,
+    /// From a goal row: a failure goes on the unmet list, it does not fail the run.
+    #[serde(default)]
+    pub goal: bool,
     pub note: String,
     /// The same row from a post-layout run, when one was given.
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -290,6 +306,7 @@ pub fn check(table: &Table, figs: &Figures, post: Option<&Figures>) -> Vec<Outco
             unit: row.unit.clone(),
             margin: None,
             pass: false,
+            goal: row.goal,
             note: String::new(),
             post_layout: None,
         };
@@ -380,20 +397,35 @@ pub fn render(outcomes: &[Outcome], with_post: bool) -> String {
             format!("{}", o.original),
             num(o.margin),
             if with_post { format!(" {:>11}", num(o.post_layout)) } else { String::new() },
-            if o.pass { "pass" } else { "FAIL" },
+            match (o.pass, o.goal) {
+                (true, _) => "pass",
+                (false, false) => "FAIL",
+                (false, true) => "unmet",
+            },
             o.unit,
             if o.note.is_empty() { o.basis.clone() } else { o.note.clone() }
         ));
     }
-    let failed: Vec<&str> = outcomes.iter().filter(|o| !o.pass).map(|o| o.row.as_str()).collect();
-    if failed.is_empty() {
-        s.push_str(&format!("spec: all {} checks pass\n", outcomes.len()));
+    let brief = failed_rows(outcomes, false);
+    if brief.is_empty() {
+        s.push_str(&format!("spec: all {} brief checks pass\n", outcomes.iter().filter(|o| !o.goal).count()));
     } else {
-        let mut rows: Vec<&str> = failed.clone();
-        rows.dedup();
-        s.push_str(&format!("spec: {} of {} checks FAIL: rows {}\n", failed.len(), outcomes.len(), rows.join(", ")));
+        let n = outcomes.iter().filter(|o| !o.pass && !o.goal).count();
+        s.push_str(&format!("spec: {n} of {} checks FAIL: rows {}\n", outcomes.len(), brief.join(", ")));
+    }
+    let goals = failed_rows(outcomes, true);
+    if !goals.is_empty() {
+        s.push_str(&format!("spec: goal rows not met, added to the unmet list: {}\n", goals.join(", ")));
     }
     s
+}
+
+/// The failed rows, each once: brief rows (`goal` false), which fail the run,
+/// or goal rows, which go on the unmet list.
+pub fn failed_rows(outcomes: &[Outcome], goal: bool) -> Vec<&str> {
+    let mut rows: Vec<&str> = outcomes.iter().filter(|o| !o.pass && o.goal == goal).map(|o| o.row.as_str()).collect();
+    rows.dedup();
+    rows
 }
 
 #[cfg(test)]
@@ -521,6 +553,41 @@ limit = 1.98
         let mut g = good();
         g.figures[0].stats = None;
         assert!(!check(&t, &g, None)[0].pass);
+    }
+
+    /// The leakage row as a goal of the project's own, failing at ff.
+    fn with_goal() -> (Table, Figures) {
+        let goal = TABLE.replace("every_corner = true", "every_corner = true\ngoal = true\nmake = \"spec\"");
+        let mut f = good();
+        f.figures[1].value = 1.5;
+        (Table::parse(&goal).unwrap(), f)
+    }
+
+    #[test]
+    fn a_failing_goal_row_goes_on_the_unmet_list_not_a_brief_row() {
+        let (t, f) = with_goal();
+        let o = check(&t, &f, None);
+        assert!(failed_rows(&o, false).is_empty());
+        assert_eq!(failed_rows(&o, true), ["leakage"]);
+        let text = render(&o, false);
+        assert!(text.contains(" unmet nA") && text.contains("goal rows not met, added to the unmet list: leakage"), "{text}");
+        let list = unmet::goal_entries(&o, |row| t.row.iter().find(|r| r.name == row).and_then(|r| r.make.clone()));
+        assert_eq!(list.unmet.len(), 1);
+        let e = &list.unmet[0];
+        assert_eq!((e.name.as_str(), e.kind, e.make.as_deref()), ("leakage", unmet::Kind::Figure, Some("spec")));
+        assert!(e.target.starts_with("<= 1 nA") && e.measured.starts_with("1.500 nA at ff:85:1.98"), "{e:?}");
+        // The same figure on a brief row fails the run.
+        let brief = check(&Table::parse(TABLE).unwrap(), &f, None);
+        assert_eq!(failed_rows(&brief, false), ["leakage"]);
+        assert!(failed_rows(&brief, true).is_empty());
+        assert!(render(&brief, false).contains("FAIL: rows leakage"));
+    }
+
+    #[test]
+    fn a_goal_row_names_the_target_that_measures_it() {
+        let bad = TABLE.replace("every_corner = true", "every_corner = true\ngoal = true");
+        let e = Table::parse(&bad).unwrap_err();
+        assert!(e.contains("'leakage'") && e.contains("`make`"), "{e}");
     }
 
     #[test]

@@ -10,6 +10,7 @@ pub mod netlist;
 pub mod pattern;
 pub mod probe;
 pub mod spec;
+pub mod unmet;
 
 use std::path::Path;
 

@@ -1,9 +1,11 @@
 //! `spec`: hold measured figures against the specification table. Prints
 //! measured, limit, original figure, corner, margin and pass per row, writes
-//! the outcome as JSON, and fails on any miss (a missing figure is a miss).
+//! the outcome as JSON, and fails on any miss of a brief row (a missing
+//! figure is a miss). A goal row that misses goes on the unmet list instead:
+//! `BUILD/unmet/<out stem>.toml`, which `attile-sram unmet` prints.
 
 use super::write_atomic;
-use spec::{check, render, Figures, Table};
+use spec::{check, failed_rows, render, unmet, Figures, Table};
 use std::path::Path;
 
 fn load(p: &Path) -> Result<Figures, String> {
@@ -12,6 +14,7 @@ fn load(p: &Path) -> Result<Figures, String> {
 }
 
 pub fn spec(
+    build: &Path,
     spec: &Path,
     figures: &Path,
     post_layout: Option<&Path>,
@@ -57,12 +60,22 @@ pub fn spec(
         "rows": outcomes,
     });
     write_atomic(out, &serde_json::to_string_pretty(&json).map_err(|e| e.to_string())?)?;
-    let failed: Vec<&str> = outcomes.iter().filter(|o| !o.pass).map(|o| o.row.as_str()).collect();
-    if failed.is_empty() {
+    let goals = unmet::goal_entries(&outcomes, |row| table.row.iter().find(|r| r.name == row).and_then(|r| r.make.clone()));
+    let stem = out.file_stem().map(|s| s.to_string_lossy().into_owned()).unwrap_or_else(|| "spec".into());
+    let goal_file = build.join("unmet").join(format!("{stem}.toml"));
+    if goals.unmet.is_empty() {
+        match std::fs::remove_file(&goal_file) {
+            Err(e) if e.kind() != std::io::ErrorKind::NotFound => return Err(format!("cannot remove {}: {e}", goal_file.display())),
+            _ => {}
+        }
+    } else {
+        let head = format!("# Goal rows of {} not met by {}; written by `attile-sram spec`.\n", spec.display(), figures.display());
+        write_atomic(&goal_file, &(head + &goals.to_toml()?))?;
+    }
+    let brief = failed_rows(&outcomes, false);
+    if brief.is_empty() {
         Ok(())
     } else {
-        let mut rows = failed.clone();
-        rows.dedup();
-        Err(format!("specification not met: rows {}", rows.join(", ")))
+        Err(format!("specification not met: rows {}", brief.join(", ")))
     }
 }
