@@ -18,9 +18,38 @@ Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
 LVS, PEX and pattern tests), `make pattern`, `make liberty` (full Liberty
 tables on the macro's C-only extraction), `make liberty-pex LIBERTY_PEX=rc`
 (on its R+C extraction), `make liberty-schematic` (pre-layout), `make faults`
-(the planted faults of the specification, one table), `make perf`, `make datasheet`,
+(every planted fault, the specification's and the flow's own, one table), `make perf`, `make datasheet`,
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
-macros), `make macro-vectors-pex` (the vector test on the extracted macro).
+macros), `make macro-vectors-pex` (the vector test on the extracted macro),
+`make deps` (tools checked, Debian packages installed), `make unmet` (the
+unmet list), `make release` (refused while the unmet list holds a row).
+
+CI (`.ci/run`) runs `make deps` (checks the machine's tools and installs the
+Debian packages the flow uses that the machine notes do not list), `cargo fetch
+--locked`, then `make test`, and ends, pass or fail, with the unmet list. It
+passes with an empty `HOME`: cargo here is a rustup proxy, so the Makefile and
+`.ci/run` set `RUSTUP_HOME=/root/.rustup` where it is unset and `$HOME/.rustup`
+does not exist. The stages run in level order: unit and netlist (`unit`,
+`probe`), leaf cells (`spec`, `bench-pex-ci`, `drc`, `logic-check`,
+`lvs-selftest`, `lvs`, `pex`, `periphery-ci`), arrays (`pattern-ci`,
+`block-ci`), macro (`macro-ci`, `macro-check-ci`), faults (`faults`, every
+planted fault in one table).
+
+### The unmet list
+
+`spec/unmet.toml` is the one place where anything may stand unmet: a row for
+every figure the project set itself and has not met (`kind = "figure"`), and
+for every row, cell and fault of the brief not yet built (`kind = "brief"`:
+the sense amplifier, its offset benches, 64x64 tiles signed off, the
+dual-port variant), each with its target, what stands today and the make
+target that measures it (a test fails if that target does not exist).
+`make unmet` prints it under the heading `==== unmet list`, together with
+any goal row of `spec/spec.toml` (`goal = true`, the project's own, with the
+`make` target that measures it) that the checker found unmet in this build:
+such a row goes on the list instead of failing the run, while a brief row
+that fails still fails it. `make release` refuses while the list holds a
+row; once it is empty it runs the main job and packs its views and datasheet
+into `build/release/`.
 
 The lef21 crate (3.0.0-pre.2) writes `MACRO <name> ;`, which its own reader
 rejects; `views::lef::write` drops that semicolon where the text is produced.
@@ -102,8 +131,8 @@ then fail naming LU.2/LU.3 and write nothing (`make fault-no-taps`).
 Magic drc(full), LVS), `make block-check SIGNOFF_SIZES="16:16:4 ..."` (compile,
 then DRC and LVS of the whole block, own cells flattened), `make block-pex`,
 `make signoff` (leaves, 8x8 mux 2 and 16x16 mux 4 DRC+LVS+PEX, the pattern
-tests, the no-taps fault), `make signoff-ci` (the CI stage: leaves and 16x16; the
-no-taps fault runs in the `faults` stage). Step times go to `build/reports/signoff_times.txt`.
+tests, the no-taps fault), `make signoff-ci` (the CI stages `periphery-ci`, the leaves, and `block-ci`,
+the 16x16; the no-taps fault runs in the `faults` stage). Step times go to `build/reports/signoff_times.txt`.
 `mk/logic.mk`: `make logic-check` (the macro's logic cells, all drawn by one
 generator: DRC, LVS, and an abutted row; see docs/logic-cells.md).
 The block names the nets the benches probe with non-port labels (`x<bit>.q`,
