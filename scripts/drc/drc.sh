@@ -9,7 +9,7 @@ out=$(realpath "$out")
 deck=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/klayout/drc/sky130A_mr.drc
 rm -f "$out/$top.lyrdb"
 klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" -rd report="$out/$top.lyrdb" \
-  -rd feol=1 -rd beol=1 -rd offgrid=1 >"$out/$top.klayout.log" 2>&1 ||
+  -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 >"$out/$top.klayout.log" 2>&1 ||
   { tail -20 "$out/$top.klayout.log"; echo "drc.sh: KLayout failed on $top"; exit 1; }
 [ -s "$out/$top.lyrdb" ] || { echo "drc.sh: no report written for $top"; exit 1; }
 klayout -b -r "$(dirname "$0")/count_lyrdb.py" -rd report="$out/$top.lyrdb" -rd expect="$expect"

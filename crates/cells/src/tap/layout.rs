@@ -58,9 +58,30 @@ pub fn draw(name: &str, f: &RowFrame) -> Result<Cell, String> {
     for &y in pys.iter().chain(&nys) {
         c.rect(LICON, Rect::nm(xl, y, xl + lic, y + lic));
     }
-    c.rect(LI, Rect::nm(xl, -mc / 2, xl + lic, pys[pys.len() - 1] + lic + li_enc));
+    // The wl rail lands on an li pad of its own through an mcon, so no rail of
+    // the lone cell is floating metal (the deck's m1.x). The pad sits right of
+    // the vss li, which crosses the rail's band li.3 apart on its left and then
+    // joins the p-tap's licon column.
+    let li_space = v(r::LI_SPACE);
+    let vss_li_x = (w - 2 * lic - li_space) / 2 / units::GRID_NM * units::GRID_NM;
+    let pad_x = vss_li_x + lic + li_space;
+    let pad_h = (r::LI_MIN_AREA.1 * 1e6 / (lic * units::GRID_NM) as f64).ceil() as i64 * units::GRID_NM;
+    let wl_mid = (f.wl_rail.0 + f.wl_rail.1) / 2 / units::GRID_NM * units::GRID_NM;
+    let pad = Rect::nm(pad_x, wl_mid - pad_h / 2, pad_x + lic, wl_mid - pad_h / 2 + pad_h);
+    let ptap_li = (pys[0] - li_enc, pys[pys.len() - 1] + lic + li_enc);
+    // Half of li.3 to each cell edge (the mirrored row's pad lies across the bottom one).
+    let half = half_up(li_space);
+    if vss_li_x < half || vss_li_x > xl || w - pad.x1.as_nm() < half || pad.y0.as_nm() < half
+        || ptap_li.0 - pad.y1.as_nm() < li_space
+    {
+        return Err(format!("tap layout: no room for the wl pad {pad:?} beside the vss li in a {w} nm wide tap"));
+    }
+    c.rect(LI, pad);
+    c.rect(MCON, Rect::nm(pad_x, wl_mid - mc / 2, pad_x + mc, wl_mid - mc / 2 + mc));
+    c.rect(LI, Rect::nm(vss_li_x, -mc / 2, vss_li_x + lic, ptap_li.0));
+    c.rect(LI, Rect::nm(vss_li_x, ptap_li.0, xl + lic, ptap_li.1));
     c.rect(LI, Rect::nm(xl, nys[0] - li_enc, xl + lic, h + mc / 2));
-    c.rect(MCON, Rect::nm(xl, -mc / 2, xl + mc, mc / 2));
+    c.rect(MCON, Rect::nm(vss_li_x, -mc / 2, vss_li_x + mc, mc / 2));
     c.rect(MCON, Rect::nm(xl, h - mc / 2, xl + mc, h + mc / 2));
 
     // Row rails, and met2 straps joining the vss (bottom) and vdd (top) rails of mirrored rows.
