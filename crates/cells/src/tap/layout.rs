@@ -65,19 +65,26 @@ pub fn draw(name: &str, f: &RowFrame) -> Result<Cell, String> {
     let li_space = v(r::LI_SPACE);
     let vss_li_x = (w - 2 * lic - li_space) / 2 / units::GRID_NM * units::GRID_NM;
     let pad_x = vss_li_x + lic + li_space;
-    let pad_h = (r::LI_MIN_AREA.1 * 1e6 / (lic * units::GRID_NM) as f64).ceil() as i64 * units::GRID_NM;
+    let pad_h =
+        (r::LI_MIN_AREA.1 * 1e6 / (lic * units::GRID_NM) as f64).ceil() as i64 * units::GRID_NM;
     let wl_mid = (f.wl_rail.0 + f.wl_rail.1) / 2 / units::GRID_NM * units::GRID_NM;
-    let pad = Rect::nm(pad_x, wl_mid - pad_h / 2, pad_x + lic, wl_mid - pad_h / 2 + pad_h);
+    let (pad_y, mcon_y) = (wl_mid - pad_h / 2, wl_mid - mc / 2);
+    let pad = Rect::nm(pad_x, pad_y, pad_x + lic, pad_y + pad_h);
     let ptap_li = (pys[0] - li_enc, pys[pys.len() - 1] + lic + li_enc);
     // Half of li.3 to each cell edge (the mirrored row's pad lies across the bottom one).
     let half = half_up(li_space);
-    if vss_li_x < half || vss_li_x > xl || w - pad.x1.as_nm() < half || pad.y0.as_nm() < half
+    if vss_li_x < half
+        || vss_li_x > xl
+        || w - pad.x1.as_nm() < half
+        || pad_y < half
         || ptap_li.0 - pad.y1.as_nm() < li_space
     {
-        return Err(format!("tap layout: no room for the wl pad {pad:?} beside the vss li in a {w} nm wide tap"));
+        return Err(format!(
+            "tap layout: no room for the wl pad {pad:?} beside the vss li"
+        ));
     }
     c.rect(LI, pad);
-    c.rect(MCON, Rect::nm(pad_x, wl_mid - mc / 2, pad_x + mc, wl_mid - mc / 2 + mc));
+    c.rect(MCON, Rect::nm(pad_x, mcon_y, pad_x + mc, mcon_y + mc));
     c.rect(LI, Rect::nm(vss_li_x, -mc / 2, vss_li_x + lic, ptap_li.0));
     c.rect(LI, Rect::nm(vss_li_x, ptap_li.0, xl + lic, ptap_li.1));
     c.rect(LI, Rect::nm(xl, nys[0] - li_enc, xl + lic, h + mc / 2));
