@@ -1,16 +1,19 @@
-# DRC: the kit's full KLayout deck (feol, beol, offgrid groups) on every leaf
-# cell and the 2x2 tiled block; fails on any violation or on a run that
-# checked zero rule categories. Magic's drc(full) count is reported beside it.
+# DRC: the kit's full KLayout deck (feol, beol, offgrid and floating_met groups)
+# on every leaf cell and the 2x2 tiled block; fails on any violation, on a run
+# that checked zero rule categories, or on one without the floating-metal checks.
+# Magic's drc(full) count is reported beside it.
 #
 #   make drc              bitcell, tap, 2x2 block; table in $(BUILD)/reports/drc.txt
 #   make layout-png       $(BUILD)/png/<cell>.png of each cell, to check the layout by eye
 #   make drc-faults       a poly spacing cut below the rule must fail the deck on poly.2,
-#                         and a deck run with its rule groups off must fail the count
+#                         a met1 square joined to nothing on m1.x (drc-fault-floating-met),
+#                         and a deck run with its rule groups off, or with floating_met
+#                         off, must fail the count
 
 DRC_CELLS ?= attile_bitcell attile_tap attile_array2x2
 DRC_DIR := $(BUILD)/drc
 
-.PHONY: drc drc-faults layout-png $(addprefix drc-,$(DRC_CELLS))
+.PHONY: drc drc-faults drc-fault-floating-met layout-png $(addprefix drc-,$(DRC_CELLS))
 
 drc: $(addprefix drc-,$(DRC_CELLS))
 	@mkdir -p $(BUILD)/reports
@@ -25,9 +28,13 @@ $(addprefix drc-,$(DRC_CELLS)): drc-%: compiler
 layout-png: $(addprefix drc-,$(DRC_CELLS))
 	for c in $(DRC_CELLS); do klayout -zz -r scripts/layout/png.py -rd gds=$(BUILD)/gds/$$c.gds -rd png=$(BUILD)/png/$$c.png; done
 
-drc-faults: compiler
+drc-faults: compiler drc-fault-floating-met
 	$(BIN) --build $(BUILD) gds --cell bitcell --plant-fault poly-spacing --out $(BUILD)/faults/poly-spacing
 	scripts/drc/drc.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc poly.2
 	scripts/drc/groups_off.sh $(BUILD)/faults/poly-spacing/attile_bitcell.gds attile_bitcell $(BUILD)/faults/poly-spacing/drc-off
+
+drc-fault-floating-met: compiler
+	$(BIN) --build $(BUILD) gds --cell bitcell --plant-fault floating-met --out $(BUILD)/faults/floating-met
+	scripts/drc/drc.sh $(BUILD)/faults/floating-met/attile_bitcell.gds attile_bitcell $(BUILD)/faults/floating-met/drc m1.x
 
 TEST_STAGES += drc

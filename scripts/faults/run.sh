@@ -17,6 +17,7 @@ bl-br-short|lvs-faults|netgen LVS|nets|^bl-br-short .* yes$
 open-net|lvs-faults|netgen LVS|nets|^open-net .* yes$
 missized-pulldown|lvs-faults|netgen LVS|properties (W)|^missized-pulldown .* yes$
 poly-spacing|drc-faults|KLayout full deck|poly.2|^expected violation of poly.2 found
+floating-met|drc-faults|KLayout full deck (floating_met)|m1.x|^expected violation of m1.x found
 no-taps|fault-no-taps|compiler latch-up rule|LU.2/LU.3|^fault no-taps: caught by the compiler's latch-up rule: rule LU
 PLAN
 

@@ -99,7 +99,8 @@ enum Cmd {
         cell: String,
         #[arg(long)]
         out: PathBuf,
-        /// Plant a layout fault for the fault tests (poly-spacing, bl-br-short, open-net, missized-pulldown).
+        /// Plant a layout fault for the fault tests (poly-spacing, bl-br-short, open-net, missized-pulldown,
+        /// floating-met).
         #[arg(long)]
         plant_fault: Option<String>,
     },

@@ -37,10 +37,18 @@ pub enum Fault {
     OpenNet,
     /// The left pull-down drawn 0.2 um narrower than the schematic.
     MissizedPulldown,
+    /// A met1 square on no mcon or via, joined to nothing (the deck's floating_met group).
+    FloatingMet,
 }
 
 impl Fault {
-    pub const ALL: [Fault; 4] = [Fault::PolySpacing, Fault::BlBrShort, Fault::OpenNet, Fault::MissizedPulldown];
+    pub const ALL: [Fault; 5] = [
+        Fault::PolySpacing,
+        Fault::BlBrShort,
+        Fault::OpenNet,
+        Fault::MissizedPulldown,
+        Fault::FloatingMet,
+    ];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -48,6 +56,7 @@ impl Fault {
             Fault::BlBrShort => "bl-br-short",
             Fault::OpenNet => "open-net",
             Fault::MissizedPulldown => "missized-pulldown",
+            Fault::FloatingMet => "floating-met",
         }
     }
 
@@ -376,6 +385,12 @@ impl BitcellLayout {
         if fault == Some(Fault::BlBrShort) {
             cell.rect(MET1, Rect::nm(blc, vy - pad_hy, mx(blc), vy + pad_hy));
         }
+        if fault == Some(Fault::FloatingMet) {
+            // m1.6's minimum area, mid-cell, between the bitline pads and the vdd rail.
+            let half = half_up((r::M1_MIN_AREA.1 * 1e6).sqrt().ceil() as i64);
+            let (cx, cy) = (snap(w / 2), snap(h / 2));
+            cell.rect(MET1, Rect::nm(cx - half, cy - half, cx + half, cy + half));
+        }
 
         // Well and implants: nsdm below the split, psdm and the n-well above.
         cell.rect(NWELL, Rect::nm(0, f.nwell_bottom, w, h));
@@ -483,6 +498,31 @@ mod tests {
         for body in [false, true] {
             assert_eq!(l.draw("b", None, body).unwrap().pin_names(), PINS);
         }
+    }
+
+    #[test]
+    fn floating_met_fault_adds_one_met1_square_joined_to_nothing() {
+        let l = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap();
+        let on = |c: &Cell, layer| -> Vec<Rect> {
+            c.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+        };
+        let clean = on(&l.draw("b", None, false).unwrap(), MET1);
+        let faulty = l.draw("b", Some(Fault::FloatingMet), false).unwrap();
+        let added: Vec<Rect> = on(&faulty, MET1).into_iter().filter(|r| !clean.contains(r)).collect();
+        assert_eq!(added.len(), 1, "{added:?}");
+        let a = added[0];
+        let area_um2 = a.width().as_um() * a.height().as_um();
+        assert!(area_um2 >= r::M1_MIN_AREA.1, "{a:?}: {area_um2} um2");
+        // Apart from the other met1 by m1.2 and from every mcon and via: on nothing.
+        let gap = |b: &Rect, d: i64| {
+            b.x0.as_nm() - a.x1.as_nm() >= d
+                || a.x0.as_nm() - b.x1.as_nm() >= d
+                || b.y0.as_nm() - a.y1.as_nm() >= d
+                || a.y0.as_nm() - b.y1.as_nm() >= d
+        };
+        assert!(clean.iter().all(|b| gap(b, v(r::M1_SPACE))), "{a:?} near {clean:?}");
+        let cuts = [on(&faulty, MCON), on(&faulty, VIA)].concat();
+        assert!(cuts.iter().all(|b| gap(b, 1)), "{a:?} on a cut");
     }
 
     #[test]

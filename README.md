@@ -46,7 +46,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `crates/views/src/{abstraction,lef,datasheet,liberty_summary}.rs`, `scripts/lef`, `mk/views.mk` | LEF abstract of any layout top cell (written by `compile` beside the GDS, read back by lef21 and checked against the GDS pins; `make lef-check` reads it in OpenROAD with the kit's tech LEF) and `make datasheet` (`build/datasheet/<name>_datasheet.md` from the LEF, spec reports and Liberty files); see `docs/macro.md` |
 | `crates/sram/src/layout.rs`, `crates/route`, `crates/cells/src/stick` | the macro's layout: array, logic rows, decoder stacks, supply straps, pins; a met3/met4 maze router with negotiated congestion and spacing kept by construction; one generator for every logic cell; `make macro-check`, `make macro-pex`, `make macro-vectors-pex`, `make logic-check`; see `docs/macro-layout.md`, `docs/logic-cells.md` |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |
-| `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid on bitcell, tap and the 2x2 block; fails on any violation or on zero rule categories; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults`, `make layout-png` |
+| `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid and floating_met (metal on no via or contact, m1.x .. m5.x) on bitcell, tap and the 2x2 block; every other cell and block the flow checks runs the same `scripts/drc/drc.sh`; fails on any violation, on zero rule categories or on a report without the floating-metal checks; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults` (incl. `drc-fault-floating-met`: a met1 square joined to nothing must fail on m1.x), `make layout-png` |
 | `crates/tiler/src/{layout,taprule}.rs`, `scripts/signoff`, `mk/signoff.mk` | the block's layout and its latch-up tap rule; `make signoff`, `make signoff-ci`, `make fault-no-taps` |
 | `scripts/lvs`, `scripts/pex`, `mk/lvs.mk` | `make lvs` (Magic extraction, netgen with the kit setup, own cells flattened, pass only on a unique match with pins and no property errors), `make pex` (R+C netlist `build/pex/<cell>_pex.spice`, schematic pin order), `make lvs-faults` |
 
@@ -61,7 +61,7 @@ from the same sizing as the schematics (`cells::bitcell::BitcellSizing`):
 change a W or L and both views change. Every run reads the ports back from the
 written GDS and refuses a file whose ports differ from the `.subckt` pin list.
 The bitcell's area is printed and written to `build/reports/area.txt` (limit
-10 um2). `--plant-fault poly-spacing|bl-br-short|open-net|missized-pulldown`
+10 um2). `--plant-fault poly-spacing|bl-br-short|open-net|missized-pulldown|floating-met`
 plants a layout fault for the fault tests; use it only with an output dir under
 `build/`.
 
