@@ -504,15 +504,21 @@ mod tests {
     fn floating_met_fault_adds_one_met1_square_joined_to_nothing() {
         let l = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap();
         let on = |c: &Cell, layer| -> Vec<Rect> {
-            c.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+            c.shapes
+                .iter()
+                .filter(|s| s.layer == layer)
+                .map(|s| s.rect)
+                .collect()
         };
         let clean = on(&l.draw("b", None, false).unwrap(), MET1);
         let faulty = l.draw("b", Some(Fault::FloatingMet), false).unwrap();
-        let added: Vec<Rect> = on(&faulty, MET1).into_iter().filter(|r| !clean.contains(r)).collect();
+        let added: Vec<Rect> = on(&faulty, MET1)
+            .into_iter()
+            .filter(|r| !clean.contains(r))
+            .collect();
         assert_eq!(added.len(), 1, "{added:?}");
         let a = added[0];
-        let area_um2 = a.width().as_um() * a.height().as_um();
-        assert!(area_um2 >= r::M1_MIN_AREA.1, "{a:?}: {area_um2} um2");
+        assert!(a.area_um2() >= r::M1_MIN_AREA.1, "{a:?} below m1.6");
         // Apart from the other met1 by m1.2 and from every mcon and via: on nothing.
         let gap = |b: &Rect, d: i64| {
             b.x0.as_nm() - a.x1.as_nm() >= d
@@ -520,7 +526,10 @@ mod tests {
                 || b.y0.as_nm() - a.y1.as_nm() >= d
                 || a.y0.as_nm() - b.y1.as_nm() >= d
         };
-        assert!(clean.iter().all(|b| gap(b, v(r::M1_SPACE))), "{a:?} near {clean:?}");
+        assert!(
+            clean.iter().all(|b| gap(b, v(r::M1_SPACE))),
+            "{a:?} near {clean:?}"
+        );
         let cuts = [on(&faulty, MCON), on(&faulty, VIA)].concat();
         assert!(cuts.iter().all(|b| gap(b, 1)), "{a:?} on a cut");
     }

@@ -121,3 +121,28 @@ pub fn draw(name: &str, f: &RowFrame) -> Result<Cell, String> {
     }
     Ok(c)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bitcell::{layout::BitcellLayout, BitcellSizing};
+
+    /// No met1 shape of the lone tap is floating metal (the deck's m1.x):
+    /// each lies on an mcon or a via.
+    #[test]
+    fn every_met1_shape_lands_on_a_cut() {
+        let f = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap().frame;
+        let c = draw("t", &f).unwrap();
+        let on = |l| {
+            c.shapes
+                .iter()
+                .filter(move |s| s.layer == l)
+                .map(|s| s.rect)
+        };
+        let cuts: Vec<Rect> = on(MCON).chain(on(VIA)).collect();
+        for m in on(MET1) {
+            let landed = cuts.iter().any(|x| x.overlaps(&m));
+            assert!(landed, "met1 {m:?} on no mcon or via");
+        }
+    }
+}

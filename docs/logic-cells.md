@@ -81,7 +81,7 @@ is about the sum of its n and p device widths.
 `make logic-check` (`mk/logic.mk`), table in `build/reports/logic.txt`:
 
 - each cell above: the kit's full KLayout deck (`-rd feol=1 -rd beol=1 -rd
-  offgrid=1`, 236 rule categories): 0 violations; Magic `drc(full)`: 0 errors
+  offgrid=1 -rd floating_met=1`, 241 rule categories, m1.x .. m5.x among them): 0 violations; Magic `drc(full)`: 0 errors
   (tap rules included); LVS (Magic extraction, netgen with the kit setup,
   `scripts/lvs/check.py`): unique match, all pins matched, no property errors.
 - abutment (`make logic-row`, `scripts/logic/row.py`): all 13 cells twice in

@@ -55,7 +55,9 @@ the macro's.
 ## Measured
 
 `make macro-check` (KLayout full deck with feol/beol/offgrid, Magic
-drc(full), Magic extraction + netgen with our cells flattened):
+drc(full), Magic extraction + netgen with our cells flattened; the deck has
+run with floating_met too since 8x8 mux 1 and 16x16 mux 2 were re-checked
+with it: 0 violations, same LVS result):
 
 | macro | size (um) | area per bit | route time | KLayout | Magic DRC | LVS |
 |---|---|---|---|---|---|---|
