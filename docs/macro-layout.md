@@ -55,9 +55,10 @@ the macro's.
 ## Measured
 
 `make macro-check` (KLayout full deck with feol/beol/offgrid, Magic
-drc(full), Magic extraction + netgen with our cells flattened; the deck has
-run with floating_met too since 8x8 mux 1 and 16x16 mux 2 were re-checked
-with it: 0 violations, same LVS result):
+drc(full), Magic extraction + netgen with our cells flattened). The deck now
+also runs floating_met (metal on no via or contact, m1.x .. m5.x): 8x8 mux 1
+and 16x16 mux 2 re-checked with it give 0 violations and the same LVS result;
+64x64 was not re-run.
 
 | macro | size (um) | area per bit | route time | KLayout | Magic DRC | LVS |
 |---|---|---|---|---|---|---|
