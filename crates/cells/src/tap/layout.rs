@@ -58,9 +58,37 @@ pub fn draw(name: &str, f: &RowFrame) -> Result<Cell, String> {
     for &y in pys.iter().chain(&nys) {
         c.rect(LICON, Rect::nm(xl, y, xl + lic, y + lic));
     }
-    c.rect(LI, Rect::nm(xl, -mc / 2, xl + lic, pys[pys.len() - 1] + lic + li_enc));
+    // The wl rail lands on an li pad of its own through an mcon, so no rail of
+    // the lone cell is floating metal (the deck's m1.x). The pad sits right of
+    // the vss li, which crosses the rail's band li.3 apart on its left and then
+    // joins the p-tap's licon column.
+    let li_space = v(r::LI_SPACE);
+    let vss_li_x = (w - 2 * lic - li_space) / 2 / units::GRID_NM * units::GRID_NM;
+    let pad_x = vss_li_x + lic + li_space;
+    let pad_h =
+        (r::LI_MIN_AREA.1 * 1e6 / (lic * units::GRID_NM) as f64).ceil() as i64 * units::GRID_NM;
+    let wl_mid = (f.wl_rail.0 + f.wl_rail.1) / 2 / units::GRID_NM * units::GRID_NM;
+    let (pad_y, mcon_y) = (wl_mid - pad_h / 2, wl_mid - mc / 2);
+    let pad = Rect::nm(pad_x, pad_y, pad_x + lic, pad_y + pad_h);
+    let ptap_li = (pys[0] - li_enc, pys[pys.len() - 1] + lic + li_enc);
+    // Half of li.3 to each cell edge (the mirrored row's pad lies across the bottom one).
+    let half = half_up(li_space);
+    if vss_li_x < half
+        || vss_li_x > xl
+        || w - pad.x1.as_nm() < half
+        || pad_y < half
+        || ptap_li.0 - pad.y1.as_nm() < li_space
+    {
+        return Err(format!(
+            "tap layout: no room for the wl pad {pad:?} beside the vss li"
+        ));
+    }
+    c.rect(LI, pad);
+    c.rect(MCON, Rect::nm(pad_x, mcon_y, pad_x + mc, mcon_y + mc));
+    c.rect(LI, Rect::nm(vss_li_x, -mc / 2, vss_li_x + lic, ptap_li.0));
+    c.rect(LI, Rect::nm(vss_li_x, ptap_li.0, xl + lic, ptap_li.1));
     c.rect(LI, Rect::nm(xl, nys[0] - li_enc, xl + lic, h + mc / 2));
-    c.rect(MCON, Rect::nm(xl, -mc / 2, xl + mc, mc / 2));
+    c.rect(MCON, Rect::nm(vss_li_x, -mc / 2, vss_li_x + mc, mc / 2));
     c.rect(MCON, Rect::nm(xl, h - mc / 2, xl + mc, h + mc / 2));
 
     // Row rails, and met2 straps joining the vss (bottom) and vdd (top) rails of mirrored rows.
@@ -92,4 +120,29 @@ pub fn draw(name: &str, f: &RowFrame) -> Result<Cell, String> {
         c.pin(p, MET1, rect)?;
     }
     Ok(c)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bitcell::{layout::BitcellLayout, BitcellSizing};
+
+    /// No met1 shape of the lone tap is floating metal (the deck's m1.x):
+    /// each lies on an mcon or a via.
+    #[test]
+    fn every_met1_shape_lands_on_a_cut() {
+        let f = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap().frame;
+        let c = draw("t", &f).unwrap();
+        let on = |l| {
+            c.shapes
+                .iter()
+                .filter(move |s| s.layer == l)
+                .map(|s| s.rect)
+        };
+        let cuts: Vec<Rect> = on(MCON).chain(on(VIA)).collect();
+        for m in on(MET1) {
+            let landed = cuts.iter().any(|x| x.overlaps(&m));
+            assert!(landed, "met1 {m:?} on no mcon or via");
+        }
+    }
 }
