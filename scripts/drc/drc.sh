@@ -3,6 +3,7 @@
 # usage: scripts/drc/drc.sh CELL.gds TOPCELL OUTDIR [EXPECTED_RULE]
 # Rule groups: feol, beol, offgrid (density and fill belong to a finished tile).
 set -eu
+"$(dirname "$0")/../kit_check.sh" libs.tech/klayout/drc/sky130A_mr.drc
 gds=$(realpath "$1"); top=$2; out=$3; expect=${4:-}
 mkdir -p "$out"
 out=$(realpath "$out")

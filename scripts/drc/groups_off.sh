@@ -3,6 +3,7 @@
 # categories and "0 errors" even on a broken layout: the count must refuse it.
 # usage: scripts/drc/groups_off.sh BROKEN.gds TOPCELL OUTDIR
 set -u
+"$(dirname "$0")/../kit_check.sh" libs.tech/klayout/drc/sky130A_mr.drc || exit 2
 gds=$(realpath "$1"); top=$2; mkdir -p "$3"; out=$(realpath "$3")
 deck=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/klayout/drc/sky130A_mr.drc
 klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" -rd report="$out/$top.lyrdb" >"$out/klayout.log" 2>&1

@@ -9,6 +9,7 @@
 set -u
 cell=$1; gds=$2; out=$3
 here=$(dirname "$0")
+"$here/../kit_check.sh" libs.tech/klayout/drc/sky130A_mr.drc libs.tech/magic/sky130A.magicrc || exit 2
 mkdir -p "$out"
 t0=$(date +%s)
 "$here/drc.sh" "$gds" "$cell" "$out" >"$out/$cell.klayout.txt" 2>&1

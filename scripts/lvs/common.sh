@@ -1,6 +1,7 @@
 # Shell functions shared by scripts/lvs/run.sh and scripts/pex/run.sh (sourced).
-# The caller sets `tag` (its name in messages) and `cell` first.
+# The caller sets `tag` (its name in messages), `cell` and `here` (its folder) first.
 : "${PDK_ROOT:?PDK_ROOT is not set}"
+"$here/../kit_check.sh" libs.tech/magic/sky130A.magicrc libs.tech/netgen/sky130A_setup.tcl || exit 2
 
 # need_readable FILE...: exit 2 naming the first input that cannot be read.
 need_readable() {

@@ -148,3 +148,26 @@ pub fn library_with_macro_cells() -> Library {
     }
     lib
 }
+
+/// Whether `name` is one of our cells (a listed one, or any gate size
+/// [`macro_cell`] makes), compared as SPICE does, without case.
+pub fn is_own_cell(name: &str) -> bool {
+    let lower = name.to_ascii_lowercase();
+    let gate = macro_cell(&lower).ok().flatten();
+    library_with_macro_cells().0.iter().chain(gate.as_ref()).any(|c| c.name() == lower)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn own_cells_are_the_listed_ones_and_any_gate() {
+        for n in ["attile_bitcell", "ATTILE_TAP", "attile_col_mux4", "attile_dff", "attile_nand2_x3"] {
+            assert!(is_own_cell(n), "{n}");
+        }
+        for n in ["attile_sram_8x8_m1", "bitcell", "inv_x1", "attile_inv_xq", "attile_nor2_x1"] {
+            assert!(!is_own_cell(n), "{n}");
+        }
+    }
+}

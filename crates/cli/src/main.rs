@@ -250,6 +250,12 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    // Every subcommand draws for the kit or reads its models: refuse a wrong
+    // or incomplete kit before anything is written.
+    if let Err(e) = tech::pdk::check() {
+        eprintln!("attile-sram: error: {e}");
+        return ExitCode::FAILURE;
+    }
     let result = match cli.cmd {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),

@@ -59,7 +59,8 @@ fn require_all_fails_on_a_missing_corner_and_writes_nothing() {
     assert!(!s.status.success());
     let e = String::from_utf8_lossy(&s.stderr);
     assert!(e.contains("--require-all") && e.contains("make macro-views"), "{e}");
-    assert_eq!(std::fs::read_dir(&out).unwrap().count(), 0, "something was written");
+    // Not even the output folder: the failed run removes the one it made.
+    assert!(!out.exists(), "something was written: {:?}", std::fs::read_dir(&out).map(|d| d.count()));
 }
 
 #[test]

@@ -66,3 +66,8 @@ fn is_missing_text() {
 fn width_off_the_model_bins() {
     rejected("hygiene_off_bin.spice", &["instance XM1", "outside the sky130_fd_pr__pfet_01v8 model bins"]);
 }
+
+#[test]
+fn subckt_shadowing_a_kit_device() {
+    rejected("hygiene_shadows_kit.spice", &["subckt sky130_fd_pr__nfet_01v8", "kit's namespace", "shadow"]);
+}

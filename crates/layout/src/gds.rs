@@ -61,15 +61,31 @@ pub fn to_gds(lib: &Library) -> Result<GdsLibrary, String> {
     Ok(g)
 }
 
-/// Write the library to `path` through a temporary file, so a failure leaves nothing half-written.
-pub fn write(lib: &Library, path: &Path) -> Result<(), String> {
-    let g = to_gds(lib)?;
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d).map_err(|e| format!("{}: {e}", d.display()))?;
-    }
-    let tmp = path.with_extension("gds.partial");
-    g.save(&tmp).map_err(|e| format!("{}: {e:?}", tmp.display()))?;
-    std::fs::rename(&tmp, path).map_err(|e| format!("{}: {e}", path.display()))
+/// The library as GDS bytes. gds21 stamps every library and structure with
+/// the current time; the dates written are instead `SOURCE_DATE_EPOCH` when it
+/// is set, else the fixed 1970-01-01 00:00:00 UTC, so the same input gives the
+/// same file.
+pub fn to_bytes(lib: &Library) -> Result<Vec<u8>, String> {
+    let mut g = to_gds(lib)?;
+    g.set_all_dates(source_date()?);
+    let mut bytes = vec![];
+    g.write(&mut bytes).map_err(|e| format!("{}: gds21 could not encode it: {e}", lib.top().name))?;
+    Ok(bytes)
+}
+
+/// The date stamped into GDS files (see [`to_bytes`]).
+fn source_date() -> Result<chrono::NaiveDateTime, String> {
+    let secs = match std::env::var("SOURCE_DATE_EPOCH") {
+        Ok(v) => v.trim().parse::<i64>().map_err(|_| {
+            format!("SOURCE_DATE_EPOCH={v}: not a whole number of seconds since 1970-01-01 00:00:00 UTC")
+        })?,
+        Err(_) => 0,
+    };
+    // GDS years count from 1900 in 16 bits.
+    chrono::DateTime::from_timestamp(secs, 0)
+        .map(|d| d.naive_utc())
+        .filter(|d| (1900..1900 + i16::MAX as i32).contains(&chrono::Datelike::year(d)))
+        .ok_or_else(|| format!("SOURCE_DATE_EPOCH={secs}: outside the dates a GDS file can hold"))
 }
 
 /// The ports a GDS file's top cell carries, in file order: text labels on a
@@ -94,7 +110,8 @@ pub fn read_pin_shapes(path: &Path, top: &str) -> Result<Vec<PortShape>, String>
 }
 
 fn read_ports(path: &Path, top: &str) -> Result<(Vec<String>, Vec<PortShape>), String> {
-    let g = GdsLibrary::open(path).map_err(|e| format!("{}: {e:?}", path.display()))?;
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    let g = GdsLibrary::from_bytes(&bytes).map_err(|e| format!("{}: gds21 cannot read it: {e}", path.display()))?;
     let s = g.structs.iter().find(|s| s.name == top).ok_or_else(|| format!("{}: no cell {top}", path.display()))?;
     let routed: Vec<Layer> = tech::layers::ALL.into_iter().filter(|l| l.pin.is_some()).collect();
     let mut pin_shapes: Vec<(Layer, Rect)> = vec![];
@@ -158,7 +175,8 @@ mod tests {
         lib.add(top);
         let dir = std::env::temp_dir().join(format!("layout-gds-{}", std::process::id()));
         let path = dir.join("t.gds");
-        write(&lib, &path).unwrap();
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(&path, to_bytes(&lib).unwrap()).unwrap();
         assert_eq!(read_pins(&path, "leaf").unwrap(), vec!["vss", "bl"]);
         let shapes = read_pin_shapes(&path, "leaf").unwrap();
         assert_eq!(shapes.len(), 2);
@@ -181,7 +199,8 @@ mod tests {
         lib.add(c);
         let dir = std::env::temp_dir().join(format!("layout-label-{}", std::process::id()));
         let path = dir.join("l.gds");
-        write(&lib, &path).unwrap();
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(&path, to_bytes(&lib).unwrap()).unwrap();
         assert_eq!(read_pins(&path, "c").unwrap(), vec!["a"]);
         let g = GdsLibrary::open(&path).unwrap();
         let texts: Vec<(String, i16, i16)> = g.structs[0]

@@ -30,6 +30,7 @@ pub enum HygieneError {
     UndefinedSubckt { subckt: String, instance: String, cell: String },
     UnknownModel { subckt: String, instance: String, model: String },
     PinCount { subckt: String, instance: String, cell: String, got: usize, want: usize },
+    ShadowsKit { subckt: String },
     Read(String),
 }
 
@@ -70,6 +71,12 @@ impl fmt::Display for HygieneError {
             PinCount { subckt, instance, cell, got, want } => write!(
                 f,
                 "subckt {subckt}, instance {instance}: {got} connections to '{cell}', which has {want} pins"
+            ),
+            ShadowsKit { subckt } => write!(
+                f,
+                "subckt {subckt}: the name is in the kit's namespace ({}*); this subcircuit would shadow \
+                 the kit's device or model of that name",
+                tech::devices::KIT_NAMESPACE
             ),
             Read(e) => write!(f, "{e}"),
         }
@@ -162,6 +169,9 @@ pub fn check(n: &Netlist, pins: &dyn PinSource) -> Vec<HygieneError> {
         }
     }
     for s in &n.subckts {
+        if tech::devices::is_kit_name(&s.name) {
+            errs.push(HygieneError::ShadowsKit { subckt: s.name.clone() });
+        }
         if let Some(declared) = pins.declared_pins(&s.name) {
             if declared != s.ports {
                 errs.push(HygieneError::PinOrder { subckt: s.name.clone(), netlist: s.ports.clone(), declared });

@@ -96,10 +96,10 @@ pub fn lib_line(section: &str) -> String {
 pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
     let dir = build.join("sim").join(name);
     let launch = |cause: String| SimError::Launch { dir: dir.clone(), cause };
-    std::fs::create_dir_all(&dir).map_err(|e| launch(e.to_string()))?;
+    std::fs::create_dir_all(&dir).map_err(|e| launch(format!("cannot create it: {e}")))?;
     std::fs::copy(tech::pdk::ngspice_spinit(), dir.join(".spiceinit"))
         .map_err(|e| launch(format!("copying the kit's spinit: {e}")))?;
-    std::fs::write(dir.join("deck.sp"), deck).map_err(|e| launch(e.to_string()))?;
+    std::fs::write(dir.join("deck.sp"), deck).map_err(|e| launch(format!("cannot write deck.sp: {e}")))?;
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(&dir)
@@ -110,7 +110,7 @@ pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
         String::from_utf8_lossy(&out.stdout),
         String::from_utf8_lossy(&out.stderr)
     );
-    std::fs::write(dir.join("deck.log"), &log).map_err(|e| launch(e.to_string()))?;
+    std::fs::write(dir.join("deck.log"), &log).map_err(|e| launch(format!("cannot write deck.log: {e}")))?;
     let run = interpret(&dir, log)?;
     if !out.status.success() {
         return Err(SimError::Failed { dir, lines: vec![format!("ngspice exit status {}", out.status)] });

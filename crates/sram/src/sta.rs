@@ -21,7 +21,8 @@ fn wrapper(m: &MacroInterface) -> String {
 }
 
 fn run(dir: &Path, script: &str) -> Result<String, String> {
-    std::fs::write(dir.join("run.tcl"), script).map_err(|e| e.to_string())?;
+    let tcl = dir.join("run.tcl");
+    std::fs::write(&tcl, script).map_err(|e| format!("cannot write {}: {e}", tcl.display()))?;
     let out = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit", "run.tcl"])
         .current_dir(dir)
@@ -40,9 +41,10 @@ fn arrival(text: &str) -> Option<f64> {
 
 /// Check one Liberty text; returns the clk->dout[0] arrival at the light load, ns.
 pub fn check(dir: &Path, m: &MacroInterface, lib: &str, light_pf: f64, heavy_pf: f64) -> Result<f64, String> {
-    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-    std::fs::write(dir.join("macro.lib"), lib).map_err(|e| e.to_string())?;
-    std::fs::write(dir.join("wrap.v"), wrapper(m)).map_err(|e| e.to_string())?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    for (f, text) in [("macro.lib", lib.to_string()), ("wrap.v", wrapper(m))] {
+        std::fs::write(dir.join(f), text).map_err(|e| format!("cannot write {}: {e}", dir.join(f).display()))?;
+    }
     let base = format!(
         "read_liberty macro.lib\nread_verilog wrap.v\nlink_design wrap\ncreate_clock -name clk -period 20 [get_ports {CLK}]\n\
          set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports {CLK}]]\nset_output_delay 1 -clock clk [all_outputs]\n"

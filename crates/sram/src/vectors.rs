@@ -153,9 +153,10 @@ pub fn testbench(m: &views::MacroInterface, ops: &[Op]) -> String {
 /// Run the behavioural Verilog under Icarus on `ops`; dout after each cycle (`None` where any bit is x/z).
 pub fn icarus(dir: &std::path::Path, m: &views::MacroInterface, verilog: &str, ops: &[Op]) -> Result<Vec<Option<u64>>, String> {
     use std::process::Command;
-    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-    std::fs::write(dir.join("macro.v"), verilog).map_err(|e| e.to_string())?;
-    std::fs::write(dir.join("tb.v"), testbench(m, ops)).map_err(|e| e.to_string())?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    for (f, text) in [("macro.v", verilog.to_string()), ("tb.v", testbench(m, ops))] {
+        std::fs::write(dir.join(f), text).map_err(|e| format!("cannot write {}: {e}", dir.join(f).display()))?;
+    }
     let c = Command::new("iverilog")
         .args(["-g2005", "-o", "sim", "tb.v", "macro.v"])
         .current_dir(dir)

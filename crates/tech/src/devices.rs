@@ -2,6 +2,15 @@
 
 use units::Length;
 
+/// Every name the kit defines (devices, models, standard cells) starts with
+/// this; a subcircuit of ours so named would shadow the kit's.
+pub const KIT_NAMESPACE: &str = "sky130_";
+
+/// A name in the kit's namespace (SPICE names are case-insensitive).
+pub fn is_kit_name(name: &str) -> bool {
+    name.get(..KIT_NAMESPACE.len()).is_some_and(|p| p.eq_ignore_ascii_case(KIT_NAMESPACE))
+}
+
 /// A sky130_fd_pr logic MOSFET. Only ordinary 1.8 V logic devices are used.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum MosModel {
@@ -54,5 +63,21 @@ impl MosModel {
 
     pub fn is_nmos(self) -> bool {
         matches!(self, MosModel::Nfet01v8)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn kit_names_are_the_kit_namespace() {
+        for m in MosModel::ALL {
+            assert!(is_kit_name(m.spice_name()), "{m:?}");
+        }
+        assert!(is_kit_name("SKY130_FD_PR__NFET_01V8"));
+        for n in ["attile_bitcell", "sky13", "my_sky130_fd_pr__nfet_01v8", "é"] {
+            assert!(!is_kit_name(n), "{n}");
+        }
     }
 }

@@ -20,6 +20,26 @@ pub struct Config {
     pub name: Option<String>,
 }
 
+/// A subcircuit name the user may choose: an identifier that shadows neither
+/// a kit device or model nor one of our own cells in the written netlist.
+pub fn check_name(n: &str) -> Result<(), String> {
+    let ok = n.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
+        && n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !ok {
+        return Err(format!("'{n}' must start with a letter and hold only letters, digits and '_'"));
+    }
+    if tech::devices::is_kit_name(n) {
+        return Err(format!(
+            "'{n}' is in the kit's namespace ({}*); the subcircuit would shadow the kit's device or model",
+            tech::devices::KIT_NAMESPACE
+        ));
+    }
+    if cells::is_own_cell(n) {
+        return Err(format!("'{n}' is one of the compiler's own cells; the subcircuit would shadow it"));
+    }
+    Ok(())
+}
+
 impl Config {
     /// A checked configuration.
     pub fn new(rows: usize, cols: usize, mux: usize, name: Option<String>) -> Result<Config, String> {
@@ -50,13 +70,7 @@ impl Config {
             return Err(format!("cols: {} columns do not divide into {}-way mux groups", self.cols, self.mux));
         }
         if let Some(n) = &self.name {
-            let ok = n.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
-                && n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-            if !ok {
-                return Err(format!(
-                    "name: '{n}' must start with a letter and hold only letters, digits and '_'"
-                ));
-            }
+            check_name(n).map_err(|e| format!("name: {e}"))?;
         }
         Ok(())
     }
@@ -99,7 +113,10 @@ mod tests {
             let e = Config::new(r, c, m, None).unwrap_err();
             assert_eq!(field_of(&e), field, "{r}x{c} m{m}: {e}");
         }
-        assert_eq!(field_of(&Config::new(8, 8, 1, Some("9x".into())).unwrap_err()), "name");
+        for bad in ["9x", "sky130_fd_pr__nfet_01v8", "SKY130_fd_sc_hd__inv_1", "attile_bitcell", "attile_wl_driver"] {
+            assert_eq!(field_of(&Config::new(8, 8, 1, Some(bad.into())).unwrap_err()), "name", "{bad}");
+        }
+        Config::new(8, 8, 1, Some("my_sky130_sram".into())).unwrap();
     }
 
     #[test]

@@ -80,7 +80,7 @@ const GREY_: RGBColor = RGBColor(120, 120, 120);
 
 /// Butterfly, N-curve and bitline plots of one corner into `dir`; returns the files.
 pub fn corner_plots(dir: &Path, p: &PointResult, tag: &str) -> Result<Vec<String>, String> {
-    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
     let key = spec::corner_key(&p.corner);
     let mut files = vec![];
     let fly = |(r, l): &(super::Curve, super::Curve)| {

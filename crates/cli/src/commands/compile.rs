@@ -26,12 +26,15 @@ pub fn config(req: &Request) -> Result<Config, String> {
             let text = std::fs::read_to_string(p).map_err(|e| format!("config: cannot read {}: {e}", p.display()))?;
             Config::from_toml(&text).map_err(|e| format!("{}: {e}", p.display()))
         }
-        None => Config::new(
-            req.rows.ok_or("rows: missing (--rows R or --config FILE)")?,
-            req.cols.ok_or("cols: missing (--cols C or --config FILE)")?,
-            req.mux.unwrap_or(1),
-            req.name.clone(),
-        ),
+        None => {
+            super::check_name_flag(&req.name)?;
+            Config::new(
+                req.rows.ok_or("rows: missing (--rows R or --config FILE)")?,
+                req.cols.ok_or("cols: missing (--cols C or --config FILE)")?,
+                req.mux.unwrap_or(1),
+                req.name.clone(),
+            )
+        }
     }
 }
 
@@ -70,36 +73,25 @@ pub struct Layout<'a> {
     pub abs: &'a views::lef::MacroAbstract,
 }
 
-/// Write every view into a hidden staging directory inside `dir`, then move
-/// each into place; on any error the staging directory is removed.
+/// Write every view, the layout's checked by reading it back, into `dir`
+/// all or nothing (see [`super::staged`]).
 pub fn commit(dir: &Path, views: &[(String, String)], layout_view: Option<Layout>) -> Result<(), String> {
-    std::fs::create_dir_all(dir).map_err(|e| format!("out: {}: {e}", dir.display()))?;
-    let stage = dir.join(format!(".staging-{}", std::process::id()));
-    let result = (|| {
-        std::fs::create_dir_all(&stage).map_err(|e| format!("out: {}: {e}", stage.display()))?;
+    super::staged(dir, |stage| {
         for (f, text) in views {
-            std::fs::write(stage.join(f), text).map_err(|e| format!("out: {}: {e}", stage.join(f).display()))?;
+            stage.write(f, text)?;
         }
-        let mut files: Vec<String> = views.iter().map(|(f, _)| f.clone()).collect();
         if let Some(Layout { gds: f, lib, abs }) = &layout_view {
-            layout::gds::write(lib, &stage.join(f)).map_err(|e| format!("out: {e}"))?;
+            let gds = stage.write(f, layout::gds::to_bytes(lib)?)?;
             // The written file's ports, read back, must be the block's.
             let top = lib.top();
-            let found = layout::gds::read_pins(&stage.join(f), &top.name)?;
+            let found = layout::gds::read_pins(&gds, &top.name)?;
             if found != top.pin_names() {
                 return Err(format!("{f}: ports read back {found:?} differ from the block's {:?}", top.pin_names()));
             }
-            let lef = format!("{}.lef", abs.name);
-            std::fs::write(stage.join(&lef), views::lef::write(abs)?).map_err(|e| format!("out: {}: {e}", stage.join(&lef).display()))?;
-            views::abstraction::check_written(&stage.join(&lef), &stage.join(f), abs)?;
-            files.push(f.to_string());
-            files.push(lef);
-        }
-        for f in &files {
-            std::fs::rename(stage.join(f), dir.join(f)).map_err(|e| format!("out: {}: {e}", dir.join(f).display()))?;
+            let lef = stage.write(&format!("{}.lef", abs.name), views::lef::write(abs)?)?;
+            views::abstraction::check_written(&lef, &gds, abs)?;
         }
         Ok(())
-    })();
-    let _ = std::fs::remove_dir_all(&stage);
-    result
+    })?;
+    Ok(())
 }

@@ -32,6 +32,7 @@ const BENCH_PLOTS: [(&str, &str); 3] = [
 const CORNER_COLORS: [RGBColor; 4] = [RGBColor(30, 80, 200), RGBColor(200, 40, 40), RGBColor(20, 140, 60), RGBColor(120, 120, 120)];
 
 pub fn datasheet(build: &Path, req: &Request) -> Result<(), String> {
+    super::check_name_flag(&req.name)?;
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
     let interface = views::MacroInterface::new(&cfg.name(), cfg.rows, cfg.cols, cfg.mux)?;
     let reports = build.join("reports");
@@ -50,19 +51,14 @@ pub fn datasheet(build: &Path, req: &Request) -> Result<(), String> {
         }
     }
 
-    // Everything goes into a staging directory first, then moves into DIR.
-    std::fs::create_dir_all(&req.out).map_err(|e| format!("out: {}: {e}", req.out.display()))?;
-    let stage = req.out.join(format!(".staging-{}", std::process::id()));
-    let result = (|| -> Result<Vec<String>, String> {
-        let plots = stage.join("plots");
-        std::fs::create_dir_all(&plots).map_err(|e| format!("out: {}: {e}", plots.display()))?;
-        let mut written = vec![];
+    // Everything is staged first, then moves into DIR (all or nothing).
+    let written = super::staged(&req.out, |stage| {
         for (file, caption) in BENCH_PLOTS {
             let from = reports.join(file);
             if from.exists() {
-                std::fs::copy(&from, plots.join(file)).map_err(|e| format!("{}: {e}", from.display()))?;
-                inputs.plots.push((caption.to_string(), format!("plots/{file}"), "spec".into()));
-                written.push(format!("plots/{file}"));
+                let name = format!("plots/{file}");
+                std::fs::copy(&from, stage.path(&name)?).map_err(|e| format!("cannot copy {}: {e}", from.display()))?;
+                inputs.plots.push((caption.to_string(), name, "spec".into()));
             }
         }
         let timing: Vec<_> = inputs.liberty.iter().flatten().collect();
@@ -76,10 +72,9 @@ pub fn datasheet(build: &Path, req: &Request) -> Result<(), String> {
                     color: *c,
                 })
                 .collect();
-            let file = format!("{}_clk_dout_vs_load.png", inputs.interface.name);
-            lines(&plots.join(&file), "clk -> dout (rise) vs load, per corner", "dout load (fF)", "clk -> dout (ns)", &series)?;
-            inputs.plots.push(("clk->dout rise vs dout load per corner, from the Liberty files".into(), format!("plots/{file}"), "macro-views".into()));
-            written.push(format!("plots/{file}"));
+            let name = format!("plots/{}_clk_dout_vs_load.png", inputs.interface.name);
+            lines(&stage.path(&name)?, "clk -> dout (rise) vs load, per corner", "dout load (fF)", "clk -> dout (ns)", &series)?;
+            inputs.plots.push(("clk->dout rise vs dout load per corner, from the Liberty files".into(), name, "macro-views".into()));
         }
         let r = render(&inputs);
         if req.require_all && !r.missing.is_empty() {
@@ -91,22 +86,11 @@ pub fn datasheet(build: &Path, req: &Request) -> Result<(), String> {
         for t in &r.missing {
             eprintln!("datasheet: a section is not measured: run `make {t}`");
         }
-        let md = format!("{}_datasheet.md", inputs.interface.name);
-        std::fs::write(stage.join(&md), &r.markdown).map_err(|e| format!("out: {}: {e}", stage.join(&md).display()))?;
-        written.push(md);
-        if !written.iter().any(|f| f.starts_with("plots/")) {
-            std::fs::remove_dir(&plots).map_err(|e| format!("out: {}: {e}", plots.display()))?;
-        } else {
-            std::fs::create_dir_all(req.out.join("plots")).map_err(|e| format!("out: {e}"))?;
-        }
-        for f in &written {
-            std::fs::rename(stage.join(f), req.out.join(f)).map_err(|e| format!("out: {}: {e}", req.out.join(f).display()))?;
-        }
-        Ok(written)
-    })();
-    let _ = std::fs::remove_dir_all(&stage);
-    for f in result? {
-        println!("wrote {}", req.out.join(f).display());
+        stage.write(&format!("{}_datasheet.md", inputs.interface.name), &r.markdown)?;
+        Ok(())
+    })?;
+    for f in written {
+        println!("wrote {}", f.display());
     }
     Ok(())
 }

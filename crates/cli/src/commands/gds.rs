@@ -37,11 +37,12 @@ pub fn gds(cell: &str, out: &Path, fault: Option<&str>, reports: &Path) -> Resul
             }
         },
     };
-    let path = out.join(format!("{}.gds", c.name()));
-    layout::gds::write(&lib, &path)?;
-    check_ports(c.as_ref(), &path).inspect_err(|_| {
-        std::fs::remove_file(&path).ok();
+    let file = format!("{}.gds", c.name());
+    super::staged(out, |stage| {
+        let written = stage.write(&file, layout::gds::to_bytes(&lib)?)?;
+        check_ports(c.as_ref(), &written)
     })?;
+    let path = out.join(file);
     let what = fault.map(|f| format!(" with planted fault {}", f.name())).unwrap_or_default();
     println!("wrote {}{what} (top cell {}, ports match the .subckt)", path.display(), c.name());
     if c.name() == bitcell.name() && fault.is_none() {

@@ -8,7 +8,6 @@ use sram::bench::SimCorner;
 use sram::Macro;
 use std::path::{Path, PathBuf};
 
-
 pub struct Request {
     pub rows: usize,
     pub cols: usize,
@@ -25,6 +24,7 @@ pub struct Request {
 pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     // Many ngspice processes run side by side: one thread each.
     std::env::set_var("OMP_NUM_THREADS", "1");
+    super::check_name_flag(&req.name)?;
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
     let form = sram::liberty::Form::parse("--form", &req.form)?;
     if req.netlist.is_some() && !req.liberty {

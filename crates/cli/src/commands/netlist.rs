@@ -1,4 +1,4 @@
-use super::{describe, write_atomic};
+use super::describe;
 use cells::{Cell, Library};
 use std::path::Path;
 
@@ -12,9 +12,9 @@ pub fn netlist(cell: &str, out: &Path) -> Result<(), String> {
     let k = find(&lib).ok_or_else(|| format!("--cell: unknown cell '{cell}'; known: {}", known(&lib)))?;
     let c = &lib.0[k];
     let text = checked_spice(c.as_ref(), &lib)?;
-    let path = out.join(format!("{}.spice", c.name()));
-    write_atomic(&path, &text)?;
-    println!("wrote {}", path.display());
+    for path in super::staged(out, |stage| stage.write(&format!("{}.spice", c.name()), &text).map(|_| ()))? {
+        println!("wrote {}", path.display());
+    }
     Ok(())
 }
 

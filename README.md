@@ -22,6 +22,14 @@ tables on the macro's C-only extraction), `make liberty-pex LIBERTY_PEX=rc`
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
 macros), `make macro-vectors-pex` (the vector test on the extracted macro).
 
+Every `attile-sram` subcommand, and the DRC/LVS/PEX scripts (through
+`scripts/kit_check.sh`), first checks the kit: `PDK` must be `sky130A` and
+`$PDK_ROOT/$PDK` must hold the files they read; otherwise they stop, naming
+the variable and the path looked for, before anything is written. A `--name`
+(or a config file's `name`) may not be a kit name (`sky130_*`) or one of the
+compiler's own cell names. The same input gives byte-identical files: GDS
+dates are `SOURCE_DATE_EPOCH` when set, else 1970-01-01 00:00:00 UTC.
+
 The lef21 crate (3.0.0-pre.2) writes `MACRO <name> ;`, which its own reader
 rejects; `views::lef::write` drops that semicolon where the text is produced.
 
