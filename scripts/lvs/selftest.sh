@@ -8,6 +8,7 @@ set -eu
 [ $# -eq 1 ] || { echo "usage: selftest.sh DIR" >&2; exit 2; }
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 here=$(cd "$(dirname "$0")" && pwd)
+"$here/../kit_check.sh" libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 dir=$1
 cell=sky130_fd_sc_hd__inv_1
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd

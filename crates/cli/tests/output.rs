@@ -28,7 +28,12 @@ fn compile(out: &Path, epoch: Option<&str>) {
     if let Some(e) = epoch {
         c.env("SOURCE_DATE_EPOCH", e);
     }
-    ok(c.args(["compile", "--rows", "8", "--cols", "8", "--mux", "2", "--out"]).arg(out).output().unwrap());
+    ok(c.args([
+        "compile", "--rows", "8", "--cols", "8", "--mux", "2", "--out",
+    ])
+    .arg(out)
+    .output()
+    .unwrap());
 }
 
 fn read(p: PathBuf) -> Vec<u8> {
@@ -38,11 +43,21 @@ fn read(p: PathBuf) -> Vec<u8> {
 /// The library's and every structure's dates, each (modified, accessed).
 fn dates(gds: &[u8]) -> Vec<(GdsDateTime, GdsDateTime)> {
     let g = GdsLibrary::from_bytes(gds).unwrap();
-    std::iter::once(&g.dates).chain(g.structs.iter().map(|s| &s.dates)).map(|d| (d.modified.clone(), d.accessed.clone())).collect()
+    std::iter::once(&g.dates)
+        .chain(g.structs.iter().map(|s| &s.dates))
+        .map(|d| (d.modified.clone(), d.accessed.clone()))
+        .collect()
 }
 
 fn date(y: i16, mo: i16, d: i16, h: i16, mi: i16, s: i16) -> GdsDateTime {
-    GdsDateTime { year: y - 1900, month: mo, day: d, hour: h, minute: mi, second: s }
+    GdsDateTime {
+        year: y - 1900,
+        month: mo,
+        day: d,
+        hour: h,
+        minute: mi,
+        second: s,
+    }
 }
 
 #[test]
@@ -53,32 +68,71 @@ fn the_same_input_gives_byte_identical_files() {
     compile(&d.join("b"), None);
     for ext in ["gds", "lef", "spice"] {
         let f = format!("{name}.{ext}");
-        assert!(read(d.join("a").join(&f)) == read(d.join("b").join(&f)), "{f} differs between two runs");
+        assert!(
+            read(d.join("a").join(&f)) == read(d.join("b").join(&f)),
+            "{f} differs between two runs"
+        );
     }
     for o in ["ga", "gb"] {
-        ok(bin().arg("--build").arg(d.join("build")).args(["gds", "--cell", "bitcell", "--out"]).arg(d.join(o)).output().unwrap());
+        ok(bin()
+            .arg("--build")
+            .arg(d.join("build"))
+            .args(["gds", "--cell", "bitcell", "--out"])
+            .arg(d.join(o))
+            .output()
+            .unwrap());
     }
-    assert!(read(d.join("ga/attile_bitcell.gds")) == read(d.join("gb/attile_bitcell.gds")), "bitcell GDS differs");
+    assert!(
+        read(d.join("ga/attile_bitcell.gds")) == read(d.join("gb/attile_bitcell.gds")),
+        "bitcell GDS differs"
+    );
 
     // Without SOURCE_DATE_EPOCH every date is 1970-01-01 00:00:00.
     let plain = read(d.join("a").join(format!("{name}.gds")));
     let stamps = dates(&plain);
-    assert!(stamps.len() > 5 && stamps.iter().all(|s| *s == (date(1970, 1, 1, 0, 0, 0), date(1970, 1, 1, 0, 0, 0))), "{stamps:?}");
+    assert!(
+        stamps.len() > 5
+            && stamps
+                .iter()
+                .all(|s| *s == (date(1970, 1, 1, 0, 0, 0), date(1970, 1, 1, 0, 0, 0))),
+        "{stamps:?}"
+    );
 
     // With it, two runs agree, carry that date, and differ from the plain file in the dates only.
     compile(&d.join("s1"), Some("1700000000"));
     compile(&d.join("s2"), Some("1700000000"));
     let s1 = read(d.join("s1").join(format!("{name}.gds")));
-    assert!(s1 == read(d.join("s2").join(format!("{name}.gds"))), "same SOURCE_DATE_EPOCH, different GDS");
+    assert!(
+        s1 == read(d.join("s2").join(format!("{name}.gds"))),
+        "same SOURCE_DATE_EPOCH, different GDS"
+    );
     let want = date(2023, 11, 14, 22, 13, 20);
-    assert!(dates(&s1).iter().all(|s| *s == (want.clone(), want.clone())), "{:?}", dates(&s1));
+    assert!(
+        dates(&s1)
+            .iter()
+            .all(|s| *s == (want.clone(), want.clone())),
+        "{:?}",
+        dates(&s1)
+    );
     assert!(s1 != plain);
     let mut g = GdsLibrary::from_bytes(&s1).unwrap();
     g.set_all_dates(date(1970, 1, 1, 0, 0, 0));
-    assert!(g == GdsLibrary::from_bytes(&plain).unwrap(), "the files differ in more than their dates");
+    assert!(
+        g == GdsLibrary::from_bytes(&plain).unwrap(),
+        "the files differ in more than their dates"
+    );
 
-    let o = bin().env("SOURCE_DATE_EPOCH", "yesterday").args(["compile", "--rows", "8", "--cols", "8", "--out"]).arg(d.join("bad")).output().unwrap();
-    assert!(!o.status.success() && String::from_utf8_lossy(&o.stderr).contains("SOURCE_DATE_EPOCH=yesterday: not a whole number"));
+    let o = bin()
+        .env("SOURCE_DATE_EPOCH", "yesterday")
+        .args(["compile", "--rows", "8", "--cols", "8", "--out"])
+        .arg(d.join("bad"))
+        .output()
+        .unwrap();
+    assert!(
+        !o.status.success()
+            && String::from_utf8_lossy(&o.stderr)
+                .contains("SOURCE_DATE_EPOCH=yesterday: not a whole number")
+    );
     assert!(!d.join("bad").exists());
 }
 
@@ -86,15 +140,25 @@ fn the_same_input_gives_byte_identical_files() {
 /// ignored, so every larger write fails with EFBIG as a full disk would.
 fn limited(args: &[&str], out: &Path) -> String {
     let o = Command::new("sh")
-        .args(["-c", "ulimit -f 1; trap '' XFSZ; exec \"$0\" \"$@\"", env!("CARGO_BIN_EXE_attile-sram")])
+        .args([
+            "-c",
+            "ulimit -f 1; trap '' XFSZ; exec \"$0\" \"$@\"",
+            env!("CARGO_BIN_EXE_attile-sram"),
+        ])
         .args(args)
         .arg("--out")
         .arg(out)
         .output()
         .unwrap();
     let err = String::from_utf8_lossy(&o.stderr).into_owned();
-    assert!(!o.status.success(), "{args:?} succeeded under the limit:\n{err}");
-    assert!(!err.contains("Os {") && !err.contains("Boxed("), "{args:?}: {err}");
+    assert!(
+        !o.status.success(),
+        "{args:?} succeeded under the limit:\n{err}"
+    );
+    assert!(
+        !err.contains("Os {") && !err.contains("Boxed("),
+        "{args:?}: {err}"
+    );
     err
 }
 
@@ -104,14 +168,36 @@ fn a_failed_write_names_the_path_and_leaves_no_output_folder() {
     let build = d.join("build");
     let b = build.to_str().unwrap();
     for (args, out, file) in [
-        (vec!["compile", "--rows", "8", "--cols", "8"], d.join("compile"), "attile_sram_8x8_m1.spice"),
-        (vec!["--build", b, "macro", "--rows", "8", "--cols", "8"], d.join("macro/deep/er"), "attile_sram_8x8_m1.spice"),
-        (vec!["--build", b, "gds", "--cell", "array2x2"], d.join("gds"), "attile_array2x2.gds"),
-        (vec!["netlist", "--cell", "array2x2"], d.join("netlist"), "attile_array2x2.spice"),
+        (
+            vec!["compile", "--rows", "8", "--cols", "8"],
+            d.join("compile"),
+            "attile_sram_8x8_m1.spice",
+        ),
+        (
+            vec!["--build", b, "macro", "--rows", "8", "--cols", "8"],
+            d.join("macro/deep/er"),
+            "attile_sram_8x8_m1.spice",
+        ),
+        (
+            vec!["--build", b, "gds", "--cell", "array2x2"],
+            d.join("gds"),
+            "attile_array2x2.gds",
+        ),
+        (
+            vec!["netlist", "--cell", "array2x2"],
+            d.join("netlist"),
+            "attile_array2x2.spice",
+        ),
     ] {
         let err = limited(&args, &out);
-        let want = format!("cannot write {}: File too large (os error 27)", out.join(file).display());
-        assert!(err.contains(&want), "{args:?}: message lacks '{want}':\n{err}");
+        let want = format!(
+            "cannot write {}: File too large (os error 27)",
+            out.join(file).display()
+        );
+        assert!(
+            err.contains(&want),
+            "{args:?}: message lacks '{want}':\n{err}"
+        );
         let top = d.join(out.strip_prefix(&d).unwrap().components().next().unwrap());
         assert!(!top.exists(), "{args:?} left {}", top.display());
     }
@@ -122,7 +208,17 @@ fn a_failed_write_names_the_path_and_leaves_no_output_folder() {
     assert_eq!(std::fs::read_dir(&pre).unwrap().count(), 0);
     // An output folder under a regular file.
     std::fs::write(d.join("file"), "").unwrap();
-    let o = bin().args(["compile", "--rows", "8", "--cols", "8", "--out"]).arg(d.join("file/out")).output().unwrap();
+    let o = bin()
+        .args(["compile", "--rows", "8", "--cols", "8", "--out"])
+        .arg(d.join("file/out"))
+        .output()
+        .unwrap();
     let err = String::from_utf8_lossy(&o.stderr);
-    assert!(err.contains(&format!("cannot create {}: Not a directory", d.join("file/out").display())), "{err}");
+    assert!(
+        err.contains(&format!(
+            "cannot create {}: Not a directory",
+            d.join("file/out").display()
+        )),
+        "{err}"
+    );
 }
