@@ -5,6 +5,7 @@
 # contact: m1.x .. m5.x, inside the beol group); density and fill belong to a
 # finished tile. The count refuses a report in which the floating group is missing.
 set -eu
+"$(dirname "$0")/../kit_check.sh" libs.tech/klayout/drc/sky130A_mr.drc
 gds=$(realpath "$1"); top=$2; out=$3; expect=${4:-}
 mkdir -p "$out"
 out=$(realpath "$out")

@@ -5,6 +5,7 @@
 # offgrid but not floating_met its floating-metal checks (m1.x .. m5.x) are missing.
 # usage: scripts/drc/groups_off.sh BROKEN.gds TOPCELL OUTDIR
 set -u
+"$(dirname "$0")/../kit_check.sh" libs.tech/klayout/drc/sky130A_mr.drc || exit 2
 gds=$(realpath "$1"); top=$2; mkdir -p "$3"; out=$(realpath "$3")
 here=$(dirname "$0")
 deck=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/klayout/drc/sky130A_mr.drc
