@@ -64,7 +64,7 @@ enum Cmd {
         /// Report name under build/reports (default: schematic, netlist or fault_<name>).
         #[arg(long)]
         tag: Option<String>,
-        /// Parallel ngspice processes (default: all cores).
+        /// Parallel ngspice processes (default and at most: JOBS, else the cores this process may use).
         #[arg(long)]
         jobs: Option<usize>,
         /// Only the Monte Carlo decks.
@@ -250,6 +250,11 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    // A bad JOBS is refused before anything is written.
+    if let Err(e) = ngspice::jobs() {
+        eprintln!("attile-sram: error: {e}");
+        return ExitCode::FAILURE;
+    }
     let result = match cli.cmd {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),

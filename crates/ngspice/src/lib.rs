@@ -1,15 +1,19 @@
 //! ngspice in batch, with its quiet failures made loud.
 //!
 //! Each run gets a scratch directory under `build/sim/<name>/` holding the
-//! kit's `spinit` as `.spiceinit`, the deck and the log. A deck reports its
+//! kit's `spinit` as `.spiceinit` (plus `set num_threads=1`), the deck and the
+//! log. At most [`jobs`] ngspice processes run at once in this process, however
+//! many threads call [`run`]; each uses one thread. A deck reports its
 //! figures by `echo RESULT <key> $&<vector>` lines in its `.control` block;
 //! [`Run::get`] fails on a key that ngspice never printed, so no number is
 //! reported that ngspice did not produce.
 
 use std::collections::BTreeMap;
 use std::fmt;
+use std::ffi::OsStr;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::{Condvar, Mutex, OnceLock};
 
 /// Text in an ngspice log that means the answer cannot be trusted.
 const FATAL_PATTERNS: &[&str] = &[
@@ -92,19 +96,86 @@ pub fn lib_line(section: &str) -> String {
     format!(".lib \"{}\" {section}", tech::pdk::ngspice_lib().display())
 }
 
-/// Run `deck` in `<build>/sim/<name>/`.
+/// How many ngspice processes may run at once: `JOBS` from the environment
+/// (a positive integer; the Makefile exports it) or else the cores this
+/// process may use (`available_parallelism` honours taskset, like `nproc`).
+pub fn jobs() -> Result<usize, String> {
+    parse_jobs(std::env::var_os("JOBS").as_deref())
+}
+
+fn parse_jobs(value: Option<&OsStr>) -> Result<usize, String> {
+    let Some(v) = value else {
+        return Ok(std::thread::available_parallelism().map_or(1, |n| n.get()));
+    };
+    match v.to_str().map(str::parse::<usize>) {
+        Some(Ok(n)) if n > 0 => Ok(n),
+        _ => Err(format!(
+            "JOBS: '{}' is not a positive integer (the number of ngspice processes at once)",
+            v.to_string_lossy()
+        )),
+    }
+}
+
+/// A counting semaphore: at most `n` permits are out at once; `acquire`
+/// waits for one to come back.
+pub struct Limiter {
+    free: Mutex<usize>,
+    returned: Condvar,
+}
+
+/// Held while one ngspice process runs; gives its place back when dropped.
+pub struct Permit<'a>(&'a Limiter);
+
+impl Limiter {
+    pub fn new(n: usize) -> Self {
+        Limiter { free: Mutex::new(n.max(1)), returned: Condvar::new() }
+    }
+
+    pub fn acquire(&self) -> Permit<'_> {
+        // The count is always whole, so a lock poisoned by another thread's
+        // panic still holds a good value.
+        let mut free = self.free.lock().unwrap_or_else(|e| e.into_inner());
+        while *free == 0 {
+            free = self.returned.wait(free).unwrap_or_else(|e| e.into_inner());
+        }
+        *free -= 1;
+        Permit(self)
+    }
+}
+
+impl Drop for Permit<'_> {
+    fn drop(&mut self) {
+        *self.0.free.lock().unwrap_or_else(|e| e.into_inner()) += 1;
+        self.0.returned.notify_one();
+    }
+}
+
+/// The one limiter of this process, sized by [`jobs`] on first use.
+fn limiter() -> Result<&'static Limiter, String> {
+    static LIMITER: OnceLock<Result<Limiter, String>> = OnceLock::new();
+    LIMITER.get_or_init(|| jobs().map(Limiter::new)).as_ref().map_err(Clone::clone)
+}
+
+/// Run `deck` in `<build>/sim/<name>/`, waiting for a free place among the
+/// [`jobs`] allowed at once.
 pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
     let dir = build.join("sim").join(name);
     let launch = |cause: String| SimError::Launch { dir: dir.clone(), cause };
+    let limiter = limiter().map_err(launch)?;
     std::fs::create_dir_all(&dir).map_err(|e| launch(e.to_string()))?;
-    std::fs::copy(tech::pdk::ngspice_spinit(), dir.join(".spiceinit"))
-        .map_err(|e| launch(format!("copying the kit's spinit: {e}")))?;
+    let spinit = std::fs::read_to_string(tech::pdk::ngspice_spinit())
+        .map_err(|e| launch(format!("reading the kit's spinit: {e}")))?;
+    // The ngspice here links OpenMP: one thread a run, so N runs use N cores.
+    std::fs::write(dir.join(".spiceinit"), format!("{spinit}\nset num_threads=1\n")).map_err(|e| launch(e.to_string()))?;
     std::fs::write(dir.join("deck.sp"), deck).map_err(|e| launch(e.to_string()))?;
+    let permit = limiter.acquire();
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
+        .env("OMP_NUM_THREADS", "1")
         .current_dir(&dir)
         .output()
         .map_err(|e| launch(e.to_string()))?;
+    drop(permit);
     let log = format!(
         "{}{}",
         String::from_utf8_lossy(&out.stdout),
@@ -179,6 +250,58 @@ mod tests {
         let r = interp("RESULT a 1.5e-3\n").unwrap();
         assert_eq!(r.get("a").unwrap(), 1.5e-3);
         assert!(matches!(r.get("b"), Err(SimError::Missing { .. })));
+    }
+
+    #[test]
+    fn run_folder_sets_one_thread() {
+        let build = std::env::temp_dir().join(format!("ngspice-threads-{}", std::process::id()));
+        let deck = "* one thread\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho RESULT threads $num_threads\n.endc\n.end\n";
+        let r = run(&build, "threads", deck).unwrap();
+        let init = std::fs::read_to_string(r.dir.join(".spiceinit")).unwrap();
+        let kit = std::fs::read_to_string(tech::pdk::ngspice_spinit()).unwrap();
+        assert!(init.starts_with(&kit), "the kit's spinit comes first:\n{init}");
+        assert!(init.lines().any(|l| l.trim() == "set num_threads=1"), "{init}");
+        assert_eq!(r.get("threads").unwrap(), 1.0, "ngspice read num_threads from .spiceinit");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn jobs_is_a_positive_integer() {
+        assert_eq!(parse_jobs(Some(OsStr::new("3"))), Ok(3));
+        let cores = std::thread::available_parallelism().unwrap().get();
+        assert_eq!(parse_jobs(None), Ok(cores));
+        for bad in ["0", "abc", "", "-2", "1.5"] {
+            let e = parse_jobs(Some(OsStr::new(bad))).unwrap_err();
+            assert!(e.starts_with("JOBS: ") && e.contains(&format!("'{bad}'")), "{bad}: {e}");
+        }
+    }
+
+    /// Peak concurrency of `threads` threads through a limiter of `n`.
+    fn peak(n: usize, threads: usize) -> usize {
+        use std::sync::atomic::{AtomicUsize, Ordering::SeqCst};
+        let limiter = Limiter::new(n);
+        let (now, peak) = (AtomicUsize::new(0), AtomicUsize::new(0));
+        std::thread::scope(|s| {
+            for _ in 0..threads {
+                s.spawn(|| {
+                    let _permit = limiter.acquire();
+                    peak.fetch_max(now.fetch_add(1, SeqCst) + 1, SeqCst);
+                    // Hold the place long enough for the others to pile up.
+                    std::thread::sleep(std::time::Duration::from_millis(5));
+                    now.fetch_sub(1, SeqCst);
+                });
+            }
+        });
+        peak.into_inner()
+    }
+
+    #[test]
+    fn limiter_bounds_concurrency() {
+        for n in [1, 3] {
+            let p = peak(n, 24);
+            assert!(p <= n, "{p} at once through a limiter of {n}");
+            assert!(n == 1 || p > 1, "a limiter of {n} let only one through at a time");
+        }
     }
 
     #[test]

@@ -1,8 +1,9 @@
 //! Liberty characterization of the compiled macro by ngspice, per corner.
 //!
 //! Every figure is measured on the macro's transistor netlist; nothing is
-//! estimated. Per corner, four ngspice processes run side by side (the model
-//! library loads once in each; every sweep and bisection loops inside it):
+//! estimated. Per corner, four ngspice runs are started side by side, JOBS of
+//! them at once (ngspice::run; the model library loads once in each, and
+//! every sweep and bisection loops inside it):
 //!
 //! - `delay`: clk->dout rise/fall delay and dout 20-80 % transition over clock
 //!   slew x dout load (a read of a 1-word then a 0-word), input pin
@@ -788,7 +789,7 @@ impl Source<'_> {
     }
 }
 
-/// Characterize one corner (four ngspice processes in parallel, then the
+/// Characterize one corner (four ngspice runs in parallel, then the
 /// back-to-back run at the minimum period beside the slower two). `area_um2`
 /// comes from the macro's layout; `None` when there is none.
 pub fn characterize(
@@ -910,7 +911,8 @@ pub fn characterize(
     Ok(ch)
 }
 
-/// Every standard corner in parallel; returns (corner, Liberty text).
+/// Every standard corner in parallel (ngspice::run bounds the processes by
+/// JOBS); returns (corner, Liberty text).
 /// `only` names a subset by suffix (`tt_025C_1v80`, ...); empty means all.
 /// `area_um2`: the macro's layout area, `None` (written as 0) when there is no layout.
 pub fn characterize_all(

@@ -1,7 +1,7 @@
 //! The bitcell bench set: butterfly hold/read SNM, N-curve, write trip,
 //! leakage, data retention voltage, 16-row bitline differential and supply
 //! bounce at the corners the specification table asks for, plus the seeded
-//! Monte Carlo. Decks run as independent ngspice processes on all cores.
+//! Monte Carlo. Decks run as independent ngspice processes, JOBS at once.
 
 pub mod curves;
 pub mod decks;

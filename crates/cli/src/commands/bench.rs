@@ -65,7 +65,9 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     if !(wire_cap_ff >= 0.0) {
         return Err(format!("--wire-cap-ff {wire_cap_ff}: must be a capacitance >= 0 fF"));
     }
-    let jobs = a.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(2));
+    // More would only wait: ngspice::run lets JOBS processes run at once.
+    let limit = ngspice::jobs()?;
+    let jobs = a.jobs.map_or(limit, |j| j.min(limit));
     let opt = Options { full: a.full, wire_cap_ff, mc_runs: a.mc_runs, seed: a.seed, verify_seed: a.verify_seed, jobs, mc_only: a.mc_only, no_mc: a.no_mc };
     if a.mc_only && a.no_mc {
         return Err("--mc-only and --no-mc: give one or neither".into());

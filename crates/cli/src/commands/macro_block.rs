@@ -23,8 +23,6 @@ pub struct Request {
 }
 
 pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
-    // Many ngspice processes run side by side: one thread each.
-    std::env::set_var("OMP_NUM_THREADS", "1");
     let cfg = tiler::Config::new(req.rows, req.cols, req.mux, req.name.clone())?;
     let form = sram::liberty::Form::parse("--form", &req.form)?;
     if req.netlist.is_some() && !req.liberty {

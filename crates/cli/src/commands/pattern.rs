@@ -1,5 +1,5 @@
 //! `pattern`: the corner-word write/read pattern test on the array, every
-//! corner (and the supply-bounce variant) in its own ngspice process, in parallel.
+//! corner (and the supply-bounce variant) in its own ngspice process, JOBS at once.
 
 use super::write_atomic;
 use benches::pattern::{self, Fault, Options, Report};
@@ -42,24 +42,26 @@ pub fn pattern(build: &Path, req: &Request) -> Result<(), String> {
         })
         .collect();
     let n = jobs.len();
-    let parallel = std::thread::available_parallelism().map(|p| p.get()).unwrap_or(2);
-    let mut results: Vec<Result<Report, String>> = Vec::with_capacity(n);
-    for (batch_no, batch) in jobs.chunks(parallel).enumerate() {
-        for (i, j) in batch.iter().enumerate() {
-            eprintln!("pattern: starting {} of {n}: {}", batch_no * parallel + i + 1, j.label());
-        }
-        let batch_results: Vec<Result<Report, String>> = std::thread::scope(|s| {
-            let handles: Vec<_> = batch.iter().map(|j| s.spawn(move || pattern::run(build, j))).collect();
-            handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("pattern run panicked".into()))).collect()
-        });
-        for r in &batch_results {
-            match r {
-                Ok(rep) => eprintln!("pattern: done {}", rep.summary()),
-                Err(e) => eprintln!("pattern: error {e}"),
-            }
-        }
-        results.extend(batch_results);
-    }
+    // A thread per run; ngspice::run lets JOBS of them simulate at once.
+    eprintln!("pattern: {n} runs, at most {} ngspice processes at once", ngspice::jobs()?);
+    let results: Vec<Result<Report, String>> = std::thread::scope(|s| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .enumerate()
+            .map(|(i, j)| {
+                eprintln!("pattern: queued {} of {n}: {}", i + 1, j.label());
+                s.spawn(move || {
+                    let r = pattern::run(build, j);
+                    match &r {
+                        Ok(rep) => eprintln!("pattern: done {}", rep.summary()),
+                        Err(e) => eprintln!("pattern: error {e}"),
+                    }
+                    r
+                })
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err("pattern run panicked".into()))).collect()
+    });
 
     let mut text = String::new();
     let mut failed = vec![];
