@@ -4,6 +4,8 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+# Processes at once (ngspice runs, make -j): the cores this shell may use unless given.
+export JOBS ?= $(shell nproc)
 BUILD ?= build
 BIN := target/release/attile-sram
 CARGO ?= cargo

@@ -13,9 +13,9 @@ LOGIC_ROW := attile_logic_row
 
 .PHONY: logic-check logic-row $(addprefix logic-,$(LOGIC_CELLS))
 
-# The cells are independent: as many at once as there are cores.
+# The cells are independent: JOBS at once.
 logic-check:
-	$(MAKE) --no-print-directory -j$(shell nproc) logic-row
+	$(MAKE) --no-print-directory -j$(JOBS) logic-row
 	@{ echo "cell klayout_violations magic_drc_full lvs"; \
 	   for c in $(LOGIC_CELLS); do \
 	     printf '%s %s %s %s\n' attile_$$c $$(sed 's/.*klayout=\([^ ]*\) magic=\([^ ]*\) .*/\1 \2/' $(LOGIC_DIR)/drc/attile_$$c.summary) \

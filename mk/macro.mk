@@ -97,12 +97,12 @@ macro-vectors-fault: compiler
 macro-check: compiler
 	BLOCK=macro scripts/signoff/blocks.sh $(BIN) $(MACRO_CHECK_DIR) $(BUILD)/reports/signoff_times.txt check $(MACRO_CHECK)
 
-# DRC and LVS of the one macro side by side (each tool runs on one core).
+# DRC and LVS of the one macro side by side when JOBS allows (each tool runs on one core).
 MACRO_CI := attile_sram_8x8_m1
 MACRO_CI_DIR := $(MACRO_CHECK_DIR)/$(MACRO_CI)
 macro-check-ci: compiler
 	$(BIN) --build $(BUILD) macro --rows 8 --cols 8 --mux 1 --out $(MACRO_CI_DIR)
-	$(MAKE) --no-print-directory -j2 macro-ci-drc macro-ci-lvs
+	$(MAKE) --no-print-directory -j$(JOBS) macro-ci-drc macro-ci-lvs
 
 macro-ci-drc:
 	scripts/signoff/timed.sh $(BUILD)/reports/signoff_times.txt "drc $(MACRO_CI)" \
