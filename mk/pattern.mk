@@ -3,7 +3,7 @@
 #   make compile ROWS=16 COLS=16 MUX=2     netlist into $(BUILD)/array
 #   make pattern                           8x8 (mux 2) and 16x16 (mux 4), tt/ss/ff, flat and bounce
 #   make pattern-ci                        CI form: 8x8 at tt/ss/ff flat and bounce, 16x16 short at tt,
-#                                          and both planted faults (run side by side)
+#                                          and both planted faults (side by side as JOBS allows)
 #   make pattern-faults                    each planted fault must fail the test for its own reason
 #   make perf                              compile time and peak memory, 8x8 to 64x64
 #
@@ -24,7 +24,7 @@ pattern: compiler
 	$(PATTERN) --rows 8 --cols 8 --mux 2 $(PATTERN_CORNERS) --bounce
 	$(PATTERN) --rows 16 --cols 16 --mux 4 $(PATTERN_CORNERS) --bounce
 
-# The three runs go side by side; each also runs its corners in parallel.
+# The three runs share JOBS (scripts/pattern/parallel.sh); each runs its corners in parallel.
 pattern-ci: compiler
 	scripts/pattern/parallel.sh \
 	  "$(PATTERN) --rows 8 --cols 8 --mux 2 $(PATTERN_CORNERS) --bounce" \

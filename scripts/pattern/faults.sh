@@ -12,7 +12,12 @@ run() { # fault expected-text
   "$bin" --build "$build" pattern --rows 4 --cols 4 --mux 2 --corner tt --plant-fault "$1" >"$tmp/$1.log" 2>&1
   echo $? >"$tmp/$1.rc"
 }
-run flip-cell & run wrong-write & wait
+# One ngspice process each: side by side only when JOBS allows two.
+if [ "${JOBS:-$(nproc)}" -ge 2 ] 2>/dev/null; then
+  run flip-cell & run wrong-write & wait
+else
+  run flip-cell; run wrong-write
+fi
 status=0
 printf '%-12s %-40s %s\n' fault "expected finding" caught
 for pair in "flip-cell|cell row 2 col 1: ends at" "wrong-write|read (op 1) row 0 col 0: expected 0"; do

@@ -67,6 +67,8 @@ pub struct Run {
     pub dir: PathBuf,
     pub log: String,
     pub results: Vec<(String, f64)>,
+    /// Wall time of the ngspice process (not the wait for a place among JOBS).
+    pub seconds: f64,
 }
 
 impl Run {
@@ -169,12 +171,14 @@ pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
     std::fs::write(dir.join(".spiceinit"), format!("{spinit}\nset num_threads=1\n")).map_err(|e| launch(e.to_string()))?;
     std::fs::write(dir.join("deck.sp"), deck).map_err(|e| launch(e.to_string()))?;
     let permit = limiter.acquire();
+    let started = std::time::Instant::now();
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .env("OMP_NUM_THREADS", "1")
         .current_dir(&dir)
         .output()
         .map_err(|e| launch(e.to_string()))?;
+    let seconds = started.elapsed().as_secs_f64();
     drop(permit);
     let log = format!(
         "{}{}",
@@ -182,7 +186,7 @@ pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
         String::from_utf8_lossy(&out.stderr)
     );
     std::fs::write(dir.join("deck.log"), &log).map_err(|e| launch(e.to_string()))?;
-    let run = interpret(&dir, log)?;
+    let run = Run { seconds, ..interpret(&dir, log)? };
     if !out.status.success() {
         return Err(SimError::Failed { dir, lines: vec![format!("ngspice exit status {}", out.status)] });
     }
@@ -221,7 +225,7 @@ pub fn interpret(dir: &Path, log: String) -> Result<Run, SimError> {
             }
         }
     }
-    Ok(Run { dir: dir.to_path_buf(), log, results })
+    Ok(Run { dir: dir.to_path_buf(), log, results, seconds: 0.0 })
 }
 
 #[cfg(test)]

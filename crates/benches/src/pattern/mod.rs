@@ -16,7 +16,6 @@ pub mod schedule;
 
 use schedule::Op;
 use std::path::{Path, PathBuf};
-use std::time::Instant;
 use tech::Corner;
 use tiler::{Config, Floorplan};
 
@@ -98,6 +97,7 @@ pub struct Report {
     pub reads: Vec<ReadBit>,
     /// Cells that changed or ended wrong: (row, col, what).
     pub bad_cells: Vec<(usize, usize, String)>,
+    /// Wall time of the ngspice run.
     pub seconds: f64,
 }
 
@@ -185,9 +185,8 @@ pub fn run(build: &Path, opts: &Options) -> Result<Report, String> {
     let ops = schedule::operations(cfg, opts.short);
     let d = deck::build(opts, circuit(opts, &fp, &lib)?, &fp, &ops);
     let label = opts.label();
-    let started = Instant::now();
     let r = d.run(build, &format!("pattern/{label}"), &lib)?;
-    let seconds = started.elapsed().as_secs_f64();
+    let seconds = r.seconds;
     let get = |k: String| r.get(&k).map_err(|e| e.to_string());
 
     let mut reads = vec![];

@@ -12,6 +12,10 @@ make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Lib
 make test     # the tests CI runs (stages timed one by one; 46.8 min on 2 cores, measured: docs/ci-time.md)
 ```
 
+`JOBS=N` (default: `nproc`, the cores this shell may use) bounds how many
+processes a step runs at once: ngspice runs (one thread each) in every
+command, and the `make -j` of the check steps.
+
 Further flow targets: `make spec` (bitcell benches and the specification
 table), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
 Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
@@ -33,7 +37,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `crates/tech` | device models and legal sizes, corners, kit paths; sky130 layers (`layers.rs`, checked against the kit's `sky130A.lyp`) and the layout rules with their kit names (`rules.rs`, checked against the KLayout deck) |
 | `crates/layout` | layout as code: rectangles on the 5 nm grid, cells with mirrored instances, pins (pin-purpose shape + label), GDS via gds21 |
 | `crates/netlist` | circuit model, SPICE writer (computes ad/as/pd/ps/nrd/nrs), reader, hygiene checks |
-| `crates/ngspice` | batch ngspice runner that turns quiet failures into errors |
+| `crates/ngspice` | batch ngspice runner that turns quiet failures into errors; at most `JOBS` runs at once, one thread each |
 | `crates/cells` | leaf cells, one folder each (`bitcell/{mod,sizing,schematic,layout}.rs`, `tap/`, `array2x2/` the smallest tiled block) |
 | `crates/benches` | ngspice benches generated from the compiler's netlists |
 | `crates/cli` | the `attile-sram` binary |

@@ -47,8 +47,33 @@ is near the supply; the floating bitline rises above vdd by the word-line and
 precharge-gate coupling (up to about 2.03 V at tt), which is why it can exceed 1.8 V.
 
 Run times (one ngspice process each, ~15 s of it loading the models): 8x8 full
-pattern 23-25 s, 16x16 short 36-45 s on an unloaded core; `make pattern-ci`
-runs 10 processes side by side.
+pattern 23-25 s, 16x16 short 36-45 s on an unloaded core. `make pattern-ci`
+runs its 10 processes at most `JOBS` at once: `scripts/pattern/parallel.sh`
+gives its three commands min(JOBS, 3) lanes and splits JOBS between them, and
+each command's runs queue on the ngspice limiter (`ngspice::run`). With
+`JOBS=2` (2026-12-17, on the shared 8-core machine, load 2-12), two lanes of
+one process took 130 and 135 s, the three commands one after another at two
+each 139 and 152 s; `JOBS=2 make pattern-ci` then took 147 s with at most 2
+ngspice processes at any time (`pgrep -x ngspice`, sampled every second).
+
+## Compile cost (`make perf`)
+
+`scripts/pattern/perf.sh` compiles 8x8 to 64x64 (mux 2, netlist and GDS) and
+fails when the instructions executed (`valgrind --tool=callgrind`, a count
+that the machine's load does not move) grow more than 24x from 16x16 to
+64x64, 16x the cells: the cost may grow at most 1.5x faster than the cells.
+Wall time and peak RSS are printed beside it, not checked. Measured
+(2026-12-17, `JOBS=2 make perf`, 16 s in all):
+
+| size | cells | instructions | wall (ms) | peak RSS (KB) |
+|---|---|---|---|---|
+| 8x8 | 64 | 25,786,609 | 51 | 6016 |
+| 16x16 | 256 | 65,276,923 | 70 | 7148 |
+| 32x32 | 1024 | 214,848,234 | 207 | 12360 |
+| 64x64 | 4096 | 800,161,614 | 710 | 30812 |
+
+64x64 / 16x16: 12.26x the instructions (limit 24), 10.1x the wall time.
+Repeated runs differ in the count by up to 0.3 %.
 
 Planted faults (`make pattern-faults`, 4x4 array): `flip-cell` (a cell outside
 the tested words stored inverted) is reported as `cell row 2 col 1: ends at ...`;
