@@ -9,8 +9,8 @@
 //! reported that ngspice did not produce.
 
 use std::collections::BTreeMap;
-use std::fmt;
 use std::ffi::OsStr;
+use std::fmt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::{Condvar, Mutex, OnceLock};
