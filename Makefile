@@ -9,6 +9,8 @@ export PDK ?= sky130A
 ifeq ($(RUSTUP_HOME)$(wildcard $(HOME)/.rustup),)
 export RUSTUP_HOME := /root/.rustup
 endif
+# Processes at once (ngspice runs, make -j): the cores this shell may use unless given.
+export JOBS ?= $(shell nproc)
 BUILD ?= build
 BIN := target/release/attile-sram
 CARGO ?= cargo

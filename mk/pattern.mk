@@ -24,7 +24,7 @@ pattern: compiler
 	$(PATTERN) --rows 8 --cols 8 --mux 2 $(PATTERN_CORNERS) --bounce
 	$(PATTERN) --rows 16 --cols 16 --mux 4 $(PATTERN_CORNERS) --bounce
 
-# The two runs go side by side; each also runs its corners in parallel.
+# The two runs share JOBS (scripts/pattern/parallel.sh); each runs its corners in parallel.
 pattern-ci: compiler
 	scripts/pattern/parallel.sh \
 	  "$(PATTERN) --rows 8 --cols 8 --mux 2 $(PATTERN_CORNERS) --bounce" \

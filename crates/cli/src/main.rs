@@ -64,7 +64,7 @@ enum Cmd {
         /// Report name under build/reports (default: schematic, netlist or fault_<name>).
         #[arg(long)]
         tag: Option<String>,
-        /// Parallel ngspice processes (default: all cores).
+        /// Parallel ngspice processes (default and at most: JOBS, else the cores this process may use).
         #[arg(long)]
         jobs: Option<usize>,
         /// Only the Monte Carlo decks.
@@ -260,9 +260,9 @@ enum Cmd {
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
-    // Every subcommand draws for the kit or reads its models: refuse a wrong
-    // or incomplete kit before anything is written.
-    if let Err(e) = tech::pdk::check() {
+    // Every subcommand draws for the kit or reads its models, and a bad JOBS
+    // is refused too: both before anything is written.
+    if let Err(e) = tech::pdk::check().and_then(|_| ngspice::jobs().map(|_| ())) {
         eprintln!("attile-sram: error: {e}");
         return ExitCode::FAILURE;
     }
