@@ -3,6 +3,45 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
+## Measured on two cores: 23.0 minutes (one thread an ngspice run, stages in level order)
+
+A clean clone of main (2026-12-17, commit "Merge branch 'wt-jobs' ...",
+01:00-01:23 UTC), `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+(no `RUSTUP_HOME` in the environment: `.ci/run` sets it), on an otherwise
+idle machine: `make deps`, `cargo fetch --locked` into the empty HOME, then 15
+of 15 stages passed; `.ci/run` took 1378 s from its first line and ended
+with the unmet list (12 rows).
+
+| level | stage | 2-core wall (s) |
+|---|---|---|
+| unit and netlist | unit | 137 |
+| | probe | 14 |
+| leaf cells | spec | 145 |
+| | bench-pex-ci | 104 |
+| | drc (with floating_met) | 24 |
+| | logic-check | 67 |
+| | lvs-selftest | 13 |
+| | lvs | 7 |
+| | pex | 6 |
+| | periphery-ci | 54 |
+| arrays | pattern-ci | 156 |
+| | block-ci | 29 |
+| macro | macro-ci | 445 |
+| | macro-check-ci | 11 |
+| faults | faults (11 planted faults, one table) | 163 |
+| | total | 1375 |
+
+Where the half came from, measured: the `ngspice` on PATH links OpenMP, and
+each run used to start a thread per core it may use. The bitcell benches run
+two decks at once and two ngspice processes each (corner and transient), so
+on two cores eight busy threads shared two cores. With `set num_threads=1`
+in every run folder's `.spiceinit` and at most `JOBS` processes at once, the
+same `make spec` (`taskset -c 4,5`) ran its 11 decks in 147 s; the commit
+before (2904255, `taskset -c 2,3`, at the same time) took 633 s, and the 88
+rows of the two specification tables are the same to the printed digit.
+The earlier two-core runs below were also taken beside other work on the
+other cores, which the new run was not.
+
 ## Measured on two cores: 46.8 minutes (Liberty windows from a scout, leakage from the operating point)
 
 A clean clone of main (2026-12-16, commit "R+C netlists in the macro
