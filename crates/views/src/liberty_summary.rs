@@ -190,7 +190,7 @@ pub struct TimingSummary {
     /// Rows by slew, columns by load.
     pub clk_to_dout_rise: Vec<Vec<f64>>,
     pub clk_to_dout_fall: Vec<Vec<f64>>,
-    /// (pin, worst setup, worst hold) over the pin-slew index.
+    /// (pin, worst setup, worst hold) over the pin-slew index and both pin edges.
     pub constraints: Vec<(String, f64, f64)>,
     pub min_period_ns: f64,
     pub min_high_ns: f64,
@@ -238,7 +238,10 @@ pub fn summarize(text: &str) -> Result<TimingSummary, String> {
         let g = pin(name).ok_or_else(|| format!("cell: no pin {name}"))?;
         let worst = |kind: &str| -> Result<f64, String> {
             let t = timing(g, kind).ok_or_else(|| format!("{name}: no {kind}"))?;
-            let v = table(&format!("{name} {kind}"), t.child("rise_constraint").ok_or_else(|| format!("{name} {kind}: no rise_constraint"))?)?;
+            let mut v = vec![];
+            for edge in ["rise_constraint", "fall_constraint"] {
+                v.extend(table(&format!("{name} {kind}"), t.child(edge).ok_or_else(|| format!("{name} {kind}: no {edge}"))?)?);
+            }
             v.iter().flatten().copied().reduce(f64::max).ok_or_else(|| format!("{name} {kind}: empty"))
         };
         constraints.push((name.to_string(), worst("setup_rising")?, worst("hold_rising")?));
@@ -267,13 +270,18 @@ pub fn summarize(text: &str) -> Result<TimingSummary, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{write, Characterization, Constraint, LibCorner, Table2};
+    use crate::liberty::{write, Characterization, ClockState, Constraint, Edges, LibCorner, PinCap, Table2};
 
     /// What the writer puts in, the reader takes out.
     #[test]
     fn reads_back_what_the_writer_wrote() {
         let t = |a: f64| Table2 { values: vec![vec![a, a + 0.1], vec![a + 0.2, a + 0.3]] };
-        let c = |s: f64| Constraint { setup: vec![s, s + 0.05], hold: vec![-s, -s + 0.05] };
+        // The fall edge is the worse one for setup, the rise edge for hold.
+        let c = |s: f64| Constraint {
+            setup: Edges { rise: vec![s, s + 0.05], fall: vec![s + 0.01, s + 0.06] },
+            hold: Edges { rise: vec![-s + 0.02, -s + 0.07], fall: vec![-s, -s + 0.05] },
+        };
+        let cap = |pf: f64| PinCap { pf, clock: ClockState::Low, rising: true };
         let ch = Characterization {
             corner: LibCorner::new("ss", -40.0, 1.62),
             slews_ns: vec![0.05, 0.4],
@@ -286,11 +294,11 @@ mod tests {
             din: c(0.2),
             ce: c(0.3),
             we: c(0.4),
-            cap_clk_pf: 0.0016,
-            cap_addr_pf: 0.0006,
-            cap_din_pf: 0.0006,
-            cap_ce_pf: 0.0006,
-            cap_we_pf: 0.0006,
+            cap_clk: cap(0.0016),
+            cap_addr: cap(0.0006),
+            cap_din: cap(0.0006),
+            cap_ce: cap(0.0006),
+            cap_we: cap(0.0006),
             min_period_ns: 2.455,
             min_pulse_high_ns: 1.161,
             min_pulse_low_ns: 1.295,
@@ -309,9 +317,9 @@ mod tests {
         assert_eq!(s.clk_to_dout_fall, ch.clk_to_dout_fall.values);
         let names: Vec<&str> = s.constraints.iter().map(|c| c.0.as_str()).collect();
         assert_eq!(names, ["addr", "din", "ce", "we"]);
-        // Worst over the slews: setup s + 0.05, hold -s + 0.05.
+        // Worst over the slews and edges: setup s + 0.06 (fall), hold -s + 0.07 (rise).
         let (_, setup, hold) = &s.constraints[1];
-        assert!((setup - 0.25).abs() < 1e-9 && (hold + 0.15).abs() < 1e-9, "{setup} {hold}");
+        assert!((setup - 0.26).abs() < 1e-9 && (hold + 0.13).abs() < 1e-9, "{setup} {hold}");
         assert_eq!((s.min_period_ns, s.min_high_ns, s.min_low_ns, s.leakage_nw), (2.455, 1.161, 1.295, 18.1));
         assert_eq!(s.netlist, "characterized by ngspice on the C-only extraction of the layout");
     }

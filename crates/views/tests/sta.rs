@@ -3,7 +3,7 @@
 //! The characterization numbers here are test input for the writer only.
 
 use std::process::Command;
-use views::liberty::{write, Characterization, Constraint, LibCorner, Table2};
+use views::liberty::{write, Characterization, ClockState, Constraint, Edges, LibCorner, PinCap, Table2};
 use views::MacroInterface;
 
 fn sample(m: &MacroInterface) -> (String, Characterization) {
@@ -12,7 +12,11 @@ fn sample(m: &MacroInterface) -> (String, Characterization) {
     let grid = |base: f64| Table2 {
         values: slews.iter().map(|s| loads.iter().map(|l| base + 0.3 * s + 8.0 * l).collect()).collect(),
     };
-    let con = Constraint { setup: vec![0.2, 0.25, 0.35], hold: vec![0.05, 0.06, 0.08] };
+    let con = Constraint {
+        setup: Edges { rise: vec![0.2, 0.25, 0.35], fall: vec![0.22, 0.27, 0.37] },
+        hold: Edges { rise: vec![0.05, 0.06, 0.08], fall: vec![0.04, 0.05, 0.07] },
+    };
+    let cap = |pf: f64| PinCap { pf, clock: ClockState::Low, rising: true };
     let ch = Characterization {
         corner: LibCorner::new("tt", 25.0, 1.8),
         slews_ns: slews.clone(),
@@ -25,11 +29,11 @@ fn sample(m: &MacroInterface) -> (String, Characterization) {
         din: con.clone(),
         ce: con.clone(),
         we: con,
-        cap_clk_pf: 0.01,
-        cap_addr_pf: 0.003,
-        cap_din_pf: 0.003,
-        cap_ce_pf: 0.004,
-        cap_we_pf: 0.004,
+        cap_clk: cap(0.01),
+        cap_addr: cap(0.003),
+        cap_din: cap(0.003),
+        cap_ce: cap(0.004),
+        cap_we: cap(0.004),
         min_period_ns: 4.0,
         min_pulse_high_ns: 1.5,
         min_pulse_low_ns: 1.5,
@@ -98,4 +102,38 @@ fn header_states_where_area_period_and_leakage_come_from() {
     let lib = write(&m, &ch);
     assert!(lib.contains("area : 0.000;") && lib.contains("no layout given"), "{lib}");
     assert!(lib.contains("3.000 ns = min high + min low, confirmed"), "{lib}");
+}
+
+/// At the worst characterized point (largest clock slew, max_capacitance) no
+/// pin of the macro is over a limit; a dout limit one picosecond under its
+/// own largest transition is flagged there.
+#[test]
+fn the_transition_limits_hold_at_the_worst_characterized_point_and_one_ps_less_fails() {
+    let m = MacroInterface::new("attile_sram_8x8_m1", 8, 8, 1).unwrap();
+    let (lib, ch) = sample(&m);
+    let dir = std::env::temp_dir().join(format!("attile_sta_slew_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(
+        dir.join("wrap.v"),
+        "module wrap(input clk, input ce, input we, input [2:0] addr, input [7:0] din, output [7:0] dout);\n\
+         attile_sram_8x8_m1 u_mem(.clk(clk), .ce(ce), .we(we), .addr(addr), .din(din), .dout(dout));\nendmodule\n",
+    )
+    .unwrap();
+    let worst = ch.dout_max_transition();
+    let script = format!(
+        "read_liberty m.lib\nread_verilog wrap.v\nlink_design wrap\ncreate_clock -name clk -period 10 [get_ports clk]\n\
+         set_clock_transition {} [get_clocks clk]\nset_load {} [get_ports dout*]\n\
+         report_check_types -max_slew -max_capacitance -violators\nreport_check_types -max_slew\n",
+        ch.slews_ns.last().unwrap(),
+        ch.loads_pf.last().unwrap()
+    );
+    std::fs::write(dir.join("m.lib"), &lib).unwrap();
+    let ok = sta(&dir, &script);
+    assert!(!ok.contains("VIOLATED") && ok.contains(&format!("{worst:.2}")), "{ok}");
+    let tight = lib.replace(&format!("max_transition : {worst};"), &format!("max_transition : {};", worst - 0.001));
+    assert_ne!(tight, lib);
+    std::fs::write(dir.join("m.lib"), tight).unwrap();
+    let bad = sta(&dir, &script);
+    assert!(bad.contains("u_mem/dout[0]") && bad.contains("VIOLATED"), "{bad}");
+    std::fs::remove_dir_all(&dir).ok();
 }

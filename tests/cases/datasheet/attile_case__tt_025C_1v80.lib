@@ -28,21 +28,27 @@ library (attile_case__tt_025C_1v80) {
         }
         pin (we) { direction : input;
             timing() { related_pin : "clk"; timing_type : setup_rising;
-              rise_constraint(constraint_tmpl) { values("-0.2, -0.15"); } }
+              rise_constraint(constraint_tmpl) { values("-0.2, -0.15"); }
+              fall_constraint(constraint_tmpl) { values("-0.21, -0.16"); } }
             timing() { related_pin : "clk"; timing_type : hold_rising;
-              rise_constraint(constraint_tmpl) { values("0.2, 0.25"); } }
+              rise_constraint(constraint_tmpl) { values("0.2, 0.25"); }
+              fall_constraint(constraint_tmpl) { values("0.19, 0.24"); } }
         }
         bus (addr) { direction : input;
             timing() { related_pin : "clk"; timing_type : setup_rising;
-              rise_constraint(constraint_tmpl) { values("-0.05, 0.025"); } }
+              rise_constraint(constraint_tmpl) { values("-0.05, 0.025"); }
+              fall_constraint(constraint_tmpl) { values("-0.06, 0.015"); } }
             timing() { related_pin : "clk"; timing_type : hold_rising;
-              rise_constraint(constraint_tmpl) { values("0.075, 0.1"); } }
+              rise_constraint(constraint_tmpl) { values("0.075, 0.1"); }
+              fall_constraint(constraint_tmpl) { values("0.065, 0.09"); } }
         }
         bus (din) { direction : input;
             timing() { related_pin : "clk"; timing_type : setup_rising;
-              rise_constraint(constraint_tmpl) { values("-0.1, -0.075"); } }
+              rise_constraint(constraint_tmpl) { values("-0.1, -0.075"); }
+              fall_constraint(constraint_tmpl) { values("-0.11, -0.085"); } }
             timing() { related_pin : "clk"; timing_type : hold_rising;
-              rise_constraint(constraint_tmpl) { values("0.15, 0.175"); } }
+              rise_constraint(constraint_tmpl) { values("0.15, 0.175"); }
+              fall_constraint(constraint_tmpl) { values("0.14, 0.165"); } }
         }
         bus (dout) { direction : output;
         timing() { related_pin : "clk"; timing_type : rising_edge; timing_sense : non_unate;

@@ -52,8 +52,11 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
             // The consumer reads it before it lands.
             let dir = build.join("sta").join(&lib_file);
             let (light, heavy) = (form.loads_pf[0], *form.loads_pf.last().expect("loads"));
-            let arrival = sram::sta::check(&dir, &m.interface, &text, light, heavy)?;
-            eprintln!("liberty: OpenSTA read {lib_file}.lib and timed clk -> u_mem/dout[0] ({arrival:.3} ns with 1 ns input delay at {light} pF)");
+            let slew = *form.slews_ns.last().expect("slews");
+            let arrival = sram::sta::check(&dir, &m.interface, &text, slew, light, heavy)?;
+            eprintln!(
+                "liberty: OpenSTA read {lib_file}.lib, timed clk -> u_mem/dout[0] ({arrival:.3} ns at {light} pF, clock slew {slew} ns) and found no pin over a limit at {light} and {heavy} pF"
+            );
             views.push((format!("{lib_file}.lib"), text));
         }
     }
