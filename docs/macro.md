@@ -116,22 +116,38 @@ transition, 10 ps 1.3685 / 0.0178 ns, 40 ps 1.3895 / 0.0455 ns, where the
 transition even fell with load); the pass/fail runs 40 ps.
 
 - clk->dout rise/fall and dout 20-80 % transition: one 2-cycle transient per
-  (clock slew, dout load): read a word of ones, then a word of zeros.
-- setup / hold of `addr` (top bit) and `ce`: bisection on the pin's edge time
-  relative to the clock (range -0.6..1.0 ns) per pin slew; pass = dout[0]
-  reaches 50 % within 110 % of the nominal clk->dout (10 % push-out).
-- setup / hold of `din[0]` and `we`: pass = the addressed cell has flipped
-  within 110 % of the nominal clock-to-cell write time.
-- minimum clock high: the larger of the bisected high times (between the
-  clock's 50 % points) at which a read still reaches dout and a write still
-  flips the cell. (Before this change the bisected figure was the pulse's
-  flat top, one clock ramp, 0.083 ns at 0.05 ns slew, short of the 50 %
-  width; the older figures under "Measured" carry that error.)
-- minimum clock low: read ones, write ones into word 0 (full swing on `br`),
-  read a zero word of the same column after a low phase of x; dout must fall
-  and that word must stay 0.
+  (clock slew, dout load): read a word of ones, then a word of zeros; each
+  table entry is the slowest of the dout bits (the Liberty has one table for
+  the bus). The header declares the thresholds the decks use: delays 50 % to
+  50 %, transitions (and every slew index) 20 % to 80 %, no slew derating.
+- setup / hold of `addr` (top row bit), `ce`, `we` and `din` (every bit at
+  once): a bisection per pin slew on the pin's 50 % time relative to the
+  clock's (range -0.6..1.0 ns, scaled with the clock-high window, 8 halvings
+  at the 8x8's 5 ns window: 7.8 ps), for each edge of the pin on its own:
+  `rise_constraint` is the pin rising, `fall_constraint` the pin falling
+  (`crates/sram/src/liberty/constraints.rs`). Setup: the pin's new value must
+  be captured; hold: its old one. A read passes when every dout bit has
+  reached the word's data within 110 % of the nominal clk->dout (10 %
+  push-out; the nominal is the slowest bit's), with the dout latches preset to
+  the opposite data so every bit must move; a write when every cell of the
+  word has flipped within 110 % of the nominal write of that data (zeros over
+  ones and ones over zeros measured apart); a cycle that must do nothing
+  (`ce` low) when dout is unchanged at the end of the clock-high window; and
+  the words involved keep their data. (Until issue 14 one edge was bisected,
+  judged on dout[0] or one cell, and its value written into both
+  `rise_constraint` and `fall_constraint`: the other edge was worse, falling
+  setup by about 0.09 ns and rising hold by about 0.09 ns.)
+- minimum clock high: the largest of four bisected high times (between the
+  clock's 50 % points): a read of ones and a read of zeros reach every dout
+  bit, a write of zeros and a write of ones flip every cell of the word.
+- minimum clock low, both polarities, every bit: read ones, write ones into
+  word 0 (full swing on `br`), read a word of zeros in the same columns after
+  a low phase of x (every dout bit must fall, that word's cells stay 0); and
+  read zeros, write zeros into a word of ones, read a word of ones after x.
+  (Until issue 14 only the first, judged on dout[0]; the second needs 29 ps
+  more on the extracted 8x8 at tt.)
 - minimum period: confirmed by a back-to-back run (`back_to_back` in
-  `crates/sram/src/liberty.rs`) with the clock high for the minimum high and
+  `crates/sram/src/liberty/back_to_back.rs`) with the clock high for the minimum high and
   low for the minimum low, inputs changing half a low phase before each edge,
   ten cycles on word 0 (A) and word `1 << (addr bits - 1)` (B), same columns:
   write A 55.., read B (preset ones), write B aa.., read A, read B, write A
@@ -146,12 +162,27 @@ transition even fell with load); the pass/fail runs 40 ps.
   Liberty's `minimum_period` is the period that passed; its header comment
   and the log (`liberty: <corner> back-to-back run passes at ... ns; min high
   + min low = ... ns (+x %)`) give the difference from high + low. The run
-  starts once the delay and period decks are done, beside the read and write
-  decks.
+  starts once the delay and clock-phase runs are done, beside the constraint
+  runs.
   `attile-sram macro-period --high-ns H --low-ns L --sample-ns S` runs it once
   at a given clock; `make macro-period-fault` runs it at 0.2 + 0.2 ns on 8x8
   at tt, where it must fail (not part of `macro-ci`).
-- pin capacitance: charge drawn from the pin's source over a 0 -> VDD ramp / VDD.
+- pin capacitance: charge drawn from the pin's source over one full swing /
+  VDD, rising and falling, with the clock held low and held high; the Liberty
+  carries the largest and names the state that set it at the pin. With the
+  clock low the registers' master latches are transparent and the input sees
+  them: on the extracted 8x8 at tt `addr` 15.5 fF, `din` 16.9 fF, `ce` 14.3 fF,
+  `we` 12.2 fF, each set with the clock low and the pin falling, against 8.9 and
+  10.1 fF measured (clock high, rising) before issue 14. `clk`: its rising swing.
+- transition limits: every input's `max_transition` is the largest slew
+  characterized (beyond it the tables extrapolate); dout's is its own largest
+  transition in the tables (at `max_capacitance`), rounded up to the
+  picosecond; `default_max_transition` the larger of the two. OpenSTA times
+  the macro in a wrapper with the clock at the largest characterized slew at
+  the lightest and heaviest load and must report no pin over a transition or
+  capacitance limit (`crates/sram/src/sta.rs`). (Until issue 14
+  `default_max_transition` was the largest input slew, 0.05 ns in the CI form,
+  below dout's own 0.11 ns: OpenSTA flagged dout in every design.)
 - leakage: VDD x supply current, clock low, chip disabled, every register
   holding 0, from the operating point of that state (not `uic`: from 0 V the
   nodes behind off transistors took hundreds of ns, tt 16x16 gave 102 nW at
