@@ -1,9 +1,11 @@
 # The synchronous 1RW macro: netlist, behavioural Verilog, Liberty per corner,
 # and the vector test (transistor level at each corner against Icarus).
 #
-#   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice, .v, .gds and .lef into $(BUILD)/macro
+#   make macro                      MACRO_ROWS x MACRO_COLS (mux MACRO_MUX) .spice, .gds and .lef into $(BUILD)/macro
+#                                   (no .v: the Verilog carries the tt Liberty's clk->dout, which this does not measure)
 #   make macro-views                + Liberty at the four standard corners, datasheet form (2 x 3 tables),
-#                                   on the C-only extraction of the layout after its LVS (the main job)
+#                                   on the C-only extraction of the layout after its LVS, and the .v
+#                                   carrying the tt Liberty's largest clk->dout (the main job)
 #   make liberty                    the same with full tables (4 x 4, slow)
 #   make liberty-pex                the extraction and Liberty (LIBERTY_PEX_FLAGS, datasheet form by default;
 #                                   LIBERTY_PEX=rc simulates the R+C extraction, C-only by default)
@@ -11,8 +13,9 @@
 #   make liberty-ci                 8x8 post-layout (C-only extraction), 1x2 tables (one slew, two loads),
 #                                   tt only; OpenSTA reads the file
 #   make macro-vectors              generated pattern on 8x8 (tt/ss/ff) and 16x16 (tt), checked against Icarus
+#                                   (clk->dout from the main job's tt Liberty of that size where it exists)
 #   make macro-period-fault         the back-to-back minimum-period check must refuse a far too short clock
-#   make macro-ci                   CI stage: liberty-ci and the vector test in their short forms
+#   make macro-ci                   CI stage: liberty-ci, then the vector test in its short form with that Liberty's clk->dout
 #   make macro-check                the macro's layout (MACRO_CHECK sizes, ROWS:COLS:MUX): KLayout full
 #                                   deck + Magic drc(full), LVS of the whole macro against its netlist
 #   make macro-pex                  + R+C netlist of each (after its LVS)
@@ -69,17 +72,27 @@ liberty-ci: compiler
 	$(MAKE) --no-print-directory liberty-pex MACRO_ROWS=8 MACRO_COLS=8 MACRO_MUX=1 MACRO_VIEWS_DIR=$(BUILD)/macro_ci \
 	  LIBERTY_PEX_FLAGS="--form ci --corner tt_025C_1v80"
 
+# The behavioural Verilog's clk->dout: the main job's tt Liberty of that size
+# (ROWSxCOLS_mMUX) where it exists; without it, the time after the edge at
+# which the transistor-level bench samples dout (the command says which).
+MACRO_VECTORS_LIB = $(addprefix --liberty ,$(wildcard $(MACRO_VIEWS_DIR)/attile_sram_$(1)__tt_025C_1v80.lib))
+
 macro-vectors: compiler
-	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8
-	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8_m2
-	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/16x16
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8 $(call MACRO_VECTORS_LIB,8x8_m1)
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/8x8_m2 $(call MACRO_VECTORS_LIB,8x8_m2)
+	$(BIN) --build $(BUILD) macro-vectors --rows 16 --cols 16 --mux 2 $(MACRO_CORNERS) --out $(BUILD)/macro_vectors/16x16 $(call MACRO_VECTORS_LIB,16x16_m2)
 
 # CI form at tt (the array's corners are covered by pattern-ci); `make macro-vectors` runs tt/ss/ff.
+# The Verilog carries clk->dout of the tt Liberty liberty-ci wrote.
 macro-vectors-ci: compiler
-	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec --corner tt:25:1.8
+	$(BIN) --build $(BUILD) macro-vectors --rows 8 --cols 8 --mux 1 --vectors tests/cases/macro/smoke_8x8.vec --corner tt:25:1.8 \
+	  --liberty $(BUILD)/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib
 
 # The swapped-sense and short-clock faults run in the CI stage `faults` (scripts/faults/run.sh).
-macro-ci: liberty-ci macro-vectors-ci
+# One after the other, also under make -j: the vector test reads liberty-ci's Liberty.
+macro-ci: compiler
+	$(MAKE) --no-print-directory liberty-ci
+	$(MAKE) --no-print-directory macro-vectors-ci
 
 STAGES_MACRO += macro-ci
 

@@ -133,7 +133,8 @@ enum Cmd {
         #[arg(long)]
         plant_fault: Option<String>,
     },
-    /// The synchronous 1RW macro: OUT/<name>.spice and OUT/<name>.v, with --liberty one .lib per corner.
+    /// The synchronous 1RW macro: OUT/<name>.spice; with --liberty one .lib per corner and, when
+    /// tt_025C_1v80 is among them, OUT/<name>.v carrying its clk->dout.
     Macro {
         #[arg(long)]
         rows: usize,
@@ -207,6 +208,10 @@ enum Cmd {
         /// Run on this netlist of the macro instead (the R+C extraction from `make macro-pex`).
         #[arg(long)]
         netlist: Option<PathBuf>,
+        /// The macro's tt_025C_1v80 Liberty: the behavioural Verilog carries its largest clk->dout
+        /// (default: the time after the edge at which the transistor-level bench samples dout).
+        #[arg(long)]
+        liberty: Option<PathBuf>,
     },
     /// One back-to-back run of the macro at a given clock (the minimum-period
     /// check of the Liberty characterization, without growing the period): fails on any wrong read or cell.
@@ -294,9 +299,9 @@ fn main() -> ExitCode {
             &cli.build,
             &commands::datasheet::Request { rows, cols, mux, name, out, lef, liberty_dir, require_all },
         ),
-        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault, netlist } => commands::macro_block::vectors(
+        Cmd::MacroVectors { rows, cols, mux, vectors, corners, period_ps, out, plant_fault, netlist, liberty } => commands::macro_block::vectors(
             &cli.build,
-            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault, netlist },
+            &commands::macro_block::VectorRequest { rows, cols, mux, vectors, corners, period_ps, out, fault: plant_fault, netlist, liberty },
         ),
         Cmd::MacroPeriod { rows, cols, mux, corner, high_ns, low_ns, sample_ns } => commands::macro_block::period(
             &cli.build,

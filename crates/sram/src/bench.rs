@@ -149,6 +149,12 @@ pub fn waves(m: &Macro, ops: &[crate::vectors::Op]) -> Vec<Wave> {
 
 /// A deck running `ops` at `period_ps`, printing `RESULT dout_<cycle>_<bit>`
 /// (volts at the sample time) for every cycle.
+/// When the vector bench samples a cycle's dout, in ps after that cycle's
+/// rising edge (mid-cycle): a quarter period after the falling edge.
+pub fn dout_sample_after_edge_ps(period_ps: i64) -> i64 {
+    period_ps * 5 / 4 - period_ps / 2
+}
+
 pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], period_ps: i64, load_ff: f64) -> Deck {
     let mut d = Deck::new(&format!("{} vectors at {}", m.interface.name, corner.label()), &corner.section, corner.temp_c);
     d.circuit = circuit(m);
@@ -187,7 +193,7 @@ pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], pe
         }
     }
     for i in 0..ops.len() {
-        let t = i as i64 * period_ps + period_ps * 5 / 4;
+        let t = i as i64 * period_ps + period_ps / 2 + dout_sample_after_edge_ps(period_ps);
         let t = t.min(stop - 10);
         for j in 0..m.interface.word_bits {
             d.control.push(format!("meas tran dout_{i}_{j} find v({}) at={t}p", bus(pins::DOUT, j)));

@@ -256,9 +256,9 @@ impl Macro {
         layout::layout(self, &|c: &dyn Cell| cells::stick::layout(&c.schematic()))
     }
 
-    /// Behavioural Verilog with the same ports.
-    pub fn verilog(&self) -> String {
-        views::verilog::behavioural(&self.interface)
+    /// Behavioural Verilog with the same ports, carrying clk->dout `l`.
+    pub fn verilog(&self, l: &views::verilog::Latency) -> String {
+        views::verilog::behavioural(&self.interface, l)
     }
 }
 

@@ -912,7 +912,7 @@ pub fn characterize(
 }
 
 /// Every standard corner in parallel (ngspice::run bounds the processes by
-/// JOBS); returns (corner, Liberty text).
+/// JOBS); returns (corner, what was measured, Liberty text).
 /// `only` names a subset by suffix (`tt_025C_1v80`, ...); empty means all.
 /// `area_um2`: the macro's layout area, `None` (written as 0) when there is no layout.
 pub fn characterize_all(
@@ -922,7 +922,7 @@ pub fn characterize_all(
     f: &Form,
     only: &[String],
     area_um2: Option<f64>,
-) -> Result<Vec<(LibCorner, String)>, String> {
+) -> Result<Vec<(LibCorner, Characterization, String)>, String> {
     let all = LibCorner::standard();
     for o in only {
         if !all.iter().any(|c| &c.suffix() == o) {
@@ -948,7 +948,8 @@ pub fn characterize_all(
     for (c, r) in corners.into_iter().zip(results) {
         let ch = r?;
         eprintln!("liberty: {} {}", c.suffix(), summary(&ch));
-        out.push((c, views::liberty::write(&m.interface, &ch)));
+        let text = views::liberty::write(&m.interface, &ch);
+        out.push((c, ch, text));
     }
     Ok(out)
 }

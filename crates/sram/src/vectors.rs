@@ -3,6 +3,8 @@
 //! after each cycle (write-then-read semantics; `dout` holds on writes and
 //! idle cycles; reading a never-written word gives an unknown).
 
+use views::verilog::Latency;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Op {
     pub ce: bool,
@@ -126,35 +128,75 @@ pub fn format_dout(d: &[Option<u64>]) -> String {
     d.iter().map(|w| w.map_or("x\n".to_string(), |w| format!("{w:x}\n"))).collect()
 }
 
+/// The clk->dout a model runs with when no Liberty gives one: the time after
+/// the rising edge at which the transistor-level bench samples dout.
+pub fn bench_latency(period_ps: i64) -> Result<Latency, String> {
+    let s = crate::bench::dout_sample_after_edge_ps(period_ps);
+    Latency::new(
+        s as f64 / 1000.0,
+        format!("no Liberty given: the time after the rising edge at which the transistor-level vector bench samples dout (3/4 of its {period_ps} ps period)"),
+    )
+}
+
 /// An Icarus testbench applying `ops` to the behavioural model with the
-/// same cycle timing as the transistor bench (inputs at the cycle start,
-/// rising clock at mid-cycle, dout printed just before the next cycle).
-pub fn testbench(m: &views::MacroInterface, ops: &[Op]) -> String {
+/// transistor bench's cycle (inputs at the cycle start, rising clock at
+/// mid-cycle). Each cycle's dout is printed twice: `EARLY` 1 ps before the
+/// model's clk->dout `l`, and `DOUT` when the transistor bench samples it.
+pub fn testbench(m: &views::MacroInterface, ops: &[Op], period_ps: i64, l: &Latency) -> Result<String, String> {
     use views::interface::*;
+    let (half, late, lat) = (period_ps / 2, crate::bench::dout_sample_after_edge_ps(period_ps), l.ps());
+    if half < 1 || lat > late {
+        return Err(format!(
+            "clk->dout {lat} ps is later than the bench samples dout ({late} ps after the edge, 3/4 of the {period_ps} ps period): \
+             a longer period is needed"
+        ));
+    }
     let (a, w) = (m.addr_bits(), m.word_bits);
     let mut s = format!(
-        "`timescale 1ns/1ps\nmodule tb;\n  reg {CLK} = 0, {CE} = 0, {WE} = 0;\n  reg [{}:0] {ADDR} = 0;\n  reg [{}:0] {DIN} = 0;\n  wire [{}:0] {DOUT};\n  \
-         {} dut(.{CLK}({CLK}), .{CE}({CE}), .{WE}({WE}), .{ADDR}({ADDR}), .{DIN}({DIN}), .{DOUT}({DOUT}));\n  initial begin\n",
+        "`timescale 1ps/1ps\nmodule tb;\n  reg {CLK} = 0, {CE} = 0, {WE} = 0;\n  reg [{}:0] {ADDR} = 0;\n  reg [{}:0] {DIN} = 0;\n  wire [{}:0] {DOUT};\n  \
+         {} dut(.{CLK}({CLK}), .{CE}({CE}), .{WE}({WE}), .{ADDR}({ADDR}), .{DIN}({DIN}), .{DOUT}({DOUT}));\n",
         a - 1,
         w - 1,
         w - 1,
         m.name
     );
+    let early = lat - 1;
+    s.push_str(&format!(
+        "  initial begin\n    #{};\n    repeat ({}) begin\n      $strobe(\"EARLY %h\", {DOUT});\n      #{} $strobe(\"DOUT %h\", {DOUT});\n      #{};\n    end\n  end\n",
+        half + early,
+        ops.len(),
+        late - early,
+        period_ps - (late - early)
+    ));
+    s.push_str("  initial begin\n");
     for o in ops {
         s.push_str(&format!(
-            "    {CE} = {}; {WE} = {}; {ADDR} = {a}'h{:x}; {DIN} = {w}'h{:x}; #5 {CLK} = 1; #4 $display(\"DOUT %h\", {DOUT}); #1 {CLK} = 0;\n",
-            o.ce as u8, o.we as u8, o.addr, o.din
+            "    {CE} = {}; {WE} = {}; {ADDR} = {a}'h{:x}; {DIN} = {w}'h{:x}; #{half} {CLK} = 1; #{} {CLK} = 0;\n",
+            o.ce as u8,
+            o.we as u8,
+            o.addr,
+            o.din,
+            period_ps - half
         ));
     }
-    s.push_str("    $finish;\n  end\nendmodule\n");
-    s
+    s.push_str(&format!("    #{period_ps} $finish;\n  end\nendmodule\n"));
+    Ok(s)
 }
 
-/// Run the behavioural Verilog under Icarus on `ops`; dout after each cycle (`None` where any bit is x/z).
-pub fn icarus(dir: &std::path::Path, m: &views::MacroInterface, verilog: &str, ops: &[Op]) -> Result<Vec<Option<u64>>, String> {
+/// Run the behavioural Verilog under Icarus on `ops`; dout after each cycle
+/// (`None` where any bit is x/z). Every read must show all X just before `l`.
+pub fn icarus(
+    dir: &std::path::Path,
+    m: &views::MacroInterface,
+    verilog: &str,
+    ops: &[Op],
+    period_ps: i64,
+    l: &Latency,
+) -> Result<Vec<Option<u64>>, String> {
     use std::process::Command;
+    let tb = testbench(m, ops, period_ps, l)?;
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    for (f, text) in [("macro.v", verilog.to_string()), ("tb.v", testbench(m, ops))] {
+    for (f, text) in [("macro.v", verilog), ("tb.v", tb.as_str())] {
         std::fs::write(dir.join(f), text).map_err(|e| format!("cannot write {}: {e}", dir.join(f).display()))?;
     }
     let c = Command::new("iverilog")
@@ -170,12 +212,22 @@ pub fn icarus(dir: &std::path::Path, m: &views::MacroInterface, verilog: &str, o
     if !r.status.success() {
         return Err(format!("vvp failed:\n{out}{}", String::from_utf8_lossy(&r.stderr)));
     }
-    let words: Vec<Option<u64>> =
-        out.lines().filter_map(|l| l.strip_prefix("DOUT ")).map(|h| u64::from_str_radix(h.trim(), 16).ok()).collect();
-    if words.len() != ops.len() {
-        return Err(format!("vvp printed {} dout words for {} cycles:\n{out}", words.len(), ops.len()));
+    let printed = |tag: &str| -> Vec<&str> { out.lines().filter_map(|l| l.strip_prefix(tag)).map(str::trim).collect() };
+    let (early, late) = (printed("EARLY "), printed("DOUT "));
+    if early.len() != ops.len() || late.len() != ops.len() {
+        return Err(format!("vvp printed {} early and {} dout words for {} cycles:\n{out}", early.len(), late.len(), ops.len()));
     }
-    Ok(words)
+    for (i, (o, e)) in ops.iter().zip(&early).enumerate() {
+        if o.ce && !o.we && !e.chars().all(|c| c == 'x') {
+            return Err(format!(
+                "cycle {i}: a read showed dout {e} {} ps after the edge, before the model's clk->dout of {} ps: \
+                 the behavioural Verilog gives the word too early",
+                l.ps() - 1,
+                l.ps()
+            ));
+        }
+    }
+    Ok(late.iter().map(|h| u64::from_str_radix(h, 16).ok()).collect())
 }
 
 /// Cycles where both sequences are known and differ, or where only one is known.

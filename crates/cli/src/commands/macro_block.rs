@@ -1,12 +1,14 @@
-//! `macro`: the synchronous 1RW macro. Writes `<name>.spice` and `<name>.v`
-//! (and with `--liberty`, `<name>__<corner>.lib` per corner from ngspice),
-//! all checked before anything lands in DIR. `macro-vectors` runs a vector
-//! file on the transistor-level macro at each corner and checks dout.
+//! `macro`: the synchronous 1RW macro. Writes `<name>.spice` (and with
+//! `--liberty`, `<name>__<corner>.lib` per corner from ngspice, and, when the
+//! tt corner is among them, `<name>.v` carrying its clk->dout), all checked
+//! before anything lands in DIR. `macro-vectors` runs a vector file on the
+//! transistor-level macro at each corner and checks dout.
 
 use super::write_atomic;
 use sram::bench::SimCorner;
 use sram::Macro;
 use std::path::{Path, PathBuf};
+use views::verilog::{Latency, LATENCY_CORNER};
 
 pub struct Request {
     pub rows: usize,
@@ -42,20 +44,28 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     }
     let m = Macro::new(&cfg)?;
     let name = m.interface.name.clone();
-    let mut views = vec![(format!("{name}.spice"), m.text.clone()), (format!("{name}.v"), m.verilog())];
+    let mut views = vec![(format!("{name}.spice"), m.text.clone())];
     let t = std::time::Instant::now();
     let lib = m.layout()?;
     eprintln!("macro: {name} laid out and routed in {:.1} s, {:.1} x {:.1} um", t.elapsed().as_secs_f64(), lib.top().boundary.width().as_um(), lib.top().boundary.height().as_um());
+    // The Verilog carries clk->dout measured in this compile, or is not written.
+    let mut latency = None;
     if req.liberty {
-        for (corner, text) in sram::liberty::characterize_all(build, &m, source, &form, &req.corners, Some(lib.top().area_um2()))? {
+        for (corner, ch, text) in sram::liberty::characterize_all(build, &m, source, &form, &req.corners, Some(lib.top().area_um2()))? {
             let lib_file = views::liberty::lib_name(&m.interface, &corner);
             // The consumer reads it before it lands.
             let dir = build.join("sta").join(&lib_file);
             let (light, heavy) = (form.loads_pf[0], *form.loads_pf.last().expect("loads"));
             let arrival = sram::sta::check(&dir, &m.interface, &text, light, heavy)?;
             eprintln!("liberty: OpenSTA read {lib_file}.lib and timed clk -> u_mem/dout[0] ({arrival:.3} ns with 1 ns input delay at {light} pF)");
+            if corner.suffix() == LATENCY_CORNER {
+                latency = Some(Latency::from_characterization(&ch, &format!("{lib_file}.lib"))?);
+            }
             views.push((format!("{lib_file}.lib"), text));
         }
+    }
+    if let Some(l) = &latency {
+        views.push((format!("{name}.v"), m.verilog(l)));
     }
     let top = lib.top();
     let abs = views::abstraction::from_layout(&lib, &top.name, &m.pin_kinds())?;
@@ -63,6 +73,12 @@ pub fn compile(build: &Path, req: &Request) -> Result<(), String> {
     super::compile::commit(&req.out, &views, Some(super::compile::Layout { gds: &gds, lib: &lib, abs: &abs }))?;
     for f in views.iter().map(|(f, _)| f.clone()).chain([gds, format!("{name}.lef")]) {
         println!("wrote {}", req.out.join(f).display());
+    }
+    if latency.is_none() {
+        println!(
+            "macro: {name}.v not written: its clk->dout comes from the {LATENCY_CORNER} Liberty of the same compile and there is none \
+             (a model without it would show the word too early); add --liberty (and --corner {LATENCY_CORNER} if corners are named), as make macro-views does"
+        );
     }
     Ok(())
 }
@@ -78,6 +94,8 @@ pub struct VectorRequest {
     pub fault: Option<String>,
     /// The macro's extracted netlist, simulated in place of the schematic.
     pub netlist: Option<PathBuf>,
+    /// A tt Liberty of the macro: its clk->dout is the behavioural Verilog's.
+    pub liberty: Option<PathBuf>,
 }
 
 /// Run the vectors at each corner in parallel; fail on any dout that differs from the reference model.
@@ -100,6 +118,14 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
         }
     };
     let m = build_macro()?;
+    let latency = match &req.liberty {
+        Some(p) => {
+            let text = std::fs::read_to_string(p).map_err(|e| format!("--liberty: {}: {e}", p.display()))?;
+            Latency::from_liberty(&text, &p.display().to_string(), &m.interface.name).map_err(|e| format!("--liberty: {e}"))?
+        }
+        None => sram::vectors::bench_latency(req.period_ps)?,
+    };
+    eprintln!("macro-vectors: behavioural Verilog with clk->dout {:.3} ns: {}", latency.ps() as f64 / 1000.0, latency.from);
     let (words, bits) = (m.interface.words, m.interface.word_bits);
     let ops = match &req.vectors {
         Some(p) => {
@@ -113,14 +139,17 @@ pub fn vectors(build: &Path, req: &VectorRequest) -> Result<(), String> {
     // The behavioural Verilog under Icarus must give the reference sequence,
     // and then every corner must give the Verilog's sequence.
     let icarus_dir = build.join("sim/macro").join(&m.interface.name).join("icarus");
-    let verilog = sram::vectors::icarus(&icarus_dir, &m.interface, &m.verilog(), &ops)?;
+    let verilog = sram::vectors::icarus(&icarus_dir, &m.interface, &m.verilog(&latency), &ops, req.period_ps, &latency)
+        .map_err(|e| format!("Icarus: {e}"))?;
     let diff = sram::vectors::compare(&want, &verilog);
     if !diff.is_empty() {
         return Err(format!("Icarus dout differs from the reference model: {}", diff.join("; ")));
     }
     eprintln!(
-        "macro-vectors: Icarus ran {} cycles of the behavioural Verilog, {} known dout words, equal to the reference model",
+        "macro-vectors: Icarus ran {} cycles of the behavioural Verilog: every read X until {} ps after its edge; \
+         {} known dout words at the bench's sample time, equal to the reference model",
         ops.len(),
+        latency.ps(),
         verilog.iter().flatten().count()
     );
     let n = corners.len();

@@ -83,7 +83,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `crates/tiler` | array configuration (rows, cols powers of two 2..64; mux 1, 2 or 4; cols divisible by mux), floorplan of named slots, array schematic; every net named (`wl[r]`, `bl[c]`, `br[c]`, `sel[s]`, `dl[g]`, ...) |
 | `crates/benches/src/pattern`, `mk/pattern.mk` | `make compile ROWS= COLS= MUX=`, `make pattern` (corner-word write/read transient, 8x8 and 16x16 at tt/ss/ff, flat and 150 mV bounce), `make pattern-ci`, `make pattern-faults`, `make perf` |
 | `tests/cases` | hand-written inputs the tests use |
-| `crates/sram`, `crates/cells/src/{dff,logic,ctrl,read_out}`, `mk/macro.mk` | the synchronous 1RW macro (registers, decoders, clock-edge timing, full-swing read path around the tiler's array): `make macro` (`.spice`, `.v`, `.gds`, `.lef`), `make macro-views` (+ Liberty at four corners on the C-only extraction of its layout), `make liberty` / `make liberty-ci` (ngspice per corner, read by OpenSTA), `make macro-vectors` / `macro-vectors-ci` (vector file at transistor level vs Icarus), `make macro-vectors-fault`, `make macro-period-fault` (the back-to-back minimum-period check must refuse a 0.4 ns clock); see `docs/macro.md` |
+| `crates/sram`, `crates/cells/src/{dff,logic,ctrl,read_out}`, `mk/macro.mk` | the synchronous 1RW macro (registers, decoders, clock-edge timing, full-swing read path around the tiler's array): `make macro` (`.spice`, `.gds`, `.lef`), `make macro-views` (+ Liberty at four corners on the C-only extraction of its layout, and the `.v` carrying the tt Liberty's clk->dout; no tt Liberty, no `.v`), `make liberty` / `make liberty-ci` (ngspice per corner, read by OpenSTA), `make macro-vectors` / `macro-vectors-ci` (vector file at transistor level vs Icarus), `make macro-vectors-fault`, `make macro-period-fault` (the back-to-back minimum-period check must refuse a 0.4 ns clock); see `docs/macro.md` |
 | `crates/views/src/{abstraction,lef,datasheet,liberty_summary}.rs`, `scripts/lef`, `mk/views.mk` | LEF abstract of any layout top cell (written by `compile` beside the GDS, read back by lef21 and checked against the GDS pins; `make lef-check` reads it in OpenROAD with the kit's tech LEF) and `make datasheet` (`build/datasheet/<name>_datasheet.md` from the LEF, spec reports and Liberty files); see `docs/macro.md` |
 | `crates/sram/src/layout.rs`, `crates/route`, `crates/cells/src/stick` | the macro's layout: array, logic rows, decoder stacks, supply straps, pins; a met3/met4 maze router with negotiated congestion and spacing kept by construction; one generator for every logic cell; `make macro-check`, `make macro-pex`, `make macro-vectors-pex`, `make logic-check`; see `docs/macro-layout.md`, `docs/logic-cells.md` |
 | `tests/fixtures` | lines taken from the course seed by `make fixtures` (`scripts/fixtures.sh`) |

@@ -2,9 +2,14 @@
 
 `attile-sram macro --rows R --cols C --mux M --out DIR` writes `DIR/<name>.spice`
 (the macro at transistor level, read back through the hygiene check with every
-cell's declared pins) and `DIR/<name>.v` (behavioural Verilog, same ports);
-with `--liberty` also `DIR/<name>__<corner>.lib` for the four standard corners,
-each measured by ngspice on that netlist and read by OpenSTA before it lands.
+cell's declared pins); with `--liberty` also `DIR/<name>__<corner>.lib` for the
+four standard corners (or those named by `--corner`), each measured by ngspice
+on that netlist and read by OpenSTA before it lands, and, when `tt_025C_1v80` is
+among them, `DIR/<name>.v` (behavioural Verilog, same ports) carrying that
+Liberty's clk->dout (below). Without a tt characterization in the same compile
+it writes no `.v` and prints one line saying so: a missing view, not an
+optimistic one. `make macro` therefore gives no `.v`; `make macro-views` (the
+main job) does.
 Code: `crates/sram` (assembly, benches, characterization, OpenSTA check),
 leaf cells `crates/cells/src/{dff,logic,ctrl,read_out}`, the array from the
 tiler unchanged. Make targets in `mk/macro.mk`.
@@ -32,6 +37,19 @@ chain in the control cell (transistors, tracks the logic it guards).
 Behaviour as the Verilog model: a write does not change `dout`; an idle cycle
 (`ce=0`) holds it; a read shows the word after clk->dout.
 
+The Verilog carries that latency (`crates/views/src/verilog.rs`): at a read edge
+`dout` goes to X at once and shows the word read at that edge `CLK_TO_DOUT` ns
+later, unless another read (or a cycle of unknown `ce`/`we`) came in between,
+which keeps X until its own `CLK_TO_DOUT`; a write or idle cycle in between
+does not cancel a pending read. `CLK_TO_DOUT` is a `parameter real` of the
+module (overridable), written as the largest `cell_rise`/`cell_fall` of the tt
+Liberty of the same compile over all its slews and loads, rounded up to 1 ps;
+the file's header names that Liberty. On the extracted layout clk->dout at tt
+(2.988 ns on the 8x8, 3.182 ns on the 16x16 at the first slew and load, see
+"Measured") is longer than the minimum period: at that period the word
+arrives a cycle later than a zero-delay model showed, and an RTL simulation
+that samples too early now sees X.
+
 ## Read-path margin (no sense amplifier)
 
 Every read of a vector run measures, on each data bit, the lowest level of the
@@ -45,15 +63,23 @@ positive. Figures: see "Measured".
 - `make macro-vectors-ci` (CI): `tests/cases/macro/smoke_8x8.vec` on 8x8 at
   tt 25 C 1.8 V, ss -40 C 1.62 V, ff -40 C 1.98 V (in parallel), and
   `tests/cases/macro/short_16x16_m2.vec` on 16x16 mux 2 at tt. The same vector
-  file runs on the behavioural Verilog under Icarus; Icarus must match the
-  reference model, and each corner's transistor-level dout (sampled a quarter
+  file runs on the behavioural Verilog under Icarus, on the transistor bench's
+  clock; `--liberty` (here liberty-ci's `attile_sram_8x8_m1__tt_025C_1v80.lib`)
+  gives the model's clk->dout L, and without it L is the time after the edge
+  at which the transistor bench samples dout (3/4 period; the run's log line
+  says which). Icarus samples every read twice: 1 ps before L (must be all X,
+  else the run fails: the model gives the word too early) and at the transistor
+  bench's sample time (L later than that is refused). The late samples must
+  match the reference model, and each corner's transistor-level dout (sampled a quarter
   period after the falling edge, each bit below 20 % or above 80 % of VDD)
   must equal Icarus on every cycle where Icarus's dout is known.
 - `make macro-vectors-fault`: bit 0's read path wired to its data lines the
   wrong way round; the vector test must fail.
 - `make macro-vectors`: a generated pattern (every word written and read back,
   idle cycles with ignored writes, inverse data at the corner words) on 8x8
-  mux 1 and 2 and 16x16 mux 2 at the three corners.
+  mux 1 and 2 and 16x16 mux 2 at the three corners; each size's model carries
+  the clk->dout of the main job's tt Liberty of that size in `build/macro`
+  where it exists.
 - `make liberty-ci` (CI): 8x8 through LVS and C-only extraction, its extracted
   netlist characterized at 1 slew (0.05 ns) x 2 loads, tt (four ngspice processes:
   delay, read constraints, write constraints, period; then the back-to-back
