@@ -218,6 +218,15 @@ every corner:
 | | ff -40 C 1.98 V | 0.958 V | 1.608 V | 0.650 V | 0.000 V | 0.958 V | |
 | 16x16 mux 2, short_16x16_m2.vec (8 cycles) | tt 27 C 1.8 V | 0.918 V | 1.566 V | 0.648 V | -0.001 V | 0.919 V | 1 min 50 s |
 
+With the model's latency (this branch, tt, smoke_8x8.vec): without
+`--liberty` L = 6.000 ns (the bench's sample time at 8 ns), and with the tt
+Liberty of `macro --rows 8 --cols 8 --mux 1 --liberty --form ci --corner
+tt_025C_1v80` on the schematic (cell_rise 1.69479 / 1.75027 ns, so L = 1.751
+ns), Icarus showed X 1 ps before L on every read and the reference word at the
+sample time, and the transistor run gave 0 mismatches against it, with the
+read-path margins of the table above. liberty-ci's extracted 8x8 gives L =
+2.988 ns (its table above).
+
 The planted `swapped-sense` fault fails the same test with 6 mismatches
 (`dout a4 want a5`, `3d want 3c`, ...: bit 0 inverted), `make macro-vectors-fault`.
 
