@@ -13,9 +13,10 @@
 
 use super::bisect::{bisect, Check};
 use super::deck::{
-    base_deck, clock, levels_for, pulse_alter, ramp, reset_sources, Plan, Windows, TE,
+    base_deck, clock, levels_for, pulse_alter, ramp, registers_holding, reset_sources, Plan,
+    Windows, TE,
 };
-use super::nominal::{nominal_read, nominal_writes};
+use super::nominal::Nominal;
 use super::Form;
 use crate::bench::SimCorner;
 use crate::{bus, Macro};
@@ -140,57 +141,64 @@ impl Case {
             Kind::Hold => !self.rising,
         }
     }
-    /// Result key of slew index `i` (`setup_addr_fall_0`).
-    pub fn key(&self, i: usize) -> String {
+    /// `setup_addr_fall`.
+    pub fn name(&self) -> String {
         let kind = if self.kind == Kind::Setup {
             "setup"
         } else {
             "hold"
         };
         format!(
-            "{kind}_{}_{}_{i}",
+            "{kind}_{}_{}",
             self.class.name(),
             if self.rising { "rise" } else { "fall" }
         )
     }
+    /// Result key of slew index `i` (`setup_addr_fall_0`).
+    pub fn key(&self, i: usize) -> String {
+        format!("{}_{i}", self.name())
+    }
 }
 
-/// A deck per pin class and dout preset: each holds the nominal read and
-/// writes its deadlines come from, then its bisections.
+/// A deck per case: dout preset to the opposite of what a read must show,
+/// every input register holding what the inputs held before the pin's
+/// edge (as after a cycle that captured them), the deadlines from the
+/// scout's nominal reads and writes, then one bisection per pin slew.
 pub fn decks(
     m: &Macro,
     c: &SimCorner,
     f: &Form,
     w: &Windows,
+    n: &Nominal,
 ) -> Result<Vec<(String, Deck)>, String> {
     let p = Plan::new(m)?;
     let mut out = vec![];
-    for class in Class::ALL {
-        for preset in [false, true] {
-            let cases: Vec<Case> = Case::all()
-                .into_iter()
-                .filter(|k| k.class == class && class.dout_preset(k.captured()) == preset)
-                .collect();
-            if cases.is_empty() {
-                continue;
-            }
-            let what = format!("{}_dout{}", class.name(), preset as u8);
-            let mut d = base_deck(m, c, &format!("{what} constraints"), f.loads_pf[0], preset);
-            // The read deadline is the nominal read of the word the tests read.
-            let read = if preset { 0 } else { p.a1 };
-            d.control
-                .extend(nominal_read(m, c, &p, f.slews_ns[0], w.high, read));
-            d.control
-                .extend(nominal_writes(m, c, &p, f.slews_ns[0], w.high));
-            d.control.push(format!("let dl = {TE}n + 1.1*dnom"));
-            d.control.push(format!("let wl0 = {TE}n + 1.1*wnom0"));
-            d.control.push(format!("let wl1 = {TE}n + 1.1*wnom1"));
-            d.control.push(format!("let wend = {}n", TE + w.high));
-            for case in cases {
-                d.control.extend(bisections(m, c, f, w, &p, case));
-            }
-            out.push((what, d));
-        }
+    for case in Case::all() {
+        let captured = case.captured();
+        let what = case.name();
+        let mut d = base_deck(
+            m,
+            c,
+            &format!("{what} constraint"),
+            f.loads_pf[0],
+            case.class.dout_preset(captured),
+        );
+        d.bench.extend(registers_holding(
+            m,
+            c.vdd,
+            &case.class.levels(&p, !case.rising, captured),
+        ));
+        // A read returns a1's ones unless addr captured 0 (word 0, zeros).
+        let read_ones = !(case.class == Class::Addr && !captured);
+        d.control
+            .push(format!("let dl = {TE}n + {}n", 1.1 * n.read(read_ones)));
+        d.control
+            .push(format!("let wl0 = {TE}n + {}n", 1.1 * n.write(false)));
+        d.control
+            .push(format!("let wl1 = {TE}n + {}n", 1.1 * n.write(true)));
+        d.control.push(format!("let wend = {}n", TE + w.high));
+        d.control.extend(bisections(m, c, f, w, &p, case));
+        out.push((what, d));
     }
     Ok(out)
 }
@@ -286,7 +294,13 @@ mod tests {
     fn decks_cover_every_case_once_and_bisect_both_edges() {
         let m = macro_8x8();
         let c = SimCorner::parse("tt").unwrap();
-        let decks = decks(&m, &c, &Form::short(), &Windows::from_nominal(3.0, 2.0)).unwrap();
+        let n = Nominal {
+            read_ones: 3.0,
+            read_zeros: 2.5,
+            write_zeros: 2.0,
+            write_ones: 2.1,
+        };
+        let decks = decks(&m, &c, &Form::short(), &Windows::from_nominal(3.0, 2.1), &n).unwrap();
         let text: String = decks
             .iter()
             .map(|(_, d)| d.control.join("\n"))
@@ -300,20 +314,38 @@ mod tests {
                 "{case:?}"
             );
         }
-        // addr reads zeros over preset ones in its own deck.
-        let names: Vec<&str> = decks.iter().map(|(n, _)| n.as_str()).collect();
-        assert_eq!(
-            names,
-            [
-                "addr_dout0",
-                "addr_dout1",
-                "ce_dout0",
-                "we_dout0",
-                "din_dout0"
-            ]
+        let deck = |name: &str| -> &Deck {
+            &decks
+                .iter()
+                .find(|(n, _)| n == name)
+                .unwrap_or_else(|| panic!("{name}"))
+                .1
+        };
+        // addr falling, setup: a read of zeros, judged at 110 % of the nominal read of zeros.
+        let fall = deck("setup_addr_fall");
+        assert!(
+            fall.control
+                .contains(&format!("let dl = 3n + {}n", 1.1 * 2.5)),
+            "{:?}",
+            &fall.control[..4]
         );
+        // The addr register holds what it captured before the edge: 1 for a
+        // falling pin (slave node low), 0 for a rising one (slave node high).
+        let slave = |d: &Deck| {
+            d.bench
+                .iter()
+                .find_map(|l| {
+                    l.split_whitespace()
+                        .find(|t| t.starts_with("v(xdut.xreg_addr2.sn)="))
+                        .map(String::from)
+                })
+                .unwrap()
+        };
+        assert_eq!(slave(fall), "v(xdut.xreg_addr2.sn)=0");
+        assert_eq!(slave(deck("setup_addr_rise")), "v(xdut.xreg_addr2.sn)=1.8");
+        assert_eq!(slave(deck("hold_addr_rise")), "v(xdut.xreg_addr2.sn)=1.8");
         // din switches every bit together.
-        let din = &decks[4].1.control.join("\n");
+        let din = &deck("setup_din_rise").control.join("\n");
         assert!(
             (0..8).all(|j| din.contains(&format!("alter @vdin_{j}_[pulse] = [ 0 1.8 $&tdx"))),
             "{din}"

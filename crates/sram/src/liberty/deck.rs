@@ -202,6 +202,22 @@ pub fn frame(
     d
 }
 
+/// `.ic` lines for every input register's slave latch, holding what the
+/// inputs at `levels` would have been captured as by an earlier edge (its
+/// output `q` is the slave node inverted).
+pub fn registers_holding(m: &Macro, vdd: f64, levels: &dyn Fn(&str) -> bool) -> Vec<String> {
+    let slaves: Vec<(String, f64)> = Macro::registers(&m.interface)
+        .iter()
+        .map(|r| {
+            (
+                format!("{DUT_PREFIX}x{}.{}", r.inst, cells::dff::SLAVE),
+                if levels(&r.d) { 0.0 } else { vdd },
+            )
+        })
+        .collect();
+    preset(m, ".ic", &slaves)
+}
+
 pub fn input_pins(m: &Macro) -> Vec<String> {
     let mut p = vec![pins::CLK.to_string(), pins::CE.into(), pins::WE.into()];
     p.extend((0..m.interface.addr_bits()).map(|i| bus(pins::ADDR, i)));

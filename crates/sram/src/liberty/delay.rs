@@ -22,14 +22,19 @@ pub const LEAK_FIRST_NS: f64 = 10.0;
 pub const LEAK_LAST_NS: f64 = 640.0;
 pub const LEAK_DRIFT: f64 = 0.005;
 
-/// The input pins whose capacitance the Liberty states, one of each class.
-pub fn cap_pins(p: &Plan) -> [(&'static str, String); 5] {
-    [
-        ("clk", pins::CLK.to_string()),
-        ("ce", pins::CE.to_string()),
-        ("we", pins::WE.to_string()),
-        ("addr", bus(pins::ADDR, p.top)),
-        ("din", bus(pins::DIN, 0)),
+/// The pin classes whose capacitance the Liberty states, each with every
+/// pin it stands for (a bus's figure must cover its worst bit).
+pub fn cap_pins(m: &Macro) -> Vec<(&'static str, Vec<String>)> {
+    let i = &m.interface;
+    vec![
+        ("clk", vec![pins::CLK.to_string()]),
+        ("ce", vec![pins::CE.to_string()]),
+        ("we", vec![pins::WE.to_string()]),
+        (
+            "addr",
+            (0..i.addr_bits()).map(|b| bus(pins::ADDR, b)).collect(),
+        ),
+        ("din", (0..i.word_bits).map(|b| bus(pins::DIN, b)).collect()),
     ]
 }
 
@@ -78,28 +83,29 @@ pub fn deck(m: &Macro, c: &SimCorner, f: &Form, w: &Windows) -> Result<Deck, Str
             }
         }
     }
-    d.control.extend(capacitances(m, c, &p));
+    d.control.extend(capacitances(m, c));
     d.control.extend(leakage(m, c, &mut d.bench));
     Ok(d)
 }
 
 /// Pin capacitance: the charge drawn from each pin's source over one full
 /// swing, up then down, with the clock held low (the registers' master
-/// latches transparent: the input sees them) and held high.
-fn capacitances(m: &Macro, c: &SimCorner, p: &Plan) -> Vec<String> {
+/// latches transparent: the input sees them) and held high; every pin of
+/// every class, one after another in one transient per clock level.
+fn capacitances(m: &Macro, c: &SimCorner) -> Vec<String> {
     let vdd = c.vdd;
-    let pins = cap_pins(p);
     let mut l = vec![];
     for clock in [ClockState::Low, ClockState::High] {
         let st = clock_key(clock);
         let high = clock == ClockState::High;
         // The clock pin is measured once, from low (its rising swing is the edge).
-        let measured: Vec<&(&str, String)> = pins
-            .iter()
+        let measured: Vec<String> = cap_pins(m)
+            .into_iter()
             .filter(|(k, _)| !(high && *k == "clk"))
+            .flat_map(|(_, p)| p)
             .collect();
         l.extend(reset_sources(m, vdd, &|pin| pin == pins::CLK && high));
-        for (n, (_, pin)) in measured.iter().enumerate() {
+        for (n, pin) in measured.iter().enumerate() {
             let t = 1.0 + 2.0 * n as f64;
             // Up at t, down at t + 1 (a pulse 0.8 ns wide after its 0.1 ns ramp).
             l.push(format!(
@@ -108,17 +114,17 @@ fn capacitances(m: &Macro, c: &SimCorner, p: &Plan) -> Vec<String> {
             ));
         }
         l.push(tran(&format!("{}n", 1.0 + 2.0 * measured.len() as f64)));
-        for (n, (key, pin)) in measured.iter().enumerate() {
+        for (n, pin) in measured.iter().enumerate() {
             let t = 1.0 + 2.0 * n as f64;
             for (edge, from) in [("rise", t - 0.05), ("fall", t + 0.95)] {
-                let q = format!("q_{key}_{st}_{edge}");
+                let q = format!("q_{}_{st}_{edge}", src(pin));
                 l.push(format!(
                     "meas tran {q} integ i({}) from={from}n to={}n",
                     src(pin),
                     from + 0.75
                 ));
                 l.push(format!("let c_{q} = abs({q})/{vdd}"));
-                l.push(format!("echo RESULT cap_{key}_{st}_{edge} $&c_{q}"));
+                l.push(format!("echo RESULT cap_{}_{st}_{edge} $&c_{q}", src(pin)));
             }
         }
     }
@@ -132,29 +138,38 @@ fn clock_key(c: ClockState) -> &'static str {
     }
 }
 
-/// The largest capacitance of pin class `key` over the clock states and swings the deck measured.
-pub fn pin_cap(r: &ngspice::Run, key: &str) -> Result<PinCap, String> {
+/// The largest capacitance of pin class `class` over its pins, the clock
+/// states and the swings the deck measured.
+pub fn pin_cap(r: &ngspice::Run, m: &Macro, class: &str) -> Result<PinCap, String> {
+    let pins = cap_pins(m)
+        .into_iter()
+        .find(|(k, _)| *k == class)
+        .map(|(_, p)| p)
+        .ok_or_else(|| format!("no pin class {class}"))?;
     let mut best: Option<PinCap> = None;
-    for clock in [ClockState::Low, ClockState::High] {
-        for rising in [true, false] {
-            let k = format!(
-                "cap_{key}_{}_{}",
-                clock_key(clock),
-                if rising { "rise" } else { "fall" }
-            );
-            let Ok(v) = r.get(&k) else {
-                if key == "clk" && clock == ClockState::High {
-                    continue;
+    for pin in &pins {
+        for clock in [ClockState::Low, ClockState::High] {
+            if class == "clk" && clock == ClockState::High {
+                continue;
+            }
+            for rising in [true, false] {
+                let k = format!(
+                    "cap_{}_{}_{}",
+                    src(pin),
+                    clock_key(clock),
+                    if rising { "rise" } else { "fall" }
+                );
+                let pf = r
+                    .get(&k)
+                    .map_err(|e| format!("{e} (in {})", r.dir.display()))?
+                    * 1e12;
+                if best.is_none_or(|b| pf > b.pf) {
+                    best = Some(PinCap { pf, clock, rising });
                 }
-                return Err(format!("no {k} in {}", r.dir.display()));
-            };
-            let pf = v * 1e12;
-            if best.is_none_or(|b| pf > b.pf) {
-                best = Some(PinCap { pf, clock, rising });
             }
         }
     }
-    best.ok_or_else(|| format!("no capacitance of {key}"))
+    best.ok_or_else(|| format!("no capacitance of {class}"))
 }
 
 /// Leakage: chip disabled, clock low, every register holding 0 (what it
@@ -278,17 +293,21 @@ mod tests {
             .unwrap()
             .control
             .join("\n");
-        for key in ["ce", "we", "addr", "din"] {
+        // Every pin of every bus, not one bit standing for it.
+        let mut pins = vec!["vce".to_string(), "vwe".into()];
+        pins.extend((0..m.interface.addr_bits()).map(|b| format!("vaddr_{b}_")));
+        pins.extend((0..m.interface.word_bits).map(|b| format!("vdin_{b}_")));
+        for pin in pins {
             for st in ["clklow", "clkhigh"] {
                 for edge in ["rise", "fall"] {
-                    assert!(
-                        d.contains(&format!("echo RESULT cap_{key}_{st}_{edge} ")),
-                        "{key} {st} {edge}"
-                    );
+                    let k = format!("echo RESULT cap_{pin}_{st}_{edge} ");
+                    assert!(d.contains(&k), "{k}");
                 }
             }
         }
-        assert!(d.contains("RESULT cap_clk_clklow_rise") && !d.contains("RESULT cap_clk_clkhigh"));
+        assert!(
+            d.contains("RESULT cap_vclk_clklow_rise") && !d.contains("RESULT cap_vclk_clkhigh")
+        );
         // The clock held high while the others swing.
         assert!(
             d.contains(&format!("alter @vclk[pulse] = [ {v} {v} 0", v = c.vdd)),

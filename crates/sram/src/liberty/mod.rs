@@ -45,6 +45,7 @@ use crate::Macro;
 use benches::Deck;
 use constraints::{Case, Class, Kind};
 use deck::Windows;
+use nominal::Nominal;
 use views::liberty::{Characterization, Constraint, Edges, LibCorner, Table2};
 
 /// Index values and bisection depth.
@@ -100,10 +101,11 @@ fn all_decks(
     c: &SimCorner,
     f: &Form,
     w: &Windows,
+    n: &Nominal,
 ) -> Result<Vec<(String, Deck)>, String> {
     let mut v = vec![("delay".to_string(), delay::deck(m, c, f, w)?)];
     v.extend(period::decks(m, c, f, w)?);
-    v.extend(constraints::decks(m, c, f, w)?);
+    v.extend(constraints::decks(m, c, f, w, n)?);
     Ok(v)
 }
 
@@ -128,8 +130,8 @@ pub fn characterize(
     let c = SimCorner::from_lib(corner);
     let tag = corner.suffix();
     let m0 = source.build(cfg)?;
-    let windows = nominal::scout(build, &m0, &c, f, &tag)?;
-    let names: Vec<String> = all_decks(&m0, &c, f, &windows)?
+    let (windows, nominal) = nominal::scout(build, source, cfg, &c, f, &tag)?;
+    let names: Vec<String> = all_decks(&m0, &c, f, &windows, &nominal)?
         .into_iter()
         .map(|(n, _)| n)
         .collect();
@@ -145,12 +147,12 @@ pub fn characterize(
                 .iter()
                 .enumerate()
                 .map(|(i, name)| {
-                    let (c, tag, windows) = (&c, &tag, &windows);
+                    let (c, tag, windows, nominal) = (&c, &tag, &windows, &nominal);
                     s.spawn(move || {
                         let t = std::time::Instant::now();
                         // Each thread builds its own macro (cell libraries are not shared across threads).
                         let m = source.build(cfg)?;
-                        let d = all_decks(&m, c, f, windows)?
+                        let d = all_decks(&m, c, f, windows, nominal)?
                             .into_iter()
                             .find(|(d, _)| d == name)
                             .expect("the same decks")
@@ -256,7 +258,7 @@ pub fn characterize(
         ));
     }
     let leak_end = g(delay, "leak_end_ns")?;
-    let cap = |k: &str| delay::pin_cap(delay, k).map_err(|e| format!("liberty {tag}: {e}"));
+    let cap = |k: &str| delay::pin_cap(delay, &m0, k).map_err(|e| format!("liberty {tag}: {e}"));
     let ch = Characterization {
         corner: corner.clone(),
         slews_ns: f.slews_ns.clone(),

@@ -11,7 +11,7 @@ use crate::{bus, Macro};
 use benches::Deck;
 use views::interface as pins;
 
-/// Control lines measuring the nominal read of word `word` and setting `dnom`
+/// Control lines measuring the nominal read of word `word` and printing `key`
 /// (s): clk to the slowest dout bit's 50 % crossing toward the word's data.
 /// The address changes (word 0 or a3 -> `word`) well before the edge, as the
 /// setup and hold tests do, so the registers and decoder switch at the edge.
@@ -22,6 +22,7 @@ pub fn nominal_read(
     slew_ns: f64,
     high: f64,
     word: usize,
+    key: &str,
 ) -> Vec<String> {
     let vdd = c.vdd;
     let ones = word_is_ones(word);
@@ -43,7 +44,7 @@ pub fn nominal_read(
     l.push(clock(vdd, slew_ns, &format!("{high}n"), "1000n"));
     l.push(tran(&format!("{}n", TE + high)));
     let edge = if ones { "rise" } else { "fall" };
-    l.push("let dnom = 0".into());
+    l.push(format!("let {key} = 0"));
     for j in 0..m.interface.word_bits {
         l.push(format!(
             "meas tran td{j} when v({})={} td={SETTLED}n {edge}=1",
@@ -51,20 +52,20 @@ pub fn nominal_read(
             vdd / 2.0
         ));
         l.push(format!(
-            "if td{j} - {TE}n > dnom\n  let dnom = td{j} - {TE}n\nend"
+            "if td{j} - {TE}n > {key}\n  let {key} = td{j} - {TE}n\nend"
         ));
     }
-    l.push("echo RESULT dnom $&dnom".into());
+    l.push(format!("echo RESULT {key} $&{key}"));
     l
 }
 
-/// Control lines measuring the nominal writes, setting `wnom0` (zeros over
-/// word a1's ones) and `wnom1` (ones over word 0's zeros), s: clk to the
-/// slowest cell's 50 % crossing.
+/// Control lines measuring the nominal writes, printing `write_zeros`
+/// (zeros over word a1's ones) and `write_ones` (ones over word 0's zeros),
+/// s: clk to the slowest cell's 50 % crossing.
 pub fn nominal_writes(m: &Macro, c: &SimCorner, p: &Plan, slew_ns: f64, high: f64) -> Vec<String> {
     let vdd = c.vdd;
     let mut l = vec![];
-    for (key, word, din) in [("wnom0", p.a1, false), ("wnom1", 0, true)] {
+    for (key, word, din) in [("write_zeros", p.a1, false), ("write_ones", 0, true)] {
         l.extend(reset_sources(m, vdd, &levels_for(word, true, true, din)));
         l.push(clock(vdd, slew_ns, &format!("{high}n"), "1000n"));
         l.push(tran(&format!("{}n", TE + high)));
@@ -88,42 +89,103 @@ pub fn nominal_writes(m: &Macro, c: &SimCorner, p: &Plan, slew_ns: f64, high: f6
 /// measured on the 16x16).
 const SCOUT_HIGH: f64 = 16.0;
 
-/// The nominal read and writes at a clock high of [`SCOUT_HIGH`].
-fn deck_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Deck, String> {
-    let p = Plan::new(m)?;
-    let mut d = base_deck(m, c, "scout", f.loads_pf[0], false);
-    d.control
-        .extend(nominal_read(m, c, &p, f.slews_ns[0], SCOUT_HIGH, p.a1));
-    d.control
-        .extend(nominal_writes(m, c, &p, f.slews_ns[0], SCOUT_HIGH));
-    Ok(d)
+/// The nominal reads and writes of one corner, ns: clk to the slowest bit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Nominal {
+    pub read_ones: f64,
+    pub read_zeros: f64,
+    pub write_zeros: f64,
+    pub write_ones: f64,
 }
 
-/// Run the scout and size the windows from what it measured.
+impl Nominal {
+    pub fn read(&self, ones: bool) -> f64 {
+        if ones {
+            self.read_ones
+        } else {
+            self.read_zeros
+        }
+    }
+    pub fn write(&self, ones: bool) -> f64 {
+        if ones {
+            self.write_ones
+        } else {
+            self.write_zeros
+        }
+    }
+}
+
+/// The scout's two runs at a clock high of [`SCOUT_HIGH`]: dout preset to 0
+/// (the read of ones and both writes) and to 1 (the read of zeros).
+fn decks_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Vec<Deck>, String> {
+    let p = Plan::new(m)?;
+    let s = f.slews_ns[0];
+    let mut zero = base_deck(m, c, "scout (dout preset 0)", f.loads_pf[0], false);
+    zero.control
+        .extend(nominal_read(m, c, &p, s, SCOUT_HIGH, p.a1, "read_ones"));
+    zero.control.extend(nominal_writes(m, c, &p, s, SCOUT_HIGH));
+    let mut one = base_deck(m, c, "scout (dout preset 1)", f.loads_pf[0], true);
+    one.control
+        .extend(nominal_read(m, c, &p, s, SCOUT_HIGH, 0, "read_zeros"));
+    Ok(vec![zero, one])
+}
+
+/// Run the scout (its two runs side by side) and size the windows from what it measured.
 pub fn scout(
     build: &std::path::Path,
-    m: &Macro,
+    source: super::Source,
+    cfg: &tiler::Config,
     c: &SimCorner,
     f: &Form,
     tag: &str,
-) -> Result<Windows, String> {
-    let r = deck_scout(m, c, f)?.run(
-        build,
-        &format!("macro/{}/liberty_{tag}_scout", m.interface.name),
-        &m.library,
-    )?;
-    let ns = |k: &str| {
-        r.get(k).map(|v| v * 1e9).map_err(|e| {
-            format!("liberty {tag} scout: {e} (no read or write within {SCOUT_HIGH} ns?)")
-        })
-    };
-    let (read, write) = (ns("dnom")?, ns("wnom0")?.max(ns("wnom1")?));
-    for (what, t) in [("read", read), ("write", write)] {
+) -> Result<(Windows, Nominal), String> {
+    let runs: Vec<Result<ngspice::Run, String>> = std::thread::scope(|s| {
+        let hs: Vec<_> = (0..2)
+            .map(|i| {
+                s.spawn(move || {
+                    // Each thread builds its own macro (cell libraries are not shared across threads).
+                    let m = source.build(cfg)?;
+                    let d = decks_scout(&m, c, f)?.swap_remove(i);
+                    d.run(
+                        build,
+                        &format!("macro/{}/liberty_{tag}_scout{i}", m.interface.name),
+                        &m.library,
+                    )
+                })
+            })
+            .collect();
+        hs.into_iter()
+            .map(|h| h.join().unwrap_or_else(|_| Err("panicked".into())))
+            .collect()
+    });
+    let runs = runs.into_iter().collect::<Result<Vec<_>, _>>()?;
+    let ns = |k: &str| -> Result<f64, String> {
+        let r = runs.iter().find(|r| r.get(k).is_ok()).ok_or_else(|| {
+            format!("liberty {tag} scout: no {k} (no read or write within {SCOUT_HIGH} ns?)")
+        })?;
+        let t = r.get(k).map_err(|e| e.to_string())? * 1e9;
         if !(t > 0.0 && t < SCOUT_HIGH) {
-            return Err(format!("liberty {tag} scout: the nominal {what} took {t:.3} ns, outside 0..{SCOUT_HIGH} ns (see {})", r.dir.display()));
+            return Err(format!(
+                "liberty {tag} scout: {k} took {t:.3} ns, outside 0..{SCOUT_HIGH} ns (see {})",
+                r.dir.display()
+            ));
         }
-    }
+        Ok(t)
+    };
+    let n = Nominal {
+        read_ones: ns("read_ones")?,
+        read_zeros: ns("read_zeros")?,
+        write_zeros: ns("write_zeros")?,
+        write_ones: ns("write_ones")?,
+    };
+    let (read, write) = (
+        n.read_ones.max(n.read_zeros),
+        n.write_zeros.max(n.write_ones),
+    );
     let w = Windows::from_nominal(read, write);
-    eprintln!("liberty: {tag} scout: read {read:.3} ns, write {write:.3} ns; the decks hold the clock high {:.1} ns", w.high);
-    Ok(w)
+    eprintln!(
+        "liberty: {tag} scout: read ones {:.3} zeros {:.3} ns, write zeros {:.3} ones {:.3} ns; the decks hold the clock high {:.1} ns",
+        n.read_ones, n.read_zeros, n.write_zeros, n.write_ones, w.high
+    );
+    Ok((w, n))
 }
