@@ -153,13 +153,19 @@ transition even fell with load); the pass/fail runs 40 ps.
   `rise_constraint` is the pin rising, `fall_constraint` the pin falling
   (`crates/sram/src/liberty/constraints.rs`). Setup: the pin's new value must
   be captured; hold: its old one. A read passes when every dout bit has
-  reached the word's data within 110 % of the nominal clk->dout (10 %
-  push-out; the nominal is the slowest bit's), with the dout latches preset to
-  the opposite data so every bit must move; a write when every cell of the
-  word has flipped within 110 % of the nominal write of that data (zeros over
-  ones and ones over zeros measured apart); a cycle that must do nothing
+  reached the word's data within 110 % of the nominal clk->dout of that data
+  (10 % push-out; the nominal, from the scout, is the slowest bit's, reads of
+  ones and of zeros measured apart), with the dout latches preset to the
+  opposite data so every bit must move; a write when every cell of the word
+  has flipped within 110 % of the nominal write of that data (zeros over ones
+  and ones over zeros measured apart); a cycle that must do nothing
   (`ce` low) when dout is unchanged at the end of the clock-high window; and
-  the words involved keep their data. (Until issue 14 one edge was bisected,
+  the words involved keep their data. Each case is its own run, with every
+  input register's slave latch preset (`.ic`) to what the inputs held before
+  the pin's edge, as an earlier edge would have left it: left to settle from
+  0 V, the `addr` register came up holding 1, and the rising `addr` setup came
+  out -0.305 ns against -0.289 ns with the register holding 0 (the history a
+  rising pin has). (Until issue 14 one edge was bisected,
   judged on dout[0] or one cell, and its value written into both
   `rise_constraint` and `fall_constraint`: the other edge was worse, falling
   setup by about 0.09 ns and rising hold by about 0.09 ns.)
