@@ -1,0 +1,273 @@
+* xcheck read: setup and hold of addr[1] and ce, both pin edges, on read cycles (joint bisection)
+* Filled by xcheck.py: netlist, corner (library section, temperature, supply), index point (slew, load).
+.lib "@LIBFILE@" @SECTION@
+.include "@NETLIST@"
+.temp @TEMP@
+.param vdd=@VDD@ load=@LOAD@p
+.option trtol=1
+.include dut.inc
+.control
+let g_vdd = @VDD@
+let g_slew = @SLEW@e-9
+.include init.ctl
+* words: 0 = 00 and 2 = ff (addr[1] rising: 0 -> 2), 3 = 0f and 1 = f0 (falling: 3 -> 1), 5 = 33 (ce).
+* Whatever a test leaves on dout (00/ff, 0f/f0, 33) differs from both words the next test may read
+* in 4 bits, so each outcome is a transition with a deadline.
+let a_we = 1
+let a_ad = 0
+let a_dw = 0
+.include cyc.ctl
+let a_we = 1
+let a_ad = 2
+let a_dw = 255
+.include cyc.ctl
+let a_we = 1
+let a_ad = 3
+let a_dw = 15
+.include cyc.ctl
+let a_we = 1
+let a_ad = 1
+let a_dw = 240
+.include cyc.ctl
+let a_we = 1
+let a_ad = 5
+let a_dw = 51
+.include cyc.ctl
+let n_w0 = 0
+let n_w1 = 2
+.include nominal.ctl
+* searches: 0 addr[1] rising, 1 ce rising, 2 addr[1] falling, 3 ce falling; edge times from
+* 0.2 T before the clock edge (setup assumed to pass, hold to fail) to 0.3 T after it (T the slower
+* nominal clk->dout); resolution g_res.
+let g_res = 10p
+let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
+let s_sp = vector(4)
+let s_sf = vector(4)
+let s_hf = vector(4)
+let s_hp = vector(4)
+let s_te = vector(4)
+let s_osp = vector(4)
+let s_osf = vector(4)
+let s_ohf = vector(4)
+let s_ohp = vector(4)
+let s_nm = vector(4)
+let s_done = vector(4)
+let j_s = 0
+while j_s lt 4
+  let s_sp[j_s] = floor(-0.2*g_t*1e12 + 0.5)*1e-12
+  let s_hf[j_s] = s_sp[j_s]
+  let s_sf[j_s] = floor(0.3*g_t*1e12 + 0.5)*1e-12
+  let s_hp[j_s] = s_sf[j_s]
+  let s_osp[j_s] = 0
+  let s_osf[j_s] = 0
+  let s_ohf[j_s] = 0
+  let s_ohp[j_s] = 0
+  let s_nm[j_s] = 0
+  let s_done[j_s] = 0
+  let s_te[j_s] = floor((s_sp[j_s] + s_sf[j_s])/2*1e12 + 0.5)*1e-12
+  let j_s = j_s + 1
+end
+* candidate words per search: new value captured (a), old value captured (b); -1 = dout unchanged
+let g_xa = vector(4)
+let g_xb = vector(4)
+let g_xa[0] = 255
+let g_xb[0] = 0
+let g_xa[1] = 51
+let g_xb[1] = -1
+let g_xa[2] = 240
+let g_xb[2] = 15
+let g_xa[3] = -1
+let g_xb[3] = 51
+let g_restore = 0
+let g_round = 0
+* dout = 33 before the first test
+let a_ad = 5
+.include cyc.ctl
+let g_conf = 0
+let g_nconf = 0
+let g_max = 2*ceil(log(0.5*g_t/g_res)/log(2)) + 2
+while g_conf lt 2
+  if g_restore eq 1
+    * a failed or unclear test may have left words 0..3 spoiled and dout unknown: rewrite, read 33
+    let a_we = 1
+    let a_ad = 0
+    let a_dw = 0
+    .include cyc.ctl
+    let a_we = 1
+    let a_ad = 2
+    let a_dw = 255
+    .include cyc.ctl
+    let a_we = 1
+    let a_ad = 3
+    let a_dw = 15
+    .include cyc.ctl
+    let a_we = 1
+    let a_ad = 1
+    let a_dw = 240
+    .include cyc.ctl
+    let a_ad = 5
+    .include cyc.ctl
+  end
+  let g_i0 = c_n
+  * the confirming round runs each search twice: setup one step before s_sp, hold one step after s_hp
+  let g_rep = 1 + g_conf
+  let g_r = 0
+  while g_r lt g_rep
+    let j_s = 0
+    while j_s lt 4
+      if g_conf eq 0
+        let a_te = s_te[j_s]
+      else
+        if g_r eq 0
+          let a_te = s_sp[j_s] - g_res
+        else
+          let a_te = s_hp[j_s] + g_res
+        end
+      end
+      let a_ck = 1
+      let a_xa = g_xa[j_s]
+      let a_xb = g_xb[j_s]
+      if j_s eq 0
+        let a_ad = 2
+        let a_tp = 3
+        let a_tv = 0
+      end
+      if j_s eq 1
+        let a_ad = 5
+        let a_tp = 0
+        let a_tv = 0
+      end
+      if j_s eq 2
+        let a_ad = 1
+        let a_tp = 3
+        let a_tv = 1
+      end
+      if j_s eq 3
+        let a_ad = 5
+        let a_ce = 0
+        let a_tp = 0
+        let a_tv = 1
+      end
+      .include cyc.ctl
+      let j_s = j_s + 1
+    end
+    let g_r = g_r + 1
+  end
+  if g_conf eq 1
+    * words 0, 2, 1, 3 read back: the tests changed no cell
+    let a_ck = 1
+    let a_ad = 0
+    let a_xa = 0
+    .include cyc.ctl
+    let a_ck = 1
+    let a_ad = 2
+    let a_xa = 255
+    .include cyc.ctl
+    let a_ck = 1
+    let a_ad = 1
+    let a_xa = 240
+    .include cyc.ctl
+    let a_ck = 1
+    let a_ad = 3
+    let a_xa = 15
+    .include cyc.ctl
+  end
+  .include engine.ctl
+  let g_restore = 0
+  let g_r = 0
+  while g_r lt g_rep
+    let j_s = 0
+    while j_s lt 4
+      let g_i = g_i0 + 4*g_r + j_s
+      let j_t = c_te[g_i]
+      * conclusive only when dout before the edge was clean and differs from each word read in 2+ bits
+      let j_o = 0
+      if r_pa[g_i] eq 1
+        let j_o = 1
+      end
+      if r_pb[g_i] eq 1
+        let j_o = 2
+      end
+      if r_pr[g_i] lt 0
+        let j_o = -1
+      else
+        let h_a = r_pr[g_i]
+        if g_xa[j_s] ge 0
+          let h_b = g_xa[j_s]
+          .include differ.ctl
+          if h_d lt 2
+            let j_o = -1
+          end
+        end
+        if g_xb[j_s] ge 0
+          let h_b = g_xb[j_s]
+          .include differ.ctl
+          if h_d lt 2
+            let j_o = -1
+          end
+        end
+      end
+      if j_o le 0
+        let g_restore = 1
+      end
+      if g_conf eq 0
+        echo XC step search $&j_s edge $&j_t outcome $&j_o
+        .include joint.ctl
+      else
+        if j_o ne g_r + 1
+          echo XC error confirm search $&j_s edge $&j_t outcome $&j_o
+          let g_nconf = g_nconf + 1
+        end
+      end
+      let j_s = j_s + 1
+    end
+    let g_r = g_r + 1
+  end
+  if g_conf eq 1
+    let g_i = g_i0 + 8
+    while g_i lt g_i0 + 12
+      if r_pa[g_i] ne 1
+        echo XC error confirm read-back cycle $&g_i: a word changed
+        let g_nconf = g_nconf + 1
+      end
+      let g_i = g_i + 1
+    end
+    let g_conf = 2
+  else
+    let g_round = g_round + 1
+    if (s_done[0] eq 1) and (s_done[1] eq 1) and (s_done[2] eq 1) and (s_done[3] eq 1)
+      let g_conf = 1
+    end
+    if g_round ge g_max
+      echo XC error searches not converged after $&g_round rounds
+      let g_conf = 1
+    end
+  end
+end
+let j_s = 0
+while j_s lt 4
+  if (s_osp[j_s] eq 0) or (s_osf[j_s] eq 0) or (s_ohf[j_s] eq 0) or (s_ohp[j_s] eq 0) or (s_nm[j_s] eq 1)
+    echo XC error search $&j_s: a bracket end never observed or outcomes not monotonic
+  end
+  let j_s = j_s + 1
+end
+let g_v = -s_sp[0]
+echo XC addr setup_rising rise $&g_v
+let g_v = s_hp[0]
+echo XC addr hold_rising rise $&g_v
+let g_v = -s_sp[2]
+echo XC addr setup_rising fall $&g_v
+let g_v = s_hp[2]
+echo XC addr hold_rising fall $&g_v
+let g_v = -s_sp[1]
+echo XC ce setup_rising rise $&g_v
+let g_v = s_hp[1]
+echo XC ce hold_rising rise $&g_v
+let g_v = -s_sp[3]
+echo XC ce setup_rising fall $&g_v
+let g_v = s_hp[3]
+echo XC ce hold_rising fall $&g_v
+echo XC rounds $&g_round
+echo XC end
+.endc
+.end
