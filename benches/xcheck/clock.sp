@@ -35,28 +35,29 @@ let n_w0 = 3
 let n_w1 = 4
 .include nominal.ctl
 let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
-* dout = 55 before the first test
-let a_ad = 1
+* dout = aa before the first test
+let a_ad = 0
 .include cyc.ctl
 * 1. clock high: word 0 written 55 over aa and read, then aa over 55 and read, every cycle with the
-*    clock high for the tried time. Every bit of every read and write, both polarities.
-let b_lo = floor(0.15*g_t*1e12 + 0.5)*1e-12
-let b_hi = n_hi
+*    clock high for the tried time. Every bit of every read and write, both polarities. Searched
+*    from 0.3 T (assumed to fail) to 0.75 T (assumed to pass), T the slower nominal clk->dout.
+let b_lo = floor(0.3*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.75*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
-let b_res = 20p
+let b_res = 25p
 let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
 let b_done = 0
 let g_restore = 0
 let g_round = 0
 while b_done eq 0
   if g_restore eq 1
-    * word 0 back to aa, dout to 55
+    * word 0 back to aa, dout to aa
     let a_we = 1
     let a_ad = 0
     let a_dw = 170
     .include cyc.ctl
-    let a_ad = 1
+    let a_ad = 0
     .include cyc.ctl
   end
   let g_i0 = c_n
@@ -84,9 +85,6 @@ while b_done eq 0
   let a_ck = 1
   let a_xa = 170
   .include cyc.ctl
-  * dout back to 55 for the next round's first read
-  let a_ad = 1
-  .include cyc.ctl
   .include engine.ctl
   let b_ok = r_pa[g_i0]*r_pa[g_i0 + 1]*r_pa[g_i0 + 2]*r_pa[g_i0 + 3]
   let g_restore = 1 - b_ok
@@ -105,19 +103,14 @@ let g_hmin = b_hi
 echo XC clk min_pulse_width rise $&g_hmin
 * 2. clock low: after a low of the tried time, a read right after a write of the opposite data in the
 *    same columns, and reads right after reads of opposite data; the words read must not change.
-if g_restore eq 1
-  let a_we = 1
-  let a_ad = 0
-  let a_dw = 170
-  .include cyc.ctl
-  let a_ad = 1
-  .include cyc.ctl
-end
-let b_lo = floor(0.1*g_t*1e12 + 0.5)*1e-12
-let b_hi = n_lo
+*    Searched from 0.2 T (assumed to fail) to 0.6 T (assumed to pass). dout = 55 first.
+let a_ad = 1
+.include cyc.ctl
+let b_lo = floor(0.2*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.6*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
-let b_res = 20p
+let b_res = 25p
 let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
 let b_done = 0
 let g_restore = 0

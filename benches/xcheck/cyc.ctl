@@ -2,7 +2,8 @@
 * a_hi/a_lo: clock high and the low after it (s); a_ce, a_we, a_ad (address 0..7), a_dw (data 0..255);
 * a_tp: tested pin (0 ce, 1 we, 2..4 addr[0..2], 5..12 din[0..7]) or -1; a_tv: its value before a_te,
 * a_te: its edge relative to the rising clock edge (s); a_ck: 1 = check dout after this edge against
-* candidate words a_xa and a_xb (0..255; -1 = dout unchanged; -2 = none).
+* candidate words a_xa and a_xb (0..255; -1 = dout unchanged; -2 = none), with the clk->dout rise/fall
+* a_dr/a_df that its deadlines are 110 % of (the nominal n_tr/n_tf unless the deck measured another).
 let c_hi[c_n] = a_hi
 let c_lo[c_n] = a_lo
 let c_pw[c_n] = a_ce + 2*a_we + 4*a_ad + 32*a_dw
@@ -12,6 +13,8 @@ let c_tv[c_n] = a_tv
 let c_ck[c_n] = a_ck
 let c_xa[c_n] = a_xa
 let c_xb[c_n] = a_xb
+let c_dr[c_n] = a_dr
+let c_df[c_n] = a_df
 let c_n = c_n + 1
 let a_hi = n_hi
 let a_lo = n_lo
@@ -23,3 +26,5 @@ let a_tv = 0
 let a_ck = 0
 let a_xa = -2
 let a_xb = -2
+let a_dr = n_tr
+let a_df = n_tf

@@ -2,7 +2,7 @@
 * judge dout after every checked cycle. Included textually by each deck (ngspice has no procedures).
 * Times are kept on a 1 ps grid and below 1 us: '$&' prints 6 significant digits, which is exact then.
 * In:  c_n cycles; e_t0 round start; e_pv pin word before the round; e_lpre clock low before the
-*      first edge; g_vdd; e_rh half input ramp; n_tr, n_tf nominal clk->dout rise/fall (deadlines).
+*      first edge; g_vdd; e_rh half input ramp; n_tr, n_tf nominal clk->dout (round end).
 * Out: r_e[j] rising edge of cycle j; r_pa/r_pb[j] 1 when dout matched candidate a/b; r_pr[j] dout word
 *      before the change (-1 unclean); r_fin[j] dout word after it (-1 unclean); e_t0, e_pv advanced.
 let e_fp = e_t0 + 250p
@@ -16,7 +16,7 @@ while e_j lt c_n
 end
 let e_last = r_e[c_n - 1]
 let e_a = e_f[c_n - 1] + c_lo[c_n - 1]
-let e_b = e_last + 1.3*(n_tr + n_tf + abs(n_tr - n_tf))/2
+let e_b = e_last + 1.3*(c_dr[c_n - 1] + c_df[c_n - 1] + abs(c_dr[c_n - 1] - c_df[c_n - 1]))/2
 let e_tend = floor(((e_a + e_b + abs(e_a - e_b))/2)*1e12 + 0.5)*1e-12
 if e_tend gt 999.9n
   echo XC error transient past 1 us (time grid): shorten the deck
@@ -88,7 +88,7 @@ delete all
 stop when time = $&e_tend
 if e_run eq 0
   let e_run = 1
-  tran 100p 1000n 0 100p
+  tran 100p $&e_tstop 0 $&e_tmax
 else
   resume
 end
@@ -102,10 +102,10 @@ while e_j lt c_n
   let r_pr[e_j] = -1
   let r_fin[e_j] = -1
   if c_ck[e_j] eq 1
-    let e_s0 = floor((r_e[e_j] + 0.5*n_tf)*1e12 + 0.5)*1e-12
-    let e_sf = floor((r_e[e_j] + 1.1*n_tf)*1e12 + 0.5)*1e-12
-    let e_sr = floor((r_e[e_j] + 1.1*n_tr)*1e12 + 0.5)*1e-12
-    let e_sl = floor((r_e[e_j] + 1.25*(n_tr + n_tf + abs(n_tr - n_tf))/2)*1e12 + 0.5)*1e-12
+    let e_s0 = floor((r_e[e_j] + 0.5*c_df[e_j])*1e12 + 0.5)*1e-12
+    let e_sf = floor((r_e[e_j] + 1.1*c_df[e_j])*1e12 + 0.5)*1e-12
+    let e_sr = floor((r_e[e_j] + 1.1*c_dr[e_j])*1e12 + 0.5)*1e-12
+    let e_sl = floor((r_e[e_j] + 1.25*(c_dr[e_j] + c_df[e_j] + abs(c_dr[e_j] - c_df[e_j]))/2)*1e12 + 0.5)*1e-12
     let e_b = 0
     while e_b lt 8
       meas tran e_m find v(q{$&e_b}) at=$&e_s0

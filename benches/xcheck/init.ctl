@@ -4,6 +4,9 @@ let e_run = 0
 let e_t0 = 0
 let e_pv = 0
 let e_lpre = 2n
+* transient end and longest step (the static deck idles long for leakage)
+let e_tstop = 1000n
+let e_tmax = 100p
 let e_rh = floor(g_slew/0.6/2*1e12 + 0.5)*1e-12
 let c_n = 0
 let c_hi = vector(64)
@@ -15,6 +18,8 @@ let c_tv = vector(64)
 let c_ck = vector(64)
 let c_xa = vector(64)
 let c_xb = vector(64)
+let c_dr = vector(64)
+let c_df = vector(64)
 let r_e = vector(64)
 let e_f = vector(64)
 let r_pa = vector(64)
@@ -43,4 +48,6 @@ let a_tv = 0
 let a_ck = 0
 let a_xa = -2
 let a_xb = -2
+let a_dr = 0
+let a_df = 0
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

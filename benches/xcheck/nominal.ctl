@@ -45,6 +45,8 @@ if (m_bad eq 1) or (x_bad eq 1)
   echo XC error nominal read: a dout bit did not switch at the test clock
   quit 1
 end
+let a_dr = n_tr
+let a_df = n_tf
 echo XC nominal_rise $&n_tr
 echo XC nominal_fall $&n_tf
 echo XC clock_high $&n_hi

@@ -37,7 +37,7 @@ let n_w0 = 0
 let n_w1 = 2
 .include nominal.ctl
 * searches: 0 addr[1] rising, 1 ce rising, 2 addr[1] falling, 3 ce falling; edge times from
-* 0.2 T before the clock edge (setup assumed to pass, hold to fail) to 0.3 T after it (T the slower
+* 0.1 T before the clock edge (setup assumed to pass, hold to fail) to 0.25 T after it (T the slower
 * nominal clk->dout); resolution g_res.
 let g_res = 10p
 let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
@@ -54,9 +54,9 @@ let s_nm = vector(4)
 let s_done = vector(4)
 let j_s = 0
 while j_s lt 4
-  let s_sp[j_s] = floor(-0.2*g_t*1e12 + 0.5)*1e-12
+  let s_sp[j_s] = floor(-0.1*g_t*1e12 + 0.5)*1e-12
   let s_hf[j_s] = s_sp[j_s]
-  let s_sf[j_s] = floor(0.3*g_t*1e12 + 0.5)*1e-12
+  let s_sf[j_s] = floor(0.25*g_t*1e12 + 0.5)*1e-12
   let s_hp[j_s] = s_sf[j_s]
   let s_osp[j_s] = 0
   let s_osf[j_s] = 0

@@ -37,12 +37,13 @@ let n_w0 = 2
 let n_w1 = 3
 .include nominal.ctl
 let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
-* 1. write time: smallest clock high at which word 0 takes 55 over aa and aa over 55 (read back)
-let b_lo = floor(0.15*g_t*1e12 + 0.5)*1e-12
-let b_hi = n_hi
+* 1. write time: smallest clock high at which word 0 takes 55 over aa and aa over 55 (read back),
+*    searched from 0.3 T (assumed to fail) to 0.75 T (assumed to pass)
+let b_lo = floor(0.3*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.75*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
-let b_res = 10p
+let b_res = 20p
 let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
 let b_done = 0
 let g_restore = 0
@@ -95,8 +96,36 @@ let g_h0 = b_hi
 let g_ht = floor(1.1*g_h0*1e12 + 0.5)*1e-12
 echo XC write_high $&g_h0
 echo XC test_high $&g_ht
-* 2. searches: 0 din[0] rising, 1 din[0] falling, 2 we rising, 3 we falling; edges from 0.2 T before
-* to 0.3 T after the clock edge (at most to the falling edge). Word contents g_k[4..7] are known from each read-back (-1 unknown).
+* reads at that clock high are slower than nominal: their own clk->dout is the deadline base of the
+* test cycles (a we test may turn out a read)
+let a_hi = g_ht
+let a_ad = 2
+.include cyc.ctl
+let a_hi = g_ht
+let a_ad = 3
+.include cyc.ctl
+let a_hi = g_ht
+let a_ad = 2
+.include cyc.ctl
+.include engine.ctl
+let x_t = r_e[1]
+let x_dir = 1
+.include xdout.ctl
+let g_trt = x_max
+let g_bad = x_bad
+let x_t = r_e[2]
+let x_dir = 0
+.include xdout.ctl
+let g_tft = x_max
+if (g_bad eq 1) or (x_bad eq 1)
+  echo XC error a read at the test clock high does not switch every dout bit
+  quit 1
+end
+echo XC test_high_rise $&g_trt
+echo XC test_high_fall $&g_tft
+* 2. searches: 0 din[0] rising, 1 din[0] falling, 2 we rising, 3 we falling; edges from 0.1 T before
+*    to 0.25 T after the clock edge (at most to the falling edge). Word contents g_k[4..7] are known
+*    from each read-back (-1 unknown).
 let g_k = vector(8)
 let g_k[4] = 170
 let g_k[5] = 85
@@ -116,9 +145,9 @@ let s_nm = vector(4)
 let s_done = vector(4)
 let j_s = 0
 while j_s lt 4
-  let s_sp[j_s] = floor(-0.2*g_t*1e12 + 0.5)*1e-12
+  let s_sp[j_s] = floor(-0.1*g_t*1e12 + 0.5)*1e-12
   let s_hf[j_s] = s_sp[j_s]
-  let s_sf[j_s] = floor(0.3*g_t*1e12 + 0.5)*1e-12
+  let s_sf[j_s] = floor(0.25*g_t*1e12 + 0.5)*1e-12
   if s_sf[j_s] gt g_ht - 3*e_rh
     let s_sf[j_s] = g_ht - 3*e_rh
   end
@@ -195,9 +224,12 @@ while g_conf lt 3
     if g_conf eq 2
       let a_te = s_hp[j_s] + g_res
     end
-    let g_kk = g_k[g_wd[j_s]]
+    let g_m = g_wd[j_s]
+    let g_kk = g_k[g_m]
     * test cycle: clock high g_ht, data = the word inverted
     let a_hi = g_ht
+    let a_dr = g_trt
+    let a_df = g_tft
     let a_ad = g_wd[j_s]
     let a_dw = 255 - g_kk
     let a_ck = 1
@@ -249,6 +281,7 @@ while g_conf lt 3
   let j_s = 0
   while j_s lt 4
     let g_i = g_i0 + 2*j_s
+    let g_m = g_wd[j_s]
     let j_t = c_te[g_i]
     if j_s lt 2
       let j_o = 1*r_pa[g_i]*r_pa[g_i + 1] + 2*r_pa[g_i]*r_pb[g_i + 1]
@@ -260,9 +293,9 @@ while g_conf lt 3
     end
     * the word's content is known again only after a clean outcome
     if j_o gt 0
-      let g_k[g_wd[j_s]] = r_fin[g_i + 1]
+      let g_k[g_m] = r_fin[g_i + 1]
     else
-      let g_k[g_wd[j_s]] = -1
+      let g_k[g_m] = -1
     end
     if g_conf eq 0
       echo XC step search $&j_s edge $&j_t outcome $&j_o

@@ -507,8 +507,8 @@ def read_results(done):
                 vals["period"] = float(w[3]) * 1e9
             elif len(w) == 2 and w[0] == "leakage":
                 vals["leakage"] = float(w[1]) * 1e9
-            elif len(w) == 2 and w[0] == "leakage_before":
-                notes[deck]["leakage_before_nW"] = float(w[1]) * 1e9
+            elif len(w) == 2 and w[0] == "leakage_drift":
+                notes[deck]["leakage_drift"] = float(w[1])
         if problems:
             for key in deck_entries[deck]:
                 errs[key_name(key)] = f"{deck} deck: " + "; ".join(problems[:2])

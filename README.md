@@ -26,7 +26,11 @@ tables on the macro's C-only extraction), `make liberty-pex LIBERTY_PEX=rc`
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
 macros), `make macro-vectors-pex` (the vector test on the extracted macro),
 `make deps` (tools checked, Debian packages installed), `make unmet` (the
-unmet list), `make release` (refused while the unmet list holds a row).
+unmet list), `make release` (refused while the unmet list holds a row). `make xcheck` (an independent ngspice cross-check of the 8x8
+macro's Liberty on its extraction: one table, Liberty against measured, fails on any row out of
+tolerance; `XCHECK_NETLIST`, `XCHECK_LIB`, `XCHECK_CORNER`), `make xcheck-faults` (view faults
+planted in a copy of that Liberty must each fail on their own entry), `make xcheck-test` (their unit
+tests); see `benches/xcheck/README.md`. These are not CI stages.
 
 CI (`.ci/run`) runs `make deps` (checks the machine's tools and installs the
 Debian packages the flow uses that the machine notes do not list), `cargo fetch
@@ -90,6 +94,7 @@ rejects; `views::lef::write` drops that semicolon where the text is produced.
 | `scripts/drc`, `mk/drc.mk` | `make drc` (the kit's full KLayout deck `sky130A_mr.drc` with feol/beol/offgrid and floating_met (metal on no via or contact, m1.x .. m5.x) on bitcell, tap and the 2x2 block; every other cell and block the flow checks runs the same `scripts/drc/drc.sh`; fails on any violation, on zero rule categories or on a report without the floating-metal checks; Magic `drc(full)` count beside it, table in `build/reports/drc.txt`), `make drc-faults` (incl. `drc-fault-floating-met`: a met1 square joined to nothing must fail on m1.x), `make layout-png` |
 | `crates/tiler/src/{layout,taprule}.rs`, `scripts/signoff`, `mk/signoff.mk` | the block's layout and its latch-up tap rule; `make signoff`, `make signoff-ci`, `make fault-no-taps` |
 | `scripts/lvs`, `scripts/pex`, `mk/lvs.mk` | `make lvs` (Magic extraction, netgen with the kit setup, own cells flattened, pass only on a unique match with pins and no property errors), `make pex` (R+C netlist `build/pex/<cell>_pex.spice`, schematic pin order), `make lvs-faults` |
+| `benches/xcheck`, `mk/xcheck.mk` | `make xcheck`: plain ngspice decks (templates filled with netlist, corner and one index point) that drive only the macro's ports, their runner and a Liberty parser of their own, sharing no code with `crates/sram`; `make xcheck-faults`, `make xcheck-test` |
 
 Everything generated (netlists, simulation decks and logs, reports) goes under `build/`.
 

@@ -1,0 +1,173 @@
+# xcheck: an independent ngspice cross-check of the macro's Liberty
+
+A digital user closes timing on the Liberty alone, so its figures are checked here by decks that
+share nothing with the characterizer (`crates/sram`): other stimuli, other pass tests, another
+search, their own Liberty parser. The decks drive only the macro's ports and never name an internal
+node, so they run unchanged on any netlist of the macro with the same `.subckt` line; memory starts
+unknown and is established by real write cycles (no `.ic`).
+
+```sh
+make liberty-ci       # (in the flow) the 8x8 C-only extraction and its Liberty at tt
+make xcheck           # the decks on XCHECK_NETLIST at XCHECK_CORNER, compared with XCHECK_LIB
+make xcheck-faults    # view faults planted in a copy of the Liberty must each fail on their entry
+make xcheck-test      # unit tests of the parser, compare and faults (seconds, no simulation)
+```
+
+Defaults (`mk/xcheck.mk`): `XCHECK_NETLIST=build/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice`,
+`XCHECK_LIB=build/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib`, `XCHECK_CORNER=tt_025C_1v80`,
+output in `build/xcheck/`. `JOBS` (default `nproc`) bounds the ngspice processes; each runs one
+thread (`.spiceinit` = the kit's `spinit` + `set num_threads=1`, `OMP_NUM_THREADS=1`).
+
+## Files
+
+| file | what |
+|---|---|
+| `static.sp`, `read.sp`, `write.sp`, `clock.sp` | the four deck templates |
+| `dut.inc` | the macro, its supplies, one PWL source per input (`vp0` ce, `vp1` we, `vp2..4` addr, `vp5..12` din), the dout load |
+| `engine.ctl`, `cyc.ctl`, `init.ctl` | the cycle engine: ngspice control code the decks include (`.include` inside `.control` is textual; ngspice has no procedures) |
+| `nominal.ctl`, `xdout.ctl`, `joint.ctl`, `bisect.ctl`, `differ.ctl` | nominal read, slowest-bit crossing, the searches |
+| `xcheck.py` | runner, result reader, Liberty parser, compare, view faults (python3, standard library) |
+| `test_xcheck.py`, `fixtures/small.lib` | unit tests on a small Liberty in the layout attile-sram writes |
+
+`xcheck.py` fills each template with the netlist path, the corner (library section, temperature,
+supply from the corner name) and one index point, and nothing else, into `build/xcheck/<deck>/`;
+it refuses a netlist whose `.subckt attile_sram_8x8_m1` ports differ from `clk ce we addr[0..2]
+din[0..7] dout[0..7] vdd vss`, a corner name it cannot read, and a Liberty whose `nom_temperature` /
+`nom_voltage` differ from the corner or whose thresholds are not the decks' (50 % delay, 20-80 %
+slew, no slew derating; absent means the Liberty defaults, which are these). The index point is the
+Liberty's own: the first slew and the largest load of the dout delay tables (ci form: 0.05 ns,
+0.05 pF); constraint tables are read at the same slew. No value is interpolated: a table without
+that point is an error. The decks read the slew as the 20-80 % time (ramps 0-100 % in slew/0.6).
+
+## How a deck runs: the cycle engine
+
+Each pass/fail deck is one transient, paused once per *round* (`stop when time`, `alter`, `resume`):
+a round is a list of clock cycles (`cyc.ctl`: clock high and low, ce, we, address, data, and at most
+one *tested* pin whose edge sits at a given time from the rising edge). `engine.ctl` turns the round
+into PWL waveforms (inputs change at the falling edge before their cycle; the tested pin holds its
+old value until its edge), runs it, and judges dout after every checked cycle from four samples per
+bit: before the change, at 110 % of the nominal clk->dout for falling bits, at 110 % for rising bits,
+and late (125 %). A bit that must change must be past 50 % of its new value at its deadline and
+stay; a bit that must not change must never be on the wrong side. A candidate word "-1" means dout
+must not change (a write, an idle cycle). Between rounds the deck decides the next round (bisection
+steps, and rewriting words a failed test may have spoiled) from what it saw. Times are kept on a
+1 ps grid and each deck's transient under 1 us, where ngspice's 6-digit `$&` substitution is exact.
+
+Every pass/fail deck first runs a *scout*: the deck's words written and three reads with the clock
+high 5 ns and low 4 ns; the slower clk->dout T0 (slowest bit) sets the test clock (high 0.9 T0,
+low 0.6 T0), at which two more reads give the nominal clk->dout rise and fall (slowest bit of 8)
+that all read deadlines are 110 % of. Search ranges scale with T = the slower nominal.
+
+Numerics: `.option trtol=1` (the default 7 lets a 100 ps step straddle a dout edge), steps at
+most 100 ps, default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
+results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays.
+
+## What each deck measures, and its pass definitions
+
+**static** (`static.sp`): every word written (no cell left at its start-up state), then reads of
+word 0 (00), word 1 (ff: every bit rises), word 0 (every bit falls) with the clock high 5 ns.
+- `cell_rise`, `cell_fall`: clk 50 % to dout 50 %, each of the 8 bits; the entry is the slowest bit.
+- `rise_transition`, `fall_transition`: dout 20-80 %, each bit; the slowest.
+- `capacitance` of every input pin: with the clock low, then with it high, each pin rises 0 -> vdd
+  alone; the charge its source delivers from 0.1 ns before to 1 ns after the ramp, over vdd. The
+  charge is read from a current-controlled source copying the pin current into 1 F (the integral of
+  the sampled source current is not the delivered charge: the current steps at every ramp corner and
+  the integrator switches method at breakpoints). The clock: one rise, chip disabled. A class's entry
+  is its largest pin in its larger clock state (addr: 3 pins, din: 8).
+- `cell_leakage_power`: supply current x vdd, clock low, ce = we = 0, every input 0, registers
+  holding 0, after 3.2 us idle: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in
+  this deck; clk->dout moves by at most 2 ps against 100 ps steps). The nodes the last clock edge left
+  floating relax slowly (at tt the average fell 57.5, 53.5, 50.9, 49.3, 48.3 nW over windows 0.1-0.2,
+  0.2-0.4, ... 1.6-3.2 us, heading for about 47 nW); a change over 3 % from the 0.8-1.6 us window
+  counts as not settled (an error, not a verdict).
+
+**read** (`read.sp`): setup and hold of `addr[1]` and `ce`, rise and fall (rise = the pin rising),
+on read cycles. Words 0 = 00, 2 = ff (addr[1] rising reads 0 -> 2), 3 = 0f, 1 = f0 (falling: 3 -> 1),
+5 = 33 (ce). A round is four test cycles, one per pin edge; what each leaves on dout differs from
+both words the next test may read in 4 bits, so every outcome is a timed transition.
+- Outcomes: *new* (the new pin value was captured: dout shows the new word within the deadlines,
+  for ce rising: the read happens; for ce falling: dout does not change), *old* (the old value),
+  *neither*. A read passes when every dout bit reaches 50 % of the right value within 110 % of the
+  nominal clk->dout and nothing else changed.
+- Setup passes when the new value is captured, hold when the old one is. One test informs both: a
+  joint bisection per pin edge keeps the setup bracket (pass, fail) and the hold bracket (fail, pass)
+  and tries the middle of the wider, from 0.1 T before to 0.25 T after the clock edge, until both
+  are 10 ps or less. The setup figure is minus the last passing edge time, hold the last passing one.
+- After a *neither* (an address glitch may open two word lines, which can flip a cell) words 0..3
+  are rewritten before the next round. Each bracket end must have been seen, not assumed, and no
+  outcome may contradict an earlier one; otherwise the deck reports an error for those rows.
+- Confirmation round: each setup one resolution step earlier and each hold one step later must give
+  the expected outcome, and words 0, 2, 1, 3 read back unchanged. (Exactly at the bracket edge the
+  outcome varies by a few ps with what the cycles before left behind.)
+
+**write** (`write.sp`): setup and hold of `din[0]` and `we`, rise and fall, on write cycles.
+- A write must finish while the word line is open, and the word line closes at the clock's falling
+  edge; the deck cannot see a cell (no internal names), so the write deadline is set by the clock:
+  first the smallest clock high at which word 0 takes 55 over aa and aa over 55 (each read back) is
+  bisected to 20 ps; test cycles then hold the clock high for 110 % of it. A write passes when the
+  addressed cells hold the new data when read back, and dout did not change during the write.
+- din[0] rising: a word whose bit 0 is 0 is written with every bit inverted; *new* = the read-back
+  shows bit 0 = 1 (and the other 7 bits inverted), *old* = bit 0 still 0 with the other 7 inverted
+  (the write happened with the old value). Falling: the same on a word whose bit 0 is 1. Words 4 and
+  5 take either role; a word is rewritten only when neither has the bit 0 a test needs.
+- we rising: the test cycle reads or writes word 6 (data = its inverse). *new* = a write (dout
+  unchanged, read-back inverted), *old* = a read (dout shows the word by its deadline, read-back
+  unchanged: the word that must not be written is not). we falling on word 7 the other way round.
+  Reads at the short test clock high are slower than nominal: the deck measures clk->dout at that
+  clock (two reads) and the read deadlines of the test cycles are 110 % of it.
+- Same joint search, 10 ps, confirmation rounds (setup one step earlier, hold one step later).
+
+**clock** (`clock.sp`):
+- `min_pulse_width` high: word 0 written 55 over aa, read, written aa over 55, read, all four
+  cycles with the clock high for the tried time: every bit, both polarities, reads and writes.
+  Passes when both reads show the written word within their deadlines and the writes leave dout
+  alone. Bisected from 0.3 T (assumed to fail, must be seen failing) to 0.75 T, to 25 ps.
+- `min_pulse_width` low: after lows of the tried time: write 55 into word 0, read word 2 (aa: right
+  after a write of the opposite data in the same columns), read word 0 (55: right after a read of
+  opposite data), read word 2, write aa into word 0, read word 1 (55), read word 0 (aa); then word 2
+  and word 1 read again: the words read right after the write must not have been written. Every
+  read within its deadline. Bisected from 0.2 T to 0.6 T, to 25 ps.
+- `minimum_period`: back to back at period P with high and low in the ratio of the two minima:
+  for i = 0..7 write word i inverted, then read word i+2 (not yet rewritten for i < 6: the opposite
+  data in the same columns; words start aa / 55 by parity, so most reads also flip dout); then words
+  2..7 read back. Every word read, every cell checked. P = min high + min low first: if it passes it
+  is the figure (a shorter period shortens a phase below its minimum); otherwise 1.5x must pass and
+  the period is bisected between them to 40 ps.
+
+## Compare and tolerances
+
+One table (`build/xcheck/xcheck.txt`): entry, index, Liberty, independent, ratio, verdict; the
+measured values go to `build/xcheck/measured.json` (with each deck's run time and messages). A row
+fails when the Liberty lacks the entry (named), the deck reported an error for it, or:
+- times: |Liberty - independent| > max(10 % of |independent|, 25 ps);
+- capacitance: > 10 % of the independent value;
+- leakage: > 20 %. Leakage is set by the state of nodes nothing drives: the two methods reach the
+  quiescent state differently (the characterizer from an operating point with nodesets and preset
+  cells, this deck by clocking and waiting), and the tail above is still a few % above its limit
+  at 3.2 us at tt (more at cold corners); 20 % still catches a wrong state or a missing leakage path.
+The verdict says whether a failing Liberty value is optimistic (smaller than measured: for every
+entry here smaller is the optimistic side) or pessimistic. Exit status 1 on any failing row.
+
+Resolutions: constraints 10 ps (tolerance at least 25 ps), pulse widths 25 ps and period 40 ps
+(tolerance about 130 ps and 270 ps at tt).
+
+## View faults (`make xcheck-faults`)
+
+From `measured.json` and the Liberty (no simulation), each fault is planted in a copy of the text
+and the compare must fail on the fault's own entry and nowhere else (a row already failing before
+does not count). Faults go where the unfaulted row passes, when there is such a place:
+`cell_rise`/`cell_fall` swapped; one pin's capacitance halved; one pin's `setup_rising` and
+`hold_rising` swapped; one pin's `setup_rising` renamed `setup_falling` (the entry is then missing);
+the rise and fall constraints of the pin and type whose measured rise and fall differ most, swapped
+(if the Liberty's two values are within tolerance of each other the swap cannot show: reported as not
+caught). The unfaulted Liberty must pass in the same run. Table in `build/xcheck/xcheck_faults.txt`.
+
+## Limits
+
+- One pin per class is timed (addr[1], din[0]); the Liberty has one value per bus.
+- addr and ce are timed on read cycles only, din and we on write cycles only (as the Liberty's
+  definitions); an address edge in a write cycle is not tested.
+- The write deadline is the clock's falling edge at 110 % of the smallest write high, not 110 % of
+  a cell's own flip time (which no port shows); it allows 0.1 x 1.35 ns of push-out at tt where the
+  cell-time definition would allow about 0.2 ns.
+- Decks are written for any corner but were run at tt only.
