@@ -100,8 +100,12 @@ class Compare(unittest.TestCase):
         m = exact_measured(fixture())
         m["errors"] = errs
         got = failing(xcheck.compare(fixture(), m))
-        self.assertIn("constraint/addr/setup_rising/rise", got)
+        # search 0 of the read deck is addr[1] rising: its two rows fail, no other
+        self.assertEqual(set(got), {"constraint/addr/setup_rising/rise", "constraint/addr/hold_rising/rise"})
         self.assertTrue(got["constraint/addr/setup_rising/rise"].startswith("FAIL: measurement error"))
+        # a deck that ends without its end line spoils every row it measures
+        vals, errs, _ = xcheck.read_results({"clock": ("XC clk min_pulse_width rise 1.3E-09", 1.0, 1)})
+        self.assertEqual(set(errs), {"pulse/rise", "pulse/fall", "period"})
 
 
 class Faults(unittest.TestCase):

@@ -123,15 +123,15 @@ if (g_bad eq 1) or (x_bad eq 1)
 end
 echo XC test_high_rise $&g_trt
 echo XC test_high_fall $&g_tft
-* 2. searches: 0 din[0] rising, 1 din[0] falling, 2 we rising, 3 we falling; edges from 0.1 T before
-*    to 0.25 T after the clock edge (at most to the falling edge). Word contents g_k[4..7] are known
+* 2. searches: 0 din[0] rising, 1 din[0] falling, 2 we rising, 3 we falling; edges from 0.05 T before
+*    to 0.19 T after the clock edge (at most to the falling edge). Word contents g_k[4..7] are known
 *    from each read-back (-1 unknown).
 let g_k = vector(8)
 let g_k[4] = 170
 let g_k[5] = 85
 let g_k[6] = 60
 let g_k[7] = 195
-let g_res = 10p
+let g_res = 12p
 let s_sp = vector(4)
 let s_sf = vector(4)
 let s_hf = vector(4)
@@ -145,9 +145,9 @@ let s_nm = vector(4)
 let s_done = vector(4)
 let j_s = 0
 while j_s lt 4
-  let s_sp[j_s] = floor(-0.1*g_t*1e12 + 0.5)*1e-12
+  let s_sp[j_s] = floor(-0.05*g_t*1e12 + 0.5)*1e-12
   let s_hf[j_s] = s_sp[j_s]
-  let s_sf[j_s] = floor(0.25*g_t*1e12 + 0.5)*1e-12
+  let s_sf[j_s] = floor(0.19*g_t*1e12 + 0.5)*1e-12
   if s_sf[j_s] gt g_ht - 3*e_rh
     let s_sf[j_s] = g_ht - 3*e_rh
   end
@@ -162,9 +162,13 @@ while j_s lt 4
   let j_s = j_s + 1
 end
 let g_wd = vector(4)
+let g_ix = vector(4)
+let g_need = vector(8)*0 + 1
 let g_round = 0
 let g_conf = 0
-let g_nconf = 0
+let g_ctry = 0
+let s_cs = vector(4)*0 + 1
+let s_ch = vector(4)*0 + 1
 let g_max = 2*ceil(log(0.5*g_t/g_res)/log(2)) + 2
 while g_conf lt 3
   * restores: din[0] rising needs a word whose bit 0 is 0, falling one whose bit 0 is 1 (4 and 5 in
@@ -212,104 +216,132 @@ while g_conf lt 3
     end
     let g_i = g_i + 1
   end
-  let g_i0 = c_n
+  * a search round skips the searches already converged; a confirming round the points confirmed
   let j_s = 0
   while j_s lt 4
-    if g_conf eq 0
-      let a_te = s_te[j_s]
+    let g_ix[j_s] = -1
+    let g_run = 1 - s_done[j_s]
+    if g_conf gt 0
+      let g_run = g_need[4*(g_conf - 1) + j_s]
     end
-    if g_conf eq 1
-      let a_te = s_sp[j_s] - g_res
+    if g_run eq 1
+      let g_ix[j_s] = c_n
+      if g_conf eq 0
+        let a_te = s_te[j_s]
+      end
+      * confirming rounds: setup s_cs steps before s_sp (round 1), hold s_ch steps after s_hp (round 2);
+      * a point whose outcome does not repeat moves out a step, up to 4
+      if g_conf eq 1
+        let a_te = s_sp[j_s] - g_res*s_cs[j_s]
+      end
+      if g_conf eq 2
+        let a_te = s_hp[j_s] + g_res*s_ch[j_s]
+      end
+      let g_m = g_wd[j_s]
+      let g_kk = g_k[g_m]
+      * test cycle: clock high g_ht, data = the word inverted
+      let a_hi = g_ht
+      let a_dr = g_trt
+      let a_df = g_tft
+      let a_ad = g_wd[j_s]
+      let a_dw = 255 - g_kk
+      let a_ck = 1
+      if j_s lt 2
+        let a_we = 1
+        let a_tp = 5
+        let a_tv = j_s
+        let a_xa = -1
+        let a_xb = -2
+      end
+      if j_s eq 2
+        let a_we = 1
+        let a_tp = 1
+        let a_tv = 0
+        let a_xa = -1
+        let a_xb = g_kk
+      end
+      if j_s eq 3
+        let a_we = 0
+        let a_tp = 1
+        let a_tv = 1
+        let a_xa = g_kk
+        let a_xb = -1
+      end
+      .include cyc.ctl
+      * read-back: a = the new value was taken, b = the old one
+      let a_ad = g_wd[j_s]
+      let a_ck = 1
+      if j_s eq 0
+        let a_xa = 255 - g_kk
+        let a_xb = 254 - g_kk
+      end
+      if j_s eq 1
+        let a_xa = 255 - g_kk
+        let a_xb = 256 - g_kk
+      end
+      if j_s eq 2
+        let a_xa = 255 - g_kk
+        let a_xb = g_kk
+      end
+      if j_s eq 3
+        let a_xa = g_kk
+        let a_xb = 255 - g_kk
+      end
+      .include cyc.ctl
     end
-    if g_conf eq 2
-      let a_te = s_hp[j_s] + g_res
-    end
-    let g_m = g_wd[j_s]
-    let g_kk = g_k[g_m]
-    * test cycle: clock high g_ht, data = the word inverted
-    let a_hi = g_ht
-    let a_dr = g_trt
-    let a_df = g_tft
-    let a_ad = g_wd[j_s]
-    let a_dw = 255 - g_kk
-    let a_ck = 1
-    if j_s lt 2
-      let a_we = 1
-      let a_tp = 5
-      let a_tv = j_s
-      let a_xa = -1
-      let a_xb = -2
-    end
-    if j_s eq 2
-      let a_we = 1
-      let a_tp = 1
-      let a_tv = 0
-      let a_xa = -1
-      let a_xb = g_kk
-    end
-    if j_s eq 3
-      let a_we = 0
-      let a_tp = 1
-      let a_tv = 1
-      let a_xa = g_kk
-      let a_xb = -1
-    end
-    .include cyc.ctl
-    * read-back: a = the new value was taken, b = the old one
-    let a_ad = g_wd[j_s]
-    let a_ck = 1
-    if j_s eq 0
-      let a_xa = 255 - g_kk
-      let a_xb = 254 - g_kk
-    end
-    if j_s eq 1
-      let a_xa = 255 - g_kk
-      let a_xb = 256 - g_kk
-    end
-    if j_s eq 2
-      let a_xa = 255 - g_kk
-      let a_xb = g_kk
-    end
-    if j_s eq 3
-      let a_xa = g_kk
-      let a_xb = 255 - g_kk
-    end
-    .include cyc.ctl
     let j_s = j_s + 1
   end
   .include engine.ctl
+  let g_again = 0
   let j_s = 0
   while j_s lt 4
-    let g_i = g_i0 + 2*j_s
-    let g_m = g_wd[j_s]
-    let j_t = c_te[g_i]
-    if j_s lt 2
-      let j_o = 1*r_pa[g_i]*r_pa[g_i + 1] + 2*r_pa[g_i]*r_pb[g_i + 1]
-    else
-      let j_o = 1*r_pa[g_i]*r_pa[g_i + 1] + 2*r_pb[g_i]*r_pb[g_i + 1]
-    end
-    if r_pr[g_i] lt 0
-      let j_o = -1
-    end
-    * the word's content is known again only after a clean outcome
-    if j_o gt 0
-      let g_k[g_m] = r_fin[g_i + 1]
-    else
-      let g_k[g_m] = -1
-    end
-    if g_conf eq 0
-      echo XC step search $&j_s edge $&j_t outcome $&j_o
-      .include joint.ctl
-    else
-      if j_o ne g_conf
-        echo XC error confirm search $&j_s edge $&j_t outcome $&j_o
-        let g_nconf = g_nconf + 1
+    let g_i = g_ix[j_s]
+    if g_i ge 0
+      let g_m = g_wd[j_s]
+      let j_t = c_te[g_i]
+      if j_s lt 2
+        let j_o = 1*r_pa[g_i]*r_pa[g_i + 1] + 2*r_pa[g_i]*r_pb[g_i + 1]
+      else
+        let j_o = 1*r_pa[g_i]*r_pa[g_i + 1] + 2*r_pb[g_i]*r_pb[g_i + 1]
+      end
+      if r_pr[g_i] lt 0
+        let j_o = -1
+      end
+      * the word's content is known again only after a clean outcome
+      if j_o gt 0
+        let g_k[g_m] = r_fin[g_i + 1]
+      else
+        let g_k[g_m] = -1
+      end
+      if g_conf eq 0
+        echo XC step search $&j_s edge $&j_t outcome $&j_o
+        .include joint.ctl
+      else
+        if j_o eq g_conf
+          let g_need[4*(g_conf - 1) + j_s] = 0
+        else
+          echo XC step confirm search $&j_s edge $&j_t outcome $&j_o: one step further out
+          let g_again = 1
+          if g_conf eq 1
+            let s_cs[j_s] = s_cs[j_s] + 1
+          else
+            let s_ch[j_s] = s_ch[j_s] + 1
+          end
+        end
       end
     end
     let j_s = j_s + 1
   end
   if g_conf gt 0
-    let g_conf = g_conf + 1
+    let g_ctry = g_ctry + 1
+    if g_again eq 0
+      let g_conf = g_conf + 1
+      let g_ctry = 0
+    end
+    if (g_again eq 1) and (g_ctry ge 4)
+      let g_conf = g_conf + 1
+      let g_ctry = 0
+    end
   else
     let g_round = g_round + 1
     if (s_done[0] eq 1) and (s_done[1] eq 1) and (s_done[2] eq 1) and (s_done[3] eq 1)
@@ -326,23 +358,29 @@ while j_s lt 4
   if (s_osp[j_s] eq 0) or (s_osf[j_s] eq 0) or (s_ohf[j_s] eq 0) or (s_ohp[j_s] eq 0) or (s_nm[j_s] eq 1)
     echo XC error search $&j_s: a bracket end never observed or outcomes not monotonic
   end
+  if (s_cs[j_s] gt 4) or (s_ch[j_s] gt 4)
+    echo XC error search $&j_s: the outcome does not repeat even 4 steps outside the bracket
+  end
   let j_s = j_s + 1
 end
-let g_v = -s_sp[0]
+* the figures are the confirmed points
+let g_su = g_res*s_cs - s_sp
+let g_ho = s_hp + g_res*s_ch
+let g_v = g_su[0]
 echo XC din setup_rising rise $&g_v
-let g_v = s_hp[0]
+let g_v = g_ho[0]
 echo XC din hold_rising rise $&g_v
-let g_v = -s_sp[1]
+let g_v = g_su[1]
 echo XC din setup_rising fall $&g_v
-let g_v = s_hp[1]
+let g_v = g_ho[1]
 echo XC din hold_rising fall $&g_v
-let g_v = -s_sp[2]
+let g_v = g_su[2]
 echo XC we setup_rising rise $&g_v
-let g_v = s_hp[2]
+let g_v = g_ho[2]
 echo XC we hold_rising rise $&g_v
-let g_v = -s_sp[3]
+let g_v = g_su[3]
 echo XC we setup_rising fall $&g_v
-let g_v = s_hp[3]
+let g_v = g_ho[3]
 echo XC we hold_rising fall $&g_v
 echo XC rounds $&g_round
 echo XC end

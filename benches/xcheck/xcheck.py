@@ -22,8 +22,8 @@ CELL = "attile_sram_8x8_m1"
 PORTS = (["clk", "ce", "we"] + [f"addr[{i}]" for i in range(3)] + [f"din[{i}]" for i in range(8)]
          + [f"dout[{i}]" for i in range(8)] + ["vdd", "vss"])
 DECKS = ["clock", "write", "read", "static"]  # longest first, so JOBS=2 finishes soonest
-INCLUDES = ["dut.inc", "init.ctl", "cyc.ctl", "engine.ctl", "nominal.ctl", "xdout.ctl", "differ.ctl",
-            "joint.ctl", "bisect.ctl"]
+INCLUDES = ["dut.inc", "meters.inc", "init.ctl", "cyc.ctl", "engine.ctl", "nominal.ctl", "xdout.ctl",
+            "differ.ctl", "joint.ctl", "bisect.ctl", "caps.ctl"]
 MODEL_LIB = "libs.tech/ngspice/sky130.lib.spice"
 SPINIT = "libs.tech/ngspice/spinit"
 # pin classes the decks drive: the pin measured for timing, and the pin sources (vp<k>) per class
@@ -473,15 +473,35 @@ def run_decks(out, fields, jobs):
     return done
 
 
+# the pin and edge of each search in the read and write decks (their 'search N' messages)
+SEARCHES = {"read": [("addr", "rise"), ("ce", "rise"), ("addr", "fall"), ("ce", "fall")],
+            "write": [("din", "rise"), ("din", "fall"), ("we", "rise"), ("we", "fall")]}
+
+
+def error_scope(deck, text, entries_of_deck):
+    """The entries a deck's error message spoils (all of the deck's when it names none)."""
+    m = re.match(r"search (\d)", text)
+    if deck in SEARCHES and m:
+        cls, edge = SEARCHES[deck][int(m.group(1))]
+        return [("constraint", cls, t, edge) for t in ("setup_rising", "hold_rising")]
+    if deck == "static" and text.startswith("leakage"):
+        return [("leakage",)]
+    if deck == "clock":
+        for word, keys in (("clock-high", [("pulse", "rise"), ("period",)]),
+                           ("clock-low", [("pulse", "fall"), ("period",)]), ("period", [("period",)])):
+            if text.startswith(word):
+                return keys
+    return entries_of_deck
+
+
 def read_results(done):
     """measured values {entry: value in ns / pF / nW}, errors {entry: text}, and per-deck notes."""
     vals, errs, notes = {}, {}, {}
     per_bit, caps = {}, {}
     deck_entries = {"static": [("dout", k) for k in ("cell_rise", "cell_fall", "rise_transition",
-                                                      "fall_transition")]
-                    + [("cap", c) for c in ["clk"] + CONSTRAINT_PINS] + [("leakage",)],
+                                                      "fall_transition")] + [("leakage",)],
                     "read": [("constraint", c, t, e) for c in ("addr", "ce") for t in ("setup_rising", "hold_rising")
-                             for e in ("rise", "fall")],
+                             for e in ("rise", "fall")] + [("cap", c) for c in ["clk"] + CONSTRAINT_PINS],
                     "write": [("constraint", c, t, e) for c in ("din", "we") for t in ("setup_rising", "hold_rising")
                               for e in ("rise", "fall")],
                     "clock": [("pulse", "rise"), ("pulse", "fall"), ("period",)]}
@@ -509,9 +529,9 @@ def read_results(done):
                 vals["leakage"] = float(w[1]) * 1e9
             elif len(w) == 2 and w[0] == "leakage_drift":
                 notes[deck]["leakage_drift"] = float(w[1])
-        if problems:
-            for key in deck_entries[deck]:
-                errs[key_name(key)] = f"{deck} deck: " + "; ".join(problems[:2])
+        for text in problems:
+            for key in error_scope(deck, text, deck_entries[deck]):
+                errs.setdefault(key_name(key), f"{deck} deck: {text}")
     # the bus's table must cover its slowest bit; a pin class's capacitance its largest pin and state
     for k, v in per_bit.items():
         if len(v) == 8 and all(x > 0 for x in v):
@@ -688,9 +708,10 @@ def main(argv=None):
                 raise XcheckError(f"Liberty {k} is {op[k]}, corner {a.corner} says {want}")
         slews, loads = lib.delay_index()
         slew, load = slews[0] * tu, loads[-1] * cu
-        jobs = int(os.environ.get("JOBS") or os.cpu_count() or 1)
-        if jobs < 1:
-            raise XcheckError("JOBS must be at least 1")
+        js = os.environ.get("JOBS") or str(len(os.sched_getaffinity(0)))
+        if not js.isdigit() or int(js) < 1:
+            raise XcheckError(f"JOBS={js}: must be a whole number of at least 1")
+        jobs = int(js)
         pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
         fields = {"LIBFILE": os.path.join(pdk, MODEL_LIB), "SECTION": section, "TEMP": temp, "VDD": f"{vdd:.2f}",
                   "NETLIST": os.path.abspath(a.netlist), "SLEW": f"{slew:.6g}", "LOAD": f"{load:.6g}"}

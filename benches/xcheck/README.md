@@ -58,8 +58,9 @@ high 5 ns and low 4 ns; the slower clk->dout T0 (slowest bit) sets the test cloc
 low 0.6 T0), at which two more reads give the nominal clk->dout rise and fall (slowest bit of 8)
 that all read deadlines are 110 % of. Search ranges scale with T = the slower nominal.
 
-Numerics: `.option trtol=1` (the default 7 lets a 100 ps step straddle a dout edge), steps at
-most 100 ps, default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
+Numerics: `.option trtol=1` (with the default 7 and 50 ps steps a dout transition came out 115 ps
+against 108 ps at 10 ps steps; trtol=1 with 100 ps steps gives 109 ps), steps at most 100 ps,
+default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
 results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays.
 
 ## What each deck measures, and its pass definitions
@@ -70,13 +71,13 @@ word 0 (00), word 1 (ff: every bit rises), word 0 (every bit falls) with the clo
 - `rise_transition`, `fall_transition`: dout 20-80 %, each bit; the slowest.
 - `capacitance` of every input pin: with the clock low, then with it high, each pin rises 0 -> vdd
   alone; the charge its source delivers from 0.1 ns before to 1 ns after the ramp, over vdd. The
-  charge is read from a current-controlled source copying the pin current into 1 F (the integral of
+  charge is read from a current-controlled source copying the pin current into 1 nF (the integral of
   the sampled source current is not the delivered charge: the current steps at every ramp corner and
   the integrator switches method at breakpoints). The clock: one rise, chip disabled. A class's entry
   is its largest pin in its larger clock state (addr: 3 pins, din: 8).
 - `cell_leakage_power`: supply current x vdd, clock low, ce = we = 0, every input 0, registers
   holding 0, after 3.2 us idle: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in
-  this deck; clk->dout moves by at most 2 ps against 100 ps steps). The nodes the last clock edge left
+  this deck; against 100 ps steps clk->dout moves by at most 2 ps and the transitions by 2 %). The nodes the last clock edge left
   floating relax slowly (at tt the average fell 57.5, 53.5, 50.9, 49.3, 48.3 nW over windows 0.1-0.2,
   0.2-0.4, ... 1.6-3.2 us, heading for about 47 nW); a change over 3 % from the 0.8-1.6 us window
   counts as not settled (an error, not a verdict).
@@ -96,9 +97,12 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
 - After a *neither* (an address glitch may open two word lines, which can flip a cell) words 0..3
   are rewritten before the next round. Each bracket end must have been seen, not assumed, and no
   outcome may contradict an earlier one; otherwise the deck reports an error for those rows.
-- Confirmation round: each setup one resolution step earlier and each hold one step later must give
-  the expected outcome, and words 0, 2, 1, 3 read back unchanged. (Exactly at the bracket edge the
-  outcome varies by a few ps with what the cycles before left behind.)
+- Confirmation: each setup one resolution step earlier and each hold one step later is tried again,
+  and words 0, 2, 1, 3 are read back unchanged. Near the capture point the outcome varies by 10-20 ps
+  with what the cycles before left behind, so a point whose outcome does not repeat moves out one
+  more step and the round runs again (at most 4 times, then an error). The figures are these
+  confirmed points: setup = minus the confirmed setup edge time, hold = the confirmed hold edge time
+  (so they sit one or more steps, 10 ps each, on the safe side of the bisection's bracket).
 
 **write** (`write.sp`): setup and hold of `din[0]` and `we`, rise and fall, on write cycles.
 - A write must finish while the word line is open, and the word line closes at the clock's falling
@@ -115,7 +119,7 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
   unchanged: the word that must not be written is not). we falling on word 7 the other way round.
   Reads at the short test clock high are slower than nominal: the deck measures clk->dout at that
   clock (two reads) and the read deadlines of the test cycles are 110 % of it.
-- Same joint search, 10 ps, confirmation rounds (setup one step earlier, hold one step later).
+- Same joint search, 10 ps, and confirmation (a round of setup points, then one of hold points).
 
 **clock** (`clock.sp`):
 - `min_pulse_width` high: word 0 written 55 over aa, read, written aa over 55, read, all four
