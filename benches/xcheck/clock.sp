@@ -4,13 +4,15 @@
 .include "@NETLIST@"
 .temp @TEMP@
 .param vdd=@VDD@ load=@LOAD@p
-.option trtol=1
+* reltol 2e-3: the figures here have a 25 ps resolution and a tolerance near 130 ps (README)
+.option trtol=1 reltol=2e-3
 .include dut.inc
 .control
 let g_vdd = @VDD@
 let g_slew = @SLEW@e-9
 .include init.ctl
-* words: 3 = 00, 4 = ff (nominal reads); 0 = aa, 1 = 55, 2 = aa (pulse-width tests)
+* words: 3 = 00, 4 = ff (nominal reads); 0 = aa, 1 = 55, 2 = aa (pulse-width tests); 5 = 55, 6 = aa,
+* 7 = 55 (with 0..2 already the period test's start pattern)
 let a_we = 1
 let a_ad = 3
 let a_dw = 0
@@ -31,6 +33,14 @@ let a_we = 1
 let a_ad = 2
 let a_dw = 170
 .include cyc.ctl
+let g_i = 5
+while g_i lt 8
+  let a_we = 1
+  let a_ad = g_i
+  let a_dw = 85 + 85*(g_i - 2*floor(g_i/2) eq 0)
+  .include cyc.ctl
+  let g_i = g_i + 1
+end
 let n_w0 = 3
 let n_w1 = 4
 .include nominal.ctl
@@ -40,9 +50,9 @@ let a_ad = 0
 .include cyc.ctl
 * 1. clock high: word 0 written 55 over aa and read, then aa over 55 and read, every cycle with the
 *    clock high for the tried time. Every bit of every read and write, both polarities. Searched
-*    from 0.3 T (assumed to fail) to 0.75 T (assumed to pass), T the slower nominal clk->dout.
+*    from 0.3 T (assumed to fail) to 0.55 T (assumed to pass), T the slower nominal clk->dout.
 let b_lo = floor(0.3*g_t*1e12 + 0.5)*1e-12
-let b_hi = floor(0.75*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.55*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
 let b_res = 25p
@@ -103,11 +113,11 @@ let g_hmin = b_hi
 echo XC clk min_pulse_width rise $&g_hmin
 * 2. clock low: after a low of the tried time, a read right after a write of the opposite data in the
 *    same columns, and reads right after reads of opposite data; the words read must not change.
-*    Searched from 0.2 T (assumed to fail) to 0.6 T (assumed to pass). dout = 55 first.
+*    Searched from 0.25 T (assumed to fail) to 0.5 T (assumed to pass). dout = 55 first.
 let a_ad = 1
 .include cyc.ctl
-let b_lo = floor(0.2*g_t*1e12 + 0.5)*1e-12
-let b_hi = floor(0.6*g_t*1e12 + 0.5)*1e-12
+let b_lo = floor(0.25*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.5*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
 let b_res = 25p
@@ -190,15 +200,18 @@ let g_lmin = b_hi
 echo XC clk min_pulse_width fall $&g_lmin
 * 3. period, both phases in the ratio of the minima: for i = 0..7 write word i inverted, then read
 *    word i+2 (not yet rewritten for i < 6: the opposite data in the same columns); then read words
-*    2..7 back. Every word read, every cell checked. Words start aa (even) / 55 (odd).
+*    2..7 back. Every word read, every cell checked. Words start aa (even) / 55 (odd): words 3, 4
+*    (the nominal reads' 00, ff) are rewritten, and all of them after a failed pulse-width round.
 let g_d = vector(8)
 let g_i = 0
 while g_i lt 8
   let g_d[g_i] = 85 + 85*(g_i - 2*floor(g_i/2) eq 0)
-  let a_we = 1
-  let a_ad = g_i
-  let a_dw = g_d[g_i]
-  .include cyc.ctl
+  if (g_restore eq 1) or (g_i eq 3) or (g_i eq 4)
+    let a_we = 1
+    let a_ad = g_i
+    let a_dw = g_d[g_i]
+    .include cyc.ctl
+  end
   let g_i = g_i + 1
 end
 let g_hr = g_hmin/(g_hmin + g_lmin)

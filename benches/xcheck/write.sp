@@ -12,7 +12,7 @@
 let g_vdd = @VDD@
 let g_slew = @SLEW@e-9
 .include init.ctl
-* words: 2 = 00, 3 = ff (nominal reads), 0 = aa (write-time search), 4 = aa and 5 = 55 (din[0]),
+* words: 2 = 00, 3 = ff (nominal reads), 4 = aa and 5 = 55 (write-time search, din[0]),
 * 6 = 3c (we rising), 7 = c3 (we falling)
 let g_w = vector(8)
 let g_w[0] = 170
@@ -25,7 +25,7 @@ let g_w[6] = 60
 let g_w[7] = 195
 let g_i = 0
 while g_i lt 8
-  if g_i ne 1
+  if g_i gt 1
     let a_we = 1
     let a_ad = g_i
     let a_dw = g_w[g_i]
@@ -36,51 +36,48 @@ end
 let n_w0 = 2
 let n_w1 = 3
 .include nominal.ctl
+let g_k = vector(8)*0 - 1
+let g_k[4] = 170
+let g_k[5] = 85
+let g_k[6] = 60
+let g_k[7] = 195
 let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
-* 1. write time: smallest clock high at which word 0 takes 55 over aa and aa over 55 (read back),
-*    searched from 0.3 T (assumed to fail) to 0.75 T (assumed to pass)
-let b_lo = floor(0.3*g_t*1e12 + 0.5)*1e-12
-let b_hi = floor(0.75*g_t*1e12 + 0.5)*1e-12
+* 1. write time: smallest clock high at which word 4 takes its inverse (aa and 55 in turn: every bit
+*    flips, four each way), read back; searched from 0.35 T (assumed to fail) to 0.6 T (to pass)
+let b_lo = floor(0.35*g_t*1e12 + 0.5)*1e-12
+let b_hi = floor(0.6*g_t*1e12 + 0.5)*1e-12
 let b_olo = 0
 let b_ohi = 0
 let b_res = 20p
 let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
 let b_done = 0
-let g_restore = 0
 let g_round = 0
 while b_done eq 0
-  if g_restore eq 1
+  if g_k[4] lt 0
+    let g_k[4] = 170
     let a_we = 1
-    let a_ad = 0
+    let a_ad = 4
     let a_dw = 170
     .include cyc.ctl
   end
   let g_i0 = c_n
   let a_we = 1
-  let a_ad = 0
-  let a_dw = 85
+  let a_ad = 4
+  let a_dw = 255 - g_k[4]
   let a_hi = b_x
   let a_ck = 1
   let a_xa = -1
   .include cyc.ctl
-  let a_ad = 0
+  let a_ad = 4
   let a_ck = 1
-  let a_xa = 85
-  .include cyc.ctl
-  let a_we = 1
-  let a_ad = 0
-  let a_dw = 170
-  let a_hi = b_x
-  let a_ck = 1
-  let a_xa = -1
-  .include cyc.ctl
-  let a_ad = 0
-  let a_ck = 1
-  let a_xa = 170
+  let a_xa = 255 - g_k[4]
   .include cyc.ctl
   .include engine.ctl
-  let b_ok = r_pa[g_i0] * r_pa[g_i0 + 1] * r_pa[g_i0 + 2] * r_pa[g_i0 + 3]
-  let g_restore = 1 - b_ok
+  let b_ok = r_pa[g_i0]*r_pa[g_i0 + 1]
+  let g_k[4] = r_fin[g_i0 + 1]
+  if b_ok eq 0
+    let g_k[4] = -1
+  end
   echo XC step write_high $&b_x outcome $&b_ok
   .include bisect.ctl
   let g_round = g_round + 1
@@ -126,11 +123,6 @@ echo XC test_high_fall $&g_tft
 * 2. searches: 0 din[0] rising, 1 din[0] falling, 2 we rising, 3 we falling; edges from 0.05 T before
 *    to 0.19 T after the clock edge (at most to the falling edge). Word contents g_k[4..7] are known
 *    from each read-back (-1 unknown).
-let g_k = vector(8)
-let g_k[4] = 170
-let g_k[5] = 85
-let g_k[6] = 60
-let g_k[7] = 195
 let g_res = 12p
 let s_sp = vector(4)
 let s_sf = vector(4)

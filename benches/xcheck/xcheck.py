@@ -21,7 +21,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 CELL = "attile_sram_8x8_m1"
 PORTS = (["clk", "ce", "we"] + [f"addr[{i}]" for i in range(3)] + [f"din[{i}]" for i in range(8)]
          + [f"dout[{i}]" for i in range(8)] + ["vdd", "vss"])
-DECKS = ["clock", "write", "read", "static"]  # longest first, so JOBS=2 finishes soonest
+DECKS = ["write", "clock", "read", "static"]  # longest first, so JOBS=2 finishes soonest
 INCLUDES = ["dut.inc", "meters.inc", "init.ctl", "cyc.ctl", "engine.ctl", "nominal.ctl", "xdout.ctl",
             "differ.ctl", "joint.ctl", "bisect.ctl", "caps.ctl"]
 MODEL_LIB = "libs.tech/ngspice/sky130.lib.spice"

@@ -23,6 +23,7 @@ thread (`.spiceinit` = the kit's `spinit` + `set num_threads=1`, `OMP_NUM_THREAD
 | file | what |
 |---|---|
 | `static.sp`, `read.sp`, `write.sp`, `clock.sp` | the four deck templates |
+| `meters.inc`, `caps.ctl` | charge meters and the capacitance runs (read deck) |
 | `dut.inc` | the macro, its supplies, one PWL source per input (`vp0` ce, `vp1` we, `vp2..4` addr, `vp5..12` din), the dout load |
 | `engine.ctl`, `cyc.ctl`, `init.ctl` | the cycle engine: ngspice control code the decks include (`.include` inside `.control` is textual; ngspice has no procedures) |
 | `nominal.ctl`, `xdout.ctl`, `joint.ctl`, `bisect.ctl`, `differ.ctl` | nominal read, slowest-bit crossing, the searches |
@@ -61,29 +62,25 @@ that all read deadlines are 110 % of. Search ranges scale with T = the slower no
 Numerics: `.option trtol=1` (with the default 7 and 50 ps steps a dout transition came out 115 ps
 against 108 ps at 10 ps steps; trtol=1 with 100 ps steps gives 109 ps), steps at most 100 ps,
 default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
-results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays.
+results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays there
+and in the write deck. The clock deck runs at `reltol` 2e-3: its figures have 25 and 40 ps
+resolution and a tolerance near 130 ps, and it is the longest deck.
 
 ## What each deck measures, and its pass definitions
 
 **static** (`static.sp`): every word written (no cell left at its start-up state), then reads of
-word 0 (00), word 1 (ff: every bit rises), word 0 (every bit falls) with the clock high 5 ns.
+word 0 (00), word 1 (ff: every bit rises), word 0 (every bit falls) with the clock high 5 ns, then
+an idle cycle (every input 0) and 3.2 us with the clock low.
 - `cell_rise`, `cell_fall`: clk 50 % to dout 50 %, each of the 8 bits; the entry is the slowest bit.
 - `rise_transition`, `fall_transition`: dout 20-80 %, each bit; the slowest.
-- `capacitance` of every input pin: with the clock low, then with it high, each pin rises 0 -> vdd
-  alone; the charge its source delivers from 0.1 ns before to 1 ns after the ramp, over vdd. The
-  charge is read from a current-controlled source copying the pin current into 1 nF (the integral of
-  the sampled source current is not the delivered charge: the current steps at every ramp corner and
-  the integrator switches method at breakpoints). The clock: one rise, chip disabled. A class's entry
-  is its largest pin in its larger clock state (addr: 3 pins, din: 8).
 - `cell_leakage_power`: supply current x vdd, clock low, ce = we = 0, every input 0, registers
-  holding 0, after 3.2 us idle: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in
-  this deck; against 100 ps steps clk->dout moves by at most 2 ps and the transitions by 2 %). The nodes the last clock edge left
+  holding 0: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in this deck; against 100 ps steps clk->dout moves by at most 2 ps and the transitions by 2 %). The nodes the last clock edge left
   floating relax slowly (at tt the average fell 57.5, 53.5, 50.9, 49.3, 48.3 nW over windows 0.1-0.2,
   0.2-0.4, ... 1.6-3.2 us, heading for about 47 nW); a change over 3 % from the 0.8-1.6 us window
   counts as not settled (an error, not a verdict).
 
 **read** (`read.sp`): setup and hold of `addr[1]` and `ce`, rise and fall (rise = the pin rising),
-on read cycles. Words 0 = 00, 2 = ff (addr[1] rising reads 0 -> 2), 3 = 0f, 1 = f0 (falling: 3 -> 1),
+on read cycles; then the input capacitances (`caps.ctl`, here because this deck keeps 100 ps steps). Words 0 = 00, 2 = ff (addr[1] rising reads 0 -> 2), 3 = 0f, 1 = f0 (falling: 3 -> 1),
 5 = 33 (ce). A round is four test cycles, one per pin edge; what each leaves on dout differs from
 both words the next test may read in 4 bits, so every outcome is a timed transition.
 - Outcomes: *new* (the new pin value was captured: dout shows the new word within the deadlines,
@@ -92,23 +89,32 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
   nominal clk->dout and nothing else changed.
 - Setup passes when the new value is captured, hold when the old one is. One test informs both: a
   joint bisection per pin edge keeps the setup bracket (pass, fail) and the hold bracket (fail, pass)
-  and tries the middle of the wider, from 0.1 T before to 0.25 T after the clock edge, until both
-  are 10 ps or less. The setup figure is minus the last passing edge time, hold the last passing one.
+  and tries the middle of the wider, from 0.05 T before to 0.19 T after the clock edge, until both
+  are 12 ps or less (at tt the capture points lie 0.2-0.33 ns after the edge, 0.07-0.1 T).
 - After a *neither* (an address glitch may open two word lines, which can flip a cell) words 0..3
   are rewritten before the next round. Each bracket end must have been seen, not assumed, and no
   outcome may contradict an earlier one; otherwise the deck reports an error for those rows.
 - Confirmation: each setup one resolution step earlier and each hold one step later is tried again,
   and words 0, 2, 1, 3 are read back unchanged. Near the capture point the outcome varies by 10-20 ps
   with what the cycles before left behind, so a point whose outcome does not repeat moves out one
-  more step and the round runs again (at most 4 times, then an error). The figures are these
-  confirmed points: setup = minus the confirmed setup edge time, hold = the confirmed hold edge time
-  (so they sit one or more steps, 10 ps each, on the safe side of the bisection's bracket).
+  more step and is tried again (after a read that puts a word 4 bits away on dout), at most 4 times,
+  then an error. The figures are these confirmed points: setup = minus the confirmed setup edge
+  time, hold = the confirmed hold edge time (one or more 12 ps steps on the safe side of the
+  bisection's bracket).
+- `capacitance` of every input pin: after an idle cycle, with the clock low, then with it high, each
+  pin rises 0 -> vdd alone; the charge its source delivers from 0.1 ns before to 1 ns after the ramp,
+  over vdd. The charge is read from a current-controlled source copying the pin current into 1 nF
+  (`meters.inc`): the integral of the sampled source current is not the delivered charge (the
+  current steps at every ramp corner; with 2 ns steps even the meters scattered by 20 %, at 100 ps
+  steps two solvers agree to 0.01 % in the clock-low state). The clock: one rise, chip disabled. A
+  class's entry is its largest pin in its larger clock state (addr: 3 pins, din: 8).
 
 **write** (`write.sp`): setup and hold of `din[0]` and `we`, rise and fall, on write cycles.
 - A write must finish while the word line is open, and the word line closes at the clock's falling
   edge; the deck cannot see a cell (no internal names), so the write deadline is set by the clock:
-  first the smallest clock high at which word 0 takes 55 over aa and aa over 55 (each read back) is
-  bisected to 20 ps; test cycles then hold the clock high for 110 % of it. A write passes when the
+  first the smallest clock high at which word 4 takes its inverse (aa and 55 in turn, so every bit
+  flips, four each way; read back) is bisected to 20 ps between 0.35 T and 0.6 T; test cycles then
+  hold the clock high for 110 % of it. A write passes when the
   addressed cells hold the new data when read back, and dout did not change during the write.
 - din[0] rising: a word whose bit 0 is 0 is written with every bit inverted; *new* = the read-back
   shows bit 0 = 1 (and the other 7 bits inverted), *old* = bit 0 still 0 with the other 7 inverted
@@ -119,18 +125,20 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
   unchanged: the word that must not be written is not). we falling on word 7 the other way round.
   Reads at the short test clock high are slower than nominal: the deck measures clk->dout at that
   clock (two reads) and the read deadlines of the test cycles are 110 % of it.
-- Same joint search, 10 ps, and confirmation (a round of setup points, then one of hold points).
+- Same joint search (a converged search sits out later rounds), 12 ps, and confirmation (setup
+  points, then hold points).
 
 **clock** (`clock.sp`):
 - `min_pulse_width` high: word 0 written 55 over aa, read, written aa over 55, read, all four
   cycles with the clock high for the tried time: every bit, both polarities, reads and writes.
   Passes when both reads show the written word within their deadlines and the writes leave dout
-  alone. Bisected from 0.3 T (assumed to fail, must be seen failing) to 0.75 T, to 25 ps.
+  alone. Bisected from 0.3 T (assumed to fail, must be seen failing) to 0.55 T, to 25 ps.
 - `min_pulse_width` low: after lows of the tried time: write 55 into word 0, read word 2 (aa: right
   after a write of the opposite data in the same columns), read word 0 (55: right after a read of
   opposite data), read word 2, write aa into word 0, read word 1 (55), read word 0 (aa); then word 2
   and word 1 read again: the words read right after the write must not have been written. Every
-  read within its deadline. Bisected from 0.2 T to 0.6 T, to 25 ps.
+  read within its deadline. Bisected from 0.25 T to 0.5 T, to 25 ps (at tt both minima sit near
+  0.43 T).
 - `minimum_period`: back to back at period P with high and low in the ratio of the two minima:
   for i = 0..7 write word i inverted, then read word i+2 (not yet rewritten for i < 6: the opposite
   data in the same columns; words start aa / 55 by parity, so most reads also flip dout); then words
@@ -152,7 +160,7 @@ fails when the Liberty lacks the entry (named), the deck reported an error for i
 The verdict says whether a failing Liberty value is optimistic (smaller than measured: for every
 entry here smaller is the optimistic side) or pessimistic. Exit status 1 on any failing row.
 
-Resolutions: constraints 10 ps (tolerance at least 25 ps), pulse widths 25 ps and period 40 ps
+Resolutions: constraints 12 ps (tolerance at least 25 ps), pulse widths 25 ps and period 40 ps
 (tolerance about 130 ps and 270 ps at tt).
 
 ## View faults (`make xcheck-faults`)
