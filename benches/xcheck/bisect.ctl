@@ -12,4 +12,4 @@ else
   end
 end
 let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
-let b_done = (b_hi - b_lo) le b_res
+let b_done = (b_hi - b_lo) le 1.001*b_res

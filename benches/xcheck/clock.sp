@@ -198,10 +198,12 @@ if (b_olo eq 0) or (b_ohi eq 0)
 end
 let g_lmin = b_hi
 echo XC clk min_pulse_width fall $&g_lmin
-* 3. period, both phases in the ratio of the minima: for i = 0..7 write word i inverted, then read
-*    word i+2 (not yet rewritten for i < 6: the opposite data in the same columns); then read words
-*    2..7 back. Every word read, every cell checked. Words start aa (even) / 55 (odd): words 3, 4
-*    (the nominal reads' 00, ff) are rewritten, and all of them after a failed pulse-width round.
+* 3. period, both phases in the ratio of the minima, back to back: write word 0 inverted, then for
+*    i = 1..7 write word i inverted and read word i-1 (the opposite data in the same columns, and
+*    after the next write: a write must not leak into the word before), then read word 7. Every
+*    word read, every cell checked, dout flips at every read. Words start aa (even) / 55 (odd):
+*    words 3, 4 (the nominal reads' 00, ff) are rewritten, and all of them after a failed
+*    pulse-width round.
 let g_d = vector(8)
 let g_i = 0
 while g_i lt 8
@@ -214,15 +216,13 @@ while g_i lt 8
   end
   let g_i = g_i + 1
 end
+*    The period starts at min high + min low (a shorter one shortens a phase below its minimum) and
+*    grows 2 % a try until a run passes, at most 12 tries.
 let g_hr = g_hmin/(g_hmin + g_lmin)
 let g_p0 = floor((g_hmin + g_lmin)*1e11 + 0.5)*1e-11
-let b_lo = g_p0
-let b_hi = floor(1.5*g_p0*1e11 + 0.5)*1e-11
-let b_olo = 0
-let b_ohi = 0
-let b_res = 40p
 let b_x = g_p0
 let b_done = 0
+let g_pmin = -1
 let g_round = 0
 let g_restore = 0
 while b_done eq 0
@@ -241,41 +241,31 @@ while b_done eq 0
   let g_pl = b_x - g_ph
   let g_i0 = c_n
   let g_i = 0
-  while g_i lt 8
-    let a_we = 1
-    let a_ad = g_i
-    let a_dw = 255 - g_d[g_i]
-    let a_hi = g_ph
-    let a_lo = g_pl
-    let a_ck = 1
-    let a_xa = -1
-    .include cyc.ctl
-    let g_j = g_i + 2 - 8*floor((g_i + 2)/8)
-    let a_ad = g_j
-    let a_hi = g_ph
-    let a_lo = g_pl
-    let a_ck = 1
-    let a_xa = g_d[g_j]
-    if g_j lt g_i
-      let a_xa = 255 - g_d[g_j]
+  while g_i lt 9
+    if g_i lt 8
+      let a_we = 1
+      let a_ad = g_i
+      let a_dw = 255 - g_d[g_i]
+      let a_hi = g_ph
+      let a_lo = g_pl
+      let a_ck = 1
+      let a_xa = -1
+      .include cyc.ctl
     end
-    .include cyc.ctl
-    let g_i = g_i + 1
-  end
-  let g_i = 2
-  while g_i lt 8
-    let a_ad = g_i
-    let a_hi = g_ph
-    let a_lo = g_pl
-    let a_ck = 1
-    let a_xa = 255 - g_d[g_i]
-    .include cyc.ctl
+    if g_i gt 0
+      let a_ad = g_i - 1
+      let a_hi = g_ph
+      let a_lo = g_pl
+      let a_ck = 1
+      let a_xa = 255 - g_d[g_i - 1]
+      .include cyc.ctl
+    end
     let g_i = g_i + 1
   end
   .include engine.ctl
   let b_ok = 1
   let g_i = 0
-  while g_i lt 22
+  while g_i lt 16
     let b_ok = b_ok*r_pa[g_i0 + g_i]
     let g_i = g_i + 1
   end
@@ -284,37 +274,19 @@ while b_done eq 0
     let g_d = 255 - g_d
   end
   echo XC step period $&b_x outcome $&b_ok
-  if g_round eq 0
-    * the sum of the minima: if it passes it is the answer (a shorter period shortens a phase)
-    if b_ok eq 1
-      let b_hi = b_x
-      let b_ohi = 1
-      let b_olo = 1
-      let b_done = 1
-    else
-      let b_olo = 1
-      let b_x = b_hi
-    end
-  else
-    if g_round eq 1
-      if b_ok eq 0
-        echo XC error period fails at 1.5x the sum of the minimum phases
-        let b_done = 1
-      else
-        let b_ohi = 1
-        let b_x = floor((b_lo + b_hi)/2*1e12 + 0.5)*1e-12
-      end
-    else
-      .include bisect.ctl
-    end
-  end
-  let g_round = g_round + 1
-  if g_round ge 10
-    echo XC error period search not converged
+  if b_ok eq 1
+    let g_pmin = b_x
     let b_done = 1
+  else
+    let g_round = g_round + 1
+    let b_x = floor(g_p0*(1 + 0.02*g_round)*1e11 + 0.5)*1e-11
+    if g_round ge 12
+      echo XC error period fails up to 24 % above min high + min low
+      let g_pmin = b_x
+      let b_done = 1
+    end
   end
 end
-let g_pmin = b_hi
 echo XC clk minimum_period rise $&g_pmin
 echo XC end
 .endc

@@ -47,4 +47,4 @@ if j_ws ge j_wh
 else
   let s_te[j_s] = floor((s_hf[j_s] + s_hp[j_s])/2*1e12 + 0.5)*1e-12
 end
-let s_done[j_s] = (j_ws le g_res) and (j_wh le g_res)
+let s_done[j_s] = (j_ws le 1.001*g_res) and (j_wh le 1.001*g_res)

@@ -63,8 +63,8 @@ Numerics: `.option trtol=1` (with the default 7 and 50 ps steps a dout transitio
 against 108 ps at 10 ps steps; trtol=1 with 100 ps steps gives 109 ps), steps at most 100 ps,
 default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
 results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays there
-and in the write deck. The clock deck runs at `reltol` 2e-3: its figures have 25 and 40 ps
-resolution and a tolerance near 130 ps, and it is the longest deck.
+and in the write deck. The clock deck runs at `reltol` 2e-3: its figures have 25 ps
+resolution (period: 2 %) and tolerances near 130 and 270 ps.
 
 ## What each deck measures, and its pass definitions
 
@@ -140,11 +140,12 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
   read within its deadline. Bisected from 0.25 T to 0.5 T, to 25 ps (at tt both minima sit near
   0.43 T).
 - `minimum_period`: back to back at period P with high and low in the ratio of the two minima:
-  for i = 0..7 write word i inverted, then read word i+2 (not yet rewritten for i < 6: the opposite
-  data in the same columns; words start aa / 55 by parity, so most reads also flip dout); then words
-  2..7 read back. Every word read, every cell checked. P = min high + min low first: if it passes it
-  is the figure (a shorter period shortens a phase below its minimum); otherwise 1.5x must pass and
-  the period is bisected between them to 40 ps.
+  write word 0 inverted, then for i = 1..7 write word i inverted and read word i-1 (the opposite
+  data in the same columns, and after the next write: a write must not leak into the word before),
+  then read word 7. Every word read, every cell checked, dout flips at every read (words start aa /
+  55 by address parity). P = min high + min low first: if it passes it is the figure (a shorter
+  period shortens a phase below its minimum); otherwise it grows 2 % a try (at most 12) and the
+  first period that passes is the figure.
 
 ## Compare and tolerances
 
@@ -160,7 +161,7 @@ fails when the Liberty lacks the entry (named), the deck reported an error for i
 The verdict says whether a failing Liberty value is optimistic (smaller than measured: for every
 entry here smaller is the optimistic side) or pessimistic. Exit status 1 on any failing row.
 
-Resolutions: constraints 12 ps (tolerance at least 25 ps), pulse widths 25 ps and period 40 ps
+Resolutions: constraints 12 ps (tolerance at least 25 ps), pulse widths 25 ps and period 2 %
 (tolerance about 130 ps and 270 ps at tt).
 
 ## View faults (`make xcheck-faults`)
