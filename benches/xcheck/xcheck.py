@@ -9,7 +9,6 @@ shares no code with the characterizer (crates/sram).
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
@@ -343,9 +342,9 @@ def compare(lib_text, measured):
     rows = []
     for key, label, q in entries():
         name = key_name(key)
-        if q == "time" and key[0] in ("dout",):
+        if key[0] == "dout":
             index = f"slew {point['input_net_transition']} ns, load {point['total_output_net_capacitance']} pF"
-        elif q == "time" and key[0] == "constraint":
+        elif key[0] == "constraint":
             index = f"slew {point['constrained_pin_transition']} ns"
         else:
             index = "-"
@@ -641,20 +640,25 @@ def run_faults(lib_text, measured):
         try:
             rows = compare(plant(lib_text, fault, cls, ttype), measured)
         except XcheckError as e:
-            out.append((fault, where or "dout", ", ".join(targets), f"no: {e}", False))
+            out.append((fault, where or "dout", short(targets), f"no: {e}", False))
             continue
         new = {r[1] for r in rows if not r[7]} - failing0
         if not new:
             why = "no: no new failing row"
             if fault == "rise/fall constraints swapped":
                 why += " (the Liberty's rise and fall values are within tolerance of each other)"
-            out.append((fault, where or "dout", ", ".join(targets), why, False))
+            out.append((fault, where or "dout", short(targets), why, False))
         elif not new <= set(targets):
-            out.append((fault, where or "dout", ", ".join(targets),
-                        "no: fails elsewhere: " + ", ".join(sorted(new - set(targets))), False))
+            out.append((fault, where or "dout", short(targets),
+                        "no: fails elsewhere: " + short(sorted(new - set(targets))), False))
         else:
-            out.append((fault, where or "dout", ", ".join(targets), "yes: " + ", ".join(sorted(new)), True))
+            out.append((fault, where or "dout", short(targets), "yes: " + short(sorted(new)), True))
     return out, base
+
+
+def short(names):
+    """Entry keys as the table names them: constraint/addr/setup_rising/rise -> addr setup_rising rise."""
+    return ", ".join(n.replace("constraint/", "").replace("/", " ") for n in names)
 
 
 def fault_table(frows):
@@ -690,7 +694,7 @@ def main(argv=None):
             frows, base = run_faults(lib_text, measured)
             base_ok = all(r[7] for r in base)
             text = (fault_table(frows) + "\n\nunfaulted Liberty: "
-                    + ("passes" if base_ok else "FAILS on " + ", ".join(r[1] for r in base if not r[7])) + "\n")
+                    + ("passes" if base_ok else "FAILS on " + short(r[1] for r in base if not r[7])) + "\n")
             print(text, end="")
             with open(os.path.join(a.out, "xcheck_faults.txt"), "w") as f:
                 f.write(text)

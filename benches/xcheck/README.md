@@ -74,13 +74,15 @@ an idle cycle (every input 0) and 3.2 us with the clock low.
 - `cell_rise`, `cell_fall`: clk 50 % to dout 50 %, each of the 8 bits; the entry is the slowest bit.
 - `rise_transition`, `fall_transition`: dout 20-80 %, each bit; the slowest.
 - `cell_leakage_power`: supply current x vdd, clock low, ce = we = 0, every input 0, registers
-  holding 0: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in this deck; against 100 ps steps clk->dout moves by at most 2 ps and the transitions by 2 %). The nodes the last clock edge left
-  floating relax slowly (at tt the average fell 57.5, 53.5, 50.9, 49.3, 48.3 nW over windows 0.1-0.2,
-  0.2-0.4, ... 1.6-3.2 us, heading for about 47 nW); a change over 3 % from the 0.8-1.6 us window
-  counts as not settled (an error, not a verdict).
+  holding 0: averaged over 1.6-3.2 us after the clock fell (time steps up to 2 ns in this deck;
+  against 100 ps steps clk->dout moves by at most 2 ps and the transitions by 2 %). The nodes the
+  last clock edge left floating relax slowly (at tt the average fell 57.5, 53.5, 50.9, 49.3,
+  48.3 nW over windows 0.1-0.2, 0.2-0.4, ... 1.6-3.2 us, heading for about 47 nW); a change over
+  3 % from the 0.8-1.6 us window counts as not settled (an error, not a verdict).
 
 **read** (`read.sp`): setup and hold of `addr[1]` and `ce`, rise and fall (rise = the pin rising),
-on read cycles; then the input capacitances (`caps.ctl`, here because this deck keeps 100 ps steps). Words 0 = 00, 2 = ff (addr[1] rising reads 0 -> 2), 3 = 0f, 1 = f0 (falling: 3 -> 1),
+on read cycles; then the input capacitances (`caps.ctl`, here because this deck keeps 100 ps
+steps). Words 0 = 00, 2 = ff (addr[1] rising reads 0 -> 2), 3 = 0f, 1 = f0 (falling: 3 -> 1),
 5 = 33 (ce). A round is four test cycles, one per pin edge; what each leaves on dout differs from
 both words the next test may read in 4 bits, so every outcome is a timed transition.
 - Outcomes: *new* (the new pin value was captured: dout shows the new word within the deadlines,
@@ -114,8 +116,8 @@ both words the next test may read in 4 bits, so every outcome is a timed transit
   edge; the deck cannot see a cell (no internal names), so the write deadline is set by the clock:
   first the smallest clock high at which word 4 takes its inverse (aa and 55 in turn, so every bit
   flips, four each way; read back) is bisected to 20 ps between 0.35 T and 0.6 T; test cycles then
-  hold the clock high for 110 % of it. A write passes when the
-  addressed cells hold the new data when read back, and dout did not change during the write.
+  hold the clock high for 110 % of it. A write passes when the addressed cells hold the new data
+  when read back, and dout did not change during the write.
 - din[0] rising: a word whose bit 0 is 0 is written with every bit inverted; *new* = the read-back
   shows bit 0 = 1 (and the other 7 bits inverted), *old* = bit 0 still 0 with the other 7 inverted
   (the write happened with the old value). Falling: the same on a word whose bit 0 is 1. Words 4 and
@@ -175,6 +177,48 @@ the rise and fall constraints of the pin and type whose measured rise and fall d
 (if the Liberty's two values are within tolerance of each other the swap cannot show: reported as not
 caught). The unfaulted Liberty must pass in the same run. Table in `build/xcheck/xcheck_faults.txt`.
 
+## Measured: the old Liberty (`make liberty-ci` before the characterizer's fix), 8x8, tt
+
+`JOBS=2 time make xcheck` on the 8x8 C-only extraction against
+`build/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib`: 7 min 44 s wall, 13.4 CPU-min (decks: write
+291 s, clock 288 s, read 175 s, static 60 s; six ngspice runs of another job shared the 8 cores for
+the first half). Exit 1, 15 of 29 rows pass:
+
+| entry | Liberty | independent | verdict |
+|---|---|---|---|
+| dout cell_rise / cell_fall (0.05 ns, 0.05 pF) | 3.032 / 2.410 ns | 3.102 / 2.453 ns | pass / pass |
+| dout rise / fall_transition | 0.107 / 0.077 ns | 0.112 / 0.079 ns | pass / pass |
+| addr setup_rising rise / fall | -0.281 / -0.281 ns | -0.265 / -0.206 ns | pass / FAIL optimistic |
+| addr hold_rising rise / fall | 0.225 / 0.225 ns | 0.300 / 0.242 ns | FAIL optimistic / pass |
+| ce setup_rising rise / fall | -0.281 / -0.281 ns | -0.288 / -0.195 ns | pass / FAIL optimistic |
+| ce hold_rising rise / fall | 0.225 / 0.225 ns | 0.323 / 0.230 ns | FAIL optimistic / pass |
+| we setup_rising rise / fall | -0.281 / -0.281 ns | -0.265 / -0.206 ns | pass / FAIL optimistic |
+| we hold_rising rise / fall | 0.225 / 0.225 ns | 0.300 / 0.242 ns | FAIL optimistic / pass |
+| din setup_rising rise / fall | -0.169 / -0.169 ns | -0.265 / -0.195 ns | FAIL pessimistic / FAIL pessimistic |
+| din hold_rising rise / fall | 0.338 / 0.338 ns | 0.300 / 0.230 ns | FAIL pessimistic / FAIL pessimistic |
+| clk min_pulse_width high / low | 1.395 / 1.297 ns | 1.344 / 1.310 ns | pass / pass |
+| clk minimum_period | 2.691 ns | 2.700 ns | pass |
+| capacitance clk / addr / din / ce / we | 3.30 / 8.89 / 10.14 / 7.73 / 5.55 fF | 3.32 / 17.26 / 17.03 / 14.44 / 12.12 fF | pass / FAIL optimistic x4 |
+| cell_leakage_power | 47.07 nW | 48.32 nW (drift 2.1 %) | pass |
+
+The capacitances are the clock-low ones; with the clock high the same pins measure 5.7-10.4 fF
+(1.6-2.1x less). The Liberty's one value per pin for both edges shows where the data edges differ:
+every register captures a rising input about 0.27-0.3 ns after the clock edge and a falling one
+about 0.2-0.24 ns after it. din: the Liberty asks for more than this check needs (it judges the
+write by the cell's own flip time, which this check cannot see; see Limits).
+
+Repeatability: near a capture point the outcome depends on the cycles before by 10-20 ps, so the
+confirmed setup/hold figures move by a step (12 ps) between runs (din hold rising: 0.300 and
+0.312 ns in two runs). The clock deck at `reltol` 2e-3 against 1e-3: min high 1.344 / 1.356 ns,
+min low 1.310 / 1.310 ns, period 2.700 (2.65 failed) / 2.670 ns (passed at the sum).
+
+`make xcheck-faults` on the same files: exit 1. The unfaulted Liberty fails (above); of the faults,
+cell_rise/cell_fall swapped, clk capacitance halved, addr setup/hold swapped and addr
+`setup_rising` -> `setup_falling` are caught on their own rows; ce hold_rising rise/fall swapped is
+not (the Liberty's two values are equal). On a copy of this Liberty carrying the measured
+constraints and capacitances (a stand-in for a fixed file, `build/xcheck/selfcheck.lib`, not
+committed) the unfaulted file passes and all five faults are caught on their own rows.
+
 ## Limits
 
 - One pin per class is timed (addr[1], din[0]); the Liberty has one value per bus.
@@ -183,4 +227,12 @@ caught). The unfaulted Liberty must pass in the same run. Table in `build/xcheck
 - The write deadline is the clock's falling edge at 110 % of the smallest write high, not 110 % of
   a cell's own flip time (which no port shows); it allows 0.1 x 1.35 ns of push-out at tt where the
   cell-time definition would allow about 0.2 ns.
-- Decks are written for any corner but were run at tt only.
+- Decks are written for any corner (windows and ranges scale with the measured clk->dout) but were
+  run at tt only. A deck's transient must end before 1 us (the time grid above); the decks stop with
+  an error otherwise (seen once, with a longer period search than today's).
+- Near a capture point the outcome depends on history by 10-20 ps: the confirmed figures are
+  repeatable to about one 12 ps step, a third to a half of the 25-30 ps tolerance.
+- The leakage is read on a tail still falling about 2 % per doubling of time (at tt); colder corners
+  relax more slowly and may need a longer idle (the deck then reports "not settled").
+- The old Liberty's `min_pulse_width` low (judged on dout[0] only, per the brief) is within 1 % of
+  this check's every-bit, both-polarity figure, so this check does not flag it.
