@@ -397,6 +397,15 @@ def parse_corner(corner):
     return m.group(1), temp, int(m.group(4)) + int(m.group(5)) / 100
 
 
+def check_corner(lib, corner):
+    """The Liberty must be of the corner the decks run (or ran) at."""
+    _, temp, vdd = parse_corner(corner)
+    op = lib.lib.attrs
+    for k, want in (("nom_temperature", temp), ("nom_voltage", vdd)):
+        if k in op and abs(float(op[k]) - want) > 1e-6:
+            raise XcheckError(f"Liberty {k} is {op[k]}, corner {corner} says {want}")
+
+
 def check_netlist(path):
     """The netlist must hold the macro's .subckt with exactly the ports the decks wire."""
     if not os.path.isfile(path):
@@ -691,9 +700,11 @@ def main(argv=None):
                 raise XcheckError(f"{mpath} not found: run make xcheck first")
             with open(mpath) as f:
                 measured = json.load(f)
+            check_corner(Liberty(lib_text), measured["corner"])
             frows, base = run_faults(lib_text, measured)
             base_ok = all(r[7] for r in base)
-            text = (fault_table(frows) + "\n\nunfaulted Liberty: "
+            text = (f"unfaulted {a.lib} against {mpath} ({measured['corner']}):\n\n" + table(base)
+                    + "\n\n" + fault_table(frows) + "\n\nunfaulted Liberty: "
                     + ("passes" if base_ok else "FAILS on " + short(r[1] for r in base if not r[7])) + "\n")
             print(text, end="")
             with open(os.path.join(a.out, "xcheck_faults.txt"), "w") as f:
@@ -705,11 +716,8 @@ def main(argv=None):
         check_netlist(a.netlist)
         lib = Liberty(lib_text)
         lib.check_thresholds()
+        check_corner(lib, a.corner)
         tu, cu, _ = lib.units()
-        op = lib.lib.attrs
-        for k, want in (("nom_temperature", temp), ("nom_voltage", vdd)):
-            if k in op and abs(float(op[k]) - want) > 1e-6:
-                raise XcheckError(f"Liberty {k} is {op[k]}, corner {a.corner} says {want}")
         slews, loads = lib.delay_index()
         slew, load = slews[0] * tu, loads[-1] * cu
         js = os.environ.get("JOBS") or str(len(os.sched_getaffinity(0)))
