@@ -182,7 +182,10 @@ caught). The unfaulted Liberty must pass in the same run. Table in `build/xcheck
 `JOBS=2 time make xcheck` on the 8x8 C-only extraction against
 `build/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib`: 7 min 44 s wall, 13.4 CPU-min (decks: write
 291 s, clock 288 s, read 175 s, static 60 s; six ngspice runs of another job shared the 8 cores for
-the first half). Exit 1, 15 of 29 rows pass:
+the first half). The same decks on an otherwise idle machine (against the fixed Liberty, below):
+8 min 12 s wall, 14.6 CPU-min (write 307 s, clock 319 s, read 184 s, static 73 s) and the same
+measured values to the last digit. With JOBS=2 the critical path is write + read. Exit 1, 15 of 29
+rows pass:
 
 | entry | Liberty | independent | verdict |
 |---|---|---|---|
@@ -218,6 +221,16 @@ cell_rise/cell_fall swapped, clk capacitance halved, addr setup/hold swapped and
 not (the Liberty's two values are equal). On a copy of this Liberty carrying the measured
 constraints and capacitances (a stand-in for a fixed file, `build/xcheck/selfcheck.lib`, not
 committed) the unfaulted file passes and all five faults are caught on their own rows.
+
+## The fixed characterizer's Liberty
+
+The lead's regenerated `make liberty-ci` file (per-edge constraints, capacitance at the worst clock
+state, thresholds in the header; written on an extraction with the same devices and the same
+capacitors, numbered differently), `make xcheck XCHECK_LIB=...`: all 29 rows pass, exit 0, the closest being addr and we hold_rising
+fall (0.219 against 0.242 ns, 23 ps, inside the 25 ps floor), ce hold_rising rise (0.297 against
+0.323 ns, 26 ps of a 32 ps tolerance) and minimum_period (2.644 against 2.700 ns, 2 %). `make
+xcheck-faults` with it: the unfaulted file passes and all five view faults are caught on their own
+rows (rise/fall swapped on ce hold_rising, whose measured edges differ most), exit 0.
 
 ## Limits
 
