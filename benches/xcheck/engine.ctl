@@ -2,7 +2,8 @@
 * judge dout after every checked cycle. Included textually by each deck (ngspice has no procedures).
 * Times are kept on a 1 ps grid and below 1 us: '$&' prints 6 significant digits, which is exact then.
 * In:  c_n cycles; e_t0 round start; e_pv pin word before the round; e_lpre clock low before the
-*      first edge; g_vdd; e_rh half input ramp; n_tr, n_tf nominal clk->dout (round end).
+*      first edge; g_vdd; e_rh half input ramp; e_tstop, e_tmax (first round only).
+*      Per cycle c_dr, c_df: the clk->dout rise/fall its read deadlines are 110 % of.
 * Out: r_e[j] rising edge of cycle j; r_pa/r_pb[j] 1 when dout matched candidate a/b; r_pr[j] dout word
 *      before the change (-1 unclean); r_fin[j] dout word after it (-1 unclean); e_t0, e_pv advanced.
 let e_fp = e_t0 + 250p
