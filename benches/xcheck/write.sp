@@ -6,7 +6,10 @@
 .include "@NETLIST@"
 .temp @TEMP@
 .param vdd=@VDD@ load=@LOAD@p
-.option trtol=1
+* reltol 2e-4: at the default 1e-3 two extractions of the same layout (the same devices and
+* capacitors, numbered differently) gave din hold rise 0.300 and 0.335 ns, din setup rise -0.265 and
+* -0.299 ns; at 2e-4 both give 0.334 and -0.298 ns (README).
+.option trtol=1 reltol=2e-4
 .include dut.inc
 .control
 let g_vdd = @VDD@

@@ -266,7 +266,7 @@ pub fn render(d: &Inputs) -> Rendered {
         };
         s.push_str(&format!("Each Liberty file says what was simulated: {}.\n\n", netlists.join("; ")));
         s.push_str(
-            "clk->dout at the first slew and load index; setup and hold the worst over the pin-slew index.\n\n\
+            "clk->dout at the first slew and load index; setup and hold the worst over the pin-slew index and both pin edges.\n\n\
              | corner | clk->dout rise / fall (ns) | slew / load | setup addr / din / ce / we (ns) | hold addr / din / ce / we (ns) | min high / low / period (ns) | leakage (nW) |\n\
              |---|---|---|---|---|---|---|\n",
         );

@@ -6,15 +6,17 @@
 //! be captured; hold: it changes x ns after and its old value must be. What
 //! "captured" means is judged on every bit: a read passes when every dout bit
 //! has reached the word's data within 110 % of the nominal clk->dout (10 %
-//! push-out); a write when every cell of the word has flipped within 110 % of
-//! the nominal write of that data; a cycle that must not read or write when
-//! dout and the word's cells are unchanged at the end of the clock-high window.
-//! The words involved keep their data through a read.
+//! push-out); a write when every cell of the word holds the new data after a
+//! clock high of 110 % of the minimum write high (a write must finish while
+//! the word line is open, so its push-out is judged on the clock high it
+//! needs); a cycle that must not read or write when dout and the word's
+//! cells are unchanged at the end. The words involved keep their data
+//! through a read. `we` and `din` run every case on that short clock.
 
 use super::bisect::{bisect, Check};
 use super::deck::{
-    base_deck, clock, levels_for, pulse_alter, ramp, registers_holding, reset_sources, Plan,
-    Windows, TE,
+    base_deck, clock, levels_for, pulse_alter, ramp, registers_holding, reset_sources,
+    word_is_ones, Plan, Windows, TE,
 };
 use super::nominal::Nominal;
 use super::Form;
@@ -32,7 +34,11 @@ pub enum Class {
     Ce,
     /// Write enable: zeros written into a1 when 1, a read of a1 when 0.
     We,
-    /// Every din bit at once: written into a word holding the opposite.
+    /// `din[0]`, written into a word holding its opposite for setup (the new
+    /// value must arrive) and the captured value itself for hold (a glitch of
+    /// the register toward the new value, the word line open, would flip
+    /// it), while every other bit writes the opposite of what it holds (the
+    /// columns beside it swing fully).
     Din,
 }
 
@@ -48,25 +54,29 @@ impl Class {
         }
     }
 
-    /// The pins that switch (din: every bit together).
-    fn pins(self, m: &Macro, p: &Plan) -> Vec<String> {
+    /// The pin that switches.
+    fn pin(self, p: &Plan) -> String {
         match self {
-            Class::Addr => vec![bus(pins::ADDR, p.top)],
-            Class::Ce => vec![pins::CE.into()],
-            Class::We => vec![pins::WE.into()],
-            Class::Din => (0..m.interface.word_bits)
-                .map(|j| bus(pins::DIN, j))
-                .collect(),
+            Class::Addr => bus(pins::ADDR, p.top),
+            Class::Ce => pins::CE.into(),
+            Class::We => pins::WE.into(),
+            Class::Din => bus(pins::DIN, 0),
         }
     }
 
     /// Input levels with the pin at `v`, when the cycle must capture `captured`.
-    fn levels(self, p: &Plan, v: bool, captured: bool) -> impl Fn(&str) -> bool {
+    fn levels(self, p: &Plan, v: bool, case: Case) -> Box<dyn Fn(&str) -> bool> {
         match self {
-            Class::Addr => levels_for(if v { p.a1 } else { 0 }, true, false, false),
-            Class::Ce => levels_for(p.a1, v, false, false),
-            Class::We => levels_for(p.a1, true, v, false),
-            Class::Din => levels_for(if captured { 0 } else { p.a1 }, true, true, v),
+            Class::Addr => Box::new(levels_for(if v { p.a1 } else { 0 }, true, false, false)),
+            Class::Ce => Box::new(levels_for(p.a1, v, false, false)),
+            Class::We => Box::new(levels_for(p.a1, true, v, false)),
+            Class::Din => {
+                let word = din_word(p, case);
+                let others = !word_is_ones(word);
+                let rest = levels_for(word, true, true, others);
+                let din0 = bus(pins::DIN, 0);
+                Box::new(move |pin: &str| if pin == din0 { v } else { rest(pin) })
+            }
         }
     }
 
@@ -78,10 +88,11 @@ impl Class {
         }
     }
 
-    /// What must hold when the pin's value `captured` was captured.
-    fn checks(self, m: &Macro, p: &Plan, captured: bool) -> Vec<Check> {
+    /// What must hold when the pin's value `captured` was captured: dout by
+    /// the read deadline `$&dl`, everything else at the end `$&wend`.
+    fn checks(self, m: &Macro, p: &Plan, case: Case) -> Vec<Check> {
         let mut c = vec![];
-        match (self, captured) {
+        match (self, case.captured()) {
             (Class::Addr, v) => {
                 c.extend(Check::dout(m, v, "$&dl"));
                 c.extend(Check::cells(p, p.a1, true, "$&wend"));
@@ -95,11 +106,31 @@ impl Class {
                 c.extend(Check::dout(m, false, "$&wend"));
                 c.extend(Check::cells(p, p.a1, true, "$&wend"));
             }
-            (Class::We, true) => c.extend(Check::cells(p, p.a1, false, "$&wl0")),
-            (Class::Din, true) => c.extend(Check::cells(p, 0, true, "$&wl1")),
-            (Class::Din, false) => c.extend(Check::cells(p, p.a1, false, "$&wl0")),
+            (Class::We, true) => c.extend(Check::cells(p, p.a1, false, "$&wend")),
+            (Class::Din, v) => {
+                let word = din_word(p, case);
+                let mut cells = Check::cells(p, word, !word_is_ones(word), "$&wend");
+                cells[0].high = v;
+                c.extend(cells);
+            }
         }
         c
+    }
+
+    /// `we` and `din` are timed on write cycles at the short clock.
+    pub fn writes(self) -> bool {
+        matches!(self, Class::We | Class::Din)
+    }
+}
+
+/// The word `din` is written into: one holding the opposite of the captured
+/// value for setup, the captured value itself for hold.
+fn din_word(p: &Plan, case: Case) -> usize {
+    let holds_ones = case.captured() == (case.kind == Kind::Hold);
+    if holds_ones {
+        p.a1
+    } else {
+        0
     }
 }
 
@@ -160,20 +191,27 @@ impl Case {
     }
 }
 
-/// A deck per case: dout preset to the opposite of what a read must show,
-/// every input register holding what the inputs held before the pin's
-/// edge (as after a cycle that captured them), the deadlines from the
-/// scout's nominal reads and writes, then one bisection per pin slew.
+/// A deck per case of the classes `classes`: dout preset to the opposite of
+/// what a read must show, every input register preset as an earlier edge
+/// would have left it, the read
+/// deadline from the scout's nominal read of that data, then one bisection
+/// per pin slew. `write_high` (ns, the minimum write high) is needed by the
+/// write classes.
 pub fn decks(
     m: &Macro,
     c: &SimCorner,
     f: &Form,
     w: &Windows,
     n: &Nominal,
+    classes: &[Class],
+    write_high: Option<f64>,
 ) -> Result<Vec<(String, Deck)>, String> {
     let p = Plan::new(m)?;
     let mut out = vec![];
-    for case in Case::all() {
+    for case in Case::all()
+        .into_iter()
+        .filter(|k| classes.contains(&k.class))
+    {
         let captured = case.captured();
         let what = case.name();
         let mut d = base_deck(
@@ -183,21 +221,33 @@ pub fn decks(
             f.loads_pf[0],
             case.class.dout_preset(captured),
         );
-        d.bench.extend(registers_holding(
-            m,
-            c.vdd,
-            &case.class.levels(&p, !case.rising, captured),
-        ));
+        // The switching pin's register holds the opposite of what it must
+        // capture, so its slave flips at the edge: the harder history (the
+        // other one came out 16 ps less on addr setup rise and on din and we
+        // hold rise). Every other register holds its input's level.
+        let before = case.class.levels(&p, !case.rising, case);
+        let pin = case.class.pin(&p);
+        d.bench.extend(registers_holding(m, c.vdd, &|d| {
+            if d == pin {
+                !captured
+            } else {
+                before(d)
+            }
+        }));
         // A read returns a1's ones unless addr captured 0 (word 0, zeros).
         let read_ones = !(case.class == Class::Addr && !captured);
         d.control
             .push(format!("let dl = {TE}n + {}n", 1.1 * n.read(read_ones)));
-        d.control
-            .push(format!("let wl0 = {TE}n + {}n", 1.1 * n.write(false)));
-        d.control
-            .push(format!("let wl1 = {TE}n + {}n", 1.1 * n.write(true)));
-        d.control.push(format!("let wend = {}n", TE + w.high));
-        d.control.extend(bisections(m, c, f, w, &p, case));
+        let high = if case.class.writes() {
+            1.1 * write_high
+                .ok_or_else(|| format!("{what}: the minimum write high is not known yet"))?
+        } else {
+            w.high
+        };
+        // The end: once a read has had its deadline and a write's word line has closed.
+        let end = (TE + high + w.after_fall()).max(TE + 1.1 * n.read(read_ones));
+        d.control.push(format!("let wend = {end}n"));
+        d.control.extend(bisections(m, c, f, w, &p, case, high));
         out.push((what, d));
     }
     Ok(out)
@@ -211,21 +261,21 @@ fn bisections(
     w: &Windows,
     p: &Plan,
     case: Case,
+    high: f64,
 ) -> Vec<String> {
     let vdd = c.vdd;
-    let captured = case.captured();
     let from = !case.rising;
     let range = w.setup_hold();
-    let checks = case.class.checks(m, p, captured);
+    let checks = case.class.checks(m, p, case);
     let mut l = vec![];
     for (i, &s) in f.slews_ns.iter().enumerate() {
         let r = ramp(s);
-        let mut setup = reset_sources(m, vdd, &case.class.levels(p, from, captured));
-        setup.push(clock(vdd, f.slews_ns[0], &format!("{}n", w.high), "1000n"));
+        let mut setup = reset_sources(m, vdd, &case.class.levels(p, from, case));
+        // The clock high `high` ns between its 50 % points: a flat top one ramp shorter.
+        let top = high - ramp(f.slews_ns[0]);
+        setup.push(clock(vdd, f.slews_ns[0], &format!("{top}n"), "1000n"));
         let (a, b) = if from { (vdd, 0.0) } else { (0.0, vdd) };
-        for pin in case.class.pins(m, p) {
-            setup.push(pulse_alter(&pin, a, b, "$&tdx", r, 100.0));
-        }
+        setup.push(pulse_alter(&case.class.pin(p), a, b, "$&tdx", r, 100.0));
         // The pin's 50 % point x ns before (setup) or after (hold) the edge's.
         let sign = if case.kind == Kind::Setup { "-" } else { "+" };
         let td = format!("{TE}n {sign} x*1n - {}n", r / 2.0);
@@ -269,6 +319,36 @@ mod tests {
     }
 
     #[test]
+    fn din_setup_writes_over_the_opposite_and_hold_over_the_same_data() {
+        let m = macro_8x8();
+        let p = Plan::new(&m).unwrap();
+        let k = |kind, rising| Case {
+            class: Class::Din,
+            kind,
+            rising,
+        };
+        // Setup, rising: ones must arrive, written over word 0's zeros.
+        assert_eq!(din_word(&p, k(Kind::Setup, true)), 0);
+        assert_eq!(din_word(&p, k(Kind::Setup, false)), p.a1);
+        // Hold, rising: zeros captured, written over word 0's zeros: a
+        // glitch of the register toward 1 would flip them.
+        assert_eq!(din_word(&p, k(Kind::Hold, true)), 0);
+        assert_eq!(din_word(&p, k(Kind::Hold, false)), p.a1);
+        // Bit 0 keeps its zero; every other bit is written to one.
+        let checks = Class::Din.checks(&m, &p, k(Kind::Hold, true));
+        assert_eq!(checks.len(), 8);
+        assert!(checks.iter().all(|c| c.at == "$&wend"));
+        let high: Vec<bool> = checks.iter().map(|c| c.high).collect();
+        assert_eq!(high, [false, true, true, true, true, true, true, true]);
+        assert!(checks
+            .iter()
+            .zip(p.cells(0))
+            .all(|(c, q)| c.node == format!("v({q})")));
+        let levels = Class::Din.levels(&p, false, k(Kind::Hold, true));
+        assert!(!levels("din[0]") && levels("din[1]") && levels("din[7]"));
+    }
+
+    #[test]
     fn a_read_is_judged_on_every_bit_from_the_opposite_data() {
         let m = macro_8x8();
         let p = Plan::new(&m).unwrap();
@@ -279,7 +359,7 @@ mod tests {
             rising: false,
         };
         assert!(Class::Addr.dout_preset(case.captured()));
-        let checks = Class::Addr.checks(&m, &p, case.captured());
+        let checks = Class::Addr.checks(&m, &p, case);
         let dout: Vec<&Check> = checks
             .iter()
             .filter(|c| c.node.starts_with("v(dout"))
@@ -300,7 +380,13 @@ mod tests {
             write_zeros: 2.0,
             write_ones: 2.1,
         };
-        let decks = decks(&m, &c, &Form::short(), &Windows::from_nominal(3.0, 2.1), &n).unwrap();
+        let w = Windows::from_nominal(3.0, 2.1);
+        // The write classes need the minimum write high.
+        let refused = decks(&m, &c, &Form::short(), &w, &n, &[Class::Din], None)
+            .err()
+            .unwrap_or_default();
+        assert!(refused.contains("minimum write high"), "{refused}");
+        let decks = decks(&m, &c, &Form::short(), &w, &n, &Class::ALL, Some(1.3)).unwrap();
         let text: String = decks
             .iter()
             .map(|(_, d)| d.control.join("\n"))
@@ -329,8 +415,8 @@ mod tests {
             "{:?}",
             &fall.control[..4]
         );
-        // The addr register holds what it captured before the edge: 1 for a
-        // falling pin (slave node low), 0 for a rising one (slave node high).
+        // Setup: the addr register holds the pin's old value, 1 for a falling
+        // pin (slave node low), 0 for a rising one (slave node high).
         let slave = |d: &Deck| {
             d.bench
                 .iter()
@@ -343,11 +429,20 @@ mod tests {
         };
         assert_eq!(slave(fall), "v(xdut.xreg_addr2.sn)=0");
         assert_eq!(slave(deck("setup_addr_rise")), "v(xdut.xreg_addr2.sn)=1.8");
-        assert_eq!(slave(deck("hold_addr_rise")), "v(xdut.xreg_addr2.sn)=1.8");
-        // din switches every bit together.
+        // Hold: the register holds the pin's new value, the opposite of what it must capture.
+        assert_eq!(slave(deck("hold_addr_rise")), "v(xdut.xreg_addr2.sn)=0");
+        assert_eq!(slave(deck("hold_addr_fall")), "v(xdut.xreg_addr2.sn)=1.8");
         let din = &deck("setup_din_rise").control.join("\n");
+        // Writes run at 110 % of the minimum write high (50 % to 50 %: the flat top one ramp shorter).
+        let top = 1.1 * 1.3 - 0.05 / 0.6;
+        assert!(din.contains(&format!("{}n 1000n ]", top)), "{din}");
+        // din[0] switches alone; the other bits write the opposite of the word.
         assert!(
-            (0..8).all(|j| din.contains(&format!("alter @vdin_{j}_[pulse] = [ 0 1.8 $&tdx"))),
+            din.contains("alter @vdin_0_[pulse] = [ 0 1.8 $&tdx"),
+            "{din}"
+        );
+        assert!(
+            din.contains("alter @vdin_1_[pulse] = [ 1.8 1.8 0 "),
             "{din}"
         );
     }

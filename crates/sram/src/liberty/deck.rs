@@ -138,10 +138,9 @@ pub fn pulse_alter(pin: &str, v1: f64, v2: f64, td: &str, tr_ns: f64, pw_ns: f64
 /// Every vector the control loops use. Vectors made after an analysis live
 /// in its plot and vanish with the next one; declared first, they live in
 /// the const plot for the whole run.
-const CONTROL_VECTORS: [&str; 26] = [
-    "dnom", "wnom0", "wnom1", "dl", "wl0", "wl1", "wend", "lo", "hi", "x", "tdx", "it", "ok",
-    "per", "mid0", "mid1", "tstop", "tchk", "tend", "lend", "lsettled", "ldrift", "lstop", "lmid",
-    "lfrom", "lmax",
+const CONTROL_VECTORS: [&str; 21] = [
+    "dl", "wend", "lo", "hi", "x", "tdx", "it", "ok", "per", "mid0", "mid1", "tstop", "tchk",
+    "tend", "lend", "lsettled", "ldrift", "lstop", "lmid", "lfrom", "lmax",
 ];
 
 /// The deck every test starts from: macro, supplies, a source per pin,

@@ -33,11 +33,13 @@ mod bisect;
 mod constraints;
 mod deck;
 mod delay;
+mod form;
 mod nominal;
 mod period;
 mod source;
 
 pub use back_to_back::{back_to_back, confirm_period, BackToBack, ConfirmedPeriod};
+pub use form::Form;
 pub use source::Source;
 
 use crate::bench::SimCorner;
@@ -48,64 +50,25 @@ use deck::Windows;
 use nominal::Nominal;
 use views::liberty::{Characterization, Constraint, Edges, LibCorner, Table2};
 
-/// Index values and bisection depth.
-#[derive(Clone, Debug)]
-pub struct Form {
-    pub slews_ns: Vec<f64>,
-    pub loads_pf: Vec<f64>,
-    pub steps: usize,
-}
-
-impl Form {
-    /// CI form: one input slew, two loads (1 x 2 tables): enough for the load
-    /// check and for OpenSTA to time a path. Constraints are bisected to 1.6 ns
-    /// / 2^7 = 12.5 ps (at the smallest window), half the cross-check's 25 ps.
-    pub fn short() -> Form {
-        Form {
-            slews_ns: vec![0.05],
-            loads_pf: vec![0.005, 0.05],
-            steps: 7,
-        }
-    }
-    /// The main job's form: two slews, three loads.
-    pub fn datasheet() -> Form {
-        Form {
-            slews_ns: vec![0.05, 0.4],
-            loads_pf: vec![0.005, 0.02, 0.05],
-            steps: 7,
-        }
-    }
-    pub fn parse(field: &str, s: &str) -> Result<Form, String> {
-        match s {
-            "ci" => Ok(Form::short()),
-            "datasheet" => Ok(Form::datasheet()),
-            "full" => Ok(Form::full()),
-            _ => Err(format!(
-                "{field}: unknown form '{s}'; known: ci, datasheet, full"
-            )),
-        }
-    }
-    pub fn full() -> Form {
-        Form {
-            slews_ns: vec![0.02, 0.08, 0.25, 0.6],
-            loads_pf: vec![0.002, 0.01, 0.04, 0.1],
-            steps: 8,
-        }
-    }
-}
-
-/// Every run of one corner after the scout, by name: `delay` first, then the
-/// clock phases (the back-to-back run waits for those four), then the constraints.
-fn all_decks(
+/// The runs of one corner after the scout, by name, in start order: the
+/// first wave (`delay`, the clock phases, the read classes' constraints)
+/// needs the scout only; the write classes' constraints also need the
+/// minimum write high (`write_high`, from the first wave's `high_write`).
+fn wave(
     m: &Macro,
     c: &SimCorner,
     f: &Form,
     w: &Windows,
     n: &Nominal,
+    write_high: Option<f64>,
 ) -> Result<Vec<(String, Deck)>, String> {
+    let (read, write) = (&[Class::Addr, Class::Ce], &[Class::We, Class::Din]);
+    if write_high.is_some() {
+        return constraints::decks(m, c, f, w, n, write, write_high);
+    }
     let mut v = vec![("delay".to_string(), delay::deck(m, c, f, w)?)];
     v.extend(period::decks(m, c, f, w)?);
-    v.extend(constraints::decks(m, c, f, w, n)?);
+    v.extend(constraints::decks(m, c, f, w, n, read, None)?);
     Ok(v)
 }
 
@@ -131,68 +94,92 @@ pub fn characterize(
     let tag = corner.suffix();
     let m0 = source.build(cfg)?;
     let (windows, nominal) = nominal::scout(build, source, cfg, &c, f, &tag)?;
-    let names: Vec<String> = all_decks(&m0, &c, f, &windows, &nominal)?
-        .into_iter()
-        .map(|(n, _)| n)
-        .collect();
     let bits = m0.interface.word_bits;
-    let n = names.len();
+    let names = |write_high: Option<f64>| -> Result<Vec<String>, String> {
+        Ok(wave(&m0, &c, f, &windows, &nominal, write_high)?
+            .into_iter()
+            .map(|(n, _)| n)
+            .collect())
+    };
+    let first = names(None)?;
+    // The write wave's names do not depend on the figure.
+    let count = first.len() + names(Some(1.0))?.len();
     type Joined = Result<ngspice::Run, String>;
     let join = |h: std::thread::ScopedJoinHandle<'_, Joined>| {
         h.join().unwrap_or_else(|_| Err("panicked".into()))
     };
-    let (runs, confirmed): (Vec<Joined>, Result<ConfirmedPeriod, String>) =
+    let done = std::sync::atomic::AtomicUsize::new(0);
+    let (runs, confirmed): (Vec<(String, Joined)>, Result<ConfirmedPeriod, String>) =
         std::thread::scope(|s| {
-            let mut hs: Vec<_> = names
-                .iter()
-                .enumerate()
-                .map(|(i, name)| {
-                    let (c, tag, windows, nominal) = (&c, &tag, &windows, &nominal);
-                    s.spawn(move || {
-                        let t = std::time::Instant::now();
-                        // Each thread builds its own macro (cell libraries are not shared across threads).
-                        let m = source.build(cfg)?;
-                        let d = all_decks(&m, c, f, windows, nominal)?
-                            .into_iter()
-                            .find(|(d, _)| d == name)
-                            .expect("the same decks")
-                            .1;
-                        let r = d.run(
-                            build,
-                            &format!("macro/{}/liberty_{tag}_{name}", m.interface.name),
-                            &m.library,
-                        );
-                        eprintln!(
-                            "liberty: {tag} run {} of {n} ({name}) done in {:.0} s",
-                            i + 1,
-                            t.elapsed().as_secs_f64()
-                        );
-                        r
-                    })
+            let (c, tag, windows, nominal, done) = (&c, &tag, &windows, &nominal, &done);
+            let spawn = |name: String, write_high: Option<f64>| {
+                s.spawn(move || {
+                    let t = std::time::Instant::now();
+                    // Each thread builds its own macro (cell libraries are not shared across threads).
+                    let m = source.build(cfg)?;
+                    let d = wave(&m, c, f, windows, nominal, write_high)?
+                        .into_iter()
+                        .find(|(d, _)| *d == name)
+                        .expect("the same decks")
+                        .1;
+                    let r = d.run(
+                        build,
+                        &format!("macro/{}/liberty_{tag}_{name}", m.interface.name),
+                        &m.library,
+                    );
+                    let k = done.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+                    eprintln!(
+                        "liberty: {tag} run {k} of {count} ({name}) done in {:.0} s",
+                        t.elapsed().as_secs_f64()
+                    );
+                    r
                 })
+            };
+            let mut hs: Vec<_> = first
+                .iter()
+                .map(|n| (n.clone(), spawn(n.clone(), None)))
                 .collect();
-            let rest = hs.split_off(4);
-            let first: Vec<Joined> = hs.into_iter().map(join).collect();
+            // delay, high_write, high0, high1, low first; the write wave starts once high_write is in.
+            let mut rest = hs.split_off(5);
+            let mut firsts: Vec<(String, Joined)> = vec![];
+            for (n, h) in hs {
+                let r = join(h);
+                if n == period::HIGH_WRITE {
+                    if let Ok(run) = &r {
+                        match period::write_high(run, tag)
+                            .and_then(|hw| names(Some(hw)).map(|ns| (hw, ns)))
+                        {
+                            Ok((hw, ns)) => {
+                                rest.extend(ns.into_iter().map(|n| (n.clone(), spawn(n, Some(hw)))))
+                            }
+                            Err(e) => {
+                                rest.push(("write constraints".into(), s.spawn(move || Err(e))))
+                            }
+                        }
+                    }
+                }
+                firsts.push((n, r));
+            }
             // The back-to-back run needs the delay and the clock phases only:
             // it runs while the constraints are still bisecting.
-            let confirmed = match first
+            let confirmed = match firsts
                 .iter()
-                .map(|r| r.as_ref())
+                .map(|(_, r)| r.as_ref())
                 .collect::<Result<Vec<&ngspice::Run>, _>>()
             {
                 Ok(done) => {
                     let t = std::time::Instant::now();
                     let r = (|| {
-                        let (high, low) = period::clock_phases(&done[1..], &tag)?;
+                        let (high, low) = period::clock_phases(&done[1..], tag)?;
                         let read = delay::slowest(done[0], "dr", 0, 0, bits)?
                             .max(delay::slowest(done[0], "df", 0, 0, bits)?);
                         confirm_period(
                             build,
                             &source.build(cfg)?,
-                            &c,
+                            c,
                             f,
                             back_to_back::first_timing(high, low, read),
-                            &tag,
+                            tag,
                         )
                     })();
                     eprintln!(
@@ -203,12 +190,12 @@ pub fn characterize(
                 }
                 Err(_) => Err("not run (delay or clock phases failed)".into()),
             };
-            let mut runs = first;
-            runs.extend(rest.into_iter().map(join));
+            let mut runs = firsts;
+            runs.extend(rest.into_iter().map(|(n, h)| (n, join(h))));
             (runs, confirmed)
         });
     let mut rs = vec![];
-    for (r, name) in runs.into_iter().zip(&names) {
+    for (name, r) in runs {
         rs.push(r.map_err(|e| format!("liberty {tag} {name}: {e}"))?);
     }
     let confirmed = confirmed.map_err(|e| format!("liberty {tag} minimum period: {e}"))?;
@@ -247,7 +234,7 @@ pub fn characterize(
             hold: edges(Kind::Hold)?,
         })
     };
-    let (high, low) = period::clock_phases(&[&rs[1], &rs[2], &rs[3]], &tag)?;
+    let (high, low) = period::clock_phases(&[&rs[1], &rs[2], &rs[3], &rs[4]], &tag)?;
     if g(delay, "leak_settled")? != 1.0 {
         return Err(format!(
             "liberty {tag}: leakage still moving {:.1} % over the last tenth of a {} ns run (limit {:.0} %; see {})",

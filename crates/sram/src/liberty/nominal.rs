@@ -106,13 +106,6 @@ impl Nominal {
             self.read_zeros
         }
     }
-    pub fn write(&self, ones: bool) -> f64 {
-        if ones {
-            self.write_ones
-        } else {
-            self.write_zeros
-        }
-    }
 }
 
 /// The scout's two runs at a clock high of [`SCOUT_HIGH`]: dout preset to 0

@@ -51,9 +51,10 @@ impl HighCase {
 /// ones or zeros.
 pub const LOW_KEYS: [&str; 2] = ["low_zeros", "low_ones"];
 
-/// The clock-phase decks: minimum high with dout preset to 0 (reads of
-/// ones, both writes) and to 1 (the read of zeros); the two minimum lows
-/// (three cycles a run, the longest) on their own.
+/// The clock-phase decks: minimum high of the writes (the constraint runs
+/// of `we` and `din` wait for it), of the read of ones (dout preset to 0)
+/// and of the read of zeros (preset to 1); the two minimum lows (three
+/// cycles a run, the longest) on their own.
 pub fn decks(
     m: &Macro,
     c: &SimCorner,
@@ -61,13 +62,26 @@ pub fn decks(
     w: &Windows,
 ) -> Result<Vec<(String, Deck)>, String> {
     let p = Plan::new(m)?;
-    let mut zero = base_deck(m, c, "minimum high (dout preset 0)", f.loads_pf[0], false);
-    let mut one = base_deck(m, c, "minimum high (dout preset 1)", f.loads_pf[0], true);
+    let mut writes = base_deck(m, c, "minimum high of the writes", f.loads_pf[0], false);
+    let mut zero = base_deck(
+        m,
+        c,
+        "minimum high of the read of ones",
+        f.loads_pf[0],
+        false,
+    );
+    let mut one = base_deck(
+        m,
+        c,
+        "minimum high of the read of zeros",
+        f.loads_pf[0],
+        true,
+    );
     for case in HighCase::ALL {
-        let d = if !case.write && !case.ones {
-            &mut one
-        } else {
-            &mut zero
+        let d = match (case.write, case.ones) {
+            (true, _) => &mut writes,
+            (false, true) => &mut zero,
+            (false, false) => &mut one,
         };
         d.control.extend(high(m, c, f, w, &p, case));
     }
@@ -76,10 +90,23 @@ pub fn decks(
         lows.control.extend(low(m, c, f, w, &p, ones));
     }
     Ok(vec![
+        (HIGH_WRITE.into(), writes),
         ("high0".into(), zero),
         ("high1".into(), one),
         ("low".into(), lows),
     ])
+}
+
+/// The run of the writes' minimum high.
+pub const HIGH_WRITE: &str = "high_write";
+
+/// The minimum clock high of a write (of ones or of zeros, the larger), ns.
+pub fn write_high(r: &ngspice::Run, tag: &str) -> Result<f64, String> {
+    let mut high: f64 = 0.0;
+    for case in HighCase::ALL.iter().filter(|c| c.write) {
+        high = high.max(bisected(r, &case.key(), tag)?);
+    }
+    Ok(high)
 }
 
 /// Minimum clock high of one case, bisected: the read or write started by a
@@ -223,13 +250,13 @@ mod tests {
             assert_eq!(all.matches(&format!("echo RESULT {k} ")).count(), 1, "{k}");
         }
         // The read of zeros at minimum high starts from dout = 1, in its own deck.
-        assert!(decks[1]
+        assert!(decks[2]
             .1
             .control
             .join("\n")
             .contains("RESULT high_read_zeros "));
         let p = Plan::new(&m).unwrap();
-        let zero = decks[2].1.control.join("\n");
+        let zero = decks[3].1.control.join("\n");
         // Every dout bit and every cell of the word read (a3, ones) judged.
         for j in 0..m.interface.word_bits {
             assert!(

@@ -30,7 +30,8 @@ unmet list), `make release` (refused while the unmet list holds a row). `make xc
 macro's Liberty on its extraction: one table, Liberty against measured, fails on any row out of
 tolerance; `XCHECK_NETLIST`, `XCHECK_LIB`, `XCHECK_CORNER`), `make xcheck-faults` (view faults
 planted in a copy of that Liberty must each fail on their own entry), `make xcheck-test` (their unit
-tests); see `benches/xcheck/README.md`. These are not CI stages.
+tests); see `benches/xcheck/README.md`. CI runs the three in the stage `xcheck-ci` on the 8x8 tt
+post-layout Liberty that the `macro-ci` stage characterizes.
 
 CI (`.ci/run`) runs `make deps` (checks the machine's tools and installs the
 Debian packages the flow uses that the machine notes do not list), `cargo fetch
@@ -40,7 +41,7 @@ passes with an empty `HOME`: cargo here is a rustup proxy, so the Makefile and
 does not exist. The stages run in level order: unit and netlist (`unit`,
 `probe`), leaf cells (`spec`, `bench-pex-ci`, `drc`, `logic-check`,
 `lvs-selftest`, `lvs`, `pex`, `periphery-ci`), arrays (`pattern-ci`,
-`block-ci`), macro (`macro-ci`, `macro-check-ci`), faults (`faults`, every
+`block-ci`), macro (`macro-ci`, `macro-check-ci`, `xcheck-ci`), faults (`faults`, every
 planted fault in one table).
 
 ### The unmet list

@@ -146,8 +146,7 @@ transition even fell with load); the pass/fail runs 40 ps.
   table entry is the slowest of the dout bits (the Liberty has one table for
   the bus). The header declares the thresholds the decks use: delays 50 % to
   50 %, transitions (and every slew index) 20 % to 80 %, no slew derating.
-- setup / hold of `addr` (top row bit), `ce`, `we` and `din` (every bit at
-  once): a bisection per pin slew on the pin's 50 % time relative to the
+- setup / hold of `addr` (top row bit), `ce`, `we` and `din[0]`: a bisection per pin slew on the pin's 50 % time relative to the
   clock's (range -0.6..1.0 ns, scaled with the clock-high window, 8 halvings
   at the 8x8's 5 ns window: 7.8 ps), for each edge of the pin on its own:
   `rise_constraint` is the pin rising, `fall_constraint` the pin falling
@@ -157,15 +156,27 @@ transition even fell with load); the pass/fail runs 40 ps.
   (10 % push-out; the nominal, from the scout, is the slowest bit's, reads of
   ones and of zeros measured apart), with the dout latches preset to the
   opposite data so every bit must move; a write when every cell of the word
-  has flipped within 110 % of the nominal write of that data (zeros over ones
-  and ones over zeros measured apart); a cycle that must do nothing
+  holds the new data after a clock high of 110 % of the minimum write high
+  (a write must finish while the word line is open, so its push-out is
+  judged on the clock high it needs; `we` and `din` run every case on that
+  short clock, after the `high_write` run has measured it); a cycle that must do nothing
   (`ce` low) when dout is unchanged at the end of the clock-high window; and
-  the words involved keep their data. Each case is its own run, with every
-  input register's slave latch preset (`.ic`) to what the inputs held before
-  the pin's edge, as an earlier edge would have left it: left to settle from
-  0 V, the `addr` register came up holding 1, and the rising `addr` setup came
-  out -0.305 ns against -0.289 ns with the register holding 0 (the history a
-  rising pin has). (Until issue 14 one edge was bisected,
+  the words involved keep their data. `din[0]` is written into a word holding
+  its opposite for setup (the new value must arrive) and holding the captured
+  value itself for hold, while every other bit writes the opposite of what it
+  holds: a glitch of the register toward the new value while the word line is
+  open would flip the cell, with the columns beside it swinging fully. (With
+  every din bit switching into a word holding the opposite, as first written,
+  hold rise came out 0.297 ns; the cross-check's pattern, this one, needs
+  more.) Each case is its own run, with every input register's slave latch
+  preset (`.ic`) as an earlier edge would have left it: the switching pin's
+  register holds the opposite of what the edge must capture (its slave must
+  flip), every other one its input's level. That is the harder history: with
+  the switching register holding the captured value instead, `addr` setup
+  rise came out 16 ps less and `din` and `we` hold rise 16 ps less
+  (-0.305 against -0.289 ns, 0.297 against 0.313 ns); left to settle from
+  0 V, the registers came up in whichever state, and the first version of
+  this change carried the easier one. (Until issue 14 one edge was bisected,
   judged on dout[0] or one cell, and its value written into both
   `rise_constraint` and `fall_constraint`: the other edge was worse, falling
   setup by about 0.09 ns and rising hold by about 0.09 ns.)

@@ -62,8 +62,11 @@ that all read deadlines are 110 % of. Search ranges scale with T = the slower no
 Numerics: `.option trtol=1` (with the default 7 and 50 ps steps a dout transition came out 115 ps
 against 108 ps at 10 ps steps; trtol=1 with 100 ps steps gives 109 ps), steps at most 100 ps,
 default `reltol` 1e-3. On the read deck, `reltol` 5e-4 moved the eight constraint
-results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays there
-and in the write deck. The clock deck runs at `reltol` 2e-3: its figures have 25 ps
+results by at most 6 ps, 2e-3 by up to 21 ps (with 30 % fewer steps), so the default stays there.
+The write deck runs at `reltol` 2e-4: at 1e-3 two extractions of the same layout (Magic numbers
+the devices and capacitors differently from run to run) gave din hold rise 0.300 and 0.335 ns,
+din setup rise -0.265 and -0.299 ns, we setup rise -0.265 and -0.276 ns; at 2e-4 both extractions
+give the same figures (0.334, -0.298, -0.264 ns), in about 9 minutes instead of 5.5. The clock deck runs at `reltol` 2e-3: its figures have 25 ps
 resolution (period: 2 %) and tolerances near 130 and 270 ps.
 
 ## What each deck measures, and its pass definitions
