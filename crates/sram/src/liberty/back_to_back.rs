@@ -283,13 +283,9 @@ pub fn first_timing(high_ns: f64, low_ns: f64, clk_to_dout_ns: f64) -> BackToBac
 mod tests {
     use super::*;
 
-    fn macro_8x8() -> Macro {
-        Macro::new(&tiler::Config::new(8, 8, 2, None).unwrap()).unwrap()
-    }
-
     #[test]
     fn back_to_back_reads_follow_opposite_writes_in_the_same_columns() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(2);
         let p = Plan::new(&m).unwrap();
         let ops = back_to_back_ops(&m, &p);
         let (_, reads) = back_to_back_expected(&m, &ops);

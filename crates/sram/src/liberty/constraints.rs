@@ -297,10 +297,6 @@ fn bisections(
 mod tests {
     use super::*;
 
-    fn macro_8x8() -> Macro {
-        Macro::new(&tiler::Config::new(8, 8, 1, None).unwrap()).unwrap()
-    }
-
     #[test]
     fn each_edge_captures_what_its_kind_says() {
         let all = Case::all();
@@ -320,7 +316,7 @@ mod tests {
 
     #[test]
     fn din_setup_writes_over_the_opposite_and_hold_over_the_same_data() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(1);
         let p = Plan::new(&m).unwrap();
         let k = |kind, rising| Case {
             class: Class::Din,
@@ -350,7 +346,7 @@ mod tests {
 
     #[test]
     fn a_read_is_judged_on_every_bit_from_the_opposite_data() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(1);
         let p = Plan::new(&m).unwrap();
         // addr falling, setup: word 0 (zeros) read over dout preset to ones.
         let case = Case {
@@ -372,7 +368,7 @@ mod tests {
 
     #[test]
     fn decks_cover_every_case_once_and_bisect_both_edges() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(1);
         let c = SimCorner::parse("tt").unwrap();
         let n = Nominal {
             read_ones: 3.0,

@@ -278,3 +278,9 @@ pub fn tran_step(stop_ns: &str, max_step_ps: u32) -> String {
 /// at 5 ps, 1.3685 / 0.0178 ns at 10 ps, 1.3895 / 0.0455 ns at 40 ps (where
 /// the transition fell with load: a ~20 ps edge spans one step).
 pub const EDGE_STEP_PS: u32 = 10;
+
+/// The 8x8 macro with `mux` ways, for the decks' unit tests.
+#[cfg(test)]
+pub fn test_macro(mux: usize) -> Macro {
+    Macro::new(&tiler::Config::new(8, 8, mux, None).unwrap()).unwrap()
+}

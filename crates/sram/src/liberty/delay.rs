@@ -244,13 +244,9 @@ pub fn slowest(r: &ngspice::Run, q: &str, i: usize, j: usize, bits: usize) -> Re
 mod tests {
     use super::*;
 
-    fn macro_8x8() -> Macro {
-        Macro::new(&tiler::Config::new(8, 8, 2, None).unwrap()).unwrap()
-    }
-
     #[test]
     fn leakage_starts_from_the_operating_point_of_the_held_state() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(2);
         let c = SimCorner::from_lib(&views::liberty::LibCorner::standard()[1]);
         let d = deck(&m, &c, &Form::short(), &Windows::from_nominal(1.0, 1.0)).unwrap();
         let nodeset = d
@@ -287,7 +283,7 @@ mod tests {
 
     #[test]
     fn every_input_class_is_measured_at_both_clock_levels_and_every_bit_timed() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(2);
         let c = SimCorner::parse("tt").unwrap();
         let d = deck(&m, &c, &Form::short(), &Windows::from_nominal(1.0, 1.0))
             .unwrap()

@@ -232,13 +232,9 @@ pub fn clock_phases(runs: &[&ngspice::Run], tag: &str) -> Result<(f64, f64), Str
 mod tests {
     use super::*;
 
-    fn macro_8x8() -> Macro {
-        Macro::new(&tiler::Config::new(8, 8, 2, None).unwrap()).unwrap()
-    }
-
     #[test]
     fn the_low_phase_is_judged_on_every_bit_of_both_polarities() {
-        let m = macro_8x8();
+        let m = crate::liberty::deck::test_macro(2);
         let c = SimCorner::parse("tt").unwrap();
         let decks = decks(&m, &c, &Form::short(), &Windows::from_nominal(3.0, 2.0)).unwrap();
         let all: String = decks.iter().map(|(_, d)| d.control.join("\n")).collect();

@@ -282,6 +282,46 @@ The line that must stay high droops by up to 0.43 V at tt (8x8); the trip
 point is still 0.46 V below it. Where that droop comes from (coupling through
 the equalizer at the clock edge is the first suspect) is not yet analysed.
 
+### Liberty against an independent cross-check (issue 14)
+
+`make liberty-ci` then `make xcheck` (`benches/xcheck/README.md`: plain ngspice
+decks that drive only the macro's ports and share no code with the
+characterizer), 8x8 mux 1, C-only extraction, tt 25 C 1.8 V, slew 0.05 ns,
+load 0.05 pF; tolerance 10 % or 25 ps, the larger (capacitance 10 %, leakage
+20 %). Before: the Liberty of commit ad33cb0 (issue 13); after: this change.
+
+| entry | before | after | independent | verdict (after) |
+|---|---|---|---|---|
+| setup addr / ce / we, rise | -0.281 | -0.289 | -0.265 / -0.288 / -0.264 | pass |
+| setup addr / ce / we, fall | -0.281 (the rise value) | -0.211 | -0.206 / -0.195 / -0.205 | pass (before: optimistic by 0.075-0.086 ns) |
+| hold addr / ce / we, rise | 0.225 (the fall value) | 0.312 | 0.300 / 0.323 / 0.299 | pass (before: optimistic by 0.074-0.098 ns) |
+| hold addr / ce / we, fall | 0.225 | 0.227 | 0.242 / 0.230 / 0.241 | pass |
+| setup din rise / fall | -0.169 / -0.169 | -0.289 / -0.211 | -0.298 / -0.194 | pass |
+| hold din rise / fall | 0.338 / 0.338 | 0.312 / 0.227 | 0.334 / 0.229 | pass |
+| capacitance addr / din / ce / we (fF) | 8.89 / 10.14 / 7.73 / 5.55 (clock high) | 17.50 / 16.87 / 14.30 / 12.23 (clock low) | 17.65 / 16.63 / 14.44 / 12.04 | pass (before: 0.47-0.62x) |
+| capacitance clk (fF) | 3.30 | 3.33 | 3.32 | pass |
+| min_pulse_width high / low | 1.395 / 1.297 | 1.351 / 1.293 | 1.344 / 1.310 | pass |
+| minimum_period | 2.691 | 2.644 | 2.700 | pass |
+| cell_rise / cell_fall (0.05 pF) | 3.032 / 2.410 | 3.096 / 2.449 | 3.102 / 2.453 | pass |
+| rise / fall transition (0.05 pF) | 0.107 / 0.077 | 0.109 / 0.079 | 0.112 / 0.079 | pass |
+| leakage (nW) | 47.07 | 47.07 | 48.32 | pass |
+| default_max_transition (ns) | 0.05 (below dout's 0.11: OpenSTA flagged dout) | 0.11 (dout `max_transition` 0.11, inputs 0.05) | - | OpenSTA: no pin over a limit at 0.005 and 0.05 pF |
+
+Before, 15 of 29 rows passed; after, 29 of 29, and `make xcheck-faults`
+catches all five planted view faults on their own entries (cell_rise/cell_fall
+swapped, clk capacitance halved, addr setup/hold swapped, addr setup_rising
+renamed setup_falling, din hold rise/fall swapped). The cross-check ran 8 min
+21 s at JOBS=8; the characterization (`make liberty-ci`) 6 min 1 s, 27 min
+17 s of CPU (21 runs after the scout: delay, four clock-phase runs, sixteen
+constraint runs; before this change five runs, 10 min 37 s of CPU).
+
+The min_pulse_width low the issue reported optimistic (1.297 ns, judged on
+dout[0] and one polarity) now covers both polarities and every bit at a finer
+resolution: 1.293 ns, the polarity reading ones after a write of zeros being
+the slower by 29 ps; the cross-check's 1.310 ns is within 17 ps of it. The
+constraints still come out alike for every class: the registers decide them
+(the same flip-flop behind every pin), not the paths behind the registers.
+
 ### Liberty: schematic against the C-only extraction
 
 Headline figures at clock slew 0.05 ns and dout load 5 fF; setup and hold the
