@@ -3,6 +3,43 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
+## Measured on two cores: 35.1 minutes (issue 14: the Liberty's constraints per edge, the independent cross-check)
+
+A clean clone of main (2026-12-17, commit 0a7c1ca "docs/macro.md: the Liberty
+against the independent cross-check ...", 05:21-05:56 UTC),
+`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, while cores 2-7 ran
+the main job (`make`, JOBS=6): 16 of 16 stages passed in 35 min 7 s and the
+run ended with the unmet list (10 rows). Over the 30-minute target of issue 17
+(met at 23.0 minutes before this change): the row `ci_two_cores` is back on
+the unmet list.
+
+| level | stage | 2-core wall (s) | before (s) |
+|---|---|---|---|
+| unit and netlist | unit | 135 | 137 |
+| | probe | 14 | 14 |
+| leaf cells | spec | 120 | 145 |
+| | bench-pex-ci | 82 | 104 |
+| | drc | 17 | 24 |
+| | logic-check | 60 | 67 |
+| | lvs-selftest | 9 | 13 |
+| | lvs | 7 | 7 |
+| | pex | 6 | 6 |
+| | periphery-ci | 51 | 54 |
+| arrays | pattern-ci | 128 | 156 |
+| | block-ci | 20 | 29 |
+| macro | macro-ci (Liberty: 21 runs after a two-run scout) | 778 | 445 |
+| | macro-check-ci | 10 | 11 |
+| | xcheck-ci (independent cross-check, view faults) | 535 | - |
+| faults | faults | 132 | 163 |
+| | total | 2104 | 1375 |
+
+Where the 12 minutes came from: `macro-ci` +333 s (the characterization's CPU
+went from 10 min 37 s to 27 min 17 s: sixteen constraint runs in place of
+four, both edges of every pin class at 12.5 ps resolution or finer, every bus
+bit's capacitance at two clock levels, four minimum-high cases and two
+minimum-low polarities), and the new `xcheck-ci` 535 s (its write deck, 470
+s at `reltol` 2e-4, is the longest).
+
 ## Measured on two cores: 23.0 minutes (one thread an ngspice run, stages in level order)
 
 A clean clone of main (2026-12-17, commit "Merge branch 'wt-jobs' ...",
