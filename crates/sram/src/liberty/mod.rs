@@ -1,8 +1,9 @@
 //! Liberty characterization of the compiled macro by ngspice, per corner.
 //!
 //! Every figure is measured on the macro's transistor netlist; nothing is
-//! estimated. A first run (the scout) sizes the time windows; then per
-//! corner these ngspice runs start side by side, JOBS of them at once
+//! estimated. A first pair of runs (the scout) measures the nominal reads and
+//! writes and sizes the time windows; then per corner these ngspice runs
+//! start side by side, JOBS of them at once
 //! (ngspice::run; the model library loads once in each, and every sweep and
 //! bisection loops inside it):
 //!
@@ -11,13 +12,14 @@
 //!   capacitances, the largest over both clock levels and both swings;
 //!   leakage (supply current x VDD, clock low, chip disabled, at the
 //!   operating point of that state, confirmed flat by a transient).
-//! - one run per pin class and dout preset ([`constraints`]): setup and hold
-//!   of `addr`, `ce`, `we`, `din`, each edge of the pin on its own, judged on
-//!   every dout bit and every cell of the words involved.
-//! - `high0`, `high1`, `low` ([`period`]): minimum clock high (reads and
-//!   writes of ones and of zeros must complete) and minimum clock low
-//!   (precharge after a full-swing write, then a read of the opposite data,
-//!   both polarities), every bit.
+//! - `high_write`, `high0`, `high1`, `low` ([`period`]): minimum clock high
+//!   (writes and reads of ones and of zeros must complete) and minimum clock
+//!   low (precharge after a full-swing write, then a read of the opposite
+//!   data, both polarities), every bit.
+//! - one run per constraint case ([`constraints`]): setup and hold of `addr`,
+//!   `ce`, `we`, `din`, each edge of the pin on its own, judged on every dout
+//!   bit and every cell of the words involved; `we` and `din` start once
+//!   `high_write` is in (they run at 110 % of the minimum write high).
 //!
 //! Then, beside the constraint runs, a back-to-back run at min high + min low
 //! (reads right after writes of the opposite data in the same columns) must
