@@ -227,13 +227,16 @@ committed) the unfaulted file passes and all five faults are caught on their own
 
 ## The fixed characterizer's Liberty
 
-The lead's regenerated `make liberty-ci` file (per-edge constraints, capacitance at the worst clock
-state, thresholds in the header; written on an extraction with the same devices and the same
-capacitors, numbered differently), `make xcheck XCHECK_LIB=...`: all 29 rows pass, exit 0, the closest being addr and we hold_rising
-fall (0.219 against 0.242 ns, 23 ps, inside the 25 ps floor), ce hold_rising rise (0.297 against
-0.323 ns, 26 ps of a 32 ps tolerance) and minimum_period (2.644 against 2.700 ns, 2 %). `make
-xcheck-faults` with it: the unfaulted file passes and all five view faults are caught on their own
-rows (rise/fall swapped on ce hold_rising, whose measured edges differ most), exit 0.
+The Liberty of issue 14's characterizer (per-edge constraints from runs with the switching register
+holding the opposite of what it must capture, `we`/`din` at 110 % of the minimum write high,
+capacitance of every bus bit at the worst clock state, thresholds and transition limits in the
+header), in CI's `xcheck-ci` stage on a clean clone (2 cores): all 29 rows pass, exit 0. The closest
+rows: we and addr setup_rising rise (-0.289 against -0.264 / -0.265 ns, 25 / 24 ps, the Liberty on
+the safe side, tolerance 26.4 / 26.5 ps), din hold_rising rise (0.312 against 0.334 ns, 22 ps of
+33 ps) and minimum_period (2.644 against 2.700 ns, 2 %). `make xcheck-faults` with it: the
+unfaulted file passes and all five view faults are caught on their own rows (rise/fall swapped on
+din hold_rising, whose measured edges differ most). The full table is in `docs/macro.md`.
+Measured on two cores in CI: 535 s for the stage (write deck 470 s at `reltol` 2e-4).
 
 ## Limits
 
