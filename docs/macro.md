@@ -429,6 +429,14 @@ through the control cell's buffer and their own clock inverters.
 
 ### The main job's Liberty: 16x16 mux 2, four corners, datasheet form, C-only extraction
 
+After issue 14 (per-edge constraints in sixteen runs a corner, every bus
+bit's capacitance, four minimum-high cases and two minimum-low polarities)
+the main job was not measured to the end: a clean clone of commit 0a7c1ca,
+`JOBS=6 taskset -c 2-7 make` (beside the 2-core CI run for its first 35
+min), had finished 36 of the 92 ngspice runs of its four corners 47 minutes
+after it started; single 16x16 runs took 10-40 minutes at ss. The figures
+below are from before issue 14. Bringing the main job down is issue 17.
+
 `make` on a clean clone of commit "liberty: leakage from the operating point
 ..." (17:36-18:30 UTC, 8 cores, beside the 8x8 ss run above for its first
 23 min): 53 min 52 s wall, exit 0. It wrote every view and
