@@ -433,7 +433,7 @@ After issue 14 (per-edge constraints in sixteen runs a corner, every bus
 bit's capacitance, four minimum-high cases and two minimum-low polarities)
 the main job was not measured to the end: a clean clone of commit 0a7c1ca,
 `JOBS=6 taskset -c 2-7 make` (beside the 2-core CI run for its first 35
-min), had finished 36 of the 92 ngspice runs of its four corners 47 minutes
+min), had finished 36 of the 84 ngspice runs after the scouts of its four corners 47 minutes
 after it started; single 16x16 runs took 10-40 minutes at ss. The figures
 below are from before issue 14. Bringing the main job down is issue 17.
 
