@@ -48,7 +48,12 @@ fn figures(dir: &Path, snm: f64, leak: f64) -> PathBuf {
     let json = format!(
         r#"{{"source": "test", "figures": [
             {{"figure": "read_snm_mv", "corner": "tt:27:1.8", "value": {snm}}},
-            {{"figure": "leak_na", "corner": "tt:27:1.8", "value": {leak}}}]}}"#
+            {{"figure": "leak_na", "corner": "tt:27:1.8", "value": {leak}}}],
+          "second": [
+            {{"beside": "read_snm_mv", "figure": "read_snm_mv", "corner": "tt:27:1.8", "method": "same", "value": {snm},
+              "tolerance": {{"rel": 0.01, "abs": 0.0}}}},
+            {{"beside": "leak_na", "figure": "leak_na", "corner": "tt:27:1.8", "method": "same", "value": {leak},
+              "tolerance": {{"rel": 0.01, "abs": 0.0}}}}]}}"#
     );
     std::fs::write(&p, json).unwrap();
     p

@@ -11,7 +11,10 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 use tech::Corner;
 
+pub mod second;
 pub mod unmet;
+
+pub use second::{Second, Tolerance};
 
 /// `tt:27:1.8`: the key a corner is stored and looked up under.
 pub fn corner_key(c: &Corner) -> String {
@@ -104,6 +107,9 @@ pub struct Figures {
     /// Figures the run tried and failed to produce: (figure, corner, why).
     #[serde(default)]
     pub failed: Vec<(String, String, String)>,
+    /// The same figures measured a second, independent way ([`second`]).
+    #[serde(default)]
+    pub second: Vec<Second>,
 }
 
 impl Figures {
@@ -123,6 +129,7 @@ impl Figures {
     pub fn extend(&mut self, other: Figures) {
         self.figures.extend(other.figures);
         self.failed.extend(other.failed);
+        self.second.extend(other.second);
     }
 }
 
@@ -267,7 +274,7 @@ pub struct Outcome {
     pub post_layout: Option<f64>,
 }
 
-fn reduce(row: &Row, f: &Figure) -> Result<(f64, String), String> {
+pub(crate) fn reduce(row: &Row, f: &Figure) -> Result<(f64, String), String> {
     match row.k_sigma {
         None => Ok((f.value, "nominal".into())),
         Some(k) => {
@@ -288,6 +295,20 @@ fn supplies(figs: &Figures) -> BTreeSet<String> {
         .filter_map(|f| Corner::parse("corner", &f.corner).ok())
         .map(|c| format!("{}", c.vdd))
         .collect()
+}
+
+/// The corners a row is checked at: its own, and with `every_corner` every
+/// corner its figure was measured at.
+pub(crate) fn row_corners(row: &Row, figs: &Figures) -> Vec<String> {
+    let mut corners: Vec<String> = row.corners.clone();
+    if row.every_corner {
+        for f in figs.figures.iter().filter(|f| f.figure == row.figure) {
+            if !corners.contains(&f.corner) {
+                corners.push(f.corner.clone());
+            }
+        }
+    }
+    corners
 }
 
 /// One outcome per row and corner; `post` adds a post-layout column.
@@ -326,15 +347,7 @@ pub fn check(table: &Table, figs: &Figures, post: Option<&Figures>) -> Vec<Outco
             out.push(o);
             continue;
         }
-        let mut corners: Vec<String> = row.corners.clone();
-        if row.every_corner {
-            for f in figs.figures.iter().filter(|f| f.figure == row.figure) {
-                if !corners.contains(&f.corner) {
-                    corners.push(f.corner.clone());
-                }
-            }
-        }
-        for c in corners {
+        for c in row_corners(row, figs) {
             let mut o = base(&c);
             match figs.find(&row.figure, &c) {
                 None => {
@@ -380,7 +393,10 @@ pub fn render(outcomes: &[Outcome], with_post: bool) -> String {
         "",
         "basis / note"
     );
-    let num = |v: Option<f64>| v.map(|x| format!("{x:.3}")).unwrap_or_else(|| "-".into());
+    // Three decimals, or three significant digits for a figure below them (leakage in nA).
+    let num = |v: Option<f64>| {
+        v.map(|x| if x != 0.0 && x.abs() < 0.01 { format!("{x:.3e}") } else { format!("{x:.3}") }).unwrap_or_else(|| "-".into())
+    };
     for o in outcomes {
         let bound = match o.bound {
             Bound::Min => ">=",

@@ -85,6 +85,33 @@ pub fn butterfly_snm(right: &Curve, left: &Curve) -> Snm {
     Snm { lobe_a: lobe(right, left), lobe_b: lobe(left, right) }
 }
 
+/// The same SNM found the classical second way (Seevinck, Rotated axes):
+/// turn the butterfly by 45 degrees, so that a square's lower-left and
+/// upper-right corners share the coordinate u = (x - y)/sqrt 2 and differ
+/// only in v = (x + y)/sqrt 2 by the square's diagonal; each lobe's SNM is
+/// the largest gap between the two turned curves, over sqrt 2. No square is
+/// searched for. Errs when a curve is not single-valued in u (a transfer
+/// curve that rises somewhere).
+pub fn rotated_snm(right: &Curve, left: &Curve) -> Result<Snm, String> {
+    let r2 = std::f64::consts::SQRT_2;
+    // right: points (x, right(x)); left: points (left(t), t), reversed so u rises.
+    let a: Vec<(f64, f64)> = right.x.iter().zip(&right.y).map(|(&x, &y)| ((x - y) / r2, (x + y) / r2)).collect();
+    let b: Vec<(f64, f64)> = left.x.iter().zip(&left.y).rev().map(|(&t, &x)| ((x - t) / r2, (x + t) / r2)).collect();
+    let turned = |p: Vec<(f64, f64)>, name: &str| {
+        Curve::new(p.iter().map(|q| q.0).collect(), p.iter().map(|q| q.1).collect())
+            .map_err(|e| format!("rotated SNM: the {name} curve is not single-valued after turning ({e})"))
+    };
+    let (a, b) = (turned(a, "right")?, turned(b, "left")?);
+    let (lo, hi) = (a.x[0].max(b.x[0]), a.x[a.x.len() - 1].min(b.x[b.x.len() - 1]));
+    let (mut up, mut down) = (0.0f64, 0.0f64);
+    for &u in a.x.iter().chain(&b.x).filter(|&&u| u >= lo && u <= hi) {
+        let d = b.at(u) - a.at(u);
+        up = up.max(d);
+        down = down.max(-d);
+    }
+    Ok(Snm { lobe_a: up / r2, lobe_b: down / r2 })
+}
+
 /// N-curve metrics from the current the forcing source pushes into q while
 /// q is swept from 0 to VDD with the word line high.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -193,6 +220,22 @@ mod tests {
         // (0, 1.8) must not count: held-flat ends are no lobe boundary.)
         let expect = 0.2;
         assert!((s.value() - expect).abs() < 2e-3, "{s:?}");
+    }
+
+    #[test]
+    fn rotated_axes_find_the_same_squares() {
+        let skew = (step(1.8, 0.6), step(1.8, 0.9));
+        let x = grid(3600, 1.8);
+        let y: Vec<f64> = x.iter().map(|&v| if v < 0.8 { 1.8 } else { 1.8 - 1.5 * (v - 0.8) }).collect();
+        let read = Curve::new(x, y).unwrap();
+        for (r, l) in [(&skew.0, &skew.1), (&skew.1, &skew.0), (&read, &read)] {
+            let (a, b) = (butterfly_snm(r, l), rotated_snm(r, l).unwrap());
+            assert!((a.lobe_a - b.lobe_a).abs() < 2e-3 && (a.lobe_b - b.lobe_b).abs() < 2e-3, "{a:?} {b:?}");
+        }
+        // A curve that rises is refused, not measured.
+        let x = grid(10, 1.8);
+        let bump = Curve::new(x.clone(), x.iter().map(|&v| if v < 0.9 { v } else { 1.8 - v }).collect()).unwrap();
+        assert!(rotated_snm(&bump, &skew.0).is_err());
     }
 
     #[test]

@@ -33,6 +33,24 @@ pub const WRITE_RAMP_S: (f64, f64) = (4e-9, 44e-9);
 pub const BOUNCE_AT_S: f64 = 46e-9;
 pub const TRAN_STOP_S: f64 = 50e-9;
 
+/// Solver conductance across every junction (ngspice's gmin) in the leakage
+/// analyses, and the decade below it at which the figure must not move:
+/// the default 1 pS across a cell's five reverse-biased junctions is 9 pA,
+/// forty times what the devices leak at 27 C.
+pub const LEAK_GMIN: f64 = 1e-17;
+pub const LEAK_GMIN_CHECK: f64 = 1e-18;
+/// ngspice's defaults, restored after the leakage analyses.
+const DEFAULT_OPTIONS: &str = "gmin=1e-12 reltol=1e-3 abstol=1e-12 chgtol=1e-14 vntol=1e-6";
+/// The settled-current transient: tolerances tight enough that the
+/// capacitive currents' numerical noise lies far below a femtoampere.
+const LEAK_TRAN_OPTIONS: &str = "reltol=1e-6 abstol=1e-16 chgtol=1e-22 vntol=1e-9";
+/// Leakage transient: released from a disturbed start (the high and low
+/// storage node, V, inside every supply's basin, off every rail), averaged once settled (s).
+pub const LEAK_TRAN_START_V: (f64, f64) = (1.5, 0.2);
+pub const LEAK_TRAN_S: (f64, f64) = (10e-9, 20e-9);
+/// Bitline voltage steps of the DC write-trip sweep, VDD down to 0.
+pub const WRITE_DC_STEPS: f64 = 900.0;
+
 /// Sweep step of the forced storage node (V).
 pub fn sweep_step(vdd: f64, fine: bool) -> f64 {
     vdd / if fine { 360.0 } else { 120.0 }
@@ -101,16 +119,46 @@ fn corner_circuits() -> Vec<String> {
         "Xbdl vdd vdd vddb vddb vssb attile_bitcell".into(),
         "Vbdq xbdr.q fsw dc 0".into(),
         "Vbdqb xbdl.qb fsw dc 0".into(),
+        // The same with the word line on the clean supply, as a driver on a
+        // quiet domain would hold it (information beside the bounce row).
+        "Xbcr vdd vdd vdd vddb vssb attile_bitcell".into(),
+        "Xbcl vdd vdd vdd vddb vssb attile_bitcell".into(),
+        "Vbcq xbcr.q fsw dc 0".into(),
+        "Vbcqb xbcl.qb fsw dc 0".into(),
+        // Write trip, DC: word line high, br at VDD, bl swept down from VDD
+        // with the cell starting at q = 1.
+        "Xwd bldc vdd vdd vdd 0 attile_bitcell".into(),
+        "Vbldc bldc 0 dc 1.8".into(),
     ];
-    // Leakage: word line low, bitlines precharged to VDD, one cell per stored value.
-    for s in ["1", "0"] {
-        l.push(format!("Xlk{s} bllk{s} brlk{s} 0 vddlk{s} 0 attile_bitcell"));
-        l.push(format!("Vlk{s}dd vdd vddlk{s} dc 0"));
-        l.push(format!("Vlk{s}bl vdd bllk{s} dc 0"));
-        l.push(format!("Vlk{s}br vdd brlk{s} dc 0"));
-    }
-    l.push(".nodeset v(xlk1.q)=1.8 v(xlk1.qb)=0 v(xlk0.q)=0 v(xlk0.qb)=1.8".into());
+    l.push(".nodeset v(xwd.q)=1.8 v(xwd.qb)=0".into());
+    l.extend(leak_cell("0"));
     l
+}
+
+/// Leakage: word line low, bitlines precharged to VDD, a cell holding `s`
+/// ("1" or "0"). The cell holding 1 has a deck of its own, for the
+/// settled-current transient: it fails to converge ("timestep too small")
+/// under the tolerances it needs with any second cell in the circuit.
+fn leak_cell(s: &str) -> Vec<String> {
+    let (q, qb) = if s == "1" { (1.8, 0.0) } else { (0.0, 1.8) };
+    vec![
+        format!("Xlk{s} bllk{s} brlk{s} 0 vddlk{s} 0 attile_bitcell"),
+        format!("Vlk{s}dd vdd vddlk{s} dc 0"),
+        format!("Vlk{s}bl vdd bllk{s} dc 0"),
+        format!("Vlk{s}br vdd brlk{s} dc 0"),
+        format!(".nodeset v(xlk{s}.q)={q} v(xlk{s}.qb)={qb}"),
+    ]
+}
+
+/// The operating points of the leakage cell holding `s` at the leakage gmin
+/// and a decade below it (then ngspice's defaults again).
+fn leak_ops(i: usize, s: &str) -> String {
+    let mut t = String::new();
+    for (tag, g) in [("", LEAK_GMIN), ("_check", LEAK_GMIN_CHECK)] {
+        t.push_str(&format!("option gmin={g}\nop\nlet leak = i(vlk{s}dd)+i(vlk{s}bl)+i(vlk{s}br)\necho RESULT p{i}_leak{s}{tag} $&leak\n"));
+    }
+    t.push_str(&format!("option {DEFAULT_OPTIONS}\n"));
+    t
 }
 
 /// The transient benches, in a deck of their own so the DC sweeps above solve small circuits.
@@ -159,7 +207,7 @@ fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
 }
 
 /// Vectors written per point, in file order (see [`super::parse_corner_point`]).
-pub const SWEEP_HOLD: &str = "v(xbfr.qb) v(xbfl.q) v(xbdr.qb) v(xbdl.q) i(vnc)";
+pub const SWEEP_HOLD: &str = "v(xbfr.qb) v(xbfl.q) v(xbdr.qb) v(xbdl.q) i(vnc) v(xbcr.qb) v(xbcl.q)";
 pub const SWEEP_READ: &str = "v(xbfr.qb) v(xbfl.q)";
 pub const TRAN_VECS: &str = "v(bl16) v(br16) v(wlsel) v(blwt) v(xwt.q) v(xbt.q) v(vddbt)";
 
@@ -179,6 +227,33 @@ pub fn tran_deck(source: &CellSource, section: &str, points: &[Point], wire_cap_
             p.temp_c,
             p.vdd
         ));
+    }
+    t.push_str(".endc\n.end\n");
+    Ok(t)
+}
+
+/// The leakage deck of the cell holding 1: at each point its operating
+/// points (as the corner deck's cell holding 0), then the transient that
+/// releases it from storage nodes off its rails (only a transient reads
+/// `.ic`) and averages its current once settled.
+pub fn leak_deck(source: &CellSource, section: &str, points: &[Point]) -> Result<String, String> {
+    let mut t = head(&format!("attile-sram bitcell leakage, section {section}"), section, None);
+    t.push_str(&source.text()?);
+    let (hi, lo) = LEAK_TRAN_START_V;
+    for l in ["Vdd vdd 0 dc 1.8".to_string()].into_iter().chain(leak_cell("1")) {
+        t.push_str(&l);
+        t.push('\n');
+    }
+    t.push_str(&format!(".ic v(xlk1.q)={hi} v(xlk1.qb)={lo}\n.control\n"));
+    let (from, to) = LEAK_TRAN_S;
+    for (i, p) in points.iter().enumerate() {
+        t.push_str(&format!("echo PROGRESS point {} of {}\noption temp={}\nalter vdd dc={}\n", i + 1, points.len(), p.temp_c, p.vdd));
+        t.push_str(&leak_ops(i, "1"));
+        t.push_str(&format!(
+            "option gmin={LEAK_GMIN} {LEAK_TRAN_OPTIONS}\ntran {} {to}\nlet lt = i(vlk1dd)+i(vlk1bl)+i(vlk1br)\nmeas tran lkt AVG lt from={from} to={to}\necho RESULT p{i}_leak_tran1 $&lkt\n",
+            to / 40.0
+        ));
+        t.push_str(&format!("option {DEFAULT_OPTIONS}\necho RESULT p{i}_leak_done 1\n"));
     }
     t.push_str(".endc\n.end\n");
     Ok(t)
@@ -205,12 +280,11 @@ pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], fine: b
             format!("alter vwlbf dc={v}"),
             format!("dc vsw 0 {v} {step}"),
             format!("wrdata p{i}_read.txt {SWEEP_READ}"),
-            "op".into(),
+            format!("dc vbldc {v} 0 -{}", v / WRITE_DC_STEPS),
+            format!("wrdata p{i}_wdc.txt v(xwd.q)"),
+            leak_ops(i, "0"),
         ];
-        for s in ["1", "0"] {
-            c.push(format!("let leak = i(vlk{s}dd)+i(vlk{s}bl)+i(vlk{s}br)"));
-            c.push(format!("echo RESULT p{i}_leak{s} $&leak"));
-        }
+        c.push("op".into());
         for role in ["pd", "ax", "pu"] {
             for j in 0..4 {
                 c.push(format!("let ifit = abs(i(vm{role}{j}))"));

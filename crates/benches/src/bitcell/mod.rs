@@ -7,14 +7,15 @@ pub mod curves;
 pub mod decks;
 pub mod hand;
 pub mod plot;
+pub mod second;
 
 use cells::bitcell::{BitcellSizing, PINS};
 use cells::{Cell, Library};
 pub use curves::Curve;
-use curves::{butterfly_snm, first_crossing, ncurve};
+use curves::{butterfly_snm, first_crossing, ncurve, rotated_snm};
 use decks::Point;
 use hand::{AlphaFet, HandCell};
-use spec::{corner_key, Figures, Stats, Table};
+use spec::{corner_key, Figures, Second, Stats, Table};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -236,22 +237,34 @@ pub struct PointResult {
     pub hold: (Curve, Curve),
     pub read: (Curve, Curve),
     pub bounce: (Curve, Curve),
+    /// The bounce butterfly with the word line on the clean supply.
+    pub bounce_clean_wl: (Curve, Curve),
     pub ncurve_i: Curve,
     pub tran: Vec<Vec<f64>>,
     pub figures: Vec<(&'static str, f64)>,
+    pub seconds: Vec<Second>,
     pub errors: Vec<(&'static str, String)>,
     pub hand: Option<(HandCell, hand::HandFigures)>,
     pub ion_n_ua: f64,
     pub ion_p_ua: f64,
 }
 
+/// The ngspice runs of one section: static sweeps, transients, leakage.
+struct Runs {
+    run: ngspice::Run,
+    trun: ngspice::Run,
+    lrun: ngspice::Run,
+}
+
 /// Hold SNM at which the cell is said to retain data: kT/q at 27 C, the thermal-noise floor.
 pub const DRV_SNM_FLOOR_V: f64 = 0.025;
 
 /// `full`: the deck swept data retention too (the full form does).
-fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner: Corner, full: bool) -> Result<PointResult, String> {
+fn parse_corner_point(runs: &Runs, i: usize, corner: Corner, full: bool) -> Result<PointResult, String> {
+    let Runs { run, trun, lrun } = runs;
     run.get(&format!("p{i}_done")).map_err(|e| e.to_string())?;
     trun.get(&format!("p{i}_tran_done")).map_err(|e| e.to_string())?;
+    lrun.get(&format!("p{i}_leak_done")).map_err(|e| e.to_string())?;
     let dir = &run.dir;
     let vdd = corner.vdd;
     let hold = read_wrdata(&dir.join(format!("p{i}_hold.txt")))?;
@@ -262,10 +275,12 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         hold: (curve(&hold, 1)?, curve(&hold, 2)?),
         read: (curve(&read, 1)?, curve(&read, 2)?),
         bounce: (curve(&hold, 3)?, curve(&hold, 4)?),
+        bounce_clean_wl: (curve(&hold, 6)?, curve(&hold, 7)?),
         // The forcing source's current leaves q; the current it pushes in is its negative.
         ncurve_i: Curve::new(hold[0].clone(), hold[5].iter().map(|i| -i).collect())?,
         tran,
         figures: vec![],
+        seconds: vec![],
         errors: vec![],
         hand: None,
         ion_n_ua: 0.0,
@@ -281,8 +296,22 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
     ok(&mut r, "hold_snm_mv", Ok(hold_snm * 1e3));
     ok(&mut r, "read_snm_mv", Ok(read_snm * 1e3));
     ok(&mut r, "bounce_read_snm_mv", Ok(bounce_snm * 1e3));
-    let fall = if read_snm > 0.0 { Ok(100.0 * (read_snm - bounce_snm) / read_snm) } else { Err("read SNM is zero".into()) };
-    ok(&mut r, "bounce_fall_pct", fall);
+    let fall_of = |read: f64, bounce: f64| if read > 0.0 { Ok(100.0 * (read - bounce) / read) } else { Err("read SNM is zero".to_string()) };
+    ok(&mut r, "bounce_fall_pct", fall_of(read_snm, bounce_snm));
+    let clean_wl = butterfly_snm(&r.bounce_clean_wl.0, &r.bounce_clean_wl.1).value();
+    ok(&mut r, "bounce_fall_clean_wl_pct", fall_of(read_snm, clean_wl));
+    // Second method: the same butterflies reduced on rotated axes.
+    let rot = |(a, b): &(Curve, Curve)| rotated_snm(a, b).map(|s| s.value());
+    match (rot(&r.hold), rot(&r.read), rot(&r.bounce)) {
+        (Ok(h), Ok(rd), Ok(b)) => {
+            let method = "rotated-axes SNM of the same butterfly";
+            r.seconds.push(second::second("hold_snm_mv", &corner, method, h * 1e3, second::SNM));
+            if let Ok(f) = fall_of(rd, b) {
+                r.seconds.push(second::second("bounce_fall_pct", &corner, method, f, second::FALL));
+            }
+        }
+        (Err(e), _, _) | (_, Err(e), _) | (_, _, Err(e)) => r.errors.push(("hold_snm_mv", e)),
+    }
     match ncurve(&r.ncurve_i) {
         Ok(n) => {
             ok(&mut r, "svnm_mv", Ok(n.svnm * 1e3));
@@ -296,12 +325,25 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
             }
         }
     }
+    let get = |run: &ngspice::Run, k: String| run.get(&k).map_err(|e| e.to_string());
     let leak = (|| -> Result<f64, String> {
-        let a = run.get(&format!("p{i}_leak1")).map_err(|e| e.to_string())?;
-        let b = run.get(&format!("p{i}_leak0")).map_err(|e| e.to_string())?;
-        Ok(a.max(b) * 1e9)
+        let at = |tag: &str| -> Result<[f64; 2], String> { Ok([get(lrun, format!("p{i}_leak1{tag}"))?, get(run, format!("p{i}_leak0{tag}"))?]) };
+        second::leakage(at("")?, at("_check")?)
     })();
     ok(&mut r, "leakage_na", leak);
+    // The transient holds 1: it stands beside the operating point of the cell holding 1.
+    match (get(lrun, format!("p{i}_leak1")), get(lrun, format!("p{i}_leak_tran1"))) {
+        (Ok(op), Ok(tr)) => {
+            ok(&mut r, "leakage_q1_na", Ok(op * 1e9));
+            let method = "settled current of a transient released off its rails (cell holding 1)";
+            r.seconds.push(Second { figure: "leakage_q1_na".into(), ..second::second("leakage_na", &corner, method, tr * 1e9, second::LEAKAGE) });
+        }
+        (Err(e), _) | (_, Err(e)) => r.errors.push(("leakage_na", e)),
+    }
+    match second::write_trip_dc(&dir.join(format!("p{i}_wdc.txt")), vdd) {
+        Ok(v) => r.seconds.push(second::second("write_trip_mv", &corner, "DC sweep of the bitline", v * 1e3, second::WRITE_TRIP)),
+        Err(e) => r.errors.push(("write_trip_mv", e)),
+    }
     // Transient columns: time, bl16, br16, wlsel, blwt, q(write), q(bounce), vdd(bounce).
     let tran = r.tran.clone();
     let t = &tran[0];
@@ -390,23 +432,31 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
     Ok(r)
 }
 
-/// Per-cell hold and read SNM (V) from a Monte Carlo deck.
-fn parse_mc_point(run: &ngspice::Run, i: usize, n: usize) -> Result<(Vec<f64>, Vec<f64>), String> {
+/// Per-cell hold and read SNM (V) from a Monte Carlo deck, and the read SNM
+/// of the same cells on rotated axes (the second method).
+fn parse_mc_point(run: &ngspice::Run, i: usize, n: usize) -> Result<[Vec<f64>; 3], String> {
     run.get(&format!("p{i}_done")).map_err(|e| e.to_string())?;
-    let mut out = (vec![], vec![]);
-    for (w, dst) in [("hold", &mut out.0), ("read", &mut out.1)] {
+    let [mut hold, mut read, mut rotated] = [vec![], vec![], vec![]];
+    for w in ["hold", "read"] {
         for c in 0..n.div_ceil(decks::MC_CHUNK) {
             let qb = read_wrdata(&run.dir.join(format!("p{i}_{w}_qb_{c}.txt")))?;
             let q = read_wrdata(&run.dir.join(format!("p{i}_{w}_q_{c}.txt")))?;
             for k in 1..qb.len() {
-                dst.push(butterfly_snm(&curve(&qb, k)?, &curve(&q, k)?).value());
+                let (right, left) = (curve(&qb, k)?, curve(&q, k)?);
+                let snm = butterfly_snm(&right, &left).value();
+                if w == "hold" {
+                    hold.push(snm);
+                } else {
+                    read.push(snm);
+                    rotated.push(rotated_snm(&right, &left)?.value());
+                }
             }
         }
     }
-    if out.0.len() != n || out.1.len() != n {
-        return Err(format!("Monte Carlo: {} hold and {} read cells, expected {n}", out.0.len(), out.1.len()));
+    if hold.len() != n || read.len() != n {
+        return Err(format!("Monte Carlo: {} hold and {} read cells, expected {n}", hold.len(), read.len()));
     }
-    Ok(out)
+    Ok([hold, read, rotated])
 }
 
 /// Monte Carlo samples at one corner.
@@ -416,6 +466,8 @@ pub struct McResult {
     pub seed: u64,
     pub hold_mv: Vec<f64>,
     pub read_mv: Vec<f64>,
+    /// The same cells' read SNM on rotated axes.
+    pub read_rotated_mv: Vec<f64>,
 }
 
 #[derive(Clone, Debug)]
@@ -444,19 +496,18 @@ fn run_job(build: &Path, src: &CellSource, opt: &Options, job: &Job) -> Result<J
         Job::Corner { section, points } => {
             let text = decks::corner_deck(src, section.section(), points, opt.full)?;
             let ttext = decks::tran_deck(src, section.section(), points, opt.wire_cap_ff)?;
-            // The transient deck runs beside the static one: two processes, one job.
-            let (run, trun) = std::thread::scope(|s| {
+            let ltext = decks::leak_deck(src, section.section(), points)?;
+            // The transient and leakage decks run beside the static one:
+            // three processes, one job (ngspice::run keeps to JOBS at once).
+            let (run, trun, lrun) = std::thread::scope(|s| {
                 let t = s.spawn(|| run_deck(build, &format!("{name}_tran"), &ttext));
+                let l = s.spawn(|| run_deck(build, &format!("{name}_leak"), &ltext));
                 let r = run_deck(build, &name, &text);
-                (r, t.join().expect("transient deck thread"))
+                (r, t.join().expect("transient deck thread"), l.join().expect("leakage deck thread"))
             });
-            let (run, trun) = (run?, trun?);
+            let runs = Runs { run: run?, trun: trun?, lrun: lrun? };
             Ok(JobOut::Corner(
-                points
-                    .iter()
-                    .enumerate()
-                    .map(|(i, p)| parse_corner_point(&run, &trun, i, Corner::new(*section, p.temp_c, p.vdd), opt.full))
-                    .collect(),
+                points.iter().enumerate().map(|(i, p)| parse_corner_point(&runs, i, Corner::new(*section, p.temp_c, p.vdd), opt.full)).collect(),
             ))
         }
         Job::Mc { section, points, n, seed, .. } => {
@@ -467,12 +518,14 @@ fn run_job(build: &Path, src: &CellSource, opt: &Options, job: &Job) -> Result<J
                     .iter()
                     .enumerate()
                     .map(|(i, p)| {
-                        let (h, r) = parse_mc_point(&run, i, *n)?;
+                        let [h, r, rot] = parse_mc_point(&run, i, *n)?;
+                        let mv = |v: Vec<f64>| v.iter().map(|v| v * 1e3).collect();
                         Ok(McResult {
                             corner: Corner::new(*section, p.temp_c, p.vdd),
                             seed: *seed,
-                            hold_mv: h.iter().map(|v| v * 1e3).collect(),
-                            read_mv: r.iter().map(|v| v * 1e3).collect(),
+                            hold_mv: mv(h),
+                            read_mv: mv(r),
+                            read_rotated_mv: mv(rot),
                         })
                     })
                     .collect(),
@@ -610,6 +663,7 @@ fn collect(src: &CellSource, table: &Table, results: Vec<(Job, Result<JobOut, St
         for (k, e) in &p.errors {
             figs.failed.push((k.to_string(), key.clone(), e.clone()));
         }
+        figs.second.extend(p.seconds.iter().cloned());
     }
     for m in &mc {
         let key = corner_key(&m.corner);
@@ -618,6 +672,9 @@ fn collect(src: &CellSource, table: &Table, results: Vec<(Job, Result<JobOut, St
                 Ok(s) => figs.push_stats(k, &key, s),
                 Err(e) => figs.failed.push((k.into(), key.clone(), e)),
             }
+        }
+        if let Ok(st) = Stats::of(&m.read_rotated_mv) {
+            figs.second.push(second::second_stats("read_snm_mc_mv", &m.corner, "rotated-axes SNM of the same cells", st, second::SNM));
         }
     }
     let seed_check = match (&same, &other) {
@@ -698,7 +755,7 @@ fn report(
         }
         s.push('\n');
     }
-    let cols: [(&str, &str); 13] = [
+    let cols: [(&str, &str); 14] = [
         ("hold_snm_mv", "hold"),
         ("read_snm_mv", "read"),
         ("svnm_mv", "SVNM"),
@@ -706,12 +763,13 @@ fn report(
         ("wtv_mv", "WTV"),
         ("wti_ua", "WTI uA"),
         ("write_trip_mv", "wtrip"),
-        ("leakage_na", "leak nA"),
+        ("leakage_na", "leak pA"),
         ("drv_mv", "DRV"),
         ("bitline_diff_mv", "dBL@2ns"),
         ("bitline_t100_ps", "t100 ps"),
         ("bounce_read_snm_mv", "rd bnc"),
         ("bounce_fall_pct", "fall %"),
+        ("bounce_fall_clean_wl_pct", "cleanWL%"),
     ];
     s.push_str(&format!("{:<16}", "corner (mV)"));
     for (_, h) in cols {
@@ -722,7 +780,7 @@ fn report(
         s.push_str(&format!("{:<16}", corner_key(&p.corner)));
         for (k, _) in cols {
             match p.figures.iter().find(|(f, _)| *f == k) {
-                Some((_, v)) if k == "leakage_na" => s.push_str(&format!("{v:>9.4}")),
+                Some((_, v)) if k == "leakage_na" => s.push_str(&format!("{:>9.3}", v * 1e3)),
                 Some((_, v)) => s.push_str(&format!("{v:>9.1}")),
                 None if k == "drv_mv" => s.push_str(&format!("{:>9}", "-")),
                 None => s.push_str(&format!("{:>9}", "FAIL")),

@@ -13,6 +13,25 @@ use std::path::{Path, PathBuf};
 /// times the cell height; extraction replaces it.
 pub const WIRE_CAP_FF_PER_UM: f64 = 0.1;
 
+/// The tiler places cells on the frame's pitch exactly; 1 % still fails a
+/// frame the block does not use.
+const PLACED_AREA: spec::Tolerance = spec::Tolerance { rel: 0.01, abs: 0.0 };
+
+/// Area one bit takes in a compiled block (16x16, mux 2): the tiler's
+/// placement pitch of its bitcells, column to column and row to row (the
+/// second method beside the cell's own width x height).
+fn placed_area_um2() -> Result<f64, String> {
+    let cfg = tiler::Config::new(16, 16, 2, None)?;
+    let lib = tiler::layout::block(&cfg, None)?;
+    let top = lib.get(&cfg.name()).ok_or_else(|| format!("block layout: no cell {}", cfg.name()))?;
+    let bit = lib.get("attile_bitcell").ok_or("block layout: no bitcell")?;
+    let placed: Vec<_> = top.instances.iter().filter(|i| i.cell == bit.name).map(|i| bit.boundary.place(&i.at)).collect();
+    let pitch = |d: Vec<i64>| d.into_iter().filter(|&v| v > 0).min().ok_or("block layout: one bitcell column or row");
+    let dx = pitch(placed.iter().flat_map(|a| placed.iter().filter(|b| b.y0 == a.y0).map(|b| (b.x0 - a.x0).as_nm())).collect())?;
+    let dy = pitch(placed.iter().flat_map(|a| placed.iter().map(|b| (b.y0 - a.y0).as_nm())).collect())?;
+    Ok(dx as f64 * dy as f64 / 1e6)
+}
+
 pub struct BenchArgs {
     pub spec: PathBuf,
     pub full: bool,
@@ -87,6 +106,18 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
         figs.source = format!("{} with planted fault {f}", figs.source);
     }
     figs.push("area_um2", LAYOUT, w_um * h_um);
+    if a.plant_fault.is_none() {
+        // The block tiles the design's own cell; a planted fault changes only the benches' sizing.
+        figs.second.push(spec::Second {
+            beside: "area_um2".into(),
+            figure: "area_um2".into(),
+            corner: LAYOUT.into(),
+            method: "bitcell placement pitch in a compiled 16x16 block".into(),
+            value: placed_area_um2()?,
+            stats: None,
+            tolerance: PLACED_AREA,
+        });
+    }
     let reports = build.join("reports");
     let mut text = run.report.clone();
     text.push_str(&format!(
@@ -106,4 +137,19 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     write_atomic(&out, &json)?;
     println!("wrote {}", out.display());
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_block_places_bits_on_the_cells_frame() {
+        let l = BitcellLayout::new(&BitcellSizing::DEFAULT).unwrap();
+        let frame = l.width() as f64 * l.frame.height as f64 / 1e6;
+        let placed = placed_area_um2().unwrap();
+        assert!(PLACED_AREA.admits(frame, placed), "frame {frame} placed {placed}");
+        // A cell reported at half or twice its size is caught.
+        assert!(!PLACED_AREA.admits(frame / 2.0, placed) && !PLACED_AREA.admits(2.0 * frame, placed));
+    }
 }

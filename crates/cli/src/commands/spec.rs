@@ -2,10 +2,12 @@
 //! measured, limit, original figure, corner, margin and pass per row, writes
 //! the outcome as JSON, and fails on any miss of a brief row (a missing
 //! figure is a miss). A goal row that misses goes on the unmet list instead:
-//! `BUILD/unmet/<out stem>.toml`, which `attile-sram unmet` prints.
+//! `BUILD/unmet/<out stem>.toml`, which `attile-sram unmet` prints. Beside
+//! the rows, every figure against its second method (spec::second): a
+//! disagreement fails the run too.
 
 use super::write_atomic;
-use spec::{check, failed_rows, render, unmet, Figures, Table};
+use spec::{check, failed_rows, render, second, unmet, Figures, Table};
 use std::path::Path;
 
 fn load(p: &Path) -> Result<Figures, String> {
@@ -51,13 +53,16 @@ pub fn spec(
         println!("post-layout column: {}", p.source);
     }
     print!("{}", render(&outcomes, post.is_some()));
+    let seconds = second::compare(&table, &figs);
+    print!("{}", second::render(&seconds));
     let json = serde_json::json!({
         "spec": spec.display().to_string(),
         "figures": figures.display().to_string(),
         "source": figs.source,
         "post_layout": post.as_ref().map(|p| p.source.clone()),
-        "pass": outcomes.iter().all(|o| o.pass),
+        "pass": outcomes.iter().all(|o| o.pass) && seconds.iter().all(|c| c.pass),
         "rows": outcomes,
+        "second_methods": seconds,
     });
     write_atomic(out, &serde_json::to_string_pretty(&json).map_err(|e| e.to_string())?)?;
     let goals = unmet::goal_entries(&outcomes, |row| table.row.iter().find(|r| r.name == row).and_then(|r| r.make.clone()));
@@ -73,9 +78,11 @@ pub fn spec(
         write_atomic(&goal_file, &(head + &goals.to_toml()?))?;
     }
     let brief = failed_rows(&outcomes, false);
-    if brief.is_empty() {
-        Ok(())
-    } else {
-        Err(format!("specification not met: rows {}", brief.join(", ")))
+    let mut disagree: Vec<&str> = seconds.iter().filter(|c| !c.pass).map(|c| c.row.as_str()).collect();
+    disagree.dedup();
+    match (brief.is_empty(), disagree.is_empty()) {
+        (true, true) => Ok(()),
+        (false, _) => Err(format!("specification not met: rows {}", brief.join(", "))),
+        (true, false) => Err(format!("second methods disagree on rows {}", disagree.join(", "))),
     }
 }
