@@ -99,6 +99,56 @@ impl Floorplan {
         ports.extend((0..groups).map(nets::dl));
         ports.extend((0..groups).map(nets::dlb));
         ports.extend([nets::VDD.to_string(), nets::VSS.to_string()]);
-        Ok(Floorplan { config: cfg.clone(), ports, slots })
+        let fp = Floorplan { config: cfg.clone(), ports, slots };
+        fp.check_word_line_supplies()?;
+        Ok(fp)
+    }
+
+    /// Every word-line driver must run on its row's cell supplies. The bounce
+    /// row of the specification holds only so (docs/bitcell-milestone.md): a
+    /// word line on a quiet supply overdrives the access device of a cell
+    /// whose rails have collapsed.
+    pub fn check_word_line_supplies(&self) -> Result<(), String> {
+        let net = |s: &Slot, pins: &[&str], pin: &str| -> String {
+            pins.iter().position(|p| *p == pin).and_then(|i| s.conns.get(i)).cloned().unwrap_or_default()
+        };
+        for d in &self.slots {
+            let Role::WlDriver { row } = d.role else { continue };
+            for c in self.slots.iter().filter(|s| matches!(s.role, Role::Bitcell { row: r, .. } if r == row)) {
+                for pin in ["vdd", "vss"] {
+                    let (dn, cn) = (net(d, cells::wl_driver::PINS, pin), net(c, cells::bitcell::PINS, pin));
+                    if dn != cn {
+                        return Err(format!(
+                            "word-line driver {} of row {row}: {pin} is '{dn}' but cell {} of that row is on '{cn}'; \
+                             word-line drivers must share the array's supplies (the bounce margin assumes it)",
+                            d.instance, c.instance
+                        ));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_word_line_driver_on_another_supply_is_refused() {
+        let lib = cells::Library::standard();
+        let mut fp = Floorplan::new(&Config::new(8, 8, 2, None).unwrap(), &lib).unwrap();
+        assert!(fp.check_word_line_supplies().is_ok());
+        for pin in ["vdd", "vss"] {
+            let at = cells::wl_driver::PINS.iter().position(|p| *p == pin).unwrap();
+            let mut bad = fp.slots.clone();
+            let d = bad.iter_mut().find(|s| s.role == Role::WlDriver { row: 5 }).unwrap();
+            d.conns[at] = format!("{pin}_quiet");
+            std::mem::swap(&mut fp.slots, &mut bad);
+            let e = fp.check_word_line_supplies().unwrap_err();
+            assert!(e.contains("row 5") && e.contains(&format!("{pin} is '{pin}_quiet'")), "{e}");
+            std::mem::swap(&mut fp.slots, &mut bad);
+        }
     }
 }
