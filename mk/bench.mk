@@ -4,7 +4,8 @@
 #   make bench-short    the CI form: the table's corners (typical + extremes) and the 40-run seeded MC
 #   make spec           bench-short, then the spec checker: build/reports/spec.json, non-zero on any miss
 #   make yield          1000-run Monte Carlo per corner (one ngspice process per corner), spec checked on it
-#   make spec-fault     the pull-down narrowed to cell ratio 1 must fail `spec` on the read SNM rows
+#   make spec-fault     the pull-down narrowed to cell ratio 1 must fail `spec` on a read SNM row at every
+#                       seed of FAULT_SEEDS (1 2 3)
 #   make bench-netlist  the corner benches on a netlist file (the post-layout hook, fed the schematic
 #                       netlist now), printed beside the schematic run in the post-layout column
 #   make bench-pex      the same on the extracted $(BUILD)/pex/attile_bitcell_pex.spice (from `make pex`)
@@ -47,19 +48,12 @@ yield: compiler fonts
 	$(BIN) --build $(BUILD) bench --spec $(SPEC_TABLE) --mc-runs 1000 --seed $(BENCH_SEED) --tag yield
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(REPORTS)/bitcell_yield_figures.json --out $(REPORTS)/spec_yield.json
 
-# Passes only if the checker fails on a read SNM row with a measured figure
-# below its limit (not on a figure that went missing). Only the Monte Carlo
-# decks run: the read rows are decided there.
+# Passes only if, at every seed of FAULT_SEEDS, the checker fails on a read
+# SNM row with a measured figure below its limit (not on a figure that went
+# missing). Only the Monte Carlo decks run: the read rows are decided there.
+FAULT_SEEDS ?= 1 2 3
 spec-fault: compiler fonts
-	$(BIN) --build $(BUILD)/faults/cell-ratio-1 bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --plant-fault cell-ratio-1 --mc-only
-	@if $(BIN) --build $(BUILD)/faults/cell-ratio-1 spec --spec $(SPEC_TABLE) --rows read_snm_tt,read_snm_ss_cold \
-	    --figures $(BUILD)/faults/cell-ratio-1/reports/bitcell_fault_cell_ratio_1_figures.json \
-	    --out $(BUILD)/faults/cell-ratio-1/reports/spec.json > $(BUILD)/faults/cell-ratio-1/spec.log 2>&1; then \
-	  cat $(BUILD)/faults/cell-ratio-1/spec.log; echo "spec-fault: cell ratio 1 PASSED the spec; the read SNM limit catches nothing" >&2; exit 1; fi
-	@cat $(BUILD)/faults/cell-ratio-1/spec.log
-	@grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log | grep -v 'FAILED TO MEASURE' > /dev/null || \
-	  { echo "spec-fault: the spec failed, but not on a measured read SNM row" >&2; exit 1; }
-	@echo "spec-fault: cell-ratio-1 caught on:"; grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log
+	scripts/faults/cell_ratio_seeds.sh $(BIN) $(BUILD) $(SPEC_TABLE) "$(FAULT_SEEDS)"
 
 # The hook test: every corner row the schematic meets, the same cell read
 # from a file must meet too, in the post-layout column.

@@ -29,12 +29,22 @@ impl Tolerance {
         (second - first).abs() <= self.band(first)
     }
 
-    /// Why the band is too loose to catch a factor of 2 at `first`, if it is.
-    pub fn too_loose(&self, first: f64) -> Option<String> {
-        let b = self.band(first);
-        (b > Self::MAX_REL * first.abs()).then(|| {
+    /// Why the band is too loose to catch a factor of 2, if it is: its
+    /// relative part above [`Self::MAX_REL`], or its absolute floor above that
+    /// share of the row's limit (near zero a factor of 2 means nothing; near
+    /// the limit it must be caught).
+    pub fn too_loose(&self, limit: f64) -> Option<String> {
+        if self.rel > Self::MAX_REL {
+            return Some(format!(
+                "relative band {:.0} % is wider than {:.0} %: a factor of 2 could pass",
+                100.0 * self.rel,
+                100.0 * Self::MAX_REL
+            ));
+        }
+        (self.abs > Self::MAX_REL * limit.abs()).then(|| {
             format!(
-                "tolerance +-{b:.4} at {first:.4} is wider than {:.0} % of the figure: a factor of 2 could pass",
+                "absolute band {} is wider than {:.0} % of the limit {limit}: a factor of 2 could pass",
+                self.abs,
                 100.0 * Self::MAX_REL
             )
         })
@@ -136,7 +146,7 @@ pub fn compare(table: &Table, figs: &Figures) -> Vec<Comparison> {
                 };
                 match (first, second) {
                     (Err(e), _) | (_, Err(e)) => c.note = format!("FAILED TO MEASURE: {e}"),
-                    (Ok(a), Ok(b)) => match s.tolerance.too_loose(a) {
+                    (Ok(a), Ok(b)) => match s.tolerance.too_loose(row.limit) {
                         Some(why) => c.note = why,
                         None => {
                             c.pass = s.tolerance.admits(a, b);
@@ -333,9 +343,10 @@ corners = ["ff:85:1.98", "tt:27:1.8"]
             abs: 0.0,
         };
         assert_eq!(verdicts(&f)[1], false);
+        // An absolute floor over a quarter of the limit (1 nA) is refused too.
         f.second[1].tolerance = Tolerance {
             rel: 0.01,
-            abs: 0.02,
+            abs: 0.26,
         };
         let c = compare(&Table::parse(TABLE).unwrap(), &f);
         assert!(
@@ -346,6 +357,12 @@ corners = ["ff:85:1.98", "tt:27:1.8"]
         f.second[1].tolerance = Tolerance {
             rel: 0.25,
             abs: 0.0,
+        };
+        assert_eq!(verdicts(&f)[1], true);
+        // A floor wide against a figure near zero but narrow against the limit is kept.
+        f.second[1].tolerance = Tolerance {
+            rel: 0.01,
+            abs: 0.2,
         };
         assert_eq!(verdicts(&f)[1], true);
     }

@@ -81,7 +81,18 @@ prints this table on every run.
   differential is near full swing at 2 ns; time to 100 mV is also reported.
 - **Leakage <= 1 nA per cell at ff 85 C**: supply plus both precharged
   bitlines, word line low, both stored values (the larger is reported).
-  Worst at ff / sf 85 C 1.98 V.
+  Worst at sf / ff 85 C 1.98 V (114.2 / 66.3 pA; tt 27 C 1.8 V 0.228 pA,
+  ss -40 C 1.62 V 0.014 pA). The operating points run with ngspice's `gmin`
+  at 1e-17 S: at its default 1 pS the five reverse-biased junctions of a
+  cell carry 5 x VDD x 1 pS, 9.2 pA at 1.8 V, which is what the row used to
+  report at typical and cold (forty times the devices' 0.228 pA). The
+  figure is refused if it moves by more than 3 % (or 1 fA) when `gmin` drops
+  another decade; measured, it moves by under 0.5 % at every corner. Below
+  about 10 fA the figures step in quanta of 0.44 fA (ngspice's current
+  resolution here), so the cold-corner figures are good to a few percent.
+  The cell holding 1 sits in a deck of its own (`bitcell_<section>_leak`):
+  the settled-current transient below does not converge with a second cell
+  in the circuit.
 - **Area <= 10 um2**: the layout generated from the sizing.
 - **Read SNM fall <= 30 % under droop and bounce**: the read butterfly with
   the array's supply 150 mV low and its ground 150 mV high. The word line
@@ -161,20 +172,45 @@ mismatch is drawn per instance. The short stage (5 corner decks + 5
 transient decks + 6 Monte Carlo decks) took 6 min wall, 11.7 min CPU on this
 8-core machine while other helpers' simulations loaded it (load ~50).
 
+## Second methods
+
+Beside every row, `make spec` measures its figure a second, independent way
+and prints both with their ratio (`second methods:` after the rows; JSON
+`second_methods` in `build/reports/spec.json`). A corner whose two figures
+differ by more than the stated band, a row corner with no second figure, or a
+band wider than 25 % of the figure (a factor of 2 could pass) fails the run.
+Tolerances are in `crates/benches/src/bitcell/second.rs`; the checker and its
+just-past cases (x2, x0.5, 5.1 % off a 5 % band, swapped corners, a missing
+second, a band too loose) in `crates/spec/src/second.rs`.
+
+| row | first | second | band | measured ratio (16 corners) |
+|---|---|---|---|---|
+| hold SNM, bounce fall | largest square by bisection on the butterfly | rotated axes (Seevinck): largest gap between the turned curves / sqrt 2 | 1 % or 2 mV; fall 5 % or 0.5 points | 1.0000-1.0005; fall 0.977-1.004 |
+| read SNM (Monte Carlo rows) | mean - 6 sigma95 of the 40 cells' butterflies | the same cells on rotated axes | 1 % or 2 mV | 0.9999-1.0017 |
+| write trip | bitline ramped 1.8 V in 40 ns, q crossing VDD/2 | DC sweep of the bitline from VDD down, VDD/900 steps | 8 % | 1.028-1.063 (the ramp lags: 45 mV/ns against ~0.5 ns for q to fall once the high state is gone) |
+| leakage | operating point, gmin 1e-17 | the cell holding 1 released from q = 1.5 V, qb = 0.2 V, its current averaged over 10-20 ns (reltol 1e-6, abstol 1e-16) | 10 % or 2 fA | 0.979-1.054 |
+| area | frame width x height from the sizing | bitcell placement pitch in a compiled 16x16 block | 1 % | 1.0000 |
+| bitline differential | transient time to 100 mV | charge estimate C_bitline x 0.1 V / I_read | see the row | see the row |
+
+Reproduce: `make spec` (the table), `cargo test --release -p spec second`.
+
 ## Open findings
 
 - The bounce row depends on where the word-line driver sits. With the word
   line on the block's own rails, as compiled, it passes everywhere; the
   tightest points (short form, schematic) are sf -40 C 1.62 V 27.7 % and
-  ss -40 C 1.62 V 23.2 % (tt 1.8 V 15.0 %). An earlier form of the bench
-  held the word line at the clean supply, which models a word-line driver on
-  a different, quiet supply; that form failed at 1.62 V (tt 34.5 %, ss -40 C
-  36.8 %, sf -40 C 42.1 %, sf 85 C 36.5 %, fs -40 C 34.2 %, ff 85 C 32.2 %)
-  because the word line then overdrives the access device of a cell whose
-  rails collapsed by 300 mV. The limit is not revised; the consequence is a
-  design rule: word-line drivers must share the array's local supply, which
-  the tiler guarantees. A user who drives word lines from another supply
-  domain does not get this margin.
+  ss -40 C 1.62 V 23.2 % (tt 1.8 V 15.0 %). The same butterfly with the word
+  line held at the clean supply, as a driver on a different, quiet supply
+  would hold it, is reported beside the row as information (`cleanWL%` in
+  the bench report, figure `bounce_fall_clean_wl_pct`, no limit): it would
+  fail at 1.62 V (tt 34.5 %, ss -40 C 36.8 %, sf -40 C 42.1 %, sf 85 C
+  36.5 %, fs -40 C 34.2 %; ff 85 C 1.98 V 20.6 %) because the word line then
+  overdrives the access device of a cell whose rails collapsed by 300 mV. The
+  limit is not revised; the consequence is a design rule, and the compiler
+  holds it: `tiler::Floorplan` refuses any word-line driver whose vdd or vss
+  is not its row's cells' (`check_word_line_supplies`, with a test that puts
+  one driver on another supply). A user who drives word lines from another
+  supply domain does not get this margin.
 
 ## Post-layout hook
 
