@@ -4,7 +4,7 @@
 //! hierarchical names (`xbfr.q`), so the same benches run on the schematic
 //! cell or on an extracted netlist that keeps the node names `q` and `qb`.
 
-use super::hand::{FIT_GATES, FIT_VDS_LIN};
+use super::hand::{FIT_GATES, FIT_SUB_GATES_N, FIT_SUB_GATES_P, FIT_VDS_LIN};
 use super::CellSource;
 use cells::bitcell::BitcellSizing;
 use netlist::spice::mos_line;
@@ -46,7 +46,13 @@ fn head(title: &str, section: &str, seed: Option<u64>) -> String {
     t
 }
 
-/// Devices of the cell's sizes at the alpha-power fit's bias points.
+/// Bias points per device role, read back as `p{i}_fit_{role}{j}`.
+pub const FIT_BIASES: usize = 6;
+
+/// Devices of the cell's sizes at the alpha-power fit's bias points: Id,sat
+/// (j 0-2), linear (3), weak inversion (4-5). The weak-inversion devices are
+/// measured at the source: the drain's junction leaks about 1 pA/V (the
+/// simulator's gmin), as much as their channel current at -40 C.
 fn fit_devices(s: &BitcellSizing) -> Vec<String> {
     let mut l = vec![
         format!("Vlin_n lin_n 0 dc {FIT_VDS_LIN}"),
@@ -58,20 +64,19 @@ fn fit_devices(s: &BitcellSizing) -> Vec<String> {
         ("pu", MosModel::Pfet01v8, s.pull_up),
     ] {
         let n = model.is_nmos();
-        for j in 0..4 {
-            let frac = if j < 3 { FIT_GATES[j] } else { 1.0 };
-            let (g, d) = (format!("g{role}{j}"), format!("d{role}{j}"));
-            if n {
-                l.push(format!("Bg{role}{j} {g} 0 V=v(vdd)*{frac}"));
-                l.push(mos_line(&format!("Mf{role}{j}"), &size.mos(model), &[d.clone(), g, "0".into(), "0".into()]));
-                let supply = if j < 3 { "vdd" } else { "lin_n" };
-                l.push(format!("Vm{role}{j} {supply} {d} dc 0"));
-            } else {
-                l.push(format!("Bg{role}{j} {g} 0 V=v(vdd)*{}", 1.0 - frac));
-                l.push(mos_line(&format!("Mf{role}{j}"), &size.mos(model), &[d.clone(), g, "vdd".into(), "vdd".into()]));
-                let sink = if j < 3 { "0" } else { "lin_p" };
-                l.push(format!("Vm{role}{j} {d} {sink} dc 0"));
-            }
+        let sub = if n { FIT_SUB_GATES_N } else { FIT_SUB_GATES_P };
+        let (rail, far, lin) = if n { ("0", "vdd", "lin_n") } else { ("vdd", "0", "lin_p") };
+        for j in 0..FIT_BIASES {
+            let frac = [FIT_GATES[0], FIT_GATES[1], FIT_GATES[2], 1.0, sub[0], sub[1]][j];
+            let g = format!("g{role}{j}");
+            let drain_to = if j == 3 { lin } else { far };
+            // Meter node m: the drain (j < 4) or the source (weak inversion).
+            let m = format!("{}{role}{j}", if j < 4 { "d" } else { "s" });
+            let (dn, sn) = if j < 4 { (m.as_str(), rail) } else { (drain_to, m.as_str()) };
+            let gate = if n { frac } else { 1.0 - frac };
+            l.push(format!("Bg{role}{j} {g} 0 V=v(vdd)*{gate}"));
+            l.push(mos_line(&format!("Mf{role}{j}"), &size.mos(model), &[dn.into(), g, sn.into(), rail.into()]));
+            l.push(if j < 4 { format!("Vm{role}{j} {drain_to} {m} dc 0") } else { format!("Vm{role}{j} {m} {rail} dc 0") });
         }
     }
     l
@@ -212,7 +217,7 @@ pub fn corner_deck(source: &CellSource, section: &str, points: &[Point], fine: b
             c.push(format!("echo RESULT p{i}_leak{s} $&leak"));
         }
         for role in ["pd", "ax", "pu"] {
-            for j in 0..4 {
+            for j in 0..FIT_BIASES {
                 c.push(format!("let ifit = abs(i(vm{role}{j}))"));
                 c.push(format!("echo RESULT p{i}_fit_{role}{j} $&ifit"));
             }

@@ -13,7 +13,7 @@ use cells::{Cell, Library};
 pub use curves::Curve;
 use curves::{butterfly_snm, first_crossing, ncurve};
 use decks::Point;
-use hand::{AlphaFet, HandCell};
+use hand::{AlphaFet, FitCurrents, HandCell, HandPair};
 use spec::{corner_key, Figures, Stats, Table};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -240,7 +240,7 @@ pub struct PointResult {
     pub tran: Vec<Vec<f64>>,
     pub figures: Vec<(&'static str, f64)>,
     pub errors: Vec<(&'static str, String)>,
-    pub hand: Option<(HandCell, hand::HandFigures)>,
+    pub hand: Option<HandPair>,
     pub ion_n_ua: f64,
     pub ion_p_ua: f64,
 }
@@ -366,21 +366,23 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         })();
         ok(&mut r, "drv_mv", drv);
     }
-    // Alpha-power fits and hand figures.
-    let fit = |role: &str| -> Result<AlphaFet, String> {
+    // Alpha-power fits, sharp-VT and with subthreshold conduction, and their hand figures.
+    let fit = |role: &str, sub: [f64; 2]| -> Result<(AlphaFet, AlphaFet, f64), String> {
         let g = |j: usize| run.get(&format!("p{i}_fit_{role}{j}")).map_err(|e| e.to_string());
-        AlphaFet::fit(vdd, [g(0)?, g(1)?, g(2)?], g(3)?).map_err(|e| format!("{role}: {e}"))
+        let m = FitCurrents { isat: [g(0)?, g(1)?, g(2)?], ilin: g(3)?, isub: [g(4)?, g(5)?] };
+        let e = |e: String| format!("{role}: {e}");
+        Ok((AlphaFet::fit_sharp(vdd, m.isat, m.ilin).map_err(e)?, AlphaFet::fit(vdd, corner.temp_c, sub, &m).map_err(e)?, m.isat[2]))
     };
     r.ion_n_ua = run.get(&format!("p{i}_fit_ax0")).map_err(|e| e.to_string())? * 1e6;
     r.ion_p_ua = run.get(&format!("p{i}_fit_pu0")).map_err(|e| e.to_string())? * 1e6;
-    match (fit("pd"), fit("ax"), fit("pu")) {
+    let (sub_n, sub_p) = (hand::FIT_SUB_GATES_N, hand::FIT_SUB_GATES_P);
+    match (fit("pd", sub_n), fit("ax", sub_n), fit("pu", sub_p)) {
         (Ok(pd), Ok(ax), Ok(pu)) => {
-            let cell = HandCell { vdd, pull_down: pd, access: ax, pull_up: pu };
-            let h = cell.figures();
-            r.figures.push(("hand_hold_snm_mv", h.hold_snm * 1e3));
-            r.figures.push(("hand_read_snm_mv", h.read_snm * 1e3));
-            r.figures.push(("hand_write_trip_mv", h.write_trip * 1e3));
-            r.hand = Some((cell, h));
+            let sharp = HandCell { vdd, pull_down: pd.0, access: ax.0, pull_up: pu.0 };
+            let sub = HandCell { vdd, pull_down: pd.1, access: ax.1, pull_up: pu.1 };
+            let pair = HandPair::new(sharp, sub, [pd.2, ax.2, pu.2]);
+            r.figures.extend(pair.figures_mv());
+            r.hand = Some(pair);
         }
         (a, b, c) => {
             let e = [a.err(), b.err(), c.err()].into_iter().flatten().collect::<Vec<_>>().join("; ");
@@ -697,6 +699,23 @@ fn report(
             ));
         }
         s.push('\n');
+        s.push_str("hand fits at 27 C 1.8 V: VT sharp -> subthreshold (V), alpha sharp -> subthreshold, n, and the\n");
+        s.push_str("subthreshold model's Id,sat at 0.5 VDD over the measured one (the point its fit leaves out):\n");
+        for p in points.iter().filter(at_tt) {
+            let Some(h) = &p.hand else { continue };
+            s.push_str(&format!("  {:<3}", p.corner.process.name()));
+            let (a, b) = (h.sharp.0, h.sub.0);
+            for (r, (name, x, y)) in
+                [("pd", a.pull_down, b.pull_down), ("ax", a.access, b.access), ("pu", a.pull_up, b.pull_up)].into_iter().enumerate()
+            {
+                s.push_str(&format!(
+                    "  {name} {:.3}->{:.3} {:.2}->{:.2} n {:.2} x{:.2}",
+                    x.vt, y.vt, x.alpha, y.alpha, y.n, h.mid_check[r]
+                ));
+            }
+            s.push('\n');
+        }
+        s.push('\n');
     }
     let cols: [(&str, &str); 13] = [
         ("hold_snm_mv", "hold"),
@@ -717,7 +736,7 @@ fn report(
     for (_, h) in cols {
         s.push_str(&format!("{h:>9}"));
     }
-    s.push_str("   hand: hold  read wtrip\n");
+    s.push_str("   hand sharp-VT: hold  read wtrip   subthreshold: hold  read wtrip\n");
     for p in points {
         s.push_str(&format!("{:<16}", corner_key(&p.corner)));
         for (k, _) in cols {
@@ -729,7 +748,11 @@ fn report(
             }
         }
         match &p.hand {
-            Some((_, h)) => s.push_str(&format!("   {:>9.0} {:>5.0} {:>5.0}\n", h.hold_snm * 1e3, h.read_snm * 1e3, h.write_trip * 1e3)),
+            Some(h) => {
+                let (a, b) = (h.sharp.1, h.sub.1);
+                s.push_str(&format!("   {:>19.0} {:>5.0} {:>5.0}", a.hold_snm * 1e3, a.read_snm * 1e3, a.write_trip * 1e3));
+                s.push_str(&format!("   {:>18.0} {:>5.0} {:>5.0}\n", b.hold_snm * 1e3, b.read_snm * 1e3, b.write_trip * 1e3));
+            }
             None => s.push_str("   hand estimate failed\n"),
         }
         for (k, e) in &p.errors {

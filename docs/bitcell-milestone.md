@@ -28,29 +28,87 @@ alone would break the 1 nA per-cell leakage limit 13 times over.
 
 ## Hand analysis: the model
 
-An alpha-power law (Sakurai-Newton) fitted to the cell's own devices,
-measured in every corner deck (`crates/benches/src/bitcell/hand.rs`):
-Id,sat = K (Vgs - VT)^alpha from Id at Vgs = VDD, 0.75 VDD, 0.5 VDD
-(Vds = VDD) gives VT, alpha, K; one linear point (Vds = 0.1 V) gives Vdsat.
-Body effect and channel-length modulation are left out. The half-cell
-transfer curves are solved from Kirchhoff's law at each input voltage and
-reduced by the same largest-square code as the simulated curves; the write
-trip is the bitline voltage at which the access device sinks the pull-up's
-current with q at the other half's trip point. The tool prints these beside
-the simulated figures (columns `hand:`). At tt 27 C 1.8 V:
+Two alpha-power (Sakurai-Newton) models of the cell's own devices, both
+fitted in every corner deck from the same simulated device currents
+(`crates/benches/src/bitcell/hand.rs`; bias points in `decks.rs`
+`fit_devices`). The tool prints both beside the simulated figures (columns
+`hand sharp-VT:` and `subthreshold:`; figure keys `hand_sharp_*_mv` and
+`hand_*_mv`).
 
-| figure | hand | simulated |
-|---|---|---|
-| hold SNM | 772 mV | 679 mV |
-| read SNM | 511 mV | 388 mV |
-| write trip | 707 mV | 721 mV |
+- **Sharp-VT** (the model this section described before): Id,sat = K
+  (Vgs - VT)^alpha and nothing below VT; VT, alpha, K from Id at Vgs = VDD,
+  0.75 VDD and 0.5 VDD (Vds = VDD).
+- **Subthreshold**: Vgs - VT replaced by ov = s ln(1 + exp((Vgs - VT)/s)),
+  s = alpha n kT/q at the corner's temperature, in Id,sat and in Vdsat (so in
+  the linear region too). Far above VT, ov = Vgs - VT; far below, Id falls
+  one decade per n kT/q ln 10 (for alpha = 2 this is EKV's 2 n kT/q). Two
+  more bias points per device lie in weak inversion (Vds = VDD): the nfets at
+  0.12 and 0.22 VDD, the pfet at 0.30 and 0.36 VDD (gate referred to VDD),
+  chosen from gate sweeps of each device at every section, temperature and
+  supply to stay below VT. They are metered at the source: the drain
+  junction carries the simulator's gmin (1e-12 S, about 2 pA at VDD), while
+  the channel current at the lower point falls to 0.21 fA (access device,
+  `fs` -40 C 1.62 V: `p2_fit_ax4` in `build/sim/bitcell_fs/deck.log`).
+  The fit passes exactly through Id at VDD and 0.75 VDD and through both
+  weak-inversion currents: n from their ratio, VT where the model meets the
+  upper one, alpha and K from the two strong-inversion points, repeated
+  until all settle. Five points over-determine four parameters, so the one
+  nearest VT, 0.5 VDD, is left out and printed as a check (model over
+  measured current).
 
-The hand read SNM is high by ~120 mV: with q at 0.1-0.3 V in a read, the
-access device's source rises and the body effect (left out) weakens it less
-than the pull-down's drain-induced barrier lowering strengthens the
-pull-down's competitor; the square-law-like Vdsat also overstates the
-pull-down's linear-region conductance. The hand model ranks sizings and
-corners correctly (it is used for that, not for sign-off).
+Both take Vdsat from one linear point (Vgs = VDD, Vds = 0.1 V); both leave
+out body effect and channel-length modulation. The half-cell transfer curves
+are solved from Kirchhoff's law at each input voltage and reduced by the same
+largest-square code as the simulated curves; the write trip is the bitline
+voltage at which the access device sinks the pull-up's current with q at the
+other half's trip point.
+
+Fits at tt 27 C 1.8 V (the tool's table `hand fits at 27 C 1.8 V`):
+
+| device | VT sharp -> subthreshold | alpha sharp -> subthreshold | n | model / measured Id at 0.5 VDD |
+|---|---|---|---|---|
+| pull-down | 0.766 -> 0.682 V | 1.13 -> 1.25 | 1.44 | 1.30 |
+| access | 0.775 -> 0.692 V | 1.10 -> 1.22 | 1.44 | 1.32 |
+| pull-up | 0.788 -> 0.899 V | 1.94 -> 1.65 | 2.24 | 0.96 |
+
+Figures at tt 27 C 1.8 V:
+
+| figure | hand, sharp-VT | hand, subthreshold | simulated |
+|---|---|---|---|
+| hold SNM | 772 mV | 667 mV | 678 mV |
+| read SNM | 511 mV | 397 mV | 388 mV |
+| write trip | 707 mV | 696 mV | 721 mV |
+
+Over the 16 corners of `make spec`, against the simulated figures: read SNM
+sharp-VT +12 to +62 % (worst `sf` 85 C 1.62 V, 413 against 255 mV),
+subthreshold -3 to +12 % (worst `sf` -40 C 1.62 V, 347 against 311 mV); hold
+SNM sharp-VT +7 to +28 %, subthreshold -3 to +3 %; write trip -22 to +19 %
+with either model (subthreshold conduction moves it by 16 mV at most). The
+rank order of the 16 corners (Spearman's rho against the simulated order):
+read 0.89 sharp-VT, 0.97 subthreshold; hold 0.95 and 0.98; write trip 0.94
+and 0.94.
+
+Why the sharp-VT read SNM is high (corrected). This section used to blame
+the left-out body effect; that was never measured and is withdrawn.
+Modelling the measured conduction below threshold closes all but 9 mV of
+the gap by itself (511 -> 397 mV against 388 mV), body effect still left out
+of both models. An alpha-power fit through 0.5-1.0 VDD puts the nfets' VT
+at 0.77 V and the sharp model has them off below it, but they conduct
+exponentially there with n = 1.44 (86 mV per decade at 27 C). Carrying that
+current moves the fitted VT down by 84 mV, to 0.68 V, and adds the
+exponential tail below it, so the pull-down of the half cell whose input
+rises from 0 starts pulling against the access device that much earlier and
+the largest square between the two read curves shrinks. The same conduction
+lowers the hold SNM by 105 mV at tt, to within 2 % of simulation. The write
+trip is a strong-inversion contest between access device and pull-up that
+this term barely touches; its remaining error is the hand form's. Body
+effect on the access device was not measured here.
+
+Repeat: `make spec JOBS=2` (report `build/reports/bitcell_schematic.txt`,
+3.5 min on two cores), or the corner decks alone with the same hand
+figures: `cargo build --release --locked`, then
+`JOBS=2 target/release/attile-sram --build build bench --spec spec/spec.toml --no-mc --mc-runs 2 --seed 1`
+(2 min).
 
 ## What each row means, and where it is worst (measured)
 
