@@ -6,7 +6,7 @@ one source of every specification row and its original figure).
 
 Reproduce: `make spec` (short form, 40-run Monte Carlo, CI), `make bench`
 (full corner grid), `make yield` (1000 runs), `make spec-fault` (the planted
-cell-ratio-1 fault must fail the read SNM row). Reports:
+cell-ratio-1 fault must fail a read SNM row at each of three seeds). Reports:
 `build/reports/bitcell_*.txt`, `spec.json`, plots `build/reports/*.png`.
 
 ## Sizing (`crates/cells/src/bitcell/sizing.rs`)
@@ -189,6 +189,26 @@ mean - 6 sigma95 = 57 mV fails `read_snm_ss_cold`; at tt 27 C 1.8 V its mean
 1.98 V: 143 mV). The signed-off cell at tt: mean 378 mV, sigma 11.5 mV. The nominal read SNM cannot
 catch a ratio-1 cell in this kit (VT is high against 1.8 V, so even ratio 1
 keeps ~300 mV at tt); its mismatch tail can. No limit was revised.
+
+The tt row's catch depends on the draw: at tt the fault's mean - 6 sigma95
+sits within a few millivolts of 150 mV. `make spec-fault` therefore plants it
+at seeds 1, 2 and 3 (`FAULT_SEEDS`) and passes only if every seed fails a
+read SNM row on a measured figure. Measured (`make spec-fault FAULT_SEEDS="1
+2 3 4 5"`, mean - 6 sigma95 in mV):
+
+| seed | read_snm_tt (150 mV) at 1.8 / 1.62 / 1.98 V | read_snm_ss_cold (80 mV) at sf -40 C / sf 85 C 1.62 V |
+|---|---|---|
+| 1 | 146.6 / 143.1 / 143.0: fails | 57.3 / -9.7: fails |
+| 2 | passes at all three (152-158) | 69.8 / 9.7: fails |
+| 3 | 1.98 V only: 146.5 | 63.7 / -4.1: fails |
+| 4 | 146.1 / 144.8 / 139.8: fails | 58.5 / -2.6: fails |
+| 5 | 132.2 / 133.7 / 125.1: fails | 46.7 / -17.6: fails |
+
+So the row that catches the fault at every seed is `read_snm_ss_cold` at the
+fast-n/slow-p section (`sf`), cold and hot; `read_snm_tt` catches it at four
+of five seeds. (At sf 85 C the fault's lobes close in part of the draw; there
+the rotated-axes second method finds slivers the bisection does not count and
+the two disagree, which fails the fault's run a second time.)
 
 ## Measured (short form, `make spec`, schematic, seed 1)
 
