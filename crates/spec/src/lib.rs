@@ -11,6 +11,7 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 use tech::Corner;
 
+pub mod info;
 pub mod second;
 pub mod unmet;
 
@@ -181,6 +182,9 @@ pub struct Row {
     /// unmet entry).
     #[serde(default)]
     pub make: Option<String>,
+    /// Figures printed beside the row for information, never gated.
+    #[serde(default)]
+    pub info: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -53,6 +53,7 @@ pub fn spec(
         println!("post-layout column: {}", p.source);
     }
     print!("{}", render(&outcomes, post.is_some()));
+    print!("{}", spec::info::render(&table, &figs));
     let seconds = second::compare(&table, &figs);
     print!("{}", second::render(&seconds));
     let json = serde_json::json!({
