@@ -33,6 +33,9 @@ pub struct SpecReport {
     pub post_layout: Option<String>,
     pub pass: bool,
     pub rows: Vec<Outcome>,
+    /// Every row's figure against its second method (older reports have none).
+    #[serde(default)]
+    pub second_methods: Vec<spec::second::Comparison>,
 }
 
 /// Size of the layout abstract, from its LEF.
@@ -147,8 +150,9 @@ fn pin_rows(pins: &[(String, PinKind)]) -> Vec<(String, PinKind, usize)> {
     out
 }
 
+/// Three decimals, or three significant digits below them (leakage in nA).
 fn fmt(v: Option<f64>) -> String {
-    v.map(|x| format!("{x:.3}")).unwrap_or_else(|| "-".into())
+    v.map(|x| if x != 0.0 && x.abs() < 0.01 { format!("{x:.3e}") } else { format!("{x:.3}") }).unwrap_or_else(|| "-".into())
 }
 
 fn margin(o: &Outcome, v: Option<f64>) -> Option<f64> {
@@ -229,6 +233,27 @@ pub fn render(d: &Inputs) -> Rendered {
                 ));
             }
             reproduce(&mut s, "spec", &d.paths.spec);
+            if !t.second_methods.is_empty() {
+                s.push_str("Each figure beside its second, independent method (pre-layout):
+
+| row | corner | figure | first | second | ratio | second method | agree |
+|---|---|---|---|---|---|---|---|
+");
+                for c in &t.second_methods {
+                    s.push_str(&format!(
+                        "| {} | {} | {} | {} | {} | {} | {} | {} |\n",
+                        c.row,
+                        c.corner,
+                        c.figure,
+                        fmt(c.first),
+                        fmt(c.second),
+                        fmt(c.ratio()),
+                        c.method,
+                        if c.pass { "yes" } else { "NO" }
+                    ));
+                }
+                s.push('\n');
+            }
             match post {
                 Some(_) => reproduce(&mut s, "bench-pex-ci` (read SNM rows) or `make bench-pex", &d.paths.spec_post_layout),
                 None => {

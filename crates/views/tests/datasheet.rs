@@ -45,6 +45,9 @@ fn renders_the_figures_of_its_inputs() {
     assert!(spec.contains("| hold_snm | tt:27:1.8 | >= 300 | 300 | 312.500 | 12.500 | 298.000 | -2.000 | mV | pass |"), "{spec}");
     assert!(spec.contains("| leakage | ff:85:1.98 | <= 1 | 1 | 1.250 | -0.250 | 0.750 | 0.250 | nA | FAIL |"), "{spec}");
     assert!(spec.contains("`make bench-pex`"), "{spec}");
+    // Second methods with their ratio; a disagreement reads NO.
+    assert!(spec.contains("| hold_snm | tt:27:1.8 | hold_snm_mv | 312.500 | 312.800 | 1.001 | rotated axes | yes |"), "{spec}");
+    assert!(spec.contains("| leakage | ff:85:1.98 | leakage_na | 1.250 | 2.500 | 2.000 | settled transient | NO |"), "{spec}");
     let mc = section(md, "Monte Carlo (seeded)");
     assert!(mc.contains("| read_snm_mc_mv | tt:27:1.8 | 40 | 201.250 | 7.500 | 185.000 | 219.000 |"), "{mc}");
     assert!(!mc.contains("hold_snm_mv"), "a nominal figure is no Monte Carlo row: {mc}");
