@@ -54,8 +54,18 @@ pub fn spec(
     }
     print!("{}", render(&outcomes, post.is_some()));
     print!("{}", spec::info::render(&table, &figs));
-    let seconds = second::compare(&table, &figs);
+    let mut seconds = second::compare(&table, &figs);
     print!("{}", second::render(&seconds));
+    if let Some(p) = &post {
+        // The post-layout figures stand beside their own second methods too.
+        let mut post_seconds = second::compare(&table, p);
+        println!("post-layout:");
+        print!("{}", second::render(&post_seconds));
+        for c in post_seconds.iter_mut() {
+            c.row = format!("{} (post-layout)", c.row);
+        }
+        seconds.extend(post_seconds);
+    }
     let json = serde_json::json!({
         "spec": spec.display().to_string(),
         "figures": figures.display().to_string(),
