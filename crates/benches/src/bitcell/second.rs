@@ -15,10 +15,12 @@ use spec::{corner_key, Second, Stats, Tolerance};
 use std::path::Path;
 use tech::Corner;
 
-/// Both SNM reductions interpolate the same samples: they agree to a
-/// fraction of a millivolt, so 1 % (or 2 mV) already flags a broken one.
+/// Both SNM reductions interpolate the same samples: nominal butterflies
+/// agree to a fraction of a millivolt; the Monte Carlo tail (mean - 6
+/// sigma95) of the extracted cell's asymmetric curves to 0.75 %. 2 % (or
+/// 2 mV) still flags a broken reduction or a swapped supply.
 pub const SNM: Tolerance = Tolerance {
-    rel: 0.01,
+    rel: 0.02,
     abs: 2.0,
 };
 /// The fall, in percentage points, from two SNMs each within the above.

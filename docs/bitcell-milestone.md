@@ -256,15 +256,18 @@ Beside every row, `make spec` measures its figure a second, independent way
 and prints both with their ratio (`second methods:` after the rows; JSON
 `second_methods` in `build/reports/spec.json`). A corner whose two figures
 differ by more than the stated band, a row corner with no second figure, or a
-band wider than 25 % of the figure (a factor of 2 could pass) fails the run.
+band wider than 25 % of the figure (or an absolute floor wider than 25 % of
+the row's limit: a factor of 2 could pass) fails the run. A post-layout
+figure file given to `spec --post-layout` is compared with its own second
+methods too.
 Tolerances are in `crates/benches/src/bitcell/second.rs`; the checker and its
 just-past cases (x2, x0.5, 5.1 % off a 5 % band, swapped corners, a missing
 second, a band too loose) in `crates/spec/src/second.rs`.
 
 | row | first | second | band | measured ratio (16 corners) |
 |---|---|---|---|---|
-| hold SNM, bounce fall | largest square by bisection on the butterfly | rotated axes (Seevinck): largest gap between the turned curves / sqrt 2 | 1 % or 2 mV; fall 5 % or 0.5 points | 1.0000-1.0005; fall 0.977-1.004 |
-| read SNM (Monte Carlo rows) | mean - 6 sigma95 of the 40 cells' butterflies | the same cells on rotated axes | 1 % or 2 mV | 0.9999-1.0017 |
+| hold SNM, bounce fall | largest square by bisection on the butterfly | rotated axes (Seevinck): largest gap between the turned curves / sqrt 2 | 2 % or 2 mV; fall 5 % or 0.5 points | 1.0000-1.0005; fall 0.977-1.004 |
+| read SNM (Monte Carlo rows) | mean - 6 sigma95 of the 40 cells' butterflies | the same cells on rotated axes | 2 % or 2 mV | 0.9999-1.0017 (extracted cell, `make bench-pex-ci`: 0.9925-1.0007) |
 | write trip | bitline ramped 1.8 V in 40 ns, q crossing VDD/2 | DC sweep of the bitline from VDD down, VDD/900 steps | 8 % | 1.028-1.063 (the ramp lags: 45 mV/ns against ~0.5 ns for q to fall once the high state is gone) |
 | leakage | operating point, gmin 1e-17 | the cell holding 1 released from q = 1.5 V, qb = 0.2 V, its current averaged over 10-20 ns (reltol 1e-6, abstol 1e-16) | 10 % or 2 fA | 0.979-1.054 |
 | area | frame width x height from the sizing | bitcell placement pitch in a compiled 16x16 block | 1 % | 1.0000 |
