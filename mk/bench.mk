@@ -5,6 +5,10 @@
 #   make spec           bench-short, then the spec checker: build/reports/spec.json, non-zero on any miss
 #   make yield          1000-run Monte Carlo per corner (one ngspice process per corner), spec checked on it
 #   make spec-fault     the pull-down narrowed to cell ratio 1 must fail `spec` on the read SNM rows
+#   make bitline-fault  the read cell's bl-side access device left out must fail `spec` on the
+#                       bitline_diff row with a measured figure (tt corner decks only)
+#   make bitline-load-fault  the bitlines loaded ten times over, every corner: reports whether
+#                       the bitline_diff row fails (it is not required to)
 #   make bench-netlist  the corner benches on a netlist file (the post-layout hook, fed the schematic
 #                       netlist now), printed beside the schematic run in the post-layout column
 #   make bench-pex      the same on the extracted $(BUILD)/pex/attile_bitcell_pex.spice (from `make pex`)
@@ -18,7 +22,7 @@ REPORTS := $(BUILD)/reports
 PLOT_FONT := /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
 BENCH_SEED ?= 1
 
-.PHONY: fonts bench bench-short spec yield spec-fault bench-netlist bench-pex bench-pex-ci
+.PHONY: fonts bench bench-short spec yield spec-fault bitline-fault bitline-load-fault bench-netlist bench-pex bench-pex-ci
 
 # The plots' font (Debian fonts-dejavu-core, installed by scripts/deps.sh).
 fonts:
@@ -61,6 +65,27 @@ spec-fault: compiler fonts
 	  { echo "spec-fault: the spec failed, but not on a measured read SNM row" >&2; exit 1; }
 	@echo "spec-fault: cell-ratio-1 caught on:"; grep -E '^read_snm_(tt|ss_cold) .* FAIL ' $(BUILD)/faults/cell-ratio-1/spec.log
 
+# Passes only if the checker fails the bitline row with a measured figure
+# below its limit (the corners not run fail as not measured and do not count).
+BITLINE_FAULT := $(BUILD)/faults/bitline-no-access
+bitline-fault: compiler fonts
+	$(BIN) --build $(BITLINE_FAULT) bench --spec $(SPEC_TABLE) --no-mc --sections tt --plant-fault bitline-no-access
+	@if $(BIN) --build $(BITLINE_FAULT) spec --spec $(SPEC_TABLE) --rows bitline_diff \
+	    --figures $(BITLINE_FAULT)/reports/bitcell_fault_bitline_no_access_figures.json \
+	    --out $(BITLINE_FAULT)/reports/spec.json > $(BITLINE_FAULT)/spec.log 2>&1; then \
+	  cat $(BITLINE_FAULT)/spec.log; echo "bitline-fault: no access device PASSED the spec; the bitline row catches nothing" >&2; exit 1; fi
+	@cat $(BITLINE_FAULT)/spec.log
+	@grep -E '^bitline_diff .* FAIL ' $(BITLINE_FAULT)/spec.log | grep -v 'FAILED TO MEASURE' > /dev/null || \
+	  { echo "bitline-fault: the spec failed, but not on a measured bitline figure" >&2; exit 1; }
+	@echo "bitline-fault: bitline-no-access caught on:"; grep -E '^bitline_diff .* FAIL ' $(BITLINE_FAULT)/spec.log | grep -v 'FAILED TO MEASURE'
+
+# A measurement, not a gate: prints the row at every corner with the load ten times over.
+BITLINE_LOAD := $(BUILD)/faults/bitline-load-10x
+bitline-load-fault: compiler fonts
+	$(BIN) --build $(BITLINE_LOAD) bench --spec $(SPEC_TABLE) --no-mc --plant-fault bitline-load-10x
+	-$(BIN) --build $(BITLINE_LOAD) spec --spec $(SPEC_TABLE) --rows bitline_diff \
+	  --figures $(BITLINE_LOAD)/reports/bitcell_fault_bitline_load_10x_figures.json --out $(BITLINE_LOAD)/reports/spec.json
+
 # The hook test: every corner row the schematic meets, the same cell read
 # from a file must meet too, in the post-layout column.
 NETLIST_ROWS := hold_snm,write_trip,bitline_diff,leakage
@@ -73,11 +98,11 @@ bench-netlist: $(SCHEMATIC_FIGURES)
 
 # The extracted lone cell names its storage nodes q and qb (labels in the
 # bitcell layout); the extracted C already holds the cell's own bitline wire,
-# so the wire estimate is 0 here.
+# so the column bench takes it off the block's per-cell figure (--cell-caps).
 PEX_STORAGE_NODES ?= q,qb
 bench-pex: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice \
-	  --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
+	  --storage-nodes $(PEX_STORAGE_NODES) --cell-caps $(BUILD)/pex/attile_bitcell_caps.txt --tag pex
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 
@@ -86,7 +111,7 @@ bench-pex: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 MC_ROWS := read_snm_tt,read_snm_ss_cold
 bench-pex-ci: $(SCHEMATIC_FIGURES) pex-attile_bitcell
 	$(BIN) --build $(BUILD)/pex-bench bench --spec $(SPEC_TABLE) --mc-runs 40 --seed $(BENCH_SEED) --mc-only \
-	  --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice --storage-nodes $(PEX_STORAGE_NODES) --wire-cap-ff 0 --tag pex
+	  --bitcell-netlist $(BUILD)/pex/attile_bitcell_pex.spice --storage-nodes $(PEX_STORAGE_NODES) --cell-caps $(BUILD)/pex/attile_bitcell_caps.txt --tag pex
 	$(BIN) --build $(BUILD) spec --spec $(SPEC_TABLE) --figures $(SCHEMATIC_FIGURES) --rows $(MC_ROWS) --post-layout-must-pass \
 	  --post-layout $(BUILD)/pex-bench/reports/bitcell_pex_figures.json --out $(REPORTS)/spec_post_layout.json
 

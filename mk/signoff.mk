@@ -14,7 +14,8 @@
 #                          the block names its probed nets (x<bit>.q/qb, bl[c], br[c], wl[r]) so the
 #                          extracted netlist is probed exactly as the schematic
 #   make signoff-ci        periphery-ci then block-ci, the two CI stages: the periphery leaves'
-#                          DRC + LVS + PEX (leaf level) and the 16x16 block's (array level); the
+#                          DRC + LVS + PEX (leaf level) and the 16x16 block's (array level, with
+#                          the column wire check against spec/column_wire.toml); the
 #                          no-taps fault runs in the CI stage `faults`, mk/faults.mk
 #   make fault-no-taps     a block compiled with its taps removed must be refused by the
 #                          compiler's latch-up rule (LU.2/LU.3), with nothing written
@@ -68,8 +69,11 @@ signoff: periphery-check periphery-pex fault-no-taps
 
 periphery-ci: periphery-check periphery-pex
 
+# The column bench's committed wire figures (spec/column_wire.toml) against
+# this extraction: fails if one is optimistic or stale.
 block-ci: compiler
 	$(MAKE) block-check block-pex SIGNOFF_SIZES="16:16:4"
+	$(BIN) --build $(BUILD) column-wire --caps $(SIGNOFF_DIR)/attile_sram_16x16_m4/pex/attile_sram_16x16_m4_caps.txt
 	@cat $(SIGNOFF_TIMES)
 
 signoff-ci: periphery-ci block-ci

@@ -13,6 +13,7 @@ make=${MAKE:-make}
 # fault | make target | check | expected rule | evidence (extended regex on the target's log)
 cat > "$logs/plan.txt" <<'PLAN'
 cell-ratio-1|spec-fault|spec checker (Monte Carlo read SNM)|read_snm_tt / read_snm_ss_cold|^spec-fault: cell-ratio-1 caught on:
+bitline-no-access|bitline-fault|spec checker (bitline on the column)|bitline_diff|^bitline-fault: bitline-no-access caught on:
 bl-br-short|lvs-faults|netgen LVS|nets|^bl-br-short .* yes$
 open-net|lvs-faults|netgen LVS|nets|^open-net .* yes$
 missized-pulldown|lvs-faults|netgen LVS|properties (W)|^missized-pulldown .* yes$

@@ -9,7 +9,10 @@
 - CAPS.txt lists, per pin net, the extracted wire capacitance: the sum of every
   capacitor with one terminal on the net (the net or its resistor nodes NET.tN,
   NET.nN) and the other elsewhere. Device junction capacitance is not in it:
-  the transistor models add that from AD/AS/PD/PS.
+  the transistor models add that from AD/AS/PD/PS. After the pins it lists,
+  the same way, every internal net the layout labels as a bus bit (NAME[N],
+  no hierarchy: a block's bl[c], br[c], wl[r]), marked `internal`; the column
+  bench's wire figure (spec/column_wire.toml) is checked against them.
 - With PEX=c (no resistors), every capacitor to vss and every coupling
   capacitor under LUMP_FF between two signal nets goes to vss at both ends,
   one capacitor per net: each net keeps its total, and the simulator's matrix
@@ -61,6 +64,7 @@ def fold(line, width=100):
 
 
 LUMP_FF = 0.1
+BUS_BIT = re.compile(r"[a-z_][a-z0-9_]*\[\d+\]")
 
 
 def main():
@@ -132,6 +136,10 @@ def main():
                  f"({n_dev} devices, {n_res} resistors, {n_cap} capacitors)\n")
         for p in ref_pins:
             fh.write(f"{p} {caps[p.lower()]:.4f}\n")
+        pins = {p.lower() for p in ref_pins}
+        internal = [n for n in caps if n not in pins and BUS_BIT.fullmatch(n)]
+        for n in sorted(internal, key=lambda n: (n.split("[")[0], int(n.split("[")[1][:-1]))):
+            fh.write(f"{n} {caps[n]:.4f} internal\n")
     print(f"finish.py: {out}: .subckt {cell} {' '.join(ref_pins)}; "
           f"{n_dev} devices, {n_res} R, {n_cap} C")
 

@@ -55,12 +55,21 @@ enum Cmd {
         /// The netlist file's names for the storage nodes q,qb when they are not q and qb.
         #[arg(long, value_delimiter = ',')]
         storage_nodes: Vec<String>,
-        /// Bitline wire capacitance per cell, fF (default: estimate from the cell height).
+        /// Bitline wire capacitance per cell, fF, overriding the committed figure (--column-wire).
         #[arg(long)]
         wire_cap_ff: Option<f64>,
-        /// Simulate a planted fault (cell-ratio-1).
+        /// The column's extracted wire capacitance the bitline bench loads its nets with.
+        #[arg(long, default_value = "spec/column_wire.toml")]
+        column_wire: PathBuf,
+        /// An extracted bitcell's caps file: its own bitline wire is taken off the column's per-cell figure.
+        #[arg(long)]
+        cell_caps: Option<PathBuf>,
+        /// Simulate a planted fault (cell-ratio-1, bitline-no-access, bitline-load-10x).
         #[arg(long)]
         plant_fault: Option<String>,
+        /// Run only these library sections (e.g. tt,ss); all when not given.
+        #[arg(long, value_delimiter = ',')]
+        sections: Vec<String>,
         /// Report name under build/reports (default: schematic, netlist or fault_<name>).
         #[arg(long)]
         tag: Option<String>,
@@ -73,6 +82,14 @@ enum Cmd {
         /// Only the corner decks.
         #[arg(long)]
         no_mc: bool,
+    },
+    /// Check the committed column wire figures against an extracted block's caps file; non-zero exit if optimistic or stale.
+    ColumnWire {
+        /// The block's `<name>_caps.txt` (scripts/pex/finish.py).
+        #[arg(long)]
+        caps: PathBuf,
+        #[arg(long, default_value = "spec/column_wire.toml")]
+        committed: PathBuf,
     },
     /// Check bench figures against the specification table; non-zero exit on any miss.
     Spec {
@@ -275,12 +292,13 @@ fn main() -> ExitCode {
         Cmd::Probe { references } => commands::probe::probe(&cli.build, &references),
         Cmd::Netlist { cell, out } => commands::netlist::netlist(&cell, &out),
         Cmd::Check { files } => commands::check::check(&files),
-        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc } => {
+        Cmd::Bench { spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, column_wire, cell_caps, plant_fault, sections, tag, jobs, mc_only, no_mc } => {
             let a = commands::bench::BenchArgs {
-                spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, plant_fault, tag, jobs, mc_only, no_mc,
+                spec, full, mc_runs, seed, verify_seed, bitcell_netlist, storage_nodes, wire_cap_ff, column_wire, cell_caps, plant_fault, sections, tag, jobs, mc_only, no_mc,
             };
             commands::bench::bench(&cli.build, a)
         }
+        Cmd::ColumnWire { caps, committed } => commands::bench::column_wire(&caps, &committed),
         Cmd::Spec { spec, figures, post_layout, out, rows, post_layout_must_pass } => {
             commands::spec::spec(&cli.build, &spec, &figures, post_layout.as_deref(), &out, &rows, post_layout_must_pass)
         }

@@ -12,6 +12,7 @@ use std::collections::BTreeSet;
 use tech::Corner;
 
 pub mod unmet;
+pub mod wire;
 
 /// `tt:27:1.8`: the key a corner is stored and looked up under.
 pub fn corner_key(c: &Corner) -> String {

@@ -21,12 +21,6 @@ pub struct Point {
 pub const DRV_SUPPLIES: [f64; 9] = [0.6, 0.45, 0.3, 0.2, 0.15, 0.1, 0.08, 0.06, 0.045];
 /// Supply droop and ground bounce at the cell (V), from the specification.
 pub const BOUNCE_V: f64 = 0.15;
-/// Rows on the bitline pair in the differential bench.
-pub const BITLINE_ROWS: usize = 16;
-/// Word line of the selected row starts rising (s), 50 ps edge; sense 2 ns after its midpoint.
-pub const WL_RISE_S: f64 = 1.0e-9;
-pub const WL_EDGE_S: f64 = 50e-12;
-pub const SENSE_AFTER_S: f64 = 2.0e-9;
 /// Write bench: bitline falls from VDD to 0 between these times (s).
 pub const WRITE_RAMP_S: (f64, f64) = (4e-9, 44e-9);
 /// Bounce transient: 1 ns plateau starting here (s), 100 ps edges.
@@ -113,8 +107,9 @@ fn corner_circuits() -> Vec<String> {
     l
 }
 
-/// The transient benches, in a deck of their own so the DC sweeps above solve small circuits.
-fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
+/// The transient benches, in a deck of their own so the DC sweeps above
+/// solve small circuits. (The bitline bench has its own deck: column.rs.)
+fn tran_circuits() -> Vec<String> {
     let mut l: Vec<String> = vec!["Vdd vdd 0 dc 1.8".into()];
     // Write trip: write a 1 (0-2 ns), both bitlines high, then bl ramps to 0.
     let (r0, r1) = WRITE_RAMP_S;
@@ -125,26 +120,6 @@ fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
         "Bwtbr brwt 0 V=v(vdd)*v(brn)".into(),
         "Xwt blwt brwt vdd vdd 0 attile_bitcell".into(),
     ]);
-    // Bitline differential: row 0 selected holding q=0, 15 rows holding q=1.
-    // Precharge is a bench conductance to VDD switched off before the word line rises.
-    let cw = wire_cap_ff * BITLINE_ROWS as f64;
-    l.extend([
-        "Vpre pre 0 PWL(0 1 0.8n 1 0.85n 0)".to_string(),
-        format!("Vwln wln 0 PWL(0 0 {WL_RISE_S} 0 {} 1)", WL_RISE_S + WL_EDGE_S),
-        "Bwlsel wlsel 0 V=v(vdd)*v(wln)".into(),
-        "Bprebl vdd bl16 I=1e-3*(v(vdd)-v(bl16))*v(pre)".into(),
-        "Bprebr vdd br16 I=1e-3*(v(vdd)-v(br16))*v(pre)".into(),
-        format!("Cwbl bl16 0 {cw}f"),
-        format!("Cwbr br16 0 {cw}f"),
-    ]);
-    let mut ic = vec!["v(xr0.q)=0".to_string()];
-    for r in 0..BITLINE_ROWS {
-        let wl = if r == 0 { "wlsel" } else { "0" };
-        l.push(format!("Xr{r} bl16 br16 {wl} vdd 0 attile_bitcell"));
-        if r > 0 {
-            ic.push(format!("v(xr{r}.qb)=0"));
-        }
-    }
     // Bounce transient: a cell being read (q=0) while its rails and word line droop 1 ns.
     let b = BOUNCE_AT_S;
     l.extend([
@@ -153,20 +128,19 @@ fn tran_circuits(wire_cap_ff: f64) -> Vec<String> {
         format!("Bbtss vssbt 0 V={BOUNCE_V}*v(bump)"),
         "Xbt vdd vdd vddbt vddbt vssbt attile_bitcell".into(),
     ]);
-    ic.push("v(xbt.q)=0".into());
-    l.push(format!(".ic {}", ic.join(" ")));
+    l.push(".ic v(xbt.q)=0".into());
     l
 }
 
 /// Vectors written per point, in file order (see [`super::parse_corner_point`]).
 pub const SWEEP_HOLD: &str = "v(xbfr.qb) v(xbfl.q) v(xbdr.qb) v(xbdl.q) i(vnc)";
 pub const SWEEP_READ: &str = "v(xbfr.qb) v(xbfl.q)";
-pub const TRAN_VECS: &str = "v(bl16) v(br16) v(wlsel) v(blwt) v(xwt.q) v(xbt.q) v(vddbt)";
+pub const TRAN_VECS: &str = "v(blwt) v(xwt.q) v(xbt.q) v(vddbt)";
 
-pub fn tran_deck(source: &CellSource, section: &str, points: &[Point], wire_cap_ff: f64) -> Result<String, String> {
+pub fn tran_deck(source: &CellSource, section: &str, points: &[Point]) -> Result<String, String> {
     let mut t = head(&format!("attile-sram bitcell transient benches, section {section}"), section, None);
     t.push_str(&source.text()?);
-    for l in tran_circuits(wire_cap_ff) {
+    for l in tran_circuits() {
         t.push_str(&l);
         t.push('\n');
     }

@@ -1,8 +1,10 @@
 //! The bitcell bench set: butterfly hold/read SNM, N-curve, write trip,
-//! leakage, data retention voltage, 16-row bitline differential and supply
-//! bounce at the corners the specification table asks for, plus the seeded
-//! Monte Carlo. Decks run as independent ngspice processes, JOBS at once.
+//! leakage, data retention voltage, 16-row bitline differential (on the
+//! tiler's column, column.rs) and supply bounce at the corners the
+//! specification table asks for, plus the seeded Monte Carlo. Decks run as
+//! independent ngspice processes, JOBS at once.
 
+pub mod column;
 pub mod curves;
 pub mod decks;
 pub mod hand;
@@ -106,8 +108,10 @@ fn rename_nodes(text: &str, map: &[(&str, &str)]) -> String {
 pub struct Options {
     /// Full form: the whole corner grid and finer sweeps.
     pub full: bool,
-    /// Bitline wire capacitance per cell (fF), per bitline; replaced by extraction later.
-    pub wire_cap_ff: f64,
+    /// What loads the bitline bench's column (extracted wire, planted load).
+    pub column: column::Setup,
+    /// Run only these library sections (all when empty).
+    pub sections: Vec<Process>,
     pub mc_runs: usize,
     pub seed: u64,
     /// Re-run the first Monte Carlo deck with the same and with another seed.
@@ -238,6 +242,8 @@ pub struct PointResult {
     pub bounce: (Curve, Curve),
     pub ncurve_i: Curve,
     pub tran: Vec<Vec<f64>>,
+    /// The column bench's waveforms: time, bl[0], br[0], wl[0], dl[0], dlb[0].
+    pub column: Vec<Vec<f64>>,
     pub figures: Vec<(&'static str, f64)>,
     pub errors: Vec<(&'static str, String)>,
     pub hand: Option<(HandCell, hand::HandFigures)>,
@@ -249,9 +255,17 @@ pub struct PointResult {
 pub const DRV_SNM_FLOOR_V: f64 = 0.025;
 
 /// `full`: the deck swept data retention too (the full form does).
-fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner: Corner, full: bool) -> Result<PointResult, String> {
+fn parse_corner_point(
+    run: &ngspice::Run,
+    trun: &ngspice::Run,
+    crun: &ngspice::Run,
+    i: usize,
+    corner: Corner,
+    full: bool,
+) -> Result<PointResult, String> {
     run.get(&format!("p{i}_done")).map_err(|e| e.to_string())?;
     trun.get(&format!("p{i}_tran_done")).map_err(|e| e.to_string())?;
+    let col = column::parse_point(crun, i, corner.vdd);
     let dir = &run.dir;
     let vdd = corner.vdd;
     let hold = read_wrdata(&dir.join(format!("p{i}_hold.txt")))?;
@@ -265,8 +279,9 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         // The forcing source's current leaves q; the current it pushes in is its negative.
         ncurve_i: Curve::new(hold[0].clone(), hold[5].iter().map(|i| -i).collect())?,
         tran,
-        figures: vec![],
-        errors: vec![],
+        column: col.wave,
+        figures: col.figures,
+        errors: col.errors,
         hand: None,
         ion_n_ua: 0.0,
         ion_p_ua: 0.0,
@@ -302,35 +317,20 @@ fn parse_corner_point(run: &ngspice::Run, trun: &ngspice::Run, i: usize, corner:
         Ok(a.max(b) * 1e9)
     })();
     ok(&mut r, "leakage_na", leak);
-    // Transient columns: time, bl16, br16, wlsel, blwt, q(write), q(bounce), vdd(bounce).
+    // Transient columns: time, blwt, q(write), q(bounce), vdd(bounce).
     let tran = r.tran.clone();
     let t = &tran[0];
     let col = |k: usize| Curve::new(t.clone(), tran[k].clone());
     let write = (|| -> Result<f64, String> {
-        let q = col(5)?;
+        let q = col(2)?;
         let start = t.partition_point(|&x| x < decks::WRITE_RAMP_S.0);
         let tail = Curve::new(t[start..].to_vec(), q.y[start..].to_vec())?;
         let at = first_crossing(&tail, vdd / 2.0).ok_or("the cell never flipped while the bitline fell to 0")?;
-        Ok(col(4)?.at(at) * 1e3)
+        Ok(col(1)?.at(at) * 1e3)
     })();
     ok(&mut r, "write_trip_mv", write);
-    let sense = decks::WL_RISE_S + decks::WL_EDGE_S / 2.0 + decks::SENSE_AFTER_S;
-    let diff = (|| -> Result<Curve, String> {
-        let (bl, br) = (col(1)?, col(2)?);
-        Curve::new(t.clone(), t.iter().map(|&x| br.at(x) - bl.at(x)).collect())
-    })();
-    match diff {
-        Ok(d) => {
-            ok(&mut r, "bitline_diff_mv", Ok(d.at(sense) * 1e3));
-            let t100 = first_crossing(&d, 0.1)
-                .map(|x| (x - decks::WL_RISE_S - decks::WL_EDGE_S / 2.0) * 1e12)
-                .ok_or_else(|| "the differential never reached 100 mV".to_string());
-            ok(&mut r, "bitline_t100_ps", t100);
-        }
-        Err(e) => r.errors.push(("bitline_diff_mv", e)),
-    }
     let bt = (|| -> Result<(f64, f64), String> {
-        let q = col(6)?;
+        let q = col(3)?;
         let peak = t
             .iter()
             .zip(&q.y)
@@ -443,19 +443,22 @@ fn run_job(build: &Path, src: &CellSource, opt: &Options, job: &Job) -> Result<J
     match job {
         Job::Corner { section, points } => {
             let text = decks::corner_deck(src, section.section(), points, opt.full)?;
-            let ttext = decks::tran_deck(src, section.section(), points, opt.wire_cap_ff)?;
-            // The transient deck runs beside the static one: two processes, one job.
-            let (run, trun) = std::thread::scope(|s| {
+            let ttext = decks::tran_deck(src, section.section(), points)?;
+            let ctext = column::deck(src, section.section(), points, &opt.column)?;
+            // The transient and column decks run beside the static one: three
+            // processes, one job; ngspice::run lets only JOBS run at once.
+            let (run, trun, crun) = std::thread::scope(|s| {
                 let t = s.spawn(|| run_deck(build, &format!("{name}_tran"), &ttext));
+                let c = s.spawn(|| run_deck(build, &format!("{name}_column"), &ctext));
                 let r = run_deck(build, &name, &text);
-                (r, t.join().expect("transient deck thread"))
+                (r, t.join().expect("transient deck thread"), c.join().expect("column deck thread"))
             });
-            let (run, trun) = (run?, trun?);
+            let (run, trun, crun) = (run?, trun?, crun?);
             Ok(JobOut::Corner(
                 points
                     .iter()
                     .enumerate()
-                    .map(|(i, p)| parse_corner_point(&run, &trun, i, Corner::new(*section, p.temp_c, p.vdd), opt.full))
+                    .map(|(i, p)| parse_corner_point(&run, &trun, &crun, i, Corner::new(*section, p.temp_c, p.vdd), opt.full))
                     .collect(),
             ))
         }
@@ -494,7 +497,12 @@ pub struct BenchRun {
 /// Run every deck of the plan, `opt.jobs` ngspice processes at a time.
 pub fn run(build: &Path, src: &CellSource, table: &Table, opt: &Options) -> Result<BenchRun, String> {
     src.text()?; // fail before any process starts
-    let plan = plan(table, opt.full);
+    let mut plan = plan(table, opt.full);
+    if !opt.sections.is_empty() {
+        for m in [&mut plan.corners, &mut plan.mc] {
+            m.retain(|_, (p, _)| opt.sections.contains(p));
+        }
+    }
     let mut jobs: Vec<Job> = vec![];
     // Monte Carlo decks are the longest: start them first.
     for (_, (p, pts)) in plan.mc.iter().filter(|_| !opt.no_mc) {
@@ -698,7 +706,7 @@ fn report(
         }
         s.push('\n');
     }
-    let cols: [(&str, &str); 13] = [
+    let cols: [(&str, &str); 15] = [
         ("hold_snm_mv", "hold"),
         ("read_snm_mv", "read"),
         ("svnm_mv", "SVNM"),
@@ -710,6 +718,8 @@ fn report(
         ("drv_mv", "DRV"),
         ("bitline_diff_mv", "dBL@2ns"),
         ("bitline_t100_ps", "t100 ps"),
+        ("bitline_t100_est_ps", "est ps"),
+        ("bitline_t100_ratio", "t/est"),
         ("bounce_read_snm_mv", "rd bnc"),
         ("bounce_fall_pct", "fall %"),
     ];
@@ -723,6 +733,7 @@ fn report(
         for (k, _) in cols {
             match p.figures.iter().find(|(f, _)| *f == k) {
                 Some((_, v)) if k == "leakage_na" => s.push_str(&format!("{v:>9.4}")),
+                Some((_, v)) if k == "bitline_t100_ratio" => s.push_str(&format!("{v:>9.3}")),
                 Some((_, v)) => s.push_str(&format!("{v:>9.1}")),
                 None if k == "drv_mv" => s.push_str(&format!("{:>9}", "-")),
                 None => s.push_str(&format!("{:>9}", "FAIL")),

@@ -117,20 +117,21 @@ pub fn corner_plots(dir: &Path, p: &PointResult, tag: &str) -> Result<Vec<String
         ],
     )?;
     files.push(f.display().to_string());
-    let t = &p.tran[0];
+    let t = &p.column[0];
     let window = |k: usize| -> Vec<(f64, f64)> {
-        t.iter().zip(&p.tran[k]).filter(|(x, _)| **x <= 4e-9).map(|(x, y)| (x * 1e9, *y)).collect()
+        t.iter().zip(&p.column[k]).filter(|(x, _)| **x <= 4e-9).map(|(x, y)| (x * 1e9, *y)).collect()
     };
     let f = dir.join(format!("bitline_{tag}.png"));
     lines(
         &f,
-        &format!("Bitlines, 16 rows, {key}: row 0 reads a 0"),
+        &format!("Bitlines on the tiler's column, 16 rows, {key}: row 0 reads a 0"),
         "time (ns)",
         "V",
         &[
             Series { label: "bl".into(), points: window(1), color: RED_ },
             Series { label: "br".into(), points: window(2), color: BLUE_ },
             Series { label: "word line".into(), points: window(3), color: GREEN_ },
+            Series { label: "dl".into(), points: window(4), color: GREY_ },
         ],
     )?;
     files.push(f.display().to_string());

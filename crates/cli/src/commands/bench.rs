@@ -2,16 +2,13 @@
 //! seeded Monte Carlo; writes the figures the `spec` command checks.
 
 use super::write_atomic;
+use benches::bitcell::column::{self, Setup};
 use benches::bitcell::{self, CellSource, Options};
 use cells::bitcell::layout::BitcellLayout;
 use cells::bitcell::BitcellSizing;
+use spec::wire::ColumnWire;
 use spec::{Figures, Table, LAYOUT};
 use std::path::{Path, PathBuf};
-
-/// Bitline wire capacitance estimate, fF per um of bitline (met2 over the
-/// cell: area and fringe to substrate plus coupling to the neighbours),
-/// times the cell height; extraction replaces it.
-pub const WIRE_CAP_FF_PER_UM: f64 = 0.1;
 
 pub struct BenchArgs {
     pub spec: PathBuf,
@@ -22,7 +19,10 @@ pub struct BenchArgs {
     pub bitcell_netlist: Option<PathBuf>,
     pub storage_nodes: Vec<String>,
     pub wire_cap_ff: Option<f64>,
+    pub column_wire: PathBuf,
+    pub cell_caps: Option<PathBuf>,
     pub plant_fault: Option<String>,
+    pub sections: Vec<String>,
     pub tag: Option<String>,
     pub jobs: Option<usize>,
     pub mc_only: bool,
@@ -33,13 +33,35 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     let table = Table::load(&a.spec)?;
     let mut sizing = BitcellSizing::DEFAULT;
     let mut tag = "schematic".to_string();
+    let wire = ColumnWire::load(&a.column_wire).map_err(|e| format!("--column-wire {e}"))?;
+    let mut column = Setup { wire: wire.wire, load_factor: 1.0 };
+    if let Some(w) = a.wire_cap_ff {
+        if !(w >= 0.0) {
+            return Err(format!("--wire-cap-ff {w}: must be a capacitance >= 0 fF"));
+        }
+        column.wire.bitline_ff_per_cell = w;
+    }
+    if let Some(p) = &a.cell_caps {
+        let text = std::fs::read_to_string(p).map_err(|e| format!("--cell-caps {}: {e}", p.display()))?;
+        let own = spec::wire::cell_bitline_ff(&format!("--cell-caps {}", p.display()), &text)?;
+        let per_cell = column.wire.bitline_ff_per_cell;
+        if own > per_cell {
+            return Err(format!("--cell-caps {}: the cell's own bitline wire {own} fF exceeds the column's {per_cell} fF per cell", p.display()));
+        }
+        column.wire.bitline_ff_per_cell = per_cell - own;
+    }
+    // The no-access fault's cell file, written under the build tree (from the sizing in code) once every argument is checked.
+    let mut fault_cell = None;
     if let Some(f) = &a.plant_fault {
         match f.as_str() {
             "cell-ratio-1" => sizing = sizing.with_cell_ratio_one(),
-            other => return Err(format!("--plant-fault: unknown fault '{other}'; known: cell-ratio-1")),
+            "bitline-no-access" => fault_cell = Some(build.join("fault_cell").join("attile_bitcell_no_bl_access.spice")),
+            "bitline-load-10x" => column.load_factor = column::LOAD_FAULT_FACTOR,
+            other => return Err(format!("--plant-fault: unknown fault '{other}'; known: cell-ratio-1, bitline-no-access, bitline-load-10x")),
         }
         tag = format!("fault_{}", f.replace('-', "_"));
     }
+    let sections = a.sections.iter().map(|s| tech::Process::parse("--sections", s)).collect::<Result<Vec<_>, _>>()?;
     let src = match &a.bitcell_netlist {
         Some(p) => {
             if a.plant_fault.is_some() {
@@ -53,7 +75,10 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
             };
             CellSource::File { path: p.clone(), storage }
         }
-        None => CellSource::Schematic(sizing),
+        None => match &fault_cell {
+            Some(p) => CellSource::File { path: p.clone(), storage: None },
+            None => CellSource::Schematic(sizing),
+        },
     };
     let tag = a.tag.unwrap_or(tag);
     if a.mc_runs < 2 {
@@ -61,24 +86,24 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     }
     let layout = BitcellLayout::new(&sizing)?;
     let (w_um, h_um) = (layout.width() as f64 / 1e3, layout.frame.height as f64 / 1e3);
-    let wire_cap_ff = a.wire_cap_ff.unwrap_or(WIRE_CAP_FF_PER_UM * h_um);
-    if !(wire_cap_ff >= 0.0) {
-        return Err(format!("--wire-cap-ff {wire_cap_ff}: must be a capacitance >= 0 fF"));
-    }
     // More would only wait: ngspice::run lets JOBS processes run at once.
     let limit = ngspice::jobs()?;
     let jobs = a.jobs.map_or(limit, |j| j.min(limit));
-    let opt = Options { full: a.full, wire_cap_ff, mc_runs: a.mc_runs, seed: a.seed, verify_seed: a.verify_seed, jobs, mc_only: a.mc_only, no_mc: a.no_mc };
+    let opt = Options { full: a.full, column, sections, mc_runs: a.mc_runs, seed: a.seed, verify_seed: a.verify_seed, jobs, mc_only: a.mc_only, no_mc: a.no_mc };
     if a.mc_only && a.no_mc {
         return Err("--mc-only and --no-mc: give one or neither".into());
     }
+    if let Some(p) = &fault_cell {
+        write_atomic(p, column::cell_without_bl_access(&sizing)?)?;
+    }
     println!(
-        "[bench] {} form on the {}, {} Monte Carlo runs per corner (seed {}), bitline wire estimate {:.3} fF per cell, {} parallel ngspice",
+        "[bench] {} form on the {}, {} Monte Carlo runs per corner (seed {}), column wire {:.3} fF per cell of bitline (load x{}), {} parallel ngspice",
         if a.full { "full" } else { "short" },
         src.label(),
         a.mc_runs,
         a.seed,
-        wire_cap_ff,
+        column.wire.bitline_ff_per_cell,
+        column.load_factor,
         jobs
     );
     let run = bitcell::run(build, &src, &table, &opt)?;
@@ -90,8 +115,18 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     let reports = build.join("reports");
     let mut text = run.report.clone();
     text.push_str(&format!(
-        "\nbitcell layout from the same sizing: {w_um:.3} x {h_um:.3} um = {:.3} um2; bitline wire estimate {wire_cap_ff:.3} fF per cell ({WIRE_CAP_FF_PER_UM} fF/um x {h_um:.3} um)\n",
-        w_um * h_um
+        "\nbitcell layout from the same sizing: {w_um:.3} x {h_um:.3} um = {:.3} um2\n\
+         column wire ({}{}): bitline {:.3} fF per cell, data line {:.3} fF, word line {:.3} fF per cell\n",
+        w_um * h_um,
+        a.column_wire.display(),
+        match (&a.wire_cap_ff, &a.cell_caps) {
+            (Some(_), _) => ", bitline from --wire-cap-ff".to_string(),
+            (None, Some(p)) => format!(", bitline less the extracted cell's own ({})", p.display()),
+            (None, None) => String::new(),
+        },
+        column.wire.bitline_ff_per_cell,
+        column.wire.data_line_ff,
+        column.wire.word_line_ff_per_cell
     ));
     if let Some(p) = run.points.iter().find(|p| p.corner == tech::Corner::typical()) {
         match bitcell::plot::corner_plots(&reports, p, &tag) {
@@ -106,4 +141,22 @@ pub fn bench(build: &Path, a: BenchArgs) -> Result<(), String> {
     write_atomic(&out, &json)?;
     println!("wrote {}", out.display());
     Ok(())
+}
+
+/// `column-wire`: the committed column wire figures against a block's extraction.
+pub fn column_wire(caps: &Path, committed: &Path) -> Result<(), String> {
+    let c = ColumnWire::load(committed)?;
+    let text = std::fs::read_to_string(caps).map_err(|e| format!("--caps {}: {e} (run make {} first)", caps.display(), c.make))?;
+    let measured = c.measure(&caps.display().to_string(), &text)?;
+    println!("column wire: {} against {}", committed.display(), caps.display());
+    match spec::wire::check(&c.wire, &measured) {
+        Ok(t) => {
+            println!("{t}\ncolumn wire: committed figures match the extraction");
+            Ok(())
+        }
+        Err(t) => Err(format!(
+            "{t}\ncolumn wire: {} no longer matches the extraction; copy the measured figures into it",
+            committed.display()
+        )),
+    }
 }

@@ -6,7 +6,9 @@ one source of every specification row and its original figure).
 
 Reproduce: `make spec` (short form, 40-run Monte Carlo, CI), `make bench`
 (full corner grid), `make yield` (1000 runs), `make spec-fault` (the planted
-cell-ratio-1 fault must fail the read SNM row). Reports:
+cell-ratio-1 fault must fail the read SNM row), `make bitline-fault` (the
+planted missing access device must fail the bitline row), `make block-ci`
+(the column wire figures against the extraction). Reports:
 `build/reports/bitcell_*.txt`, `spec.json`, plots `build/reports/*.png`.
 
 ## Sizing (`crates/cells/src/bitcell/sizing.rs`)
@@ -73,12 +75,71 @@ prints this table on every run.
 - **Write trip >= 300 mV**: bitline voltage at which a cell holding 1 flips
   with its word line high (bitline ramped over 40 ns, quasi-static). Worst
   with a slow nfet access and fast pfet (`fs`, cold, 1.62 V).
-- **Bitline differential >= 100 mV within 2 ns, 16 rows**: one selected row
-  reading a 0, 15 rows holding the opposite value (their leakage pulls the
-  other bitline). Bitline capacitance is the 16 access devices' own drain
-  junctions plus a wire estimate of 0.1 fF/um x cell height (0.32 fF per
-  cell; `--wire-cap-ff` replaces it). With no periphery on the bitlines the
-  differential is near full swing at 2 ns; time to 100 mV is also reported.
+- **Bitline differential >= 100 mV at 2 ns, 16 rows** (`make spec`; bench in
+  `crates/benches/src/bitcell/column.rs`): the column as the tiler builds
+  it, the 16-row mux-4 array of one data bit (`tiler` 16x4 m4: word-line
+  drivers, 64 cells, precharge, column mux, write driver) with the macro's
+  read-path cell on `dl`/`dlb` (its data-line precharge on `pchb`, `rden`
+  high). Bench sources drive only `pchb`, `wlin`, `sel`, `wen`, `din`,
+  `rden` and the supplies. Row 0 of column 0 reads a 0 (bl falls); rows
+  1-15 hold the opposite, so their access devices leak on br. The figure is
+  br - bl 2 ns after `wl[0]` crosses VDD/2 (the macro has no sense
+  amplifier yet), with the time from that midpoint to 100 mV (t100) at
+  steps of 1 ps or finer: the parse fails if the widest step the solver took
+  over the event is above t100/10.
+  Wire, from the extracted 16x16 mux-4 block (`spec/column_wire.toml`, the
+  largest net of each kind): bitline 1.53 fF per cell (bl[8] 24.40 fF / 16),
+  data line 10.71 fF, word line 1.33 fF per cell. With the junctions the
+  bitline carries 30.2-31.2 fF, 80 % of it wire (the old bench's bitline,
+  16 junctions and a 0.1 fF/um estimate, moved 1820 mV by 2 ns at tt 1.8 V,
+  with t100 4-27 ps taken at 25 ps steps). `make block-ci` re-measures the wire
+  (`attile-sram column-wire`) and fails if a committed figure is more than
+  2 % below the extraction (optimistic) or more than 10 % above it (stale; a
+  10 % heavier wire lengthens t100 by about 8 %, the safe side).
+  Measured at the row's corners (schematic cell):
+
+  | corner | br - bl at 2 ns (mV) | t100 (ps) | charge estimate (ps) | ratio | C x 0.1 V / I(VDD) (ps) | C (fF) | I_read (uA) |
+  |---|---|---|---|---|---|---|---|
+  | tt 27 C 1.8 V | 1839 | 35.1 | 35.0 | 1.004 | 19.8 | 30.6 | 154 |
+  | ss -40 C 1.62 V | 1646 | 73.9 | 74.0 | 1.000 | 32.7 | 31.0 | 95 |
+  | ff 85 C 1.98 V | 2023 | 21.7 | 21.5 | 1.010 | 14.1 | 30.3 | 215 |
+  | sf -40 C 1.62 V | 1650 | 38.0 | 37.9 | 1.001 | 16.4 | 30.2 | 184 |
+  | fs -40 C 1.62 V | 1645 | 57.4 | 57.5 | 0.997 | 34.9 | 31.0 | 89 |
+
+  Over all 16 points of the short form: 1604-2028 mV, t100 21.7-73.9 ps.
+  The bitline reaches ground; br sits 30-50 mV above VDD after the
+  precharge devices switch off and the word line rises (both couple into
+  it), so at 1.98 V the difference exceeds the supply. The row passes by a
+  wide margin: 2 ns is 27-92 times t100.
+  Second method (charge): C is the charge the held bitline takes per volt
+  while its source ramps 50 mV down and back at 100 mV/ns (precharge off,
+  word lines low, br held too); the read current I(V_wl) is taken while
+  `wl[0]` is forced up over 5 ns with bl held 50 mV below VDD. The estimate
+  is the time the integral of I(V_wl(t)) along the transient's word line
+  takes to reach C x 0.1 V. Transient over estimate: 0.991-1.010 at all
+  16 points; 1.022-1.033 at tt with the extracted cell. The tolerance is
+  0.90-1.11 (`column::BITLINE_T100`, `column::check`): a factor 2, the wrong
+  side, or another corner's current (I_read spans 71-219 uA) fall far
+  outside. The plain C x 0.1 V / I(VDD) is 1.5-2.3x short of the
+  transient, because the word line is still rising while the bitline moves
+  its first 100 mV (it is at 80-99 % of VDD by then). Both measurements are
+  quasi-static transients on the same circuit, not DC/AC analyses: below
+  about 0 C ngspice's operating point of this circuit falls back to gmin
+  stepping, which drops the cells' nodesets and puts every cell on its
+  metastable point (q = qb = 0.58 V at sf -40 C 1.62 V); a transient
+  starts from the `.ic` states at every corner.
+  Planted faults: with the read cell's bl-side access device left out (the
+  cell netlist written under `build/faults` from the sizing; `make
+  bitline-fault`, tt only) the row fails with 1.0 mV at 1.8 V (0.9 mV at
+  1.62 V, 1.1 mV at 1.98 V). A bitline load ten times its own (`make
+  bitline-load-fault`, every corner) does not fail it: 444 mV at the worst
+  point (fs 85 C 1.62 V), 581 mV at ss -40 C 1.62 V, with t100 150-459 ps
+  (ratio 0.994-0.998). The row catches a cell that does not read, not a
+  slow bitline; t100 carries the speed, and no row limits it yet.
+  Not in the bench: the word line spans the 4 columns of one mux group
+  (a 16-column macro's is heavier and rises later), the data lines carry
+  the array's wire but not the macro's routing to the read-path cell, and
+  the wire is lumped to ground with no resistance.
 - **Leakage <= 1 nA per cell at ff 85 C**: supply plus both precharged
   bitlines, word line low, both stored values (the larger is reported).
   Worst at ff / sf 85 C 1.98 V.
@@ -190,5 +251,8 @@ otherwise is mapped with `--storage-nodes NAME_Q,NAME_QB`; on the Magic R+C
 extraction of 02:41 (`a_110_132.n0,a_171_430.n0`, 4 min for the corner decks)
 every corner row moved by a few percent (tt 1.8 V: hold 716 vs 678 mV, read
 404 vs 388 mV, write trip 725 vs 721 mV, bounce fall 28.5 vs 26.9 %; note that
-run still added the wire estimate on top of the extracted bitline C, which
-`make bench-pex` no longer does).
+run still added the wire estimate on top of the extracted bitline C). The
+column bench on the extracted cell takes the cell's own bitline wire (its
+caps file, 0.80 fF) off the block's 1.53 fF per cell (`--cell-caps`, as
+`make bench-pex` does): at tt 1.8 V 1768 mV, t100 43.2 ps (schematic 35.1),
+C 30.3 fF, I_read 144 uA, ratio 1.027.
