@@ -14,6 +14,7 @@ use tech::Corner;
 pub mod info;
 pub mod second;
 pub mod unmet;
+pub mod wire;
 
 pub use second::{Second, Tolerance};
 

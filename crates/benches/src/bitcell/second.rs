@@ -42,6 +42,15 @@ pub const LEAKAGE: Tolerance = Tolerance {
     rel: 0.10,
     abs: 2e-6,
 };
+/// The bitline's transient time to 100 mV against the charge estimate (the
+/// time the read current along the word line's rise draws C x 0.1 V):
+/// 0.991-1.010 at the 16 points of `make spec`, 1.027 on the extracted cell
+/// at tt; the band leaves room for those and fails a factor of 2, a wrong
+/// side or a wrong corner (the read current moves 3x across the corners).
+pub const BITLINE_T100: Tolerance = Tolerance {
+    rel: 0.10,
+    abs: 0.0,
+};
 /// Lowering gmin a decade must move the leakage figure by no more than
 /// this (or 1 fA, a few of the solver's current quanta).
 pub const GMIN_CHECK: Tolerance = Tolerance {
