@@ -17,11 +17,16 @@ processes a step runs at once: ngspice runs (one thread each) in every
 command, and the `make -j` of the check steps.
 
 Further flow targets: `make spec` (bitcell benches and the specification
-table), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
+table, every row beside its second method; the 16-row bitline bench runs on
+the tiler's column with the wire of `spec/column_wire.toml`, which
+`make block-ci` re-measures on the extracted 16x16 block), `make bench-pex` (post-layout column), `make yield` (1000-run Monte
 Carlo), `make drc`, `make lvs`, `make pex`, `make signoff` (8x8 and 16x16 DRC,
 LVS, PEX and pattern tests), `make pattern`, `make liberty` (full Liberty
 tables on the macro's C-only extraction), `make liberty-pex LIBERTY_PEX=rc`
-(on its R+C extraction), `make liberty-schematic` (pre-layout), `make faults`
+(on its R+C extraction), `make liberty-schematic` (pre-layout), `make spec-fault` (the cell-ratio-1
+fault at seeds 1-3), `make bitline-fault` (a read cell without its access
+device must fail the bitline row), `make bitline-load-fault` (the bitlines
+loaded tenfold: reported, not required to fail), `make faults`
 (every planted fault, the specification's and the flow's own, one table), `make perf`, `make datasheet`,
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
 macros), `make macro-vectors-pex` (the vector test on the extracted macro),
