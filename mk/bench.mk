@@ -69,9 +69,9 @@ bitline-fault: compiler fonts
 	    --out $(BITLINE_FAULT)/reports/spec.json > $(BITLINE_FAULT)/spec.log 2>&1; then \
 	  cat $(BITLINE_FAULT)/spec.log; echo "bitline-fault: no access device PASSED the spec; the bitline row catches nothing" >&2; exit 1; fi
 	@cat $(BITLINE_FAULT)/spec.log
-	@grep -E '^bitline_diff .* FAIL ' $(BITLINE_FAULT)/spec.log | grep -v 'FAILED TO MEASURE' > /dev/null || \
+	@sed '/^second methods:/,$$d' $(BITLINE_FAULT)/spec.log | grep -E '^bitline_diff .* FAIL ' | grep -v 'FAILED TO MEASURE' > /dev/null || \
 	  { echo "bitline-fault: the spec failed, but not on a measured bitline figure" >&2; exit 1; }
-	@echo "bitline-fault: bitline-no-access caught on:"; grep -E '^bitline_diff .* FAIL ' $(BITLINE_FAULT)/spec.log | grep -v 'FAILED TO MEASURE'
+	@echo "bitline-fault: bitline-no-access caught on:"; sed '/^second methods:/,$$d' $(BITLINE_FAULT)/spec.log | grep -E '^bitline_diff .* FAIL ' | grep -v 'FAILED TO MEASURE'
 
 # A measurement, not a gate: prints the row at every corner with the load ten times over.
 BITLINE_LOAD := $(BUILD)/faults/bitline-load-10x
