@@ -3,6 +3,47 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
+## Measured on two cores: 71.7 minutes (issue 15: the bitcell's second methods, device leakage, the column bench, faults at three seeds), on a slower machine
+
+A clean clone of main (2026-12-17, commit 1dfc2fb "README: the bitline
+faults, the second methods and the column wire figures", 09:00-10:17 UTC),
+`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`: 16 of 16 stages
+passed in 4299 s and the run ended with the unmet list (9 rows). That is over
+the 60-minute budget of a CI run (hard limit 120) and over the 30-minute target of
+issue 17 (`ci_two_cores` on the unmet list).
+
+Most of the growth is the machine, not the change: this session's machine
+ran the stages issue 15 did not touch 1.3-2.1 times slower than the one that
+measured 35.1 minutes (`macro-ci` 1597 s against 778, `xcheck-ci` 1138 against
+535, `pattern-ci` 163 against 128, `unit` 182 against 135), and the same
+ngspice deck alone took 28 s once and 36 s later on an idle machine. What
+issue 15 added: `spec` 357 s against 120 (each library section now runs four
+decks, not two: the leakage deck, which must hold its one cell alone, and the
+16-row column deck at every corner point, about 53 s of CPU for three points
+at tt; plus the 900-point DC write sweep and six fit points per device
+role), `bench-pex-ci` 141 against 82, and `faults` 428 against 132 (the
+cell-ratio-1 fault at three seeds, the bitline fault).
+
+| level | stage | 2-core wall (s) | 35.1-min run (s) |
+|---|---|---|---|
+| unit and netlist | unit | 182 | 135 |
+| | probe | 19 | 14 |
+| leaf cells | spec | 357 | 120 |
+| | bench-pex-ci | 141 | 82 |
+| | drc | 29 | 17 |
+| | logic-check | 97 | 60 |
+| | lvs-selftest | 15 | 9 |
+| | lvs | 9 | 7 |
+| | pex | 10 | 6 |
+| | periphery-ci | 70 | 51 |
+| arrays | pattern-ci | 163 | 128 |
+| | block-ci (now with the column wire check) | 29 | 20 |
+| macro | macro-ci | 1597 | 778 |
+| | macro-check-ci | 15 | 10 |
+| | xcheck-ci | 1138 | 535 |
+| faults | faults (12 planted faults) | 428 | 132 |
+| | total | 4299 | 2104 |
+
 ## Measured on two cores: 35.1 minutes (issue 14: the Liberty's constraints per edge, the independent cross-check)
 
 A clean clone of main (2026-12-17, commit 0a7c1ca "docs/macro.md: the Liberty
