@@ -9,7 +9,7 @@ PDK at `$PDK_ROOT`):
 
 ```sh
 make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Liberty per corner on its extracted layout) and its datasheet into build/ (54 min on 8 cores before issue 14; its per-edge characterization makes it well over an hour, not yet measured to the end: docs/macro.md)
-make test     # the tests CI runs (stages timed one by one; 23.0 min on 2 cores, measured: docs/ci-time.md)
+make test     # the tests CI runs (stages timed one by one; 71.7 min on 2 cores of this session's slower machine, over the 60-min budget: docs/ci-time.md)
 ```
 
 `JOBS=N` (default: `nproc`, the cores this shell may use) bounds how many
