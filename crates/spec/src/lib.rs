@@ -384,6 +384,16 @@ pub fn check(table: &Table, figs: &Figures, post: Option<&Figures>) -> Vec<Outco
     out
 }
 
+/// A figure as the tables print it: three decimals, or three significant
+/// digits for one below them (leakage in nA).
+pub fn figure_text(x: f64) -> String {
+    if x != 0.0 && x.abs() < 0.01 {
+        format!("{x:.3e}")
+    } else {
+        format!("{x:.3}")
+    }
+}
+
 /// The printed table: measured, limit, original, corner, margin, pass.
 pub fn render(outcomes: &[Outcome], with_post: bool) -> String {
     let mut s = format!(
@@ -398,10 +408,7 @@ pub fn render(outcomes: &[Outcome], with_post: bool) -> String {
         "",
         "basis / note"
     );
-    // Three decimals, or three significant digits for a figure below them (leakage in nA).
-    let num = |v: Option<f64>| {
-        v.map(|x| if x != 0.0 && x.abs() < 0.01 { format!("{x:.3e}") } else { format!("{x:.3}") }).unwrap_or_else(|| "-".into())
-    };
+    let num = |v: Option<f64>| v.map(figure_text).unwrap_or_else(|| "-".into());
     for o in outcomes {
         let bound = match o.bound {
             Bound::Min => ">=",

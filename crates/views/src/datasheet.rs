@@ -150,9 +150,8 @@ fn pin_rows(pins: &[(String, PinKind)]) -> Vec<(String, PinKind, usize)> {
     out
 }
 
-/// Three decimals, or three significant digits below them (leakage in nA).
 fn fmt(v: Option<f64>) -> String {
-    v.map(|x| if x != 0.0 && x.abs() < 0.01 { format!("{x:.3e}") } else { format!("{x:.3}") }).unwrap_or_else(|| "-".into())
+    v.map(spec::figure_text).unwrap_or_else(|| "-".into())
 }
 
 fn margin(o: &Outcome, v: Option<f64>) -> Option<f64> {
