@@ -4,7 +4,7 @@
 //! figure, or whose two figures differ by more than the stated tolerance,
 //! fails; so does a tolerance too loose to catch a factor of 2.
 
-use crate::{reduce, row_corners, Bound, Figure, Figures, Stats, Table};
+use crate::{figure_text, reduce, row_corners, Bound, Figure, Figures, Stats, Table};
 use serde::{Deserialize, Serialize};
 
 /// How far the second figure may lie from the first: the larger of a
@@ -150,13 +150,11 @@ pub fn compare(table: &Table, figs: &Figures) -> Vec<Comparison> {
                         Some(why) => c.note = why,
                         None => {
                             c.pass = s.tolerance.admits(a, b);
-                            c.note = format!("within +-{:.4}", s.tolerance.band(a));
-                            if !c.pass {
-                                c.note = format!(
-                                    "OUTSIDE +-{:.4}: the two methods disagree",
-                                    s.tolerance.band(a)
-                                );
-                            }
+                            let band = figure_text(s.tolerance.band(a));
+                            c.note = match c.pass {
+                                true => format!("within +-{band}"),
+                                false => format!("OUTSIDE +-{band}: the two methods disagree"),
+                            };
                         }
                     },
                 }
@@ -173,7 +171,7 @@ pub fn render(cs: &[Comparison]) -> String {
         "second methods:\n{:<20} {:<16} {:<18} {:>11} {:>11} {:>7} {:<5} {}\n",
         "row", "corner", "figure", "first", "second", "ratio", "", "second method / note"
     );
-    let num = |v: Option<f64>| v.map(|x| format!("{x:.4}")).unwrap_or_else(|| "-".into());
+    let num = |v: Option<f64>| v.map(figure_text).unwrap_or_else(|| "-".into());
     for c in cs {
         s.push_str(&format!(
             "{:<20} {:<16} {:<18} {:>11} {:>11} {:>7} {:<5} {} ({})\n",
