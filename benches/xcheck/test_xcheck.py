@@ -1,4 +1,5 @@
-"""Unit tests of the cross-check's Liberty parser, compare and fault logic (no simulation).
+"""Unit tests of the cross-check's Liberty parser, compare and fault logic, and its runner's command
+and progress line (no simulation).
 Run: python3 -m unittest discover -s benches/xcheck -p 'test_*.py'"""
 
 import os
@@ -159,6 +160,42 @@ class Inputs(unittest.TestCase):
         self.assertEqual(xcheck.parse_corner("ss_n40C_1v62"), ("ss", -40, 1.62))
         with self.assertRaisesRegex(xcheck.XcheckError, "corner"):
             xcheck.parse_corner("nokit_25C")
+
+
+class Runner(unittest.TestCase):
+    def test_launcher_prefix_goes_in_front_of_ngspice(self):
+        for env in ({}, {"SIM_LAUNCHER": ""}, {"SIM_LAUNCHER": " \t"}):
+            self.assertEqual(xcheck.deck_command(xcheck.launcher_prefix(env)), ["ngspice", "-b", "deck.sp"])
+        self.assertEqual(xcheck.deck_command(xcheck.launcher_prefix({"SIM_LAUNCHER": " srun  -n1 -c1"})),
+                         ["srun", "-n1", "-c1", "ngspice", "-b", "deck.sp"])
+        with self.assertRaisesRegex(xcheck.XcheckError, "SIM_LAUNCHER"):
+            xcheck.launcher_prefix({"SIM_LAUNCHER": "srun '-n1"})
+
+    def test_launcher_runs_in_the_deck_folder(self):
+        # a stand-in launcher that records what it was asked to run and where, and runs nothing
+        with tempfile.TemporaryDirectory() as d:
+            script = os.path.join(d, "launch.sh")
+            with open(script, "w") as f:
+                f.write('#!/bin/sh\nprintf \'args %s\\ncwd %s\\n\' "$*" "$(pwd -P)" > launched.txt\n')
+            os.chmod(script, 0o755)
+            deck = os.path.join(d, "write")
+            os.makedirs(deck)
+            with open(os.path.join(deck, "deck.log"), "w") as log:
+                p = xcheck.start_deck([script], deck, log, os.environ)
+            self.assertEqual(p.wait(), 0)
+            with open(os.path.join(deck, "launched.txt")) as f:
+                self.assertEqual(f.read(), f"args ngspice -b deck.sp\ncwd {os.path.realpath(deck)}\n")
+
+    def test_missing_launcher_program_is_named(self):
+        with tempfile.TemporaryDirectory() as d, open(os.path.join(d, "deck.log"), "w") as log:
+            with self.assertRaisesRegex(xcheck.XcheckError, "SIM_LAUNCHER: cannot start 'attile-no-such-launcher'"):
+                xcheck.start_deck(["attile-no-such-launcher", "-n1"], d, log, os.environ)
+
+    def test_progress_line(self):
+        self.assertEqual(xcheck.progress_line([("write", 370.4), ("clock", 355)], 1, 4, 372),
+                         "xcheck: 2 running (write 6m10s, clock 5m55s), 1 of 4 done; 6m12s so far")
+        for secs, want in ((0, "0s"), (59.9, "59s"), (60, "1m00s"), (3599, "59m59s"), (3720, "1h02m")):
+            self.assertEqual(xcheck.clock(secs), want)
 
 
 if __name__ == "__main__":

@@ -2,15 +2,16 @@
 """Independent ngspice cross-check of the macro's Liberty (make xcheck, make xcheck-faults).
 
 Fills the deck templates beside this file with the netlist, the corner and one index point taken from
-the Liberty's own tables, runs them (at most JOBS at once, one thread each), reads their "XC" lines,
-parses the Liberty with its own small parser and compares entry by entry. Standard library only; it
-shares no code with the characterizer (crates/sram).
+the Liberty's own tables, runs them (at most JOBS at once, one thread each, behind the command prefix
+SIM_LAUNCHER if set), reads their "XC" lines, parses the Liberty with its own small parser and compares
+entry by entry. Standard library only; it shares no code with the characterizer (crates/sram).
 """
 
 import argparse
 import json
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -31,6 +32,7 @@ TIMED_BIT = {"addr": 1, "din": 0}
 CONSTRAINT_PINS = ["addr", "din", "ce", "we"]
 # tolerances: times max(10 %, 25 ps); capacitance 10 %; leakage 20 % (README says why)
 TIME_REL, TIME_ABS_NS, CAP_REL, LEAK_REL = 0.10, 0.025, 0.10, 0.20
+PROGRESS_EVERY = 60  # seconds between progress lines while decks run: a long run shows it is alive
 
 
 class XcheckError(Exception):
@@ -439,12 +441,54 @@ def fill(template, fields):
     return text
 
 
+def launcher_prefix(environ=os.environ):
+    """SIM_LAUNCHER (e.g. "srun -n1 -c1") split as the shell would; unset or blank is no prefix."""
+    try:
+        return shlex.split(environ.get("SIM_LAUNCHER", ""))
+    except ValueError as e:
+        raise XcheckError(f"SIM_LAUNCHER: cannot split {environ['SIM_LAUNCHER']!r}: {e}")
+
+
+def deck_command(prefix):
+    """The command that runs a deck in its folder: ngspice behind the launcher prefix, if any."""
+    return prefix + ["ngspice", "-b", "deck.sp"]
+
+
+def start_deck(prefix, cwd, log, env):
+    """Start one deck; a program that cannot start is an error naming it (and SIM_LAUNCHER, if it is
+    the prefix's), never a deck that silently did not run."""
+    cmd = deck_command(prefix)
+    try:
+        return subprocess.Popen(cmd, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, env=env)
+    except OSError as e:
+        if prefix:
+            raise XcheckError(f"SIM_LAUNCHER: cannot start '{cmd[0]}' (of '{' '.join(prefix)}'): {e}")
+        raise XcheckError(f"cannot start ngspice: {e}")
+
+
+def clock(seconds):
+    """42s, 4m10s, 1h02m."""
+    s = int(seconds)
+    if s < 60:
+        return f"{s}s"
+    if s < 3600:
+        return f"{s // 60}m{s % 60:02d}s"
+    return f"{s // 3600}h{s // 60 % 60:02d}m"
+
+
+def progress_line(running, done, total, so_far):
+    """running: [(deck, seconds it has run)], longest first."""
+    names = ", ".join(f"{deck} {clock(t)}" for deck, t in running)
+    return f"xcheck: {len(running)} running ({names}), {done} of {total} done; {clock(so_far)} so far"
+
+
 def run_decks(out, fields, jobs):
-    """Write and run every deck; returns {deck: (log text, seconds)}."""
+    """Write and run every deck; returns {deck: (log text, seconds, exit code)}."""
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
     spinit = os.path.join(pdk, SPINIT)
     if not os.path.isfile(spinit):
         raise XcheckError(f"PDK_ROOT/PDK: {spinit} not found")
+    prefix = launcher_prefix()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     pending, running, done = list(DECKS), {}, {}
     for n, deck in enumerate(DECKS):
@@ -460,23 +504,28 @@ def run_decks(out, fields, jobs):
         with open(os.path.join(d, ".spiceinit"), "w") as f:
             f.write(kit.rstrip("\n") + "\nset num_threads=1\n")
     n = 0
+    started = last_line = time.time()
     while pending or running:
         while pending and len(running) < jobs:
             deck = pending.pop(0)
             n += 1
             print(f"xcheck: deck {n} of {len(DECKS)}: {deck}", flush=True)
             d = os.path.join(out, deck)
-            log = open(os.path.join(d, "deck.log"), "w")
-            p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                                 env=env)
-            running[deck] = (p, log, time.time())
-        for deck, (p, log, t0) in list(running.items()):
+            with open(os.path.join(d, "deck.log"), "w") as log:
+                # the child holds its own copy of the log's descriptor
+                p = start_deck(prefix, d, log, env)
+            running[deck] = (p, time.time())
+        for deck, (p, t0) in list(running.items()):
             if p.poll() is not None:
-                log.close()
                 with open(os.path.join(out, deck, "deck.log"), errors="replace") as f:
                     done[deck] = (f.read(), time.time() - t0, p.returncode)
                 del running[deck]
                 print(f"xcheck: {deck} done in {done[deck][1]:.0f} s", flush=True)
+        now = time.time()
+        if running and now - last_line >= PROGRESS_EVERY:
+            ages = sorted(((deck, now - t0) for deck, (p, t0) in running.items()), key=lambda a: -a[1])
+            print(progress_line(ages, len(done), len(DECKS), now - started), flush=True)
+            last_line = now
         time.sleep(0.5)
     return done
 

@@ -3,16 +3,18 @@
 //! Each run gets a scratch directory under `build/sim/<name>/` holding the
 //! kit's `spinit` as `.spiceinit` (plus `set num_threads=1`), the deck and the
 //! log. At most [`jobs`] ngspice processes run at once in this process, however
-//! many threads call [`run`]; each uses one thread. A deck reports its
-//! figures by `echo RESULT <key> $&<vector>` lines in its `.control` block;
-//! [`Run::get`] fails on a key that ngspice never printed, so no number is
-//! reported that ngspice did not produce.
+//! many threads call [`run`]; each uses one thread. `SIM_LAUNCHER` puts a
+//! command prefix in front of each (`launcher.rs`); while runs wait or run,
+//! a line a minute on stderr tells how far they are (`progress.rs`).
+//!
+//! A deck reports its figures by `echo RESULT <key> $&<vector>` lines in its
+//! `.control` block; [`Run::get`] fails on a key that ngspice never printed,
+//! so no number is reported that ngspice did not produce.
 
 use std::collections::BTreeMap;
 use std::ffi::OsStr;
 use std::fmt;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::{Condvar, Mutex, OnceLock};
 
 /// Text in an ngspice log that means the answer cannot be trusted.
@@ -43,7 +45,9 @@ pub enum SimError {
 impl fmt::Display for SimError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
-            SimError::Launch { dir, cause } => write!(f, "ngspice could not run in {}: {cause}", dir.display()),
+            SimError::Launch { dir, cause } => {
+                write!(f, "ngspice could not run in {}: {cause}", dir.display())
+            }
             SimError::Failed { dir, lines } => write!(
                 f,
                 "ngspice run in {} failed:\n  {}",
@@ -67,7 +71,8 @@ pub struct Run {
     pub dir: PathBuf,
     pub log: String,
     pub results: Vec<(String, f64)>,
-    /// Wall time of the ngspice process (not the wait for a place among JOBS).
+    /// Wall time of the ngspice process (not the wait for a place among JOBS;
+    /// with `SIM_LAUNCHER`, including the scheduler's).
     pub seconds: f64,
 }
 
@@ -79,12 +84,19 @@ impl Run {
             .rev()
             .find(|(k, _)| k == key)
             .map(|(_, v)| *v)
-            .ok_or_else(|| SimError::Missing { dir: self.dir.clone(), key: key.into() })
+            .ok_or_else(|| SimError::Missing {
+                dir: self.dir.clone(),
+                key: key.into(),
+            })
     }
 
     /// Every value printed under `key`, in order (loops, Monte Carlo).
     pub fn all(&self, key: &str) -> Vec<f64> {
-        self.results.iter().filter(|(k, _)| k == key).map(|(_, v)| *v).collect()
+        self.results
+            .iter()
+            .filter(|(k, _)| k == key)
+            .map(|(_, v)| *v)
+            .collect()
     }
 
     /// Values keyed by name, last one wins.
@@ -93,9 +105,16 @@ impl Run {
     }
 }
 
-/// `.lib` line for a section of the kit's binned model library.
+mod launcher;
+pub mod models;
+mod progress;
+
+use launcher::Launcher;
+
+/// `.lib` line for a section of the kit's binned model library, as trimmed
+/// to our devices in the run folder ([`models`]).
 pub fn lib_line(section: &str) -> String {
-    format!(".lib \"{}\" {section}", tech::pdk::ngspice_lib().display())
+    format!(".lib \"{}\" {section}", models::FILE)
 }
 
 /// How many ngspice processes may run at once: `JOBS` from the environment
@@ -130,7 +149,10 @@ pub struct Permit<'a>(&'a Limiter);
 
 impl Limiter {
     pub fn new(n: usize) -> Self {
-        Limiter { free: Mutex::new(n.max(1)), returned: Condvar::new() }
+        Limiter {
+            free: Mutex::new(n.max(1)),
+            returned: Condvar::new(),
+        }
     }
 
     pub fn acquire(&self) -> Permit<'_> {
@@ -155,41 +177,84 @@ impl Drop for Permit<'_> {
 /// The one limiter of this process, sized by [`jobs`] on first use.
 fn limiter() -> Result<&'static Limiter, String> {
     static LIMITER: OnceLock<Result<Limiter, String>> = OnceLock::new();
-    LIMITER.get_or_init(|| jobs().map(Limiter::new)).as_ref().map_err(Clone::clone)
+    LIMITER
+        .get_or_init(|| jobs().map(Limiter::new))
+        .as_ref()
+        .map_err(Clone::clone)
+}
+
+/// The launcher of this process, read from `SIM_LAUNCHER` on first use.
+fn launcher() -> Result<&'static Launcher, String> {
+    static LAUNCHER: OnceLock<Result<Launcher, String>> = OnceLock::new();
+    LAUNCHER
+        .get_or_init(|| Launcher::parse(std::env::var_os(launcher::VAR).as_deref()))
+        .as_ref()
+        .map_err(Clone::clone)
 }
 
 /// Run `deck` in `<build>/sim/<name>/`, waiting for a free place among the
-/// [`jobs`] allowed at once.
+/// [`jobs`] allowed at once, behind the `SIM_LAUNCHER` prefix if one is set.
 pub fn run(build: &Path, name: &str, deck: &str) -> Result<Run, SimError> {
     let dir = build.join("sim").join(name);
-    let launch = |cause: String| SimError::Launch { dir: dir.clone(), cause };
+    let launcher = launcher().map_err(|cause| SimError::Launch { dir, cause })?;
+    run_with(build, name, deck, launcher)
+}
+
+/// [`run`] with the launcher given, so tests need not set the variable for
+/// the whole process.
+fn run_with(build: &Path, name: &str, deck: &str, launcher: &Launcher) -> Result<Run, SimError> {
+    let dir = build.join("sim").join(name);
+    let launch = |cause: String| SimError::Launch {
+        dir: dir.clone(),
+        cause,
+    };
     let limiter = limiter().map_err(launch)?;
     std::fs::create_dir_all(&dir).map_err(|e| launch(format!("cannot create it: {e}")))?;
     let spinit = std::fs::read_to_string(tech::pdk::ngspice_spinit())
         .map_err(|e| launch(format!("reading the kit's spinit: {e}")))?;
     // The ngspice here links OpenMP: one thread a run, so N runs use N cores.
-    std::fs::write(dir.join(".spiceinit"), format!("{spinit}\nset num_threads=1\n"))
-        .map_err(|e| launch(format!("cannot write .spiceinit: {e}")))?;
-    std::fs::write(dir.join("deck.sp"), deck).map_err(|e| launch(format!("cannot write deck.sp: {e}")))?;
+    std::fs::write(
+        dir.join(".spiceinit"),
+        format!("{spinit}\nset num_threads=1\n"),
+    )
+    .map_err(|e| launch(format!("cannot write .spiceinit: {e}")))?;
+    let models = models::kit_trimmed().map_err(|e| launch(e.clone()))?;
+    std::fs::write(dir.join(models::FILE), models)
+        .map_err(|e| launch(format!("cannot write {}: {e}", models::FILE)))?;
+    std::fs::write(dir.join("deck.sp"), deck)
+        .map_err(|e| launch(format!("cannot write deck.sp: {e}")))?;
+    let tracked = progress::waiting(name);
+    // The permit is held until the launched command returns: with a
+    // scheduler's prefix, JOBS bounds the jobs in flight.
     let permit = limiter.acquire();
+    tracked.start();
     let started = std::time::Instant::now();
-    let out = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
+    let out = launcher
+        .command()
         .env("OMP_NUM_THREADS", "1")
         .current_dir(&dir)
         .output()
-        .map_err(|e| launch(e.to_string()))?;
+        .map_err(|e| launch(launcher.start_error(&e)))?;
     let seconds = started.elapsed().as_secs_f64();
     drop(permit);
+    drop(tracked);
     let log = format!(
         "{}{}",
         String::from_utf8_lossy(&out.stdout),
         String::from_utf8_lossy(&out.stderr)
     );
-    std::fs::write(dir.join("deck.log"), &log).map_err(|e| launch(format!("cannot write deck.log: {e}")))?;
-    let run = Run { seconds, ..interpret(&dir, log)? };
+    std::fs::write(dir.join("deck.log"), &log)
+        .map_err(|e| launch(format!("cannot write deck.log: {e}")))?;
+    let run = Run {
+        seconds,
+        ..interpret(&dir, log)?
+    };
     if !out.status.success() {
-        return Err(SimError::Failed { dir, lines: vec![format!("ngspice exit status {}", out.status)] });
+        let status = format!("ngspice {}{}", out.status, launcher.note());
+        return Err(SimError::Failed {
+            dir,
+            lines: vec![status],
+        });
     }
     Ok(run)
 }
@@ -207,7 +272,10 @@ pub fn interpret(dir: &Path, log: String) -> Result<Run, SimError> {
         .map(|l| l.trim().to_string())
         .collect();
     if !bad.is_empty() {
-        return Err(SimError::Failed { dir: dir.to_path_buf(), lines: bad });
+        return Err(SimError::Failed {
+            dir: dir.to_path_buf(),
+            lines: bad,
+        });
     }
     let mut results = vec![];
     for l in log.lines() {
@@ -215,7 +283,9 @@ pub fn interpret(dir: &Path, log: String) -> Result<Run, SimError> {
         if t.next() != Some("RESULT") {
             continue;
         }
-        let (Some(k), Some(v)) = (t.next(), t.next()) else { continue };
+        let (Some(k), Some(v)) = (t.next(), t.next()) else {
+            continue;
+        };
         match v.parse::<f64>() {
             Ok(x) if x.is_finite() => results.push((k.to_string(), x)),
             _ => {
@@ -226,7 +296,12 @@ pub fn interpret(dir: &Path, log: String) -> Result<Run, SimError> {
             }
         }
     }
-    Ok(Run { dir: dir.to_path_buf(), log, results, seconds: 0.0 })
+    Ok(Run {
+        dir: dir.to_path_buf(),
+        log,
+        results,
+        seconds: 0.0,
+    })
 }
 
 #[cfg(test)]
@@ -264,9 +339,104 @@ mod tests {
         let r = run(&build, "threads", deck).unwrap();
         let init = std::fs::read_to_string(r.dir.join(".spiceinit")).unwrap();
         let kit = std::fs::read_to_string(tech::pdk::ngspice_spinit()).unwrap();
-        assert!(init.starts_with(&kit), "the kit's spinit comes first:\n{init}");
-        assert!(init.lines().any(|l| l.trim() == "set num_threads=1"), "{init}");
-        assert_eq!(r.get("threads").unwrap(), 1.0, "ngspice read num_threads from .spiceinit");
+        assert!(
+            init.starts_with(&kit),
+            "the kit's spinit comes first:\n{init}"
+        );
+        assert!(
+            init.lines().any(|l| l.trim() == "set num_threads=1"),
+            "{init}"
+        );
+        assert_eq!(
+            r.get("threads").unwrap(),
+            1.0,
+            "ngspice read num_threads from .spiceinit"
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    /// A stand-in for a scheduler's launcher: records its arguments, its
+    /// folder and OMP_NUM_THREADS into `launched.txt` there, then runs them.
+    fn stand_in(dir: &Path) -> PathBuf {
+        use std::os::unix::fs::PermissionsExt;
+        let script = dir.join("launch.sh");
+        std::fs::create_dir_all(dir).unwrap();
+        std::fs::write(
+            &script,
+            "#!/bin/sh\nprintf 'args %s\\ncwd %s\\nomp %s\\n' \"$*\" \"$(pwd -P)\" \"$OMP_NUM_THREADS\" > launched.txt\nexec \"$@\"\n",
+        )
+        .unwrap();
+        std::fs::set_permissions(&script, std::fs::Permissions::from_mode(0o755)).unwrap();
+        script
+    }
+
+    fn prefix(words: &str) -> Launcher {
+        Launcher::parse(Some(OsStr::new(words))).unwrap()
+    }
+
+    const THREADS_DECK: &str =
+        "* one thread\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho RESULT threads $num_threads\n.endc\n.end\n";
+
+    #[test]
+    fn launcher_runs_ngspice_in_the_run_folder() {
+        let build = std::env::temp_dir().join(format!("ngspice-launcher-{}", std::process::id()));
+        let script = stand_in(&build.join("bin"));
+        let r = run_with(
+            &build,
+            "launched",
+            THREADS_DECK,
+            &prefix(&script.display().to_string()),
+        )
+        .unwrap();
+        assert_eq!(r.get("threads").unwrap(), 1.0, "the run's RESULT came back");
+        let record = std::fs::read_to_string(r.dir.join("launched.txt")).unwrap();
+        let cwd = r.dir.canonicalize().unwrap();
+        assert_eq!(
+            record,
+            format!("args ngspice -b deck.sp\ncwd {}\nomp 1\n", cwd.display())
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn launcher_words_pass_to_the_program() {
+        let build =
+            std::env::temp_dir().join(format!("ngspice-launcher-env-{}", std::process::id()));
+        // ngspice's `shell` shows the environment the prefix gave it.
+        let deck = "* env\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nshell printenv ATTILE_LAUNCHER_WORD\necho RESULT one 1\n.endc\n.end\n";
+        let r = run_with(
+            &build,
+            "env",
+            deck,
+            &prefix("env ATTILE_LAUNCHER_WORD=from-the-prefix"),
+        )
+        .unwrap();
+        assert_eq!(r.get("one").unwrap(), 1.0);
+        assert!(
+            r.log.lines().any(|l| l.trim() == "from-the-prefix"),
+            "{}",
+            r.log
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn missing_launcher_program_is_an_error_naming_the_variable() {
+        let build =
+            std::env::temp_dir().join(format!("ngspice-launcher-missing-{}", std::process::id()));
+        let e = run_with(
+            &build,
+            "missing",
+            THREADS_DECK,
+            &prefix("attile-no-such-launcher -n1"),
+        )
+        .unwrap_err();
+        let msg = e.to_string();
+        assert!(matches!(e, SimError::Launch { .. }), "{msg}");
+        assert!(
+            msg.contains("SIM_LAUNCHER") && msg.contains("'attile-no-such-launcher'"),
+            "{msg}"
+        );
         std::fs::remove_dir_all(&build).unwrap();
     }
 
@@ -277,7 +447,10 @@ mod tests {
         assert_eq!(parse_jobs(None), Ok(cores));
         for bad in ["0", "abc", "", "-2", "1.5"] {
             let e = parse_jobs(Some(OsStr::new(bad))).unwrap_err();
-            assert!(e.starts_with("JOBS: ") && e.contains(&format!("'{bad}'")), "{bad}: {e}");
+            assert!(
+                e.starts_with("JOBS: ") && e.contains(&format!("'{bad}'")),
+                "{bad}: {e}"
+            );
         }
     }
 
@@ -305,7 +478,10 @@ mod tests {
         for n in [1, 3] {
             let p = peak(n, 24);
             assert!(p <= n, "{p} at once through a limiter of {n}");
-            assert!(n == 1 || p > 1, "a limiter of {n} let only one through at a time");
+            assert!(
+                n == 1 || p > 1,
+                "a limiter of {n} let only one through at a time"
+            );
         }
     }
 

@@ -16,6 +16,25 @@ make test     # the tests CI runs (stages timed one by one; 71.7 min on 2 cores 
 processes a step runs at once: ngspice runs (one thread each) in every
 command, and the `make -j` of the check steps.
 
+While ngspice runs wait or run, a command prints a line a minute on stderr:
+`ngspice: 12 of 22 runs done, 2 running (liberty_tt_025C_1v80_delay 4m10s,
+liberty_tt_025C_1v80_high0 3m02s), 8 waiting; 9m41s so far` (the runs of that
+process, the longest-running three by their folder's name, then `+N more`);
+`make xcheck` prints `xcheck: 2 running (write 6m10s, clock 5m55s), 1 of 4
+done; 6m12s so far`.
+
+`SIM_LAUNCHER` hands the ngspice runs to a batch scheduler: a command prefix,
+split on whitespace, put in front of `ngspice -b deck.sp`, which runs in its
+run folder `build/sim/<name>/` with the same environment, e.g.
+`SIM_LAUNCHER="srun -n1 -c1" JOBS=64 make liberty`. A run folder holds the
+deck, `.spiceinit` and a model library that includes the kit's files by
+absolute path: the kit must sit at the same `$PDK_ROOT` on the nodes, and the
+build folder on a file system they see at the same path. `JOBS` then bounds
+the jobs in flight (a place is held until the launched command returns); it
+still sizes the local `make -j` steps too. Unset or empty, ngspice runs here;
+a prefix whose program cannot start is an error naming `SIM_LAUNCHER`.
+`make xcheck` honours it as well.
+
 Further flow targets: `make spec` (bitcell benches and the specification
 table, every row beside its second method; the 16-row bitline bench runs on
 the tiler's column with the wire of `spec/column_wire.toml`, which

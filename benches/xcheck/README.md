@@ -10,13 +10,18 @@ unknown and is established by real write cycles (no `.ic`).
 make liberty-ci       # (in the flow) the 8x8 C-only extraction and its Liberty at tt
 make xcheck           # the decks on XCHECK_NETLIST at XCHECK_CORNER, compared with XCHECK_LIB
 make xcheck-faults    # view faults planted in a copy of the Liberty must each fail on their entry
-make xcheck-test      # unit tests of the parser, compare and faults (seconds, no simulation)
+make xcheck-test      # unit tests of the parser, compare, faults and runner (seconds, no simulation)
 ```
 
 Defaults (`mk/xcheck.mk`): `XCHECK_NETLIST=build/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice`,
 `XCHECK_LIB=build/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib`, `XCHECK_CORNER=tt_025C_1v80`,
 output in `build/xcheck/`. `JOBS` (default `nproc`) bounds the ngspice processes; each runs one
 thread (`.spiceinit` = the kit's `spinit` + `set num_threads=1`, `OMP_NUM_THREADS=1`).
+`SIM_LAUNCHER` (e.g. `"srun -n1 -c1"`, split with `shlex.split`) is put in front of `ngspice -b
+deck.sp` in each deck's folder, as for the compiler's runs (top README): `JOBS` then bounds the jobs
+in flight, and the deck folders, the netlist and the kit must be at the same paths on the nodes; a
+prefix whose program cannot start is an error naming `SIM_LAUNCHER`. While decks run, the runner
+prints a line a minute: `xcheck: 2 running (write 6m10s, clock 5m55s), 1 of 4 done; 6m12s so far`.
 
 ## Files
 
