@@ -1,17 +1,15 @@
-//! The back-to-back run that confirms min high + min low as the minimum
-//! period, or grows the period until every read and cell is right.
+//! The back-to-back deck: reads right after writes of the opposite data in
+//! the same columns, at a given clock high and low, judged on every dout bit
+//! of every read and every cell at the end. [`super::run`] runs it (and grows
+//! the period until it passes); [`super::parse`] judges what it printed.
 
 use super::deck::{frame, ramp, tran, word_is_ones, Plan, TE};
 use super::Form;
 use crate::bench::{cell_node, probe, SimCorner};
 use crate::vectors::Op;
 use crate::{bus, Macro};
+use benches::Deck;
 use views::interface as pins;
-
-/// Growth of the clock period per failed back-to-back run, and the most
-/// growth tried before the characterization gives up.
-pub const PERIOD_GROWTH: f64 = 0.05;
-pub const PERIOD_GROWTH_STEPS: usize = 20;
 
 /// The back-to-back sequence on two words of the same columns: A = word 0
 /// (preset zeros), B = a1 (preset ones). Every read of A or B follows a
@@ -72,47 +70,6 @@ fn back_to_back_expected(m: &Macro, ops: &[Op]) -> (Vec<u64>, Vec<(usize, u64)>)
     (mem, reads)
 }
 
-/// A clean logic level (below 20 % or above 80 % of the supply), else `None`.
-fn logic_level(v: f64, vdd: f64) -> Option<bool> {
-    if v > 0.8 * vdd {
-        Some(true)
-    } else if v < 0.2 * vdd {
-        Some(false)
-    } else {
-        None
-    }
-}
-
-/// Everything wrong in a back-to-back run: `reads` = (cycle, expected word,
-/// dout volts by bit), `cells` = (word, bit, expected, volts of `q`).
-fn back_to_back_failures(
-    reads: &[(usize, u64, Vec<f64>)],
-    cells: &[(usize, usize, bool, f64)],
-    vdd: f64,
-) -> Vec<String> {
-    let mut bad = vec![];
-    for (cycle, want, volts) in reads {
-        for (j, &v) in volts.iter().enumerate() {
-            let want_bit = want >> j & 1 == 1;
-            if logic_level(v, vdd) != Some(want_bit) {
-                bad.push(format!(
-                    "read in cycle {cycle}: dout[{j}] = {v:.3} V, want {}",
-                    want_bit as u8
-                ));
-            }
-        }
-    }
-    for &(word, bit, want, v) in cells {
-        if logic_level(v, vdd) != Some(want) {
-            bad.push(format!(
-                "word {word} bit {bit}: cell q = {v:.3} V at the end, want {}",
-                want as u8
-            ));
-        }
-    }
-    bad
-}
-
 /// Timing of one back-to-back run, ns: clock high and low phases (period =
 /// their sum) and when, after each read's rising edge, dout is sampled.
 #[derive(Clone, Copy, Debug)]
@@ -122,15 +79,25 @@ pub struct BackToBack {
     pub sample_ns: f64,
 }
 
-/// Run the back-to-back sequence once; returns what went wrong (empty = pass).
-pub fn back_to_back(
-    build: &std::path::Path,
-    m: &Macro,
-    c: &SimCorner,
-    f: &Form,
-    t: BackToBack,
-    run_name: &str,
-) -> Result<Vec<String>, String> {
+/// What a back-to-back run must show: the memory after the sequence, by
+/// word, and the word each read must return, by cycle.
+pub struct Expected {
+    pub mem: Vec<u64>,
+    pub reads: Vec<(usize, u64)>,
+}
+
+/// Result key of dout bit `j` sampled in cycle `i`.
+pub fn dout_key(i: usize, j: usize) -> String {
+    format!("b2b_dout_{i}_{j}")
+}
+
+/// Result key of cell `q` of word `w`, bit `g`, at the end.
+pub fn cell_key(w: usize, g: usize) -> String {
+    format!("b2b_q_{w}_{g}")
+}
+
+/// The back-to-back deck at timing `t`, and what its run must show.
+pub fn deck(m: &Macro, c: &SimCorner, f: &Form, t: BackToBack) -> Result<(Deck, Expected), String> {
     let p = Plan::new(m)?;
     let ps = |ns: f64| (ns * 1000.0).round() as i64;
     let (high, low, per, r) = (
@@ -178,7 +145,6 @@ pub fn back_to_back(
     let n = ops.len() as i64;
     let stop = (te + (n - 1) * per + sample).max(te + n * per) + 200;
     d.control.push(tran(&format!("{stop}p")));
-    let dout_key = |i: usize, j: usize| format!("b2b_dout_{i}_{j}");
     for &(i, _) in &reads {
         for j in 0..m.interface.word_bits {
             let k = dout_key(i, j);
@@ -191,7 +157,6 @@ pub fn back_to_back(
         }
     }
     let cfg = &m.config;
-    let cell_key = |w: usize, g: usize| format!("b2b_q_{w}_{g}");
     for w in 0..m.interface.words {
         for g in 0..m.interface.word_bits {
             let k = cell_key(w, g);
@@ -201,72 +166,7 @@ pub fn back_to_back(
             d.control.push(format!("echo RESULT {k} $&{k}"));
         }
     }
-    let run = d.run(build, run_name, &m.library)?;
-    let g = |k: String| run.get(&k).map_err(|e| e.to_string());
-    let mut read_volts = vec![];
-    for &(i, want) in &reads {
-        let volts = (0..m.interface.word_bits)
-            .map(|j| g(dout_key(i, j)))
-            .collect::<Result<Vec<f64>, String>>()?;
-        read_volts.push((i, want, volts));
-    }
-    let mut cells = vec![];
-    for (w, &word) in mem.iter().enumerate() {
-        for b in 0..m.interface.word_bits {
-            cells.push((w, b, word >> b & 1 == 1, g(cell_key(w, b))?));
-        }
-    }
-    Ok(back_to_back_failures(&read_volts, &cells, vdd))
-}
-
-/// The confirmed minimum period, ns, and how many growth steps it took.
-#[derive(Clone, Copy, Debug)]
-pub struct ConfirmedPeriod {
-    pub period_ns: f64,
-    pub grown_steps: usize,
-}
-
-/// Run back to back at `high` + `low`; while it fails, grow both phases by
-/// [`PERIOD_GROWTH`] and run again.
-pub fn confirm_period(
-    build: &std::path::Path,
-    m: &Macro,
-    c: &SimCorner,
-    f: &Form,
-    first: BackToBack,
-    tag: &str,
-) -> Result<ConfirmedPeriod, String> {
-    let sum = first.high_ns + first.low_ns;
-    let mut last = vec![];
-    for k in 0..=PERIOD_GROWTH_STEPS {
-        let scale = (1.0 + PERIOD_GROWTH).powi(k as i32);
-        let t = BackToBack {
-            high_ns: first.high_ns * scale,
-            low_ns: first.low_ns * scale,
-            ..first
-        };
-        let name = format!("macro/{}/liberty_{tag}_back_to_back_{k}", m.interface.name);
-        let bad = back_to_back(build, m, c, f, t, &name)?;
-        let period = t.high_ns + t.low_ns;
-        if bad.is_empty() {
-            eprintln!(
-                "liberty: {tag} back-to-back run passes at {period:.3} ns; min high + min low = {sum:.3} ns ({:+.1} %)",
-                100.0 * (period / sum - 1.0)
-            );
-            return Ok(ConfirmedPeriod {
-                period_ns: period,
-                grown_steps: k,
-            });
-        }
-        eprintln!("liberty: {tag} back-to-back run fails at {period:.3} ns ({} errors, first: {}); growing the period {:.0} %", bad.len(), bad[0], 100.0 * PERIOD_GROWTH);
-        last = bad;
-    }
-    Err(format!(
-        "liberty {tag}: the back-to-back run still fails at {:.3} ns ({}x min high + min low): {}",
-        sum * (1.0 + PERIOD_GROWTH).powi(PERIOD_GROWTH_STEPS as i32),
-        ((1.0 + PERIOD_GROWTH).powi(PERIOD_GROWTH_STEPS as i32) * 100.0).round() / 100.0,
-        last.join("; ")
-    ))
+    Ok((d, Expected { mem, reads }))
 }
 
 /// The first back-to-back run: min high + min low, dout sampled at 110 % of
@@ -311,20 +211,5 @@ mod tests {
         }
         assert_eq!(after_opposite_write, 2, "{ops:?}");
         assert_eq!(back_to_back_flips, 2, "{ops:?}");
-    }
-
-    #[test]
-    fn back_to_back_judge_refuses_a_wrong_or_unclean_level() {
-        let vdd = 1.8;
-        let good_reads = vec![(1, 0b01, vec![1.79, 0.01]), (3, 0b10, vec![0.0, 1.8])];
-        let good_cells = vec![(0, 0, true, 1.8), (0, 1, false, 0.0)];
-        assert!(back_to_back_failures(&good_reads, &good_cells, vdd).is_empty());
-        let slow = vec![(1, 0b01, vec![0.9, 0.01])];
-        let bad = back_to_back_failures(&slow, &good_cells, vdd);
-        assert_eq!(bad.len(), 1);
-        assert!(bad[0].contains("cycle 1: dout[0]"), "{bad:?}");
-        let flipped = vec![(2, 1, true, 0.1)];
-        let bad = back_to_back_failures(&good_reads, &flipped, vdd);
-        assert!(bad.len() == 1 && bad[0].contains("word 2 bit 1"), "{bad:?}");
     }
 }

@@ -1,5 +1,6 @@
 //! Bisection in ngspice's control language: each run is judged on a list
 //! of nodes, every one of which must sit on its side of mid-supply.
+//! Its answer is read back by [`super::parse::bisected`].
 
 use super::deck::{tran, Plan};
 use crate::{bus, Macro};
@@ -96,16 +97,4 @@ pub fn bisect(
     l.push("end".into());
     l.push(format!("echo RESULT {key} $&hi"));
     l
-}
-
-/// A bisection's answer, ns; one whose upper bound failed has none.
-pub fn bisected(r: &ngspice::Run, k: &str, tag: &str) -> Result<f64, String> {
-    let g = |k: &str| r.get(k).map_err(|e| e.to_string());
-    if g(&format!("{k}_ok"))? != 1.0 {
-        return Err(format!(
-            "liberty {tag}: {k} fails even at the bisection's upper bound (see {})",
-            r.dir.display()
-        ));
-    }
-    g(k)
 }

@@ -12,8 +12,12 @@
 //! needs); a cycle that must not read or write when dout and the word's
 //! cells are unchanged at the end. The words involved keep their data
 //! through a read. `we` and `din` run every case on that short clock.
+//!
+//! The cases themselves (class, setup or hold, edge, result key) are in
+//! [`super::cases`]; this module writes their decks.
 
 use super::bisect::{bisect, Check};
+use super::cases::{Case, Class, Kind};
 use super::deck::{
     base_deck, clock, levels_for, pulse_alter, ramp, registers_holding, reset_sources,
     word_is_ones, Plan, Windows, TE,
@@ -25,35 +29,9 @@ use crate::{bus, Macro};
 use benches::Deck;
 use views::interface as pins;
 
-/// A pin class and what it does at the edge for each value it is captured at.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Class {
-    /// The top row bit: word a1 (ones) when 1, word 0 (zeros) when 0; a read.
-    Addr,
-    /// Chip enable: a read of a1 when 1, nothing when 0.
-    Ce,
-    /// Write enable: zeros written into a1 when 1, a read of a1 when 0.
-    We,
-    /// `din[0]`, written into a word holding its opposite for setup (the new
-    /// value must arrive) and the captured value itself for hold (a glitch of
-    /// the register toward the new value, the word line open, would flip
-    /// it), while every other bit writes the opposite of what it holds (the
-    /// columns beside it swing fully).
-    Din,
-}
-
+/// What each class does in a deck: the pin that switches, the input
+/// levels around it, the dout preset and what is judged.
 impl Class {
-    pub const ALL: [Class; 4] = [Class::Addr, Class::Ce, Class::We, Class::Din];
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Class::Addr => "addr",
-            Class::Ce => "ce",
-            Class::We => "we",
-            Class::Din => "din",
-        }
-    }
-
     /// The pin that switches.
     fn pin(self, p: &Plan) -> String {
         match self {
@@ -116,11 +94,6 @@ impl Class {
         }
         c
     }
-
-    /// `we` and `din` are timed on write cycles at the short clock.
-    pub fn writes(self) -> bool {
-        matches!(self, Class::We | Class::Din)
-    }
 }
 
 /// The word `din` is written into: one holding the opposite of the captured
@@ -131,63 +104,6 @@ fn din_word(p: &Plan, case: Case) -> usize {
         p.a1
     } else {
         0
-    }
-}
-
-/// Setup (the new value captured) or hold (the old one).
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub enum Kind {
-    Setup,
-    Hold,
-}
-
-/// One bisection: a class, setup or hold, the pin rising or falling.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Case {
-    pub class: Class,
-    pub kind: Kind,
-    pub rising: bool,
-}
-
-impl Case {
-    pub fn all() -> Vec<Case> {
-        let mut v = vec![];
-        for class in Class::ALL {
-            for kind in [Kind::Setup, Kind::Hold] {
-                for rising in [true, false] {
-                    v.push(Case {
-                        class,
-                        kind,
-                        rising,
-                    });
-                }
-            }
-        }
-        v
-    }
-    /// The value the edge must capture.
-    pub fn captured(&self) -> bool {
-        match self.kind {
-            Kind::Setup => self.rising,
-            Kind::Hold => !self.rising,
-        }
-    }
-    /// `setup_addr_fall`.
-    pub fn name(&self) -> String {
-        let kind = if self.kind == Kind::Setup {
-            "setup"
-        } else {
-            "hold"
-        };
-        format!(
-            "{kind}_{}_{}",
-            self.class.name(),
-            if self.rising { "rise" } else { "fall" }
-        )
-    }
-    /// Result key of slew index `i` (`setup_addr_fall_0`).
-    pub fn key(&self, i: usize) -> String {
-        format!("{}_{i}", self.name())
     }
 }
 
@@ -296,23 +212,6 @@ fn bisections(
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn each_edge_captures_what_its_kind_says() {
-        let all = Case::all();
-        assert_eq!(all.len(), 16);
-        let k = |class, kind, rising| Case {
-            class,
-            kind,
-            rising,
-        };
-        // Setup captures the new value, hold the old one.
-        assert!(k(Class::Addr, Kind::Setup, true).captured());
-        assert!(!k(Class::Addr, Kind::Setup, false).captured());
-        assert!(!k(Class::Addr, Kind::Hold, true).captured());
-        assert!(k(Class::Addr, Kind::Hold, false).captured());
-        assert_eq!(k(Class::We, Kind::Hold, false).key(0), "hold_we_fall_0");
-    }
 
     #[test]
     fn din_setup_writes_over_the_opposite_and_hold_over_the_same_data() {

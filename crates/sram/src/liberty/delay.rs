@@ -1,6 +1,7 @@
 //! The `delay` deck: clk->dout and dout transitions over clock slew x dout
 //! load (the slowest bit of each), input pin capacitances at both clock
 //! levels and both swings, and leakage.
+//! [`super::parse`] reads them back (`slowest`, `pin_cap`).
 
 use super::deck::{
     base_deck, levels_for, pulse_alter, ramp, reset_sources, src, tran, tran_step, Plan, Windows,
@@ -11,7 +12,7 @@ use crate::bench::{preset, SimCorner, DUT_PREFIX};
 use crate::{bus, Macro};
 use benches::Deck;
 use views::interface as pins;
-use views::liberty::{ClockState, PinCap, DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT};
+use views::liberty::{ClockState, DELAY_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT};
 
 /// Leakage: first run length, longest run, ns, and the largest relative
 /// change of the supply current from one tenth of the run to the last that
@@ -131,45 +132,12 @@ fn capacitances(m: &Macro, c: &SimCorner) -> Vec<String> {
     l
 }
 
-fn clock_key(c: ClockState) -> &'static str {
+/// The clock level in a capacitance's result key (`cap_vce_clklow_rise`).
+pub fn clock_key(c: ClockState) -> &'static str {
     match c {
         ClockState::Low => "clklow",
         ClockState::High => "clkhigh",
     }
-}
-
-/// The largest capacitance of pin class `class` over its pins, the clock
-/// states and the swings the deck measured.
-pub fn pin_cap(r: &ngspice::Run, m: &Macro, class: &str) -> Result<PinCap, String> {
-    let pins = cap_pins(m)
-        .into_iter()
-        .find(|(k, _)| *k == class)
-        .map(|(_, p)| p)
-        .ok_or_else(|| format!("no pin class {class}"))?;
-    let mut best: Option<PinCap> = None;
-    for pin in &pins {
-        for clock in [ClockState::Low, ClockState::High] {
-            if class == "clk" && clock == ClockState::High {
-                continue;
-            }
-            for rising in [true, false] {
-                let k = format!(
-                    "cap_{}_{}_{}",
-                    src(pin),
-                    clock_key(clock),
-                    if rising { "rise" } else { "fall" }
-                );
-                let pf = r
-                    .get(&k)
-                    .map_err(|e| format!("{e} (in {})", r.dir.display()))?
-                    * 1e12;
-                if best.is_none_or(|b| pf > b.pf) {
-                    best = Some(PinCap { pf, clock, rising });
-                }
-            }
-        }
-    }
-    best.ok_or_else(|| format!("no capacitance of {class}"))
 }
 
 /// Leakage: chip disabled, clock low, every register holding 0 (what it
@@ -224,20 +192,6 @@ fn leakage(m: &Macro, c: &SimCorner, bench: &mut Vec<String>) -> Vec<String> {
     l.push("echo RESULT leak_drift $&ldrift".into());
     l.push("echo RESULT leak_end_ns $&lend".into());
     l
-}
-
-/// The slowest bit's value of quantity `q` (`dr`, `df`, `sr`, `sf`) at slew
-/// index `i`, load index `j`, ns.
-pub fn slowest(r: &ngspice::Run, q: &str, i: usize, j: usize, bits: usize) -> Result<f64, String> {
-    let mut worst = f64::NEG_INFINITY;
-    for b in 0..bits {
-        worst = worst.max(
-            r.get(&format!("{q}_{i}_{j}_{b}"))
-                .map_err(|e| e.to_string())?
-                * 1e9,
-        );
-    }
-    Ok(worst)
 }
 
 #[cfg(test)]

@@ -1,9 +1,9 @@
-//! Nominal read and write times: the scout that sizes the windows, and the
-//! deadlines the constraint runs judge against.
+//! Nominal read and write times: the scout's decks, whose figures size the
+//! windows, and the deadlines the constraint runs judge against. The scout
+//! runs in [`super::run`]; [`super::parse`] reads its figures.
 
 use super::deck::{
-    base_deck, clock, levels_for, pulse_alter, reset_sources, tran, word_is_ones, Plan, Windows,
-    SETTLED, TE,
+    base_deck, clock, levels_for, pulse_alter, reset_sources, tran, word_is_ones, Plan, SETTLED, TE,
 };
 use super::Form;
 use crate::bench::SimCorner;
@@ -87,7 +87,7 @@ pub fn nominal_writes(m: &Macro, c: &SimCorner, p: &Plan, slew_ns: f64, high: f6
 
 /// Clock high of the scout: long enough for a read at ss post-layout (6.2 ns
 /// measured on the 16x16).
-const SCOUT_HIGH: f64 = 16.0;
+pub const SCOUT_HIGH: f64 = 16.0;
 
 /// The nominal reads and writes of one corner, ns: clk to the slowest bit.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -110,7 +110,7 @@ impl Nominal {
 
 /// The scout's two runs at a clock high of [`SCOUT_HIGH`]: dout preset to 0
 /// (the read of ones and both writes) and to 1 (the read of zeros).
-fn decks_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Vec<Deck>, String> {
+pub fn decks_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Vec<Deck>, String> {
     let p = Plan::new(m)?;
     let s = f.slews_ns[0];
     let mut zero = base_deck(m, c, "scout (dout preset 0)", f.loads_pf[0], false);
@@ -121,64 +121,4 @@ fn decks_scout(m: &Macro, c: &SimCorner, f: &Form) -> Result<Vec<Deck>, String> 
     one.control
         .extend(nominal_read(m, c, &p, s, SCOUT_HIGH, 0, "read_zeros"));
     Ok(vec![zero, one])
-}
-
-/// Run the scout (its two runs side by side) and size the windows from what it measured.
-pub fn scout(
-    build: &std::path::Path,
-    source: super::Source,
-    cfg: &tiler::Config,
-    c: &SimCorner,
-    f: &Form,
-    tag: &str,
-) -> Result<(Windows, Nominal), String> {
-    let runs: Vec<Result<ngspice::Run, String>> = std::thread::scope(|s| {
-        let hs: Vec<_> = (0..2)
-            .map(|i| {
-                s.spawn(move || {
-                    // Each thread builds its own macro (cell libraries are not shared across threads).
-                    let m = source.build(cfg)?;
-                    let d = decks_scout(&m, c, f)?.swap_remove(i);
-                    d.run(
-                        build,
-                        &format!("macro/{}/liberty_{tag}_scout{i}", m.interface.name),
-                        &m.library,
-                    )
-                })
-            })
-            .collect();
-        hs.into_iter()
-            .map(|h| h.join().unwrap_or_else(|_| Err("panicked".into())))
-            .collect()
-    });
-    let runs = runs.into_iter().collect::<Result<Vec<_>, _>>()?;
-    let ns = |k: &str| -> Result<f64, String> {
-        let r = runs.iter().find(|r| r.get(k).is_ok()).ok_or_else(|| {
-            format!("liberty {tag} scout: no {k} (no read or write within {SCOUT_HIGH} ns?)")
-        })?;
-        let t = r.get(k).map_err(|e| e.to_string())? * 1e9;
-        if !(t > 0.0 && t < SCOUT_HIGH) {
-            return Err(format!(
-                "liberty {tag} scout: {k} took {t:.3} ns, outside 0..{SCOUT_HIGH} ns (see {})",
-                r.dir.display()
-            ));
-        }
-        Ok(t)
-    };
-    let n = Nominal {
-        read_ones: ns("read_ones")?,
-        read_zeros: ns("read_zeros")?,
-        write_zeros: ns("write_zeros")?,
-        write_ones: ns("write_ones")?,
-    };
-    let (read, write) = (
-        n.read_ones.max(n.read_zeros),
-        n.write_zeros.max(n.write_ones),
-    );
-    let w = Windows::from_nominal(read, write);
-    eprintln!(
-        "liberty: {tag} scout: read ones {:.3} zeros {:.3} ns, write zeros {:.3} ones {:.3} ns; the decks hold the clock high {:.1} ns",
-        n.read_ones, n.read_zeros, n.write_zeros, n.write_ones, w.high
-    );
-    Ok((w, n))
 }

@@ -1,8 +1,9 @@
-//! The clock: minimum high and low phases (every bit, both data
-//! polarities), then the back-to-back run that confirms their sum as the
-//! minimum period or grows it until it passes.
+//! The clock-phase decks: minimum high and low phases (every bit, both data
+//! polarities). The back-to-back run ([`super::back_to_back`]) confirms their
+//! sum as the minimum period or grows it until it passes; [`super::parse`]
+//! reads the phases back (`clock_phases`, `write_high`).
 
-use super::bisect::{bisect, bisected, Check};
+use super::bisect::{bisect, Check};
 use super::deck::{
     base_deck, levels_for, ramp, reset_sources, src, word_is_ones, Plan, Windows, TE,
 };
@@ -99,15 +100,6 @@ pub fn decks(
 
 /// The run of the writes' minimum high.
 pub const HIGH_WRITE: &str = "high_write";
-
-/// The minimum clock high of a write (of ones or of zeros, the larger), ns.
-pub fn write_high(r: &ngspice::Run, tag: &str) -> Result<f64, String> {
-    let mut high: f64 = 0.0;
-    for case in HighCase::ALL.iter().filter(|c| c.write) {
-        high = high.max(bisected(r, &case.key(), tag)?);
-    }
-    Ok(high)
-}
 
 /// Minimum clock high of one case, bisected: the read or write started by a
 /// clock high x ns (50 % to 50 %) must be complete, every bit, once the clock
@@ -206,26 +198,6 @@ fn low(m: &Macro, c: &SimCorner, f: &Form, w: &Windows, p: &Plan, ones: bool) ->
         &checks,
         vdd,
     )
-}
-
-/// Minimum clock high (every high case) and low (both polarities), ns.
-pub fn clock_phases(runs: &[&ngspice::Run], tag: &str) -> Result<(f64, f64), String> {
-    let find = |k: &str| -> Result<f64, String> {
-        let r = runs
-            .iter()
-            .find(|r| r.get(&format!("{k}_ok")).is_ok())
-            .ok_or_else(|| format!("liberty {tag}: no run measured {k}"))?;
-        bisected(r, k, tag)
-    };
-    let mut high: f64 = 0.0;
-    for case in HighCase::ALL {
-        high = high.max(find(&case.key())?);
-    }
-    let mut low: f64 = 0.0;
-    for k in LOW_KEYS {
-        low = low.max(find(k)?);
-    }
-    Ok((high, low))
 }
 
 #[cfg(test)]
