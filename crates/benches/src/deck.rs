@@ -5,6 +5,13 @@
 use netlist::{check_text, Netlist, PinSource};
 use std::path::Path;
 
+/// ngspice's KLU sparse solver in place of its default (SPARSE 1.3): the
+/// same matrices solved another way, the same figures to every printed digit
+/// (the 8x8 macro's delay deck, 122 figures), and faster on the macro's and
+/// the block's thousands of nodes (toolchain notes: 1.6x on one transient of
+/// the 16x16). The bitcell decks, a few nodes each, keep the default.
+pub const KLU: &str = ".options klu";
+
 pub struct Deck {
     pub title: String,
     /// Library section of sky130.lib.spice (`tt`, `ss_mm`, ...).

@@ -158,6 +158,7 @@ pub fn dout_sample_after_edge_ps(period_ps: i64) -> i64 {
 pub fn vector_deck(m: &Macro, corner: &SimCorner, ops: &[crate::vectors::Op], period_ps: i64, load_ff: f64) -> Deck {
     let mut d = Deck::new(&format!("{} vectors at {}", m.interface.name, corner.label()), &corner.section, corner.temp_c);
     d.circuit = circuit(m);
+    d.bench.push(benches::deck::KLU.into());
     let slew = 50;
     d.bench.extend(supplies_and_clock(corner.vdd, period_ps, ops.len(), slew));
     for wv in waves(m, ops) {

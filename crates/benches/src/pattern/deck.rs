@@ -38,6 +38,7 @@ pub fn build(opts: &Options, circuit: netlist::Netlist, fp: &Floorplan, ops: &[O
         opts.corner.temp_c,
     );
     d.circuit = circuit;
+    d.bench.push(crate::deck::KLU.into());
     let conns = fp.ports.clone();
     d.circuit.top.push(netlist::Instance { name: ARRAY.into(), device: netlist::Device::Cell(cfg.name()), conns });
 

@@ -29,12 +29,15 @@ pub struct Windows {
 /// The smallest clock-high window (every schematic corner of 8x8 and 16x16
 /// fits in it), and the bounds that scale with it, ns: setup and hold
 /// bisection range (a failing upper bound is an error), the minimum-low
-/// bisection's upper bound, and how long after the falling edge a minimum-high
-/// test looks for its result.
+/// bisection's upper bound, and how long after the window's falling edge a
+/// test looks at its cells (the word line has closed: a write is done or a
+/// read has left its word as it was) and a minimum-high test at dout (the
+/// read started by the shortest high has finished, 1.7 ns after that high
+/// falls on the 8x8 at tt, well before the window's fall).
 pub const HIGH_MIN: f64 = 4.0;
 pub const SETUP_HOLD_NS: (f64, f64) = (-0.6, 1.0);
 pub const LOW_MAX_NS: f64 = 3.0;
-const AFTER_FALL_NS: f64 = 2.0;
+const AFTER_FALL_NS: f64 = 0.5;
 
 impl Windows {
     pub fn from_nominal(read_ns: f64, write_ns: f64) -> Windows {
@@ -171,6 +174,7 @@ pub fn frame(
         c.temp_c,
     );
     d.circuit = circuit(m);
+    d.bench.push(benches::deck::KLU.into());
     d.bench.push(format!("Vvdd {} 0 {}", pins::VDD, c.vdd));
     d.bench.push(format!("Vvss {} 0 0", pins::VSS));
     for p in input_pins(m) {
@@ -263,15 +267,38 @@ pub fn clock(vdd: f64, slew_ns: f64, high: &str, per: &str) -> String {
 /// run here (3 s without them), more than the transient after it, and every
 /// bisection step would pay it again. Delays agree within 0.3 % either way.
 ///
-/// The longest step is 40 ps where a run only asks pass or fail at a time, and
-/// [`EDGE_STEP_PS`] where it measures delays and transitions.
+/// A run that only asks pass or fail at a time lets the step grow to
+/// [`PASS_FAIL_STEP_PS`] where nothing moves, with the truncation-error
+/// tolerance `trtol` tightened from ngspice's 7 to 1 so that the edges keep
+/// their steps. Against 10 ps steps at trtol 1 on the 8x8 at tt (the
+/// extraction's decks, run by hand): every bisection of the Liberty came out
+/// as before (40 ps, trtol 7) but three; of those, ce hold rise (0.305 ns)
+/// and ce setup rise (-0.281 ns) now equal the 10 ps figure where 40 ps was a
+/// step off, and the low of ones is a step (14 ps) above it (1.307 ns),
+/// to the safe side. The 16x16's ss setup_ce_rise deck (two slews) gave the
+/// same two figures in 229 s against 555 s (with KLU). At 100 ps and trtol 7
+/// the minimum read high moved a step. Options set in the control block hold
+/// for every later analysis of the run, so each transient sets its own.
 pub fn tran(stop_ns: &str) -> String {
-    tran_step(stop_ns, 40)
+    format!("option trtol=1\ntran 5p {stop_ns} 0 {PASS_FAIL_STEP_PS}p uic")
 }
 
+/// Longest step of a pass/fail transient, ps.
+pub const PASS_FAIL_STEP_PS: u32 = 100;
+
+/// A transient that measures a time or a charge: ngspice's own `trtol` and
+/// at most `max_step_ps` a step ([`EDGE_STEP_PS`] for delays and
+/// transitions, [`MEASURE_STEP_PS`] for the scout's nominal times and the
+/// pin charges).
 pub fn tran_step(stop_ns: &str, max_step_ps: u32) -> String {
-    format!("tran 5p {stop_ns} 0 {max_step_ps}p uic")
+    format!("option trtol=7\ntran 5p {stop_ns} 0 {max_step_ps}p uic")
 }
+
+/// Longest step of the scout and the capacitance runs. The pass/fail
+/// numerics ([`tran`]) moved the scout's read by 4 ps of 3.018 ns but the
+/// pin capacitances by 12-21 % (the charge of a 0.1 ns ramp integrated over
+/// 100 ps steps), so these keep the 40 ps and trtol 7 they were measured at.
+pub const MEASURE_STEP_PS: u32 = 40;
 
 /// Longest time step of the delay and transition runs. tt 16x16, first
 /// slew and load, clk->dout fall / dout fall transition: 1.3674 / 0.0174 ns

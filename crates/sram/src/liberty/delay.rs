@@ -4,8 +4,8 @@
 //! [`super::parse`] reads them back (`slowest`, `pin_cap`).
 
 use super::deck::{
-    base_deck, levels_for, pulse_alter, ramp, reset_sources, src, tran, tran_step, Plan, Windows,
-    EDGE_STEP_PS, SETTLED, TE,
+    base_deck, levels_for, pulse_alter, ramp, reset_sources, src, tran_step, Plan, Windows,
+    EDGE_STEP_PS, MEASURE_STEP_PS, SETTLED, TE,
 };
 use super::Form;
 use crate::bench::{preset, SimCorner, DUT_PREFIX};
@@ -114,7 +114,10 @@ fn capacitances(m: &Macro, c: &SimCorner) -> Vec<String> {
                 src(pin)
             ));
         }
-        l.push(tran(&format!("{}n", 1.0 + 2.0 * measured.len() as f64)));
+        l.push(tran_step(
+            &format!("{}n", 1.0 + 2.0 * measured.len() as f64),
+            MEASURE_STEP_PS,
+        ));
         for (n, pin) in measured.iter().enumerate() {
             let t = 1.0 + 2.0 * n as f64;
             for (edge, from) in [("rise", t - 0.05), ("fall", t + 0.95)] {

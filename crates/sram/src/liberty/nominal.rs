@@ -3,7 +3,8 @@
 //! runs in [`super::run`]; [`super::parse`] reads its figures.
 
 use super::deck::{
-    base_deck, clock, levels_for, pulse_alter, reset_sources, tran, word_is_ones, Plan, SETTLED, TE,
+    base_deck, clock, levels_for, pulse_alter, reset_sources, tran_step, word_is_ones, Plan,
+    MEASURE_STEP_PS, SETTLED, TE,
 };
 use super::Form;
 use crate::bench::SimCorner;
@@ -42,7 +43,7 @@ pub fn nominal_read(
         100.0,
     ));
     l.push(clock(vdd, slew_ns, &format!("{high}n"), "1000n"));
-    l.push(tran(&format!("{}n", TE + high)));
+    l.push(tran_step(&format!("{}n", TE + high), MEASURE_STEP_PS));
     let edge = if ones { "rise" } else { "fall" };
     l.push(format!("let {key} = 0"));
     for j in 0..m.interface.word_bits {
@@ -68,7 +69,7 @@ pub fn nominal_writes(m: &Macro, c: &SimCorner, p: &Plan, slew_ns: f64, high: f6
     for (key, word, din) in [("write_zeros", p.a1, false), ("write_ones", 0, true)] {
         l.extend(reset_sources(m, vdd, &levels_for(word, true, true, din)));
         l.push(clock(vdd, slew_ns, &format!("{high}n"), "1000n"));
-        l.push(tran(&format!("{}n", TE + high)));
+        l.push(tran_step(&format!("{}n", TE + high), MEASURE_STEP_PS));
         l.push(format!("let {key} = 0"));
         let edge = if din { "rise" } else { "fall" };
         for (b, q) in p.cells(word).iter().enumerate() {
