@@ -179,7 +179,10 @@ fn leakage(m: &Macro, c: &SimCorner, bench: &mut Vec<String>) -> Vec<String> {
     l.push("let lmax = lend*4p".into());
     // From the operating point, not `uic`: from 0 V the nodes behind off
     // transistors take hundreds of ns (tt 16x16: 102 nW at 80 ns from `uic`
-    // against 79.5 nW settled by 10 ns from the operating point).
+    // against 79.5 nW settled by 10 ns from the operating point). ngspice's
+    // own trtol, set here: an option holds for every later analysis of the
+    // run, whatever transient came before.
+    l.push("option trtol=7".into());
     l.push("tran 5p $&lstop 0 $&lmax".into());
     l.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
     l.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
