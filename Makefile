@@ -15,7 +15,7 @@ BUILD ?= build
 BIN := target/release/attile-sram
 CARGO ?= cargo
 
-.PHONY: all compiler views probe test unit fixtures deps unmet release clean
+.PHONY: all datasheet-main compiler views probe test unit fixtures deps unmet release clean
 
 # The main job on its embedded default, the 16x16 (mux 2) macro: its SPICE,
 # GDS, LEF, Verilog and Liberty at the four standard corners (mk/macro.mk
@@ -23,8 +23,12 @@ CARGO ?= cargo
 # extraction (mk/bench.mk `spec`, `bench-pex-ci`), and the datasheet from all of
 # them (mk/views.mk); also the array block alone, the leaf bitcell's netlist and
 # the single-device reference report. Each step runs after the one before.
-all: compiler
-	$(MAKE) compile macro-views views probe spec bench-pex-ci
+# `make bench-main` (mk/throughput.mk) times these steps one by one.
+MAIN_STEPS := compiler compile macro-views views probe spec bench-pex-ci datasheet-main
+all:
+	$(MAKE) $(MAIN_STEPS)
+
+datasheet-main:
 	$(MAKE) datasheet DATASHEET_FLAGS=--require-all
 
 compiler:
