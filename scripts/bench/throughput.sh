@@ -23,11 +23,14 @@ rev=$(git -C "$clone" log -1 --format='%h %s')
 out=$reports/bench_$what.txt
 log=$reports/bench_$what.log
 : > "$log"
-pinned() { (cd "$clone" && env HOME="$home" taskset -c "$cores" "$@") >> "$log" 2>&1; }
+# A fresh environment for the clone's make, as a user's shell has: no JOBS
+# (the clone's Makefile counts the pinned cores) and no make of ours around it.
+clean_env="-u JOBS -u MAKEFLAGS -u MFLAGS -u MAKELEVEL"
+pinned() { (cd "$clone" && env $clean_env HOME="$home" taskset -c "$cores" "$@") >> "$log" 2>&1; }
 start=$(date +%s)
 {
     echo "bench-$what: clean clone of $rev in $clone"
-    echo "bench-$what: cores $cores ($n), started $(date -u '+%Y-%m-%d %H:%M UTC'), log $log"
+    echo "bench-$what: cores $cores ($n; JOBS left unset, so the clone's make runs $n at once), started $(date -u '+%Y-%m-%d %H:%M UTC'), log $log"
 } | tee "$out"
 rc=0
 if [ "$what" = main ]; then
@@ -53,7 +56,7 @@ if [ "$what" = main ]; then
         [ $s -eq 0 ] || rc=1
     fi
 else
-    (cd "$clone" && CI=true HOME="$home" taskset -c "$cores" bash .ci/run) < /dev/null > "$log" 2>&1
+    (cd "$clone" && env $clean_env CI=true HOME="$home" taskset -c "$cores" bash .ci/run) < /dev/null > "$log" 2>&1
     rc=$?
     # The stage runner's own table (scripts/ci/stages.sh), then .ci/run's total.
     sed -n '/^stage  *result  *time$/,/^stages: /p' "$log" | tee -a "$out"
