@@ -139,7 +139,14 @@ most 11 mV); crossings are counted from 1 ns on. clk->dout agrees within
 1.8077 ns rise, 1.3895 against 1.3915 ns fall). Delay and transition runs take
 at most 10 ps steps (5 ps gives 1.3674 / 0.0174 ns clk->dout fall / fall
 transition, 10 ps 1.3685 / 0.0178 ns, 40 ps 1.3895 / 0.0455 ns, where the
-transition even fell with load); the pass/fail runs 40 ps.
+transition even fell with load). The pass/fail runs (bisections, the
+back-to-back run) let the step grow to 100 ps where nothing moves, with
+ngspice's truncation-error tolerance `trtol` at 1 instead of 7 so the edges
+keep short steps; the scout and the pin-charge runs keep 40 ps and `trtol`
+7, under which they were first measured (`crates/sram/src/liberty/deck.rs`;
+what this changed is under "Simulation throughput" below). Every macro deck
+solves with ngspice's KLU solver (`.options klu`), which gives the same
+figures as the default solver to every printed digit.
 
 - clk->dout rise/fall and dout 20-80 % transition: one 2-cycle transient per
   (clock slew, dout load): read a word of ones, then a word of zeros; each
@@ -464,6 +471,50 @@ after the next rising edge (the back-to-back run samples it at 110 % of
 clk->dout; dout keeps it until the next read's data arrives). Pin capacitance:
 clk 4.3-4.5 fF, addr 10.1-10.2 fF, din 9.9-10.0 fF (the schematic's 1.6 /
 0.6 / 0.6 fF plus the routes to the pins).
+
+### Simulation throughput (issue 17): what changed, and what it did to the figures
+
+Four changes make a characterization faster; each was run against what came
+before on the 8x8's C-only extraction at tt (`make liberty-ci`, 2026-12-17).
+
+1. **The model library, trimmed.** ngspice took 25-30 s of every run to read
+   the kit's `sky130.lib.spice`; our netlists use two of its devices. Each
+   run folder now gets `sky130_models.lib.spice`, the kit's sections with
+   only the `nfet_01v8`/`pfet_01v8` files and the parameter files they read,
+   included from the kit by path (`crates/ngspice/src/models.rs`); it loads
+   in 0.2 s. A unit test runs a two-device deck at three bins through both
+   files at `ff` and `sf_mm` (seeded mismatch) and requires the same 15-digit
+   currents. The Liberty before this change and after it are not compared
+   separately: the decks are unchanged and the test covers the library.
+2. **KLU.** The 8x8's delay deck gave the same 122 figures with KLU and with
+   ngspice's default solver (on the 8x8 it saves about 5 %; on the 16x16 it
+   is part of the 2.4x below).
+3. **Pass/fail numerics.** `trtol` 1 and 100 ps steps in place of `trtol` 7
+   and 40 ps (above).
+4. **The cells are judged 0.5 ns after the window's clock fall** (scaled with
+   the window), not 2 ns: the word line has closed by then; on the 8x8 at tt
+   the bisections came out the same with either (ce hold rise, run with the
+   old numerics and each wait).
+
+The 8x8 tt Liberty with the trimmed library alone (`JOBS=4`, 4 cores: 684 s)
+against all four changes (`JOBS=4`, 4 cores: 381 s), every number of the file:
+
+| entry | before | after | 10 ps, trtol 1 (reference) |
+|---|---|---|---|
+| ce setup rise (pin rising) | -0.289 | -0.281 | -0.281 |
+| ce hold rise | 0.3125 | 0.3047 | 0.3047 |
+| min pulse width low (ones) | 1.293 | 1.307 | 1.293 |
+| minimum period (high + low, confirmed back to back) | 2.644 | 2.658 | - |
+| leakage (nW) | 47.069 | 47.097 | - |
+| every other number of the file (46 of 52) | | the same to the printed digit | |
+
+The reference column reran the three changed decks by hand with 10 ps steps
+at `trtol` 1: two now equal it where the old numerics were a bisection step
+off (one of them to the optimistic side), and the low moved a step (14 ps) to
+the safe side of it. Leakage moves in its fourth digit with KLU. On the
+16x16 at ss 125 C (deck of the main job's `setup_ce_rise`, two slews, run by
+hand on one core each) the old numerics took 555 s and the new 229 s, with the
+same two figures (-0.541 and -0.408 ns).
 
 ### Before: the main job's Liberty on the schematic
 
