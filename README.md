@@ -16,6 +16,13 @@ make test     # the tests CI runs (stages timed one by one; 71.7 min on 2 cores 
 processes a step runs at once: ngspice runs (one thread each) in every
 command, and the `make -j` of the check steps.
 
+Each ngspice run reads a model library written into its run folder, the
+kit's `sky130.lib.spice` sections with only the files of the two MOSFETs our
+netlists use (`crates/ngspice/src/models.rs`): it loads in 0.2 s where the
+whole file took 25-30 s, and a unit test requires the same 15-digit currents
+from both at a plain and a mismatch section. The independent cross-check
+(`benches/xcheck`) keeps the kit's whole file.
+
 While ngspice runs wait or run, a command prints a line a minute on stderr:
 `ngspice: 12 of 22 runs done, 2 running (liberty_tt_025C_1v80_delay 4m10s,
 liberty_tt_025C_1v80_high0 3m02s), 8 waiting; 9m41s so far` (the runs of that
