@@ -87,41 +87,51 @@ fn collection(file: &Path, used: &[&str]) -> Result<Vec<String>, String> {
 }
 
 /// The trimmed library text for the kit library at `lib`, keeping the
-/// devices `used` (kit subcircuit names).
+/// devices `used` (kit subcircuit names). A section that includes no MOSFET
+/// collection (`mc`, the global-variation section, reads its models from
+/// other files) is left out whole: a deck that asks for it fails in ngspice
+/// rather than running without models.
 pub fn trimmed(lib: &Path, used: &[&str]) -> Result<String, String> {
     let dir = lib.parent().unwrap_or(Path::new("."));
     let mut out = vec![
         format!("* The sections of {} with only the files of {}", lib.display(), used.join(", ")),
         "* and their parameter files (written by attile-sram for each run; see crates/ngspice/src/models.rs).".into(),
     ];
+    // The section being read, and whether it has a MOSFET collection.
+    let mut section: Vec<String> = vec![];
+    let mut has_mosfets = false;
     let mut sections = 0;
     for line in read(lib)?.lines() {
-        let Some(target) = include_target(line) else {
-            let t = line.trim_start().to_ascii_lowercase();
-            if t.starts_with(".lib")
-                || t.starts_with(".endl")
-                || t.starts_with(".param")
-                || t.starts_with('+')
+        let t = line.trim_start().to_ascii_lowercase();
+        if let Some(target) = include_target(line) {
+            let path = dir.join(target);
+            // The MOSFET collections sit directly in corners/; every other
+            // include of a section defines other kinds of device.
+            if path
+                .parent()
+                .and_then(Path::file_name)
+                .is_some_and(|d| d == "corners")
             {
-                sections += t.starts_with(".lib") as usize;
-                out.push(line.to_string());
+                section.extend(collection(&path, used)?);
+                has_mosfets = true;
             }
-            continue;
-        };
-        let path = dir.join(target);
-        // The MOSFET collections sit directly in corners/; every other
-        // include of a section defines other kinds of device.
-        if path
-            .parent()
-            .and_then(Path::file_name)
-            .is_some_and(|d| d == "corners")
-        {
-            out.extend(collection(&path, used)?);
+        } else if t.starts_with(".lib") {
+            section = vec![line.to_string()];
+            has_mosfets = false;
+        } else if t.starts_with(".param") || t.starts_with('+') {
+            section.push(line.to_string());
+        } else if t.starts_with(".endl") {
+            section.push(line.to_string());
+            if has_mosfets {
+                out.append(&mut section);
+                sections += 1;
+            }
+            section.clear();
         }
     }
     if sections == 0 {
         return Err(format!(
-            "model library: {} has no .lib section",
+            "model library: {} has no .lib section with MOSFETs",
             lib.display()
         ));
     }
@@ -172,6 +182,12 @@ mod tests {
             assert!(!text.contains(gone), "{gone} is still included");
         }
         assert_eq!(text.matches(".lib tt_mm").count(), 1);
+        // The global-variation section reads no corner file: left out, not kept empty.
+        assert!(!text.contains(".lib mc"));
+        assert_eq!(
+            text.matches(".lib ").count(),
+            text.matches(".endl ").count()
+        );
     }
 
     #[test]
