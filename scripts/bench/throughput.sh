@@ -23,9 +23,9 @@ rev=$(git -C "$clone" log -1 --format='%h %s')
 out=$reports/bench_$what.txt
 log=$reports/bench_$what.log
 : > "$log"
-# A fresh environment for the clone's make, as a user's shell has: no JOBS
+# A fresh environment for the clone's make, as a user's shell has: no JOBS or BUILD
 # (the clone's Makefile counts the pinned cores) and no make of ours around it.
-clean_env="-u JOBS -u MAKEFLAGS -u MFLAGS -u MAKELEVEL"
+clean_env="-u JOBS -u BUILD -u MAKEFLAGS -u MFLAGS -u MAKELEVEL"
 pinned() { (cd "$clone" && env $clean_env HOME="$home" taskset -c "$cores" "$@") >> "$log" 2>&1; }
 start=$(date +%s)
 {
