@@ -3,6 +3,58 @@
 CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 60 minutes on a 2-core machine.
 
+`make bench-ci` measures it: a clean clone of HEAD, `CI=true HOME=<empty>
+taskset -c $(BENCH_CORES) bash .ci/run` (cores 0,1 unless given), the stage
+table into `build/reports/bench_ci.txt`. A benchmark, not a test.
+
+## Measured on two cores: 40.6 minutes (issue 17: the trimmed model library, KLU, pass/fail numerics)
+
+`make bench-ci BENCH_CORES=4,5` on commit 2784283 ("bench-main / bench-ci:
+nor the calling make's BUILD"), 2026-12-17 18:18-18:59 UTC: 16 of 16 stages
+passed in 2436 s and the run ended with the unmet list. The other six cores
+ran the main job's benchmark (two), a 16x16 characterization (two) and the
+cross-check's own runs (two) throughout. Over the 30-minute target of issue
+17 (`ci_two_cores` stays on the unmet list with this figure), under the
+60-minute budget.
+
+| level | stage | before (s), 71.7-min run | after (s) | what changed it |
+|---|---|---|---|---|
+| unit and netlist | unit | 182 | 179 | ngspice tests load the trimmed library |
+| | probe | 19 | 2 | one ngspice run: 27 s of loading gone |
+| leaf cells | spec | 357 | 138 | 23 bitcell decks, each 25-30 s less |
+| | bench-pex-ci | 141 | 72 | the same |
+| | drc | 29 | 21 | (no ngspice) |
+| | logic-check | 97 | 75 | (no ngspice) |
+| | lvs-selftest | 15 | 13 | |
+| | lvs | 9 | 10 | |
+| | pex | 10 | 6 | |
+| | periphery-ci | 70 | 74 | |
+| arrays | pattern-ci | 163 | 95 | trimmed library, KLU |
+| | block-ci | 29 | 31 | |
+| macro | macro-ci | 1597 | 715 | trimmed library, KLU, pass/fail numerics, shorter waits |
+| | macro-check-ci | 15 | 12 | |
+| | xcheck-ci | 1138 | 820 | (the cross-check keeps the kit's whole library) |
+| faults | faults | 428 | 173 | trimmed library |
+| | total | 4299 | 2436 | |
+
+The before column is the 71.7-minute run below (same kind of machine, also
+pinned to two cores, with other work on the others). Stages whose work did
+not change (drc, logic-check, the LVS stages) ran 0.7-1.1x their time there,
+so part of every difference is the machine's load, not the change.
+
+The 8x8 tt Liberty that `macro-ci` wrote here is byte for byte the one a
+`make liberty-ci` at `JOBS=2` on two other cores and one at `JOBS=4` on four
+cores wrote (`build/p4`, `build/p3`, 700 s and 381 s): the runs do not depend
+on how many run at once. The cross-check passed 29 of 29 rows.
+
+Where the remaining 41 minutes go: `macro-ci` (12 min) and `xcheck-ci` (14
+min) simulate the 8x8 at tt, each on its own decks, transient after
+transient: one 10.6 ns transient of its extraction (about 1,400
+transistors) took 6.4 s of analysis on one core at 40 ps steps, 4.4 s of it
+evaluating the devices (ngspice's `rusage`), and a Liberty needs about 180
+of them. Loading and parsing are no longer the cost; what is left is the
+number of transients, their length and the devices in them.
+
 ## Measured on two cores: 71.7 minutes (issue 15: the bitcell's second methods, device leakage, the column bench, faults at three seeds), on a slower machine
 
 A clean clone of main (2026-12-17, commit 1dfc2fb "README: the bitline
