@@ -8,7 +8,9 @@
 #   make xcheck-test      the compare/parse logic's unit tests (seconds)
 #   make xcheck-ci        CI stage: the three on the 8x8 tt post-layout Liberty of the macro-ci stage
 #
-# The 8x8 netlist and Liberty come from `make liberty-ci` (run first when they are missing).
+# The 8x8 netlist and Liberty come from `make liberty-ci` (run first when they are missing). Any other
+# macro the compiler writes may be named instead: the decks take its cell name and its address and data
+# widths from the netlist's top .subckt (within the limits of benches/xcheck/README.md).
 
 XCHECK_NETLIST ?= $(BUILD)/macro_ci/pex/attile_sram_8x8_m1_pex_c.spice
 XCHECK_LIB ?= $(BUILD)/macro_ci/attile_sram_8x8_m1__tt_025C_1v80.lib

@@ -10,34 +10,36 @@
 .control
 let g_vdd = @VDD@
 let g_slew = @SLEW@e-9
+.include macro.ctl
 .include init.ctl
 * words: 3 = 00, 4 = ff (nominal reads); 0 = aa, 1 = 55, 2 = aa (pulse-width tests); 5 = 55, 6 = aa,
-* 7 = 55 (with 0..2 already the period test's start pattern)
+* 7 = 55 (with 0..2 already the period test's start pattern); at W bits aa/55 are the odd/even bits.
+* Only words 0..7 are used, at any address width.
 let a_we = 1
 let a_ad = 3
 let a_dw = 0
 .include cyc.ctl
 let a_we = 1
 let a_ad = 4
-let a_dw = 255
+let a_dw = g_ff
 .include cyc.ctl
 let a_we = 1
 let a_ad = 0
-let a_dw = 170
+let a_dw = g_aa
 .include cyc.ctl
 let a_we = 1
 let a_ad = 1
-let a_dw = 85
+let a_dw = g_55
 .include cyc.ctl
 let a_we = 1
 let a_ad = 2
-let a_dw = 170
+let a_dw = g_aa
 .include cyc.ctl
 let g_i = 5
 while g_i lt 8
   let a_we = 1
   let a_ad = g_i
-  let a_dw = 85 + 85*(g_i - 2*floor(g_i/2) eq 0)
+  let a_dw = g_55 + (g_aa - g_55)*(g_i - 2*floor(g_i/2) eq 0)
   .include cyc.ctl
   let g_i = g_i + 1
 end
@@ -65,7 +67,7 @@ while b_done eq 0
     * word 0 back to aa, dout to aa
     let a_we = 1
     let a_ad = 0
-    let a_dw = 170
+    let a_dw = g_aa
     .include cyc.ctl
     let a_ad = 0
     .include cyc.ctl
@@ -73,7 +75,7 @@ while b_done eq 0
   let g_i0 = c_n
   let a_we = 1
   let a_ad = 0
-  let a_dw = 85
+  let a_dw = g_55
   let a_hi = b_x
   let a_ck = 1
   let a_xa = -1
@@ -81,11 +83,11 @@ while b_done eq 0
   let a_ad = 0
   let a_hi = b_x
   let a_ck = 1
-  let a_xa = 85
+  let a_xa = g_55
   .include cyc.ctl
   let a_we = 1
   let a_ad = 0
-  let a_dw = 170
+  let a_dw = g_aa
   let a_hi = b_x
   let a_ck = 1
   let a_xa = -1
@@ -93,7 +95,7 @@ while b_done eq 0
   let a_ad = 0
   let a_hi = b_x
   let a_ck = 1
-  let a_xa = 170
+  let a_xa = g_aa
   .include cyc.ctl
   .include engine.ctl
   let b_ok = r_pa[g_i0]*r_pa[g_i0 + 1]*r_pa[g_i0 + 2]*r_pa[g_i0 + 3]
@@ -131,28 +133,28 @@ let g_lx = vector(8)
 let g_la[0] = 0
 let g_lx[0] = -1
 let g_la[1] = 2
-let g_lx[1] = 170
+let g_lx[1] = g_aa
 let g_la[2] = 0
-let g_lx[2] = 85
+let g_lx[2] = g_55
 let g_la[3] = 2
-let g_lx[3] = 170
+let g_lx[3] = g_aa
 let g_la[4] = 0
 let g_lx[4] = -1
 let g_la[5] = 1
-let g_lx[5] = 85
+let g_lx[5] = g_55
 let g_la[6] = 0
-let g_lx[6] = 170
+let g_lx[6] = g_aa
 let g_la[7] = 1
-let g_lx[7] = 85
+let g_lx[7] = g_55
 while b_done eq 0
   if g_restore eq 1
     let a_we = 1
     let a_ad = 2
-    let a_dw = 170
+    let a_dw = g_aa
     .include cyc.ctl
     let a_we = 1
     let a_ad = 1
-    let a_dw = 85
+    let a_dw = g_55
     .include cyc.ctl
     let a_ad = 1
     .include cyc.ctl
@@ -168,11 +170,11 @@ while b_done eq 0
     end
     if g_i eq 0
       let a_we = 1
-      let a_dw = 85
+      let a_dw = g_55
     end
     if g_i eq 4
       let a_we = 1
-      let a_dw = 170
+      let a_dw = g_aa
     end
     .include cyc.ctl
     let g_i = g_i + 1
@@ -207,7 +209,7 @@ echo XC clk min_pulse_width fall $&g_lmin
 let g_d = vector(8)
 let g_i = 0
 while g_i lt 8
-  let g_d[g_i] = 85 + 85*(g_i - 2*floor(g_i/2) eq 0)
+  let g_d[g_i] = g_55 + (g_aa - g_55)*(g_i - 2*floor(g_i/2) eq 0)
   if (g_restore eq 1) or (g_i eq 3) or (g_i eq 4)
     let a_we = 1
     let a_ad = g_i
@@ -229,7 +231,7 @@ while b_done eq 0
   if g_restore eq 1
     let g_i = 0
     while g_i lt 8
-      let g_d[g_i] = 85 + 85*(g_i - 2*floor(g_i/2) eq 0)
+      let g_d[g_i] = g_55 + (g_aa - g_55)*(g_i - 2*floor(g_i/2) eq 0)
       let a_we = 1
       let a_ad = g_i
       let a_dw = g_d[g_i]
@@ -245,7 +247,7 @@ while b_done eq 0
     if g_i lt 8
       let a_we = 1
       let a_ad = g_i
-      let a_dw = 255 - g_d[g_i]
+      let a_dw = g_ff - g_d[g_i]
       let a_hi = g_ph
       let a_lo = g_pl
       let a_ck = 1
@@ -257,7 +259,7 @@ while b_done eq 0
       let a_hi = g_ph
       let a_lo = g_pl
       let a_ck = 1
-      let a_xa = 255 - g_d[g_i - 1]
+      let a_xa = g_ff - g_d[g_i - 1]
       .include cyc.ctl
     end
     let g_i = g_i + 1
@@ -271,7 +273,7 @@ while b_done eq 0
   end
   let g_restore = 1 - b_ok
   if b_ok eq 1
-    let g_d = 255 - g_d
+    let g_d = g_ff - g_d
   end
   echo XC step period $&b_x outcome $&b_ok
   if b_ok eq 1

@@ -1,12 +1,13 @@
 * cyc.ctl: append one cycle (the a_* arguments) to the round program c_*, then reset the arguments.
-* a_hi/a_lo: clock high and the low after it (s); a_ce, a_we, a_ad (address 0..7), a_dw (data 0..255);
-* a_tp: tested pin (0 ce, 1 we, 2..4 addr[0..2], 5..12 din[0..7]) or -1; a_tv: its value before a_te,
-* a_te: its edge relative to the rising clock edge (s); a_ck: 1 = check dout after this edge against
-* candidate words a_xa and a_xb (0..255; -1 = dout unchanged; -2 = none), with the clk->dout rise/fall
-* a_dr/a_df that its deadlines are 110 % of (the nominal n_tr/n_tf unless the deck measured another).
+* a_hi/a_lo: clock high and the low after it (s); a_ce, a_we, a_ad (address 0..g_nw-1), a_dw (data
+* 0..g_ff); a_tp: tested pin source (0 ce, 1 we, 2.. addr, g_pd.. din) or -1; a_tv: its value before
+* a_te, a_te: its edge relative to the rising clock edge (s); a_ck: 1 = check dout after this edge
+* against candidate words a_xa and a_xb (0..g_ff; -1 = dout unchanged; -2 = none), with the clk->dout
+* rise/fall a_dr/a_df that its deadlines are 110 % of (the nominal n_tr/n_tf unless the deck measured
+* another). c_pw holds the pin word: bit k is pin source vp<k>.
 let c_hi[c_n] = a_hi
 let c_lo[c_n] = a_lo
-let c_pw[c_n] = a_ce + 2*a_we + 4*a_ad + 32*a_dw
+let c_pw[c_n] = a_ce + 2*a_we + 4*a_ad + 2^g_pd*a_dw
 let c_tp[c_n] = a_tp
 let c_te[c_n] = floor(a_te*1e12 + 0.5)*1e-12
 let c_tv[c_n] = a_tv

@@ -46,7 +46,7 @@ alter @vclk[pwl] = [ $&e_buf ]
 * pins: each changes at the falling edge before its cycle; the tested pin holds c_tv until edge + c_te.
 * A pin that holds one value all round and is not tested keeps its old waveform.
 let e_p = 0
-while e_p lt 13
+while e_p lt g_np
   let e_v = g_vdd*(floor(e_pv/2^e_p) - 2*floor(e_pv/2^(e_p + 1)))
   let e_bits = g_vdd*(floor(c_pw[0,c_n - 1]/2^e_p) - 2*floor(c_pw[0,c_n - 1]/2^(e_p + 1)))
   let e_move = vecmax(c_tp[0,c_n - 1] eq e_p) + vecmax(e_bits) - vecmin(e_bits) + abs(e_bits[0] - e_v)
@@ -84,9 +84,12 @@ while e_p lt 13
   let e_p = e_p + 1
 end
 let e_pv = c_pw[c_n - 1]
-* run to the end of the round
+* run to the end of the round. The simulator normally lands on the stop time; once (16x16, write
+* deck) it stepped over it and ran to the end of the transient, so a second stop takes the first
+* time point after it, and the next round starts there (on the 1 ps grid).
 delete all
 stop when time = $&e_tend
+stop when time > $&e_tend
 if e_run eq 0
   let e_run = 1
   tran 100p $&e_tstop 0 $&e_tmax
@@ -94,6 +97,11 @@ else
   resume
 end
 let e_t0 = e_tend
+let e_now = time[length(time) - 1]
+if e_now gt e_tend + 0.5p
+  let e_t0 = floor(e_now*1e12 + 1)*1e-12
+  echo XC note stop at $&e_tend passed over: stopped at $&e_now
+end
 * judge: dout sampled before the change (s0), at the fall and rise deadlines (110 % of nominal) and
 * late. A bit that must change crosses 50 % by its deadline and stays; one that must not, never moves.
 let e_j = 0
@@ -108,7 +116,7 @@ while e_j lt c_n
     let e_sr = floor((r_e[e_j] + 1.1*c_dr[e_j])*1e12 + 0.5)*1e-12
     let e_sl = floor((r_e[e_j] + 1.25*(c_dr[e_j] + c_df[e_j] + abs(c_dr[e_j] - c_df[e_j]))/2)*1e12 + 0.5)*1e-12
     let e_b = 0
-    while e_b lt 8
+    while e_b lt g_nd
       meas tran e_m find v(q{$&e_b}) at=$&e_s0
       let e_v0[e_b] = e_m
       meas tran e_m find v(q{$&e_b}) at=$&e_sf
@@ -123,12 +131,13 @@ while e_j lt c_n
     let e_hf = e_vf gt g_vdd/2
     let e_hr = e_vr gt g_vdd/2
     let e_hl = e_vl gt g_vdd/2
-    let e_pw0 = mean(2^e_bv*e_p0)*8
+    * dout as a word: the sum of the bits' weights (mean x length)
+    let e_pw0 = mean(2^e_bv*e_p0)*g_nd
     if vecmax((e_v0 gt 0.2*g_vdd) and (e_v0 lt 0.8*g_vdd)) eq 0
       let r_pr[e_j] = e_pw0
     end
     if vecmax((e_vl gt 0.2*g_vdd) and (e_vl lt 0.8*g_vdd)) eq 0
-      let r_fin[e_j] = mean(2^e_bv*e_hl)*8
+      let r_fin[e_j] = mean(2^e_bv*e_hl)*g_nd
     end
     let e_c = 0
     while e_c lt 2

@@ -1,5 +1,5 @@
-* init.ctl: vectors and defaults shared by the pass/fail decks. Needs g_vdd (V) and g_slew (s): the
-* index slew is the 20-80 % time, so every input ramp runs 0-100 % in g_slew/0.6.
+* init.ctl: vectors and defaults shared by the pass/fail decks. Needs g_vdd (V), g_slew (s) and the
+* widths of macro.ctl: the index slew is the 20-80 % time, so every input ramp runs 0-100 % in g_slew/0.6.
 let e_run = 0
 let e_t0 = 0
 let e_pv = 0
@@ -8,29 +8,35 @@ let e_lpre = 2n
 let e_tstop = 1000n
 let e_tmax = 100p
 let e_rh = floor(g_slew/0.6/2*1e12 + 0.5)*1e-12
+* a round holds at most 64 cycles, or every word written plus the reads after them (static deck)
+let e_nc = 64
+if g_nw + 8 gt e_nc
+  let e_nc = g_nw + 8
+end
 let c_n = 0
-let c_hi = vector(64)
-let c_lo = vector(64)
-let c_pw = vector(64)
-let c_tp = vector(64)
-let c_te = vector(64)
-let c_tv = vector(64)
-let c_ck = vector(64)
-let c_xa = vector(64)
-let c_xb = vector(64)
-let c_dr = vector(64)
-let c_df = vector(64)
-let r_e = vector(64)
-let e_f = vector(64)
-let r_pa = vector(64)
-let r_pb = vector(64)
-let r_pr = vector(64)
-let r_fin = vector(64)
-let e_v0 = vector(8)
-let e_vf = vector(8)
-let e_vr = vector(8)
-let e_vl = vector(8)
-let e_bv = vector(8)
+let c_hi = vector(e_nc)
+let c_lo = vector(e_nc)
+let c_pw = vector(e_nc)
+let c_tp = vector(e_nc)
+let c_te = vector(e_nc)
+let c_tv = vector(e_nc)
+let c_ck = vector(e_nc)
+let c_xa = vector(e_nc)
+let c_xb = vector(e_nc)
+let c_dr = vector(e_nc)
+let c_df = vector(e_nc)
+let r_e = vector(e_nc)
+let e_f = vector(e_nc)
+let r_pa = vector(e_nc)
+let r_pb = vector(e_nc)
+let r_pr = vector(e_nc)
+let r_fin = vector(e_nc)
+* dout samples per bit; e_bv = 0..g_nd-1, the bit numbers
+let e_v0 = vector(g_nd)
+let e_vf = vector(g_nd)
+let e_vr = vector(g_nd)
+let e_vl = vector(g_nd)
+let e_bv = vector(g_nd)
 * scout clock (long enough for a read at any corner); nominal.ctl replaces it
 let n_hi = 5n
 let n_lo = 4n
@@ -50,4 +56,10 @@ let a_xa = -2
 let a_xb = -2
 let a_dr = 0
 let a_df = 0
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* dout, the only node read back (engine.ctl's first 'delete all' drops these saves again, so in
+* fact every node is kept: README, Limits)
+let e_b = 0
+while e_b lt g_nd
+  save v(q{$&e_b})
+  let e_b = e_b + 1
+end

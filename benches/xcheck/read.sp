@@ -11,30 +11,38 @@
 .control
 let g_vdd = @VDD@
 let g_slew = @SLEW@e-9
+.include macro.ctl
 .include init.ctl
-save v(qmc) v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(qm7) v(qm8) v(qm9) v(qm10) v(qm11) v(qm12)
-* words: 0 = 00 and 2 = ff (addr[1] rising: 0 -> 2), 3 = 0f and 1 = f0 (falling: 3 -> 1), 5 = 33 (ce).
-* Whatever a test leaves on dout (00/ff, 0f/f0, 33) differs from both words the next test may read
-* in 4 bits, so each outcome is a transition with a deadline.
+* the charge meters of the clock and of every pin source (kept in any case: init.ctl)
+save v(qmc)
+let e_p = 0
+while e_p lt g_np
+  save v(qm{$&e_p})
+  let e_p = e_p + 1
+end
+* words: 0 = 00 and 2 = ff (addr[1] rising: 0 -> 2), 3 = 0f and 1 = f0 (falling: 3 -> 1), 5 = 33 (ce)
+* (macro.ctl: at W bits 0f/f0 are the low/high half, 33 the low half of each half). Whatever a test
+* leaves on dout (00/ff, 0f/f0, 33) differs from both words the next test may read in W/2 bits (4 at
+* 8 bits), so each outcome is a transition with a deadline.
 let a_we = 1
 let a_ad = 0
 let a_dw = 0
 .include cyc.ctl
 let a_we = 1
 let a_ad = 2
-let a_dw = 255
+let a_dw = g_ff
 .include cyc.ctl
 let a_we = 1
 let a_ad = 3
-let a_dw = 15
+let a_dw = g_0f
 .include cyc.ctl
 let a_we = 1
 let a_ad = 1
-let a_dw = 240
+let a_dw = g_f0
 .include cyc.ctl
 let a_we = 1
 let a_ad = 5
-let a_dw = 51
+let a_dw = g_33
 .include cyc.ctl
 let n_w0 = 0
 let n_w1 = 2
@@ -73,14 +81,14 @@ end
 * candidate words per search: new value captured (a), old value captured (b); -1 = dout unchanged
 let g_xa = vector(4)
 let g_xb = vector(4)
-let g_xa[0] = 255
+let g_xa[0] = g_ff
 let g_xb[0] = 0
-let g_xa[1] = 51
+let g_xa[1] = g_33
 let g_xb[1] = -1
-let g_xa[2] = 240
-let g_xb[2] = 15
+let g_xa[2] = g_f0
+let g_xb[2] = g_0f
 let g_xa[3] = -1
-let g_xb[3] = 51
+let g_xb[3] = g_33
 let g_restore = 0
 let g_round = 0
 * dout = 33 before the first test
@@ -104,15 +112,15 @@ while g_conf lt 2
     .include cyc.ctl
     let a_we = 1
     let a_ad = 2
-    let a_dw = 255
+    let a_dw = g_ff
     .include cyc.ctl
     let a_we = 1
     let a_ad = 3
-    let a_dw = 15
+    let a_dw = g_0f
     .include cyc.ctl
     let a_we = 1
     let a_ad = 1
-    let a_dw = 240
+    let a_dw = g_f0
     .include cyc.ctl
     let a_ad = 5
     .include cyc.ctl
@@ -146,6 +154,7 @@ while g_conf lt 2
         let a_ck = 1
         let a_xa = g_xa[j_s]
         let a_xb = g_xb[j_s]
+        * tested pin sources: vp3 is addr[1] at any address width, vp0 ce
         if j_s eq 0
           let a_ad = 2
           let a_tp = 3
@@ -182,15 +191,15 @@ while g_conf lt 2
     .include cyc.ctl
     let a_ck = 1
     let a_ad = 2
-    let a_xa = 255
+    let a_xa = g_ff
     .include cyc.ctl
     let a_ck = 1
     let a_ad = 1
-    let a_xa = 240
+    let a_xa = g_f0
     .include cyc.ctl
     let a_ck = 1
     let a_ad = 3
-    let a_xa = 15
+    let a_xa = g_0f
     .include cyc.ctl
   end
   .include engine.ctl

@@ -14,18 +14,19 @@
 .control
 let g_vdd = @VDD@
 let g_slew = @SLEW@e-9
+.include macro.ctl
 .include init.ctl
 * words: 2 = 00, 3 = ff (nominal reads), 4 = aa and 5 = 55 (write-time search, din[0]),
-* 6 = 3c (we rising), 7 = c3 (we falling)
+* 6 = 3c (we rising), 7 = c3 (we falling); at W bits as macro.ctl defines them
 let g_w = vector(8)
-let g_w[0] = 170
+let g_w[0] = g_aa
 let g_w[1] = 0
 let g_w[2] = 0
-let g_w[3] = 255
-let g_w[4] = 170
-let g_w[5] = 85
-let g_w[6] = 60
-let g_w[7] = 195
+let g_w[3] = g_ff
+let g_w[4] = g_aa
+let g_w[5] = g_55
+let g_w[6] = g_3c
+let g_w[7] = g_c3
 let g_i = 0
 while g_i lt 8
   if g_i gt 1
@@ -40,10 +41,10 @@ let n_w0 = 2
 let n_w1 = 3
 .include nominal.ctl
 let g_k = vector(8)*0 - 1
-let g_k[4] = 170
-let g_k[5] = 85
-let g_k[6] = 60
-let g_k[7] = 195
+let g_k[4] = g_aa
+let g_k[5] = g_55
+let g_k[6] = g_3c
+let g_k[7] = g_c3
 let g_t = (n_tr + n_tf + abs(n_tr - n_tf))/2
 * 1. write time: smallest clock high at which word 4 takes its inverse (aa and 55 in turn: every bit
 *    flips, four each way), read back; searched from 0.35 T (assumed to fail) to 0.6 T (to pass)
@@ -57,23 +58,23 @@ let b_done = 0
 let g_round = 0
 while b_done eq 0
   if g_k[4] lt 0
-    let g_k[4] = 170
+    let g_k[4] = g_aa
     let a_we = 1
     let a_ad = 4
-    let a_dw = 170
+    let a_dw = g_aa
     .include cyc.ctl
   end
   let g_i0 = c_n
   let a_we = 1
   let a_ad = 4
-  let a_dw = 255 - g_k[4]
+  let a_dw = g_ff - g_k[4]
   let a_hi = b_x
   let a_ck = 1
   let a_xa = -1
   .include cyc.ctl
   let a_ad = 4
   let a_ck = 1
-  let a_xa = 255 - g_k[4]
+  let a_xa = g_ff - g_k[4]
   .include cyc.ctl
   .include engine.ctl
   let b_ok = r_pa[g_i0]*r_pa[g_i0 + 1]
@@ -169,23 +170,23 @@ while g_conf lt 3
   * restores: din[0] rising needs a word whose bit 0 is 0, falling one whose bit 0 is 1 (4 and 5 in
   * either role); the we words need a known content
   if g_k[4] lt 0
-    let g_k[4] = 170
+    let g_k[4] = g_aa
     let a_we = 1
     let a_ad = 4
-    let a_dw = 170
+    let a_dw = g_aa
     .include cyc.ctl
   end
   if g_k[5] lt 0
-    let g_k[5] = 85
+    let g_k[5] = g_55
     let a_we = 1
     let a_ad = 5
-    let a_dw = 85
+    let a_dw = g_55
     .include cyc.ctl
   end
   let g_b4 = g_k[4] - 2*floor(g_k[4]/2)
   let g_b5 = g_k[5] - 2*floor(g_k[5]/2)
   if g_b4 eq g_b5
-    let g_k[5] = 255 - g_k[4]
+    let g_k[5] = g_ff - g_k[4]
     let a_we = 1
     let a_ad = 5
     let a_dw = g_k[5]
@@ -239,11 +240,12 @@ while g_conf lt 3
       let a_dr = g_trt
       let a_df = g_tft
       let a_ad = g_wd[j_s]
-      let a_dw = 255 - g_kk
+      let a_dw = g_ff - g_kk
       let a_ck = 1
+      * tested pin sources: vp<g_pd> is din[0], vp1 we
       if j_s lt 2
         let a_we = 1
-        let a_tp = 5
+        let a_tp = g_pd
         let a_tv = j_s
         let a_xa = -1
         let a_xb = -2
@@ -263,24 +265,25 @@ while g_conf lt 3
         let a_xb = -1
       end
       .include cyc.ctl
-      * read-back: a = the new value was taken, b = the old one
+      * read-back: a = the new value was taken, b = the old one (for din[0]: the word inverted but
+      * bit 0, which keeps its old value, 0 when rising and 1 when falling)
       let a_ad = g_wd[j_s]
       let a_ck = 1
       if j_s eq 0
-        let a_xa = 255 - g_kk
-        let a_xb = 254 - g_kk
+        let a_xa = g_ff - g_kk
+        let a_xb = g_ff - 1 - g_kk
       end
       if j_s eq 1
-        let a_xa = 255 - g_kk
-        let a_xb = 256 - g_kk
+        let a_xa = g_ff - g_kk
+        let a_xb = g_ff + 1 - g_kk
       end
       if j_s eq 2
-        let a_xa = 255 - g_kk
+        let a_xa = g_ff - g_kk
         let a_xb = g_kk
       end
       if j_s eq 3
         let a_xa = g_kk
-        let a_xb = 255 - g_kk
+        let a_xb = g_ff - g_kk
       end
       .include cyc.ctl
     end

@@ -18,16 +18,13 @@ import sys
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-CELL = "attile_sram_8x8_m1"
-PORTS = (["clk", "ce", "we"] + [f"addr[{i}]" for i in range(3)] + [f"din[{i}]" for i in range(8)]
-         + [f"dout[{i}]" for i in range(8)] + ["vdd", "vss"])
 DECKS = ["write", "clock", "read", "static"]  # longest first, so JOBS=2 finishes soonest
-INCLUDES = ["dut.inc", "meters.inc", "init.ctl", "cyc.ctl", "engine.ctl", "nominal.ctl", "xdout.ctl",
-            "differ.ctl", "joint.ctl", "bisect.ctl", "caps.ctl"]
+# copied into every deck folder as they are; dut.inc, meters.inc and macro.ctl are written per macro
+INCLUDES = ["init.ctl", "cyc.ctl", "engine.ctl", "nominal.ctl", "xdout.ctl", "differ.ctl", "joint.ctl",
+            "bisect.ctl", "caps.ctl"]
 MODEL_LIB = "libs.tech/ngspice/sky130.lib.spice"
 SPINIT = "libs.tech/ngspice/spinit"
-# pin classes the decks drive: the pin measured for timing, and the pin sources (vp<k>) per class
-CLASS_PINS = {"ce": [0], "we": [1], "addr": [2, 3, 4], "din": list(range(5, 13))}
+# the pin measured for timing per bus class
 TIMED_BIT = {"addr": 1, "din": 0}
 CONSTRAINT_PINS = ["addr", "din", "ce", "we"]
 # tolerances: times max(10 %, 25 ps); capacitance 10 %; leakage 20 % (README says why)
@@ -132,13 +129,43 @@ def numbers(s):
 class Liberty:
     """The entries the cross-check compares, looked up in a parsed library."""
 
-    def __init__(self, text):
+    def __init__(self, text, cell=None):
+        """cell: the name the netlist's .subckt gives the macro; None takes the library's only cell."""
         self.lib = parse_liberty(text)
-        cells = self.lib.find("cell", CELL)
-        if not cells:
-            raise XcheckError(f"Liberty: no cell ({CELL})")
-        self.cell = cells[0]
+        names = [g.args[0] for g in self.lib.find("cell") if g.args]
+        if cell is None:
+            if len(names) != 1:
+                raise XcheckError(f"Liberty: {len(names)} cells ({', '.join(names) or 'none'}); the compare "
+                                  "needs one, or the netlist's name for it")
+            cell = names[0]
+        elif cell not in names:
+            raise XcheckError(f"Liberty names cell {' / '.join(names) or '(none)'}, the netlist's .subckt is "
+                              f"{cell}: not the same macro")
+        self.name = cell
+        self.cell = self.lib.find("cell", cell)[0]
         self.templates = {g.args[0]: g for g in self.lib.find("lu_table_template")}
+
+    def bus_width(self, cls):
+        """Bits of bus cls from its bus_type (a type group in the cell or the library); None when the
+        file does not say (a plain pin, no type, no bit_width)."""
+        g = self._pin_group(cls)
+        if g is None or g.kind != "bus" or "bus_type" not in g.attrs:
+            return None
+        for scope in (self.cell, self.lib):
+            for t in scope.find("type", g.attrs["bus_type"]):
+                if "bit_width" in t.attrs:
+                    return int(float(t.attrs["bit_width"]))
+                if "bit_from" in t.attrs and "bit_to" in t.attrs:
+                    return abs(int(float(t.attrs["bit_from"])) - int(float(t.attrs["bit_to"]))) + 1
+        return None
+
+    def check_widths(self, macro):
+        """The Liberty's buses must be as wide as the netlist's (where the file gives a width)."""
+        for cls, n in (("addr", macro.addr_bits), ("din", macro.data_bits), ("dout", macro.data_bits)):
+            w = self.bus_width(cls)
+            if w is not None and w != n:
+                raise XcheckError(f"Liberty: {self.name} bus {cls} is {w} bits wide, the netlist's .subckt "
+                                  f"has {cls}[0..{n - 1}] ({n} bits)")
 
     def threshold(self, name, default):
         v = self.lib.attrs.get(name)
@@ -331,7 +358,7 @@ def within(lib, ind, quantity):
 
 def compare(lib_text, measured):
     """Rows (label, key, index, liberty, independent, ratio, verdict, ok) for a Liberty text."""
-    lib = Liberty(lib_text)
+    lib = Liberty(lib_text, measured.get("cell"))
     lib.check_thresholds()
     tu, cu, pu = lib.units()
     point = {"input_net_transition": measured["index"]["slew_ns"],
@@ -408,26 +435,177 @@ def check_corner(lib, corner):
             raise XcheckError(f"Liberty {k} is {op[k]}, corner {corner} says {want}")
 
 
-def check_netlist(path):
-    """The netlist must hold the macro's .subckt with exactly the ports the decks wire."""
+class Macro:
+    """The macro as its .subckt shows it: cell name, address bits A and data bits W (ports in the order
+    clk ce we addr[0..A-1] din[0..W-1] dout[0..W-1] vdd vss)."""
+
+    def __init__(self, cell, addr_bits, data_bits):
+        self.cell, self.addr_bits, self.data_bits = cell, addr_bits, data_bits
+
+    def __eq__(self, other):
+        return isinstance(other, Macro) and vars(self) == vars(other)
+
+    def __repr__(self):
+        return f"Macro({self.cell!r}, {self.addr_bits}, {self.data_bits})"
+
+    @property
+    def words(self):
+        return 2 ** self.addr_bits
+
+    @property
+    def sources(self):
+        """PWL pin sources vp0..vp<n-1>: ce, we, addr[0..A-1], din[0..W-1]."""
+        return 2 + self.addr_bits + self.data_bits
+
+    def class_pins(self):
+        """The pin sources (vp<k>) of each input class."""
+        a, w = self.addr_bits, self.data_bits
+        return {"ce": [0], "we": [1], "addr": list(range(2, 2 + a)), "din": list(range(2 + a, 2 + a + w))}
+
+    def ports(self):
+        return expected_ports(self.addr_bits, self.data_bits)
+
+    def as_dict(self):
+        return {"cell": self.cell, "addr_bits": self.addr_bits, "data_bits": self.data_bits}
+
+
+def expected_ports(a, w):
+    return (["clk", "ce", "we"] + [f"addr[{i}]" for i in range(a)] + [f"din[{i}]" for i in range(w)]
+            + [f"dout[{i}]" for i in range(w)] + ["vdd", "vss"])
+
+
+PORT_FORM = "clk ce we addr[0..A-1] din[0..W-1] dout[0..W-1] vdd vss (A >= 2, W >= 1)"
+
+
+def _logical_lines(text):
+    """SPICE lines with '+' continuations joined, comments dropped."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            out.append(line)
+    return out
+
+
+def top_subckt(path):
+    """(name, ports) of the netlist's top .subckt: the one no other .subckt of the file instantiates
+    (the compiler's netlist defines the leaf cells first, an extraction only the macro)."""
     if not os.path.isfile(path):
         raise XcheckError(f"netlist {path} does not exist")
     with open(path, errors="replace") as f:
-        lines = f.read().splitlines()
-    for i, line in enumerate(lines):
+        lines = _logical_lines(f.read())
+    def names(tok):
+        """Node and subcircuit names: parameters (a=b, and all after "params:") left out."""
+        low = [t.lower() for t in tok]
+        if "params:" in low:
+            tok = tok[:low.index("params:")]
+        return [t for t in tok if "=" not in t]
+
+    defs, used = {}, set()
+    for line in lines:
         tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == CELL:
-            ports = tok[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                ports += cont[1:].split()
-            ports = [p for p in ports if "=" not in p]
-            if ports != PORTS:
-                raise XcheckError(f"netlist {path}: .subckt {CELL} ports are {' '.join(ports)}; "
-                                  f"the decks expect {' '.join(PORTS)}")
-            return
-    raise XcheckError(f"netlist {path} has no .subckt {CELL}")
+        if tok[0].lower() == ".subckt" and len(tok) >= 2:
+            defs[tok[1]] = names(tok[2:])
+        elif tok[0][0] in "xX" and names(tok[1:]):
+            used.add(names(tok[1:])[-1])
+    tops = [n for n in defs if n not in used]
+    if not tops:
+        raise XcheckError(f"netlist {path} has no .subckt")
+    if len(tops) > 1:
+        raise XcheckError(f"netlist {path}: {len(tops)} .subckt that nothing instantiates ({', '.join(tops)}): "
+                          "cannot tell which is the macro")
+    return tops[0], defs[tops[0]]
+
+
+def macro_from_ports(path, cell, ports):
+    """A and W from the port list; a list not of the decks' form is an error naming what was found."""
+    count = {c: sum(1 for p in ports if p.startswith(c + "[")) for c in ("addr", "din")}
+    a, w = count["addr"], count["din"]
+    if a < 2 or w < 1 or ports != expected_ports(a, w):
+        raise XcheckError(f"netlist {path}: .subckt {cell} ports are {' '.join(ports)}; the decks expect "
+                          f"{PORT_FORM}" + (f", here {' '.join(expected_ports(a, w))}" if a >= 2 and w >= 1 else ""))
+    return Macro(cell, a, w)
+
+
+def check_netlist(path):
+    """The macro in the netlist (its top .subckt), with exactly the ports the decks wire."""
+    cell, ports = top_subckt(path)
+    return macro_from_ports(path, cell, ports)
+
+
+def check_deck_limits(m):
+    """What the decks as written can run: words 0..7 (the read, write and clock decks' fixed words),
+    data words of at least 4 bits (five read-deck words pairwise 2+ bits apart), the static deck's
+    write of every word at the 9 ns scout cycle inside the 1 us time grid, and pin words exact in a
+    double (2 + A + W bits, the engine's encoding)."""
+    why = []
+    if m.addr_bits < 3:
+        why.append(f"{m.words} words: the decks use words 0..7 (A >= 3)")
+    if m.data_bits < 4:
+        why.append(f"{m.data_bits}-bit words: the read deck needs 4 bits or more")
+    if m.words > 64:
+        why.append(f"{m.words} words: the static deck writes every word at 9 ns a cycle and must end "
+                   "before 1 us (at most 64 words)")
+    if m.sources > 53:
+        why.append(f"{m.sources} input bits: the engine's pin word must be exact in a double (at most 53)")
+    if why:
+        raise XcheckError(f"{m.cell} (A = {m.addr_bits}, W = {m.data_bits}): " + "; ".join(why))
+
+
+# ---------------------------------------------------------------- what is written per macro
+
+def data_words(w):
+    """The data words the decks write, named by their 8-bit form; at W bits: ff every bit, 55 the even
+    bits and aa the odd ones, 0f the low half and f0 the high half, 33 the low half of each half, 3c
+    the middle half and c3 the outer quarters. Each of 00, ff, 0f, f0, 33 differs from every other in
+    W/2 bits or more (4 at 8 bits)."""
+    def word(bit):
+        return sum(1 << i for i in range(w) if bit(i))
+    h, q = w // 2, w // 4
+    return {"ff": word(lambda i: True), "55": word(lambda i: i % 2 == 0), "aa": word(lambda i: i % 2 == 1),
+            "0f": word(lambda i: i < h), "f0": word(lambda i: i >= h), "33": word(lambda i: i % h < q),
+            "3c": word(lambda i: q <= i < w - q), "c3": word(lambda i: not q <= i < w - q)}
+
+
+def dut_text(m):
+    """dut.inc: the macro, its supplies, one PWL source per input and one load per dout bit."""
+    a, w = m.addr_bits, m.data_bits
+    lines = ["* dut.inc: the macro under test, its supplies, one PWL source per input (the engine rewrites them each",
+             f"* round) and the dout load. Pin sources: vp0 ce, vp1 we, vp2..vp{1 + a} addr[0..{a - 1}], "
+             f"vp{2 + a}..vp{1 + a + w} din[0..{w - 1}].",
+             "Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Vclk clk 0 pwl(0 0)"]
+    nodes = ["ce", "we"] + [f"a{i}" for i in range(a)] + [f"d{i}" for i in range(w)]
+    lines += [f"Vp{k} {n} 0 pwl(0 0)" for k, n in enumerate(nodes)]
+    lines.append("Xdut clk " + " ".join(nodes) + " " + " ".join(f"q{i}" for i in range(w)) + f" vdd vss {m.cell}")
+    lines += [f"Cq{i} q{i} 0 {{load}}" for i in range(w)]
+    return "\n".join(lines) + "\n"
+
+
+def meters_text(m):
+    """meters.inc: a charge meter on every pin source and the clock (the read deck's capacitance runs)."""
+    lines = ["* meters.inc: charge meters: a current-controlled source copies each input source's current into 1 nF, so the node",
+             "* voltage x 1 nF is the charge that source delivered, integrated the way the simulator integrates its",
+             "* own charges (an integral of the sampled current is not: the current jumps at every ramp corner).",
+             "* 1 MOhm keeps the node defined at DC (time constant 1 ms); with 1 F the 1e-14 V steps were lost."]
+    for k in [str(i) for i in range(m.sources)] + ["c"]:
+        src = "vclk" if k == "c" else f"vp{k}"
+        lines += [f"Fm{k} 0 qm{k} {src} 1", f"Cm{k} qm{k} 0 1n", f"Rm{k} qm{k} 0 1e6"]
+    return "\n".join(lines) + "\n"
+
+
+def macro_ctl(m):
+    """macro.ctl: the widths the decks loop over and the data words they write."""
+    d = data_words(m.data_bits)
+    lines = [f"* macro.ctl: written by xcheck.py for {m.cell} from its .subckt ports: address and data widths,",
+             "* pin-source numbers and the data words the decks write, named by their 8-bit form (xcheck.py",
+             "* data_words: at W bits 55/aa are the even/odd bits, 0f/f0 the low/high half, 33 the low half of",
+             "* each half, 3c the middle half, c3 the outer quarters).",
+             f"let g_na = {m.addr_bits}", f"let g_nd = {m.data_bits}", f"let g_nw = {m.words}",
+             "* pin sources: vp0 ce, vp1 we, vp2.. addr, vp<g_pd>.. din; g_np of them",
+             f"let g_np = {m.sources}", f"let g_pd = {2 + m.addr_bits}"]
+    lines += [f"let g_{k} = {v}" for k, v in d.items()]
+    return "\n".join(lines) + "\n"
 
 
 def fill(template, fields):
@@ -482,16 +660,28 @@ def progress_line(running, done, total, so_far):
     return f"xcheck: {len(running)} running ({names}), {done} of {total} done; {clock(so_far)} so far"
 
 
-def run_decks(out, fields, jobs):
-    """Write and run every deck; returns {deck: (log text, seconds, exit code)}."""
+def deck_fields(netlist, corner, slew_ns, load_pf):
+    """What the templates' @FIELD@s are filled with: the kit's model library, the corner and the
+    netlist, and the index point (slew ns, load pF)."""
+    section, temp, vdd = parse_corner(corner)
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
+    fields = {"LIBFILE": os.path.join(pdk, MODEL_LIB), "SECTION": section, "TEMP": temp, "VDD": f"{vdd:.2f}",
+              "NETLIST": os.path.abspath(netlist), "SLEW": f"{slew_ns:.6g}", "LOAD": f"{load_pf:.6g}"}
+    if not os.path.isfile(fields["LIBFILE"]):
+        raise XcheckError(f"PDK_ROOT/PDK: {fields['LIBFILE']} not found")
+    return fields
+
+
+def write_decks(out, fields, macro):
+    """Each deck's folder: the filled template, the includes, the files written for this macro and the
+    kit's spinit with one thread."""
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
     spinit = os.path.join(pdk, SPINIT)
     if not os.path.isfile(spinit):
         raise XcheckError(f"PDK_ROOT/PDK: {spinit} not found")
-    prefix = launcher_prefix()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    pending, running, done = list(DECKS), {}, {}
-    for n, deck in enumerate(DECKS):
+    with open(spinit) as f:
+        kit = f.read()
+    for deck in DECKS:
         d = os.path.join(out, deck)
         shutil.rmtree(d, ignore_errors=True)
         os.makedirs(d)
@@ -499,10 +689,20 @@ def run_decks(out, fields, jobs):
             f.write(fill(f"{deck}.sp", fields))
         for inc in INCLUDES:
             shutil.copy(os.path.join(HERE, inc), d)
-        with open(spinit) as f:
-            kit = f.read()
+        for name, text in (("dut.inc", dut_text(macro)), ("meters.inc", meters_text(macro)),
+                           ("macro.ctl", macro_ctl(macro))):
+            with open(os.path.join(d, name), "w") as f:
+                f.write(text)
         with open(os.path.join(d, ".spiceinit"), "w") as f:
             f.write(kit.rstrip("\n") + "\nset num_threads=1\n")
+
+
+def run_decks(out, fields, jobs, macro):
+    """Write and run every deck; returns {deck: (log text, seconds, exit code)}."""
+    write_decks(out, fields, macro)
+    prefix = launcher_prefix()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    pending, running, done = list(DECKS), {}, {}
     n = 0
     started = last_line = time.time()
     while pending or running:
@@ -551,7 +751,7 @@ def error_scope(deck, text, entries_of_deck):
     return entries_of_deck
 
 
-def read_results(done):
+def read_results(done, macro):
     """measured values {entry: value in ns / pF / nW}, errors {entry: text}, and per-deck notes."""
     vals, errs, notes = {}, {}, {}
     per_bit, caps = {}, {}
@@ -591,9 +791,9 @@ def read_results(done):
                 errs.setdefault(key_name(key), f"{deck} deck: {text}")
     # the bus's table must cover its slowest bit; a pin class's capacitance its largest pin and state
     for k, v in per_bit.items():
-        if len(v) == 8 and all(x > 0 for x in v):
+        if len(v) == macro.data_bits and all(x > 0 for x in v):
             vals[key_name(("dout", k))] = max(v)
-    for cls, pins in list(CLASS_PINS.items()) + [("clk", ["clk"])]:
+    for cls, pins in list(macro.class_pins().items()) + [("clk", ["clk"])]:
         got = [x for p in pins for x in caps.get(p, [])]
         if got and len(got) == (1 if cls == "clk" else 2 * len(pins)):
             vals[key_name(("cap", cls))] = max(got)
@@ -732,7 +932,7 @@ def fault_table(frows):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--netlist", help="extracted netlist of the 8x8 macro")
+    ap.add_argument("--netlist", help="netlist of the macro (its top .subckt), e.g. its extraction")
     ap.add_argument("--lib", required=True, help="Liberty file to check")
     ap.add_argument("--corner", help="corner, e.g. tt_025C_1v80")
     ap.add_argument("--out", default="build/xcheck")
@@ -749,7 +949,7 @@ def main(argv=None):
                 raise XcheckError(f"{mpath} not found: run make xcheck first")
             with open(mpath) as f:
                 measured = json.load(f)
-            check_corner(Liberty(lib_text), measured["corner"])
+            check_corner(Liberty(lib_text, measured.get("cell")), measured["corner"])
             frows, base = run_faults(lib_text, measured)
             base_ok = all(r[7] for r in base)
             text = (f"unfaulted {a.lib} against {mpath} ({measured['corner']}):\n\n" + table(base)
@@ -761,9 +961,11 @@ def main(argv=None):
             return 0 if base_ok and all(r[4] for r in frows) else 1
         if not (a.netlist and a.corner):
             raise XcheckError("--netlist and --corner are required (or --faults)")
-        section, temp, vdd = parse_corner(a.corner)
-        check_netlist(a.netlist)
-        lib = Liberty(lib_text)
+        parse_corner(a.corner)
+        macro = check_netlist(a.netlist)
+        lib = Liberty(lib_text, macro.cell)
+        lib.check_widths(macro)
+        check_deck_limits(macro)
         lib.check_thresholds()
         check_corner(lib, a.corner)
         tu, cu, _ = lib.units()
@@ -773,25 +975,22 @@ def main(argv=None):
         if not js.isdigit() or int(js) < 1:
             raise XcheckError(f"JOBS={js}: must be a whole number of at least 1")
         jobs = int(js)
-        pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
-        fields = {"LIBFILE": os.path.join(pdk, MODEL_LIB), "SECTION": section, "TEMP": temp, "VDD": f"{vdd:.2f}",
-                  "NETLIST": os.path.abspath(a.netlist), "SLEW": f"{slew:.6g}", "LOAD": f"{load:.6g}"}
-        if not os.path.isfile(fields["LIBFILE"]):
-            raise XcheckError(f"PDK_ROOT/PDK: {fields['LIBFILE']} not found")
+        fields = deck_fields(a.netlist, a.corner, slew, load)
         os.makedirs(a.out, exist_ok=True)
         for f in ("measured.json", "xcheck.txt"):
             if os.path.exists(os.path.join(a.out, f)):
                 os.remove(os.path.join(a.out, f))
         t0 = time.time()
-        done = run_decks(a.out, fields, jobs)
-        vals, errs, notes = read_results(done)
-        measured = {"cell": CELL, "netlist": os.path.abspath(a.netlist), "corner": a.corner,
-                    "index": {"slew_ns": slew, "load_pf": load}, "values": vals, "errors": errs,
+        done = run_decks(a.out, fields, jobs, macro)
+        vals, errs, notes = read_results(done, macro)
+        measured = {"cell": macro.cell, "macro": macro.as_dict(), "netlist": os.path.abspath(a.netlist),
+                    "corner": a.corner, "index": {"slew_ns": slew, "load_pf": load}, "values": vals, "errors": errs,
                     "decks": notes, "jobs": jobs, "wall_seconds": round(time.time() - t0, 1)}
         with open(mpath, "w") as f:
             json.dump(measured, f, indent=1, sort_keys=True)
         rows = compare(lib_text, measured)
-        text = (f"xcheck of {a.lib}\n  against {a.netlist} at {a.corner}, slew {slew} ns, load {load} pF"
+        text = (f"xcheck of {a.lib} ({macro.cell}: {macro.addr_bits} address bits, {macro.data_bits} data bits)"
+                f"\n  against {a.netlist} at {a.corner}, slew {slew} ns, load {load} pF"
                 f" ({len(DECKS)} decks, JOBS={jobs}, {measured['wall_seconds']} s)\n\n" + table(rows) + "\n")
         bad = [r for r in rows if not r[7]]
         text += f"\n{len(rows) - len(bad)} of {len(rows)} rows pass\n"

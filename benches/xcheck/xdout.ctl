@@ -4,7 +4,7 @@ let x_vh = g_vdd/2
 let x_max = -1
 let x_bad = 0
 let x_b = 0
-while x_b lt 8
+while x_b lt g_nd
   let e_m = -1
   if x_dir eq 1
     meas tran e_m when v(q{$&x_b})=$&x_vh rise=1 td=$&x_t
