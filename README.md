@@ -57,12 +57,16 @@ loaded tenfold: reported, not required to fail), `make faults`
 `make lef-check`, `make logic-check`, `make macro-check` (DRC and LVS of whole
 macros), `make macro-vectors-pex` (the vector test on the extracted macro),
 `make deps` (tools checked, Debian packages installed), `make unmet` (the
-unmet list), `make release` (refused while the unmet list holds a row). `make xcheck` (an independent ngspice cross-check of the 8x8
-macro's Liberty on its extraction: one table, Liberty against measured, fails on any row out of
+unmet list), `make release` (refused while the unmet list holds a row). `make xcheck` (an independent ngspice cross-check of a
+macro's Liberty on its extraction, the 8x8 by default, any size within the decks' limits named by
+`XCHECK_NETLIST`: one table, Liberty against measured, fails on any row out of
 tolerance; `XCHECK_NETLIST`, `XCHECK_LIB`, `XCHECK_CORNER`), `make xcheck-faults` (view faults
 planted in a copy of that Liberty must each fail on their own entry), `make xcheck-test` (their unit
 tests); see `benches/xcheck/README.md`. CI runs the three in the stage `xcheck-ci` on the 8x8 tt
-post-layout Liberty that the `macro-ci` stage characterizes.
+post-layout Liberty that the `macro-ci` stage characterizes. `make bench-main` and `make bench-ci`
+(benchmarks, not tests: `mk/throughput.mk`) time the main job step by step and `.ci/run` stage by
+stage on a clean clone of HEAD pinned to `BENCH_CORES` (default 0,1); `bench-main` then
+cross-checks the tt Liberty it wrote.
 
 CI (`.ci/run`) runs `make deps` (checks the machine's tools and installs the
 Debian packages the flow uses that the machine notes do not list), `cargo fetch
