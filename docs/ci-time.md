@@ -7,7 +7,7 @@ CI (`.ci/run` -> `make test` -> `scripts/ci/stages.sh`) must finish within
 taskset -c $(BENCH_CORES) bash .ci/run` (cores 0,1 unless given), the stage
 table into `build/reports/bench_ci.txt`. A benchmark, not a test.
 
-## Measured on two cores: 40.6 minutes (issue 17: the trimmed model library, KLU, pass/fail numerics)
+## Measured on two cores: 40.6 and 48.5 minutes (issue 17: the trimmed model library, KLU, pass/fail numerics)
 
 `make bench-ci BENCH_CORES=4,5` on commit 2784283 ("bench-main / bench-ci:
 nor the calling make's BUILD"), 2026-12-17 18:18-18:59 UTC: 16 of 16 stages
@@ -16,6 +16,17 @@ ran the main job's benchmark (two), a 16x16 characterization (two) and the
 cross-check's own runs (two) throughout. Over the 30-minute target of issue
 17 (`ci_two_cores` stays on the unmet list with this figure), under the
 60-minute budget.
+
+A second run, `make bench-ci BENCH_CORES=0,1` on commit 312e84c (the
+cross-check for any macro size; no other change to what CI runs),
+19:03-19:52 UTC, passed 16 of 16 stages in 2910 s (48.5 min): the other six
+cores ran the main job's benchmark and the 16x16 cross-check's four decks.
+Its stages: unit 223, probe 3, spec 143, bench-pex-ci 73, drc 23,
+logic-check 72, lvs-selftest 13, lvs 10, pex 7, periphery-ci 73, pattern-ci
+92, block-ci 32, macro-ci 785, macro-check-ci 16, xcheck-ci 1133, faults 212
+s. The same stages took up to 1.4x longer with the heavier neighbours
+(xcheck-ci 1133 against 820 s): the machine's load moves these figures by
+that much.
 
 | level | stage | before (s), 71.7-min run | after (s) | what changed it |
 |---|---|---|---|---|
@@ -42,10 +53,14 @@ pinned to two cores, with other work on the others). Stages whose work did
 not change (drc, logic-check, the LVS stages) ran 0.7-1.1x their time there,
 so part of every difference is the machine's load, not the change.
 
-The 8x8 tt Liberty that `macro-ci` wrote here is byte for byte the one a
-`make liberty-ci` at `JOBS=2` on two other cores and one at `JOBS=4` on four
-cores wrote (`build/p4`, `build/p3`, 700 s and 381 s): the runs do not depend
-on how many run at once. The cross-check passed 29 of 29 rows.
+The 8x8 tt Liberty that `macro-ci` wrote in the first run is byte for byte
+the one a `make liberty-ci` at `JOBS=2` on two other cores and one at
+`JOBS=4` on four cores wrote (`build/p4`, `build/p3`, 700 s and 381 s): the
+runs do not depend on how many run at once. The second run's differs from
+it in one digit, leakage 47.0971 against 47.0972 nW: each run extracts the
+layout anew, and Magic numbers devices and capacitors differently from run
+to run (`benches/xcheck/README.md`), which reorders the matrix. The
+cross-check passed 29 of 29 rows in both.
 
 Where the remaining 41 minutes go: `macro-ci` (12 min) and `xcheck-ci` (14
 min) simulate the 8x8 at tt, each on its own decks, transient after
