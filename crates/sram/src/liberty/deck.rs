@@ -29,15 +29,15 @@ pub struct Windows {
 /// The smallest clock-high window (every schematic corner of 8x8 and 16x16
 /// fits in it), and the bounds that scale with it, ns: setup and hold
 /// bisection range (a failing upper bound is an error), the minimum-low
-/// bisection's upper bound, and how long after the window's falling edge a
-/// test looks at its cells (the word line has closed: a write is done or a
-/// read has left its word as it was) and a minimum-high test at dout (the
-/// read started by the shortest high has finished, 1.7 ns after that high
-/// falls on the 8x8 at tt, well before the window's fall).
+/// bisection's upper bound, and how long after the falling edge a minimum-high
+/// test looks for its result (and a constraint test at its cells and, where
+/// nothing may be read, at dout). 0.5 ns was tried: on the 16x16 at ss -40 C,
+/// ce setup fall then failed at its upper bound, dout bits 5 and 7 high
+/// 1.19 ns after the fall of a cycle that captured ce = 0.
 pub const HIGH_MIN: f64 = 4.0;
 pub const SETUP_HOLD_NS: (f64, f64) = (-0.6, 1.0);
 pub const LOW_MAX_NS: f64 = 3.0;
-const AFTER_FALL_NS: f64 = 0.5;
+const AFTER_FALL_NS: f64 = 2.0;
 
 impl Windows {
     pub fn from_nominal(read_ns: f64, write_ns: f64) -> Windows {
