@@ -9,6 +9,11 @@ table into `build/reports/bench_ci.txt`. A benchmark, not a test.
 
 ## Measured on two cores: 40.6 and 48.5 minutes (issue 17: the trimmed model library, KLU, pass/fail numerics)
 
+Both runs below were of commits that also judged the constraint tests' cells
+0.5 ns after the window's clock fall; that change was withdrawn after them
+(docs/macro.md, "Simulation throughput"), which lengthens those transients
+again by up to a fifth. CI on the final commit was not timed on two cores.
+
 `make bench-ci BENCH_CORES=4,5` on commit 2784283 ("bench-main / bench-ci:
 nor the calling make's BUILD"), 2026-12-17 18:18-18:59 UTC: 16 of 16 stages
 passed in 2436 s and the run ended with the unmet list. The other six cores

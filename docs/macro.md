@@ -442,7 +442,7 @@ the main job was not measured to the end: a clean clone of commit 0a7c1ca,
 `JOBS=6 taskset -c 2-7 make` (beside the 2-core CI run for its first 35
 min), had finished 36 of the 84 ngspice runs after the scouts of its four corners 47 minutes
 after it started; single 16x16 runs took 10-40 minutes at ss. The figures
-below are from before issue 14. Bringing the main job down is issue 17.
+below are from before issue 14. Issue 17 brought the runs down; where the main job stands on two cores is under "Simulation throughput" above.
 
 `make` on a clean clone of commit "liberty: leakage from the operating point
 ..." (17:36-18:30 UTC, 8 cores, beside the 8x8 ss run above for its first
@@ -474,8 +474,10 @@ clk 4.3-4.5 fF, addr 10.1-10.2 fF, din 9.9-10.0 fF (the schematic's 1.6 /
 
 ### Simulation throughput (issue 17): what changed, and what it did to the figures
 
-Four changes make a characterization faster; each was run against what came
+Three changes make a characterization faster; each was run against what came
 before on the 8x8's C-only extraction at tt (`make liberty-ci`, 2026-12-17).
+A fourth (4. below) was withdrawn: the figures of this section were measured
+with it.
 
 1. **The model library, trimmed.** ngspice took 25-30 s of every run to read
    the kit's `sky130.lib.spice`; our netlists use two of its devices. Each
@@ -491,13 +493,20 @@ before on the 8x8's C-only extraction at tt (`make liberty-ci`, 2026-12-17).
    is part of the 2.4x below).
 3. **Pass/fail numerics.** `trtol` 1 and 100 ps steps in place of `trtol` 7
    and 40 ps (above).
-4. **The cells are judged 0.5 ns after the window's clock fall** (scaled with
-   the window), not 2 ns: the word line has closed by then; on the 8x8 at tt
-   the bisections came out the same with either (ce hold rise, run with the
-   old numerics and each wait).
+4. **Withdrawn: the cells (and, where nothing may be read, dout) judged
+   0.5 ns after the window's clock fall** (scaled with the window) instead of
+   2 ns. On the 8x8 at tt the bisections came out the same with either (ce
+   hold rise, run with the old numerics and each wait), and the 16x16's tt
+   Liberty passed the cross-check with it (below); but in the main job's
+   benchmark the 16x16's ss -40 C ce setup fall failed at its upper bound:
+   dout bits 5 and 7 stood high 1.19 ns after the clock fell in a cycle that
+   had captured ce = 0 (`liberty_ss_n40C_1v62_setup_ce_fall`), where the
+   2 ns wait had passed. The wait is 2 ns again; why dout moves after the
+   fall of a disabled cycle at ss -40 C has not been looked into.
 
 The 8x8 tt Liberty with the trimmed library alone (`JOBS=4`, 4 cores: 684 s)
-against all four changes (`JOBS=4`, 4 cores: 381 s), every number of the file:
+against all four changes (`JOBS=4`, 4 cores: 381 s; `JOBS=2`, 2 cores:
+700 s, the same file), every number of the file:
 
 | entry | before | after | 10 ps, trtol 1 (reference) |
 |---|---|---|---|
@@ -515,6 +524,26 @@ the safe side of it. Leakage moves in its fourth digit with KLU. On the
 16x16 at ss 125 C (deck of the main job's `setup_ce_rise`, two slews, run by
 hand on one core each) the old numerics took 555 s and the new 229 s, with the
 same two figures (-0.541 and -0.408 ns).
+
+**The main job on two cores** (`make bench-main BENCH_CORES=2,3`: a clean
+clone of commit 4b1dc59, which had all four changes, 17:31-20:33 UTC, with
+other runs on the other six cores). `cargo build` 108 s, `compile` 0 s, then
+`macro-views` failed after 10769 s (2 h 59 min): its Liberty step had
+finished 97 of its 98 runs when the ss -40 C corner stopped on the ce setup
+fall above. The main job was not measured to the end after the wait was
+restored. Before this issue (commit 82aee83, a clean clone, `make` pinned to
+two other cores, 16:35-18:20 UTC), the Liberty step had finished its four
+scouts and 17 of its 88 runs after 105 min and was stopped there.
+
+**The cross-check of the main job's tt Liberty.** The main job's form at tt
+alone (`make liberty-pex LIBERTY_PEX_FLAGS="--form datasheet --corner
+tt_025C_1v80"`, 16x16 mux 2, a new C-only extraction, `JOBS=2` on two cores:
+2693 s) passed the independent cross-check, `make xcheck` on that netlist and
+Liberty (`JOBS=4`, 2464 s), 29 of 29 rows: clk->dout rise 3.257 against
+3.372 ns, fall 2.662 against 2.681, setup -0.312 to -0.227 against -0.321 to
+-0.221, hold 0.250 to 0.336 against 0.251 to 0.352, min high 1.437 against
+1.484, low 1.365 against 1.383, period 2.803 against 2.870, leakage 67.19
+against 68.97 nW. It ran with the withdrawn 0.5 ns wait.
 
 ### Before: the main job's Liberty on the schematic
 
