@@ -8,8 +8,8 @@ On a fresh machine of this kind (ngspice, Magic, Netgen, KLayout, cargo and the
 PDK at `$PDK_ROOT`):
 
 ```sh
-make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Liberty per corner on its extracted layout) and its datasheet into build/ (54 min on 8 cores before issue 14; its per-edge characterization makes it well over an hour, not yet measured to the end: docs/macro.md)
-make test     # the tests CI runs (stages timed one by one; 71.7 min on 2 cores of this session's slower machine, over the 60-min budget: docs/ci-time.md)
+make          # main job: the default 16x16 macro (SPICE, GDS, LEF, Verilog, Liberty per corner on its extracted layout) and its datasheet into build/ (hours on 2 cores, not yet measured to the end: docs/macro.md)
+make test     # the tests CI runs (stages timed one by one; 40.6 and 48.5 min on 2 cores beside other work: docs/ci-time.md)
 ```
 
 `JOBS=N` (default: `nproc`, the cores this shell may use) bounds how many
