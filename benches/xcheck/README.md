@@ -335,5 +335,5 @@ the critical path.
   repeatable to about one 12 ps step, a third to a half of the 25-30 ps tolerance.
 - The leakage is read on a tail still falling about 2 % per doubling of time (at tt); colder corners
   relax more slowly and may need a longer idle (the deck then reports "not settled").
-- The old Liberty's `min_pulse_width` low (judged on dout[0] only, per the brief) is within 1 % of
+- The old Liberty's `min_pulse_width` low (judged on dout[0] only, as issue 14 found it) is within 1 % of
   this check's every-bit, both-polarity figure, so this check does not flag it.
