@@ -276,8 +276,9 @@ pub fn clock(vdd: f64, slew_ns: f64, high: &str, per: &str) -> String {
 /// and ce setup rise (-0.281 ns) now equal the 10 ps figure where 40 ps was a
 /// step off, and the low of ones is a step (14 ps) above it (1.307 ns),
 /// to the safe side. The 16x16's ss setup_ce_rise deck (two slews) gave the
-/// same two figures in 229 s with KLU and these numerics, 555 s with
-/// neither, on one core each. At 100 ps and trtol 7
+/// same two figures in 229 s with KLU, these numerics and a 0.5 ns wait
+/// after the clock fall (since withdrawn: see AFTER_FALL_NS), 555 s with none
+/// of them, on one core each. At 100 ps and trtol 7
 /// the minimum read high moved a step. Options set in the control block hold
 /// for every later analysis of the run, so each transient sets its own.
 pub fn tran(stop_ns: &str) -> String {

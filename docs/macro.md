@@ -522,8 +522,9 @@ at `trtol` 1: two now equal it where the old numerics were a bisection step
 off (one of them to the optimistic side), and the low moved a step (14 ps) to
 the safe side of it. Leakage moves in its fourth digit with KLU. On the
 16x16 at ss 125 C (deck of the main job's `setup_ce_rise`, two slews, run by
-hand on one core each) the old numerics took 555 s and the new 229 s, with the
-same two figures (-0.541 and -0.408 ns).
+hand on one core each) the old numerics took 555 s and the new 229 s (with
+KLU and the withdrawn 0.5 ns wait, 4. above), with the same two figures
+(-0.541 and -0.408 ns).
 
 **The main job on two cores** (`make bench-main BENCH_CORES=2,3`: a clean
 clone of commit 4b1dc59, which had all four changes, 17:31-20:33 UTC, with
