@@ -293,8 +293,13 @@ pub const PASS_FAIL_STEP_PS: u32 = 100;
 /// transitions, [`MEASURE_STEP_PS`] for the scout's nominal times and the
 /// pin charges).
 pub fn tran_step(stop_ns: &str, max_step_ps: u32) -> String {
-    format!("option trtol=7\ntran 5p {stop_ns} 0 {max_step_ps}p uic")
+    format!("{OWN_TRTOL}\ntran 5p {stop_ns} 0 {max_step_ps}p uic")
 }
+
+/// ngspice's own truncation-error tolerance, set again before a transient
+/// that measures: an option holds for every later analysis of the run,
+/// whatever transient came before.
+pub const OWN_TRTOL: &str = "option trtol=7";
 
 /// Longest step of the scout and the capacitance runs. The pass/fail
 /// numerics ([`tran`]) moved the scout's read by 4 ps of 3.018 ns but the

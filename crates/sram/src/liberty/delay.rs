@@ -5,7 +5,7 @@
 
 use super::deck::{
     base_deck, levels_for, pulse_alter, ramp, reset_sources, src, tran_step, Plan, Windows,
-    EDGE_STEP_PS, MEASURE_STEP_PS, SETTLED, TE,
+    EDGE_STEP_PS, MEASURE_STEP_PS, OWN_TRTOL, SETTLED, TE,
 };
 use super::Form;
 use crate::bench::{preset, SimCorner, DUT_PREFIX};
@@ -179,10 +179,8 @@ fn leakage(m: &Macro, c: &SimCorner, bench: &mut Vec<String>) -> Vec<String> {
     l.push("let lmax = lend*4p".into());
     // From the operating point, not `uic`: from 0 V the nodes behind off
     // transistors take hundreds of ns (tt 16x16: 102 nW at 80 ns from `uic`
-    // against 79.5 nW settled by 10 ns from the operating point). ngspice's
-    // own trtol, set here: an option holds for every later analysis of the
-    // run, whatever transient came before.
-    l.push("option trtol=7".into());
+    // against 79.5 nW settled by 10 ns from the operating point).
+    l.push(OWN_TRTOL.into());
     l.push("tran 5p $&lstop 0 $&lmax".into());
     l.push("meas tran iprev avg i(vvdd) from=$&lfrom to=$&lmid".into());
     l.push("meas tran ileak avg i(vvdd) from=$&lmid to=$&lstop".into());
